@@ -1,0 +1,71 @@
+# tame-spread: `make` sizes, benches and reports; `make test` runs the tests.
+SHELL      := bash
+PDK_ROOT   ?= /opt/pdk
+SHARED     ?= ../shared
+export PDK_ROOT
+NPROC      := $(shell nproc 2>/dev/null || echo 2)
+TAME       := tclsh bin/tame
+BUILD      := build
+DEPS_STAMP := $(BUILD)/.deps
+
+.PHONY: all deps refs tables fits test check layout signoff clean bench
+
+all: deps refs tables fits
+
+# ---------------------------------------------------------------- set-up
+# tcllib comes from Debian; install it only when `package require` fails.
+deps: $(DEPS_STAMP)
+$(DEPS_STAMP):
+	@mkdir -p $(BUILD)
+	@if ! echo 'package require struct::list; package require tcltest' | tclsh >/dev/null 2>&1; then \
+	  echo "installing tcllib from Debian"; \
+	  SUDO=$$( [ "$$(id -u)" = 0 ] || echo sudo ); \
+	  $$SUDO apt-get install -y tcllib >/dev/null 2>&1 || \
+	  { $$SUDO apt-get update >/dev/null 2>&1 && $$SUDO apt-get install -y tcllib >/dev/null; }; \
+	fi
+	@echo 'package require struct::list' | tclsh >/dev/null 2>&1 || { echo "tcllib could not be installed" >&2; exit 1; }
+	@for t in ngspice magic netgen klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -r $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "PDK_ROOT=$(PDK_ROOT) has no sky130A" >&2; exit 1; }
+	@touch $@
+
+# The user's documents, copied by command, never retyped.
+refs:
+	@test -d $(SHARED)/refs || { echo "$(SHARED)/refs not found" >&2; exit 1; }
+	@mkdir -p docs/refs
+	cp $(SHARED)/refs/* docs/refs/
+
+# ---------------------------------------------------------------- gm/ID tables
+# One sweep per corner and temperature, rebuilt only when the sweep code changes.
+# The lists come from tame/pdk.tcl (their one definition).
+CORNERS     := $(shell $(TAME) info corners 2>/dev/null)
+TEMPS       := $(shell $(TAME) info temps 2>/dev/null)
+TABLES_DIR  := tests/cases/gmid
+TABLE_SRC   := tame/gmid.tcl tame/pdk.tcl tame/ngspice.tcl
+TABLE_STAMPS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(TABLES_DIR)/.stamp_$(c)_$(t)))
+
+tables: deps
+	@$(MAKE) --no-print-directory -j$(NPROC) $(TABLE_STAMPS)
+
+$(TABLES_DIR)/.stamp_%: $(TABLE_SRC)
+	@mkdir -p $(TABLES_DIR)
+	@echo "sweep $*"
+	@TAME_JOBS=1 $(TAME) tables -corner $(firstword $(subst _, ,$*)) -temp $(lastword $(subst _, ,$*)) >/dev/null
+	@touch $@
+
+fits: docs/device-fits.md
+docs/device-fits.md: tame/fits.tcl $(TABLE_STAMPS)
+	$(TAME) fits -o $@
+
+# ---------------------------------------------------------------- tests
+test: deps tables cells
+	tclsh tests/all.tcl
+
+# Wall time of the table build against the sum of ngspice's own times.
+bench: deps
+	bash tests/bench-tables.sh
+
+clean:
+	rm -rf $(BUILD) $(TABLES_DIR)
+
+# Hand-drawn leaf cells (Magic Tcl) and their checks.
+include cells/cells.mk

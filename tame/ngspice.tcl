@@ -1,0 +1,188 @@
+# The one ngspice runner: every deck the tool writes goes through here. Decks
+# run as a pool of batch processes, one per core; each leaves a .log beside it.
+# Any error, non-convergence, missing model bin or failed measurement becomes
+# a TAME error that names the deck, never a silently missing number.
+namespace eval tame::ngspice {
+    variable running 0
+    variable failures {}
+    # Every deck the tool writes ends its .control with this line, so a run that
+    # died part-way (killed, crashed) is told from one that finished.
+    variable sentinel "tame-deck-complete"
+    # Lines that mean a figure cannot be trusted, with the reason reported,
+    # most specific first.
+    variable fatal_patterns {
+        {could not find a valid modelname}  {device out of its model bins}
+        {out of interval}                   {a measurement fell outside the data}
+        { failed!}                          {a measurement failed}
+        {Timestep too small}                {transient did not converge}
+        {iteration limit reached}           {operating point did not converge}
+        {simulation(s) aborted}             {analysis aborted}
+        {singular matrix}                   {singular matrix}
+        {^Error}                            {ngspice error}
+        {^ERROR}                            {ngspice error}
+        {Fatal error}                       {ngspice fatal error}
+        {unknown subckt}                    {unknown subcircuit}
+        {Unable to find definition}         {unknown model or subcircuit}
+    }
+}
+
+proc tame::ngspice::cores {} {
+    if {[info exists ::env(TAME_JOBS)] && [string is integer -strict $::env(TAME_JOBS)]} {
+        return [expr {max(1, $::env(TAME_JOBS))}]
+    }
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 2 }
+    return $n
+}
+
+proc tame::ngspice::log_of {deck} { return [file rootname $deck].log }
+
+# The .control footer every deck writer appends.
+# rusage leaves ngspice's own times in the log, the floor the flow's wall
+# time is held against (tests/bench-tables.sh).
+proc tame::ngspice::footer {} {
+    variable sentinel
+    return "rusage everything\necho $sentinel\n"
+}
+
+# ngspice's own elapsed and analysis seconds from a finished log.
+proc tame::ngspice::log_times {logfile} {
+    set f [open $logfile]; set text [read $f]; close $f
+    set el 0.0; set an 0.0
+    regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> el
+    foreach {- a} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        set an [expr {$an + $a}]
+    }
+    return [list $el $an]
+}
+
+# Return "" when a finished log is clean, else a one-line reason.
+proc tame::ngspice::log_problem {logtext status} {
+    variable fatal_patterns
+    variable sentinel
+    # Patterns in order, most specific first, so the reason names the cause.
+    set lines [split $logtext \n]
+    foreach {pat why} $fatal_patterns {
+        foreach line $lines {
+            if {[string index $pat 0] eq "^"} {
+                set hit [string match "[string range $pat 1 end]*" [string trimleft $line]]
+            } else {
+                set hit [expr {[string first $pat $line] >= 0}]
+            }
+            if {$hit} { return "$why: [string trim $line]" }
+        }
+    }
+    if {$status != 0} { return "ngspice exited with status $status" }
+    if {[string first $sentinel $logtext] < 0} {
+        return "run ended before its last command"
+    }
+    return ""
+}
+
+proc tame::ngspice::start {deck} {
+    variable running
+    set log [log_of $deck]
+    # Run in the deck's folder: the models drop side files (bsim4v5.out) in the
+    # working directory, and they belong in build/, not in the repository.
+    set deck [file normalize $deck]
+    set cmd [list ngspice -b $deck 2>@1]
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {open |$cmd r} chan]
+    cd $here
+    if {$failed} { tame::fail "cannot start ngspice on $deck: $chan" }
+    chan configure $chan -blocking 0 -translation auto
+    set out [open $log w]
+    chan event $chan readable [list [namespace current]::drain $chan $out $deck]
+    incr running
+}
+
+proc tame::ngspice::drain {chan out deck} {
+    variable running
+    variable failures
+    variable done
+    puts -nonewline $out [read $chan]
+    if {![eof $chan]} { return }
+    chan configure $chan -blocking 1
+    set status 0
+    if {[catch {close $chan} err opts]} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    close $out
+    set f [open [log_of $deck]]; set text [read $f]; close $f
+    set why [log_problem $text $status]
+    if {$why ne ""} { lappend failures $deck $why }
+    incr running -1
+    incr done
+}
+
+# Run decks in parallel (one per core) and wait for all. Raises one TAME error
+# naming the first failing deck and its log; returns the list of logs.
+# Progress (done/total) goes to stderr when there is more than one deck.
+proc tame::ngspice::run {decks args} {
+    variable running
+    variable failures
+    variable done
+    set opts [dict merge [dict create -jobs [cores] -label ngspice -quiet 0] $args]
+    set jobs [dict get $opts -jobs]
+    set total [llength $decks]
+    set failures {}
+    set done 0
+    set queue $decks
+    set shown 0
+    while {[llength $queue] || $running > 0} {
+        while {[llength $queue] && $running < $jobs} {
+            start [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait [namespace current]::done
+        if {$total > 1 && ![dict get $opts -quiet] && $done != $shown} {
+            set shown $done
+            puts -nonewline stderr "\r[dict get $opts -label]: $done/$total decks"
+            if {$done == $total} { puts stderr "" }
+            flush stderr
+        }
+    }
+    if {[llength $failures]} {
+        set n [expr {[llength $failures] / 2}]
+        lassign $failures deck why
+        set more [expr {$n > 1 ? " (and [expr {$n - 1}] more failing decks)" : ""}]
+        tame::fail "ngspice failed on $deck: $why; see [log_of $deck]$more"
+    }
+    return [lmap d $decks {log_of $d}]
+}
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames into a dict
+# name -> list of values. The scale column is kept under its own name.
+proc tame::ngspice::read_wrdata {file} {
+    if {![file readable $file]} { tame::fail "missing simulation output $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set lines [split [string trim $text] \n]
+    set names [lindex $lines 0]
+    set i 0
+    foreach n $names { set idx($i) $n; incr i }
+    set data [dict create]
+    foreach n $names { set col($n) {} }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            tame::fail "$file: malformed data row '[string range $line 0 60]'"
+        }
+        set i 0
+        foreach v $line { lappend col($idx($i)) $v; incr i }
+    }
+    foreach n $names { dict set data $n $col($n) }
+    return $data
+}
+
+# Measurements printed by `meas`/`print` as "name = value" lines of a log.
+proc tame::ngspice::read_measures {logfile} {
+    set f [open $logfile]; set text [read $f]; close $f
+    set m [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> k v]
+                && [string is double -strict $v]} {
+            dict set m [string tolower $k] $v
+        }
+    }
+    return $m
+}

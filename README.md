@@ -1,0 +1,77 @@
+# tame-spread
+
+An on-chip PVT compensator for near-threshold SKY130 logic, and the Tcl tool that sizes its amplifiers.
+
+Digital blocks that run at 0.9 V on SKY130 have gate delays that spread badly with process and temperature. The compensator works like this. A threshold-tracking reference and a non-inverting amplifier (R1/R2 = (α/m − 1)·κT/VTH0) set a current Iref that holds across process and temperature. Replicas of the standard cells' nfet and hvt pfet then drive the digital supply and the pfet n-well bias so that the on-currents track Iref. This follows Tsugita et al.; the brief and the paper are in `docs/refs/`, copied there by `make refs`.
+
+`tame` is the tool beside the compensator. It builds its own gm/ID tables with ngspice and fits the device constants that set R1/R2. It then sizes every amplifier in the loop from a spec file, writes their benches, tiles their layout in Magic from hand-drawn leaf cells, and signs them off.
+
+## Two commands on a fresh machine
+
+```
+make          # the main job: tables, fits, (sizing, benches and reports as they land)
+make test     # the tests; CI runs this through .ci/run
+```
+
+Both commands install what is missing. When `package require struct::list` fails they install tcllib from Debian with apt-get, and they check that ngspice, magic, netgen, klayout and `$PDK_ROOT/sky130A` are present. `PDK_ROOT` defaults to `/opt/pdk`. Every package the brief names is served here, so nothing is substituted.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `tame/` | the Tcl package (`package require tame`), one file per concern: `units` (SPICE numbers), `pdk` (corners, temperatures, model library, devices: their one definition), `ngspice` (the one runner: parallel job pool, logs, errors), `gmid` (sweeps, tables, lookup), `fits` (α, κ, VTH0, m, R1/R2) |
+| `bin/tame` | the command line: `tables`, `lookup`, `fits`, `info`; `tame CMD --help` |
+| `cells/` | hand-drawn leaf cells (Magic Tcl): unit MOS fingers with dummies, the MiM tile, the poly resistor segment, guard rings |
+| `docs/` | `device-fits.md` (generated), `refs/` (copied), hand analysis |
+| `tests/` | tcltest files (`tests/all.tcl`); `tests/cases/gmid/` holds the gm/ID tables that `make tables` writes |
+| `build/` | everything generated: decks, logs, sweep data, GDS, extraction (ignored by git) |
+
+## gm/ID tables
+
+`make tables` sweeps four devices: sky130_fd_pr__nfet_01v8, pfet_01v8 and nfet_01v8_lvt (the brief's three), plus pfet_01v8_hvt. The hvt pfet is included because it is the standard cells' pfet, and the well-bias replica must match it. The sweep covers:
+
+- L = 0.15, 0.5, 1, 2 and 4 µm, at a unit finger width W = 2 µm;
+- all 5 corners at −20, 27 and 80 °C;
+- VGS 0 to 1.8 V in 20 mV steps;
+- 16 VDS values from 0.05 to 1.8 V, dense below 0.6 V where gds changes by decades;
+- VSB of −0.2, 0, 0.4 and 0.8 V.
+
+Each point saves id, gm, gds, gmb, cgg, cgs, cgd, vth and vdsat, stored as magnitudes, so the pfet tables read like the nfet ones.
+
+There is one deck per corner and temperature. The models load once per deck, and that deck loops over every device, length, VSB and VDS. The 15 decks run in parallel, with one make job per table. Each table is rebuilt only when the sweep code (`tame/gmid.tcl`, `pdk.tcl`, `ngspice.tcl`) changes. A table is written whole or not at all: it is written to a temporary file and renamed, and an end marker records its row count.
+
+The tables are built, not committed. They total about 270 MB, far above what a repository should carry, and they take under a minute on 8 cores (about 2.5 minutes on 2). CI builds them on every clean clone, which also proves that the characteriser works.
+
+Lookup works in the gm/ID manner. `tame lookup nfet_01v8 tt 27 0.5 -gmid 15 -vds 0.75 -vsb 0.1` returns VGS, ID/W, gm/gds, fT, vdsat, Vth and cgg/W, and the same is available from Tcl as `tame::gmid::lookup`. Interpolation works as follows:
+
+- VGS: log-linear for the exponential quantities;
+- VDS and VSB: cubic;
+- L: linear in ln L.
+
+The tests compare lookups at off-grid points with a direct ngspice `.op` and require ID/W and gm/gds to agree within 2 %. Measured errors are at most 0.5 %.
+
+The kit's pfet models carry the STI-edge parasitic device. Its hump lifts gm/ID once in moderate inversion, by up to 9 % at L = 0.15 µm. The physics check allows for that hump and no more. When a gm/ID value appears twice on such a curve, the lookup takes the lower VGS.
+
+## Device fits
+
+`make fits` writes `docs/device-fits.md` from the tables. For each device and corner it gives:
+
+- α (alpha-power law, strong inversion, L = 0.15 µm);
+- κ and VTH0 (from the linear fit Vth(T) = VTH0 − κT);
+- m = 1.5 as the documents give it, with the m the data suggests beside it;
+- the fit residuals;
+- R1/R2 at 300 K.
+
+It also tabulates R1/R2 against the length of the reference transistor. At L = 0.15 µm the nfets give α ≈ 1.1, so with m = 1.5 the formula gives a *negative* ratio, about −0.047, which a non-inverting amplifier cannot realise. The report says so with its numbers. `docs/hand-analysis.md` takes this up.
+
+## Benchmark (this machine)
+
+`bash tests/bench-tables.sh` rebuilds the tables from clean and compares the wall time with the sum of ngspice's own times from the deck logs (`rusage`).
+
+| date | machine | wall | ngspice elapsed sum | floor on these cores |
+|---|---|---|---|---|
+| 2026-12-16 | 8 cores | 41.2 s | 288.2 s (analysis 212.8 s) | 36.0 s |
+
+## CI
+
+`.ci/run` runs `make test` on a clean clone with `../shared` beside it. Its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, or a test file that dies, counts as a failure.
