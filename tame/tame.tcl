@@ -34,7 +34,13 @@ proc tame::write_atomic {file text} {
     file rename -force $tmp $file
 }
 
-foreach concern {units pdk ngspice gmid fits} {
-    source [file join [file dirname [info script]] $concern.tcl]
-}
-unset concern
+# The foundation first, in dependency order; then every other concern file
+# (sizers, benches, checks, tiler ...), which only define procs at load time.
+apply {{dir} {
+    set core {units pdk ngspice gmid fits spec}
+    foreach concern $core { source [file join $dir $concern.tcl] }
+    foreach f [lsort [glob -directory $dir *.tcl]] {
+        set name [file rootname [file tail $f]]
+        if {$name ni [list {*}$core tame pkgIndex]} { source $f }
+    }
+}} [file dirname [info script]]

@@ -1,0 +1,48 @@
+# Interfaces between the concerns
+
+This is the contract between the sizer, bench writer, tiler and sign-off. Change it only with a note saying why.
+
+## Spec file (`specs/NAME.spec`, read by `tame::spec::read`)
+
+A spec file holds one `key value` per line. `#` starts a comment, and the reasoning behind each figure belongs in those comments. Values take SPICE suffixes. The keys and their meanings are defined once, in `tame/spec.tcl`, in `tame::spec::keys`. `tame::spec::read` returns a dict of values in SI units. Errors take the form `file:line: key 'k': message`, on one line.
+
+## Block folder (`blocks/NAME/`)
+
+| file | written by | what |
+|---|---|---|
+| `NAME.spice` | sizer | `.subckt NAME vdd vss inp inn out ibias`, containing only `sky130_fd_pr__*` devices. It is the schematic that both simulation and LVS use, and it carries the layout's dummy devices. |
+| `NAME.plan` | sizer | a Tcl dict, the sizing result the tiler reads (see below) |
+| `sizing.md` | sizer | the sizing report: roles, W/L/fingers, gm/ID, ID, predicted figures |
+| `NAME.mag` / `layout.tcl` | tiler | the layout script (the .mag of a block is generated under build/) |
+| `NAME.lef`, `NAME.sym`, `NAME.va`, `datasheet.md` | views / check | generated views |
+
+Pins:
+- `vdd` and `vss` are the supply.
+- `inp` and `inn` are the non-inverting and inverting inputs.
+- `out` is the output.
+- `ibias` is the bias input. A current `ibias` (from the spec) flows into this pin from a source tied to `vdd`. The block mirrors it through its own diode-connected `nfet_01v8`. In the compensator, Iref's mirror drives this pin.
+
+Device lines use the forms `XNAME d g s b sky130_fd_pr__nfet_01v8 W=<w per finger> L=<l> nf=1 m=<fingers>` and `XC a b sky130_fd_pr__cap_mim_m3_1 W=<side> L=<side> m=<tiles>`. `XR r0 r1 body sky130_fd_pr__res_high_po_1p41 L=<seg> m=1` stands for one resistor segment per line, written in series through named internal nodes. Dummy transistors are written as `XDUMn x b x b model W= L=` (gate on bulk, both diffusions on the net of their neighbour) and are named in the plan.
+
+## Plan (`blocks/NAME/NAME.plan`: a Tcl dict)
+
+```
+block NAME topology miller|folded_cascode
+devices {
+  M1 {model nfet_01v8 role input_pair nets {d n1 g inp s tail b vss} wf 2.0 l 0.5 nf 8 group pair1}
+  ...
+}
+groups {
+  pair1 {style common_centroid members {M1 M2} dummies 2}
+  mirror1 {style interdigitated members {M3 M4} dummies 2}
+  bias1 {style array members {M5 M7 M8} dummies 2}
+}
+caps {
+  CC {model cap_mim_m3_1 side 10 count 6 nets {a n2 b out}}
+}
+resistors {
+  RZ {model res_high_po_1p41 w 1.41 lseg 5 nseg 4 nets {a n2 b nz} dummies 2}
+}
+```
+
+The finger counts `nf` are even inside a `common_centroid` group. The tiler derives placement from this plan alone, so a new spec re-tiles the block without hand edits.
