@@ -1,0 +1,52 @@
+# Shared by the analysis scripts: load tame from this checkout, a build folder
+# per script, and printing helpers. Each script prints the numbers that
+# docs/hand-analysis.md cites, and writes them to build/analysis/NAME.out too.
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::root tame]
+package require tame
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+
+proc analysis_dir {name} {
+    set d [tame::path build analysis $name]
+    file mkdir $d
+    return $d
+}
+
+# Print a line and keep it for the .out file.
+set ::out_lines {}
+proc say {args} {
+    set line [join $args " "]
+    puts $line
+    lappend ::out_lines $line
+}
+
+proc save_out {name} {
+    tame::write_atomic [tame::path build analysis $name.out] "[join $::out_lines \n]\n"
+}
+
+# Run a script body, turning TAME errors into one line and exit 1.
+proc main {name body} {
+    set t0 [clock milliseconds]
+    if {[catch {uplevel #0 $body} err opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "TAME"} {
+            puts stderr "analysis/$name.tcl: $err"
+            exit 1
+        }
+        return -options $opts $err
+    }
+    say [format "(analysis/%s.tcl: %.1f s wall)" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    save_out $name
+}
+
+# Linear interpolation: x where ys (monotone along xs) crosses y; "" when out of range.
+proc cross {xs ys y} {
+    set n [llength $xs]
+    for {set i 1} {$i < $n} {incr i} {
+        set y0 [lindex $ys [expr {$i - 1}]]; set y1 [lindex $ys $i]
+        if {($y0 - $y) * ($y1 - $y) <= 0 && $y0 != $y1} {
+            set x0 [lindex $xs [expr {$i - 1}]]; set x1 [lindex $xs $i]
+            return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    return ""
+}

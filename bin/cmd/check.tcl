@@ -1,0 +1,77 @@
+# tame check, tame bench, tame mc: the specification check and its benches
+# (tame/check.tcl, tame/bench.tcl, tame/mc.tcl).
+
+cli::command check "tame check ?-long? ?-blocks {NAME ...}? ?-dies N? ?-seed S? ?-table FILE? ?-blockroot DIR? ?-specroot DIR? ?-report DIR?" \
+"Run the benches of every amplifier block that has blocks/NAME/NAME.spice and
+specs/NAME.spec and hold each figure against the specification table
+(specs/table.tcl) and the spec file: per row and corner the measured figure,
+the limit in force, the brief's figure, the margin, PASS or FAIL.
+Short form (default, CI): tt 27, ss -20, ff 80 and a 10-die fixed-seed Monte
+Carlo at tt 27. Long form (-long): all 15 corner-temperatures and 100 dies; it
+writes a report per block to docs/signoff/NAME.md (-report DIR to change).
+Rows of blocks that do not exist yet are NOT RUN: printed, and counted as
+failures in the long form only. Exits 1 on any FAIL." {
+    set long 0
+    if {[set i [lsearch -exact $argv -long]] >= 0} { set long 1; set argv [lreplace $argv $i $i] }
+    set o [cli::options check $argv [dict create -blocks {} -dies {} -seed 1 -table {} \
+        -blockroot [tame::path blocks] -specroot [tame::path specs] -report [tame::path docs signoff] -points {}]]
+    foreach k {-dies -seed} {
+        set v [dict get $o $k]
+        if {$v ne "" && ![string is integer -strict $v]} { tame::fail "check: $k '$v' is not an integer" }
+    }
+    set pts {}
+    foreach p [dict get $o -points] {
+        set p [split $p /]
+        if {[llength $p] != 2} { tame::fail "check: -points takes corner/temp words, e.g. {tt/27 ss/-20}" }
+        lassign $p c t
+        tame::pdk::check_corner $c; tame::pdk::check_temp $t
+        lappend pts [list $c $t]
+    }
+    set res [tame::check::run -long $long -blocks [dict get $o -blocks] -dies [dict get $o -dies] \
+        -seed [dict get $o -seed] -table [dict get $o -table] -blockroot [dict get $o -blockroot] \
+        -specroot [dict get $o -specroot] -report [expr {$long ? [dict get $o -report] : ""}] -points $pts]
+    puts -nonewline [dict get $res text]
+    if {$long} { puts "reports: [dict get $o -report]/NAME.md" }
+    if {[dict get $res fail]} { exit 1 }
+}
+
+cli::command bench "tame bench BLOCKDIR ?-spec FILE? ?-corner C? ?-temp T? ?-figures {f ...}?" \
+"Write and run the amplifier benches of one block (blocks/NAME) at one corner
+and temperature and print every figure. The decks stay under build/bench/NAME/
+for running by hand with ngspice -b." {
+    if {![llength $argv]} { tame::fail "bench: needs a block folder (try: tame bench --help)" }
+    set bd [lindex $argv 0]
+    set name [file tail [file normalize $bd]]
+    set o [cli::options bench [lrange $argv 1 end] [dict create -spec [tame::path specs $name.spec] \
+        -corner tt -temp 27 -figures {}]]
+    set r [tame::bench::measure $bd [dict get $o -spec] [dict get $o -corner] [dict get $o -temp] [dict get $o -figures]]
+    dict for {k v} $r { puts [format "%-14s %s" $k [tame::check::fmtv $v [tame::check::unit_of $k]]] }
+}
+
+cli::command mc "tame mc BLOCKDIR ?-spec FILE? ?-dies N? ?-seed S? ?-corner C? ?-temp T? ?-d2d 0|1? ?-mm 0|1? | tame mc -devices ?-dies N? ?-seed S?" \
+"Die-to-die (process parameters drawn per die from the kit's stated sigmas,
+applied with alterparam) plus mismatch (_mm section) Monte Carlo of one
+block's benches; prints mean, sigma, min and max of each figure.
+-devices: the on-current of each characterised device (W=1 L=0.15, |VGS| =
+|VDS| = 0.9 V) over the D2D dies against the five corners: the check that a
+3-sigma die lands near a corner (docs/mc-d2d.md)." {
+    if {[lindex $argv 0] eq "-devices"} {
+        set o [cli::options mc [lrange $argv 1 end] [dict create -dies 200 -seed 1 -temp 27]]
+        puts -nonewline [tame::mc::device_table [tame::mc::device_spread [dict get $o -dies] [dict get $o -seed] [dict get $o -temp]]]
+        return
+    }
+    if {![llength $argv]} { tame::fail "mc: needs a block folder (try: tame mc --help)" }
+    set bd [lindex $argv 0]
+    set name [file tail [file normalize $bd]]
+    set o [cli::options mc [lrange $argv 1 end] [dict create -spec [tame::path specs $name.spec] \
+        -dies 20 -seed 1 -corner tt -temp 27 -d2d 1 -mm 1 -figures {}]]
+    set r [tame::mc::run $bd [dict get $o -spec] [dict get $o -dies] [dict get $o -seed] \
+        -corner [dict get $o -corner] -temp [dict get $o -temp] -d2d [dict get $o -d2d] \
+        -mm [dict get $o -mm] -figures [dict get $o -figures]]
+    puts [format "%-14s %12s %12s %12s %12s" figure mean sigma min max]
+    foreach k [dict keys [lindex $r 0]] {
+        set s [tame::mc::summary $r $k]
+        set u [tame::check::unit_of $k]
+        puts [format "%-14s %12s %12s %12s %12s" $k {*}[lmap x {mean sigma min max} {tame::check::fmtv [dict get $s $x] $u}]]
+    }
+}

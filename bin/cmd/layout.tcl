@@ -1,0 +1,93 @@
+# bin/cmd/layout.tcl -- tame layout / signoff / views (tame/tiler.tcl,
+# tame/signoff.tcl, tame/views.tcl).  Sourced by bin/tame.
+
+# The spec of a block: specs/NAME.spec, or NAME.spec beside a plan file.
+proc cli::layout_spec {what name given} {
+    if {$given ne ""} {
+        if {![file readable $given]} { tame::fail "$given: spec not found" }
+        return $given
+    }
+    if {[string match *.plan $what]} {
+        set f [file join [file dirname $what] $name.spec]
+    } else {
+        set f [tame::path specs $name.spec]
+    }
+    if {![file readable $f]} { tame::fail "$f: spec of $name not found (give -spec FILE)" }
+    return $f
+}
+
+proc cli::layout_points {which} {
+    switch -- $which {
+        ci  { return [tame::signoff::ci_points] }
+        all { return [tame::bench::all_points] }
+        default { tame::fail "-points must be ci or all, not '$which'" }
+    }
+}
+
+cli::command layout "tame layout NAME|PLAN ?-dir DIR?" \
+"Tile blocks/NAME/NAME.plan (or a plan file) with the leaf geometry of cells/lib.tcl:
+writes the Magic script build/layout/NAME/NAME.tcl, runs it to NAME.mag there,
+and prints the rows, the unit order of each matched group and the area against
+the compensator's 0.05 mm^2 budget." {
+    if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "layout: needs NAME or a .plan file (try: tame layout --help)" }
+    set plan [tame::signoff::plan_of [lindex $argv 0]]
+    set o [cli::options layout [lrange $argv 1 end] [dict create -dir ""]]
+    set t [tame::signoff::draw $plan [dict get $o -dir]]
+    set i [dict get $t info]
+    puts "tame layout: [dict get $t mag]"
+    foreach r [dict get $i rows] {
+        puts "  row [dict get $r id] ([dict get $r kind])[expr {[llength [dict get $r order]] ? " units [dict get $r order]" : ""}]"
+    }
+    puts [format "  area %.0f um^2 (%.2f x %.2f um) = %.1f %% of the compensator's 0.05 mm^2" \
+              [dict get $i area_um2] [dict get $i width] [dict get $i height] \
+              [expr {100.0 * [dict get $i area_um2] / [tame::signoff::budget_um2]}]]
+}
+
+cli::command signoff "tame signoff NAME|PLAN ?-spec FILE? ?-schematic FILE? ?-dir DIR? ?-points ci|all? ?-resim 0|1? ?-jobs N?" \
+"Tile and sign off a block: Magic extraction, Netgen LVS against the schematic
+(blocks/NAME/NAME.spice) with the kit's setup, Magic drc(full), KLayout sky130A_mr
+with feol, beol, offgrid and floating_met, C and R+C extraction, and the bench
+writer's decks on the schematic and both extracted netlists at the CI points
+(-points all: every corner and temperature). Reports under build/layout/NAME/
+(signoff.txt, resim.txt). Exits 1 when anything fails." {
+    if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "signoff: needs NAME or a .plan file (try: tame signoff --help)" }
+    set what [lindex $argv 0]
+    set plan [tame::signoff::plan_of $what]
+    set o [cli::options signoff [lrange $argv 1 end] \
+               [dict create -spec "" -schematic "" -dir "" -points ci -resim 1 -jobs [tame::ngspice::cores]]]
+    set name [dict get [tame::tiler::read_plan $plan] block]
+    set sch [dict get $o -schematic]
+    if {$sch eq "" && ![string match *.plan $what]} { set sch [tame::path blocks $name $name.spice] }
+    set res [tame::signoff::run $plan -schematic $sch -dir [dict get $o -dir] -jobs [dict get $o -jobs]]
+    puts -nonewline [tame::signoff::summary $res]
+    set ok [dict get $res pass]
+    if {[dict get $o -resim]} {
+        set spec [cli::layout_spec $what $name [dict get $o -spec]]
+        set rs [tame::signoff::resim $res $spec -points [cli::layout_points [dict get $o -points]]]
+        puts -nonewline [tame::signoff::resim_table $name $rs]
+        set ok [expr {$ok && [dict get $rs pass]}]
+    }
+    if {!$ok} { tame::fail "sign-off of $name FAILED (reports in [dict get $res dir])" }
+    puts "tame signoff: $name PASS"
+}
+
+cli::command views "tame views NAME|PLAN ?-spec FILE? ?-out DIR? ?-dir DIR? ?-mc N? ?-seed S?" \
+"Make the views of a signed-off block in blocks/NAME/ (or -out DIR): NAME.lef
+(Magic, pins with directions), NAME.sym (xschem, checked by netlisting it with
+the kit's xschemrc), NAME.va (Verilog-A, compiled by OpenVAF and measured with
+the same bench as the netlist: gain and GBW within 10 %), datasheet.md with PNG
+plots (loop-gain Bode, step response, Monte Carlo histograms of -mc N dies)." {
+    if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "views: needs NAME or a .plan file (try: tame views --help)" }
+    set what [lindex $argv 0]
+    set plan [tame::signoff::plan_of $what]
+    set o [cli::options views [lrange $argv 1 end] [dict create -spec "" -out "" -dir "" -mc 10 -seed 1]]
+    set name [dict get [tame::tiler::read_plan $plan] block]
+    set spec [cli::layout_spec $what $name [dict get $o -spec]]
+    set d [tame::views::make $plan $spec -out [dict get $o -out] -dir [dict get $o -dir] \
+               -mc [dict get $o -mc] -seed [dict get $o -seed] -jobs [tame::ngspice::cores]]
+    puts "tame views: [dict get $d out]: $name.lef $name.sym $name.va datasheet.md and plots"
+    set tr [dict get $d va track]
+    puts [format "  Verilog-A against the netlist: gain %.1f %%, GBW %.1f %% (limit 10 %%)" \
+              [expr {100*[dict get $tr gain]}] [expr {100*[dict get $tr gbw]}]]
+    if {![dict get $d pass]} { tame::fail "views of $name FAILED (see [dict get $d out]/datasheet.md)" }
+}

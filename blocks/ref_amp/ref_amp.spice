@@ -1,0 +1,28 @@
+* ref_amp: Miller two-stage op-amp, nmos input, sized by `tame size` from ref_amp.spec
+* Generated: do not edit; the sizing report is sizing.md beside this file.
+* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
+* 5uA from a source tied to vdd.
+.subckt ref_amp vdd vss inp inn out ibias
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=32
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=6
+XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_5 rz_4 nz vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+.ends ref_amp

@@ -1,0 +1,76 @@
+* supply_amp: folded-cascode OTA, nmos input, sized by `tame size` from supply_amp.spec
+* Generated: do not edit; the sizing report is sizing.md beside this file.
+* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
+* 5uA from a source tied to vdd.
+.subckt supply_amp vdd vss inp inn out ibias
+XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=22
+XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=22
+XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=5
+XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=5
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=3
+XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=3
+XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=6
+XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XRP_1 vbp rp_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_4 rp_3 rp_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_5 rp_4 rp_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_6 rp_5 rp_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_7 rp_6 rp_7 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_8 rp_7 rp_8 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_9 rp_8 rp_9 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_10 rp_9 rp_10 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_11 rp_10 rp_11 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_12 rp_11 rp_12 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_13 rp_12 rp_13 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_14 rp_13 rp_14 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_15 rp_14 rp_15 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_16 rp_15 rp_16 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_17 rp_16 rp_17 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_18 rp_17 vbpc vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRPD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRPD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_1 vbnc rn_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_4 rn_3 rn_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_5 rn_4 rn_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_6 rn_5 rn_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_7 rn_6 rn_7 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_8 rn_7 rn_8 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_9 rn_8 rn_9 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_10 rn_9 rn_10 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_11 rn_10 rn_11 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_12 rn_11 rn_12 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_13 rn_12 rn_13 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_14 rn_13 rn_14 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_15 rn_14 rn_15 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_16 rn_15 rn_16 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_17 rn_16 rn_17 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_18 rn_17 vbn vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRND1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRND2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM5 f1 vdd f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM6 f2 vdd f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM7 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM8 x2 vss x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM9 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM10 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM11 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM12 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM13 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM14 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+.ends supply_amp

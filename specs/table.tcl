@@ -1,0 +1,47 @@
+# The specification table: every row of the brief's provisional table
+# (docs/refs/brief.md, "Provisional table"), the brief's figure beside the
+# limit in force. Read by tame::check::table (tame/check.tcl), never sourced:
+# each row is one line, a Tcl list of exactly these fields:
+#
+#   id      unique row name
+#   block   the block the row is held on: a block name (blocks/NAME/,
+#           specs/NAME.spec), "amps" (every amplifier block), or
+#           "compensator" (the whole compensator: its benches are the
+#           chain-delay, start-up and layout benches)
+#   figure  the measured figure (tame/bench.tcl names for the amplifiers)
+#   sense   min (measured >= limit) or max (measured <= limit)
+#   limit   the limit in force, SI units (SPICE suffixes allowed)
+#   unit    unit shown in reports
+#   brief   the brief's figure, as the brief writes it
+#   status  provisional | confirmed | revised (a limit is revised at most
+#           once, at the first milestone, from written hand analysis)
+#   reason  for a revised limit: why, and the section of
+#           docs/hand-analysis.md it comes from; otherwise {}
+#   cond    (optional) bench conditions the brief attaches to the row, as
+#           spec key -> value: the block's spec must carry at least that
+#           load (cload) and at most that tolerance (settle_tol), or the
+#           row FAILs as not measured under the brief's conditions
+#
+# No row has been revised yet: every limit below is the brief's own figure.
+# The compensator rows stay provisional until the hand analysis of the
+# compensator; the n-well forward-bias limit is the brief's "limit you set at
+# the first milestone" and stays open (NOT RUN) until that analysis sets it.
+#
+# Rows held on amplifier blocks whose names the sizer has not used yet
+# (well_buf, supply_amp) are NOT RUN until blocks/NAME/NAME.spice and
+# specs/NAME.spec exist.
+
+# id             block        figure          sense limit  unit   brief                          status      reason
+comp_current     compensator  iq              max   300u   A      {<=300 uA from 1.8 V}          provisional {}
+comp_area        compensator  area            max   0.05   mm2    {<=0.05 mm^2}                  provisional {}
+comp_vdd_lo      compensator  vdd_dig_min     min   0.8    V      {regulated supply 0.8-1.2 V}   provisional {}
+comp_vdd_hi      compensator  vdd_dig_max     max   1.2    V      {regulated supply 0.8-1.2 V}   provisional {}
+amp_gain         amps         gain_db         min   60     dB     {>=60 dB DC gain}              provisional {}
+amp_pm           amps         pm              min   60     deg    {>=60 deg phase margin}        provisional {}
+ref_gbw          ref_amp      gbw             min   10meg  Hz     {GBW >=10 MHz into 2 pF}       provisional {} {cload 2p}
+supply_gbw       supply_amp   gbw             min   20meg  Hz     {GBW >=20 MHz}                 provisional {}
+well_settle      well_buf     settle_time     max   200n   s      {settles to 1% within 200 ns into 20 pF of n-well} provisional {} {cload 20p settle_tol 0.01}
+chain_sigma      compensator  sigma_ratio     max   0.3333 {}     {sigma/mu <= 1/3 of uncompensated (fixed-seed D2D + mismatch MC)} provisional {}
+chain_tc         compensator  tc_pct_per_c    max   0.1    %/C    {TC <=0.1 %/C from -20 to 80 C} provisional {}
+chain_line       compensator  line_pct_per_v  max   2      %/V    {line sensitivity <=2 %/V over 1.62-1.98 V} provisional {}
+well_fwd_bias    compensator  nwell_fwd_bias  max   {}     V      {n-well never forward-biased by more than a limit set at the first milestone} provisional {limit not set yet: the first milestone's hand analysis sets it}

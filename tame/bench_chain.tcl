@@ -1,0 +1,600 @@
+# Chain-delay and start-up benches of the compensator, and the analysis decks
+# of docs/hand-analysis.md.
+#
+# The load is a 100-stage chain of sky130_fd_sc_hd__inv_1 (fanout 1), with its
+# supply VPWR and its n-well VPB driven separately. Delay is measured per stage
+# between stages 10 and 90 on the same edge (so rise and fall alternate and
+# average), threshold VPWR/2. Decks are plain ngspice files a designer can run
+# with `ngspice -b`; models load once and temperatures, supply and dies loop
+# inside .control.
+#
+# How the chain is supplied (-mode):
+#   fixed    VPWR and VPB from ideal sources (the uncompensated reference)
+#   ideal    an ideal-element model of the compensator (ANALYSIS ONLY: it is
+#            built from ideal sources, VCVS and B-sources, which no block
+#            netlist may contain; see tame::chain::ideal_lines)
+#   netlist  a transistor-level compensator subcircuit with the pins
+#            `vbat vss vdd vnw` (battery in, ground, digital supply out, n-well
+#            bias out), from an ideal VBAT source (the bench's stimulus)
+namespace eval tame::chain {
+    variable cell     sky130_fd_sc_hd__inv_1
+    variable stages   100
+    variable from     10
+    variable to       90
+    # The edge is stopped once it has passed this stage: a stopped transient
+    # costs only the edge's own time points.
+    variable stop_at  92
+    # Max time step: tran 100p agrees with 10p to 0.02 % (notes), 1n is 13 % off.
+    variable tstep    100p
+    # The cells' own devices: the replicas copy them.
+    variable rep_n    {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15}
+    variable rep_p    {model sky130_fd_pr__pfet_01v8_hvt w 1 l 0.15}
+    # Pins of a compensator netlist, in order.
+    variable comp_pins {vbat vss vdd vnw}
+}
+
+# Results go to a file beside the deck (DECK.res), not to the log: ngspice's
+# stderr warnings (model checks at each temperature) interleave with buffered
+# stdout in the log and can cut a printed line in two.
+proc tame::chain::res_of {deck} { return [file rootname [file normalize $deck]].res }
+
+# The first .control lines of every deck here: start an empty results file.
+proc tame::chain::control_head {deck} {
+    return ".control\nset noaskquit\necho * tame results > [res_of $deck]\n"
+}
+
+# Results of a finished deck: name = value lines of DECK.res.
+proc tame::chain::read_res {deck} {
+    set f [res_of $deck]
+    if {![file readable $f]} { tame::fail "no results file $f (did the deck run?)" }
+    return [tame::ngspice::read_measures $f]
+}
+
+proc tame::chain::stdcells {} {
+    set f [file join [tame::pdk::root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $f]} { tame::fail "standard-cell netlist not found: $f" }
+    return $f
+}
+
+# The chain as a subcircuit: in, out, supply, n-well, ground (VNB = ground).
+proc tame::chain::subckt {} {
+    variable cell
+    variable stages
+    set t ".subckt tame_chain in vpwr vpb vgnd\n"
+    for {set i 1} {$i <= $stages} {incr i} {
+        set a [expr {$i == 1 ? "in" : "n[expr {$i - 1}]"}]
+        append t "x$i $a vgnd vgnd vpb vpwr n$i $cell\n"
+    }
+    append t ".ends tame_chain\n"
+    return $t
+}
+
+# Option handling shared by the deck writers: -key value against defaults,
+# unknown keys are a user error naming the writer.
+proc tame::chain::opts {who defaults argv} {
+    if {[llength $argv] % 2} { tame::fail "$who: option '[lindex $argv end]' needs a value" }
+    set o $defaults
+    foreach {k v} $argv {
+        if {![dict exists $defaults $k]} {
+            tame::fail "$who: unknown option '$k' (known: [join [dict keys $defaults] { }])"
+        }
+        dict set o $k $v
+    }
+    # Plain names for `dict with`.
+    set plain [dict create]
+    dict for {k v} $o { dict set plain [string range $k 1 end] $v }
+    return $plain
+}
+
+# Dies come from tame::mc (tame/mc.tcl: D2D draws from the kit's process
+# statistics, mismatch from the _mm section redrawn by reset): the chain MC and
+# the amplifier MC draw the same dies from the same seed.
+proc tame::chain::die_lines {die seed} { return [tame::mc::control_lines $die $seed] }
+
+# Model section: the corner, with mismatch (_mm) when asked.
+proc tame::chain::lib_line {corner mm} {
+    set l [tame::pdk::lib_line $corner]
+    return [expr {$mm ? "${l}_mm" : $l}]
+}
+
+# --------------------------------------------------------------- chain deck
+# Write a chain-delay deck. Options:
+#   -corner tt     -mm 0 (mismatch on)    -temps {27}
+#   -mode fixed|ideal|netlist
+#   -vdd 0.9 -vpb {} (fixed mode; VPB defaults to VDD)
+#   -ideal {}      dict for tame::chain::ideal_lines (ideal mode)
+#   -comp {}       dict {file F subckt S} (netlist mode)
+#   -vbat {1.8}    battery voltages looped (ideal/netlist modes)
+#   -dies {}       list of die dicts (D2D); empty = the corner itself
+#   -seed 1        mismatch seed of the first die
+#   -tedge auto    time of the input edge (netlist mode: after start-up)
+#   -tstop 4u      upper bound after the edge (the run stops once stage 92 switches)
+# Every result is printed as NAME_t<i>_d<j>_b<k> = value, for the temperature,
+# die and battery indices: dly (s per stage), vdd, vpb, idd (chain supply current
+# before the edge, A), and for ideal mode iref.
+proc tame::chain::deck {file args} {
+    variable from
+    variable to
+    variable stop_at
+    variable tstep
+    set o [opts tame::chain::deck {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
+        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {}} $args]
+    dict with o {}
+    tame::pdk::check_corner $corner
+    set res [res_of $file]
+    foreach t $temps {
+        if {![string is double -strict $t] || $t < -55 || $t > 150} {
+            tame::fail "tame::chain::deck: temperature '$t' is not a number in -55..150 degC"
+        }
+    }
+    if {$tedge eq "auto"} { set tedge [expr {$mode eq "netlist" ? "20u" : "0.5n"}] }
+    set tedge_s [tame::units::parse $tedge]
+    set tstop_s [expr {$tedge_s + [tame::units::parse $tstop]}]
+    set d "* tame chain-delay bench: $mode, corner $corner[expr {$mm ? " (mismatch)" : ""}]"
+    if {$title ne ""} { append d ", $title" }
+    append d "\n[lib_line $corner $mm]\n"
+    if {[llength $dies]} { append d [tame::mc::param_lines] }
+    append d ".include [stdcells]\n[subckt]"
+    switch -- $mode {
+        fixed {
+            if {$vpb eq ""} { set vpb $vdd }
+            append d "vpwr vpwr 0 $vdd\nvpb vpb 0 $vpb\n"
+        }
+        ideal {
+            append d "* ---- ideal compensator model: analysis only, not a block netlist\n"
+            append d "vbat vbat 0 [lindex $vbat 0]\n"
+            append d [ideal_lines $ideal]
+        }
+        netlist {
+            if {![dict exists $comp file] || ![dict exists $comp subckt]} {
+                tame::fail "tame::chain::deck: -comp needs {file F subckt S}"
+            }
+            set cf [file normalize [dict get $comp file]]
+            if {![file readable $cf]} { tame::fail "tame::chain::deck: compensator netlist $cf not found" }
+            append d ".include $cf\n"
+            append d "vbat vbat 0 [lindex $vbat 0]\n"
+            append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+        }
+        default { tame::fail "tame::chain::deck: -mode '$mode' is not fixed, ideal or netlist" }
+    }
+    # The chain draws its supply through a 0 V meter, so its current is known.
+    append d "vmeas vpwr vpwrc 0\n"
+    # The input edge is VPWR high, so the first stage sees a clean swing.
+    append d "vpul pul 0 pulse(0 1 $tedge 50p 50p 1 2)\n"
+    append d "bin in 0 v = v(pul) * v(vpwr)\n"
+    append d "xchain in vpwrc vpb 0 tame_chain\n"
+    append d [control_head $file]
+    set stop_node "v(xchain.n$stop_at)"
+    set ndies [expr {max(1, [llength $dies])}]
+    set vbats [expr {$mode eq "fixed" ? [list {}] : $vbat}]
+    for {set j 0} {$j < $ndies} {incr j} {
+        if {[llength $dies]} {
+            append d "* die $j\n[die_lines [lindex $dies $j] [expr {$seed + $j}]]"
+        }
+        if {$mode eq "ideal"} { append d [ideal_die_control $ideal $j $res] }
+        set ti 0
+        foreach t $temps {
+            append d "option temp=$t\n"
+            set bi 0
+            foreach vb $vbats {
+                set tag t${ti}_d${j}_b${bi}
+                if {$vb ne ""} { append d "alter vbat dc=$vb\n" }
+                # Stop once the edge has passed stage 92 (VPWR >= 0.8 V everywhere
+                # the bench is meant for; a stuck chain runs to tstop and fails).
+                append d "stop when $stop_node > 0.4\n"
+                append d "tran $tstep [tame::units::format $tstop_s] 0 $tstep\n"
+                append d "meas tran vh find v(vpwr) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
+                append d "meas tran vb find v(vpb) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
+                append d "meas tran ich find i(vmeas) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
+                append d "let vth = vh / 2\n"
+                append d "meas tran ta when v(xchain.n$from)=\$&vth rise=1 td=$tedge\n"
+                append d "meas tran tb when v(xchain.n$to)=\$&vth rise=1 td=$tedge\n"
+                append d "let dly_$tag = (tb - ta) / [expr {$to - $from}]\n"
+                append d "let vdd_$tag = vh\nlet vpb_$tag = vb\nlet idd_$tag = ich\n"
+                append d "print dly_$tag vdd_$tag vpb_$tag idd_$tag >> $res\n"
+                if {$mode eq "ideal"} {
+                    append d "meas tran ir find i(vsref) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
+                    append d "let iref_$tag = ir\nprint iref_$tag >> $res\n"
+                }
+                append d "delete all\ndestroy all\n"
+                incr bi
+            }
+            incr ti
+        }
+    }
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $file $d
+    return $file
+}
+
+# Results of a finished chain deck (its .res file): dict name -> dict {t i d j b k} -> value,
+# e.g. [dict get $r dly {0 0 0}].
+proc tame::chain::results {deck} {
+    set m [read_res $deck]
+    set r [dict create]
+    dict for {k v} $m {
+        if {[regexp {^(dly|vdd|vpb|idd|iref)_t(\d+)_d(\d+)_b(\d+)$} $k -> q t d b]} {
+            dict set r $q [list $t $d $b] $v
+        }
+    }
+    if {![dict exists $r dly]} { tame::fail "no chain delay in [res_of $deck]" }
+    return $r
+}
+
+# ---------------------------------------------------------- ideal compensator
+# ANALYSIS ONLY. An ideal-element model of the paper's loop (Fig. 5), to test
+# the architecture before any transistor is sized:
+#   ideal VTH0 monitor (a source at the fitted VTH0 of Mn0's length, shifted by
+#   the die's own threshold shift) -> ideal non-inverting amplifier (gain
+#   1 + r) -> Mn0 (a kit nfet_01v8, W0/L0) -> ideal mirrors -> the replicas
+#   (kit devices at the cells' sizes, nrep_n / nrep_p separate instances in
+#   parallel so that their mismatch averages) -> ideal LDO and well buffer.
+# Keys (defaults in ideal_defaults):
+#   scheme  which replica sets what, and what gives when the well clamps:
+#       paper: VDD = VGS of the nfet replica at Iref; VPB makes the hvt pfet
+#              replica carry kp*Iref at VSG = VSD = VDD (clamped).
+#       max:   as paper, but VDD = max(nfet replica, pfet replica at the
+#              forward-bias limit): the supply rises when the well is clamped.
+#       swap:  VDD = VSG of the diode-connected pfet replica at kp*Iref, its
+#              body on VPB; VPB moves until the nfet replica's VGS at Iref
+#              equals VDD (clamped): same fixed point as paper, but when the
+#              well clamps the pfet (the slower device) keeps its current.
+#       pfet:  VDD = VSG of the pfet replica at kp*Iref with VPB = VDD + vofs0;
+#              no well loop, the nfet is not controlled.
+#       floor: VDD = VSG of the diode-connected pfet replica at kp*Iref, body
+#              on VPB (the pfet, which sets most of the delay, leads); VPB =
+#              VDD + vofs0 while the nfet replica at kn*Iref needs no more than
+#              VDD, else VPB rises (reverse bias) until VDD is what the nfet
+#              replica needs: a one-sided well loop that keeps the nfet's
+#              on-current at or above kn*Iref (and so VDD in range).
+#       vfloor: as floor, but the well loop holds VDD >= vmin (a voltage
+#              floor from the reference) instead of the nfet replica.
+#   ref     mn0: Iref from Mn0 at VREF = (1 + r) VMON;  const: Iref = iref
+#   vth0    VTH0 the ideal monitor puts out (V), with ref mn0
+#   l0 w0   Mn0 size (um);  vds0  Mn0 drain voltage (V)
+#   kmir    mirror gain Iref / I(Mn0) (ref mn0)
+#   kp      pfet target / nfet target
+#   vfb     forward-bias limit VPWR - VPB (V);  vnwmax  highest VPB (V)
+#   vofs0   fixed VPB - VDD of scheme pfet
+#   vmon_track 1: the monitor follows the die's threshold shift (with vtr_nominal)
+proc tame::chain::ideal_defaults {} {
+    return {scheme paper ref mn0 iref 0 r 0 vth0 {} l0 4 w0 10 vds0 1.0 kmir 1 kp 1
+            nrep_n 1 nrep_p 1 vfb 0.4 vnwmax 1.8 vofs0 0 kn 1 vmin 0.8 vmon_track 1}
+}
+
+# nrep separate instances of one replica device between the given nets.
+proc tame::chain::replica_lines {name nets dev n} {
+    set t ""
+    for {set i 1} {$i <= $n} {incr i} {
+        append t "x${name}_$i $nets [dict get $dev model] W=[dict get $dev w] L=[dict get $dev l]\n"
+    }
+    return $t
+}
+
+proc tame::chain::ideal_lines {p} {
+    variable rep_n
+    variable rep_p
+    set p [dict merge [ideal_defaults] $p]
+    dict with p {}
+    if {$scheme ni {paper max swap pfet floor vfloor}} {
+        tame::fail "ideal compensator: scheme '$scheme' is not paper, max, swap, pfet, floor or vfloor"
+    }
+    set t ""
+    if {$ref eq "mn0"} {
+        if {$vth0 eq ""} { tame::fail "ideal compensator: ref mn0 needs vth0" }
+        # The monitor: VTH0 plus the die's shift (set in .control per die).
+        append t "vmon vmon 0 $vth0\n"
+        append t "eamp vref 0 vmon 0 [expr {1.0 + $r}]\n"
+        append t "vd0 vd0 0 $vds0\nvsref vd0 d0 0\n"
+        append t "xmn0 d0 vref 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l0\n"
+        # A large device at Mn0's length whose threshold the monitor tracks
+        # (its mismatch is negligible at this area).
+        append t "vtr dtr 0 0.1\nxtrk dtr vref 0 0 sky130_fd_pr__nfet_01v8 W=20 L=$l0\n"
+    } elseif {$ref eq "const"} {
+        append t "iref0 0 d0 $iref\nvsref d0 0 0\n"
+        set kmir 1.0
+    } else {
+        tame::fail "ideal compensator: ref '$ref' is not mn0 or const"
+    }
+    set gn [expr {$kmir * $nrep_n * ($scheme eq "floor" ? $kn : 1.0)}]
+    set gp [expr {$kmir * $kp * $nrep_p}]
+    set clamp_lo "v(vpwr) - $vfb"
+    # nfet replica, diode connected: the VGS that carries Iref.
+    append t "fn 0 rn vsref $gn\n"
+    append t [replica_lines rn "rn rn 0 0" $rep_n $nrep_n]
+    switch -- $scheme {
+        paper - max {
+            # pfet replica at VSG = VSD = VDD, body on vpb; its current against
+            # kp*Iref (the sink) sets node pd, which the ideal well amplifier
+            # turns into VPB = VDD + A v(pd), clamped.
+            append t [replica_lines rp "pd 0 vpwr vpb" $rep_p $nrep_p]
+            # (cpd freezes the ideal well loop over the short chain transient;
+            # the operating point is unaffected)
+            append t "fp pd 0 vsref $gp\nrpd pd 0 1e9\ncpd pd 0 1u\n"
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + 1e4 * v(pd)))\n"
+            if {$scheme eq "paper"} {
+                append t "evdd vpwr 0 rn 0 1\n"
+            } else {
+                # a second pfet replica, diode connected, body at the limit
+                append t "fp2 0 rp2 vsref $gp\n"
+                append t [replica_lines rq "0 0 rp2 nw2" $rep_p $nrep_p]
+                append t "bnw2 nw2 0 v = v(rp2) - $vfb\n"
+                append t "bvdd vpwr 0 v = max(v(rn), v(rp2))\n"
+            }
+        }
+        swap {
+            # diode-connected pfet replica carrying kp*Iref, body on vpb: VDD.
+            append t "fp3 0 rp3 vsref $gp\n"
+            append t [replica_lines rs "0 0 rp3 vpb" $rep_p $nrep_p]
+            append t "evdd vpwr 0 rp3 0 1\n"
+            # well amplifier: VPB rises while the nfet replica wants more VDD.
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + 1e4 * (v(rn) - v(vpwr))))\n"
+        }
+        floor {
+            append t "fp3 0 rp3 vsref $gp\n"
+            append t [replica_lines rs "0 0 rp3 vpb" $rep_p $nrep_p]
+            append t "evdd vpwr 0 rp3 0 1\n"
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + $vofs0 + max(0, 1e4 * (v(rn) - v(vpwr)))))\n"
+        }
+        vfloor {
+            append t "fp3 0 rp3 vsref $gp\n"
+            append t [replica_lines rs "0 0 rp3 vpb" $rep_p $nrep_p]
+            append t "evdd vpwr 0 rp3 0 1\n"
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + $vofs0 + max(0, 1e4 * ($vmin - v(vpwr)))))\n"
+        }
+        pfet {
+            append t "fp3 0 rp3 vsref $gp\n"
+            append t [replica_lines rs "0 0 rp3 vpb" $rep_p $nrep_p]
+            append t "evdd vpwr 0 rp3 0 1\n"
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + $vofs0))\n"
+        }
+    }
+    return $t
+}
+
+# Per-die control lines of the ideal model: the monitor follows the die's
+# threshold shift, measured on the large tracking device at 27 degC against
+# the nominal value measured before the first die (die index 0 first stores it).
+proc tame::chain::ideal_die_control {p j res} {
+    set p [dict merge [ideal_defaults] $p]
+    if {[dict get $p ref] ne "mn0" || ![dict get $p vmon_track]} { return "" }
+    set vth0 [dict get $p vth0]
+    set q "@m.xtrk.msky130_fd_pr__nfet_01v8\[vth\]"
+    set t "option temp=27\nsave all $q\nop\n"
+    append t "let vtr_$j = $q\n"
+    if {$j == 0 && ![dict exists $p vtr_nominal]} {
+        tame::fail "ideal compensator: vmon_track needs vtr_nominal (the tracking device's Vth at the corner, 27 degC)"
+    }
+    append t "let vmon_$j = $vth0 + vtr_$j - [dict get $p vtr_nominal]\n"
+    append t "print vtr_$j vmon_$j >> $res\nalter vmon dc = \$&vmon_$j\ndestroy all\n"
+    return $t
+}
+
+# ------------------------------------------------------------ start-up bench
+# Start-up of a compensator netlist (pins vbat vss vdd vnw) loaded by the
+# chain (input held low) and an optional extra load: VBAT ramps from 0 to
+# -vbat in -ramp, at every temperature of -temps. Prints per temperature i:
+#   vfin_t<i>   the digital supply at the end of the run
+#   tset_t<i>   last time |vdd - vfin| > -tol*vfin, measured from the ramp's start
+#   gap_t<i>    min over the whole run of v(vnw) - v(vdd) (the well must not
+#               go below VPWR by more than the forward-bias limit)
+#   vmax_t<i>   peak digital supply (overshoot)
+#   ibat_t<i>   battery current at the end (compensator + chain leakage)
+proc tame::chain::startup_deck {file args} {
+    set o [opts tame::chain::startup_deck {-corner tt -temps {27} -comp {} -ramp 1u -vbat 1.8
+        -settle 50u -tol 0.01 -cload {} -title {}} $args]
+    dict with o {}
+    tame::pdk::check_corner $corner
+    set res [res_of $file]
+    if {![dict exists $comp file] || ![dict exists $comp subckt]} {
+        tame::fail "tame::chain::startup_deck: -comp needs {file F subckt S}"
+    }
+    set cf [file normalize [dict get $comp file]]
+    if {![file readable $cf]} { tame::fail "tame::chain::startup_deck: compensator netlist $cf not found" }
+    set ramp_s [tame::units::parse $ramp]
+    set tend [expr {$ramp_s + [tame::units::parse $settle]}]
+    set d "* tame start-up bench: VBAT 0 -> $vbat V in $ramp, corner $corner"
+    if {$title ne ""} { append d ", $title" }
+    append d "\n[tame::pdk::lib_line $corner]\n.include [stdcells]\n[subckt].include $cf\n"
+    append d "vbat vbat 0 pwl(0 0 $ramp $vbat)\n"
+    append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+    append d "xchain 0 vpwr vpb 0 tame_chain\n"
+    if {$cload ne ""} { append d "cload vpwr 0 $cload\n" }
+    append d [control_head $file]
+    set tf [tame::units::format $tend]
+    # Time steps: fine enough for the regulator's loop, and at least 2000 points per ramp.
+    set tmax [tame::units::format [expr {min(10e-9, $tend / 2000.0)}]]
+    set ti 0
+    foreach t $temps {
+        append d "option temp=$t\n"
+        append d "tran $tmax $tf 0 $tmax uic\n"
+        append d "meas tran vfin find v(vpwr) at=$tf\n"
+        append d "let gap = v(vpb) - v(vpwr)\nmeas tran gmin min gap\n"
+        append d "meas tran vmx max v(vpwr)\n"
+        append d "meas tran ib find i(vbat) at=$tf\n"
+        append d "let err = abs(v(vpwr) - vfin) - $tol * vfin\n"
+        # err > 0 at t = 0 (vdd = 0); its last fall through 0 is the settling time.
+        append d "meas tran ts when err=0 fall=last\n"
+        append d "let vfin_t$ti = vfin\nlet gap_t$ti = gmin\nlet vmax_t$ti = vmx\n"
+        append d "let ibat_t$ti = -ib\nlet tset_t$ti = ts\n"
+        append d "print vfin_t$ti gap_t$ti vmax_t$ti ibat_t$ti tset_t$ti >> $res\n"
+        append d "destroy all\n"
+        incr ti
+    }
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $file $d
+    return $file
+}
+
+proc tame::chain::startup_results {deck} {
+    set m [read_res $deck]
+    set r [dict create]
+    dict for {k v} $m {
+        if {[regexp {^(vfin|gap|vmax|ibat|tset)_t(\d+)$} $k -> q t]} { dict set r $q $t $v }
+    }
+    if {![dict exists $r vfin]} { tame::fail "no start-up result in [res_of $deck]" }
+    return $r
+}
+
+# ------------------------------------------------------------ small helpers
+proc tame::chain::mean {xs} {
+    set s 0.0
+    foreach x $xs { set s [expr {$s + $x}] }
+    return [expr {$s / [llength $xs]}]
+}
+
+proc tame::chain::sigma_over_mu {xs} {
+    set m [mean $xs]
+    set s 0.0
+    foreach x $xs { set s [expr {$s + ($x - $m) ** 2}] }
+    return [expr {sqrt($s / ([llength $xs] - 1)) / $m}]
+}
+
+# Box-method TC (%/degC): (max - min) / (mean * (Tmax - Tmin)) * 100.
+proc tame::chain::tc_box {temps values} {
+    set lo [tcl::mathfunc::min {*}$values]
+    set hi [tcl::mathfunc::max {*}$values]
+    set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
+    return [expr {100.0 * ($hi - $lo) / ([mean $values] * $span)}]
+}
+
+# ------------------------------------------------------------ replica deck
+# ANALYSIS: the two replicas alone, the cells' own sizes. Per temperature:
+#   in_nom_t<i>, ip_nom_t<i>   nfet and hvt pfet on-currents at VGS = VDS = -vnom,
+#                               no body bias (the uncompensated cell at 0.9 V)
+#   vgs_t<i>_k<k>              VDD the diode-connected nfet replica needs at irefs(k)
+# and a wrdata file per (i, k) of the pfet replica's current at VSG = VSD = that
+# VDD against the well offset VNW - VDD swept over -ofs (from to step):
+#   DIR/pwell_<corner>_t<i>_k<k>.dat  columns: vofs, ip
+proc tame::chain::replica_deck {file args} {
+    variable rep_n
+    variable rep_p
+    set o [opts tame::chain::replica_deck {-corner tt -temps {27} -irefs {} -vnom 0.9
+        -ofs {-0.6 0.9 0.005}} $args]
+    dict with o {}
+    tame::pdk::check_corner $corner
+    set res [res_of $file]
+    set dir [file dirname [file normalize $file]]
+    set mn [dict get $rep_n model]; set mp [dict get $rep_p model]
+    set wn [dict get $rep_n w]; set ln [dict get $rep_n l]
+    set wp [dict get $rep_p w]; set lp [dict get $rep_p l]
+    set d "* tame replica analysis, corner $corner\n[tame::pdk::lib_line $corner]\n"
+    # the cell's devices at the fixed supply
+    append d "vnn dn 0 $vnom\nxn1 dn dn 0 0 $mn W=$wn L=$ln\n"
+    append d "vpp sp 0 $vnom\nvpd pdn 0 0\nxp1 pdn 0 sp sp $mp W=$wp L=$lp\n"
+    # the nfet replica, diode connected, fed by a current
+    append d "iin 0 g 1u\nxn2 g g 0 0 $mn W=$wn L=$ln\n"
+    # the pfet replica at VSG = VSD = vs, body at vs + vofs
+    append d "vs s 0 $vnom\nvofs nw s 0\nvip dp 0 0\nxp2 dp 0 s nw $mp W=$wp L=$lp\n"
+    append d "[control_head $file]set wr_singlescale\nset wr_vecnames\n"
+    lassign $ofs ofrom oto ostep
+    set ti 0
+    foreach t $temps {
+        append d "option temp=$t\nop\n"
+        append d "let in_nom_t$ti = -i(vnn)\nlet ip_nom_t$ti = i(vpd)\nprint in_nom_t$ti ip_nom_t$ti >> $res\n"
+        set ki 0
+        foreach ir $irefs {
+            append d "alter iin dc=$ir\nop\nlet vgs_t${ti}_k$ki = v(g)\nprint vgs_t${ti}_k$ki >> $res\n"
+            append d "alter vs dc=\$&vgs_t${ti}_k$ki\n"
+            append d "dc vofs $ofrom $oto $ostep\n"
+            append d "let ip = i(vip)\nwrdata [file join $dir pwell_${corner}_t${ti}_k$ki.dat] ip\n"
+            incr ki
+        }
+        incr ti
+    }
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $file $d
+    return $file
+}
+
+# ------------------------------------------------------------ junction deck
+# ANALYSIS: the junctions a forward-biased n-well opens, with the kit's own
+# models. The p+/n-well junction is taken from the BSIM4 junction model of
+# pfet_01v8_hvt itself (jss, jsws, jswgs, njs, xtis of the model card): the
+# kit's separate diode subcircuits (sky130_fd_pr__diode_pd2nw_05v5_hvt) give
+# currents quantised to powers of two in ngspice 45 under `.option scale`
+# (measured: 2^-16 A, 2^-10 A for areas 100 and 1e4 um^2), so they are not used.
+# The std cells' netlist gives no AS/AD/PS/PD, so the chain bench itself
+# carries no junction current: these figures are added by hand.
+#   xja  100 um^2 of source area, no perimeter          -> ija (A per 100 um^2)
+#   xjp  10 um of source perimeter (1 um of it gate edge) -> ijp
+#   xjc  one inv_1 pfet, source and drain both at VPWR (the output high), the
+#        diffusions from the cell's layout: 0.26 um^2 and 2.52 um each  -> ijc
+#   xq   the kit's vertical pnp (p+ emitter, n-well base, substrate
+#        collector), sky130_fd_pr__pnp_05v5_W0p68L0p68            -> ie, ic
+# all against the forward bias VF (p+ above the well); wrdata
+# DIR/junction_<corner>_t<i>.dat columns: vf, ija, ijp, ijc, ie, ic.
+proc tame::chain::junction_deck {file args} {
+    set o [opts tame::chain::junction_deck {-corner ff -temps {80} -vf {0 0.7 0.01}} $args]
+    dict with o {}
+    tame::pdk::check_corner $corner
+    set res [res_of $file]
+    set dir [file dirname [file normalize $file]]
+    set d "* tame junction analysis, corner $corner\n[tame::pdk::lib_line $corner]\n"
+    append d "vf vf 0 0\n"
+    set m sky130_fd_pr__pfet_01v8_hvt
+    append d "va vf a 0\nxja a a a 0 $m W=1 L=0.15 as=100 ad=0 ps=0 pd=0\n"
+    append d "vp vf p 0\nxjp p p p 0 $m W=1 L=0.15 as=0 ad=0 ps=10 pd=0\n"
+    append d "vc1 vf c1 0\nxjc c1 c1 c1 0 $m W=1 L=0.15 as=0.26 ad=0.26 ps=2.52 pd=2.52\n"
+    append d "ve vf e 0\nvc c 0 0\nxq c 0 e sky130_fd_pr__pnp_05v5_W0p68L0p68\n"
+    append d "[control_head $file]set wr_singlescale\nset wr_vecnames\n"
+    lassign $vf vfrom vto vstep
+    set ti 0
+    foreach t $temps {
+        append d "option temp=$t\ndc vf $vfrom $vto $vstep\n"
+        append d "let ija = i(va)\nlet ijp = i(vp)\nlet ijc = i(vc1)\nlet ie = i(ve)\nlet ic = i(vc)\n"
+        append d "wrdata [file join $dir junction_${corner}_t$ti.dat] ija ijp ijc ie ic\n"
+        incr ti
+    }
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $file $d
+    return $file
+}
+
+# ------------------------------------------------------------ reference deck
+# ANALYSIS: the ideal current reference, Iref = I(Mn0) at VGS = VREF = (1 + r) VTH0,
+# with VTH0 an ideal source at the fitted value of Mn0's length (no monitor
+# circuit), for every length of -lengths and every ratio of -ratios, at the
+# temperatures of -temps. Prints iref_l<i>_r<j>_t<k> (A).
+#   -vth0 {L vth0 ...}  the fitted VTH0 per length (tame::fits::device)
+proc tame::chain::reference_deck {file args} {
+    set o [opts tame::chain::reference_deck {-corner tt -temps {-20 0 27 55 80} -lengths {}
+        -ratios {} -vth0 {} -w0 10 -vds0 1.0} $args]
+    dict with o {}
+    tame::pdk::check_corner $corner
+    set res [res_of $file]
+    set d "* tame ideal reference analysis, corner $corner\n[tame::pdk::lib_line $corner]\n"
+    append d "vd0 vd0 0 $vds0\n"
+    set li 0
+    foreach l $lengths {
+        if {![dict exists $vth0 $l]} { tame::fail "tame::chain::reference_deck: no VTH0 for L=$l" }
+        append d "vmon$li vmon$li 0 [dict get $vth0 $l]\n"
+        set ri 0
+        foreach r $ratios {
+            set n l${li}_r$ri
+            append d "e$n g$n 0 vmon$li 0 [expr {1.0 + $r}]\n"
+            append d "v$n vd0 d$n 0\nx$n d$n g$n 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l\n"
+            incr ri
+        }
+        incr li
+    }
+    append d [control_head $file]
+    set ti 0
+    foreach t $temps {
+        append d "option temp=$t\nop\n"
+        for {set li 0} {$li < [llength $lengths]} {incr li} {
+            for {set ri 0} {$ri < [llength $ratios]} {incr ri} {
+                append d "let iref_l${li}_r${ri}_t$ti = i(vl${li}_r$ri)\nprint iref_l${li}_r${ri}_t$ti >> $res\n"
+            }
+        }
+        incr ti
+    }
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $file $d
+    return $file
+}

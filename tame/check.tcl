@@ -1,0 +1,615 @@
+# The specification check: every row of the specification table
+# (specs/table.tcl) and every design figure of each amplifier's spec file,
+# held against the benches of tame/bench.tcl at the short form's corners
+# (tame::bench::ci_points) plus a short fixed-seed Monte Carlo, or in the
+# long form at all 15 corner-temperatures and >= 100 dies. Prints per row and
+# corner: measured, limit in force, the brief's figure, margin, PASS/FAIL.
+#
+# Rows:
+#   - table rows of the block itself and the "amps" rows (every amplifier);
+#   - spec rows (id spec:KEY): the spec file's own figures that no table row
+#     covers (slew, swing, ICMR, supply current, GBW/settling of blocks the
+#     table does not name). A spec figure looser than the table's limit is a
+#     FAIL of its own: the sizer was given less than the brief asks.
+#   - table rows whose block is not there (no netlist or no spec), and the
+#     compensator rows when no compensator bench provides them, are NOT RUN.
+#     NOT RUN never counts as PASS: the short form (CI) prints them and counts
+#     them apart; the long form (sign-off) counts them as failures.
+# Compensator figures come from a provider, when one exists:
+#   tame::chain::table_figures long -> dict figure -> {value V note N}
+# (written with the chain-delay and start-up benches, tame/bench_chain.tcl).
+namespace eval tame::check {
+    # spec key -> {figure sense}
+    variable spec_rows {
+        gain_db     {gain_db min}
+        gbw         {gbw min}
+        pm          {pm min}
+        slew        {slew min}
+        swing_lo    {swing_lo max}
+        swing_hi    {swing_hi min}
+        icmr_lo     {icmr_lo max}
+        icmr_hi     {icmr_hi min}
+        imax        {iq max}
+        settle_time {settle_time max}
+    }
+    variable units {
+        gain_db dB gbw Hz pm deg slew V/s swing_lo V swing_hi V icmr_lo V icmr_hi V
+        iq A settle_time s offset V loop_gain_db dB loop_ugf Hz psrr_dc_db dB psrr_1meg_db dB
+    }
+    variable fields {id block figure sense limit unit brief status reason}
+}
+
+# ---------------------------------------------------------------- the table
+
+# Read the table: a list of row dicts (fields above, plus cond and line).
+proc tame::check::table {{file {}}} {
+    variable fields
+    if {$file eq ""} { set file [tame::path specs table.tcl] }
+    if {![file readable $file]} { tame::fail "$file: cannot read the specification table" }
+    set rows {}
+    set ids {}
+    set n 0
+    foreach line [split [tame::bench::slurp $file] \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        if {![info complete $t] || [catch {llength $t} len]} {
+            tame::fail "$file:$n: row is not a well-formed list (unbalanced braces or quotes)"
+        }
+        if {$len != 9 && $len != 10} {
+            tame::fail "$file:$n: row has $len fields, expected 9 or 10 ($fields ?cond?)"
+        }
+        set r [dict create line $n file $file cond {}]
+        foreach k [concat $fields cond] v $t { if {$k ne ""} { dict set r $k $v } }
+        set id [dict get $r id]
+        if {$id in $ids} { tame::fail "$file:$n: row id '$id' given twice" }
+        lappend ids $id
+        if {[dict get $r sense] ni {min max}} {
+            tame::fail "$file:$n: row '$id': sense '[dict get $r sense]' is not min or max"
+        }
+        if {[dict get $r status] ni {provisional confirmed revised}} {
+            tame::fail "$file:$n: row '$id': status '[dict get $r status]' is not provisional, confirmed or revised"
+        }
+        if {[dict get $r status] eq "revised" && [string trim [dict get $r reason]] eq ""} {
+            tame::fail "$file:$n: row '$id': a revised limit needs its reason and hand-analysis section"
+        }
+        if {[dict get $r limit] ne ""} {
+            if {[catch {tame::units::parse [dict get $r limit]} v]} {
+                tame::fail "$file:$n: row '$id': limit: $v"
+            }
+            dict set r limit $v
+        }
+        if {[llength [dict get $r cond]] % 2} {
+            tame::fail "$file:$n: row '$id': cond must be key value pairs"
+        }
+        set c {}
+        foreach {k v} [dict get $r cond] {
+            if {[catch {tame::units::parse $v} x]} { tame::fail "$file:$n: row '$id': cond $k: $x" }
+            dict set c $k $x
+        }
+        dict set r cond $c
+        lappend rows $r
+    }
+    if {![llength $rows]} { tame::fail "$file: the specification table has no rows" }
+    return $rows
+}
+
+# ---------------------------------------------------------------- blocks
+
+# Blocks with a netlist and a spec: list of dicts name blockdir spec.
+# A spec is looked up in specroot, then beside the netlist.
+proc tame::check::find_blocks {blockroot specroot {only {}}} {
+    set out {}
+    set names $only
+    if {![llength $names]} {
+        foreach d [lsort [glob -nocomplain -type d -directory $blockroot *]] {
+            lappend names [file tail $d]
+        }
+        foreach s [lsort [glob -nocomplain -directory $specroot *.spec]] {
+            set n [file rootname [file tail $s]]
+            if {$n ni $names} { lappend names $n }
+        }
+    }
+    foreach n $names {
+        set bd [file join $blockroot $n]
+        set nl [file join $bd $n.spice]
+        set sp [file join $specroot $n.spec]
+        if {![file exists $sp]} { set sp [file join $bd $n.spec] }
+        set miss {}
+        if {![file exists $nl]} { lappend miss "no netlist [file join $bd $n.spice]" }
+        if {![file exists $sp]} { lappend miss "no spec [file join $specroot $n.spec]" }
+        lappend out [dict create name $n blockdir $bd spec $sp missing [join $miss {, }]]
+    }
+    return $out
+}
+
+# The rows held on one block: table rows (its own and "amps"), then spec rows.
+proc tame::check::rows_for {name spec table} {
+    variable spec_rows
+    set rows {}
+    set covered {}
+    foreach r $table {
+        if {[dict get $r block] ni [list $name amps]} continue
+        lappend rows [dict merge $r [dict create source table]]
+        lappend covered [dict get $r figure]
+    }
+    dict for {key fs} $spec_rows {
+        lassign $fs fig sense
+        if {![dict exists $spec $key]} continue
+        set lim [dict get $spec $key]
+        set where [tame::spec::where $spec $key]
+        if {$fig in $covered} {
+            # The table holds this figure; the spec must not ask for less.
+            foreach r $rows {
+                if {[dict get $r figure] ne $fig || [dict get $r limit] eq ""} continue
+                set tl [dict get $r limit]
+                set looser [expr {$sense eq "min" ? $lim < $tl : $lim > $tl}]
+                if {$looser} {
+                    lappend rows [dict create id spec:$key block $name figure $fig sense $sense \
+                        limit $tl unit [unit_of $fig] brief [dict get $r brief] status spec source spec \
+                        cond {} error "$where: spec asks $key [fmtv $lim [unit_of $fig]], looser than table row [dict get $r id]"]
+                }
+            }
+            continue
+        }
+        lappend rows [dict create id spec:$key block $name figure $fig sense $sense limit $lim \
+            unit [unit_of $fig] brief "(spec $where)" status spec source spec cond {}]
+    }
+    return $rows
+}
+
+proc tame::check::unit_of {fig} {
+    variable units
+    return [expr {[dict exists $units $fig] ? [dict get $units $fig] : ""}]
+}
+
+# A value with its unit, engineering suffix for SI units.
+proc tame::check::fmtv {v unit} {
+    if {$v eq ""} { return - }
+    if {$unit in {dB deg % %/C %/V mm2 ""}} { return "[format %.4g $v][expr {$unit eq "" ? "" : " $unit"}]" }
+    set s [tame::units::format $v 4]
+    regsub {meg$} $s M s
+    if {[regexp {^(.*[0-9])([a-zA-Z]?)$} $s -> num suf]} { return "$num $suf$unit" }
+    return "$s $unit"
+}
+
+# Measured value of a row's figure from a figure dict ("" when absent).
+proc tame::check::value_of {fig figs} {
+    if {$fig eq "slew"} {
+        if {![dict exists $figs slew_up]} { return "" }
+        return [expr {min(abs([dict get $figs slew_up]), abs([dict get $figs slew_dn]))}]
+    }
+    if {[dict exists $figs $fig]} { return [dict get $figs $fig] }
+    return ""
+}
+
+proc tame::check::bench_figures {rows} {
+    set need {}
+    foreach r $rows {
+        set f [dict get $r figure]
+        if {$f eq "slew"} { lappend need slew_up slew_dn } else { lappend need $f }
+    }
+    set out {}
+    foreach f [concat $need offset] {
+        if {$f in [tame::bench::figures_known] && $f ni $out} { lappend out $f }
+    }
+    return $out
+}
+
+# Judge one value against a row: {result margin}.
+proc tame::check::judge {row v} {
+    set lim [dict get $row limit]
+    if {$v eq "" || ![string is double -strict $v]} { return [list FAIL ""] }
+    set m [expr {[dict get $row sense] eq "min" ? $v - $lim : $lim - $v}]
+    return [list [expr {$m >= 0 ? "PASS" : "FAIL"}] $m]
+}
+
+# Conditions of a row not met by the spec: "" or the reason.
+proc tame::check::cond_problem {row spec} {
+    foreach {k v} [dict get $row cond] {
+        if {![dict exists $spec $k]} { return "spec has no $k (the brief's row asks $k [fmtv $v {}])" }
+        set s [dict get $spec $k]
+        set bad [expr {$k eq "settle_tol" ? $s > $v * 1.000001 : $s < $v * 0.999999}]
+        if {$bad} { return "[tame::spec::where $spec $k]: $k [fmtv $s {}] differs from the brief's [fmtv $v {}]" }
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------- the run
+
+# Run the check. Options: -long 0|1, -blocks {names}, -blockroot, -specroot,
+# -table, -dies N, -seed S, -points {{corner temp} ...}, -report DIR (long
+# form's per-block reports; "" = none), -quiet.
+# Returns a dict: text (the printed report), fail, notrun, pass, blocks
+# (per block: rows with results), wall, analysis (ngspice analysis seconds).
+proc tame::check::run {args} {
+    set o [dict merge [dict create -long 0 -blocks {} -blockroot [tame::path blocks] \
+        -specroot [tame::path specs] -table {} -dies {} -seed 1 -points {} \
+        -report {} -quiet 0] $args]
+    set long [dict get $o -long]
+    set t0 [clock milliseconds]
+    set table [table [dict get $o -table]]
+    set points [dict get $o -points]
+    if {$points eq ""} { set points [expr {$long ? [tame::bench::all_points] : [tame::bench::ci_points]}] }
+    set ndies [dict get $o -dies]
+    if {$ndies eq ""} { set ndies [expr {$long ? 100 : 10}] }
+    set seed [dict get $o -seed]
+    set blocks [find_blocks [dict get $o -blockroot] [dict get $o -specroot] [dict get $o -blocks]]
+    # Table blocks that have no folder and no spec at all are NOT RUN rows.
+    set names [lmap b $blocks {dict get $b name}]
+    foreach r $table {
+        set b [dict get $r block]
+        if {$b ni {amps compensator} && $b ni $names && ![llength [dict get $o -blocks]]} {
+            lappend blocks [dict create name $b blockdir {} spec {} missing "no block $b yet"]
+            lappend names $b
+        }
+    }
+    # Prepare every run first, so that all decks go in one parallel batch.
+    set jobs {}
+    set jobkeys {}
+    set state [dict create]
+    foreach b $blocks {
+        set name [dict get $b name]
+        if {[dict get $b missing] ne ""} { dict set state $name [dict create block $b]; continue }
+        set spec [tame::spec::read [dict get $b spec]]
+        set rows [rows_for $name $spec $table]
+        set figs [bench_figures $rows]
+        dict set state $name [dict create block $b spec $spec rows $rows figures $figs]
+        foreach pt $points {
+            lassign $pt corner temp
+            lappend jobs [dict create blockdir [dict get $b blockdir] spec $spec corner $corner \
+                figures $figs points [list [tame::bench::temp_point $temp]] \
+                id check_${corner}_[string map {- m} $temp]]
+            lappend jobkeys [list $name $pt]
+        }
+    }
+    # Corner runs: one batch; a failing deck fails only its own block/point.
+    set results [dict create]
+    set analysis 0.0
+    if {[llength $jobs]} {
+        set out [run_isolated $jobs "check: corners" [dict get $o -quiet]]
+        foreach k $jobkeys r $out {
+            lassign $k name pt
+            dict set results $name $pt $r
+        }
+        foreach j $jobs { set analysis [expr {$analysis + [deck_analysis $j]}] }
+    }
+    # Monte Carlo at tt 27 for every block that ran.
+    set mc [dict create]
+    if {$ndies > 0} {
+        dict for {name st} $state {
+            if {![dict exists $st spec]} continue
+            set id mc_[expr {$long ? "long" : "short"}]
+            if {[catch {tame::mc::run [dict get $st block blockdir] [dict get $st spec] $ndies $seed \
+                    -figures [dict get $st figures] -label "check: MC $name" -quiet [dict get $o -quiet] -id $id} r opts]} {
+                if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $r }
+                dict set mc $name [dict create error $r]
+            } else {
+                dict set mc $name [dict create dies $r]
+            }
+            foreach deck [glob -nocomplain [file join [tame::bench::dir_of $name] ${id}_* *.log]] {
+                set analysis [expr {$analysis + [lindex [tame::ngspice::log_times $deck] 1]}]
+            }
+        }
+    }
+    # Compensator rows from their provider, if any.
+    set comp [dict create]
+    set comp_note "no compensator bench provides these figures yet"
+    if {[llength [info commands ::tame::chain::table_figures]]} {
+        if {[catch {tame::chain::table_figures $long} comp]} {
+            set comp_note "compensator bench failed: $comp"
+            set comp [dict create]
+        }
+    }
+    set res [report $table $state $results $mc $comp $comp_note $points $ndies $seed $long]
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set res wall $wall
+    dict set res analysis $analysis
+    dict append res text [format "time: wall %.1f s, ngspice analysis %.1f s summed over decks (%d cores)\n" \
+        $wall $analysis [tame::ngspice::cores]]
+    if {$long && [dict get $o -report] ne ""} { write_reports [dict get $o -report] $res }
+    return $res
+}
+
+# ngspice analysis seconds of a job's deck.
+proc tame::check::deck_analysis {job} {
+    lassign [tame::bench::netlist_of [dict get $job blockdir]] name
+    set log [file join [tame::bench::dir_of $name] [dict get $job id] $name.log]
+    if {![file exists $log]} { return 0.0 }
+    return [lindex [tame::ngspice::log_times $log] 1]
+}
+
+# Run jobs in one batch; when the batch fails, run each job alone so that the
+# failure is pinned on its block and point. Returns per job the figure dict or
+# {error MESSAGE}.
+proc tame::check::run_isolated {jobs label quiet} {
+    if {![catch {tame::bench::run_jobs $jobs -label $label -quiet $quiet} out opts]} {
+        return [lmap r $out {lindex $r 0}]
+    }
+    if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $out }
+    set res {}
+    foreach j $jobs {
+        if {[catch {tame::bench::run_jobs [list $j] -quiet 1} r opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $r }
+            lappend res [dict create error $r]
+        } else {
+            lappend res [lindex $r 0 0]
+        }
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------- reporting
+
+proc tame::check::line {cols} {
+    return [format "  %-17s %-14s %-7s %-12s %-14s %-12s %-7s %s" {*}$cols]
+}
+
+# Build the report text and counts from the results.
+proc tame::check::report {table state results mc comp comp_note points ndies seed long} {
+    set form [expr {$long ? "long form (sign-off)" : "short form (CI)"}]
+    set pts [join [lmap p $points {join $p /}] " "]
+    set s "tame check: $form at $pts; Monte Carlo $ndies dies (D2D + mismatch) at tt/27, seed $seed\n"
+    set nfail 0; set npass 0; set nnot 0
+    set blocks [dict create]
+    dict for {name st} $state {
+        set b [dict get $st block]
+        set brows {}
+        if {![dict exists $st spec]} {
+            append s "\n== $name: NOT RUN ([dict get $b missing])\n"
+            foreach r $table {
+                if {[dict get $r block] ne $name} continue
+                append s [line [list [dict get $r id] [dict get $r figure] - - \
+                    "[expr {[dict get $r sense] eq "min" ? ">=" : "<="}] [fmtv [dict get $r limit] [dict get $r unit]]" \
+                    [dict get $r brief] "" "NOT RUN"]]\n
+                incr nnot
+                lappend brows [dict merge $r [dict create results {} result "NOT RUN"]]
+            }
+            dict set blocks $name [dict create rows $brows missing [dict get $b missing]]
+            continue
+        }
+        set spec [dict get $st spec]
+        append s "\n== $name  ([dict get $b blockdir]/$name.spice, [dict get $b spec], config [dict get $spec config])\n"
+        append s [line {row figure point measured limit margin result brief}]\n
+        foreach r [dict get $st rows] {
+            set rr [dict create]
+            set worst PASS
+            set lim [dict get $r limit]
+            set u [dict get $r unit]
+            set limtxt "[expr {[dict get $r sense] eq "min" ? ">=" : "<="}] [fmtv $lim $u]"
+            set problem ""
+            if {[dict exists $r error]} { set problem [dict get $r error] }
+            if {$problem eq ""} { set problem [cond_problem $r $spec] }
+            if {$lim eq ""} {
+                append s [line [list [dict get $r id] [dict get $r figure] - - "(no limit)" "" "NOT RUN" [dict get $r brief]]]\n
+                incr nnot
+                lappend brows [dict merge $r [dict create results {} result "NOT RUN"]]
+                continue
+            }
+            if {$problem ne ""} {
+                append s [line [list [dict get $r id] [dict get $r figure] - - $limtxt "" FAIL [dict get $r brief]]]\n
+                append s "      FAIL: $problem\n"
+                incr nfail
+                lappend brows [dict merge $r [dict create results {} result FAIL problem $problem]]
+                continue
+            }
+            foreach pt $points {
+                set f [dict get $results $name $pt]
+                set p [join $pt /]
+                if {[dict exists $f error]} {
+                    append s [line [list [dict get $r id] [dict get $r figure] $p "error" $limtxt "" FAIL [dict get $r brief]]]\n
+                    append s "      FAIL: [dict get $f error]\n"
+                    set worst FAIL
+                    dict set rr $p [list "" "" FAIL]
+                    continue
+                }
+                set v [value_of [dict get $r figure] $f]
+                lassign [judge $r $v] ok m
+                if {$ok eq "FAIL"} { set worst FAIL }
+                dict set rr $p [list $v $m $ok]
+                append s [line [list [dict get $r id] [dict get $r figure] $p [fmtv $v $u] $limtxt \
+                    [expr {$m eq "" ? "" : "[expr {$m >= 0 ? "+" : "-"}][fmtv [expr {abs($m)}] $u]"}] $ok [dict get $r brief]]]\n
+            }
+            # Monte Carlo: every die must pass; worst die, mean and sigma shown.
+            if {[dict exists $mc $name]} {
+                set m [dict get $mc $name]
+                if {[dict exists $m error]} {
+                    append s [line [list [dict get $r id] [dict get $r figure] "mc" error $limtxt "" FAIL ""]]\n
+                    append s "      FAIL: [dict get $m error]\n"
+                    set worst FAIL
+                    dict set rr mc [list "" "" FAIL]
+                } else {
+                    set vals [lmap d [dict get $m dies] {value_of [dict get $r figure] $d}]
+                    set wv [lindex $vals 0]; set wm Inf; set nbad 0
+                    foreach v $vals {
+                        lassign [judge $r $v] ok mm
+                        if {$ok eq "FAIL"} { incr nbad }
+                        if {$mm ne "" && $mm < $wm} { set wm $mm; set wv $v }
+                    }
+                    set ok [expr {$nbad ? "FAIL" : "PASS"}]
+                    if {$ok eq "FAIL"} { set worst FAIL }
+                    set sm [stats $vals]
+                    dict set rr mc [list $wv $wm $ok [dict get $sm mean] [dict get $sm sigma] $nbad [llength $vals]]
+                    append s [line [list [dict get $r id] [dict get $r figure] "mc" [fmtv $wv $u] $limtxt \
+                        "[expr {$wm >= 0 ? "+" : "-"}][fmtv [expr {abs($wm)}] $u]" $ok \
+                        "worst of [llength $vals]; mean [fmtv [dict get $sm mean] $u], sigma [fmtv [dict get $sm sigma] $u][expr {$nbad ? ", $nbad dies fail" : ""}]"]]\n
+                }
+            }
+            if {$worst eq "FAIL"} { incr nfail } else { incr npass }
+            lappend brows [dict merge $r [dict create results $rr result $worst]]
+        }
+        # Information figures (no limit): offset spread, loop gain, PSRR.
+        if {[dict exists $mc $name dies]} {
+            set sm [stats [lmap d [dict get $mc $name dies] {dict get $d offset}]]
+            append s [format "  info: input-referred DC error over %d dies: mean %s, sigma %s\n" \
+                [llength [dict get $mc $name dies]] [fmtv [dict get $sm mean] V] [fmtv [dict get $sm sigma] V]]
+        }
+        set f [dict get $results $name [lindex $points 0]]
+        if {![dict exists $f error]} {
+            set info {}
+            foreach k {loop_gain_db loop_ugf psrr_dc_db psrr_1meg_db offset} {
+                if {[dict exists $f $k]} { lappend info "$k [fmtv [dict get $f $k] [unit_of $k]]" }
+            }
+            append s "  info at [join [lindex $points 0] /]: [join $info {, }]\n"
+        }
+        dict set blocks $name [dict create rows $brows spec $spec block $b \
+            mc [expr {[dict exists $mc $name] ? [dict get $mc $name] : {}}] \
+            corners [dict get $results $name]]
+    }
+    # The compensator rows.
+    set crow {}
+    foreach r $table {
+        if {[dict get $r block] ne "compensator"} continue
+        lappend crow $r
+    }
+    if {[llength $crow]} {
+        append s "\n== compensator (whole loop: chain-delay, start-up and layout benches)\n"
+        foreach r $crow {
+            set lim [dict get $r limit]
+            set u [dict get $r unit]
+            set limtxt [expr {$lim eq "" ? "(no limit)" : "[expr {[dict get $r sense] eq "min" ? ">=" : "<="}] [fmtv $lim $u]"}]
+            if {$lim ne "" && [dict exists $comp [dict get $r figure]]} {
+                set c [dict get $comp [dict get $r figure]]
+                set v [dict get $c value]
+                lassign [judge $r $v] ok m
+                append s [line [list [dict get $r id] [dict get $r figure] [expr {[dict exists $c note] ? [dict get $c note] : "-"}] \
+                    [fmtv $v $u] $limtxt "[expr {$m eq "" ? "" : [fmtv $m $u]}]" $ok [dict get $r brief]]]\n
+                if {$ok eq "PASS"} { incr npass } else { incr nfail }
+            } else {
+                append s [line [list [dict get $r id] [dict get $r figure] - - $limtxt "" "NOT RUN" [dict get $r brief]]]\n
+                incr nnot
+            }
+        }
+        append s "  ($comp_note)\n"
+    }
+    set nf [expr {$nfail + ($long ? $nnot : 0)}]
+    append s [format "\nresult: %d PASS, %d FAIL, %d NOT RUN%s -> %s\n" $npass $nfail $nnot \
+        [expr {$long ? " (NOT RUN counts as FAIL in the long form)" : " (NOT RUN is not a pass; it fails the long form)"}] \
+        [expr {$nf ? "FAIL" : "PASS"}]]
+    return [dict create text $s fail $nf pass $npass notrun $nnot rawfail $nfail blocks $blocks \
+        points $points dies $ndies seed $seed long $long]
+}
+
+proc tame::check::stats {xs} {
+    set xs [lmap x $xs {expr {[string is double -strict $x] ? $x : [continue]}}]
+    set n [llength $xs]
+    if {!$n} { return {mean {} sigma {}} }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [dict create mean $m sigma [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]]
+}
+
+# The long form's short report per block: docs/signoff/NAME.md.
+proc tame::check::write_reports {dir res} {
+    dict for {name b} [dict get $res blocks] {
+        if {![dict exists $b spec]} continue
+        set pts [dict get $res points]
+        set t "# $name: specification sign-off (long form)\n\n"
+        append t "Written by `tame check -long` (tame/check.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
+        append t "Block [dict get $b block blockdir]/$name.spice, spec [dict get $b block spec] (config [dict get $b spec config]); "
+        append t "[llength $pts] corner-temperatures, Monte Carlo [dict get $res dies] dies (D2D + mismatch, tt 27 C, seed [dict get $res seed]). "
+        append t "Limits from specs/table.tcl; spec rows from the spec file.\n\n"
+        append t "| row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |\n"
+        append t "|---|---|---|---|---|---|---|---|---|\n"
+        set all PASS
+        foreach r [dict get $b rows] {
+            set u [dict get $r unit]
+            set lim [dict get $r limit]
+            set limtxt [expr {$lim eq "" ? "-" : "[expr {[dict get $r sense] eq "min" ? "&ge;" : "&le;"}] [fmtv $lim $u]"}]
+            set wp -; set wv -; set wm Inf
+            dict for {p x} [dict get $r results] {
+                if {$p eq "mc"} continue
+                lassign $x v m ok
+                if {$m eq ""} { set wp $p; set wv error; set wm -Inf; break }
+                if {$m < $wm} { set wm $m; set wv [fmtv $v $u]; set wp $p }
+            }
+            set mctxt -
+            if {[dict exists $r results mc]} {
+                lassign [dict get $r results mc] v m ok mean sig nbad n
+                if {$mean ne ""} { set mctxt "[fmtv $v $u] / [fmtv $mean $u] / [fmtv $sig $u] ($nbad of $n fail)" }
+            }
+            set res_r [dict get $r result]
+            if {$res_r ne "PASS"} { set all FAIL }
+            append t "| [dict get $r id] | [dict get $r figure] | $limtxt | [dict get $r brief] | $wp | $wv | "
+            append t "[expr {$wm in {Inf -Inf} ? "-" : [fmtv $wm $u]}] | $mctxt | **$res_r** |\n"
+        }
+        append t "\nResult: **$all**.\n\n"
+        append t "Wall time of the whole check run: [format %.1f [dict get $res wall]] s; "
+        append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
+        tame::write_atomic [file join $dir $name.md] $t
+    }
+}
+
+# ---------------------------------------------------------------- faults
+
+# Plant a fault in a COPY of a block: blocks/NAME -> DIR/NAME (same name, so
+# the same spec applies). Kinds:
+#   miller_half   the Miller MiM array halved: every cap_mim_m3_1 line that
+#                 touches the output net gets half its tiles (m), or half its
+#                 side area when it has a single tile;
+#   pair_w4       the input pair's width divided by four: every transistor
+#                 whose gate is inp or inn gets W/4 (or m/4 when W/4 would
+#                 leave the model's bins).
+# Returns the new block folder. The real netlist is only read.
+proc tame::check::plant_fault {blockdir kind dir} {
+    lassign [tame::bench::netlist_of $blockdir] name src
+    set text [tame::bench::slurp $src]
+    set out {}
+    set hits 0
+    foreach line [split $text \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        set dev [lindex $toks 0]
+        switch -- $kind {
+            miller_half {
+                if {[string match -nocase x* $dev] && [string match *cap_mim_m3_* [lindex $toks 3]]
+                        && "out" in [lrange $toks 1 2]} {
+                    set m [expr {int([param_of $line m 1])}]
+                    if {$m >= 2} {
+                        set line [set_param $line m [expr {$m / 2}]]
+                        if {$m % 2} { set line "$line\n* fault: odd m=$m halved down to [expr {$m / 2}]" }
+                    } else {
+                        set w [param_of $line W {}]; set l [param_of $line L {}]
+                        set line [set_param $line W [format %.3f [expr {$w / sqrt(2.0)}]]]
+                        set line [set_param $line L [format %.3f [expr {$l / sqrt(2.0)}]]]
+                    }
+                    incr hits
+                }
+            }
+            pair_w4 {
+                if {[string match -nocase x* $dev] && [string match *fet_* [lindex $toks 5]]
+                        && [lindex $toks 2] in {inp inn}} {
+                    set w [param_of $line W {}]
+                    set m [expr {int([param_of $line m 1])}]
+                    if {$w / 4.0 >= $tame::pdk::wmin} {
+                        set line [set_param $line W [format %.4g [expr {$w / 4.0}]]]
+                    } elseif {$m % 4 == 0} {
+                        set line [set_param $line m [expr {$m / 4}]]
+                    } else {
+                        tame::fail "$src: cannot divide the width of '$dev' by four (W=$w m=$m)"
+                    }
+                    incr hits
+                }
+            }
+            default { tame::fail "unknown fault '$kind' (miller_half or pair_w4)" }
+        }
+        lappend out $line
+    }
+    if {!$hits} { tame::fail "$src: fault $kind found nothing to change" }
+    set bd [file join $dir $name]
+    tame::write_atomic [file join $bd $name.spice] "* FAULT $kind planted by tame::check::plant_fault on a copy of $src\n[join $out \n]"
+    return $bd
+}
+
+proc tame::check::param_of {line key default} {
+    if {[regexp -nocase "\\s$key=(\\S+)" $line -> v]} { return [tame::units::parse $v] }
+    return $default
+}
+
+proc tame::check::set_param {line key value} {
+    if {[regexp -nocase "\\s$key=\\S+" $line]} {
+        regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=$value" line
+        return $line
+    }
+    return "$line $key=$value"
+}

@@ -1,0 +1,909 @@
+# tame/tiler.tcl -- tile a block's layout from its plan (blocks/NAME/NAME.plan,
+# docs/interfaces.md) with the hand-drawn leaf geometry of cells/lib.tcl.
+#
+# The tiler runs in plain tclsh.  It reads the plan, derives the placement
+# from the finger counts alone, and writes a Magic Tcl script
+# (build/layout/NAME/NAME.tcl) made of tame::cells::rect / pin / ring_draw /
+# res_draw / mim_draw calls; Magic runs that script to make NAME.mag.
+#
+# Floor plan (bottom to top, all flat in one cell):
+#   - one row per transistor group: every member's fingers on one diffusion
+#     in 2-finger units (S g D g S) that share their sources; unit order
+#     common-centroid (mirror-symmetric, ABBA), interdigitated (ABAB) or a
+#     mirror-symmetric array; nd dummy fingers at each end with gate on the
+#     bulk and diffusions on the row's source net; a guard ring = bulk tap.
+#     Gates of a unit join in a poly bridge over its drain; met1 stubs take
+#     gates up to met2 tracks above the diffusion, drains down to met2
+#     tracks below it (one track per net).
+#   - one row per resistor: res_high_po segments in series (met1 straps),
+#     nd dummy segments at each end tied to a p+ ring.
+#   - one row per capacitor: nx x ny abutted MiM tiles (met3 bottom plate,
+#     met4 top plate), joined to met2 by via2/via3 outside the array.
+#   - a routing channel on the left: one vertical met1 trunk per net; every
+#     met2 track runs left to its net's trunk and drops a via1 there.  The
+#     block pins are the trunks (ports).  met3/met4 only in the MiM rows.
+#   - a p+ guard ring (vss) around the whole block.
+namespace eval tame::tiler {
+    # Geometry of the tiler's own routing (µm; rule in the comment).
+    variable T
+    array set T {
+        sd      0.36
+        th      0.44
+        tsp     0.30
+        v1      0.26
+        v1pad   0.38
+        m1w     0.23
+        trw     0.50
+        trp     1.00
+        rowgap  1.40
+        margin  1.00
+        capgap  1.00
+    }
+    # sd    S/D region width (licon.11 + licon.1 + licon.11 = 0.28, as cells/lib)
+    # th    met2 track height: via1 0.26 + 2 x 0.09 (met2 encloses via1 0.085, via.5a)
+    # tsp   met2 track spacing (met2.2 0.14; wider for less coupling)
+    # v1pad met1 pad under a via1: 0.26 + 2 x 0.06 (via.5a)
+    # m1w   met1 stripe over a 0.17 mcon: 0.17 + 2 x 0.03 (m1.4)
+    # trw   trunk (met1) width; trp trunk pitch
+    # rowgap between row boxes: >= nwell.2a 1.27 for two n-well rows
+    # margin block ring to its contents (nwell to p+ tap, poly to tap)
+    variable geo ""
+    variable items {}
+    variable plan_file ""
+}
+
+# ---------------------------------------------------------------- plan
+
+# Line of the first occurrence of a word in the plan file (for messages).
+proc tame::tiler::line_of {file word} {
+    if {![file readable $file]} { return 0 }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set n 0
+    foreach l $lines {
+        incr n
+        if {[regexp {^\s*#} $l]} continue
+        if {[regexp "(^|\[\\s\{\])[string map {. \\.} $word](\[\\s\}\]|$)" $l]} { return $n }
+    }
+    return 0
+}
+
+proc tame::tiler::bad {file word msg} {
+    set n [line_of $file $word]
+    tame::fail "$file:$n: key '$word': $msg"
+}
+
+proc tame::tiler::num {file word v {min 0}} {
+    if {![string is double -strict $v] || $v <= $min} {
+        bad $file $word "expected a number > $min, got '$v'"
+    }
+    return $v
+}
+
+proc tame::tiler::int {file word v {min 1}} {
+    if {![string is integer -strict $v] || $v < $min} {
+        bad $file $word "expected an integer >= $min, got '$v'"
+    }
+    return $v
+}
+
+proc tame::tiler::need_keys {file word d keys} {
+    if {[catch {dict size $d}]} { bad $file $word "not a dict" }
+    foreach k $keys {
+        if {![dict exists $d $k]} { bad $file $word "missing '$k'" }
+    }
+}
+
+# Read and check a plan.  Returns the plan dict with, per group, the derived
+# row record (see row_spec).  Every error names file, line and key.
+proc tame::tiler::read_plan {file} {
+    if {![file readable $file]} { tame::fail "$file: plan not found" }
+    set f [open $file]; set text [read $f]; close $f
+    # '#' comment lines are allowed in a plan file
+    set body [join [lmap l [split $text \n] {
+        expr {[regexp {^\s*#} $l] ? "" : $l}
+    }] \n]
+    if {[catch {dict size $body}]} { tame::fail "$file:1: not a Tcl dict" }
+    need_keys $file block $body {block devices groups}
+    set name [dict get $body block]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} { bad $file block "block name '$name' is not a lower-case identifier" }
+    foreach k {caps resistors} { if {![dict exists $body $k]} { dict set body $k {} } }
+    set devs [dict get $body devices]
+    if {[catch {dict size $devs}]} { bad $file devices "not a dict" }
+    set models [dict keys [tame::tiler::mos_layers]]
+    dict for {dn d} $devs {
+        need_keys $file $dn $d {model nets wf l nf}
+        if {[dict get $d model] ni $models} { bad $file $dn "model '[dict get $d model]' is not one of: $models" }
+        need_keys $file $dn [dict get $d nets] {d g s b}
+        num $file $dn [dict get $d wf] 0.419
+        num $file $dn [dict get $d l] 0.149
+        int $file $dn [dict get $d nf]
+        if {![dict exists $d role]} { dict set devs $dn role "" }
+    }
+    # groups: members exist, share model/wf/l/s/b, even finger counts
+    set grouped {}
+    set groups [dict get $body groups]
+    if {[catch {dict size $groups}]} { bad $file groups "not a dict" }
+    dict for {gn g} $groups {
+        need_keys $file $gn $g {style members}
+        if {[dict get $g style] ni {common_centroid interdigitated array}} {
+            bad $file $gn "style '[dict get $g style]' is not one of: common_centroid interdigitated array"
+        }
+        if {![dict exists $g dummies]} { dict set groups $gn dummies 0 }
+        int $file $gn [dict get $groups $gn dummies] 0
+        if {[dict get $groups $gn dummies] % 2} {
+            bad $file $gn "dummies [dict get $groups $gn dummies] is odd: a row has half of them at each end"
+        }
+        if {![llength [dict get $g members]]} { bad $file $gn "no members" }
+        set ref ""
+        foreach m [dict get $g members] {
+            if {![dict exists $devs $m]} { bad $file $gn "member '$m' is not a device" }
+            if {$m in $grouped} { bad $file $m "device in two groups" }
+            lappend grouped $m
+            set d [dict get $devs $m]
+            if {[dict get $d role] eq "dummy"} { bad $file $m "a dummy cannot be a group member" }
+            if {[dict get $d nf] % 2 && [dict get $g style] eq "common_centroid"} {
+                bad $file $m "nf [dict get $d nf] is odd in common-centroid group $gn (docs/interfaces.md: even)"
+            }
+            set key [list [dict get $d model] [dict get $d wf] [dict get $d l] \
+                         [dict get $d nets s] [dict get $d nets b]]
+            if {$ref eq ""} { set ref $key } elseif {$key ne $ref} {
+                bad $file $m "group $gn members must share model, wf, l, source and bulk ($ref vs $key)"
+            }
+        }
+    }
+    # devices outside any group become one-device rows; dummies are checked
+    dict for {dn d} $devs {
+        if {[dict get $d role] eq "dummy"} continue
+        if {$dn ni $grouped} {
+            if {[dict exists $d group] && [dict exists $groups [dict get $d group]]} {
+                bad $file $dn "device is not a member of its group [dict get $d group]"
+            }
+            dict set groups $dn [dict create style array members [list $dn] dummies 0]
+            lappend grouped $dn
+        }
+    }
+    dict set body groups $groups
+    dict set body devices $devs
+    variable plan_file $file
+    # Dummies listed in the plan (top-level 'dummies' dict, or devices with
+    # role dummy) must be what the rows draw: per group, 'dummies' fingers,
+    # half at each end, gate and bulk on the row's bulk, both diffusions on
+    # the net of the inner neighbour (tame::tiler::dummy_nets).
+    set listed [dict create]
+    if {[dict exists $body dummies]} {
+        if {[catch {dict size [dict get $body dummies]}]} { bad $file dummies "not a dict" }
+        dict for {dn d} [dict get $body dummies] { dict set listed $dn $d }
+    }
+    dict for {dn d} $devs {
+        if {[dict get $d role] eq "dummy"} { dict set listed $dn $d }
+    }
+    set have [dict create]
+    dict for {dn d} $listed {
+        need_keys $file $dn $d {group nets}
+        need_keys $file $dn [dict get $d nets] {d g s b}
+        set gn [dict get $d group]
+        if {![dict exists $groups $gn]} { bad $file $dn "dummy names no group of the plan ('$gn')" }
+        set m0 [dict get $devs [lindex [dict get $groups $gn members] 0]]
+        foreach k {wf l} {
+            if {[dict exists $d $k] && abs([dict get $d $k] - [dict get $m0 $k]) > 1e-9} {
+                bad $file $dn "dummy $k [dict get $d $k] differs from its group's [dict get $m0 $k]"
+            }
+        }
+        set nf [expr {[dict exists $d nf] ? [dict get $d nf] : 1}]
+        set n [dict get $d nets]
+        dict lappend have $gn [list $dn [dict get $n d] [dict get $n g] [dict get $n s] [dict get $n b] $nf]
+    }
+    dict for {gn g} $groups {
+        if {![dict exists $have $gn]} continue
+        set want [dummy_nets [dict create groups $groups devices $devs] $gn]
+        set B [dict get $devs [lindex [dict get $g members] 0] nets b]
+        set got {}
+        foreach x [dict get $have $gn] {
+            lassign $x dn dd gg ss bb nf
+            if {$gg ne $B || $bb ne $B} { bad $file $dn "dummy gate and bulk must be on the row's bulk '$B' (gate '$gg', bulk '$bb')" }
+            if {$dd ne $ss} { bad $file $dn "dummy drain '$dd' and source '$ss' differ: both diffusions are on one net" }
+            for {set i 0} {$i < $nf} {incr i} { lappend got $dd }
+        }
+        if {[lsort $got] ne [lsort $want]} {
+            bad $file $gn "the plan's dummies of $gn sit on {[lsort $got]}, the row draws them on {[lsort $want]} (half at each end, on the inner neighbour's net)"
+        }
+    }
+    # capacitors
+    dict for {cn c} [dict get $body caps] {
+        need_keys $file $cn $c {model side count nets}
+        if {[dict get $c model] ne "cap_mim_m3_1"} { bad $file $cn "model must be cap_mim_m3_1" }
+        set s [num $file $cn [dict get $c side] 0]
+        if {$s < 2.0 || $s > 30.0} { bad $file $cn "side $s outside 2 .. 30 um" }
+        int $file $cn [dict get $c count]
+        need_keys $file $cn [dict get $c nets] {a b}
+    }
+    # resistors
+    dict for {rn r} [dict get $body resistors] {
+        need_keys $file $rn $r {model lseg nseg nets}
+        if {![regexp {^res_high_po_(\d)p(\d+)$} [dict get $r model] - a b]} {
+            bad $file $rn "model '[dict get $r model]' is not res_high_po_<w>"
+        }
+        set w $a.$b
+        if {[dict exists $r w] && abs([dict get $r w] - $w) > 1e-6} { bad $file $rn "w [dict get $r w] does not match model [dict get $r model]" }
+        dict set body resistors $rn w $w
+        set ls [num $file $rn [dict get $r lseg] 0]
+        # the drawn body is lseg - 0.16 (Magic extracts drawn + 0.16)
+        if {$ls - 0.16 < 0.5 - 1e-9} { bad $file $rn "lseg $ls < 0.66 (drawn body >= 0.5)" }
+        int $file $rn [dict get $r nseg]
+        if {![dict exists $r dummies]} { dict set body resistors $rn dummies 0 }
+        int $file $rn [dict get $body resistors $rn dummies] 0
+        if {[dict get $body resistors $rn dummies] % 2} { bad $file $rn "dummies must be even: half at each end of the array" }
+        need_keys $file $rn [dict get $r nets] {a b}
+        if {![dict exists $r body]} { dict set body resistors $rn body vss }
+    }
+    return $body
+}
+
+# device -> {diff contact gate-layer ring-type}; the one table is cells/lib's
+proc tame::tiler::mos_layers {} {
+    geo_init
+    variable geo
+    return [$geo eval tame::cells::mos_types]
+}
+
+# ---------------------------------------------------------------- geometry
+# cells/lib.tcl evaluated in a child interpreter whose Magic commands do
+# nothing: the tiler gets the bounding boxes of lib calls without Magic.
+proc tame::tiler::geo_init {} {
+    variable geo
+    if {$geo ne "" && [interp exists $geo]} return
+    set geo [interp create]
+    foreach c {box paint label port} { $geo eval [list proc $c args {}] }
+    $geo eval [list source [tame::path cells lib.tcl]]
+}
+
+proc tame::tiler::g {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+# Items: {rect layer x1 y1 x2 y2} {pin name layer x1 y1 x2 y2 class use}
+#        {ring params} {res params x0 y0} {mim params x0 y0}
+proc tame::tiler::add {args} { variable items; lappend items $args }
+
+proc tame::tiler::rect {layer x1 y1 x2 y2} {
+    add rect $layer [g $x1] [g $y1] [g $x2] [g $y2]
+}
+
+# Run a lib draw proc in the geometry interpreter (for its result) and keep
+# the call as an item for the script.
+proc tame::tiler::lib_call {kind params args} {
+    variable geo
+    geo_init
+    add $kind $params {*}$args
+    return [$geo eval [list tame::cells::${kind}_draw $params {*}$args]]
+}
+
+# A via1 at (cx, cy) with a met1 pad under it; met2 comes from the caller.
+proc tame::tiler::via1 {cx cy} {
+    variable T
+    set h [expr {$T(v1)/2.0}]; set p [expr {$T(v1pad)/2.0}]
+    rect metal1 [expr {$cx-$p}] [expr {$cy-$p}] [expr {$cx+$p}] [expr {$cy+$p}]
+    rect via1 [expr {$cx-$h}] [expr {$cy-$h}] [expr {$cx+$h}] [expr {$cy+$h}]
+}
+
+# li -> met1 contact (mcon 0.17) with a met1 pad enclosing it.
+proc tame::tiler::mcon {cx cy} {
+    rect viali [expr {$cx-0.085}] [expr {$cy-0.085}] [expr {$cx+0.085}] [expr {$cy+0.085}]
+    rect metal1 [expr {$cx-0.115}] [expr {$cy-0.145}] [expr {$cx+0.115}] [expr {$cy+0.145}]
+}
+
+# ---------------------------------------------------------------- unit order
+
+# Spread counts over a sequence (Bresenham): {A 2 B 2} -> A B A B.
+proc tame::tiler::spread {counts} {
+    set n 0
+    dict for {k c} $counts { incr n $c }
+    set seq {}
+    set placed [dict map {k c} $counts {set c 0}]
+    for {set t 1} {$t <= $n} {incr t} {
+        set best ""; set bv -1e9
+        dict for {k c} $counts {
+            if {[dict get $placed $k] >= $c} continue
+            set v [expr {double($c) * $t / $n - [dict get $placed $k]}]
+            if {$v > $bv + 1e-9} { set bv $v; set best $k }
+        }
+        lappend seq $best
+        dict incr placed $best
+    }
+    return $seq
+}
+
+# Unit (2-finger) order of a row.  common_centroid / array: mirror
+# symmetric (left half spread, odd units in the middle, right = mirror);
+# interdigitated: spread over the whole row.
+proc tame::tiler::unit_order {style units} {
+    if {$style eq "interdigitated"} { return [spread $units] }
+    set half [dict map {k u} $units {expr {$u / 2}}]
+    set left [spread $half]
+    set mid {}
+    dict for {k u} $units { if {$u % 2} { lappend mid $k } }
+    return [concat $left $mid [lreverse $left]]
+}
+
+# ---------------------------------------------------------------- MOS row
+# The finger sequence of a group's row, from the plan alone:
+#   - every member's fingers in pairs (units S g D g S) that share sources,
+#     in the unit order of the group's style;
+#   - a member with an odd finger count puts its last finger at one end of
+#     the row, drain outward (at most two such members: one per end);
+#   - nd = dummies/2 dummy fingers at each end, gate on the bulk, both
+#     diffusions on the net of their inner neighbour (the row's source net,
+#     or the drain of an odd member's end finger).
+# Returns {gates regions order singles ends} where gates is a list of
+# {dev|"" single 0|1} (left to right), regions the ng+1 region nets as
+# {kind net dev} (kind S or D), ends {left-net right-net} of the dummies.
+proc tame::tiler::row_sequence {plan gn} {
+    set g [dict get $plan groups $gn]
+    set devs [dict get $plan devices]
+    set members [dict get $g members]
+    set S [dict get $devs [lindex $members 0] nets s]
+    set nd [expr {[dict get $g dummies] / 2}]
+    set units [dict create]
+    set odd {}
+    foreach m $members {
+        set nf [dict get $devs $m nf]
+        if {$nf / 2} { dict set units $m [expr {$nf / 2}] }
+        if {$nf % 2} { lappend odd $m }
+    }
+    if {[llength $odd] > 2} {
+        bad $::tame::tiler::plan_file $gn "members $odd have odd finger counts: a row takes at most two (one at each end); make nf even"
+    }
+    set order [expr {[dict size $units] ? [unit_order [dict get $g style] $units] : {}}]
+    set lsingle [lindex $odd 0]; set rsingle [lindex $odd 1]
+    # gates and regions, left to right
+    set gates {}
+    set regions {}
+    set lnet [expr {$lsingle ne "" ? [dict get $devs $lsingle nets d] : $S}]
+    set rnet [expr {$rsingle ne "" ? [dict get $devs $rsingle nets d] : $S}]
+    set ldev [expr {$lsingle ne "" ? $lsingle : ""}]
+    set rdev [expr {$rsingle ne "" ? $rsingle : ""}]
+    for {set i 0} {$i < $nd} {incr i} {
+        lappend regions [list [expr {$ldev ne "" ? "D" : "S"}] $lnet $ldev]
+        lappend gates [list "" 0]
+    }
+    if {$lsingle ne ""} {
+        lappend regions [list D $lnet $lsingle]
+        lappend gates [list $lsingle 1]
+    }
+    foreach m $order {
+        lappend regions [list S $S ""]
+        lappend gates [list $m 0]
+        lappend regions [list D [dict get $devs $m nets d] $m]
+        lappend gates [list $m 0]
+    }
+    lappend regions [list S $S ""]
+    if {$rsingle ne ""} {
+        lappend gates [list $rsingle 1]
+        lappend regions [list D $rnet $rsingle]
+    }
+    for {set i 0} {$i < $nd} {incr i} {
+        lappend gates [list "" 0]
+        lappend regions [list [expr {$rdev ne "" ? "D" : "S"}] $rnet $rdev]
+    }
+    return [dict create gates $gates regions $regions order $order \
+                singles [list $lsingle $rsingle] ends [list $lnet $rnet] nd $nd]
+}
+
+# The nets of a group's dummy fingers, one entry per finger (left end
+# first): what the plan's dummy records (and the schematic) must carry.
+proc tame::tiler::dummy_nets {plan gn} {
+    set seq [row_sequence $plan $gn]
+    lassign [dict get $seq ends] l r
+    set nd [dict get $seq nd]
+    return [concat [lrepeat $nd $l] [lrepeat $nd $r]]
+}
+
+# Draws a row in local coordinates (diffusion 0..xd x 0..w) into items;
+# returns {bbox tracks {{net y1 y2 xr} ..} bulk {net y1 y2 x} centroids ..}
+# where xr is the track's right end and the bulk tap point is on the ring's
+# lower left corner.  Gates of a unit join in a poly bridge over its drain
+# (pc there); a single end finger has its own pc pad over the gate.  Gate
+# nets go up on met1 to met2 tracks above the diffusion, drains down on met1
+# to met2 tracks below it, sources on li to an li bus with met1 stubs to
+# the source track at every source region.
+proc tame::tiler::mos_row {plan gn} {
+    variable T
+    set g [dict get $plan groups $gn]
+    set devs [dict get $plan devices]
+    set members [dict get $g members]
+    set d0 [dict get $devs [lindex $members 0]]
+    set model [dict get $d0 model]
+    lassign [dict get [mos_layers] $model] diff dcon gate rtype
+    set w [dict get $d0 wf]; set l [dict get $d0 l]
+    set S [dict get $d0 nets s]; set B [dict get $d0 nets b]
+    set seq [row_sequence $plan $gn]
+    set gates [dict get $seq gates]
+    set regions [dict get $seq regions]
+    set sd $T(sd)
+    if {$sd + $l < 0.48} { set sd [expr {0.48 - $l}] } ;# poly.2 between dummy pads (cells/lib)
+    set P [expr {$sd + $l}]
+    set ng [llength $gates]
+    set xd [expr {$ng*$P + $sd}]
+    set h 0.085
+
+    # tracks: bottom S first, then drain nets (left to right); top gate nets
+    set bot [list $S]
+    set top {}
+    foreach r $regions {
+        lassign $r kind net
+        if {$kind eq "D" && $net ni $bot} { lappend bot $net }
+    }
+    foreach gt $gates {
+        lassign $gt m
+        if {$m ne ""} {
+            set n [dict get $devs $m nets g]
+            if {$n ni $top} { lappend top $n }
+        }
+    }
+    set gb1 [expr {$w + 0.25}]          ;# pc to diff 0.19 (licon.14)
+    set gb2 [expr {$gb1 + 0.33}]        ;# poly encloses pc 0.08 (licon.8a)
+    set ty [dict create]
+    set y [expr {$gb2 + $T(tsp)}]
+    foreach n $top {
+        dict set ty top,$n [list $y [expr {$y + $T(th)}]]
+        set y [expr {$y + $T(th) + $T(tsp)}]
+    }
+    set yt $y
+    set sb2 -0.20; set sb1 -0.50         ;# S li bus: li.3 0.18 below the D li
+    set y [expr {$sb1 - $T(tsp)}]
+    foreach n $bot {
+        dict set ty bot,$n [list [expr {$y - $T(th)}] $y]
+        set y [expr {$y - $T(th) - $T(tsp)}]
+    }
+    set yb [expr {$y + $T(tsp) - 0.30}]
+    set xl -0.30                         ;# diff/tap.3 0.27 to the ring
+    set xr [expr {$xd + 0.30}]
+
+    rect $diff 0 0 $xd $w
+    set cg {}
+    for {set i 0} {$i < $ng} {incr i} {
+        set x [expr {$i*$P + $sd}]
+        lappend cg [expr {$x + $l/2.0}]
+        rect poly $x -0.13 [expr {$x + $l}] $gb1   ;# poly.8 end cap 0.13
+        rect $gate $x 0 [expr {$x + $l}] $w
+    }
+    set xrmax 0
+    # gate contacts
+    for {set i 0} {$i < $ng} {incr i} {
+        lassign [lindex $gates $i] m single
+        set c [lindex $cg $i]
+        if {$m eq ""} {
+            # dummy: pc pad, li up to the ring (gate on bulk), as cells/lib
+            rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
+            rect pc [expr {$c - $h}] [expr {$gb1 + 0.08}] [expr {$c + $h}] [expr {$gb2 - 0.08}]
+            rect li [expr {$c - $h}] $gb1 [expr {$c + $h}] $yt
+            continue
+        }
+        if {$single} {
+            set cx $c
+            rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
+        } elseif {[lindex $gates [expr {$i - 1}] 0] eq $m && ![lindex $gates [expr {$i - 1}] 1]
+                  && [lindex $regions $i 0] eq "D"} {
+            # second gate of a unit: bridge over the drain between the two
+            set cx [expr {$i*$P + $sd/2.0}]
+            rect poly [expr {[lindex $cg [expr {$i - 1}]] - $l/2.0}] $gb1 [expr {$c + $l/2.0}] $gb2
+        } else {
+            continue
+        }
+        rect pc [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
+        rect li [expr {$cx - $h}] $gb1 [expr {$cx + $h}] $gb2
+        rect viali [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
+        lassign [dict get $ty top,[dict get $devs $m nets g]] t1 t2
+        set tc [expr {($t1 + $t2)/2.0}]
+        rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$gb1 + 0.02}] [expr {$cx + $T(m1w)/2}] [expr {$tc + $T(v1pad)/2}]
+        via1 $cx $tc
+        set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+    }
+    # source/drain regions
+    set ly1 -0.02; set ly2 [expr {$w - 0.06 + 0.08}]
+    set sy [expr {($sb1 + $sb2)/2.0}]
+    for {set r 0} {$r <= $ng} {incr r} {
+        lassign [lindex $regions $r] kind net
+        set cx [expr {$r*$P + $sd/2.0}]
+        rect $dcon [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
+        if {$kind eq "S"} {
+            # li down to the S bus; a stub to the S track (met2) wherever a
+            # real finger uses the region (li alone, 12.8 ohm/sq, would drop
+            # millivolts between the fingers of a mirror)
+            rect li [expr {$cx - $h}] $sb1 [expr {$cx + $h}] $ly2
+            set used [expr {($r > 0 && [lindex $gates [expr {$r - 1}] 0] ne "") ||
+                            ($r < $ng && [lindex $gates $r 0] ne "")}]
+            if {$used} {
+                lassign [dict get $ty bot,$S] t1 t2
+                set tc [expr {($t1 + $t2)/2.0}]
+                rect viali [expr {$cx - $h}] [expr {$sy - $h}] [expr {$cx + $h}] [expr {$sy + $h}]
+                rect metal1 [expr {$cx - $T(v1pad)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(v1pad)/2}] [expr {$sy + $h + 0.06}]
+                via1 $cx $tc
+                set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+            }
+        } else {
+            # drain: li, mcon on the contact, met1 down to its track
+            rect li [expr {$cx - $h}] $ly1 [expr {$cx + $h}] $ly2
+            rect viali [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
+            lassign [dict get $ty bot,$net] t1 t2
+            set tc [expr {($t1 + $t2)/2.0}]
+            rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(m1w)/2}] $w
+            via1 $cx $tc
+            set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+        }
+    }
+    rect li [expr {$sd/2.0 - $h}] $sb1 [expr {$xd - $sd/2.0 + $h}] $sb2
+    set tracks {}
+    foreach side {bot top} {
+        foreach n [set $side] {
+            lassign [dict get $ty $side,$n] t1 t2
+            lappend tracks [list $n $t1 $t2 $xrmax]
+        }
+    }
+    # guard ring = bulk tap
+    set rp [list box [list $xl $yb $xr $yt] type $rtype tw 0.41 pin ""]
+    if {$rtype eq "ntap"} { dict set rp well fill }
+    set rr [lib_call ring $rp]
+    # bulk tap point: the ring's lower-left corner square (no contacts there)
+    set bx [expr {$xl - 0.205}]; set by [expr {$yb - 0.205}]
+    mcon $bx $by
+    via1 $bx $by
+    set bulk [list $B [expr {$by - $T(th)/2}] [expr {$by + $T(th)/2}] $bx]
+    # centroid of each member (µm from the row centre), over its gates
+    set cen [dict create]
+    for {set i 0} {$i < $ng} {incr i} {
+        set m [lindex $gates $i 0]
+        if {$m ne ""} { dict lappend cen $m [expr {[lindex $cg $i] - $xd/2.0}] }
+    }
+    set cen [dict map {m xs} $cen { expr {[tcl::mathop::+ {*}$xs] / [llength $xs]} }]
+    set order [dict get $seq order]
+    lassign [dict get $seq singles] ls rs
+    if {$ls ne ""} { set order [linsert $order 0 ${ls}/1] }
+    if {$rs ne ""} { lappend order ${rs}/1 }
+    return [dict create bbox [dict get $rr bbox] tracks $tracks bulk $bulk \
+                order $order centroids $cen kind mos model $model \
+                well [expr {$rtype eq "ntap"}]]
+}
+
+# ---------------------------------------------------------------- resistor row
+# nseg segments of res_high_po in series between nets a and b (met1 straps
+# alternately at the top and bottom heads), nd dummies at each end tied to a
+# p+ ring on the body net.  Drawn body = lseg - 0.16 so that the extracted
+# L (drawn + 0.16) equals the plan's lseg.
+proc tame::tiler::res_row {plan rn} {
+    variable T
+    set r [dict get $plan resistors $rn]
+    set w [dict get $r w]; set n [dict get $r nseg]; set nd [expr {[dict get $r dummies] / 2}]
+    set lb [expr {[dict get $r lseg] - 0.16}]
+    set gap 0.5
+    set Pw [expr {$w + $gap}]
+    set tot [expr {$n + 2*$nd}]
+    set seg {}
+    for {set i 0} {$i < $tot} {incr i} {
+        set real [expr {$i >= $nd && $i < $nd + $n}]
+        lappend seg [lib_call res [dict create w $w l $lb gap $gap pins 0 m1 $real] [expr {$i*$Pw}] 0]
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set which [expr {$k % 2 ? "head_a" : "head_b"}]
+        lassign [dict get [lindex $seg [expr {$nd + $k}]] $which] xa y1 - y2
+        lassign [dict get [lindex $seg [expr {$nd + $k + 1}]] $which] - - xb -
+        rect metal1 $xa $y1 $xb $y2
+    }
+    lassign [dict get [lindex $seg 0] bbox] X1 Y1 - Y2
+    lassign [dict get [lindex $seg end] bbox] - - X2 -
+    set e 0.6   ;# poly.9 [Magic]: precision resistor to diffusion >= 0.48
+    set xi1 [expr {$X1 + $gap/2.0 - $e}]; set xi2 [expr {$X2 - $gap/2.0 + $e}]
+    set yi1 [expr {$Y1 - $e}];           set yi2 [expr {$Y2 + $e}]
+    set rr [lib_call ring [list box [list $xi1 $yi1 $xi2 $yi2] type ptap pin ""]]
+    for {set i 0} {$i < $tot} {incr i} {
+        if {$i >= $nd && $i < $nd + $n} continue
+        lassign [dict get [lindex $seg $i] head_a] xa ya1 xb -
+        rect li $xa $yi1 $xb $ya1
+        lassign [dict get [lindex $seg $i] head_b] xa - xb yb2
+        rect li $xa $yb2 $xb $yi2
+    }
+    # terminals: via1 on the heads, met2 stubs left (A low in its head band,
+    # B high in its band, so two stubs in one band never meet)
+    set tracks {}
+    set ha [dict get [lindex $seg $nd] head_a]
+    set hb [dict get [lindex $seg [expr {$nd + $n - 1}]] [expr {$n % 2 ? "head_b" : "head_a"}]]
+    lassign $ha xa y1 xb y2
+    set cy [expr {$y1 + 0.1 + $T(th)/2}]
+    via1 [expr {($xa + $xb)/2}] $cy
+    lappend tracks [list [dict get $r nets a] [expr {$cy - $T(th)/2}] [expr {$cy + $T(th)/2}] [expr {($xa + $xb)/2 + $T(v1pad)/2}]]
+    lassign $hb xa y1 xb y2
+    set cy [expr {$y2 - 0.1 - $T(th)/2}]
+    via1 [expr {($xa + $xb)/2}] $cy
+    lappend tracks [list [dict get $r nets b] [expr {$cy - $T(th)/2}] [expr {$cy + $T(th)/2}] [expr {($xa + $xb)/2 + $T(v1pad)/2}]]
+    set bx [expr {$xi1 - 0.205}]; set by [expr {$yi1 - 0.205}]
+    mcon $bx $by
+    via1 $bx $by
+    set bulk [list [dict get $r body] [expr {$by - $T(th)/2}] [expr {$by + $T(th)/2}] $bx]
+    return [dict create bbox [dict get $rr bbox] tracks $tracks bulk $bulk kind res well 0]
+}
+
+# ---------------------------------------------------------------- MiM row
+# count tiles of side s as nx x ny (ny the largest divisor <= sqrt(count)).
+# Bottom plate (met3, net b): a met3 tab under the first tile with a via2.
+# Top plate (met4, net a): each tile row's strap runs left onto a met4 bar,
+# which drops through via3 / a met3 island / via2 to met2; the island is
+# 1.8 from the MiM (capm.11: 1.34 to unrelated met3).
+proc tame::tiler::mim_row {plan cn} {
+    variable T
+    set c [dict get $plan caps $cn]
+    set s [dict get $c side]; set cnt [dict get $c count]
+    set ny 1
+    for {set k 1} {$k*$k <= $cnt} {incr k} { if {$cnt % $k == 0} { set ny $k } }
+    set nx [expr {$cnt / $ny}]
+    variable fault_now
+    set m 0.6
+    set strict 1
+    if {[lindex $fault_now 0] eq "mim_gap"} { set m 0.3; set strict 0 }
+    set P [expr {$s + 2*$m}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            lib_call mim [dict create w $s m $m strap 1.0 pins 0] [expr {$i*$P}] [expr {$j*$P}] $strict
+        }
+    }
+    # top plate: straps left to a met4 bar at x -2.0 .. -1.2
+    set sy0 [expr {$P/2.0}]
+    set syn [expr {($ny - 1)*$P + $P/2.0}]
+    for {set j 0} {$j < $ny} {incr j} {
+        set sy [expr {$j*$P + $P/2.0}]
+        rect metal4 -1.2 [expr {$sy - 0.5}] 0 [expr {$sy + 0.5}]
+    }
+    rect metal4 -2.0 [expr {$sy0 - 0.9}] -1.2 [expr {$syn + 0.5}]
+    rect metal3 -2.0 [expr {$sy0 - 0.9}] -1.2 [expr {$sy0 + 0.5}]
+    rect via3 -1.76 [expr {$sy0 + 0.04}] -1.44 [expr {$sy0 + 0.36}]
+    rect via2 -1.74 [expr {$sy0 - 0.76}] -1.46 [expr {$sy0 - 0.48}]
+    set ta [list [dict get $c nets a] [expr {$sy0 - 0.62 - $T(th)/2}] [expr {$sy0 - 0.62 + $T(th)/2}] -1.4]
+    rect metal2 -2.0 [lindex $ta 1] -1.4 [lindex $ta 2]
+    # bottom plate: met3 tab below the first tile
+    rect metal3 0 -1.0 1.0 0
+    rect via2 0.36 -0.64 0.64 -0.36
+    set tb [list [dict get $c nets b] [expr {-0.5 - $T(th)/2}] [expr {-0.5 + $T(th)/2}] 0.8]
+    set bb [list -2.0 -1.0 [expr {$nx*$P}] [expr {$ny*$P}]]
+    return [dict create bbox $bb tracks [list $ta $tb] bulk {} kind mim well 0 nx $nx ny $ny]
+}
+
+# ---------------------------------------------------------------- assembly
+
+# Translate the items added since index i0 by (dx, dy).
+proc tame::tiler::shift {i0 dx dy} {
+    variable items
+    set out [lrange $items 0 [expr {$i0 - 1}]]
+    foreach it [lrange $items $i0 end] {
+        set k [lindex $it 0]
+        switch -- $k {
+            rect {
+                lassign $it - layer x1 y1 x2 y2
+                lappend out [list rect $layer [g [expr {$x1+$dx}]] [g [expr {$y1+$dy}]] \
+                                 [g [expr {$x2+$dx}]] [g [expr {$y2+$dy}]]]
+            }
+            ring {
+                set p [lindex $it 1]
+                lassign [dict get $p box] x1 y1 x2 y2
+                dict set p box [list [g [expr {$x1+$dx}]] [g [expr {$y1+$dy}]] [g [expr {$x2+$dx}]] [g [expr {$y2+$dy}]]]
+                lappend out [list ring $p]
+            }
+            res - mim {
+                lassign $it - p x0 y0
+                lappend out [list $k $p [g [expr {$x0+$dx}]] [g [expr {$y0+$dy}]] {*}[lrange $it 4 end]]
+            }
+            default { lappend out $it }
+        }
+    }
+    set items $out
+}
+
+proc tame::tiler::shift_box {b dx dy} {
+    lassign $b x1 y1 x2 y2
+    return [list [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]]
+}
+
+# Pin classes of the block's ports (docs/interfaces.md).
+proc tame::tiler::pin_class {net} {
+    switch -- $net {
+        vdd   { return {inout power} }
+        vss   { return {inout ground} }
+        out   { return {output signal} }
+        inp - inn - ibias { return {input signal} }
+        default { return {} }
+    }
+}
+
+proc tame::tiler::pins {} { return {vdd vss inp inn out ibias} }
+
+# Tile a plan: returns {name script info}; info holds bbox, area, rows.
+# fault (tests only, on a copy): {} | {open NET} drops the trunk via of the
+# first transistor-row track of NET | {short {N1 N2}} joins two trunks above
+# the rows | {mim_gap {}} draws the MiM tiles 0.6 apart (capm.2a 0.84).
+proc tame::tiler::tile {planfile {fault {}}} {
+    variable T
+    variable items
+    variable fault_now $fault
+    variable plan_file $planfile
+    if {$fault ne "" && [lindex $fault 0] ni {open short mim_gap}} {
+        tame::fail "unknown planted fault '[lindex $fault 0]' (open, short, mim_gap)"
+    }
+    set plan [read_plan $planfile]
+    set name [dict get $plan block]
+    set items {}
+    # rows: nfet groups, pfet groups, resistors, capacitors (bottom to top)
+    set rows {}
+    set order {}
+    foreach pass {n p} {
+        dict for {gn g} [dict get $plan groups] {
+            set m [dict get $plan devices [lindex [dict get $g members] 0] model]
+            if {[string index $m 0] eq $pass} { lappend order [list mos $gn] }
+        }
+    }
+    foreach rn [dict keys [dict get $plan resistors]] { lappend order [list res $rn] }
+    foreach cn [dict keys [dict get $plan caps]] { lappend order [list mim $cn] }
+    # the nets, from the plan (trunk order: vss leftmost, it also meets the
+    # block ring; then the other pins; then internal nets)
+    set nets {}
+    dict for {dn d} [dict get $plan devices] {
+        if {[dict get $d role] eq "dummy"} continue
+        foreach t {d g s b} { lappend nets [dict get $d nets $t] }
+    }
+    foreach k {caps resistors} {
+        dict for {cn c} [dict get $plan $k] { lappend nets [dict get $c nets a] [dict get $c nets b] }
+    }
+    dict for {rn r} [dict get $plan resistors] { lappend nets [dict get $r body] }
+    set nets [lsort -unique $nets]
+    foreach p [pins] {
+        if {$p ni $nets} { bad $planfile $p "block pin '$p' is on no device terminal" }
+    }
+    set tn [list vss]
+    foreach n [concat [pins] $nets] { if {$n ni $tn} { lappend tn $n } }
+    set nt [llength $tn]
+    set x0 0.0
+    set xrow [expr {$x0 + $nt*$T(trp) + 0.5}]
+    # draw each row at its origin, then move it onto the stack
+    set y 0.0
+    set taps {}
+    set placed {}
+    foreach o $order {
+        lassign $o kind id
+        set i0 [llength $items]
+        set r [${kind}_row $plan $id]
+        dict set r id $id
+        lassign [dict get $r bbox] bx1 by1 bx2 by2
+        set dx [g [expr {$xrow - $bx1}]]
+        set dy [g [expr {$y - $by1}]]
+        shift $i0 $dx $dy
+        dict set r bbox [shift_box [dict get $r bbox] $dx $dy]
+        foreach t [dict get $r tracks] {
+            lassign $t n t1 t2 xr
+            lappend taps [list $n [expr {$t1+$dy}] [expr {$t2+$dy}] [expr {$xr+$dx}] [dict get $r kind]]
+        }
+        if {[dict get $r bulk] ne ""} {
+            lassign [dict get $r bulk] n t1 t2 xr
+            lappend taps [list $n [expr {$t1+$dy}] [expr {$t2+$dy}] [expr {$xr+$dx+0.19}] bulk]
+        }
+        lappend placed $r
+        set y [expr {[lindex [dict get $r bbox] 3] + $T(rowgap)}]
+    }
+    set ytop [expr {$y - $T(rowgap)}]
+    set xmax $xrow
+    foreach r $placed { set xmax [expr {max($xmax, [lindex [dict get $r bbox] 2])}] }
+    # trunks: x of trunk i
+    set tx [dict create]
+    set i 0
+    foreach n $tn {
+        dict set tx $n [expr {$x0 + $i*$T(trp) + $T(trw)/2.0}]
+        incr i
+    }
+    # met2 from each tap to its trunk, via1 on the trunk
+    set ext [dict create]
+    set opened 0
+    foreach t $taps {
+        lassign $t n t1 t2 xr kind
+        set cx [dict get $tx $n]
+        rect metal2 [expr {$cx - $T(v1pad)/2}] $t1 $xr $t2
+        if {[lindex $fault_now 0] eq "open" && $n eq [lindex $fault_now 1] && $kind eq "mos" && !$opened} {
+            set opened 1   ;# planted fault: this track never reaches its trunk
+        } else {
+            via1 $cx [expr {($t1 + $t2)/2.0}]
+        }
+        set lo [expr {$t1}]; set hi [expr {$t2}]
+        if {[dict exists $ext $n]} {
+            lassign [dict get $ext $n] a b
+            set lo [expr {min($a, $lo)}]; set hi [expr {max($b, $hi)}]
+        }
+        dict set ext $n [list $lo $hi]
+    }
+    if {[lindex $fault_now 0] eq "open" && !$opened} {
+        tame::fail "planted fault: no transistor track of net '[lindex $fault_now 1]' to open"
+    }
+    if {[lindex $fault_now 0] eq "short"} {
+        # planted fault: both trunks up above the rows, joined by met2
+        lassign [lindex $fault_now 1] n1 n2
+        foreach n [list $n1 $n2] {
+            if {![dict exists $ext $n]} { tame::fail "planted fault: no net '$n' to short" }
+        }
+        set ys [expr {$ytop + 0.2}]
+        foreach n [list $n1 $n2] {
+            lassign [dict get $ext $n] lo hi
+            dict set ext $n [list $lo [expr {max($hi, $ys + 0.22)}]]
+            via1 [dict get $tx $n] $ys
+        }
+        set xa [expr {min([dict get $tx $n1], [dict get $tx $n2]) - $T(v1pad)/2}]
+        set xb [expr {max([dict get $tx $n1], [dict get $tx $n2]) + $T(v1pad)/2}]
+        rect metal2 $xa [expr {$ys - $T(th)/2}] $xb [expr {$ys + $T(th)/2}]
+    }
+    # the block ring (p+ on vss) around everything
+    set ry1 [expr {-$T(margin)}]
+    set ry2 [expr {$ytop + $T(margin)}]
+    set rx1 [expr {$x0 - $T(margin)}]
+    set rx2 [expr {$xmax + $T(margin)}]
+    set rr [lib_call ring [list box [list [g $rx1] [g $ry1] [g $rx2] [g $ry2]] type ptap tw 0.41 pin ""]]
+    # vss trunk runs down onto the ring's bottom side: mcon there
+    lassign [dict get $ext vss] lo hi
+    dict set ext vss [list [expr {$ry1 - 0.41}] $hi]
+    set cx [dict get $tx vss]
+    rect viali [expr {$cx - 0.085}] [expr {$ry1 - 0.29}] [expr {$cx + 0.085}] [expr {$ry1 - 0.12}]
+    # trunks and pins
+    foreach n $tn {
+        set cx [dict get $tx $n]
+        lassign [dict get $ext $n] lo hi
+        set x1 [expr {$cx - $T(trw)/2}]; set x2 [expr {$cx + $T(trw)/2}]
+        # a pin trunk is at least 1 µm long so that its port fits on it
+        if {[pin_class $n] ne "" && $hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+        rect metal1 $x1 $lo $x2 $hi
+        set pc [pin_class $n]
+        if {$pc ne ""} {
+            # the pin: the trunk's top 1 µm
+            add pin $n metal1 [g $x1] [g [expr {$hi - 1.0}]] [g $x2] [g $hi] {*}$pc
+        }
+    }
+    set bb [dict get $rr bbox]
+    lassign $bb X1 Y1 X2 Y2
+    set area [expr {($X2 - $X1) * ($Y2 - $Y1)}]
+    set info [dict create block $name bbox $bb area_um2 $area width [expr {$X2-$X1}] height [expr {$Y2-$Y1}] \
+                  rows [lmap r $placed {dict create id [dict get $r id] kind [dict get $r kind] bbox [dict get $r bbox] \
+                                           order [expr {[dict exists $r order] ? [dict get $r order] : {}}] \
+                                           centroids [expr {[dict exists $r centroids] ? [dict get $r centroids] : {}}]}] \
+                  nets $tn]
+    return [dict create name $name info $info plan $plan]
+}
+
+# The Magic script: sources cells/lib.tcl, draws the items, saves NAME.mag
+# in the working directory (the caller runs Magic there).
+proc tame::tiler::script {name planfile {dir ""}} {
+    variable items
+    set s "# $name.tcl -- generated by tame/tiler.tcl from $planfile; do not edit.\n"
+    append s "# magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $name.tcl\n"
+    append s "source [tame::path cells lib.tcl]\n"
+    append s "drc off\n"
+    if {$dir ne ""} { append s "cd [list $dir]\n" }
+    append s "# load paints on top of an old cell: start from nothing\n"
+    append s "file delete -force $name.mag\n"
+    append s "load $name\n"
+    append s "namespace eval tame::cells {\n"
+    foreach it $items {
+        set k [lindex $it 0]
+        switch -- $k {
+            rect { append s "rect [lrange $it 1 end]\n" }
+            pin  { append s "pin [lrange $it 1 end]\n" }
+            ring { append s "ring_draw [list [lindex $it 1]]\n" }
+            res - mim { append s "${k}_draw [lrange $it 1 end]\n" }
+        }
+    }
+    append s "}\n"
+    append s "select top cell\n"
+    append s "save $name\n"
+    append s "puts \"tame-layout-drawn $name\"\n"
+    return $s
+}
+
+# Write build/layout/NAME/NAME.tcl and NAME.tiling (the info dict).
+proc tame::tiler::write {planfile {outdir ""} {fault {}}} {
+    set t [tile $planfile $fault]
+    set name [dict get $t name]
+    if {$outdir eq ""} { set outdir [tame::path build layout $name] }
+    set outdir [file normalize $outdir]
+    file mkdir $outdir
+    tame::write_atomic [file join $outdir $name.tcl] "[script $name $planfile $outdir]quit -noprompt\n"
+    tame::write_atomic [file join $outdir $name.tiling] [dict get $t info]\n
+    return [dict merge $t [dict create dir $outdir]]
+}

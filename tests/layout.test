@@ -1,0 +1,275 @@
+# tests/layout.test -- the tiler (tame/tiler.tcl), sign-off (tame/signoff.tcl)
+# and views (tame/views.tcl) on the hand-written Miller plan of
+# tests/cases/plans/ (miller.plan, miller.spice, miller.spec):
+#   - the tiled layout is LVS-clean against its schematic, Magic drc(full)
+#     and KLayout sky130A_mr (feol beol offgrid floating_met) clean;
+#   - planted faults on copies of the layout are caught: the output opened
+#     (LVS), two nets shorted (LVS), the MiM spacing cut (DRC); each fault
+#     test also needs the clean layout to pass the same check;
+#   - the extracted netlists (C, R+C) re-simulate close to the schematic;
+#   - LEF pins, xschem symbol, Verilog-A model (OpenVAF, within 10 %),
+#     datasheet with PNG plots;
+#   - bad plans are refused with one line naming file, line and key.
+# Everything is written under build/tests/layout.
+source [file join [file dirname [info script]] common.tcl]
+
+set plans [file join $::root tests cases plans]
+set plan  [file join $plans miller.plan]
+set spec  [file join $plans miller.spec]
+set out   [file join $::scratch layout]
+set jobs  [expr {[info exists ::env(TAME_JOBS)] ? $::env(TAME_JOBS) : 2}]
+file mkdir $out
+
+testConstraint tools [expr {[auto_execok magic] ne "" && [auto_execok klayout] ne ""
+    && [auto_execok netgen] ne "" && [file exists [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]}]
+testConstraint views [expr {[testConstraint tools] && [auto_execok openvaf] ne "" && [auto_execok xschem] ne ""}]
+
+# A plan file made from miller.plan by a text substitution (for bad plans
+# and re-tiling); returns its path.
+proc plan_variant {tag from to} {
+    set t [slurp $::plan]
+    if {$from ne ""} {
+        set n [string first $from $t]
+        if {$n < 0} { error "plan_variant: '$from' not in miller.plan" }
+        set t [string replace $t $n [expr {$n + [string length $from] - 1}] $to]
+    }
+    set f [file join $::out plans $tag miller.plan]
+    file mkdir [file dirname $f]
+    set h [open $f w]; puts -nonewline $h $t; close $h
+    return $f
+}
+
+# ---------------------------------------------------------------- placement (no tools)
+
+test layout-order-cc "common centroid of two 2-unit devices is ABBA" -body {
+    tame::tiler::unit_order common_centroid {A 2 B 2}
+} -result {A B B A}
+
+test layout-order-cc4 "common centroid of 4+4 units is mirror symmetric" -body {
+    set o [tame::tiler::unit_order common_centroid {A 4 B 4}]
+    list $o [expr {$o eq [lreverse $o]}]
+} -result {{A B A B B A B A} 1}
+
+test layout-order-inter "interdigitated alternates" -body {
+    tame::tiler::unit_order interdigitated {A 2 B 2}
+} -result {A B A B}
+
+test layout-order-array "a 1:2:4 mirror array is symmetric about its centre" -body {
+    set o [tame::tiler::unit_order array {M8 1 M5 2 M7 4}]
+    list [llength $o] [expr {$o eq [lreverse $o]}] [lsearch -all $o M8]
+} -result {7 1 3}
+
+test layout-centroids "the tiled rows of miller.plan: matched groups share their centroid" -body {
+    set t [tame::tiler::tile $plan]
+    set bad {}
+    foreach r [dict get $t info rows] {
+        if {[dict get $r id] ni {pair1 bias1}} continue
+        dict for {m x} [dict get $r centroids] { if {abs($x) > 1e-6} { lappend bad "[dict get $r id]:$m $x" } }
+    }
+    set bad
+} -result {}
+
+test layout-retile "doubling M6's fingers re-tiles: the stage2 row grows by 8 fingers" -body {
+    set a [tame::tiler::tile $plan]
+    set b [tame::tiler::tile [plan_variant retile {nets {d out g n2 s vdd b vdd} wf 2.0 l 0.5 nf 8} \
+                                                 {nets {d out g n2 s vdd b vdd} wf 2.0 l 0.5 nf 16}]]
+    foreach t {a b} {
+        foreach r [dict get [set $t] info rows] {
+            if {[dict get $r id] eq "stage2"} { set w($t) [expr {[lindex [dict get $r bbox] 2] - [lindex [dict get $r bbox] 0]}] }
+        }
+    }
+    # 8 more fingers at pitch sd + l = 0.36 + 0.5
+    list [llength [lsearch -all [dict get [lindex [dict get $b info rows] 3] order] M6]] \
+         [format %.2f [expr {$w(b) - $w(a)}]]
+} -result {8 6.88}
+
+foreach {tag from to msg} {
+    nokey  {wf 2.0 l 0.5 nf 4 group pair1}  {wf 2.0 l 0.5 group pair1}   {*miller.plan:11: key 'M1': missing 'nf'}
+    odd    {l 1.0 nf 2 group bias1}         {l 1.0 nf 3 group bias1}      {*miller.plan:19: key 'M8': nf 3 is odd*}
+    style  {style interdigitated}           {style zigzag}                {*miller.plan:*: key 'mirror1': style 'zigzag' is not one of*}
+    dummy  {d tail g vss s tail}            {d n1 g vss s tail}           {*key 'DUM1': dummy terminal d is on 'n1', the row ties it to 'tail'}
+    dumnf  {nets {d vdd g vdd s vdd b vdd} wf 2.0 l 0.5 nf 2 group stage2} {nets {d vdd g vdd s vdd b vdd} wf 2.0 l 0.5 nf 4 group stage2}
+                                                                          {*key 'stage2': row draws 2 dummy fingers*}
+    pin    {g inp s tail}                   {g inq s tail}                {*key 'inp': block pin 'inp' is on no device terminal}
+    mim    {side 8 count 4}                 {side 40 count 4}             {*key 'CC': side 40 outside 2 .. 30 um}
+    notdict {block miller topology miller}  {block miller topology}       {*miller.plan:1: not a Tcl dict}
+} {
+    test layout-bad-$tag "a bad plan ($tag) is refused with one line naming file, line and key" -body {
+        set f [plan_variant bad_$tag $from $to]
+        set r [tame_cli layout $f -dir [file join $out bad]]
+        list [one_line_error $r] [string match $msg [string trim [lindex $r 2]]] [string trim [lindex $r 2]]
+    } -match glob -result {1 1 *}
+}
+
+test layout-bad-missing "a missing plan is one line" -body {
+    set r [tame_cli signoff nosuchblock]
+    list [one_line_error $r] [string match {*blocks/nosuchblock/nosuchblock.plan: plan not found*} [lindex $r 2]]
+} -result {1 1}
+
+# ---------------------------------------------------------------- parsers (no tools)
+
+proc lvs_text {tail} {
+    set f [file join $::out lvs_parse.out]
+    set h [open $f w]
+    puts $h "Cell pin lists are equivalent.\nDevice classes miller and miller are equivalent.\n\nFinal result: $tail"
+    close $h
+    return $f
+}
+
+test layout-lvs-parse-ok "parse_lvs: a unique match passes" -body {
+    dict get [tame::signoff::parse_lvs [lvs_text "Circuits match uniquely.\n."]] pass
+} -result 1
+
+test layout-lvs-parse-prop "parse_lvs: property errors fail a unique match" -body {
+    dict get [tame::signoff::parse_lvs [lvs_text "Circuits match uniquely.\nProperty errors were found.\n"]] pass
+} -result 0
+
+test layout-lvs-parse-nomatch "parse_lvs: netlists that do not match fail" -body {
+    dict get [tame::signoff::parse_lvs [lvs_text "Netlists do not match.\n"]] pass
+} -result 0
+
+test layout-lvs-parse-missing "parse_lvs: no report fails" -body {
+    dict get [tame::signoff::parse_lvs [file join $out no_such.out]] pass
+} -result 0
+
+# ---------------------------------------------------------------- sign-off
+
+if {[testConstraint tools]} {
+    set CLEAN [tame::signoff::run $plan -dir [file join $out miller] -jobs $jobs]
+    foreach {tag fault} {open {open out} short {short {inp inn}} mimgap {mim_gap {}}} {
+        set F($tag) [tame::signoff::run $plan -dir [file join $out fault_$tag] -jobs $jobs -fault $fault -rc 0]
+    }
+}
+
+test layout-clean-lvs "the tiled Miller amplifier matches its schematic uniquely (pins, sizes, no black box)" -constraints tools -body {
+    set l [dict get $CLEAN lvs]
+    list [dict get $l pass] [dict get $l pins] [dict get $l property] [dict get $l blackbox] [dict get $l result]
+} -result {1 1 0 {} {Final result: Circuits match uniquely.}}
+
+test layout-clean-devices "LVS compared every device class of the schematic" -constraints tools -body {
+    lsort [lmap d [dict get $CLEAN lvs devices] {lindex [lindex $d 0] 0}]
+} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po_1p41}
+
+test layout-clean-magic "Magic drc(full) finds no error" -constraints tools -body {
+    dict get $CLEAN magic_drc
+} -result 0
+
+test layout-clean-klayout "KLayout sky130A_mr with feol, beol, offgrid, floating_met: 0 items" -constraints tools -body {
+    list [dict get $CLEAN klayout] [dict get $CLEAN kl_rules]
+} -result {0 {}}
+
+test layout-clean-tools "every Magic, KLayout and Netgen process exited 0" -constraints tools -body {
+    set bad {}
+    dict for {k rc} [dict get $CLEAN rc] { if {$rc} { lappend bad $k } }
+    set bad
+} -result {}
+
+test layout-clean-area "area printed against the budget, and inside it" -constraints tools -body {
+    set s [slurp [file join [dict get $CLEAN dir] signoff.txt]]
+    list [regexp {area\s+(\d+) um\^2 = [0-9.]+ mm\^2 \(([0-9.]+) % of the compensator's 0.05 mm\^2\)} $s - a p] \
+         [expr {$a > 500 && $a < [tame::signoff::budget_um2]}] [string match "*RESULT PASS*" $s]
+} -result {1 1 1}
+
+test layout-clean-files "GDS, .mag and the extracted netlists are under build/" -constraints tools -body {
+    set bad {}
+    dict for {k f} [dict get $CLEAN files] {
+        if {![file exists $f] || [string first [file join $::root build] $f] != 0} { lappend bad $k }
+    }
+    set bad
+} -result {}
+
+test layout-fault-open "planted fault: the output opened in the layout -> LVS fails (and passes without it)" -constraints tools -body {
+    list [dict get $CLEAN lvs pass] [dict get $F(open) lvs pass] \
+         [string match "*Circuits match uniquely*" [dict get $F(open) lvs result]] [dict get $F(open) klayout]
+} -result {1 0 0 0}
+
+test layout-fault-short "planted fault: inp shorted to inn in the layout -> LVS fails (and passes without it)" -constraints tools -body {
+    list [dict get $CLEAN lvs pass] [dict get $F(short) lvs pass] [dict get $F(short) klayout]
+} -result {1 0 0}
+
+test layout-fault-mimgap "planted fault: MiM spacing cut -> KLayout and Magic report capm.2a (and not without it)" -constraints tools -body {
+    set r $F(mimgap)
+    set t [slurp [file join [dict get $r dir] miller.drc]]
+    list [dict exists [dict get $CLEAN kl_rules] capm.2a] \
+         [expr {[dict exists [dict get $r kl_rules] capm.2a] && [dict get $r kl_rules capm.2a] > 0}] \
+         [expr {[dict get $r magic_drc] > 0 && [string match *capm.2a* $t]}] [dict get $r lvs pass]
+} -result {0 1 1 1}
+
+# ---------------------------------------------------------------- re-simulation
+
+testConstraint bench [expr {[testConstraint tools] && [llength [info commands ::tame::bench::run_jobs]]}]
+if {[testConstraint bench]} {
+    set RS [tame::signoff::resim $CLEAN $spec -points {{tt 27}}]
+}
+
+# extracted against schematic at tt: the layout adds parasitics, it must not
+# change what the amplifier is
+foreach {fig tol kind} {gain_db 1.0 abs gbw 0.10 rel pm 5.0 abs iq 0.02 rel swing_hi 0.03 abs} {
+    foreach v {pex_c pex_rc} {
+        test layout-resim-$v-$fig "$v re-simulation: $fig within $tol ($kind) of the schematic at tt 27" -constraints bench -body {
+            set s [dict get $RS figures schematic {tt 27} $fig]
+            set x [dict get $RS figures $v {tt 27} $fig]
+            set e [expr {$kind eq "rel" ? abs($x - $s) / abs($s) : abs($x - $s)}]
+            expr {$e <= $tol ? "ok" : "$fig schematic $s $v $x"}
+        } -result ok
+    }
+}
+
+test layout-resim-rc "the R+C netlist carries resistors, the C netlist capacitors" -constraints tools -body {
+    set c [slurp [dict get $CLEAN files pex_c]]
+    set r [slurp [dict get $CLEAN files pex_rc]]
+    list [expr {[regexp -all -line {^C\d+ } $c] > 20}] [expr {[regexp -all -line {^R\d+ } $r] > 20}]
+} -result {1 1}
+
+test layout-resim-table "resim.txt holds the schematic beside both extracted netlists" -constraints bench -body {
+    set t [slurp [file join [dict get $CLEAN dir] resim.txt]]
+    list [regexp {gain_db\s+tt/27\s+>40\s+[0-9.]+ PASS\s+[0-9.]+ PASS\s+[0-9.]+ PASS} $t] [string match "*RESULT PASS*" $t]
+} -result {1 1}
+
+# ---------------------------------------------------------------- views
+
+testConstraint allviews [expr {[testConstraint views] && [testConstraint bench] && [llength [info commands ::tame::mc::run]]}]
+if {[testConstraint allviews]} {
+    set VD [tame::views::make $plan $spec -out [file join $out views] -signoff $CLEAN -resim $RS -mc 4 -seed 1]
+}
+
+test layout-views-lef "LEF: every block pin, with its direction and use" -constraints allviews -body {
+    set p [tame::views::lef_pins [file join $out views miller.lef]]
+    lmap n {vdd vss inp inn out ibias} { list $n {*}[dict get $p $n] }
+} -result {{vdd INOUT POWER} {vss INOUT GROUND} {inp INPUT SIGNAL} {inn INPUT SIGNAL} {out OUTPUT SIGNAL} {ibias INPUT SIGNAL}}
+
+test layout-views-sym "the xschem symbol loads with the kit's xschemrc and netlists its pins in order" -constraints allviews -body {
+    dict get $VD symbol
+} -result {x1 net_vdd net_vss net_inp net_inn net_out net_ibias miller}
+
+test layout-views-va "the Verilog-A model compiles and tracks gain and GBW within 10 %" -constraints allviews -body {
+    set tr [dict get $VD va track]
+    list [file exists [file join $out miller sim]] [expr {[dict get $tr gain] <= 0.10}] [expr {[dict get $tr gbw] <= 0.10}] \
+         [string match "*module miller_va(vdd, vss, inp, inn, out, ibias)*" [slurp [file join $out views miller.va]]]
+} -result {1 1 1 1}
+
+test layout-views-va-detects "the tracking check can fail: a model with half the GBW is 50 % off" -constraints allviews -body {
+    set net [dict get $VD va net]
+    set m [dict get $VD va model]
+    dict set m gbw [expr {[dict get $m gbw] / 2}]
+    expr {[dict get [tame::views::va_tracking $net $m] gbw] > 0.10}
+} -result 1
+
+test layout-views-png "the datasheet's plots are PNG files it links" -constraints allviews -body {
+    set md [slurp [file join $out views datasheet.md]]
+    set bad {}
+    foreach p {miller_bode.png miller_step.png miller_mc_pm.png miller_mc_gbw.png} {
+        set f [file join $out views $p]
+        set h [open $f rb]; set sig [read $h 8]; close $h
+        if {$sig ne "\x89PNG\r\n\x1a\n" || [string first "($p)" $md] < 0} { lappend bad $p }
+    }
+    set bad
+} -result {}
+
+test layout-views-datasheet "the datasheet's figures are the re-simulated ones (generated, not typed)" -constraints allviews -body {
+    set md [slurp [file join $out views datasheet.md]]
+    set g [tame::views::md_num [dict get $RS figures pex_rc {tt 27} gbw]]
+    list [string match "*| gbw | tt 27 °C |*$g*" $md] [string match "*LVS (Netgen, kit setup) | PASS*" $md]
+} -result {1 1}
+
+cleanupTests
