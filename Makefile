@@ -8,9 +8,9 @@ TAME       := tclsh bin/tame
 BUILD      := build
 DEPS_STAMP := $(BUILD)/.deps
 
-.PHONY: all deps refs tables fits test check layout signoff clean bench
+.PHONY: all deps refs tables fits size test check layout signoff clean bench
 
-all: deps refs tables fits
+all: deps refs tables fits size
 
 # ---------------------------------------------------------------- set-up
 # tcllib comes from Debian; install it only when `package require` fails.
@@ -55,6 +55,16 @@ $(TABLES_DIR)/.stamp_%: $(TABLE_SRC)
 fits: docs/device-fits.md
 docs/device-fits.md: tame/fits.tcl $(TABLE_STAMPS)
 	$(TAME) fits -o $@
+
+# ---------------------------------------------------------------- sizing
+# One `tame size` writes a block's netlist, plan and report; -sim 1 also
+# simulates tt 27 C and fails loudly when prediction and simulation part.
+SIZE_SRC := tame/size.tcl tame/size_miller.tcl tame/size_fc.tcl tame/netlist.tcl \
+            tame/spec.tcl tame/bench.tcl bin/cmd/size.tcl
+BLOCKS   := $(basename $(notdir $(filter-out specs/table%,$(wildcard specs/*.spec))))
+size: $(foreach b,$(BLOCKS),blocks/$(b)/sizing.md)
+blocks/%/sizing.md: specs/%.spec $(SIZE_SRC) $(TABLE_STAMPS)
+	$(TAME) size specs/$*.spec -sim 1
 
 # ---------------------------------------------------------------- tests
 test: deps tables cells

@@ -38,6 +38,11 @@ main junction {
                 append row [format "%8.3g" [expr {$ic * 1e9}]]
             }
             say $row
+            if {$c eq "tt"} {
+                set i [expr {int(round(0.4 / 0.01))}]
+                say [format "   tt %dC at 0.4 V, the same pfet with no AS/PS (as the cells' netlist): %.3g nA" \
+                         $t [expr {[lindex [dict get $data ijz] $i] * 1e9}]]
+            }
             if {$c eq "ff" && $t == 80} {
                 set i [expr {int(round(0.4 / 0.01))}]
                 set ie [lindex [dict get $data ie] $i]; set icol [lindex [dict get $data ic] $i]

@@ -31,8 +31,13 @@
 #             output swing = output range where |dvout/dvin| >= 0.99 (the
 #             loop still has more than ~46 dB of gain).
 #   ic        a unity follower: ICMR = input range where dvout/dvin >= 0.99.
-#   st        the real configuration with an input step: settling to
-#             settle_tol, slew rate up and down (10-90 %).
+#   st        the real configuration with an input step of the spec's
+#             `step`: settling to settle_tol (both edges, the slower counts).
+#   sl        the real configuration with a large step, the output moving
+#             across the range the spec asks of it (max of swing_lo and
+#             gain_cl icmr_lo to min of swing_hi and gain_cl icmr_hi): slew
+#             rate up and down as the 20-80 % slope. A small step would only
+#             show the linear rise, not the slew limit.
 # The supply current iq is the current the block draws from vdd, its ibias
 # included (the bias source hangs from the block's vdd pin, after the ammeter),
 # in the cl fixture at its operating point. offset is the input-referred DC
@@ -53,8 +58,9 @@ namespace eval tame::bench {
     # (bench load, ideal resistors), R1/R2 = gain_cl - 1. 200 kOhm draws
     # 5.5 uA at 1.1 V: a realistic res_high_po divider of the compensator.
     variable rfb_total 200e3
-    # The inverting -1 swing fixture: Rin = Rf.
-    variable rsw 100e3
+    # The inverting -1 swing fixture: Rin = Rf, large enough not to load a
+    # single-stage OTA's output (MOhms): the swing is a DC figure.
+    variable rsw 1e9
     # Frequencies of the AC figures.
     variable f_dc 0.1
     variable f_psrr 1e6
@@ -67,6 +73,8 @@ namespace eval tame::bench {
     # pb = 0.5348 V, cjsw = 8.1664e-10 F/m (0.817 fF/um), mjsw = 0.20024,
     # php = 0.5348 V. Sized (a square well) for cload at the output's DC
     # voltage at tt; the corners and temperature then move it as silicon does.
+    # Logs of the last run_jobs batch (for wall-against-analysis time sums).
+    variable last_logs {}
     variable nwell {cj 7.8544e-17 mj 0.49 pb 0.5348 cjsw 8.1664e-16 mjsw 0.20024 php 0.5348}
 }
 
@@ -235,8 +243,29 @@ proc tame::bench::fixtures {name spec analyses} {
  [fmt $t2] [fmt $hi] [fmt [expr {$t2 + $tr}]] [fmt $lo])\n"
         append t [load_lines st $spec]
         append t [feedback_lines st $spec out inn]
+        lassign [slew_levels $spec] slo shi
+        append t [block_lines sl $name $spec inp inn out]
+        append t "Vsl_in sl_inp 0 pwl(0 [fmt [expr {$slo / $g}]] [fmt $t1] [fmt [expr {$slo / $g}]] [fmt [expr {$t1 + $tr}]] [fmt [expr {$shi / $g}]]\
+ [fmt $t2] [fmt [expr {$shi / $g}]] [fmt [expr {$t2 + $tr}]] [fmt [expr {$slo / $g}]])\n"
+        append t [load_lines sl $spec]
+        append t [feedback_lines sl $spec out inn]
     }
     return $t
+}
+
+# Output levels of the large (slew) step: the output range the spec asks
+# for (swing and gain_cl times ICMR), or the settling step around vout_dc
+# when that range is narrower than it.
+proc tame::bench::slew_levels {spec} {
+    lassign [op_point $spec] vcm vo g
+    set lo [expr {max([dict get $spec swing_lo], $g * [dict get $spec icmr_lo])}]
+    set hi [expr {min([dict get $spec swing_hi], $g * [dict get $spec icmr_hi])}]
+    set step [dict get $spec step]
+    if {$hi - $lo < $step} {
+        set lo [expr {$vo - $step / 2.0}]
+        set hi [expr {$vo + $step / 2.0}]
+    }
+    return [list $lo $hi]
 }
 
 # Step timing: up at t1, down at t2, end tend, edge tr. Each level is held for
@@ -307,7 +336,7 @@ proc tame::bench::point_control {spec analyses tag dir lines} {
         lassign [step_times $spec] t1 t2 tend tr
         set h [expr {[dict get $spec settle_time] / 400.0}]
         append c "tran [fmt $h] [fmt $tend] 0 [fmt $h]\n"
-        append c "wrdata [file join $dir tran_$tag.dat] v(st_out)\n"
+        append c "wrdata [file join $dir tran_$tag.dat] v(st_out) v(sl_out)\n"
     }
     return $c
 }
@@ -343,6 +372,23 @@ proc tame::bench::write_deck {deck blockdir spec corner points figures {libsecti
 
 # Figures of one point from the log measures and data files.
 proc tame::bench::extract {spec figures analyses tag dir m} {
+    set r [dict create]
+    set errors [dict create]
+    foreach a $analyses {
+        if {[catch {extract_one $spec $a $tag $dir $m} part opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $part }
+            variable analysis_of
+            dict for {f x} $analysis_of { if {$x eq $a} { dict set errors $f $part } }
+        } else {
+            set r [dict merge $r $part]
+        }
+    }
+    if {[dict size $errors]} { dict set r _errors $errors }
+    return $r
+}
+
+# The figures of one analysis of one point.
+proc tame::bench::extract_one {spec analyses tag dir m} {
     lassign [op_point $spec] vcm vo g
     set r [dict create]
     set get [list apply {{m k tag} {
@@ -350,7 +396,7 @@ proc tame::bench::extract {spec figures analyses tag dir m} {
         if {![dict exists $m $key]} { tame::fail "measurement $key missing from the log" }
         return [dict get $m $key]
     }}]
-    if {"op" in $analyses || "ac" in $analyses} {
+    if {"op" in $analyses} {
         dict set r iq [{*}$get $m iq $tag]
         dict set r offset [expr {[{*}$get $m vo $tag] / $g - $vcm}]
     }
@@ -388,9 +434,11 @@ proc tame::bench::extract {spec figures analyses tag dir m} {
     }
     if {"tran" in $analyses} {
         set d [tame::ngspice::read_wrdata [file join $dir tran_$tag.dat]]
-        dict for {k v} [step_figures $spec [dict get $d time] [dict get $d v(st_out)]] {
-            dict set r $k $v
-        }
+        set st [step_figures $spec [dict get $d time] [dict get $d v(st_out)] [dict get $spec step]]
+        set sl [step_figures $spec [dict get $d time] [dict get $d v(sl_out)] \
+            [expr {[lindex [slew_levels $spec] 1] - [lindex [slew_levels $spec] 0]}]]
+        foreach k {settle_up settle_dn settle_time} { dict set r $k [dict get $st $k] }
+        foreach k {slew_up slew_dn} { dict set r $k [dict get $sl $k] }
     }
     return $r
 }
@@ -423,8 +471,8 @@ proc tame::bench::linear_range {x y g vop} {
 
 # Settling (to settle_tol of the step, from the input edge to the last time
 # outside the band around the level at the end of the hold) and slew rates
-# (10-90 % of the output transition) of both edges.
-proc tame::bench::step_figures {spec t v} {
+# (20-80 % of the output transition) of both edges of a step of size `size`.
+proc tame::bench::step_figures {spec t v size} {
     lassign [step_times $spec] t1 t2 tend tr
     set tol [expr {[dict exists $spec settle_tol] ? [dict get $spec settle_tol] : 0.01}]
     set r [dict create]
@@ -432,8 +480,8 @@ proc tame::bench::step_figures {spec t v} {
         set v0 [sample $t $v $ta]
         set v1 [sample $t $v [expr {$tb - 1e-3 * ($tb - $ta)}]]
         set dv [expr {$v1 - $v0}]
-        if {abs($dv) < 0.5 * [dict get $spec step]} {
-            tame::fail "step $edge: output moved [fmt $dv] V for a [fmt [dict get $spec step]] V step"
+        if {abs($dv) < 0.5 * $size} {
+            tame::fail "step $edge: output moved [fmt $dv] V for a [fmt $size] V step"
         }
         set band [expr {$tol * abs($dv)}]
         set last $ta
@@ -442,11 +490,11 @@ proc tame::bench::step_figures {spec t v} {
             if {$ti < $ta || $ti > $tb} continue
             if {abs($vi - $v1) > $band} { set last $ti }
             set frac [expr {($vi - $v0) / $dv}]
-            if {$t10 eq "" && $frac >= 0.1} { set t10 $ti }
-            if {$t90 eq "" && $frac >= 0.9} { set t90 $ti }
+            if {$t10 eq "" && $frac >= 0.2} { set t10 $ti }
+            if {$t90 eq "" && $frac >= 0.8} { set t90 $ti }
         }
         dict set r settle_$edge [expr {$last - $ta}]
-        dict set r slew_$edge [expr {0.8 * abs($dv) / max($t90 - $t10, 1e-15)}]
+        dict set r slew_$edge [expr {0.6 * abs($dv) / max($t90 - $t10, 1e-15)}]
     }
     dict set r settle_time [expr {max([dict get $r settle_up], [dict get $r settle_dn])}]
     return $r
@@ -469,11 +517,16 @@ proc tame::bench::sample {t v x} {
 proc tame::bench::dir_of {name} { return [tame::path build bench $name] }
 
 # A job: dict blockdir spec corner points figures ?libsection? ?extra? ?id?
-# (libsection: e.g. tt_mm instead of the corner; extra: top-level deck text).
+# ?root? (libsection: e.g. tt_mm instead of the corner; extra: top-level deck
+# text; root: folder of the block's deck folders, default build/bench/NAME).
+# Options: -label, -quiet, -partial 1 (a figure that could not be measured is
+# reported in the point's dict under _errors {figure message} instead of
+# raising an error; the check uses this so that one bad sweep does not hide
+# the other figures).
 # Writes every deck, runs them all in parallel, returns per job a list of
 # figure dicts, one per point (in order).
 proc tame::bench::run_jobs {jobs args} {
-    set opts [dict merge {-label bench -quiet 0} $args]
+    set opts [dict merge {-label bench -quiet 0 -partial 0} $args]
     set decks {}
     set prepared {}
     foreach job $jobs {
@@ -483,7 +536,8 @@ proc tame::bench::run_jobs {jobs args} {
         set figures [dict get $job figures]
         set tags [lmap p [dict get $job points] {dict get $p tag}]
         set id [expr {[dict exists $job id] ? [dict get $job id] : "${corner}_[join $tags _]"}]
-        set dir [file join [dir_of $name] $id]
+        set root [expr {[dict exists $job root] ? [dict get $job root] : [dir_of $name]}]
+        set dir [file join $root $id]
         file mkdir $dir
         set deck [file join $dir $name.sp]
         set lib [expr {[dict exists $job libsection] ? [dict get $job libsection] : ""}]
@@ -492,7 +546,8 @@ proc tame::bench::run_jobs {jobs args} {
         lappend decks $deck
         lappend prepared [list $deck $spec $figures [dict get $job points] $dir]
     }
-    tame::ngspice::run $decks -label [dict get $opts -label] -quiet [dict get $opts -quiet]
+    variable last_logs
+    set last_logs [tame::ngspice::run $decks -label [dict get $opts -label] -quiet [dict get $opts -quiet]]
     set out {}
     foreach p $prepared {
         lassign $p deck spec figures points dir
@@ -500,11 +555,15 @@ proc tame::bench::run_jobs {jobs args} {
         set analyses [analyses_for $figures]
         set per {}
         foreach pt $points {
-            if {[catch {extract $spec $figures $analyses [dict get $pt tag] $dir $m} r opts]} {
-                if {[lindex [dict get $opts -errorcode] 0] eq "TAME"} {
-                    tame::fail "$deck, point [dict get $pt tag]: $r"
+            set r [extract $spec $figures $analyses [dict get $pt tag] $dir $m]
+            if {[dict exists $r _errors]} {
+                if {![dict get $opts -partial]} {
+                    set e [dict get $r _errors]
+                    tame::fail "$deck, point [dict get $pt tag]: [lindex $e 1] ([join [lsort [dict keys $e]] {, }] not measured)"
                 }
-                return -options $opts $r
+                dict for {f msg} [dict get $r _errors] {
+                    dict set r _errors $f "$deck, point [dict get $pt tag]: $msg"
+                }
             }
             lappend per $r
         }

@@ -523,10 +523,13 @@ proc tame::chain::replica_deck {file args} {
 #   xjp  10 um of source perimeter (1 um of it gate edge) -> ijp
 #   xjc  one inv_1 pfet, source and drain both at VPWR (the output high), the
 #        diffusions from the cell's layout: 0.26 um^2 and 2.52 um each  -> ijc
+#   xjz  the same pfet with no AS/AD/PS/PD, as the std cells' netlist gives it
+#        (BSIM4 then gives a current that rises towards cold: a model artefact
+#        the chain bench carries)                                      -> ijz
 #   xq   the kit's vertical pnp (p+ emitter, n-well base, substrate
 #        collector), sky130_fd_pr__pnp_05v5_W0p68L0p68            -> ie, ic
 # all against the forward bias VF (p+ above the well); wrdata
-# DIR/junction_<corner>_t<i>.dat columns: vf, ija, ijp, ijc, ie, ic.
+# DIR/junction_<corner>_t<i>.dat columns: vf, ija, ijp, ijc, ijz, ie, ic.
 proc tame::chain::junction_deck {file args} {
     set o [opts tame::chain::junction_deck {-corner ff -temps {80} -vf {0 0.7 0.01}} $args]
     dict with o {}
@@ -539,14 +542,15 @@ proc tame::chain::junction_deck {file args} {
     append d "va vf a 0\nxja a a a 0 $m W=1 L=0.15 as=100 ad=0 ps=0 pd=0\n"
     append d "vp vf p 0\nxjp p p p 0 $m W=1 L=0.15 as=0 ad=0 ps=10 pd=0\n"
     append d "vc1 vf c1 0\nxjc c1 c1 c1 0 $m W=1 L=0.15 as=0.26 ad=0.26 ps=2.52 pd=2.52\n"
+    append d "vz vf z 0\nxjz z z z 0 $m W=1 L=0.15\n"
     append d "ve vf e 0\nvc c 0 0\nxq c 0 e sky130_fd_pr__pnp_05v5_W0p68L0p68\n"
     append d "[control_head $file]set wr_singlescale\nset wr_vecnames\n"
     lassign $vf vfrom vto vstep
     set ti 0
     foreach t $temps {
         append d "option temp=$t\ndc vf $vfrom $vto $vstep\n"
-        append d "let ija = i(va)\nlet ijp = i(vp)\nlet ijc = i(vc1)\nlet ie = i(ve)\nlet ic = i(vc)\n"
-        append d "wrdata [file join $dir junction_${corner}_t$ti.dat] ija ijp ijc ie ic\n"
+        append d "let ija = i(va)\nlet ijp = i(vp)\nlet ijc = i(vc1)\nlet ijz = i(vz)\nlet ie = i(ve)\nlet ic = i(vc)\n"
+        append d "wrdata [file join $dir junction_${corner}_t$ti.dat] ija ijp ijc ijz ie ic\n"
         incr ti
     }
     append d [tame::ngspice::footer]

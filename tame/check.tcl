@@ -183,6 +183,14 @@ proc tame::check::value_of {fig figs} {
     return ""
 }
 
+# Why a row's figure is missing from a figure dict ("" if it is not).
+proc tame::check::why_missing {fig figs} {
+    if {$fig eq "slew"} { set fig slew_up }
+    if {[dict exists $figs error]} { return [dict get $figs error] }
+    if {[dict exists $figs _errors $fig]} { return [dict get $figs _errors $fig] }
+    return ""
+}
+
 proc tame::check::bench_figures {rows} {
     set need {}
     foreach r $rows {
@@ -225,7 +233,7 @@ proc tame::check::cond_problem {row spec} {
 proc tame::check::run {args} {
     set o [dict merge [dict create -long 0 -blocks {} -blockroot [tame::path blocks] \
         -specroot [tame::path specs] -table {} -dies {} -seed 1 -points {} \
-        -report {} -quiet 0] $args]
+        -report {} -quiet 0 -benchroot {}] $args]
     set long [dict get $o -long]
     set t0 [clock milliseconds]
     set table [table [dict get $o -table]]
@@ -257,9 +265,10 @@ proc tame::check::run {args} {
         dict set state $name [dict create block $b spec $spec rows $rows figures $figs]
         foreach pt $points {
             lassign $pt corner temp
-            lappend jobs [dict create blockdir [dict get $b blockdir] spec $spec corner $corner \
+            set job [dict create blockdir [dict get $b blockdir] spec $spec corner $corner \
                 figures $figs points [list [tame::bench::temp_point $temp]] \
-                id check_${corner}_[string map {- m} $temp]]
+                id check_${corner}_[string map {- m} $temp] root [bench_root $o $name]]
+            lappend jobs $job
             lappend jobkeys [list $name $pt]
         }
     }
@@ -281,14 +290,15 @@ proc tame::check::run {args} {
             if {![dict exists $st spec]} continue
             set id mc_[expr {$long ? "long" : "short"}]
             if {[catch {tame::mc::run [dict get $st block blockdir] [dict get $st spec] $ndies $seed \
-                    -figures [dict get $st figures] -label "check: MC $name" -quiet [dict get $o -quiet] -id $id} r opts]} {
+                    -figures [dict get $st figures] -label "check: MC $name" -quiet [dict get $o -quiet] -id $id \
+                    -root [bench_root $o $name]} r opts]} {
                 if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $r }
                 dict set mc $name [dict create error $r]
             } else {
                 dict set mc $name [dict create dies $r]
             }
-            foreach deck [glob -nocomplain [file join [tame::bench::dir_of $name] ${id}_* *.log]] {
-                set analysis [expr {$analysis + [lindex [tame::ngspice::log_times $deck] 1]}]
+            foreach log $tame::bench::last_logs {
+                if {[file exists $log]} { set analysis [expr {$analysis + [lindex [tame::ngspice::log_times $log] 1]}] }
             }
         }
     }
@@ -311,10 +321,16 @@ proc tame::check::run {args} {
     return $res
 }
 
+# Where a block's check decks go: build/bench/NAME, or BENCHROOT/NAME.
+proc tame::check::bench_root {o name} {
+    if {[dict get $o -benchroot] eq ""} { return [tame::bench::dir_of $name] }
+    return [file join [dict get $o -benchroot] $name]
+}
+
 # ngspice analysis seconds of a job's deck.
 proc tame::check::deck_analysis {job} {
     lassign [tame::bench::netlist_of [dict get $job blockdir]] name
-    set log [file join [tame::bench::dir_of $name] [dict get $job id] $name.log]
+    set log [file join [dict get $job root] [dict get $job id] $name.log]
     if {![file exists $log]} { return 0.0 }
     return [lindex [tame::ngspice::log_times $log] 1]
 }
@@ -323,13 +339,13 @@ proc tame::check::deck_analysis {job} {
 # failure is pinned on its block and point. Returns per job the figure dict or
 # {error MESSAGE}.
 proc tame::check::run_isolated {jobs label quiet} {
-    if {![catch {tame::bench::run_jobs $jobs -label $label -quiet $quiet} out opts]} {
+    if {![catch {tame::bench::run_jobs $jobs -label $label -quiet $quiet -partial 1} out opts]} {
         return [lmap r $out {lindex $r 0}]
     }
     if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $out }
     set res {}
     foreach j $jobs {
-        if {[catch {tame::bench::run_jobs [list $j] -quiet 1} r opts]} {
+        if {[catch {tame::bench::run_jobs [list $j] -quiet 1 -partial 1} r opts]} {
             if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $r }
             lappend res [dict create error $r]
         } else {
@@ -396,9 +412,10 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
             foreach pt $points {
                 set f [dict get $results $name $pt]
                 set p [join $pt /]
-                if {[dict exists $f error]} {
+                set why [why_missing [dict get $r figure] $f]
+                if {$why ne ""} {
                     append s [line [list [dict get $r id] [dict get $r figure] $p "error" $limtxt "" FAIL [dict get $r brief]]]\n
-                    append s "      FAIL: [dict get $f error]\n"
+                    append s "      FAIL: $why\n"
                     set worst FAIL
                     dict set rr $p [list "" "" FAIL]
                     continue
@@ -420,6 +437,8 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
                     dict set rr mc [list "" "" FAIL]
                 } else {
                     set vals [lmap d [dict get $m dies] {value_of [dict get $r figure] $d}]
+                    set whys [lsort -unique [lmap d [dict get $m dies] {
+                        set w [why_missing [dict get $r figure] $d]; if {$w eq ""} continue; set w}]]
                     set wv [lindex $vals 0]; set wm Inf; set nbad 0
                     foreach v $vals {
                         lassign [judge $r $v] ok mm
@@ -428,6 +447,13 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
                     }
                     set ok [expr {$nbad ? "FAIL" : "PASS"}]
                     if {$ok eq "FAIL"} { set worst FAIL }
+                    if {$wm eq "Inf"} {
+                        append s [line [list [dict get $r id] [dict get $r figure] "mc" error $limtxt "" FAIL ""]]\n
+                        foreach w $whys { append s "      FAIL: $w\n" }
+                        dict set rr mc [list "" "" FAIL]
+                        set worst FAIL
+                        continue
+                    }
                     set sm [stats $vals]
                     dict set rr mc [list $wv $wm $ok [dict get $sm mean] [dict get $sm sigma] $nbad [llength $vals]]
                     append s [line [list [dict get $r id] [dict get $r figure] "mc" [fmtv $wv $u] $limtxt \
@@ -440,7 +466,7 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
         }
         # Information figures (no limit): offset spread, loop gain, PSRR.
         if {[dict exists $mc $name dies]} {
-            set sm [stats [lmap d [dict get $mc $name dies] {dict get $d offset}]]
+            set sm [stats [lmap d [dict get $mc $name dies] {expr {[dict exists $d offset] ? [dict get $d offset] : [continue]}}]]
             append s [format "  info: input-referred DC error over %d dies: mean %s, sigma %s\n" \
                 [llength [dict get $mc $name dies]] [fmtv [dict get $sm mean] V] [fmtv [dict get $sm sigma] V]]
         }
@@ -550,13 +576,23 @@ proc tame::check::write_reports {dir res} {
 #                 side area when it has a single tile;
 #   pair_w4       the input pair's width divided by four: every transistor
 #                 whose gate is inp or inn gets W/4 (or m/4 when W/4 would
-#                 leave the model's bins).
+#                 leave the model's bins);
+#   tail_w4       the input pair's tail current source divided by four (the
+#                 transistor whose drain is the pair's common source net and
+#                 whose gate is not an input): a mirror ratio mis-sized.
 # Returns the new block folder. The real netlist is only read.
 proc tame::check::plant_fault {blockdir kind dir} {
     lassign [tame::bench::netlist_of $blockdir] name src
     set text [tame::bench::slurp $src]
     set out {}
     set hits 0
+    # the pair's common source net (the tail)
+    set tail ""
+    foreach line [split $text \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $toks 0]] && [string match *fet_* [lindex $toks 5]]
+                && [lindex $toks 2] in {inp inn}} { set tail [lindex $toks 3] }
+    }
     foreach line [split $text \n] {
         set toks [regexp -all -inline {\S+} $line]
         set dev [lindex $toks 0]
@@ -576,9 +612,12 @@ proc tame::check::plant_fault {blockdir kind dir} {
                     incr hits
                 }
             }
-            pair_w4 {
-                if {[string match -nocase x* $dev] && [string match *fet_* [lindex $toks 5]]
-                        && [lindex $toks 2] in {inp inn}} {
+            pair_w4 - tail_w4 {
+                set pick [expr {$kind eq "pair_w4" ? [lindex $toks 2] in {inp inn}
+                    : [lindex $toks 1] eq $tail && [lindex $toks 2] ni {inp inn} && $tail ne ""}]
+                # dummies (XDUMn, docs/interfaces.md) are not devices of the circuit
+                if {[string match -nocase x* $dev] && ![string match -nocase xdum* $dev]
+                        && [string match *fet_* [lindex $toks 5]] && $pick} {
                     set w [param_of $line W {}]
                     set m [expr {int([param_of $line m 1])}]
                     if {$w / 4.0 >= $tame::pdk::wmin} {
@@ -591,7 +630,7 @@ proc tame::check::plant_fault {blockdir kind dir} {
                     incr hits
                 }
             }
-            default { tame::fail "unknown fault '$kind' (miller_half or pair_w4)" }
+            default { tame::fail "unknown fault '$kind' (miller_half, pair_w4 or tail_w4)" }
         }
         lappend out $line
     }

@@ -177,12 +177,11 @@ proc tame::gmid::make_tables {builddir {corners {}} {temps {}}} {
 
 # Load one table into cache: key "l vsb vds" -> dict column -> list over VGS.
 # A table that is truncated, has a wrong header or a short row is rejected.
+# Parsing the text costs about 0.25 s, so a checked table is also kept as a
+# binary digest under build/gmid-cache (read in ~15 ms), remade whenever the
+# table is newer.
 proc tame::gmid::load {dev corner temp} {
     variable cache
-    variable columns
-    variable lengths
-    variable vsb_grid
-    variable vds_grid
     tame::pdk::device $dev
     tame::pdk::check_corner $corner
     tame::pdk::check_temp $temp
@@ -192,6 +191,31 @@ proc tame::gmid::load {dev corner temp} {
     if {![file readable $file]} {
         tame::fail "gm/ID table missing: $file (run 'make tables')"
     }
+    set digest [digest_file $dev $corner $temp]
+    if {[file exists $digest] && [file mtime $digest] >= [file mtime $file]
+            && ![catch {read_digest $digest} curves]} {
+        set cache($key) $curves
+        return $curves
+    }
+    set curves [parse_table $file]
+    catch {write_digest $digest $curves}
+    set cache($key) $curves
+    return $curves
+}
+
+proc tame::gmid::digest_file {dev corner temp} {
+    # Beside the tables when they are redirected (tests), else under build/.
+    if {[info exists ::env(TAME_TABLES)]} {
+        return [file join $::env(TAME_TABLES) .cache $dev ${corner}_$temp.bin]
+    }
+    return [tame::path build gmid-cache $dev ${corner}_$temp.bin]
+}
+
+proc tame::gmid::parse_table {file} {
+    variable columns
+    variable lengths
+    variable vsb_grid
+    variable vds_grid
     set f [open $file]; set text [read $f]; close $f
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "# tame gm/ID table"
@@ -238,7 +262,51 @@ proc tame::gmid::load {dev corner temp} {
     if {[dict size $curves] != $expect} {
         tame::fail "$file: table holds [dict size $curves] curves, expected $expect"
     }
-    set cache($key) $curves
+    return $curves
+}
+
+# Digest layout: one text line "tame-digest NCURVE NPOINT {names} {keys}",
+# then for every key in order, every quantity as NPOINT doubles (binary).
+proc tame::gmid::write_digest {file curves} {
+    variable columns
+    set names [lrange $columns 3 end]
+    set keys [dict keys $curves]
+    set npt [llength [dict get $curves [lindex $keys 0] [lindex $names 0]]]
+    file mkdir [file dirname $file]
+    set tmp $file.tmp[pid]
+    set f [open $tmp wb]
+    puts $f [list tame-digest [llength $keys] $npt $names $keys]
+    foreach k $keys {
+        foreach q $names { puts -nonewline $f [binary format d$npt [dict get $curves $k $q]] }
+    }
+    close $f
+    file rename -force $tmp $file
+}
+
+proc tame::gmid::read_digest {file} {
+    variable columns
+    set names [lrange $columns 3 end]
+    set f [open $file rb]
+    gets $f head
+    set data [read $f]
+    close $f
+    lassign $head tag ncurve npt hnames keys
+    if {$tag ne "tame-digest" || $hnames ne $names || [llength $keys] != $ncurve
+            || [string length $data] != $ncurve * [llength $names] * $npt * 8} {
+        error "stale digest"
+    }
+    set curves [dict create]
+    set off 0
+    set block [expr {$npt * 8}]
+    foreach k $keys {
+        set c [dict create]
+        foreach q $names {
+            binary scan $data @${off}d$npt vals
+            dict set c $q $vals
+            incr off $block
+        }
+        dict set curves $k $c
+    }
     return $curves
 }
 
@@ -298,45 +366,55 @@ proc tame::gmid::bracket_cubic {grid x what} {
     return $out
 }
 
-# The curve (quantities over the VGS grid) at any L, VSB, VDS inside the grid,
-# blended from the neighbouring swept curves.
-proc tame::gmid::curve {dev corner temp l vsb vds} {
+# The swept curves around (L, VSB, VDS), each with its interpolation weight:
+# linear in ln L, cubic in VSB and VDS. Returns a flat list weight curve ...
+proc tame::gmid::parts {dev corner temp l vsb vds} {
     variable lengths
     variable vsb_grid
     variable vds_grid
-    variable logq
-    variable columns
     tame::pdk::check_length $dev $l
     set curves [load $dev $corner $temp]
     set lmin [dict get [tame::pdk::device $dev] lmin]
     set lgrid [lmap x $lengths {expr {$x < $lmin ? [continue] : $x}}]
+    set what "$dev $corner ${temp}C L=$l"
     set parts {}
     foreach {la wa} [bracket $lgrid $l L log] {
-        foreach {ba wb} [bracket_cubic $vsb_grid $vsb VSB] {
-            foreach {da wd} [bracket_cubic $vds_grid $vds VDS] {
+        foreach {ba wb} [bracket_cubic $vsb_grid $vsb "VSB ($what)"] {
+            foreach {da wd} [bracket_cubic $vds_grid $vds "VDS ($what)"] {
                 set w [expr {$wa * $wb * $wd}]
-                if {$w != 0} { lappend parts $w [list [expr {double($la)}] [expr {double($ba)}] [expr {double($da)}]] }
+                if {$w != 0} {
+                    lappend parts $w [dict get $curves [list [expr {double($la)}] [expr {double($ba)}] [expr {double($da)}]]]
+                }
             }
         }
     }
+    return $parts
+}
+
+# One quantity blended over the whole VGS grid (log for the exponential ones).
+proc tame::gmid::blend {parts name} {
+    variable logq
+    set islog [expr {$name in $logq}]
+    set acc {}
+    foreach {w c} $parts {
+        set vals [dict get $c $name]
+        if {$islog} { set vals [lmap v $vals {expr {log(max($v, 1e-30))}}] }
+        if {![llength $acc]} {
+            set acc [lmap v $vals {expr {$w * $v}}]
+        } else {
+            set acc [lmap a $acc v $vals {expr {$a + $w * $v}}]
+        }
+    }
+    if {$islog} { set acc [lmap v $acc {expr {exp($v)}}] }
+    return $acc
+}
+
+# The curve (every quantity over the VGS grid) at any L, VSB, VDS inside the grid.
+proc tame::gmid::curve {dev corner temp l vsb vds} {
+    variable columns
+    set parts [parts $dev $corner $temp $l $vsb $vds]
     set out [dict create]
-    foreach name [lrange $columns 3 end] {
-        set islog [expr {$name in $logq}]
-        set acc {}
-        foreach {w k} $parts {
-            set vals [dict get $curves $k $name]
-            if {$islog} {
-                set vals [lmap v $vals {expr {log(max($v, 1e-30))}}]
-            }
-            if {![llength $acc]} {
-                set acc [lmap v $vals {expr {$w * $v}}]
-            } else {
-                set acc [lmap a $acc v $vals {expr {$a + $w * $v}}]
-            }
-        }
-        if {$islog} { set acc [lmap v $acc {expr {exp($v)}}] }
-        dict set out $name $acc
-    }
+    foreach name [lrange $columns 3 end] { dict set out $name [blend $parts $name] }
     return $out
 }
 
@@ -349,85 +427,117 @@ proc tame::gmid::vgs_grid {} {
     return $g
 }
 
-# Value of every quantity at VGS on a curve (log interpolation for the
-# exponential ones).
-proc tame::gmid::at_vgs {curve vgs} {
-    variable vgs_step
-    variable logq
-    set grid [vgs_grid]
-    set n [llength $grid]
-    set x [expr {$vgs / $vgs_step}]
-    set i [expr {min($n - 2, max(0, int(floor($x))))}]
-    set t [expr {$x - $i}]
-    set p [dict create]
-    dict for {name vals} $curve {
-        set a [lindex $vals $i]
-        set b [lindex $vals $i+1]
-        if {$name in $logq} {
-            dict set p $name [expr {exp((1 - $t) * log(max($a, 1e-30)) + $t * log(max($b, 1e-30)))}]
-        } else {
-            dict set p $name [expr {(1 - $t) * $a + $t * $b}]
-        }
-    }
-    return $p
+# log ID of the blended curves at one grid index (for bisection on ID/W).
+proc tame::gmid::log_id_at {parts i} {
+    set s 0.0
+    foreach {w c} $parts { set s [expr {$s + $w * log(max([lindex [dict get $c id] $i], 1e-30))}] }
+    return $s
 }
 
-# VGS at which the curve reaches a gm/ID, on the branch above the weak-
-# inversion plateau where gm/ID falls monotonically with VGS.
-proc tame::gmid::vgs_for_gmid {curve target what} {
-    set grid [vgs_grid]
-    set r [lmap g [dict get $curve gm] i [dict get $curve id] {expr {$g / max($i, 1e-30)}}]
-    # Start at the plateau's peak; below it leakage, not the channel, sets gm/ID.
-    set peak 0
+# VGS where the current density id_w (A/um) is reached: ID rises monotonically
+# with VGS, so bisect on the grid index, blending single points only.
+proc tame::gmid::vgs_for_idw {parts id_w what} {
+    variable wref
+    variable vgs_step
+    variable vgs_max
+    set n [llength [vgs_grid]]
+    set target [expr {log($id_w * $wref)}]
+    set top [log_id_at $parts [expr {$n - 1}]]
+    if {$target > $top} {
+        tame::fail [format "current density %.3g A/um exceeds what %s carries at VGS=%.2f V (%.3g A/um)" \
+            $id_w $what $vgs_max [expr {exp($top) / $wref}]]
+    }
+    set lo 0; set hi [expr {$n - 1}]
+    set flo [log_id_at $parts $lo]; set fhi $top
+    if {$target <= $flo} { return 0.0 }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set fm [log_id_at $parts $mid]
+        if {$fm > $target} { set hi $mid; set fhi $fm } else { set lo $mid; set flo $fm }
+    }
+    set t [expr {$fhi == $flo ? 0.0 : ($target - $flo) / ($fhi - $flo)}]
+    return [expr {($lo + $t) * $vgs_step}]
+}
+
+# VGS at which the curves reach a gm/ID, on the branch above the weak-
+# inversion plateau where gm/ID falls with VGS. The pfets' STI-edge hump can
+# make a value appear twice: the first (lower VGS) crossing is taken.
+proc tame::gmid::vgs_for_gmid {parts target what} {
+    variable vgs_step
+    variable vgs_max
+    set r [lmap g [blend $parts gm] i [blend $parts id] {expr {$g / max($i, 1e-30)}}]
     set n [llength $r]
+    set peak 0
     for {set i 1} {$i < $n} {incr i} {
         if {[lindex $r $i] > [lindex $r $peak]} { set peak $i }
     }
-    set top [lindex $r $peak]
-    set bottom [lindex $r end]
-    if {$target > $top || $target < $bottom} {
+    if {$target > [lindex $r $peak] || $target < [lindex $r end]} {
         tame::fail [format "gm/ID=%.3g is not reachable for %s (table holds %.3g..%.3g 1/V)" \
-                        $target $what $bottom $top]
+                        $target $what [lindex $r end] [lindex $r $peak]]
     }
     for {set i $peak} {$i < $n - 1} {incr i} {
         set a [lindex $r $i]
         set b [lindex $r $i+1]
         if {$target <= $a && $target >= $b} {
             set t [expr {$a == $b ? 0.0 : ($a - $target) / ($a - $b)}]
-            return [expr {[lindex $grid $i] + $t * ([lindex $grid $i+1] - [lindex $grid $i])}]
+            return [expr {($i + $t) * $vgs_step}]
         }
     }
-    return [lindex $grid end]
+    return $vgs_max
 }
 
-# The lookup. Give -vgs or -gmid; -vds (default 0.9) and -vsb (default 0) are
-# magnitudes. Returns a dict of ratios per unit width (W in um):
+# Every quantity at one VGS, from the two grid points around it.
+proc tame::gmid::at_vgs {parts vgs} {
+    variable vgs_step
+    variable logq
+    variable columns
+    set n [llength [vgs_grid]]
+    set i [expr {min($n - 2, max(0, int(floor($vgs / $vgs_step))))}]
+    set t [expr {$vgs / $vgs_step - $i}]
+    set p [dict create]
+    foreach name [lrange $columns 4 end] {
+        set islog [expr {$name in $logq}]
+        set va 0.0; set vb 0.0
+        foreach {w c} $parts {
+            set vals [dict get $c $name]
+            set a [lindex $vals $i]; set b [lindex $vals $i+1]
+            if {$islog} { set a [expr {log(max($a, 1e-30))}]; set b [expr {log(max($b, 1e-30))}] }
+            set va [expr {$va + $w * $a}]; set vb [expr {$vb + $w * $b}]
+        }
+        set v [expr {(1 - $t) * $va + $t * $vb}]
+        if {$islog} { set v [expr {exp($v)}] }
+        dict set p $name $v
+    }
+    return $p
+}
+
+# The lookup. Give one of -vgs V, -gmid 1/V or -id_w A/um; -vds (default 0.9)
+# and -vsb (default 0) are magnitudes. Returns a dict of ratios per um of width:
 #   vgs gm_id id_w gm_gds gm_w gds_w ft vdsat vth cgg_w cgs_w cgd_w gmb_gm
 proc tame::gmid::lookup {dev corner temp l args} {
     variable wref
     variable vgs_max
     set o [dict merge {-vds 0.9 -vsb 0} $args]
-    foreach k [dict keys $o] {
-        if {$k ni {-vgs -gmid -vds -vsb}} { tame::fail "lookup: unknown option '$k'" }
-    }
-    foreach k [dict keys $o] {
-        if {![string is double -strict [dict get $o $k]]} {
-            tame::fail "lookup: $k '[dict get $o $k]' is not a number"
-        }
+    dict for {k v} $o {
+        if {$k ni {-vgs -gmid -id_w -vds -vsb}} { tame::fail "lookup: unknown option '$k'" }
+        if {![string is double -strict $v]} { tame::fail "lookup: $k '$v' is not a number" }
     }
     set what "$dev $corner ${temp}C L=$l"
-    set c [curve $dev $corner $temp $l [dict get $o -vsb] [dict get $o -vds]]
-    if {[dict exists $o -gmid]} {
-        set vgs [vgs_for_gmid $c [dict get $o -gmid] $what]
-    } elseif {[dict exists $o -vgs]} {
-        set vgs [dict get $o -vgs]
-        if {$vgs < 0 || $vgs > $vgs_max} {
-            tame::fail "VGS=$vgs V is outside the table range 0..$vgs_max V ($what)"
+    set parts [parts $dev $corner $temp $l [dict get $o -vsb] [dict get $o -vds]]
+    set modes [lmap m {-vgs -gmid -id_w} {expr {[dict exists $o $m] ? $m : [continue]}}]
+    if {[llength $modes] != 1} { tame::fail "lookup: give one of -vgs, -gmid or -id_w ($what)" }
+    set x [dict get $o $modes]
+    switch -- $modes {
+        -vgs {
+            if {$x < 0 || $x > $vgs_max} {
+                tame::fail "VGS=$x V is outside the table range 0..$vgs_max V ($what)"
+            }
+            set vgs $x
         }
-    } else {
-        tame::fail "lookup: give -vgs or -gmid ($what)"
+        -gmid { set vgs [vgs_for_gmid $parts $x $what] }
+        -id_w { set vgs [vgs_for_idw $parts $x $what] }
     }
-    set p [at_vgs $c $vgs]
+    set p [at_vgs $parts $vgs]
     dict with p {
         return [dict create vgs $vgs gm_id [expr {$gm / $id}] \
                     id_w [expr {$id / $wref}] gm_w [expr {$gm / $wref}] \

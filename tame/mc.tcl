@@ -138,9 +138,11 @@ proc tame::mc::control_lines {die {seed {}}} {
 # Run n dies of a block's bench at one corner and temperature. Dies are split
 # into one deck per core; the models load once per deck and the deck loops
 # over its dies. Options: -d2d 0|1 (process draws), -mm 0|1 (mismatch),
-# -figures, -scale. Returns a list of figure dicts, one per die, in order.
+# -figures, -scale, -root (deck folder root), -partial (default 1: a figure
+# a die could not give is listed under that die's _errors, see run_jobs).
+# Returns a list of figure dicts, one per die, in order.
 proc tame::mc::run {blockdir spec n seed args} {
-    set o [dict merge {-corner tt -temp 27 -figures {} -d2d 1 -mm 1 -scale 1.0 -quiet 0 -label mc -id mc} $args]
+    set o [dict merge {-corner tt -temp 27 -figures {} -d2d 1 -mm 1 -scale 1.0 -quiet 0 -label mc -id mc -root {} -partial 1} $args]
     set spec [tame::bench::load_spec $spec]
     set figures [dict get $o -figures]
     if {$figures eq ""} { set figures [tame::bench::figures_known] }
@@ -157,11 +159,13 @@ proc tame::mc::run {blockdir spec n seed args} {
                 "[control_lines $die [expr {$seed * 100003 + $k}]]option temp=$temp"]
         }
         set section [expr {[dict get $o -mm] ? "${corner}_mm" : $corner}]
-        lappend jobs [dict create blockdir $blockdir spec $spec corner $corner figures $figures \
+        set job [dict create blockdir $blockdir spec $spec corner $corner figures $figures \
             points $points libsection $section extra [param_lines] \
             id "[dict get $o -id]_${corner}_T[string map {- m} $temp]_c$c"]
+        if {[dict get $o -root] ne ""} { dict set job root [dict get $o -root] }
+        lappend jobs $job
     }
-    set res [tame::bench::run_jobs $jobs -label [dict get $o -label] -quiet [dict get $o -quiet]]
+    set res [tame::bench::run_jobs $jobs -label [dict get $o -label] -quiet [dict get $o -quiet] -partial [dict get $o -partial]]
     # back to die order
     set out [lrepeat $n {}]
     set c 0
@@ -175,8 +179,9 @@ proc tame::mc::run {blockdir spec n seed args} {
 
 # mean, sigma (sample), min, max of one figure over a list of figure dicts.
 proc tame::mc::summary {results figure} {
-    set xs [lmap r $results {dict get $r $figure}]
+    set xs [lmap r $results {expr {[dict exists $r $figure] ? [dict get $r $figure] : [continue]}}]
     set n [llength $xs]
+    if {!$n} { tame::fail "Monte Carlo: no die gave $figure" }
     set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
     set ss 0.0
     foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }

@@ -50,6 +50,9 @@ ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice rthresh 0
+# parallel fingers with the same terminals as one device (m=): the
+# parasitics stay on the nets, the benches run several times faster
+ext2spice merge aggressive
 ext2spice -o ${name}_pex_c.spice
 gds write ${name}.gds
 puts "tame-extract-done"
@@ -57,8 +60,10 @@ quit -noprompt
 }]
 }
 
-# R+C extraction: flatten into a new cell, extract, extresist.
-proc tame::signoff::rc_script {dir name} {
+# R+C extraction: flatten into a new cell, extract, extresist on the nets
+# given (the output and compensation nets), C everywhere.
+proc tame::signoff::rc_script {dir name nets} {
+    set incl [join [lmap n $nets {string cat "extresist include " $n}] \n]
     return [subst -nocommands {# R+C extraction of $name (tame/signoff.tcl)
 drc off
 cd $dir
@@ -72,6 +77,7 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+$incl
 extresist all
 ext2spice extresist on
 ext2spice hierarchy off
@@ -79,6 +85,7 @@ ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice rthresh 0
+ext2spice merge aggressive
 ext2spice -o ${name}_pex_rc.spice
 puts "tame-rc-done"
 quit -noprompt
@@ -216,6 +223,18 @@ proc tame::signoff::draw {planfile {dir ""}} {
     return [dict merge $t [dict create mag $mag]]
 }
 
+# The nets of the R+C extraction: the output and every net of the
+# compensation network (the capacitors' and resistors' terminals).
+proc tame::signoff::rc_nets {plan} {
+    set n [list out]
+    foreach k {caps resistors} {
+        dict for {c r} [dict get $plan $k] {
+            foreach t {a b} { lappend n [dict get $r nets $t] }
+        }
+    }
+    return [lsort -unique $n]
+}
+
 # Layout and sign-off of one plan into dir (default build/layout/NAME).
 # options: -schematic FILE (default blocks/NAME/NAME.spice, or the plan's
 #          folder's NAME.spice), -jobs N, -fault {kind arg} (planted, for
@@ -234,12 +253,13 @@ proc tame::signoff::run {planfile args} {
     }
     if {![file readable $sch]} { tame::fail "$sch: schematic netlist of $name not found" }
     set sch [file normalize $sch]
-    # stale results must not pass
-    foreach f [glob -nocomplain -directory $dir -- {*.ext} {*.spice} {*.gds} {*.drc} {*.lyrdb} \
-                   {*.mag} lvs.out {*.log} {*.sim} {*.res.ext} {*.nodes}] {
+    # stale results must not pass (only what this run writes is removed)
+    foreach f [concat [glob -nocomplain -directory $dir -- ${name}.ext ${name}_rc.* ${name}.gds ${name}.drc \
+                           ${name}.lyrdb ${name}_lvs.spice ${name}_pex_c.spice ${name}_pex_rc.spice] \
+                   [lmap x {lvs.out extract.log rc.log drc.log klayout.log netgen.log} {file join $dir $x}]] {
         file delete -force $f
     }
-    foreach {k text} [list extract [extract_script $dir $name] rc [rc_script $dir $name] \
+    foreach {k text} [list extract [extract_script $dir $name] rc [rc_script $dir $name [rc_nets [dict get $t plan]]] \
                           drc [drc_script $dir $name]] {
         tame::write_atomic [file join $dir $k.tcl] $text
     }
@@ -304,6 +324,7 @@ proc tame::signoff::summary {res} {
             dict for {m x} [dict get $r centroids] { append c [format " %s %+.3f" $m $x] }
         }
         append s "  row [dict get $r id] ([dict get $r kind])[expr {[llength [dict get $r order]] ? " units [dict get $r order]" : ""}]$c\n"
+        foreach w [dict get $r warnings] { append s "    WARNING matching: $w\n" }
     }
     append s "RESULT [expr {[dict get $res pass] ? "PASS" : "FAIL"}]\n"
     return $s

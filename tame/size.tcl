@@ -45,205 +45,39 @@ namespace eval tame::size {
     # cdg against cgs); without it a long, slow input pair's lag near its fT
     # is missed (model 30 deg short at 100 MHz on ref_amp).
     variable kcm 0.36
+    # A follower's load is the n-well junction (the bench's
+    # sky130_fd_pr__photodiode sized for cload at vout_dc at tt 27 C): its
+    # capacitance moves with the corner, measured at 1.0 V, 27 C, against
+    # tt: ss +6.2 %, ff -7.0 %, sf +9.1 %, fs -9.8 % (and -1.8 %/-1.1 % at
+    # -20/80 C). The checks take the slow corners at the largest (+9.1 %,
+    # sf) and the fast ones at -7 %.
+    variable nwell_spread {tt 1.0 ss 1.091 ff 0.93 sf 1.091 fs 0.902}
 }
 
-# ---------------------------------------------------------------- tables
-
-# The gm/ID tables parse in about 0.25 s each; a sizing needs about fifteen.
-# Keep a Tcl-native copy of each loaded table under build/size-cache (about
-# 15 ms to read), rebuilt whenever the table is newer. The copy is the same
-# dict tame::gmid::load returns, put into its cache, so every look-up still
-# goes through tame::gmid.
-proc tame::size::warm {dev corner temp} {
-    set key $dev/$corner/$temp
-    if {[info exists ::tame::gmid::cache($key)]} return
-    set tbl [tame::gmid::table_file $dev $corner $temp]
-    if {![file readable $tbl]} {
-        tame::fail "gm/ID table missing: $tbl (run 'make tables')"
+# The largest load over the corners (what a design at tt must drive).
+proc tame::size::cload_max {spec} {
+    variable nwell_spread
+    set c [dict get $spec cload]
+    if {[dict get $spec config] eq "follower"} {
+        set c [expr {$c * [tcl::mathfunc::max {*}[dict values $nwell_spread]]}]
     }
-    set digest [tame::path build size-cache $dev ${corner}_$temp.bin]
-    set names [lrange $tame::gmid::columns 3 end]
-    if {[file exists $digest] && [file mtime $digest] >= [file mtime $tbl]
-            && ![catch {read_digest $digest $names} curves]} {
-        set ::tame::gmid::cache($key) $curves
-        return
-    }
-    set curves [tame::gmid::load $dev $corner $temp]
-    catch {write_digest $digest $curves $names}
+    return $c
 }
 
-# Digest layout: one text line "tame-digest NCURVE NPOINT {names} {keys}",
-# then for every key in order, every quantity as NPOINT doubles (binary).
-proc tame::size::write_digest {file curves names} {
-    set keys [dict keys $curves]
-    set npt [llength [dict get $curves [lindex $keys 0] [lindex $names 0]]]
-    set tmp $file.tmp[pid]
-    file mkdir [file dirname $file]
-    set f [open $tmp wb]
-    puts $f [list tame-digest [llength $keys] $npt $names $keys]
-    foreach k $keys {
-        foreach q $names { puts -nonewline $f [binary format d$npt [dict get $curves $k $q]] }
-    }
-    close $f
-    file rename -force $tmp $file
-}
-
-proc tame::size::read_digest {file names} {
-    set f [open $file rb]
-    gets $f head
-    set data [read $f]
-    close $f
-    lassign $head tag ncurve npt hnames keys
-    if {$tag ne "tame-digest" || $hnames ne $names || [llength $keys] != $ncurve
-            || [string length $data] != $ncurve * [llength $names] * $npt * 8} {
-        error "stale digest"
-    }
-    set curves [dict create]
-    set off 0
-    set block [expr {$npt * 8}]
-    foreach k $keys {
-        set c [dict create]
-        foreach q $names {
-            binary scan $data @${off}d$npt vals
-            dict set c $q $vals
-            incr off $block
-        }
-        dict set curves $k $c
-    }
-    return $curves
+# The load capacitance at a corner.
+proc tame::size::cload {spec corner} {
+    variable nwell_spread
+    set c [dict get $spec cload]
+    if {[dict get $spec config] eq "follower"} { set c [expr {$c * [dict get $nwell_spread $corner]}] }
+    return $c
 }
 
 # ---------------------------------------------------------------- points
 
-# One operating point from the tables: the same interpolation as
-# tame::gmid::curve (linear in ln L, cubic in VSB and VDS, log for the
-# exponential quantities) but evaluated only where it is needed, which is
-# about ten times faster than blending whole curves. Give exactly one of
-#   -id_w A/um   (the VGS where the current density is reached)
-#   -gmid 1/V    (above the weak-inversion plateau, as tame::gmid::lookup)
-#   -vgs V
-# Returns per-um quantities as tame::gmid::lookup does, plus id_w.
+# One operating point from the tables, argument order as the sizing
+# equations read (L, VSB, VDS, then -vgs/-gmid/-id_w and its value).
 proc tame::size::point {dev corner temp l vsb vds mode x} {
-    variable wf
-    warm $dev $corner $temp
-    tame::pdk::check_length $dev $l
-    set curves [tame::gmid::load $dev $corner $temp]
-    set lmin [dict get [tame::pdk::device $dev] lmin]
-    set lgrid [lmap v $tame::gmid::lengths {expr {$v < $lmin ? [continue] : $v}}]
-    set what "$dev $corner ${temp}C L=$l"
-    set parts {}
-    foreach {la wa} [tame::gmid::bracket $lgrid $l L log] {
-        foreach {ba wb} [tame::gmid::bracket_cubic $tame::gmid::vsb_grid $vsb "VSB ($what)"] {
-            foreach {da wd} [tame::gmid::bracket_cubic $tame::gmid::vds_grid $vds "VDS ($what)"] {
-                set w [expr {$wa * $wb * $wd}]
-                if {$w != 0} {
-                    lappend parts $w [dict get $curves [list [expr {double($la)}] [expr {double($ba)}] [expr {double($da)}]]]
-                }
-            }
-        }
-    }
-    set step $tame::gmid::vgs_step
-    set n [expr {int(round($tame::gmid::vgs_max / $step)) + 1}]
-    # Blend one quantity over the whole VGS grid (log for exponential ones).
-    set blend {{parts name islog} {
-        set acc {}
-        foreach {w c} $parts {
-            set vals [dict get $c $name]
-            if {$islog} { set vals [lmap v $vals {expr {log(max($v, 1e-30))}}] }
-            if {![llength $acc]} {
-                set acc [lmap v $vals {expr {$w * $v}}]
-            } else {
-                set acc [lmap a $acc v $vals {expr {$a + $w * $v}}]
-            }
-        }
-        return $acc
-    }}
-    switch -- $mode {
-        -vgs {
-            if {$x < 0 || $x > $tame::gmid::vgs_max} {
-                tame::fail "VGS=$x V is outside the table range ($what)"
-            }
-            set vgs $x
-        }
-        -id_w {
-            # ID rises monotonically with VGS: bisect on the grid index,
-            # blending log ID of the neighbour curves at single points only.
-            set lidat {{parts i} {
-                set s 0.0
-                foreach {w c} $parts {
-                    set s [expr {$s + $w * log(max([lindex [dict get $c id] $i], 1e-30))}]
-                }
-                return $s
-            }}
-            set target [expr {log($x * $wf)}]
-            set top [apply $lidat $parts [expr {$n - 1}]]
-            if {$target > $top} {
-                tame::fail [format "current density %.3g A/um exceeds what %s carries at VGS=%.2f V (%.3g A/um)" \
-                    $x $what $tame::gmid::vgs_max [expr {exp($top) / $wf}]]
-            }
-            set lo 0; set hi [expr {$n - 1}]
-            set flo [apply $lidat $parts $lo]; set fhi $top
-            if {$target <= $flo} {
-                set vgs 0.0
-            } else {
-                while {$hi - $lo > 1} {
-                    set mid [expr {($lo + $hi) / 2}]
-                    set fm [apply $lidat $parts $mid]
-                    if {$fm > $target} { set hi $mid; set fhi $fm } else { set lo $mid; set flo $fm }
-                }
-                set t [expr {$fhi == $flo ? 0.0 : ($target - $flo) / ($fhi - $flo)}]
-                set vgs [expr {($lo + $t) * $step}]
-            }
-        }
-        -gmid {
-            set lid [apply $blend $parts id 1]
-            set lgm [apply $blend $parts gm 1]
-            set r [lmap g $lgm i $lid {expr {exp($g - $i)}}]
-            set peak 0
-            for {set i 1} {$i < $n} {incr i} {
-                if {[lindex $r $i] > [lindex $r $peak]} { set peak $i }
-            }
-            if {$x > [lindex $r $peak] || $x < [lindex $r end]} {
-                tame::fail [format "gm/ID=%.3g is not reachable for %s (table holds %.3g..%.3g 1/V)" \
-                    $x $what [lindex $r end] [lindex $r $peak]]
-            }
-            set vgs [expr {$tame::gmid::vgs_max}]
-            for {set i $peak} {$i < $n - 1} {incr i} {
-                set a [lindex $r $i]; set b [lindex $r $i+1]
-                if {$x <= $a && $x >= $b} {
-                    set t [expr {$a == $b ? 0.0 : ($a - $x) / ($a - $b)}]
-                    set vgs [expr {($i + $t) * $step}]
-                    break
-                }
-            }
-        }
-        default { tame::fail "point: unknown mode $mode" }
-    }
-    # Every quantity at the two grid VGS around vgs.
-    set i [expr {min($n - 2, max(0, int(floor($vgs / $step))))}]
-    set t [expr {$vgs / $step - $i}]
-    set p [dict create]
-    foreach name {id gm gds gmb cgg cgs cgd vth vdsat} {
-        set islog [expr {$name in $tame::gmid::logq}]
-        set va 0.0; set vb 0.0
-        foreach {w c} $parts {
-            set vals [dict get $c $name]
-            set a [lindex $vals $i]; set b [lindex $vals $i+1]
-            if {$islog} {
-                set a [expr {log(max($a, 1e-30))}]; set b [expr {log(max($b, 1e-30))}]
-            }
-            set va [expr {$va + $w * $a}]; set vb [expr {$vb + $w * $b}]
-        }
-        set v [expr {(1 - $t) * $va + $t * $vb}]
-        if {$islog} { set v [expr {exp($v)}] }
-        dict set p $name $v
-    }
-    dict with p {
-        return [dict create vgs $vgs gm_id [expr {$gm / $id}] id_w [expr {$id / $wf}] \
-            gm_w [expr {$gm / $wf}] gds_w [expr {$gds / $wf}] gm_gds [expr {$gm / $gds}] \
-            gmb_gm [expr {$gmb / $gm}] vth $vth vdsat $vdsat \
-            cgg_w [expr {$cgg / $wf}] cgs_w [expr {$cgs / $wf}] cgd_w [expr {$cgd / $wf}]]
-    }
+    return [tame::gmid::lookup $dev $corner $temp $l -vsb $vsb -vds $vds $mode $x]
 }
 
 # ---------------------------------------------------------------- devices
@@ -598,17 +432,39 @@ proc tame::size::model_figures {modeler args} {
     if {$rfb == 0} {
         # Unity feedback by a wire into a gate: the loop gain is A itself
         # (to the pair's common-mode rejection).
+        set lp [{*}$modeler {*}$args open]
+        set sign 1.0
         dict set fa loop_ugf [dict get $fa gbw]
         dict set fa loop_gain_db [dict get $fa gain_db]
-        return $fa
+    } else {
+        set lp [{*}$modeler {*}$args loop]
+        set sign -1.0
+        set fl [figures_of [list {ckt w} {
+            lassign [dict get [solve $ckt $w] out] re im
+            return [list [expr {hypot($re, $im)}] [expr {atan2(-$im, -$re)}]]
+        } ::tame::size] $lp]
+        dict set fa pm [dict get $fl pm]
+        dict set fa loop_ugf [dict get $fl gbw]
+        dict set fa loop_gain_db [dict get $fl gain_db]
     }
-    set fl [figures_of [list {ckt w} {
-        lassign [dict get [solve $ckt $w] out] re im
-        return [list [expr {hypot($re, $im)}] [expr {atan2(-$im, -$re)}]]
-    } ::tame::size] [{*}$modeler {*}$args loop]]
-    dict set fa pm [dict get $fl pm]
-    dict set fa loop_ugf [dict get $fl gbw]
-    dict set fa loop_gain_db [dict get $fl gain_db]
+    # Closed-loop -3 dB frequency: |T/(1+T)| falls to 0.707 of its DC value
+    # (bisection in log f from a decade below the loop's crossing).
+    variable pi
+    set cl {{ckt sign f} {
+        upvar pi pi
+        lassign [dict get [tame::size::solve $ckt [expr {2 * $pi * $f}]] out] re im
+        set re [expr {$sign * $re}]; set im [expr {$sign * $im}]
+        set dr [expr {1.0 + $re}]
+        return [expr {hypot($re, $im) / hypot($dr, $im)}]
+    }}
+    set f0 [dict get $fa loop_ugf]
+    set lo [expr {$f0 / 10}]; set hi [expr {$f0 * 10}]
+    set ref [expr {[apply $cl $lp $sign $lo] * sqrt(0.5)}]
+    for {set k 0} {$k < 25 && $hi / $lo > 1.01} {incr k} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[apply $cl $lp $sign $mid] >= $ref} { set lo $mid } else { set hi $mid }
+    }
+    dict set fa f3db $lo
     return $fa
 }
 
@@ -622,6 +478,19 @@ proc tame::size::pair_at {d1 corner temp vcm vdrain} {
         set vt [expr {max(0.02, $vcm - [dict get $o1 vgs])}]
     }
     return [list $vt $o1]
+}
+
+# The slew figure as the bench measures it: the 10-90 % rate of the
+# output for an input step of 'step' (the spec's) in the block's closed
+# loop. A small step is partly linear: its edge takes 0.35/f3db (the
+# closed loop's -3 dB frequency from the small-signal model), so the rate is
+# at most 0.8 step f3db / 0.35; the large-signal slew sr bounds it too. The
+# two limits combine as a 4-norm (1/r^4 = 1/sr^4 + 1/lin^4): where they are
+# equal an edge is partly slewing, partly settling.
+proc tame::size::step_rate {spec sr f3db} {
+    if {![dict exists $spec step]} { return $sr }
+    set lin [expr {0.8 * [dict get $spec step] * $f3db / 0.35}]
+    return [expr {1.0 / pow(pow($sr, -4) + pow($lin, -4), 0.25)}]
 }
 
 # ---------------------------------------------------------------- checks
@@ -832,7 +701,13 @@ proc tame::size::iterate {spec lsets tgt designer} {
                 }
                 gbw  { dict set tgt gbw [expr {[dict get $tgt gbw] * max(1.04, 1.01 * $need / $got)}]; set changed 1 }
                 pm   { dict set tgt pm [expr {[dict get $tgt pm] + max(1.5, $need - $got + 0.5)}]; set changed 1 }
-                slew { dict set tgt slew [expr {[dict get $tgt slew] * max(1.04, 1.01 * $need / $got)}]; set changed 1 }
+                slew {
+                    # the measured rate is part slew, part bandwidth: raise both
+                    set k [expr {max(1.04, 1.01 * $need / $got)}]
+                    dict set tgt slew [expr {[dict get $tgt slew] * $k}]
+                    dict set tgt gbw [expr {[dict get $tgt gbw] * $k}]
+                    set changed 1
+                }
             }
         }
         if {!$changed} break

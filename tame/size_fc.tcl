@@ -62,7 +62,7 @@ proc tame::size::fc::design {spec ls tgt} {
     set wf $tame::size::wf
     set pi $tame::size::pi
     set vdd [dict get $spec supply]
-    set cl [dict get $spec cload]
+    set cl [tame::size::cload_max $spec]
     set ib [dict get $spec ibias]
     set v0 [dict get $spec vout_dc]
     set c tt; set t 27
@@ -264,6 +264,7 @@ proc tame::size::fc::dc_ops {spec devs res corner temp vcm vout} {
     dict set ops M2 $o1
     dict set ops M0 [tame::size::op [dict get $devs M0] $corner $temp $vt 0]
     dict set ops _v [dict create tail $vt f $vf c1 $vc1 x $vx vbpc $vbpc vbnc $vbnc vbp [expr {$vdd - [dict get $o13 vgs]}]]
+    dict set ops _corner $corner
     return $ops
 }
 
@@ -275,7 +276,7 @@ proc tame::size::fc::model {spec d ops mode} {
                         M5 c1 0 f1 M6 out 0 f2 M7 c1 0 x1 M8 out 0 x2 M9 x1 c1 0 M10 x2 c1 0} {
         tame::size::stamp_mos ckt $dn $g $s [dict get $ops $m]
     }
-    dict lappend ckt c [list out 0 [dict get $spec cload]]
+    dict lappend ckt c [list out 0 [tame::size::cload $spec [dict get $ops _corner]]]
     tame::size::stamp_feedback ckt $spec $mode
     return $ckt
 }
@@ -288,8 +289,10 @@ proc tame::size::fc::evaluate {d corner temp} {
     set m $tame::size::vmargin
     set ops [dc_ops $spec $devs [dict get $d resistors] $corner $temp $v0 $v0]
     set f [tame::size::model_figures ::tame::size::fc::model $spec $d $ops]
-    set cl [dict get $spec cload]
-    dict set f slew [expr {[dict get $devs M0 id] / ($cl + [dict get $ops M6 cdb] + [dict get $ops M8 cdb])}]
+    set cl [tame::size::cload $spec $corner]
+    set sr [expr {[dict get $devs M0 id] / ($cl + [dict get $ops M6 cdb] + [dict get $ops M8 cdb])}]
+    dict set f slew_large $sr
+    dict set f slew [tame::size::step_rate $spec $sr [dict get $f f3db]]
     dict set f current [dict get $d itotal]
     set v [dict get $ops _v]
     lassign [tame::size::pair_at [dict get $devs M1] $corner $temp [dict get $spec icmr_lo] [dict get $v f]] vtl -

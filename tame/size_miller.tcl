@@ -53,7 +53,7 @@ proc tame::size::miller::design {spec ls tgt} {
     variable gmid
     variable rz_choices
     set vdd [dict get $spec supply]
-    set cl [dict get $spec cload]
+    set cl [tame::size::cload_max $spec]
     set ib [dict get $spec ibias]
     set v0 [dict get $spec vout_dc]
     set c tt; set t 27
@@ -145,7 +145,7 @@ proc tame::size::miller::devices {spec ls pairdev nf8 nf5 nf7 nf1 nf3 nf6} {
 proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc} {
     set pi $tame::size::pi
     set wf $tame::size::wf
-    set cl [dict get $spec cload]
+    set cl [tame::size::cload_max $spec]
     set ib [dict get $spec ibias]
     dict with ctx {}
     set i7 [expr {$nf7 * $iu}]
@@ -230,6 +230,7 @@ proc tame::size::miller::dc_ops {spec devs corner temp vcm vout} {
     dict set ops M6 [tame::size::op $d6 $corner $temp [expr {$vdd - $vout}] 0]
     dict set ops M7 [tame::size::op [dict get $devs M7] $corner $temp $vout 0]
     dict set ops _v [dict create tail $vt n1 $vn n2 $vn bias $vg8 vsg3 $vsg3]
+    dict set ops _corner $corner
     return $ops
 }
 
@@ -243,7 +244,7 @@ proc tame::size::miller::dc_ops {spec devs corner temp vcm vout} {
 #   d = R1 R2 RZ C1 C2 Cc
 #   mirror: (1 + s / 2pm) / (1 + s / pm), pm = gm3 / C(n1)
 proc tame::size::miller::closed_form {spec ops cc rz} {
-    set cl [dict get $spec cload]
+    set cl [tame::size::cload_max $spec]
     foreach m {M1 M2 M3 M4 M6 M7} { set o($m) [dict get $ops $m] }
     lassign [node_caps $ops $cl] c1 c2
     set cc [expr {$cc + [dict get $o(M6) cgd]}]
@@ -283,6 +284,7 @@ proc tame::size::miller::closed_form {spec ops cc rz} {
 # capacitance, the feedback network), mode open or loop
 # (tame::size::stamp_feedback).
 proc tame::size::miller::model {spec d ops mode} {
+    set cl [tame::size::cload $spec [dict get $ops _corner]]
     set ckt [dict create nodes {tail n1 n2 nz out} inputs {} g {} c {} vccs {}]
     foreach {m dn g s} {M1 n2 inp tail M2 n1 inn tail M3 n1 n1 vdd M4 n2 n1 vdd
                         M5 tail 0 0 M6 out n2 vdd M7 out 0 0} {
@@ -291,7 +293,7 @@ proc tame::size::miller::model {spec d ops mode} {
     }
     set rz [dict get $d resistors RZ]
     tame::size::stamp_res ckt n2 nz rzm [dict get $rz nseg] [dict get $rz lseg]
-    dict lappend ckt c [list nz out [dict get $d cc]] [list out 0 [dict get $spec cload]]
+    dict lappend ckt c [list nz out [dict get $d cc]] [list out 0 $cl]
     tame::size::stamp_feedback ckt $spec $mode
     return $ckt
 }
@@ -341,9 +343,15 @@ proc tame::size::miller::evaluate {d corner temp} {
     set v0 [dict get $spec vout_dc]
     set ops [dc_ops $spec $devs $corner $temp $v0 $v0]
     set f [tame::size::model_figures ::tame::size::miller::model $spec $d $ops]
-    set cl [dict get $spec cload]
+    set cl [tame::size::cload $spec $corner]
     set i5 [dict get $devs M5 id]; set i7 [dict get $devs M7 id]
-    dict set f slew [expr {min($i5 / [dict get $d cc], $i7 / ([dict get $d cc] + $cl))}]
+    # large-signal slew: up, the tail into Cc; down, the sink into Cc + CL
+    # (less what the feedback divider draws at the output)
+    lassign [tame::size::feedback $spec] beta rfb
+    set idn [expr {$i7 - ($rfb > 0 ? $v0 / $rfb : 0.0)}]
+    set sr [expr {min($i5 / [dict get $d cc], $idn / ([dict get $d cc] + $cl))}]
+    dict set f slew_large $sr
+    dict set f slew [tame::size::step_rate $spec $sr [dict get $f f3db]]
     dict set f current [dict get $d itotal]
     # ICMR: tail sink saturated at icmr_lo; pair saturated at icmr_hi.
     set m $tame::size::vmargin

@@ -58,11 +58,16 @@ namespace eval tame::tiler {
 proc tame::tiler::line_of {file word} {
     if {![file readable $file]} { return 0 }
     set f [open $file]; set lines [split [read $f] \n]; close $f
-    set n 0
-    foreach l $lines {
-        incr n
-        if {[regexp {^\s*#} $l]} continue
-        if {[regexp "(^|\[\\s\{\])[string map {. \\.} $word](\[\\s\}\]|$)" $l]} { return $n }
+    set w [string map {. \\.} $word]
+    # the line that defines the key (the word first on its line), else the
+    # first line that mentions it
+    foreach re [list "^\\s*$w\\s" "(^|\[\\s\{\])$w(\[\\s\}\]|\$)"] {
+        set n 0
+        foreach l $lines {
+            incr n
+            if {[regexp {^\s*#} $l]} continue
+            if {[regexp $re $l]} { return $n }
+        }
     }
     return 0
 }
@@ -144,10 +149,9 @@ proc tame::tiler::read_plan {file} {
             if {[dict get $d nf] % 2 && [dict get $g style] eq "common_centroid"} {
                 bad $file $m "nf [dict get $d nf] is odd in common-centroid group $gn (docs/interfaces.md: even)"
             }
-            set key [list [dict get $d model] [dict get $d wf] [dict get $d l] \
-                         [dict get $d nets s] [dict get $d nets b]]
+            set key [list [dict get $d model] [dict get $d wf] [dict get $d l] [dict get $d nets b]]
             if {$ref eq ""} { set ref $key } elseif {$key ne $ref} {
-                bad $file $m "group $gn members must share model, wf, l, source and bulk ($ref vs $key)"
+                bad $file $m "group $gn members must share model, wf, l and bulk ($ref vs $key)"
             }
         }
     }
@@ -284,6 +288,13 @@ proc tame::tiler::via1 {cx cy} {
     rect via1 [expr {$cx-$h}] [expr {$cy-$h}] [expr {$cx+$h}] [expr {$cy+$h}]
 }
 
+# A via1 on a row's track, remembered so that close pads can be joined.
+proc tame::tiler::padvia {cx cy key} {
+    variable pads
+    lappend pads [list $cx $cy $key]
+    via1 $cx $cy
+}
+
 # li -> met1 contact (mcon 0.17) with a met1 pad enclosing it.
 proc tame::tiler::mcon {cx cy} {
     rect viali [expr {$cx-0.085}] [expr {$cy-0.085}] [expr {$cx+0.085}] [expr {$cy+0.085}]
@@ -325,66 +336,127 @@ proc tame::tiler::unit_order {style units} {
 
 # ---------------------------------------------------------------- MOS row
 # The finger sequence of a group's row, from the plan alone:
-#   - every member's fingers in pairs (units S g D g S) that share sources,
-#     in the unit order of the group's style;
-#   - a member with an odd finger count puts its last finger at one end of
-#     the row, drain outward (at most two such members: one per end);
-#   - nd = dummies/2 dummy fingers at each end, gate on the bulk, both
-#     diffusions on the net of their inner neighbour (the row's source net,
-#     or the drain of an odd member's end finger).
-# Returns {gates regions order singles ends} where gates is a list of
-# {dev|"" single 0|1} (left to right), regions the ng+1 region nets as
-# {kind net dev} (kind S or D), ends {left-net right-net} of the dummies.
+#   - members that share a source net share one diffusion (an island); a
+#     group whose members have different sources (cascodes) gets one island
+#     per source net, 0.4 um apart;
+#   - in an island every member's fingers go in pairs (units S g D g S)
+#     that share their sources, in the unit order of the group's style;
+#   - a member with an odd finger count has its last finger at an island
+#     end, drain outward; two such fingers of one island either take both
+#     ends or, when the island has no pairs, face each other across their
+#     shared source (D g S g D); more of them form islands of their own;
+#   - dummies/2 dummy fingers at each end of the row, gate on the bulk, both
+#     diffusions on the net of their inner neighbour.
+# Returns {islands {{gates regions} ..} order ends nd}: gates {dev single},
+# dev "" for a dummy; regions (one more than gates) {kind net}, kind S|D.
 proc tame::tiler::row_sequence {plan gn} {
     set g [dict get $plan groups $gn]
     set devs [dict get $plan devices]
     set members [dict get $g members]
-    set S [dict get $devs [lindex $members 0] nets s]
     set nd [expr {[dict get $g dummies] / 2}]
-    set units [dict create]
-    set odd {}
-    foreach m $members {
-        set nf [dict get $devs $m nf]
-        if {$nf / 2} { dict set units $m [expr {$nf / 2}] }
-        if {$nf % 2} { lappend odd $m }
+    set style [dict get $g style]
+    # a common-centroid pair of two fingers each: finger-level ABBA on one
+    # diffusion, D_A gA S gB D_B gB S gA D_A (pairs of fingers cannot do it)
+    if {$style eq "common_centroid" && [llength $members] == 2} {
+        lassign $members A B
+        set dA [dict get $devs $A]; set dB [dict get $devs $B]
+        if {[dict get $dA nf] == 2 && [dict get $dB nf] == 2 && [dict get $dA nets s] eq [dict get $dB nets s]} {
+            set S [dict get $dA nets s]
+            set gates [list [list "" 0] [list $A 1] [list $B 1] [list $B 1] [list $A 1] [list "" 0]]
+            set regions [list [list D [dict get $dA nets d]] [list S $S] [list D [dict get $dB nets d]] \
+                             [list S $S] [list D [dict get $dA nets d]]]
+            set gates [lrange $gates 1 end-1]
+            set isl [list $gates $regions]
+            set out [list $isl]
+            set lreg [lindex $regions 0]
+            lassign $isl g0 r0
+            for {set i 0} {$i < $nd} {incr i} {
+                set g0 [linsert $g0 0 [list "" 0]]; set r0 [linsert $r0 0 $lreg]
+                lappend g0 [list "" 0]; lappend r0 $lreg
+            }
+            return [dict create islands [list [list $g0 $r0]] order [list $A/1 $B/1 $B/1 $A/1] nd $nd \
+                        ends [list [lindex $lreg 1] [lindex $lreg 1]]]
+        }
     }
-    if {[llength $odd] > 2} {
-        bad $::tame::tiler::plan_file $gn "members $odd have odd finger counts: a row takes at most two (one at each end); make nf even"
+    # members by source net, in member order
+    set bysrc [dict create]
+    foreach m $members { dict lappend bysrc [dict get $devs $m nets s] $m }
+    set islands {}
+    set order {}
+    dict for {S ms} $bysrc {
+        set units [dict create]
+        set odd {}
+        foreach m $ms {
+            set nf [dict get $devs $m nf]
+            if {$nf / 2} { dict set units $m [expr {$nf / 2}] }
+            if {$nf % 2} { lappend odd $m }
+        }
+        set uo [expr {[dict size $units] ? [unit_order $style $units] : {}}]
+        lappend order {*}$uo
+        if {[llength $uo]} {
+            # the pairs' island takes up to two odd fingers, one per end
+            lappend islands [list $S $uo [lrange $odd 0 1]]
+            set odd [lrange $odd 2 end]
+        }
+        # the rest: two odd fingers back to back (D g S g D), or one (S g D)
+        while {[llength $odd]} {
+            lappend islands [list $S {} [lrange $odd 0 1]]
+            set odd [lrange $odd 2 end]
+        }
     }
-    set order [expr {[dict size $units] ? [unit_order [dict get $g style] $units] : {}}]
-    set lsingle [lindex $odd 0]; set rsingle [lindex $odd 1]
-    # gates and regions, left to right
-    set gates {}
-    set regions {}
-    set lnet [expr {$lsingle ne "" ? [dict get $devs $lsingle nets d] : $S}]
-    set rnet [expr {$rsingle ne "" ? [dict get $devs $rsingle nets d] : $S}]
-    set ldev [expr {$lsingle ne "" ? $lsingle : ""}]
-    set rdev [expr {$rsingle ne "" ? $rsingle : ""}]
+    # build each island's gates and regions; an island with one odd finger
+    # puts it at its inner side (the row's ends stay on a source if they can)
+    set n [llength $islands]
+    set out {}
+    set iorder {}
+    set k 0
+    foreach isl $islands {
+        lassign $isl S uo odd
+        set lsingle ""; set rsingle ""
+        if {[llength $odd] == 2} {
+            lassign $odd lsingle rsingle
+        } elseif {[llength $odd] == 1} {
+            if {$k == $n - 1 && $n > 1} { set lsingle [lindex $odd 0] } else { set rsingle [lindex $odd 0] }
+        }
+        set gates {}; set regions {}
+        if {$lsingle ne ""} {
+            lappend regions [list D [dict get $devs $lsingle nets d]]
+            lappend gates [list $lsingle 1]
+        }
+        foreach m $uo {
+            lappend regions [list S $S]
+            lappend gates [list $m 0]
+            lappend regions [list D [dict get $devs $m nets d]]
+            lappend gates [list $m 0]
+        }
+        lappend regions [list S $S]
+        if {$rsingle ne ""} {
+            lappend gates [list $rsingle 1]
+            lappend regions [list D [dict get $devs $rsingle nets d]]
+        }
+        set io $uo
+        if {$lsingle ne ""} { set io [linsert $io 0 $lsingle/1] }
+        if {$rsingle ne ""} { lappend io $rsingle/1 }
+        lappend iorder {*}$io
+        lappend out [list $gates $regions]
+        incr k
+    }
+    # row-end dummies on the end regions' nets
+    lassign [lindex $out 0] g0 r0
+    set lreg [lindex $r0 0]
     for {set i 0} {$i < $nd} {incr i} {
-        lappend regions [list [expr {$ldev ne "" ? "D" : "S"}] $lnet $ldev]
-        lappend gates [list "" 0]
+        set g0 [linsert $g0 0 [list "" 0]]
+        set r0 [linsert $r0 0 $lreg]
     }
-    if {$lsingle ne ""} {
-        lappend regions [list D $lnet $lsingle]
-        lappend gates [list $lsingle 1]
-    }
-    foreach m $order {
-        lappend regions [list S $S ""]
-        lappend gates [list $m 0]
-        lappend regions [list D [dict get $devs $m nets d] $m]
-        lappend gates [list $m 0]
-    }
-    lappend regions [list S $S ""]
-    if {$rsingle ne ""} {
-        lappend gates [list $rsingle 1]
-        lappend regions [list D $rnet $rsingle]
-    }
+    lset out 0 [list $g0 $r0]
+    lassign [lindex $out end] g1 r1
+    set rreg [lindex $r1 end]
     for {set i 0} {$i < $nd} {incr i} {
-        lappend gates [list "" 0]
-        lappend regions [list [expr {$rdev ne "" ? "D" : "S"}] $rnet $rdev]
+        lappend g1 [list "" 0]
+        lappend r1 $rreg
     }
-    return [dict create gates $gates regions $regions order $order \
-                singles [list $lsingle $rsingle] ends [list $lnet $rnet] nd $nd]
+    lset out end [list $g1 $r1]
+    return [dict create islands $out order $iorder nd $nd ends [list [lindex $lreg 1] [lindex $rreg 1]]]
 }
 
 # The nets of a group's dummy fingers, one entry per finger (left end
@@ -396,14 +468,14 @@ proc tame::tiler::dummy_nets {plan gn} {
     return [concat [lrepeat $nd $l] [lrepeat $nd $r]]
 }
 
-# Draws a row in local coordinates (diffusion 0..xd x 0..w) into items;
-# returns {bbox tracks {{net y1 y2 xr} ..} bulk {net y1 y2 x} centroids ..}
-# where xr is the track's right end and the bulk tap point is on the ring's
-# lower left corner.  Gates of a unit join in a poly bridge over its drain
-# (pc there); a single end finger has its own pc pad over the gate.  Gate
-# nets go up on met1 to met2 tracks above the diffusion, drains down on met1
-# to met2 tracks below it, sources on li to an li bus with met1 stubs to
-# the source track at every source region.
+# Draws a row in local coordinates (diffusion from x = 0, y = 0 .. w) into
+# items; returns {bbox tracks {{net y1 y2 xr} ..} bulk {net y1 y2 x}
+# centroids ..} where xr is the track's right end and the bulk tap point is
+# on the ring's lower left corner.  Gates of a unit join in a poly bridge
+# over its drain (pc there); a single finger has its own pc pad over the
+# gate.  Gate nets go up on met1 to met2 tracks above the diffusion, drains
+# down on met1 to met2 tracks below it, sources on li to an li bus (one per
+# island) with met1 stubs to the source's track at every source region.
 proc tame::tiler::mos_row {plan gn} {
     variable T
     set g [dict get $plan groups $gn]
@@ -413,29 +485,28 @@ proc tame::tiler::mos_row {plan gn} {
     set model [dict get $d0 model]
     lassign [dict get [mos_layers] $model] diff dcon gate rtype
     set w [dict get $d0 wf]; set l [dict get $d0 l]
-    set S [dict get $d0 nets s]; set B [dict get $d0 nets b]
+    set B [dict get $d0 nets b]
     set seq [row_sequence $plan $gn]
-    set gates [dict get $seq gates]
-    set regions [dict get $seq regions]
+    set islands [dict get $seq islands]
+    variable pads {}
     set sd $T(sd)
     if {$sd + $l < 0.48} { set sd [expr {0.48 - $l}] } ;# poly.2 between dummy pads (cells/lib)
     set P [expr {$sd + $l}]
-    set ng [llength $gates]
-    set xd [expr {$ng*$P + $sd}]
+    set gap 0.40                         ;# between islands: diff/tap.3 0.27
     set h 0.085
 
-    # tracks: bottom S first, then drain nets (left to right); top gate nets
-    set bot [list $S]
-    set top {}
-    foreach r $regions {
-        lassign $r kind net
-        if {$kind eq "D" && $net ni $bot} { lappend bot $net }
+    # tracks: bottom the source nets, then drain nets; top gate nets
+    set bot {}; set top {}
+    foreach isl $islands {
+        lassign $isl gates regions
+        foreach r $regions { lassign $r kind net; if {$kind eq "S" && $net ni $bot} { lappend bot $net } }
     }
-    foreach gt $gates {
-        lassign $gt m
-        if {$m ne ""} {
-            set n [dict get $devs $m nets g]
-            if {$n ni $top} { lappend top $n }
+    foreach isl $islands {
+        lassign $isl gates regions
+        foreach r $regions { lassign $r kind net; if {$kind eq "D" && $net ni $bot} { lappend bot $net } }
+        foreach gt $gates {
+            set m [lindex $gt 0]
+            if {$m ne "" && [set n [dict get $devs $m nets g]] ni $top} { lappend top $n }
         }
     }
     set gb1 [expr {$w + 0.25}]          ;# pc to diff 0.19 (licon.14)
@@ -454,88 +525,134 @@ proc tame::tiler::mos_row {plan gn} {
         set y [expr {$y - $T(th) - $T(tsp)}]
     }
     set yb [expr {$y + $T(tsp) - 0.30}]
-    set xl -0.30                         ;# diff/tap.3 0.27 to the ring
-    set xr [expr {$xd + 0.30}]
-
-    rect $diff 0 0 $xd $w
-    set cg {}
-    for {set i 0} {$i < $ng} {incr i} {
-        set x [expr {$i*$P + $sd}]
-        lappend cg [expr {$x + $l/2.0}]
-        rect poly $x -0.13 [expr {$x + $l}] $gb1   ;# poly.8 end cap 0.13
-        rect $gate $x 0 [expr {$x + $l}] $w
-    }
-    set xrmax 0
-    # gate contacts
-    for {set i 0} {$i < $ng} {incr i} {
-        lassign [lindex $gates $i] m single
-        set c [lindex $cg $i]
-        if {$m eq ""} {
-            # dummy: pc pad, li up to the ring (gate on bulk), as cells/lib
-            rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
-            rect pc [expr {$c - $h}] [expr {$gb1 + 0.08}] [expr {$c + $h}] [expr {$gb2 - 0.08}]
-            rect li [expr {$c - $h}] $gb1 [expr {$c + $h}] $yt
-            continue
-        }
-        if {$single} {
-            set cx $c
-            rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
-        } elseif {[lindex $gates [expr {$i - 1}] 0] eq $m && ![lindex $gates [expr {$i - 1}] 1]
-                  && [lindex $regions $i 0] eq "D"} {
-            # second gate of a unit: bridge over the drain between the two
-            set cx [expr {$i*$P + $sd/2.0}]
-            rect poly [expr {[lindex $cg [expr {$i - 1}]] - $l/2.0}] $gb1 [expr {$c + $l/2.0}] $gb2
-        } else {
-            continue
-        }
-        rect pc [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
-        rect li [expr {$cx - $h}] $gb1 [expr {$cx + $h}] $gb2
-        rect viali [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
-        lassign [dict get $ty top,[dict get $devs $m nets g]] t1 t2
-        set tc [expr {($t1 + $t2)/2.0}]
-        rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$gb1 + 0.02}] [expr {$cx + $T(m1w)/2}] [expr {$tc + $T(v1pad)/2}]
-        via1 $cx $tc
-        set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
-    }
-    # source/drain regions
     set ly1 -0.02; set ly2 [expr {$w - 0.06 + 0.08}]
     set sy [expr {($sb1 + $sb2)/2.0}]
-    for {set r 0} {$r <= $ng} {incr r} {
-        lassign [lindex $regions $r] kind net
-        set cx [expr {$r*$P + $sd/2.0}]
-        rect $dcon [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
-        if {$kind eq "S"} {
-            # li down to the S bus; a stub to the S track (met2) wherever a
-            # real finger uses the region (li alone, 12.8 ohm/sq, would drop
-            # millivolts between the fingers of a mirror)
-            rect li [expr {$cx - $h}] $sb1 [expr {$cx + $h}] $ly2
-            set used [expr {($r > 0 && [lindex $gates [expr {$r - 1}] 0] ne "") ||
-                            ($r < $ng && [lindex $gates $r 0] ne "")}]
-            if {$used} {
-                lassign [dict get $ty bot,$S] t1 t2
-                set tc [expr {($t1 + $t2)/2.0}]
-                rect viali [expr {$cx - $h}] [expr {$sy - $h}] [expr {$cx + $h}] [expr {$sy + $h}]
-                rect metal1 [expr {$cx - $T(v1pad)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(v1pad)/2}] [expr {$sy + $h + 0.06}]
-                via1 $cx $tc
-                set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+    set xrmax 0
+    set x0 0.0
+    set cen [dict create]
+    set allc {}
+    foreach isl $islands {
+        lassign $isl gates regions
+        set ng [llength $gates]
+        set xd [expr {$ng*$P + $sd}]
+        rect $diff $x0 0 [expr {$x0 + $xd}] $w
+        set cg {}
+        for {set i 0} {$i < $ng} {incr i} {
+            set x [expr {$x0 + $i*$P + $sd}]
+            lappend cg [expr {$x + $l/2.0}]
+            rect poly $x -0.13 [expr {$x + $l}] $gb1   ;# poly.8 end cap 0.13
+            rect $gate $x 0 [expr {$x + $l}] $w
+        }
+        # gate contacts
+        for {set i 0} {$i < $ng} {incr i} {
+            lassign [lindex $gates $i] m single
+            set c [lindex $cg $i]
+            if {$m eq ""} {
+                # dummy: pc pad, li up to the ring (gate on bulk), as cells/lib
+                rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
+                rect pc [expr {$c - $h}] [expr {$gb1 + 0.08}] [expr {$c + $h}] [expr {$gb2 - 0.08}]
+                rect li [expr {$c - $h}] $gb1 [expr {$c + $h}] $yt
+                continue
             }
-        } else {
-            # drain: li, mcon on the contact, met1 down to its track
-            rect li [expr {$cx - $h}] $ly1 [expr {$cx + $h}] $ly2
-            rect viali [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
-            lassign [dict get $ty bot,$net] t1 t2
+            dict lappend cen $m $c
+            if {$single} {
+                set cx $c
+                rect poly [expr {$c - 0.135}] $gb1 [expr {$c + 0.135}] $gb2
+            } elseif {$i > 0 && [lindex $gates [expr {$i - 1}] 0] eq $m && ![lindex $gates [expr {$i - 1}] 1]
+                      && [lindex $regions $i 0] eq "D"} {
+                # second gate of a unit: bridge over the drain between the two
+                set cx [expr {$x0 + $i*$P + $sd/2.0}]
+                rect poly [expr {[lindex $cg [expr {$i - 1}]] - $l/2.0}] $gb1 [expr {$c + $l/2.0}] $gb2
+            } else {
+                continue
+            }
+            rect pc [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
+            rect li [expr {$cx - $h}] $gb1 [expr {$cx + $h}] $gb2
+            rect viali [expr {$cx - $h}] [expr {$gb1 + 0.08}] [expr {$cx + $h}] [expr {$gb2 - 0.08}]
+            lassign [dict get $ty top,[dict get $devs $m nets g]] t1 t2
             set tc [expr {($t1 + $t2)/2.0}]
-            rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(m1w)/2}] $w
-            via1 $cx $tc
+            rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$gb1 + 0.02}] [expr {$cx + $T(m1w)/2}] [expr {$tc + $T(v1pad)/2}]
+            padvia $cx $tc top,[dict get $devs $m nets g]
+            if {$single && $i > 0 && [lindex $gates [expr {$i - 1}] 1]
+                && [lindex $gates [expr {$i - 1}] 0] ne ""
+                && [dict get $devs [lindex $gates [expr {$i - 1}] 0] nets g] eq [dict get $devs $m nets g]} {
+                # two single fingers side by side on one gate net: one met1
+                # pad over both vias (their pads would be < 0.14 apart)
+                rect metal1 [expr {[lindex $cg [expr {$i - 1}]] - $T(v1pad)/2}] [expr {$tc - $T(v1pad)/2}] \
+                            [expr {$cx + $T(v1pad)/2}] [expr {$tc + $T(v1pad)/2}]
+            }
             set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
         }
+        # source/drain regions
+        set Snet ""
+        for {set r 0} {$r <= $ng} {incr r} {
+            lassign [lindex $regions $r] kind net
+            set cx [expr {$x0 + $r*$P + $sd/2.0}]
+            rect $dcon [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
+            if {$kind eq "S"} {
+                set Snet $net
+                # li down to the S bus; a stub to the S track (met2) wherever
+                # a real finger uses the region (li alone, 12.8 ohm/sq, would
+                # drop millivolts between the fingers of a mirror)
+                rect li [expr {$cx - $h}] $sb1 [expr {$cx + $h}] $ly2
+                set used [expr {($r > 0 && [lindex $gates [expr {$r - 1}] 0] ne "") ||
+                                ($r < $ng && [lindex $gates $r 0] ne "")}]
+                if {$used} {
+                    lassign [dict get $ty bot,$net] t1 t2
+                    set tc [expr {($t1 + $t2)/2.0}]
+                    rect viali [expr {$cx - $h}] [expr {$sy - $h}] [expr {$cx + $h}] [expr {$sy + $h}]
+                    rect metal1 [expr {$cx - $T(v1pad)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(v1pad)/2}] [expr {$sy + $h + 0.06}]
+                    padvia $cx $tc bot,$net
+                    set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+                }
+            } else {
+                # drain: li, mcon on the contact, met1 down to its track
+                rect li [expr {$cx - $h}] $ly1 [expr {$cx + $h}] $ly2
+                rect viali [expr {$cx - $h}] 0.06 [expr {$cx + $h}] [expr {$w - 0.06}]
+                lassign [dict get $ty bot,$net] t1 t2
+                set tc [expr {($t1 + $t2)/2.0}]
+                rect metal1 [expr {$cx - $T(m1w)/2}] [expr {$tc - $T(v1pad)/2}] [expr {$cx + $T(m1w)/2}] $w
+                padvia $cx $tc bot,$net
+                set xrmax [expr {max($xrmax, $cx + $T(v1pad)/2)}]
+            }
+        }
+        # the island's S bus over its source regions
+        set sx {}
+        for {set r 0} {$r <= $ng} {incr r} {
+            if {[lindex $regions $r 0] eq "S"} { lappend sx [expr {$x0 + $r*$P + $sd/2.0}] }
+        }
+        if {[llength $sx]} {
+            rect li [expr {[lindex $sx 0] - $h}] $sb1 [expr {[lindex $sx end] + $h}] $sb2
+        }
+        set x0 [expr {$x0 + $xd + $gap}]
     }
-    rect li [expr {$sd/2.0 - $h}] $sb1 [expr {$xd - $sd/2.0 + $h}] $sb2
+    set xd [expr {$x0 - $gap}]
+    set xl -0.30                         ;# diff/tap.3 0.27 to the ring
+    set xr [expr {$xd + 0.30}]
+    # via pads on one track closer than met1.2 allows are one net: join them
+    set byy [dict create]
+    foreach pd $pads { lassign $pd x y; dict lappend byy [format %.3f $y] $x }
+    dict for {y xs} $byy {
+        set xs [lsort -real $xs]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set xa [lindex $xs [expr {$i - 1}]]; set xb [lindex $xs $i]
+            if {$xb - $xa < $T(v1pad) + 0.14 + 1e-6} {
+                rect metal1 [expr {$xa - $T(v1pad)/2}] [expr {$y - $T(v1pad)/2}] [expr {$xb + $T(v1pad)/2}] [expr {$y + $T(v1pad)/2}]
+            }
+        }
+    }
+    # each track runs from the trunk channel to its own last via
+    set xr_of [dict create]
+    foreach pd $pads {
+        lassign $pd x y key
+        set e [expr {$x + $T(v1pad)/2}]
+        if {![dict exists $xr_of $key] || [dict get $xr_of $key] < $e} { dict set xr_of $key $e }
+    }
     set tracks {}
     foreach side {bot top} {
         foreach n [set $side] {
             lassign [dict get $ty $side,$n] t1 t2
-            lappend tracks [list $n $t1 $t2 $xrmax]
+            lappend tracks [list $n $t1 $t2 [dict get $xr_of $side,$n]]
         }
     }
     # guard ring = bulk tap
@@ -548,19 +665,25 @@ proc tame::tiler::mos_row {plan gn} {
     via1 $bx $by
     set bulk [list $B [expr {$by - $T(th)/2}] [expr {$by + $T(th)/2}] $bx]
     # centroid of each member (µm from the row centre), over its gates
-    set cen [dict create]
-    for {set i 0} {$i < $ng} {incr i} {
-        set m [lindex $gates $i 0]
-        if {$m ne ""} { dict lappend cen $m [expr {[lindex $cg $i] - $xd/2.0}] }
+    set cen [dict map {m xs} $cen { expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - $xd/2.0} }]
+    # matching: members that share a gate net (a mirror) or a common-centroid
+    # group should share a centroid; say so when they are far apart
+    set warn {}
+    set ms [dict keys $cen]
+    for {set i 0} {$i < [llength $ms]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $ms]} {incr j} {
+            set a [lindex $ms $i]; set b [lindex $ms $j]
+            set related [expr {[dict get $g style] eq "common_centroid" ||
+                               [dict get $devs $a nets g] eq [dict get $devs $b nets g]}]
+            set dx [expr {abs([dict get $cen $a] - [dict get $cen $b])}]
+            if {$related && $dx > 2.0 * $P + 1e-6} {
+                lappend warn [format "%s and %s centroids %.2f um apart" $a $b $dx]
+            }
+        }
     }
-    set cen [dict map {m xs} $cen { expr {[tcl::mathop::+ {*}$xs] / [llength $xs]} }]
-    set order [dict get $seq order]
-    lassign [dict get $seq singles] ls rs
-    if {$ls ne ""} { set order [linsert $order 0 ${ls}/1] }
-    if {$rs ne ""} { lappend order ${rs}/1 }
     return [dict create bbox [dict get $rr bbox] tracks $tracks bulk $bulk \
-                order $order centroids $cen kind mos model $model \
-                well [expr {$rtype eq "ntap"}]]
+                order [dict get $seq order] centroids $cen kind mos model $model \
+                well [expr {$rtype eq "ntap"}] islands [llength $islands] warnings $warn]
 }
 
 # ---------------------------------------------------------------- resistor row
@@ -699,6 +822,52 @@ proc tame::tiler::shift_box {b dx dy} {
     return [list [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]]
 }
 
+# Weighted sum of the vertical spans of the nets for rows stacked in the
+# order perm (indices into rows; each row a dict with bbox and nets).
+proc tame::tiler::order_cost {rows perm weights} {
+    variable T
+    set y 0.0
+    array set lo {}; array set hi {}
+    foreach k $perm {
+        set r [lindex $rows $k]
+        lassign [dict get $r bbox] - y1 - y2
+        set yc [expr {$y + ($y2 - $y1)/2.0}]
+        foreach n [dict get $r nets] {
+            if {![info exists lo($n)]} { set lo($n) $yc; set hi($n) $yc }
+            set lo($n) [expr {min($lo($n), $yc)}]; set hi($n) [expr {max($hi($n), $yc)}]
+        }
+        set y [expr {$y + ($y2 - $y1) + $T(rowgap)}]
+    }
+    set c 0.0
+    foreach n [array names lo] {
+        set w [expr {[dict exists $weights $n] ? [dict get $weights $n] : 1.0}]
+        set c [expr {$c + $w * ($hi($n) - $lo($n))}]
+    }
+    return $c
+}
+
+# Row order: start from the plan's order (n rows, p rows, resistors, caps)
+# and swap pairs while the cost falls (deterministic hill climbing).
+proc tame::tiler::row_order {rows weights} {
+    set n [llength $rows]
+    set perm {}
+    for {set i 0} {$i < $n} {incr i} { lappend perm $i }
+    set best [order_cost $rows $perm $weights]
+    set better 1
+    while {$better} {
+        set better 0
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set p $perm
+                set a [lindex $p $i]; lset p $i [lindex $p $j]; lset p $j $a
+                set c [order_cost $rows $p $weights]
+                if {$c < $best - 1e-9} { set best $c; set perm $p; set better 1 }
+            }
+        }
+    }
+    return $perm
+}
+
 # Pin classes of the block's ports (docs/interfaces.md).
 proc tame::tiler::pin_class {net} {
     switch -- $net {
@@ -758,15 +927,41 @@ proc tame::tiler::tile {planfile {fault {}}} {
     set nt [llength $tn]
     set x0 0.0
     set xrow [expr {$x0 + $nt*$T(trp) + 0.5}]
-    # draw each row at its origin, then move it onto the stack
-    set y 0.0
-    set taps {}
-    set placed {}
+    # draw each row at its origin
+    set drawn {}
     foreach o $order {
         lassign $o kind id
         set i0 [llength $items]
         set r [${kind}_row $plan $id]
         dict set r id $id
+        dict set r items [lrange $items $i0 end]
+        set items [lrange $items 0 [expr {$i0 - 1}]]
+        set ns {}
+        foreach t [concat [dict get $r tracks] [list [dict get $r bulk]]] {
+            if {$t ne ""} { lappend ns [lindex $t 0] }
+        }
+        dict set r nets [lsort -unique $ns]
+        lappend drawn $r
+    }
+    # stack order: the one with the shortest weighted vertical spans of the
+    # nets (compensation and output nets count most, supplies least)
+    set weights [dict create]
+    foreach n $nets { dict set weights $n 1.0 }
+    foreach n {vdd vss} { dict set weights $n 0.2 }
+    dict set weights out 3.0
+    foreach k {caps resistors} {
+        dict for {c r} [dict get $plan $k] { foreach t {a b} { dict set weights [dict get $r nets $t] 3.0 } }
+    }
+    set perm [row_order $drawn $weights]
+    # move the rows onto the stack
+    set y 0.0
+    set taps {}
+    set placed {}
+    foreach k $perm {
+        set r [lindex $drawn $k]
+        set i0 [llength $items]
+        lappend items {*}[dict get $r items]
+        dict unset r items
         lassign [dict get $r bbox] bx1 by1 bx2 by2
         set dx [g [expr {$xrow - $bx1}]]
         set dy [g [expr {$y - $by1}]]
@@ -851,7 +1046,10 @@ proc tame::tiler::tile {planfile {fault {}}} {
         if {[pin_class $n] ne "" && $hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
         rect metal1 $x1 $lo $x2 $hi
         set pc [pin_class $n]
-        if {$pc ne ""} {
+        if {$pc eq ""} {
+            # internal nets carry their names too (readable extraction)
+            add label $n metal1 [g $x1] [g $lo] [g $x2] [g [expr {min($hi, $lo + 1.0)}]]
+        } else {
             # the pin: the trunk's top 1 µm
             add pin $n metal1 [g $x1] [g [expr {$hi - 1.0}]] [g $x2] [g $hi] {*}$pc
         }
@@ -862,13 +1060,16 @@ proc tame::tiler::tile {planfile {fault {}}} {
     set info [dict create block $name bbox $bb area_um2 $area width [expr {$X2-$X1}] height [expr {$Y2-$Y1}] \
                   rows [lmap r $placed {dict create id [dict get $r id] kind [dict get $r kind] bbox [dict get $r bbox] \
                                            order [expr {[dict exists $r order] ? [dict get $r order] : {}}] \
-                                           centroids [expr {[dict exists $r centroids] ? [dict get $r centroids] : {}}]}] \
+                                           centroids [expr {[dict exists $r centroids] ? [dict get $r centroids] : {}}] \
+                                           warnings [expr {[dict exists $r warnings] ? [dict get $r warnings] : {}}]}] \
                   nets $tn]
     return [dict create name $name info $info plan $plan]
 }
 
 # The Magic script: sources cells/lib.tcl, draws the items, saves NAME.mag
 # in the working directory (the caller runs Magic there).
+proc tame::tiler::um {v} { return [format %.3fum [g $v]] }
+
 proc tame::tiler::script {name planfile {dir ""}} {
     variable items
     set s "# $name.tcl -- generated by tame/tiler.tcl from $planfile; do not edit.\n"
@@ -885,6 +1086,10 @@ proc tame::tiler::script {name planfile {dir ""}} {
         switch -- $k {
             rect { append s "rect [lrange $it 1 end]\n" }
             pin  { append s "pin [lrange $it 1 end]\n" }
+            label {
+                lassign $it - n layer x1 y1 x2 y2
+                append s "box values [um $x1] [um $y1] [um $x2] [um $y2]; label $n c $layer\n"
+            }
             ring { append s "ring_draw [list [lindex $it 1]]\n" }
             res - mim { append s "${k}_draw [lrange $it 1 end]\n" }
         }

@@ -258,12 +258,56 @@ proc tame::views::plot_bode {file title f db ph {ugf {}}} {
     return [png_write $file]
 }
 
-# Step response: output against time.
-proc tame::views::plot_step {file title t v} {
-    canvas 720 400
+# Step response: the rising and the falling edge, each in a window of
+# `win` seconds from just before the edge (found where the output first
+# leaves its starting level by 2 % of the step).
+proc tame::views::edges {t v} {
+    set v0 [lindex $v 0]
+    set vmax [tcl::mathfunc::max {*}$v]; set vmin [tcl::mathfunc::min {*}$v]
+    set st [expr {max($vmax - $v0, $v0 - $vmin)}]
+    set out {}
+    set state 0
+    foreach x $t y $v {
+        set d [expr {abs($y - $v0)}]
+        switch -- $state {
+            0 { if {$d > 0.02 * $st} { lappend out $x; set state 1 } }
+            1 { if {$d > 0.98 * $st} { set state 2 } }
+            2 { if {$d < 0.96 * $st} { lappend out $x; set state 3 } }
+        }
+    }
+    return $out
+}
+
+proc tame::views::window {t v t0 t1} {
+    set ts {}; set vs {}
+    foreach x $t y $v {
+        if {$x >= $t0 && $x <= $t1} { lappend ts [expr {($x - $t0) * 1e9}]; lappend vs $y }
+    }
+    return [list $ts $vs]
+}
+
+proc tame::views::plot_step {file title t v {win {}}} {
+    canvas 720 560
     text 360 10 $title 1 2 c
-    set ts [lmap x $t {expr {$x * 1e9}}]
-    panel {100 40 690 330} [range $ts 0] [range $v] 0 [list [list $ts $v 3]] "time (ns)" "out (V)"
+    set e [edges $t $v]
+    set tend [lindex $t end]
+    if {$win eq ""} { set win [expr {$tend / 8.0}] }
+    set boxes {{100 40 690 250} {100 300 690 510}}
+    set labels {"rising edge" "falling edge"}
+    set i 0
+    foreach te $e {
+        if {$i > 1} break
+        set t0 [expr {max(0.0, $te - 0.1 * $win)}]
+        lassign [window $t $v $t0 [expr {$t0 + $win}]] ts vs
+        if {[llength $ts] < 2} continue
+        panel [lindex $boxes $i] [range $ts 0] [range $vs] 0 [list [list $ts $vs 3]] \
+            "time after [fmt_tick $t0]s (ns)" "out (V), [lindex $labels $i]"
+        incr i
+    }
+    if {$i == 0} {
+        set ts [lmap x $t {expr {$x * 1e9}}]
+        panel {100 40 690 500} [range $ts 0] [range $v] 0 [list [list $ts $v 3]] "time (ns)" "out (V)"
+    }
     return [png_write $file]
 }
 
@@ -613,7 +657,13 @@ proc tame::views::make {planfile specfile args} {
     # Verilog-A
     set tt [list tt 27]
     if {$tt ni $pts} { set tt [lindex $pts 0] }
-    set net [dict get $rs figures schematic $tt]
+    # the schematic at tt with every figure: the model's parameters and the
+    # plots (the re-simulation may have run AC only)
+    set sbd [file join $dir sim schematic $name]
+    set vid layout_views_[lindex $tt 0]_[string map {- m} [lindex $tt 1]]
+    set net [lindex [tame::bench::run_jobs [list [dict create blockdir $sbd spec $spec corner [lindex $tt 0] \
+        figures [tame::bench::figures_known] points [list [tame::bench::temp_point [lindex $tt 1]]] id $vid]] \
+        -label "schematic of $name" -quiet 1] 0 0]
     set p [va_params $net $spec]
     set vaf [file join $out $name.va]
     tame::write_atomic $vaf [va_text $name $p]
@@ -623,21 +673,21 @@ proc tame::views::make {planfile specfile args} {
     set track [va_tracking $net $vm]
     set vapass [expr {[dict get $track gain] <= 0.10 && [dict get $track gbw] <= 0.10}]
     # Monte Carlo on the schematic
-    set sbd [file join $dir sim schematic $name]
     set dies [tame::mc::run $sbd $spec [dict get $o -mc] [dict get $o -seed] \
                   -corner [lindex $tt 0] -temp [lindex $tt 1] -figures {gain_db gbw pm} -quiet 1 -id layout_mc -label "Monte Carlo of $name"]
     set summ [dict create]
     foreach f {gain_db gbw pm} { dict set summ $f [tame::mc::summary $dies $f] }
     # plots
-    set bdir [file join [tame::bench::dir_of $name] layout_schematic_[lindex $tt 0]_[string map {- m} [lindex $tt 1]]]
+    set bdir [file join [tame::bench::dir_of $name] $vid]
     set tag [dict get [tame::bench::temp_point [lindex $tt 1]] tag]
     set ac [tame::ngspice::read_wrdata [file join $bdir ac_$tag.dat]]
     plot_bode [file join $out ${name}_bode.png] "$name: loop gain, [join $tt { }] C (schematic)" \
         [dict get $ac frequency] [dict get $ac tl_db] [dict get $ac tl_ph]
     set tr [tame::ngspice::read_wrdata [file join $bdir tran_$tag.dat]]
     set tv [lindex [dict keys $tr] 1]
+    set st [expr {[dict exists $net settle_time] ? [dict get $net settle_time] : ""}]
     plot_step [file join $out ${name}_step.png] "$name: step response, [join $tt { }] C (schematic)" \
-        [dict get $tr time] [dict get $tr $tv]
+        [dict get $tr time] [dict get $tr $tv] [expr {$st eq "" ? "" : 6.0 * $st}]
     plot_hist [file join $out ${name}_mc_pm.png] "$name: phase margin, [llength $dies] dies" \
         [lmap r $dies {dict get $r pm}] "phase margin (deg)" [expr {[dict exists $spec pm] ? [dict get $spec pm] : ""}]
     plot_hist [file join $out ${name}_mc_gbw.png] "$name: GBW, [llength $dies] dies" \

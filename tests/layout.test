@@ -69,6 +69,30 @@ test layout-centroids "the tiled rows of miller.plan: matched groups share their
     set bad
 } -result {}
 
+test layout-seq-odd "one-finger mirror devices face each other across their source (D g S g D)" -body {
+    set p [tame::tiler::read_plan $plan]
+    set q [tame::tiler::row_sequence $p mirror1]
+    list [dict get $q order] [lindex [dict get $q islands] 0 1] [tame::tiler::dummy_nets $p mirror1]
+} -result {{M3/1 M4/1} {{D n1} {D n1} {S vdd} {D n2} {D n2}} {n1 n2}}
+
+test layout-seq-abba "a two-finger common-centroid pair is ABBA at finger level" -body {
+    set p [tame::tiler::read_plan [file join $plans sweep.plan]]
+    set q [tame::tiler::row_sequence $p p1]
+    list [dict get $q order] [lmap r [lindex [dict get $q islands] 0 1] {lindex $r 1}]
+} -result {{M1/1 M2/1 M2/1 M1/1} {a a t b t a a}}
+
+test layout-seq-islands "members with different sources get one diffusion each; dummies on the row ends' sources" -body {
+    set p [tame::tiler::read_plan [file join $plans sweep.plan]]
+    set q [tame::tiler::row_sequence $p c1]
+    list [llength [dict get $q islands]] [tame::tiler::dummy_nets $p c1]
+} -result {2 {x1 x2}}
+
+test layout-seq-toomany "odd finger counts beyond two per island become islands of their own" -body {
+    set p [tame::tiler::read_plan [file join $plans sweep.plan]]
+    set q [tame::tiler::row_sequence $p p2]
+    list [llength [dict get $q islands]] [dict get $q order] [tame::tiler::dummy_nets $p p2]
+} -result {2 {M3/1 M3 M4 M4/1 M9/1 M10/1} {a a out out}}
+
 test layout-retile "doubling M6's fingers re-tiles: the stage2 row grows by 8 fingers" -body {
     set a [tame::tiler::tile $plan]
     set b [tame::tiler::tile [plan_variant retile {nets {d out g n2 s vdd b vdd} wf 2.0 l 0.5 nf 8} \
@@ -84,12 +108,14 @@ test layout-retile "doubling M6's fingers re-tiles: the stage2 row grows by 8 fi
 } -result {8 6.88}
 
 foreach {tag from to msg} {
-    nokey  {wf 2.0 l 0.5 nf 4 group pair1}  {wf 2.0 l 0.5 group pair1}   {*miller.plan:11: key 'M1': missing 'nf'}
-    odd    {l 1.0 nf 2 group bias1}         {l 1.0 nf 3 group bias1}      {*miller.plan:19: key 'M8': nf 3 is odd*}
+    nokey  {wf 2.0 l 0.5 nf 4 group pair1}  {wf 2.0 l 0.5 group pair1}   {*miller.plan:14: key 'M1': missing 'nf'}
+    odd    {nets {d n1 g inn s tail b vss} wf 2.0 l 0.5 nf 4} {nets {d n1 g inn s tail b vss} wf 2.0 l 0.5 nf 3}
+                                                                          {*miller.plan:14: key 'M1': nf 3 is odd in common-centroid group pair1*}
     style  {style interdigitated}           {style zigzag}                {*miller.plan:*: key 'mirror1': style 'zigzag' is not one of*}
-    dummy  {d tail g vss s tail}            {d n1 g vss s tail}           {*key 'DUM1': dummy terminal d is on 'n1', the row ties it to 'tail'}
+    dummy  {d tail g vss s tail}            {d n1 g vss s n1}             {*key 'pair1': the plan's dummies of pair1 sit on {n1 n1}, the row draws them on {tail tail}*}
+    dumds  {d tail g vss s tail}            {d tail g vss s n1}           {*key 'DUM1': dummy drain 'tail' and source 'n1' differ*}
     dumnf  {nets {d vdd g vdd s vdd b vdd} wf 2.0 l 0.5 nf 2 group stage2} {nets {d vdd g vdd s vdd b vdd} wf 2.0 l 0.5 nf 4 group stage2}
-                                                                          {*key 'stage2': row draws 2 dummy fingers*}
+                                                                          {*key 'stage2': the plan's dummies of stage2 sit on {vdd vdd vdd vdd}, the row draws them on {vdd vdd}*}
     pin    {g inp s tail}                   {g inq s tail}                {*key 'inp': block pin 'inp' is on no device terminal}
     mim    {side 8 count 4}                 {side 40 count 4}             {*key 'CC': side 40 outside 2 .. 30 um}
     notdict {block miller topology miller}  {block miller topology}       {*miller.plan:1: not a Tcl dict}
@@ -134,8 +160,49 @@ test layout-lvs-parse-missing "parse_lvs: no report fails" -body {
 
 # ---------------------------------------------------------------- sign-off
 
+# The schematic a plan implies (for sweep.plan, which has no sizer): its
+# devices, the dummies where the tiler puts them, caps, resistor segments.
+proc plan_spice {planfile out} {
+    set p [tame::tiler::read_plan $planfile]
+    set name [dict get $p block]
+    set t ".subckt $name vdd vss inp inn out ibias\n"
+    dict for {m d} [dict get $p devices] {
+        if {[dict get $d role] eq "dummy"} continue
+        set n [dict get $d nets]
+        append t "X$m [dict get $n d] [dict get $n g] [dict get $n s] [dict get $n b] sky130_fd_pr__[dict get $d model] W=[dict get $d wf] L=[dict get $d l] nf=1 m=[dict get $d nf]\n"
+    }
+    set k 0
+    dict for {g r} [dict get $p groups] {
+        set d0 [dict get $p devices [lindex [dict get $r members] 0]]
+        set b [dict get $d0 nets b]
+        foreach x [tame::tiler::dummy_nets $p $g] {
+            append t "XDUM[incr k] $x $b $x $b sky130_fd_pr__[dict get $d0 model] W=[dict get $d0 wf] L=[dict get $d0 l] nf=1 m=1\n"
+        }
+    }
+    dict for {c r} [dict get $p caps] {
+        append t "X$c [dict get $r nets a] [dict get $r nets b] sky130_fd_pr__cap_mim_m3_1 W=[dict get $r side] L=[dict get $r side] m=[dict get $r count]\n"
+    }
+    dict for {c r} [dict get $p resistors] {
+        set a [dict get $r nets a]
+        for {set i 1} {$i <= [dict get $r nseg]} {incr i} {
+            set b [expr {$i == [dict get $r nseg] ? [dict get $r nets b] : "${c}_$i"}]
+            append t "X${c}_$i $a $b [dict get $r body] sky130_fd_pr__[dict get $r model] L=[dict get $r lseg] m=1\n"
+            set a $b
+        }
+        for {set i 1} {$i <= [dict get $r dummies]} {incr i} {
+            set v [dict get $r body]
+            append t "X${c}D$i $v $v $v sky130_fd_pr__[dict get $r model] L=[dict get $r lseg] m=1\n"
+        }
+    }
+    append t ".ends $name\n"
+    set h [open $out w]; puts -nonewline $h $t; close $h
+    return $out
+}
+
 if {[testConstraint tools]} {
     set CLEAN [tame::signoff::run $plan -dir [file join $out miller] -jobs $jobs]
+    set SW [tame::signoff::run [file join $plans sweep.plan] -dir [file join $out sweep] -jobs $jobs -rc 0 \
+                -schematic [plan_spice [file join $plans sweep.plan] [file join $out sweep_sch.spice]]]
     foreach {tag fault} {open {open out} short {short {inp inn}} mimgap {mim_gap {}}} {
         set F($tag) [tame::signoff::run $plan -dir [file join $out fault_$tag] -jobs $jobs -fault $fault -rc 0]
     }
@@ -178,6 +245,22 @@ test layout-clean-files "GDS, .mag and the extracted netlists are under build/" 
     set bad
 } -result {}
 
+test layout-sweep "corner cases (L 0.15, finger ABBA, odd fingers, islands, hvt/lvt, MiM, 0p69 resistor): LVS and both DRCs clean" -constraints tools -body {
+    list [dict get $SW lvs pass] [dict get $SW magic_drc] [dict get $SW klayout] [dict get $SW kl_rules]
+} -result {1 0 0 {}}
+
+test layout-cli "tame layout: draws the .mag and prints the area against the budget" -constraints tools -body {
+    set r [tame_cli layout $plan -dir [file join $out cli]]
+    list [lindex $r 0] [file exists [file join $out cli miller.mag]] \
+         [regexp {area \d+ um\^2 \([0-9.]+ x [0-9.]+ um\) = [0-9.]+ % of the compensator's 0.05 mm\^2} [lindex $r 1]]
+} -result {0 1 1}
+
+test layout-script "the Magic script draws with cells/lib.tcl's procs (rings, resistor segments, MiM tiles)" -constraints tools -body {
+    set t [slurp [file join [dict get $CLEAN dir] miller.tcl]]
+    list [string match "*source [file join $::root cells lib.tcl]*" $t] \
+         [expr {[regexp -all {ring_draw } $t] >= 6}] [regexp -all {res_draw } $t] [regexp -all {mim_draw } $t]
+} -result {1 1 6 4}
+
 test layout-fault-open "planted fault: the output opened in the layout -> LVS fails (and passes without it)" -constraints tools -body {
     list [dict get $CLEAN lvs pass] [dict get $F(open) lvs pass] \
          [string match "*Circuits match uniquely*" [dict get $F(open) lvs result]] [dict get $F(open) klayout]
@@ -199,12 +282,14 @@ test layout-fault-mimgap "planted fault: MiM spacing cut -> KLayout and Magic re
 
 testConstraint bench [expr {[testConstraint tools] && [llength [info commands ::tame::bench::run_jobs]]}]
 if {[testConstraint bench]} {
-    set RS [tame::signoff::resim $CLEAN $spec -points {{tt 27}}]
+    # AC and operating point only: the extracted netlists' transients are
+    # the long part of a bench deck (make signoff runs them all)
+    set RS [tame::signoff::resim $CLEAN $spec -points {{tt 27}} -figures {gain_db gbw pm iq}]
 }
 
 # extracted against schematic at tt: the layout adds parasitics, it must not
 # change what the amplifier is
-foreach {fig tol kind} {gain_db 1.0 abs gbw 0.10 rel pm 5.0 abs iq 0.02 rel swing_hi 0.03 abs} {
+foreach {fig tol kind} {gain_db 1.0 abs gbw 0.10 rel pm 5.0 abs iq 0.02 rel} {
     foreach v {pex_c pex_rc} {
         test layout-resim-$v-$fig "$v re-simulation: $fig within $tol ($kind) of the schematic at tt 27" -constraints bench -body {
             set s [dict get $RS figures schematic {tt 27} $fig]

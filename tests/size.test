@@ -78,22 +78,17 @@ test size-constants {the sizer's measured kit constants hold (within 3 %)} -body
     join $bad \n
 } -result {}
 
-test size-point {the sizer's fast table point equals tame::gmid::lookup} -body {
+test size-point {a lookup by current density inverts a lookup by gm/ID or VGS} -body {
     set bad {}
     foreach {dev c t l vsb vds mode x} {
         nfet_01v8_lvt tt 27 0.7 0.13 0.63 gmid 15
         pfet_01v8 ss -20 1.5 0.1 0.4 gmid 11
         nfet_01v8 ff 80 1 0 0.3 vgs 0.71
     } {
-        set a [tame::size::point $dev $c $t $l $vsb $vds -$mode $x]
         set b [tame::gmid::lookup $dev $c $t $l -$mode $x -vds $vds -vsb $vsb]
         set c2 [tame::size::point $dev $c $t $l $vsb $vds -id_w [dict get $b id_w]]
-        foreach k {vgs id_w gm_gds cgg_w vdsat} {
-            if {abs([dict get $a $k] - [dict get $b $k]) > 1e-6 * abs([dict get $b $k])} {
-                lappend bad "$dev $k: [dict get $a $k] vs [dict get $b $k]"
-            }
-        }
         if {abs([dict get $c2 vgs] - [dict get $b vgs]) > 1e-4} { lappend bad "$dev -id_w inverse: [dict get $c2 vgs] vs [dict get $b vgs]" }
+        if {abs([dict get $c2 gm_gds] / [dict get $b gm_gds] - 1) > 1e-3} { lappend bad "$dev gm/gds: [dict get $c2 gm_gds] vs [dict get $b gm_gds]" }
     }
     join $bad \n
 } -result {}

@@ -1,7 +1,7 @@
 # tame check, tame bench, tame mc: the specification check and its benches
 # (tame/check.tcl, tame/bench.tcl, tame/mc.tcl).
 
-cli::command check "tame check ?-long? ?-blocks {NAME ...}? ?-dies N? ?-seed S? ?-table FILE? ?-blockroot DIR? ?-specroot DIR? ?-report DIR?" \
+cli::command check "tame check ?-long? ?-blocks {NAME ...}? ?-dies N? ?-seed S? ?-table FILE? ?-blockroot DIR? ?-specroot DIR? ?-report DIR? ?-points {tt/27 ...}? ?-benchroot DIR?" \
 "Run the benches of every amplifier block that has blocks/NAME/NAME.spice and
 specs/NAME.spec and hold each figure against the specification table
 (specs/table.tcl) and the spec file: per row and corner the measured figure,
@@ -10,11 +10,22 @@ Short form (default, CI): tt 27, ss -20, ff 80 and a 10-die fixed-seed Monte
 Carlo at tt 27. Long form (-long): all 15 corner-temperatures and 100 dies; it
 writes a report per block to docs/signoff/NAME.md (-report DIR to change).
 Rows of blocks that do not exist yet are NOT RUN: printed, and counted as
-failures in the long form only. Exits 1 on any FAIL." {
+failures in the long form only. Exits 1 on any FAIL.
+tame check -fault miller_half|pair_w4 BLOCK ?-o DIR?: plant a fault in a copy
+of blocks/BLOCK under DIR (default build/faults/KIND) and print the copy's
+folder; the real netlist is only read." {
+    if {[lindex $argv 0] eq "-fault"} {
+        lassign $argv - kind block
+        set o [cli::options check [lrange $argv 3 end] [dict create -o [tame::path build faults $kind] \
+            -blockroot [tame::path blocks]]]
+        puts [tame::check::plant_fault [file join [dict get $o -blockroot] $block] $kind [dict get $o -o]]
+        return
+    }
     set long 0
     if {[set i [lsearch -exact $argv -long]] >= 0} { set long 1; set argv [lreplace $argv $i $i] }
     set o [cli::options check $argv [dict create -blocks {} -dies {} -seed 1 -table {} \
-        -blockroot [tame::path blocks] -specroot [tame::path specs] -report [tame::path docs signoff] -points {}]]
+        -blockroot [tame::path blocks] -specroot [tame::path specs] -report [tame::path docs signoff] -points {} \
+        -benchroot {}]]
     foreach k {-dies -seed} {
         set v [dict get $o $k]
         if {$v ne "" && ![string is integer -strict $v]} { tame::fail "check: $k '$v' is not an integer" }
@@ -29,7 +40,8 @@ failures in the long form only. Exits 1 on any FAIL." {
     }
     set res [tame::check::run -long $long -blocks [dict get $o -blocks] -dies [dict get $o -dies] \
         -seed [dict get $o -seed] -table [dict get $o -table] -blockroot [dict get $o -blockroot] \
-        -specroot [dict get $o -specroot] -report [expr {$long ? [dict get $o -report] : ""}] -points $pts]
+        -specroot [dict get $o -specroot] -report [expr {$long ? [dict get $o -report] : ""}] -points $pts \
+        -benchroot [dict get $o -benchroot]]
     puts -nonewline [dict get $res text]
     if {$long} { puts "reports: [dict get $o -report]/NAME.md" }
     if {[dict get $res fail]} { exit 1 }
@@ -69,7 +81,7 @@ block's benches; prints mean, sigma, min and max of each figure.
         -corner [dict get $o -corner] -temp [dict get $o -temp] -d2d [dict get $o -d2d] \
         -mm [dict get $o -mm] -figures [dict get $o -figures]]
     puts [format "%-14s %12s %12s %12s %12s" figure mean sigma min max]
-    foreach k [dict keys [lindex $r 0]] {
+    foreach k [lsearch -all -inline -not [dict keys [lindex $r 0]] _errors] {
         set s [tame::mc::summary $r $k]
         set u [tame::check::unit_of $k]
         puts [format "%-14s %12s %12s %12s %12s" $k {*}[lmap x {mean sigma min max} {tame::check::fmtv [dict get $s $x] $u}]]

@@ -1,16 +1,15 @@
 # bin/cmd/layout.tcl -- tame layout / signoff / views (tame/tiler.tcl,
 # tame/signoff.tcl, tame/views.tcl).  Sourced by bin/tame.
 
-# The spec of a block: specs/NAME.spec, or NAME.spec beside a plan file.
+# The spec of a block: NAME.spec beside a plan file, else specs/NAME.spec.
 proc cli::layout_spec {what name given} {
     if {$given ne ""} {
         if {![file readable $given]} { tame::fail "$given: spec not found" }
         return $given
     }
-    if {[string match *.plan $what]} {
+    set f [tame::path specs $name.spec]
+    if {[string match *.plan $what] && [file readable [file join [file dirname $what] $name.spec]]} {
         set f [file join [file dirname $what] $name.spec]
-    } else {
-        set f [tame::path specs $name.spec]
     }
     if {![file readable $f]} { tame::fail "$f: spec of $name not found (give -spec FILE)" }
     return $f

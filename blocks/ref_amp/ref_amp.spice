@@ -21,8 +21,8 @@ XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
 XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
-XDUM3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM3 n1 vdd n1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM4 n2 vdd n2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
 XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM6 tail vss tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 .ends ref_amp

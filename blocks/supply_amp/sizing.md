@@ -67,13 +67,15 @@ Passives:
 
 The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances (intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg over the spec at every corner checked.
 
-| corner | gain (dB) | GBW (Hz) | PM (deg) | slew (V/us) | ICMR reach (V) | swing reach (V) | current (uA) |
+| corner | gain (dB) | GBW (Hz) | PM (deg) | slew (V/us) | ICMR reach (V)* | swing reach (V)* | current (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 27 | 68.1 | 23.9meg | 76.1 | 14.98 | 0.66..1.97 | 0.30..1.35 | 50.0 |
-| ss -20 | 69.9 | 26meg | 75.8 | 14.98 | 0.70..2.04 | 0.28..1.37 | 50.0 |
-| ss 80 | 65.1 | 21.5meg | 76.1 | 14.98 | 0.67..1.94 | 0.32..1.32 | 50.0 |
-| ff -20 | 70.2 | 26.4meg | 76.0 | 14.98 | 0.66..2.00 | 0.28..1.37 | 50.0 |
-| ff 80 | 65.9 | 21.9meg | 76.3 | 14.98 | 0.63..1.90 | 0.32..1.32 | 50.0 |
+| tt 27 | 68.1 | 23.9meg | 76.1 | 14.77 | 0.66..1.97 | 0.30..1.35 | 50.0 |
+| ss -20 | 69.9 | 26meg | 75.8 | 14.83 | 0.70..2.04 | 0.28..1.37 | 50.0 |
+| ss 80 | 65.1 | 21.5meg | 76.1 | 14.65 | 0.67..1.94 | 0.32..1.32 | 50.0 |
+| ff -20 | 70.2 | 26.4meg | 76.0 | 14.84 | 0.66..2.00 | 0.28..1.37 | 50.0 |
+| ff 80 | 65.9 | 21.9meg | 76.3 | 14.68 | 0.63..1.90 | 0.32..1.32 | 50.0 |
+
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound; the bench's 1 %-gain criterion reaches further). Slew: the bench's figure, the 10-90 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 60.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 0.75..1.25 V, swing 0.45..1.1 V, current <= 100uA.
 
@@ -87,6 +89,6 @@ Spec: gain >= 60.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 
 | --- | --- | --- | --- | --- | --- |
 | gain_db | 68.05 | 68.55 | -0.50 | 3 | ok |
 | gbw | 23.9meg | 23meg | +4.1 % | 10 % | ok |
-| pm | 76.09 | 78.60 | -2.52 | 5 | ok |
+| pm | 76.09 | 78.74 | -2.65 | 5 | ok |
 
 The simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration.
