@@ -79,3 +79,6 @@ clean:
 
 # Hand-drawn leaf cells (Magic Tcl) and their checks.
 include cells/cells.mk
+
+# Tiled layout, sign-off and views of the blocks.
+include mk/layout.mk

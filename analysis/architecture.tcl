@@ -15,7 +15,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set o [dict create -schemes {paper max swap pfet floor vfloor} -corners [tame::pdk::corners] -vfb 0.4 \
-           -iref 20.91e-6 -kp 0.1106 -tag {}]
+           -iref 20.91e-6 -kp 0.1106 -kn 1.0 -vmin 0.8 -tag {}]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "analysis/architecture.tcl: unknown option '$k'"; exit 1 }
     dict set o $k $v
@@ -30,11 +30,11 @@ main architecture[dict get $o -tag] {
         foreach c ${-corners} {
             lappend decks [tame::chain::deck [file join $dir arch_${s}_$c${-tag}.sp] -corner $c -temps $temps \
                 -mode ideal -title "scheme $s" \
-                -ideal [list scheme $s ref const iref ${-iref} kp ${-kp} vfb ${-vfb}]]
+                -ideal [list scheme $s ref const iref ${-iref} kp ${-kp} vfb ${-vfb} kn ${-kn} vmin ${-vmin}]]
         }
     }
     tame::ngspice::run $decks -label architecture
-    say "== ideal blocks, perfect Iref = [format %.2f [expr {${-iref}*1e6}]] uA, kp = ${-kp}, forward-bias limit ${-vfb} V"
+    say "== ideal blocks, perfect Iref = [format %.2f [expr {${-iref}*1e6}]] uA, kp = ${-kp}, forward-bias limit ${-vfb} V, floor: kn = ${-kn}, vmin = ${-vmin} V"
     say "   per corner: delay (ps) at [join $temps {/}] C, box TC (%/C), VDD range (V), VPB-VDD range (V)"
     foreach s ${-schemes} {
         say "-- scheme $s"

@@ -50,3 +50,18 @@ proc cross {xs ys y} {
     }
     return ""
 }
+
+# As cross, but the crossing nearest the end of the list (search backwards):
+# for curves that turn over at one end (a forward-biased well's junction
+# current adds to the drain current far from the operating range).
+proc cross_last {xs ys y} {
+    set n [llength $xs]
+    for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
+        set y0 [lindex $ys [expr {$i - 1}]]; set y1 [lindex $ys $i]
+        if {($y0 - $y) * ($y1 - $y) <= 0 && $y0 != $y1} {
+            set x0 [lindex $xs [expr {$i - 1}]]; set x1 [lindex $xs $i]
+            return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    return ""
+}

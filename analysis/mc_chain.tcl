@@ -3,7 +3,11 @@
 # schemes of analysis/architecture.tcl with the replicas as nrep separate
 # kit devices (their mismatch is real), and a perfect or Mn0-based Iref.
 #   tclsh analysis/mc_chain.tcl ?-dies 40? ?-seed 1? ?-configs {...}? ?-tag T?
-# A config is {name scheme nrep_n nrep_p ref}; scheme "fixed" is uncompensated.
+# A config is {name scheme nrep_n nrep_p ref ?kn?}; scheme "fixed" is
+# uncompensated. ref const: a perfect Iref of 20.91 uA; ref mn0: the ideal
+# monitor (VTH0 of the fits at L = 2 um, following each die's threshold shift)
+# and amplifier driving a kit Mn0 (L = 2 um, W sized for 20.91 uA at tt 27 C)
+# at R1/R2 = the formula's value from the fits (m from the data).
 source [file join [file dirname [info script]] common.tcl]
 
 set o [dict create -dies 40 -seed 1 -tag {} -temp 27 -configs {
@@ -11,9 +15,12 @@ set o [dict create -dies 40 -seed 1 -tag {} -temp 27 -configs {
     {paper_1x1 paper 1 1 const}
     {paper_16x16 paper 16 16 const}
     {swap_16x16 swap 16 16 const}
-    {floor_16x16 floor 16 16 const}
     {vfloor_16x16 vfloor 16 16 const}
     {vfloor_2x8 vfloor 2 8 const}
+    {floor_16x16 floor 16 16 const 1.0}
+    {floor055_2x8 floor 2 8 const 0.55}
+    {floor055_1x4 floor 1 4 const 0.55}
+    {floor055_2x8_mn0 floor 2 8 mn0 0.55}
 }]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "analysis/mc_chain.tcl: unknown option '$k'"; exit 1 }
@@ -24,10 +31,27 @@ main mc_chain[dict get $o -tag] {
     set dir [analysis_dir mc_chain]
     dict with o {}
     set dies [tame::mc::dies ${-dies} ${-seed}]
+    # Mn0 for ref mn0: L = 2 um, R1/R2 and VTH0 from the fits; its width from
+    # one operating point at tt 27 C (20.91 uA).
+    set fit [tame::fits::device nfet_01v8 tt 2]
+    set r [dict get $fit r_ratio_mdata]
+    set vth0 [dict get $fit vth0]
+    # two passes: the current is not proportional to W (narrow-width effect)
+    set w0 10.0
+    foreach pass {1 2} {
+        set cal [tame::chain::reference_deck [file join $dir cal$pass.sp] -corner tt -temps 27 -lengths 2 \
+                     -ratios [list $r] -vth0 [list 2 $vth0] -w0 $w0]
+        tame::ngspice::run [list $cal] -quiet 1
+        set i0 [dict get [tame::chain::read_res $cal] iref_l0_r0_t0]
+        set w0 [format %.3f [expr {$w0 * 20.91e-6 / $i0}]]
+    }
+    set i10 [expr {$i0 * 10.0 / $w0}]
+    say [format "Mn0: L = 2 um, W = %s um (%.3f uA at the previous W; VREF = (1 + %.4f) x %.4f V, tt 27 C)" $w0 [expr {$i0 * 1e6}] $r $vth0]
     set chunks [expr {min(${-dies}, [tame::ngspice::cores])}]
     set decks {}
     foreach cfg ${-configs} {
-        lassign $cfg name scheme nn np ref
+        lassign $cfg name scheme nn np ref kn
+        if {$kn eq ""} { set kn 1.0 }
         for {set c 0} {$c < $chunks} {incr c} {
             set mine {}
             for {set k $c} {$k < ${-dies}} {incr k $chunks} { lappend mine [lindex $dies $k] }
@@ -37,7 +61,8 @@ main mc_chain[dict get $o -tag] {
                 tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9
             } else {
                 tame::chain::deck $deck {*}$common -mode ideal \
-                    -ideal [list scheme $scheme ref $ref iref 20.91e-6 kp 0.1106 nrep_n $nn nrep_p $np]
+                    -ideal [list scheme $scheme ref $ref iref 20.91e-6 kp 0.1106 nrep_n $nn nrep_p $np \
+                                kn $kn r $r vth0 $vth0 l0 2 w0 $w0 kmir 1]
             }
             lappend decks $deck
         }
@@ -57,7 +82,7 @@ main mc_chain[dict get $o -tag] {
         }
         set sm [tame::chain::sigma_over_mu $ds]
         set result($name) $sm
-        say [format "  %-14s scheme %-7s replicas n%-2s p%-2s  mean %7.1f ps  sigma/mu %.4f  min %6.1f max %7.1f  VDD %.3f..%.3f  VPB-VDD %+.3f..%+.3f" \
+        say [format "  %-17s scheme %-7s replicas n%-2s p%-2s  mean %7.1f ps  sigma/mu %.4f  min %6.1f max %7.1f  VDD %.3f..%.3f  VPB-VDD %+.3f..%+.3f" \
                  $name $scheme $nn $np [expr {[tame::chain::mean $ds] * 1e12}] $sm \
                  [expr {[tcl::mathfunc::min {*}$ds] * 1e12}] [expr {[tcl::mathfunc::max {*}$ds] * 1e12}] \
                  [tcl::mathfunc::min {*}$vs] [tcl::mathfunc::max {*}$vs] \
@@ -67,7 +92,7 @@ main mc_chain[dict get $o -tag] {
         foreach cfg ${-configs} {
             set name [lindex $cfg 0]
             if {$name eq "uncomp"} continue
-            say [format "  %-14s compensated / uncompensated = %.3f (row: <= 0.333)" $name \
+            say [format "  %-17s compensated / uncompensated = %.3f (row: <= 0.333)" $name \
                      [expr {$result($name) / $result(uncomp)}]]
         }
     }

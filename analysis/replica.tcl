@@ -15,7 +15,7 @@ main replica {
     set decks {}
     foreach c [tame::pdk::corners] {
         lappend decks [tame::chain::replica_deck [file join $dir rep_$c.sp] -corner $c \
-                           -temps $temps -irefs $irefs -ofs {-0.6 1.0 0.005}]
+                           -temps $temps -irefs $irefs -ofs {-1.0 1.5 0.005}]
     }
     tame::ngspice::run $decks -label replica
     foreach c [tame::pdk::corners] {
@@ -72,7 +72,7 @@ main replica {
     # ---- 3. the well offset the pfet replica needs at that VDD, for the
     # pfet target kp*Iref with kp chosen so that tt 27C sits at offset vofs0.
     say "\n== n-well offset VNW - VDD (V) the hvt pfet replica needs to carry kp*Iref"
-    say "   (negative = forward bias; kp set so that tt 27C sits at vofs0; '<<' = needs more forward bias than -0.6 V, '>>' = more reverse than +1.0 V)"
+    say "   (negative = forward bias; kp set so that tt 27C sits at vofs0; '<<' = needs more forward bias than -1.0 V, '>>' = more reverse than +1.5 V)"
     foreach k [list $k0 [lsearch $irefs 12e-6] [lsearch $irefs 8e-6]] {
         set ir [lindex $irefs $k]
         foreach vofs0 {0.0 0.2 0.4} {
@@ -88,9 +88,9 @@ main replica {
                 for {set i 0} {$i < [llength $temps]} {incr i} {
                     set p [tame::ngspice::read_wrdata [file join $dir pwell_${c}_t${i}_k$k.dat]]
                     set xs [dict get $p v-sweep]; set ys [lmap y [dict get $p ip] {expr {log($y)}}]
-                    set x [cross $xs $ys [expr {log($ipt)}]]
+                    set x [cross_last $xs $ys [expr {log($ipt)}]]
                     if {$x eq ""} {
-                        set x [expr {[lindex $ys 0] < log($ipt) ? "<<" : ">>"}]
+                        set x [expr {[lindex $ys end] > log($ipt) ? ">>" : "<<"}]
                         append row [format "  %6s" $x]
                         if {$x eq "<<"} { set need_lo -99 } else { set need_hi 99 }
                     } else {

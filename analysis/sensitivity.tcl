@@ -2,8 +2,8 @@
 # sensitivity row), at tt and -20/27/80 C:
 #   S_VDD  = d ln(delay) / d VDD   with VPB = VDD (the LDO's output error)
 #   S_VPB  = d ln(delay) / d VPB   at VDD 0.9 V (the well buffer's error)
-#   S_I    = d ln(delay) / d ln(Iref), through the ideal compensator (scheme
-#            vfloor, pfet replica leading VDD): how Iref errors reach the delay
+#   S_I    = d ln(delay) / d ln(Iref), through the ideal compensator (scheme floor,
+#            kn 0.55, pfet replica leading VDD): how Iref errors reach the delay
 #   Iref's change when Mn0's drain moves by 0.36 V (VBAT 1.62 -> 1.98 V through
 #   an uncascoded mirror), at L = 2 um, r = the formula's ratio.
 #   tclsh analysis/sensitivity.tcl
@@ -21,7 +21,7 @@ main sensitivity {
     }
     foreach {tag k} {inom 1.0 ip 1.01 im 0.99} {
         lappend decks [tame::chain::deck [file join $dir s_$tag.sp] -corner tt -temps $temps -mode ideal \
-            -ideal [list scheme vfloor ref const iref [expr {20.91e-6 * $k}] kp 0.1106]]
+            -ideal [list scheme floor kn 0.55 ref const iref [expr {20.91e-6 * $k}] kp 0.1106]]
     }
     set f [tame::fits::device nfet_01v8 tt 2]
     set r [dict get $f r_ratio_mdata]

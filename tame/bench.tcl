@@ -484,20 +484,41 @@ proc tame::bench::step_figures {spec t v size} {
             tame::fail "step $edge: output moved [fmt $dv] V for a [fmt $size] V step"
         }
         set band [expr {$tol * abs($dv)}]
+        # last entry into the band (linear interpolation between samples),
+        # and the 20 % / 80 % crossings of the transition
         set last $ta
         set t10 {}; set t90 {}
+        set pt {}; set pv {}; set pout 1
         foreach ti $t vi $v {
             if {$ti < $ta || $ti > $tb} continue
-            if {abs($vi - $v1) > $band} { set last $ti }
-            set frac [expr {($vi - $v0) / $dv}]
-            if {$t10 eq "" && $frac >= 0.2} { set t10 $ti }
-            if {$t90 eq "" && $frac >= 0.8} { set t90 $ti }
+            set out [expr {abs($vi - $v1) > $band}]
+            if {$pt ne ""} {
+                if {$pout && !$out} {
+                    # entered the band between pt and ti
+                    set edge_v [expr {$pv > $v1 ? $v1 + $band : $v1 - $band}]
+                    set last [cross $pt $pv $ti $vi $edge_v]
+                } elseif {$out} { set last $ti }
+                foreach {frac var} {0.2 t10 0.8 t90} {
+                    set lvl [expr {$v0 + $frac * $dv}]
+                    if {[set $var] eq "" && ($pv - $lvl) * ($vi - $lvl) <= 0 && $vi != $pv} {
+                        set $var [cross $pt $pv $ti $vi $lvl]
+                    }
+                }
+            }
+            set pt $ti; set pv $vi; set pout $out
         }
+        if {$t10 eq "" || $t90 eq ""} { tame::fail "step $edge: the output never crossed 20 % and 80 % of its transition" }
         dict set r settle_$edge [expr {$last - $ta}]
         dict set r slew_$edge [expr {0.6 * abs($dv) / max($t90 - $t10, 1e-15)}]
     }
     dict set r settle_time [expr {max([dict get $r settle_up], [dict get $r settle_dn])}]
     return $r
+}
+
+# Time at which the segment (t0,v0)-(t1,v1) crosses level y.
+proc tame::bench::cross {t0 v0 t1 v1 y} {
+    if {$v1 == $v0} { return $t1 }
+    return [expr {$t0 + ($t1 - $t0) * ($y - $v0) / ($v1 - $v0)}]
 }
 
 # Linear interpolation of v(t) at time x.

@@ -167,11 +167,12 @@ proc tame::chain::deck {file args} {
     set stop_node "v(xchain.n$stop_at)"
     set ndies [expr {max(1, [llength $dies])}]
     set vbats [expr {$mode eq "fixed" ? [list {}] : $vbat}]
+    if {$mode eq "ideal" && [llength $dies]} { append d [ideal_nominal_control $ideal] }
     for {set j 0} {$j < $ndies} {incr j} {
         if {[llength $dies]} {
             append d "* die $j\n[die_lines [lindex $dies $j] [expr {$seed + $j}]]"
         }
-        if {$mode eq "ideal"} { append d [ideal_die_control $ideal $j $res] }
+        if {$mode eq "ideal" && [llength $dies]} { append d [ideal_die_control $ideal $j $res] }
         set ti 0
         foreach t $temps {
             append d "option temp=$t\n"
@@ -257,7 +258,7 @@ proc tame::chain::results {deck} {
 #   kp      pfet target / nfet target
 #   vfb     forward-bias limit VPWR - VPB (V);  vnwmax  highest VPB (V)
 #   vofs0   fixed VPB - VDD of scheme pfet
-#   vmon_track 1: the monitor follows the die's threshold shift (with vtr_nominal)
+#   vmon_track 1: with dies, the monitor follows the die's threshold shift
 proc tame::chain::ideal_defaults {} {
     return {scheme paper ref mn0 iref 0 r 0 vth0 {} l0 4 w0 10 vds0 1.0 kmir 1 kp 1
             nrep_n 1 nrep_p 1 vfb 0.4 vnwmax 1.8 vofs0 0 kn 1 vmin 0.8 vmon_track 1}
@@ -290,7 +291,7 @@ proc tame::chain::ideal_lines {p} {
         append t "xmn0 d0 vref 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l0\n"
         # A large device at Mn0's length whose threshold the monitor tracks
         # (its mismatch is negligible at this area).
-        append t "vtr dtr 0 0.1\nxtrk dtr vref 0 0 sky130_fd_pr__nfet_01v8 W=20 L=$l0\n"
+        append t "vtr dtr 0 0.1\nxtrk dtr vref 0 0 sky130_fd_pr__nfet_01v8 W=200 L=$l0\n"
     } elseif {$ref eq "const"} {
         append t "iref0 0 d0 $iref\nvsref d0 0 0\n"
         set kmir 1.0
@@ -335,7 +336,7 @@ proc tame::chain::ideal_lines {p} {
             append t "fp3 0 rp3 vsref $gp\n"
             append t [replica_lines rs "0 0 rp3 vpb" $rep_p $nrep_p]
             append t "evdd vpwr 0 rp3 0 1\n"
-            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + $vofs0 + max(0, 1e4 * (v(rn) - v(vpwr)))))\n"
+            append t "bpb vpb 0 v = min($vnwmax, max($clamp_lo, v(vpwr) + $vofs0 + max(0, 1e4 * (max(v(rn), $vmin) - v(vpwr)))))\n"
         }
         vfloor {
             append t "fp3 0 rp3 vsref $gp\n"
@@ -353,9 +354,17 @@ proc tame::chain::ideal_lines {p} {
     return $t
 }
 
-# Per-die control lines of the ideal model: the monitor follows the die's
-# threshold shift, measured on the large tracking device at 27 degC against
-# the nominal value measured before the first die (die index 0 first stores it).
+# Control lines of the ideal monitor with D2D dies: before the first die the
+# tracking device's threshold is measured at the nominal die (27 degC) and kept
+# in a shell variable; every die then puts out VTH0 + (its threshold - the
+# nominal one), i.e. the ideal monitor follows the die's own threshold shift.
+proc tame::chain::ideal_nominal_control {p} {
+    set p [dict merge [ideal_defaults] $p]
+    if {[dict get $p ref] ne "mn0" || ![dict get $p vmon_track]} { return "" }
+    set q "@m.xtrk.msky130_fd_pr__nfet_01v8\[vth\]"
+    return "option temp=27\nsave all $q\nop\nlet vtrn = $q\nset vtrnom = \"\$&vtrn\"\ndestroy all\n"
+}
+
 proc tame::chain::ideal_die_control {p j res} {
     set p [dict merge [ideal_defaults] $p]
     if {[dict get $p ref] ne "mn0" || ![dict get $p vmon_track]} { return "" }
@@ -363,10 +372,7 @@ proc tame::chain::ideal_die_control {p j res} {
     set q "@m.xtrk.msky130_fd_pr__nfet_01v8\[vth\]"
     set t "option temp=27\nsave all $q\nop\n"
     append t "let vtr_$j = $q\n"
-    if {$j == 0 && ![dict exists $p vtr_nominal]} {
-        tame::fail "ideal compensator: vmon_track needs vtr_nominal (the tracking device's Vth at the corner, 27 degC)"
-    }
-    append t "let vmon_$j = $vth0 + vtr_$j - [dict get $p vtr_nominal]\n"
+    append t "let vmon_$j = $vth0 + vtr_$j - \$vtrnom\n"
     append t "print vtr_$j vmon_$j >> $res\nalter vmon dc = \$&vmon_$j\ndestroy all\n"
     return $t
 }

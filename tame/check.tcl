@@ -35,6 +35,7 @@ namespace eval tame::check {
     variable units {
         gain_db dB gbw Hz pm deg slew V/s swing_lo V swing_hi V icmr_lo V icmr_hi V
         iq A settle_time s offset V loop_gain_db dB loop_ugf Hz psrr_dc_db dB psrr_1meg_db dB
+        settle_up s settle_dn s slew_up V/s slew_dn V/s
     }
     variable fields {id block figure sense limit unit brief status reason}
 }

@@ -8,7 +8,7 @@
 #   - die-to-die: the global process parameters are drawn in Tcl, once per
 #     die, from the sigmas the kit states in its commented process-statistics
 #     block, $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-#     lines 122-175 ("statistics{ process{ vary NAME dist=gauss std=..."),
+#     lines 122-174 ("statistics{ process{ vary NAME dist=gauss std=..."),
 #     parsed from the file at run time so that file and line are exact (see
 #     tame::mc::stats, docs/mc-d2d.md). Each is declared at top level after
 #     the .lib line with its nominal value, set per die with `alterparam` and

@@ -34,6 +34,12 @@ namespace eval tame::size {
     variable rpo {w 1.41 rs 230.3 rhead 278.0 spread 0.05 cs 0.1494e-15 cl0 2.08}
     # The table's unit finger and the layout's grid.
     variable wf 2.0
+    # Phase the layout takes: sign-off of the tiled blocks measured the R+C
+    # extracted ref_amp 4.7..6.0 deg below its schematic (mirror node n1
+    # +23 fF, n2 +40 fF of routing, MiM fringe 14 fF nz-out), well_buf
+    # 4..5 deg, supply_amp 5 deg. The schematic is sized with this on top,
+    # so the block still meets its PM after extraction (issue 6).
+    variable layout_pm 6.0
     # Saturation margin above vdsat every device keeps at every corner (V).
     variable vmargin 0.05
     variable pi [expr {acos(-1)}]
@@ -600,7 +606,7 @@ proc tame::size::need {spec what} {
     switch -- $what {
         gain_db { return [expr {[dict get $spec gain_db] + 1.5}] }
         gbw     { return [expr {[dict get $spec gbw] * 1.06}] }
-        pm      { return [expr {[dict get $spec pm] + 3.0}] }
+        pm      { return [expr {[dict get $spec pm] + 3.0 + $tame::size::layout_pm}] }
         slew    { return [expr {[dict get $spec slew] * 1.1}] }
     }
 }

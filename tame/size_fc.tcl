@@ -41,7 +41,7 @@ namespace eval tame::size::fc {
 proc tame::size::fc::size {spec} {
     variable lsets
     set tgt [dict create gbw [expr {1.1 * [dict get $spec gbw]}] \
-                 pm [expr {[dict get $spec pm] + 5}] slew [expr {1.2 * [dict get $spec slew]}]]
+                 pm [expr {[dict get $spec pm] + 5 + $tame::size::layout_pm}] slew [expr {1.2 * [dict get $spec slew]}]]
     return [tame::size::iterate $spec $lsets $tgt ::tame::size::fc::design]
 }
 

@@ -61,7 +61,7 @@ proc tame::tiler::line_of {file word} {
     set w [string map {. \\.} $word]
     # the line that defines the key (the word first on its line), else the
     # first line that mentions it
-    foreach re [list "^\\s*$w\\s" "(^|\[\\s\{\])$w(\[\\s\}\]|\$)"] {
+    foreach re [list "^\\s*${w}\\s" "(^|\[\\s\{\])${w}(\[\\s\}\]|\$)"] {
         set n 0
         foreach l $lines {
             incr n
@@ -349,7 +349,7 @@ proc tame::tiler::unit_order {style units} {
 #     diffusions on the net of their inner neighbour.
 # Returns {islands {{gates regions} ..} order ends nd}: gates {dev single},
 # dev "" for a dummy; regions (one more than gates) {kind net}, kind S|D.
-proc tame::tiler::row_sequence {plan gn} {
+proc tame::tiler::row_sequence {plan gn {part 0} {k 1}} {
     set g [dict get $plan groups $gn]
     set devs [dict get $plan devices]
     set members [dict get $g members]
@@ -357,7 +357,7 @@ proc tame::tiler::row_sequence {plan gn} {
     set style [dict get $g style]
     # a common-centroid pair of two fingers each: finger-level ABBA on one
     # diffusion, D_A gA S gB D_B gB S gA D_A (pairs of fingers cannot do it)
-    if {$style eq "common_centroid" && [llength $members] == 2} {
+    if {$style eq "common_centroid" && [llength $members] == 2 && $k == 1} {
         lassign $members A B
         set dA [dict get $devs $A]; set dB [dict get $devs $B]
         if {[dict get $dA nf] == 2 && [dict get $dB nf] == 2 && [dict get $dA nets s] eq [dict get $dB nets s]} {
@@ -388,24 +388,40 @@ proc tame::tiler::row_sequence {plan gn} {
         set odd {}
         foreach m $ms {
             set nf [dict get $devs $m nf]
-            if {$nf / 2} { dict set units $m [expr {$nf / 2}] }
-            if {$nf % 2} { lappend odd $m }
+            # a folded row (part of k) takes its share of each member's pairs;
+            # odd fingers go to the first part
+            set u [expr {$nf / 2}]
+            set u [expr {($u * ($part + 1)) / $k - ($u * $part) / $k}]
+            if {$u} { dict set units $m $u }
+            if {$nf % 2 && $part == 0} { lappend odd $m }
         }
         set uo [expr {[dict size $units] ? [unit_order $style $units] : {}}]
         lappend order {*}$uo
-        if {[llength $uo]} {
-            # the pairs' island takes up to two odd fingers, one per end
-            lappend islands [list $S $uo [lrange $odd 0 1]]
-            set odd [lrange $odd 2 end]
+        # odd fingers back to back in pairs (D gA S gB D), members on one
+        # gate net (mirrors) together, in islands left of the pairs (near
+        # the routing channel); a last odd one goes to the pairs' inner end
+        set sorted {}
+        foreach m $odd {
+            if {$m in $sorted} continue
+            lappend sorted $m
+            # partner: same gate net and finger count, else same gate net
+            set best ""
+            foreach x $odd {
+                if {$x in $sorted || [dict get $devs $x nets g] ne [dict get $devs $m nets g]} continue
+                if {[dict get $devs $x nf] == [dict get $devs $m nf]} { set best $x; break }
+                if {$best eq ""} { set best $x }
+            }
+            if {$best ne ""} { lappend sorted $best }
         }
-        # the rest: two odd fingers back to back (D g S g D), or one (S g D)
-        while {[llength $odd]} {
+        set odd $sorted
+        while {[llength $odd] >= 2 || ([llength $odd] == 1 && ![llength $uo])} {
             lappend islands [list $S {} [lrange $odd 0 1]]
             set odd [lrange $odd 2 end]
         }
+        if {[llength $uo]} { lappend islands [list $S $uo $odd] }
     }
     # build each island's gates and regions; an island with one odd finger
-    # puts it at its inner side (the row's ends stay on a source if they can)
+    # puts it on its left when alone in the row, else at its inner side
     set n [llength $islands]
     set out {}
     set iorder {}
@@ -416,7 +432,8 @@ proc tame::tiler::row_sequence {plan gn} {
         if {[llength $odd] == 2} {
             lassign $odd lsingle rsingle
         } elseif {[llength $odd] == 1} {
-            if {$k == $n - 1 && $n > 1} { set lsingle [lindex $odd 0] } else { set rsingle [lindex $odd 0] }
+            # a lone island: left, near the routing channel; else inner side
+            if {$n == 1 || $k == $n - 1} { set lsingle [lindex $odd 0] } else { set rsingle [lindex $odd 0] }
         }
         set gates {}; set regions {}
         if {$lsingle ne ""} {
@@ -462,10 +479,51 @@ proc tame::tiler::row_sequence {plan gn} {
 # The nets of a group's dummy fingers, one entry per finger (left end
 # first): what the plan's dummy records (and the schematic) must carry.
 proc tame::tiler::dummy_nets {plan gn} {
-    set seq [row_sequence $plan $gn]
-    lassign [dict get $seq ends] l r
-    set nd [dict get $seq nd]
-    return [concat [lrepeat $nd $l] [lrepeat $nd $r]]
+    set out {}
+    set k [fold_of $plan $gn]
+    for {set p 0} {$p < $k} {incr p} {
+        set seq [row_sequence $plan $gn $p $k]
+        lassign [dict get $seq ends] l r
+        set nd [dict get $seq nd]
+        lappend out {*}[lrepeat $nd $l] {*}[lrepeat $nd $r]
+    }
+    return $out
+}
+
+# Estimated width (µm) of a group's row from its finger counts.
+proc tame::tiler::group_width {plan gn {part 0} {k 1}} {
+    variable T
+    set d0 [dict get $plan devices [lindex [dict get $plan groups $gn members] 0]]
+    set l [dict get $d0 l]
+    set P [expr {max($T(sd) + $l, 0.48)}]
+    set seq [row_sequence $plan $gn $part $k]
+    set w 0.0
+    foreach isl [dict get $seq islands] {
+        set w [expr {$w + [llength [lindex $isl 0]] * $P + $T(sd) + 0.4}]
+    }
+    return [expr {$w + 1.8}]
+}
+
+# Rows folded into k parts: a transistor row wider than 1.3 x the target
+# width (the side of a square holding every transistor row, at least 40 um)
+# is split into k rows, each with its share of every member's pairs, in its
+# own unit order, with its own end dummies.  A function of the plan's
+# devices and groups alone, so that the sizer's dummies
+# (tame::tiler::dummy_nets) and the tiler agree.
+proc tame::tiler::fold_of {plan gn} {
+    set area 0.0
+    dict for {g r} [dict get $plan groups] {
+        set d0 [dict get $plan devices [lindex [dict get $r members] 0]]
+        set area [expr {$area + [group_width $plan $g] * ([dict get $d0 wf] + 7.0)}]
+    }
+    set target [expr {max(40.0, sqrt($area))}]
+    set w [group_width $plan $gn]
+    set k 1
+    if {$w > 1.3 * $target} { set k [expr {int(ceil($w / $target))}] }
+    # every part needs pairs of its own
+    set umax 0
+    foreach m [dict get $plan groups $gn members] { set umax [expr {max($umax, [dict get $plan devices $m nf] / 2)}] }
+    return [expr {max(1, min($k, $umax))}]
 }
 
 # Draws a row in local coordinates (diffusion from x = 0, y = 0 .. w) into
@@ -476,7 +534,7 @@ proc tame::tiler::dummy_nets {plan gn} {
 # gate.  Gate nets go up on met1 to met2 tracks above the diffusion, drains
 # down on met1 to met2 tracks below it, sources on li to an li bus (one per
 # island) with met1 stubs to the source's track at every source region.
-proc tame::tiler::mos_row {plan gn} {
+proc tame::tiler::mos_row {plan gn {part 0} {k 1}} {
     variable T
     set g [dict get $plan groups $gn]
     set devs [dict get $plan devices]
@@ -486,7 +544,7 @@ proc tame::tiler::mos_row {plan gn} {
     lassign [dict get [mos_layers] $model] diff dcon gate rtype
     set w [dict get $d0 wf]; set l [dict get $d0 l]
     set B [dict get $d0 nets b]
-    set seq [row_sequence $plan $gn]
+    set seq [row_sequence $plan $gn $part $k]
     set islands [dict get $seq islands]
     variable pads {}
     set sd $T(sd)
@@ -902,7 +960,10 @@ proc tame::tiler::tile {planfile {fault {}}} {
     foreach pass {n p} {
         dict for {gn g} [dict get $plan groups] {
             set m [dict get $plan devices [lindex [dict get $g members] 0] model]
-            if {[string index $m 0] eq $pass} { lappend order [list mos $gn] }
+            if {[string index $m 0] eq $pass} {
+                set k [fold_of $plan $gn]
+                for {set p 0} {$p < $k} {incr p} { lappend order [list mos $gn $p $k] }
+            }
         }
     }
     foreach rn [dict keys [dict get $plan resistors]] { lappend order [list res $rn] }
@@ -930,9 +991,14 @@ proc tame::tiler::tile {planfile {fault {}}} {
     # draw each row at its origin
     set drawn {}
     foreach o $order {
-        lassign $o kind id
+        lassign $o kind id part k
         set i0 [llength $items]
-        set r [${kind}_row $plan $id]
+        if {$kind eq "mos"} {
+            set r [mos_row $plan $id $part $k]
+            if {$k > 1} { set id $id.[expr {$part + 1}]/$k }
+        } else {
+            set r [${kind}_row $plan $id]
+        }
         dict set r id $id
         dict set r items [lrange $items $i0 end]
         set items [lrange $items 0 [expr {$i0 - 1}]]

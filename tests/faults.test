@@ -35,13 +35,13 @@ test faults-1 {without a fault the test amplifier passes every row} -body {
 test faults-2 {Miller MiM array halved: the phase-margin row fails} -body {
     set bd [tame::check::plant_fault [file join $cases amp_example] miller_half [file join $fdir miller_half]]
     set t [slurp [file join $bd amp_example.spice]]
-    set r [row_results [check_copy [file dirname $bd] amp_example miller_half -specroot $cases] amp_example]
+    set r [row_results [check_copy [file dirname $bd] amp_example miller_half -specroot [file join $cases amp_example]] amp_example]
     list [regexp {XCC nz out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3} $t] [dict get $r amp_pm]
 } -result {1 FAIL}
 
 test faults-3 {input pair width divided by four: a gain or GBW row fails} -body {
     set bd [tame::check::plant_fault [file join $cases amp_example] pair_w4 [file join $fdir pair_w4]]
-    set r [row_results [check_copy [file dirname $bd] amp_example pair_w4 -specroot $cases] amp_example]
+    set r [row_results [check_copy [file dirname $bd] amp_example pair_w4 -specroot [file join $cases amp_example]] amp_example]
     expr {"FAIL" in [list [dict get $r amp_gain] [dict get $r spec:gbw]]}
 } -result 1
 
@@ -54,7 +54,7 @@ test faults-4 {the real netlist is never touched by a planted fault} -body {
 
 test faults-5 {the CLI exits 1 on a planted fault} -body {
     set bd [file join $fdir miller_half amp_example]
-    lassign [tame_cli check -blockroot [file dirname $bd] -specroot $cases -blocks amp_example \
+    lassign [tame_cli check -blockroot [file dirname $bd] -specroot [file join $cases amp_example] -blocks amp_example \
         -dies 0 -points tt/27 -benchroot [file join $fdir miller_half bench]] code out
     list $code [regexp -line {amp_pm\s+pm\s+tt/27.*FAIL} $out]
 } -result {1 1}

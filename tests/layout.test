@@ -87,11 +87,19 @@ test layout-seq-islands "members with different sources get one diffusion each; 
     list [llength [dict get $q islands]] [tame::tiler::dummy_nets $p c1]
 } -result {2 {x1 x2}}
 
-test layout-seq-toomany "odd finger counts beyond two per island become islands of their own" -body {
+test layout-seq-singles "odd fingers pair up back to back (mirrors together), left of the pairs, near the channel" -body {
     set p [tame::tiler::read_plan [file join $plans sweep.plan]]
     set q [tame::tiler::row_sequence $p p2]
     list [llength [dict get $q islands]] [dict get $q order] [tame::tiler::dummy_nets $p p2]
-} -result {2 {M3/1 M3 M4 M4/1 M9/1 M10/1} {a a out out}}
+} -result {3 {M3/1 M4/1 M9/1 M10/1 M3 M4} {a a vdd vdd}}
+
+test layout-fold "a row much wider than the block folds into rows of its own, each with its dummies" -body {
+    set p [tame::tiler::read_plan [file join $plans sweep.plan]]
+    set k [tame::tiler::fold_of $p wide]
+    set t [tame::tiler::tile [file join $plans sweep.plan]]
+    set ids [lsort [lmap r [dict get $t info rows] {dict get $r id}]]
+    list $k [llength [tame::tiler::dummy_nets $p wide]] [lsearch -all -inline $ids wide*] [tame::tiler::fold_of $p c2]
+} -result {2 4 {wide.1/2 wide.2/2} 1}
 
 test layout-retile "doubling M6's fingers re-tiles: the stage2 row grows by 8 fingers" -body {
     set a [tame::tiler::tile $plan]

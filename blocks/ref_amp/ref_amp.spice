@@ -11,18 +11,20 @@ XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=32
 XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
 XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=6
-XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_5 rz_4 nz vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=7
+XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_7 rz_6 nz vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
 XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
 XDUM3 n1 vdd n1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM4 n2 vdd n2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM6 tail vss tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM5 tail vss tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 .ends ref_amp

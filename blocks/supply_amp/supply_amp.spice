@@ -61,16 +61,20 @@ XRND1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRND2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
 XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
-XDUM3 vbp vdd vbp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XDUM4 vbnc vdd vbnc vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XDUM5 f1 vdd f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM6 f2 vdd f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM7 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM8 x2 vss x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM9 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM10 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM11 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM12 vbpc vss vbpc vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM13 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XDUM14 vbn vss vbn vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM3 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM5 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM6 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM7 vbp vdd vbp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM9 f1 vdd f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM10 f2 vdd f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM11 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM12 x2 vss x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM13 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM14 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM15 vbpc vss vbpc vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM16 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM17 vbn vss vbn vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM18 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 .ends supply_amp

@@ -46,3 +46,11 @@ resistors {
 ```
 
 The finger counts `nf` are even inside a `common_centroid` group. The tiler derives placement from this plan alone, so a new spec re-tiles the block without hand edits.
+
+### Rules the tiler holds a plan to (added at sign-off, from the tiler's `read_plan` check)
+
+- A group's `dummies N` gives the group's total number of dummy fingers. N is even, with N/2 at each end of every row of the group; a folded group has one row per part.
+- Dummy records are devices with `role dummy`, or a top-level `dummies {DUMk {model group nets {d X g B s X b B} wf l nf}}` dict. Their nets are exactly what `tame::tiler::dummy_nets PLAN GROUP` returns: one net per finger, left end first, with gate and bulk on the row's bulk and both diffusions on the inner neighbour's net. The sizer takes them from that proc. A change to the tiler's placement rules therefore needs a `make size`.
+- Members of a group share model, wf, l and bulk. Sources may differ, one diffusion each. nf may be odd, except in `common_centroid`.
+- A resistor's `dummies` is the total and is even. The `body` net defaults to vss.
+- A cap's `a` is the met4 top plate and `b` the met3 bottom plate, so the low-impedance node goes on `b`.

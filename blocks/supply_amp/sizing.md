@@ -81,7 +81,7 @@ Spec: gain >= 60.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 
 
 ## Sizing rounds
 
-- round 1: lengths pair 0.5 ptop 1 pcas 0.5 ncas 0.5 nbot 1 bias 1; targets GBW 22megHz, PM 65.0 deg, slew 12.00 V/us; short: none
+- round 1: lengths pair 0.5 ptop 1 pcas 0.5 ncas 0.5 nbot 1 bias 1; targets GBW 22megHz, PM 71.0 deg, slew 12.00 V/us; short: none
 
 ## Predicted against simulated (tt, 27 C)
 
@@ -89,6 +89,6 @@ Spec: gain >= 60.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 
 | --- | --- | --- | --- | --- | --- |
 | gain_db | 68.05 | 68.55 | -0.50 | 3 | ok |
 | gbw | 23.9meg | 23meg | +4.1 % | 10 % | ok |
-| pm | 76.09 | 78.74 | -2.65 | 5 | ok |
+| pm | 76.09 | 78.73 | -2.64 | 5 | ok |
 
 The simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration.
