@@ -15,10 +15,18 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set o [dict create -schemes {paper max swap pfet floor vfloor} -corners [tame::pdk::corners] -vfb 0.4 \
-           -iref 20.91e-6 -kp 0.1106 -kn 1.0 -vmin 0.8 -tag {}]
+           -iref 20.91e-6 -kp 0.1106 -kn 1.0 -vmin 0.8 -ref const -tag {}]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "analysis/architecture.tcl: unknown option '$k'"; exit 1 }
     dict set o $k $v
+}
+
+# The reference part of the ideal model at one corner.
+proc refp {c} {
+    upvar #0 o o m0 m0
+    if {[dict get $o -ref] eq "const"} { return [list ref const iref [dict get $o -iref]] }
+    return [list ref mn0 r [dict get $m0 r] l0 2 w0 [dict get $m0 w0] kmir 1 \
+                vth0 [dict get [tame::fits::device nfet_01v8 $c 2] vth0]]
 }
 
 main architecture[dict get $o -tag] {
@@ -26,15 +34,21 @@ main architecture[dict get $o -tag] {
     set temps {-20 0 27 55 80}
     set decks {}
     dict with o {}
+    set refp [list ref const iref ${-iref}]
+    if {${-ref} eq "mn0"} {
+        set m0 [mn0_calibrate $dir ${-iref}]
+        say [format "Iref from Mn0: L = 2 um, W = %s um, R1/R2 = %.4f (the tt formula, one netlist ratio at every corner); the ideal monitor puts out each corner's fitted VTH0" \
+                 [dict get $m0 w0] [dict get $m0 r]]
+    }
     foreach s ${-schemes} {
         foreach c ${-corners} {
             lappend decks [tame::chain::deck [file join $dir arch_${s}_$c${-tag}.sp] -corner $c -temps $temps \
                 -mode ideal -title "scheme $s" \
-                -ideal [list scheme $s ref const iref ${-iref} kp ${-kp} vfb ${-vfb} kn ${-kn} vmin ${-vmin}]]
+                -ideal [list scheme $s kp ${-kp} vfb ${-vfb} kn ${-kn} vmin ${-vmin} {*}[refp $c]]]
         }
     }
     tame::ngspice::run $decks -label architecture
-    say "== ideal blocks, perfect Iref = [format %.2f [expr {${-iref}*1e6}]] uA, kp = ${-kp}, forward-bias limit ${-vfb} V, floor: kn = ${-kn}, vmin = ${-vmin} V"
+    say "== ideal blocks, Iref ${-ref} [format %.2f [expr {${-iref}*1e6}]] uA, kp = ${-kp}, forward-bias limit ${-vfb} V, floor: kn = ${-kn}, vmin = ${-vmin} V"
     say "   per corner: delay (ps) at [join $temps {/}] C, box TC (%/C), VDD range (V), VPB-VDD range (V)"
     foreach s ${-schemes} {
         say "-- scheme $s"

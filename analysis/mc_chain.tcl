@@ -31,22 +31,9 @@ main mc_chain[dict get $o -tag] {
     set dir [analysis_dir mc_chain]
     dict with o {}
     set dies [tame::mc::dies ${-dies} ${-seed}]
-    # Mn0 for ref mn0: L = 2 um, R1/R2 and VTH0 from the fits; its width from
-    # one operating point at tt 27 C (20.91 uA).
-    set fit [tame::fits::device nfet_01v8 tt 2]
-    set r [dict get $fit r_ratio_mdata]
-    set vth0 [dict get $fit vth0]
-    # two passes: the current is not proportional to W (narrow-width effect)
-    set w0 10.0
-    foreach pass {1 2} {
-        set cal [tame::chain::reference_deck [file join $dir cal$pass.sp] -corner tt -temps 27 -lengths 2 \
-                     -ratios [list $r] -vth0 [list 2 $vth0] -w0 $w0]
-        tame::ngspice::run [list $cal] -quiet 1
-        set i0 [dict get [tame::chain::read_res $cal] iref_l0_r0_t0]
-        set w0 [format %.3f [expr {$w0 * 20.91e-6 / $i0}]]
-    }
-    set i10 [expr {$i0 * 10.0 / $w0}]
-    say [format "Mn0: L = 2 um, W = %s um (%.3f uA at the previous W; VREF = (1 + %.4f) x %.4f V, tt 27 C)" $w0 [expr {$i0 * 1e6}] $r $vth0]
+    set m0 [mn0_calibrate $dir]
+    set r [dict get $m0 r]; set vth0 [dict get $m0 vth0]; set w0 [dict get $m0 w0]
+    say [format "Mn0: L = 2 um, W = %s um for 20.91 uA at tt 27 C; VREF = (1 + %.4f) x %.4f V" $w0 $r $vth0]
     set chunks [expr {min(${-dies}, [tame::ngspice::cores])}]
     set decks {}
     foreach cfg ${-configs} {

@@ -80,25 +80,29 @@ that point (0.1106, 2.31 µA per unit pfet replica).
 
 The pfet replica is pfet_01v8_hvt, W = 1 µm, L = 0.15 µm, at VSG = VSD = VDD
 (the VDD above). It needs this n-well offset VPB − VDD to carry kp·Iref
-(negative means forward bias; `analysis/replica.tcl`, sweep −0.6..+1.0 V):
+(negative means forward bias; `analysis/replica.tcl`, sweep −1.0..+1.5 V; the
+crossing is taken from the reverse side, because beyond about 0.6 V of forward
+bias the junction current adds to the drain current):
 
 | corner | −20 | 0 | 27 | 55 | 80 °C |
 |---|---|---|---|---|---|
 | tt | −0.376 | −0.231 | 0.000 | +0.277 | +0.550 |
-| ff | −0.225 | +0.003 | +0.357 | +0.761 | > +1.0 |
+| ff | −0.225 | +0.003 | +0.357 | +0.761 | +1.133 |
 | ss | −0.440 | −0.333 | −0.165 | +0.038 | +0.243 |
-| sf | < −0.6 | < −0.6 | < −0.6 | −0.526 | −0.377 |
-| fs | +0.877 | > +1.0 | > +1.0 | > +1.0 | > +1.0 |
+| sf | never (< −1.0) | never (< −1.0) | −0.667 | −0.526 | −0.377 |
+| fs | +0.877 | +1.166 | > +1.5 | > +1.5 | > +1.5 |
 
 The well's range is bounded on both sides. Below, the forward-bias limit is
 VPB ≥ VDD − 0.40 V (section 3). Above, the buffer runs from the 1.8 V battery
 rail, so VPB ≤ 1.8 V, which is VPB − VDD ≤ +0.81..+0.99 V depending on VDD.
 
 - tt fits, needing −0.376..+0.550.
-- ss clamps at −20 °C (needs −0.44).
-- ff clamps at 80 °C (needs VPB > 1.83 V).
-- sf needs more than 0.6 V of forward bias below 27 °C, which is out by more than 0.2 V.
-- fs needs VPB > 1.98 V from 0 °C up, which is out by more than 0.18 V.
+- ss is out at −20 °C: it needs −0.440, 40 mV beyond the limit.
+- ff is out at 80 °C: it needs VPB = 1.96 V, 0.16 V above the rail.
+- sf is out by 0.27 V at 27 °C (−0.667). At 0 °C and −20 °C no forward bias
+  reaches the target at all.
+- fs is out by 0.17 V at 0 °C (VPB = 1.97 V) and by more than 0.7 V from
+  27 °C up.
 
 Changing kp moves the whole table up or down. With kp = 0.071 (tt 27 °C at
 +0.2 V), ff and fs go further out. The spread that the well must cover, from
@@ -151,8 +155,11 @@ The reasons:
    would turn on a parasitic npn. The margin is more than an order of
    magnitude even at the limit, at ff 80 °C.
 3. **Need.** With the paper's scheme, tt at −20 °C needs 0.376 V of forward
-   bias (section 2). Any lower limit breaks the tt row at −20 °C. At −20 °C
-   the junction current at 0.40 V is only 4 pA per cell.
+   bias (section 2). Any lower limit breaks the tt row at −20 °C there. At
+   −20 °C the junction current at 0.40 V is only 4 pA per cell. The scheme
+   chosen in section 5 uses no forward bias in steady state at any corner or
+   temperature (VPB − VDD = 0..+0.97 V). For it, the limit is only the clamp
+   that the start-up bench and the fault test hold it to.
 
 The forward bias is needed only where the pfet is weak, in the cold and slow
 corners, and there the junction current is tiny. At ff 80 °C every scheme
@@ -210,8 +217,10 @@ The findings:
 VTH0 = 0.8033 V, m = 1.273 at tt), so **R1/R2 = (α/m − 1)·κT/VTH0 = 0.109**,
 computed by `tame::fits::device nfet_01v8 tt 2` (key `r_ratio_mdata`). The
 netlist's R1/R2 must equal this value: the sizer reads it from the fits, never
-from a typed number. VREF = 1.109 × 0.803 = 0.891 V, and Mn0 carries
-7.35 µA/µm, so W = 2.85 µm gives 20.9 µA.
+from a typed number. VREF = 1.109 × 0.803 = 0.891 V. Mn0 carries 7.3 µA/µm at
+W = 10 µm, but less per µm at narrower W (narrow-width effect). Two
+operating-point passes (`mn0_calibrate` in `analysis/common.tcl`) give
+**W = 3.21 µm for 20.9 µA** at tt 27 °C.
 
 R1/R2 = 0.109 is realisable with res_high_po unit segments. For example,
 R2 = 46 units and R1 = 5 units give 0.1087 (−0.3 %), a TC change of
@@ -222,3 +231,266 @@ dropped"** (5 → 4 units, r = 0.087) moves Iref's TC by about 0.03 %/°C. Add
 the chain's own residual (section 5) and the TC row fails. R1 is therefore
 best made of few, larger segments (2 units: dropping one halves r and costs
 0.07 %/°C), so that the fault shows up clearly.
+
+## 5. The architecture, tested with ideal blocks
+
+`analysis/architecture.tcl` builds the loop from ideal blocks (a perfect Iref,
+ideal mirrors, an ideal LDO and well buffer). The replicas are real kit devices
+at the cells' sizes. It drives the chain at five corners and five temperatures
+(−20, 0, 27, 55, 80 °C), with Iref = 20.91 µA, kp = 0.1106 and the 0.40 V
+forward-bias clamp. The schemes differ only in which replica forces what, and
+in what gives way when the well reaches a bound.
+
+| scheme | what forces VDD | what forces VPB |
+|---|---|---|
+| paper | nfet replica at Iref (Fig. 5) | pfet replica at kp·Iref, VSG = VDD, clamped |
+| max | as paper; VDD rises when the well clamps (max of nfet replica and pfet replica at the limit) | as paper |
+| swap | diode-connected pfet replica at kp·Iref, body on VPB | VPB moves until the nfet replica's VGS at Iref equals VDD (same fixed point as paper) |
+| pfet | pfet replica, body = VDD | VPB = VDD (no well loop) |
+| floor (kn) | pfet replica, body on VPB | one-sided: VPB = VDD unless VDD < max(VGS of nfet replica at kn·Iref, 0.8 V), then VPB rises (reverse bias) until VDD reaches that floor |
+| vfloor | pfet replica, body on VPB | one-sided: reverse bias only to hold VDD ≥ 0.8 V |
+
+The results: delay in ps per stage, box TC over −20..80 °C in %/°C.
+(`build/analysis/architecture.out`; `..._floors.out` and `..._kn055.out` come
+from `analysis/architecture.tcl -schemes "floor vfloor" -tag _floors` and
+`-schemes floor -kn 0.55 -tag _kn055`.)
+
+| scheme | tt −20/27/80 °C | TC tt | TC ff / ss / sf / fs | all corners × T (max/min) | VDD (V) | VPB − VDD (V) |
+|---|---|---|---|---|---|---|
+| uncompensated (0.9 V) | 2803 / 666 / 283 | 2.8 | — | 161..10417 (65) | 0.9 | 0 |
+| paper | 709 / 666 / 621 | **0.132** | 0.34 / 0.26 / 2.35 / 1.16 | 231..6843 (29.7) | 0.806..0.994 | −0.40..+0.98 |
+| max | 709 / 666 / 621 | 0.132 | 0.34 / 0.12 / 0.10 / 1.16 | 231..840 (3.6) | 0.806..0.998 | −0.40..+0.97 |
+| swap | 712 / 666 / 622 | 0.135 | 0.17 / 0.12 / 0.10 / 0.07 | 572..840 (1.47) | 0.806..0.998 | −0.40..+0.98 |
+| pfet | 694 / 666 / 681 | **0.042** | 0.08 / 0.04 / 0.10 / 0.91 | 558..2249 (4.0) | **0.695**..1.082 | 0 |
+| floor, kn = 1 | 694 / 666 / 622 | 0.110 | 0.17 / 0.08 / 0.10 / 0.07 | 558..840 (1.51) | 0.816..1.082 | 0..+0.98 |
+| vfloor | 694 / 666 / 680 | 0.042 | 0.16 / 0.04 / 0.10 / 0.28 | 558..1222 (2.19) | 0.800..1.082 | 0..+0.84 |
+| **floor, kn = 0.55** | **694 / 666 / 660** | **0.051** | 0.16 / 0.04 / 0.10 / 0.07 | **558..840 (1.51)** | **0.800..1.082** | **0..+0.97** |
+
+What this shows:
+
+1. **Equal on-currents do not give an equal delay.** With ideal blocks and a
+   perfect Iref, the paper's scheme holds both on-currents exactly at tt (the
+   well never clamps there). Even so, the delay falls from 709 ps to 621 ps
+   between −20 and 80 °C, a TC of 0.132 %/°C, which fails the 0.1 %/°C row.
+   Two things cause this. VDD falls 30 mV (the nfet is above its zero-TC
+   point), and the switching current at VGS < VDD rises with temperature even
+   when the current at VGS = VDD is held, because the threshold falls. So the
+   paper's scheme fails the TC row even with ideal blocks. swap and max have
+   the same fixed point at tt and the same residual.
+2. **The hvt pfet should lead the supply.** It is 9× weaker and sets about
+   90 % of the delay. If its replica sets VDD and the nfet goes unregulated
+   (scheme pfet), then VDD rises at cold (0.99 V) and falls at hot (0.80 V).
+   That serves the nfet's share in the right direction, and the TC at tt drops
+   to 0.042 %/°C. Alone, though, it lets VDD fall to 0.695 V at ff and fs,
+   where the pfet is fast, and at fs the slow nfet then dominates (TC
+   0.91 %/°C, up to 2249 ps).
+3. **The well then guards the nfet.** The chosen scheme, floor with
+   kn = 0.55, keeps the pfet leading. The well is used one-sidedly: it
+   reverse-biases the pfet, and so raises VDD through the pfet replica,
+   whenever the nfet replica at 0.55·Iref (11.5 µA) would need more VDD than
+   the pfet gives, or VDD would drop below 0.8 V. At tt it barely acts
+   (+0.11 V at 80 °C), so the TC stays at 0.051 %/°C. At fs and ff it takes
+   over, so the spread over every corner and temperature is 558..840 ps
+   (±20 %, against 161..10417 ps uncompensated), and VDD stays inside
+   0.800–1.082 V. kn = 1 makes the well act at tt hot and costs TC (0.110).
+   kn = 0.70 gives 0.080 (`-kn 0.7 -tag _kn070`). Any kn ≤ 0.55 keeps tt's
+   TC near the pfet-only value.
+4. **The n-well range needed is VDD..1.8 V.** In steady state the chosen
+   scheme never forward-biases the well, so the buffer's output swing is from
+   0.80 V to 1.80 V (rail). The 0.40 V forward clamp stays as a protection
+   (start-up, faults).
+5. **Residual TC with ideal amplifiers: 0.051 %/°C at tt** (perfect Iref).
+   Each corner is reported: ff 0.163, ss 0.042, sf 0.098, fs 0.067. ff is the
+   worst. There the pfet is held at its current, but VDD is pushed to the
+   0.80 V floor at hot, and the chain is 18–26 % slower than at tt (the
+   on-current-to-delay mapping differs by corner). The TC row applies at tt;
+   ff's figure is reported beside it.
+
+What is realisable: the LDO's error amplifier compares VDD with the pfet
+replica's source voltage. The pfet replica is diode connected, fed with
+kp·Iref by a cascoded mirror, and its body is on the well net. The well
+amplifier is one-sided: a comparator-like amplifier whose output can only
+raise VPB above VDD. It watches two inputs: the nfet replica's VGS (fed with
+0.55·Iref) and a 0.80 V level from VREF through a resistive tap. The brief's
+"replicas force the supply and the n-well bias so that the on-currents track
+Iref" still holds. The pfet's on-current tracks Iref exactly. The nfet's
+on-current is kept at or above 0.55·Iref.
+
+## 6. σ/μ over D2D dies: the replicas' mismatch is the budget
+
+`analysis/mc_chain.tcl` runs 40 fixed-seed dies at tt 27 °C (seed 1). Each die
+takes its D2D process parameters from `tame::mc` (the kit's process-statistics
+sigmas) and has mismatch on (the `_mm` section). The same dies go through
+every configuration. Each replica is nrep separate kit devices in parallel,
+so its mismatch averages as in silicon: a single W = 0.65 µm nfet at 0.9 V has
+σ(I)/I = 25 %, and a single W = 1 µm hvt pfet has 15 % (measured on 200
+devices, tt_mm).
+
+| configuration | replicas n × p | mean (ps) | σ/μ | compensated/uncompensated |
+|---|---|---|---|---|
+| uncompensated, 0.9 V | — | 716 | **0.324** | — |
+| paper, perfect Iref | 1 × 1 | 711 | 0.171 | 0.53 (fails) |
+| paper, perfect Iref | 16 × 16 | 690 | 0.053 | 0.16 |
+| swap, perfect Iref | 16 × 16 | 690 | 0.053 | 0.16 |
+| vfloor, perfect Iref | 16 × 16 | 694 | 0.062 | 0.19 |
+| vfloor, perfect Iref | 2 × 8 | 690 | 0.072 | 0.22 |
+| floor kn = 1, perfect Iref | 16 × 16 | 686 | 0.056 | 0.17 |
+| **floor kn = 0.55, perfect Iref** | **2 × 8** | 690 | **0.070** | **0.22** |
+| floor kn = 0.55, perfect Iref | 1 × 4 | 698 | 0.092 | 0.29 |
+| floor kn = 0.55, Iref from Mn0 (ideal monitor following each die's threshold, ideal amplifier, R1/R2 = 0.109, kit Mn0 W = 3.21 µm L = 2 µm with its mismatch) | 2 × 8 | MC_MN0_MEAN | MC_MN0_SM | MC_MN0_RATIO |
+
+(Output files: `build/analysis/mc_chain.out` for the first seven rows; the
+rest come from `-tag _floor` and `-tag _mn0` runs with the `-configs` shown in
+the script.)
+
+- The uncompensated σ/μ with tame::mc's dies is 0.324 (40 dies). The notes'
+  0.24 came from 20 dies with fewer process parameters drawn. **The row's
+  target is one third of this, 0.108.**
+- With single-device replicas the paper's loop copies the replicas' own
+  mismatch onto every cell: 0.171, only halving the spread. **Replica
+  matching is the first-order design constraint**, not amplifier gain.
+- With the pfet leading, only the pfet replica count matters at tt (the nfet
+  floor is inactive on most dies). 8 hvt pfet units (8 × 2.31 µA = 18.5 µA)
+  give σ/μ = 0.070, 22 % of uncompensated, with ideal everything else. 4 units
+  give 0.092 (29 %), too little margin for the real blocks' errors.
+- What is left for the real blocks: √(0.108² − MC_MN0_SM²) = MC_MN0_LEFT of
+  delay σ. With the delay's sensitivity to VDD (−11.7 /V at tt 27 °C,
+  section 7) that is a VDD-referred σ of MC_MN0_MV mV for everything not
+  modelled here: the LDO error amplifier's offset, the kp·Iref mirror's
+  mismatch (1 % of current moves VDD by 0.8 mV), and the VTH0 monitor's own
+  error and the reference amplifier's offset (both × 1.109 onto VREF, 5.6 %
+  of Iref per 10 mV).
+
+## 7. Line sensitivity: the sensitivities that set the amplifiers' DC figures
+
+With ideal blocks the battery does not appear in the loop at all, so the line
+sensitivity is 0. The real blocks bring VBAT in through three paths. The
+delay's sensitivities to each (`analysis/sensitivity.tcl`, tt, ±10 mV and ±1 %
+about the operating point) are:
+
+| T | S_VDD = d ln τ / dVDD (VPB = VDD) | S_VPB = d ln τ / dVPB | S_I = d ln τ / d ln Iref (through the loop) | VDD per 1 % of Iref |
+|---|---|---|---|---|
+| −20 °C | −16.7 /V | +2.9 /V | −0.92 | 0.7 mV |
+| 27 °C | −11.7 /V | +1.9 /V | −0.91 | 0.8 mV |
+| 80 °C | −7.3 /V | +1.0 /V | −0.91 | 1.0 mV |
+
+Mn0 (L = 2 µm) raises Iref by +1.35 % when its drain moves from 1.0 to
+1.36 V. That is what an uncascoded pMOS mirror on VBAT gives over
+1.62–1.98 V: 3.75 %/V of Iref, or 3.4 %/V of delay. **On that path alone the
+2 %/V row fails, so Mn0's drain and every mirror output must be cascoded.**
+
+The 2 %/V budget, split in three equal shares of 0.67 %/V, at the worst
+temperature (−20 °C). The sensitivities are taken at the uncompensated point
+(VDD 0.9 V), which is conservative. Compensated, −20 °C runs at VDD ≈ 0.99 V
+and 694 ps, where S_VDD is smaller.
+
+- **LDO** (VDD error per volt of VBAT): ≤ 0.67 %/16.7 = 0.40 mV/V. The pass
+  device's open-loop line gain is about 1 V/V, so the DC loop gain must be
+  ≥ 2500 (68 dB). **The supply error amplifier must have ≥ 70 dB of DC gain**
+  when the pass device's own gain is not counted on (at the chain's peak
+  current it drops to a few V/V).
+- **Iref** (reference amplifier and mirrors): ≤ 0.67 %/0.92 = 0.73 %/V of
+  Iref. Mn0's current moves 5.6 % per 10 mV of VREF (α/(VREF − VTH0 + κT) =
+  1.77/0.314 V), so with cascoded mirrors VREF may move ≤ 1.3 mV/V. That is a
+  reference amplifier PSRR ≥ 58 dB: 60 dB of gain with a PSRR of the same
+  order suffices.
+- **Well buffer** (VPB error per volt): ≤ 0.67 %/2.9 = 2.3 mV/V, a PSRR of
+  ≥ 53 dB: 60 dB of gain suffices.
+
+The same sensitivities set the D2D budget (section 6). 1 mV of VDD offset is
+1.2 % of delay at 27 °C, so **the LDO error amplifier's input offset
+σ must stay within about 3 mV**. This calls for a common-centroid input
+pair of a few hundred µm². The PSRR and offset are new requirements the table
+does not yet carry. They are reported by the check beside the gain row, and
+the amplifier spec files state them as comments.
+
+## 8. Current and area budgets
+
+Current from 1.8 V, per block, with Iref = 20.9 µA. The digital load's own
+current is excluded.
+
+| block | current | basis |
+|---|---|---|
+| hvt pfet replica, 8 units × kp·Iref | 18.5 µA | section 6 (σ/μ) |
+| nfet floor replica, 2 units × 0.55·Iref | 23.0 µA | section 5 |
+| Mn0 and its diode mirror | 20.9 µA | section 4 |
+| mirror and cascode bias branches | 15 µA | 3 branches × ≈ 5 µA |
+| VTH0 monitor (subthreshold, Ueno) | 1 µA | |
+| R1 + R2 (≈ 500 kΩ of res_high_po) | 1.8 µA | 0.891 V / 500 kΩ |
+| reference amplifier (GBW 10 MHz into 2 pF, Miller) | 30 µA | gm1 = 2π·10 MHz·2 pF·(Cc/CL ≈ 0.5) ≈ 63 µS at gm/ID 15 → 2 × 4 µA, second stage ≈ 20 µA |
+| supply error amplifier (GBW 20 MHz, drives the pass gate) | 60 µA | gm1 ≈ 125 µS → 2 × 8 µA, second stage ≈ 40 µA |
+| well buffer (20 pF, 1 % in 200 ns) | 60 µA | τ ≤ 200 ns/4.6 = 43 ns → GBW ≥ 3.7 MHz; slew for a 0.2 V step in 100 ns into 20 pF: 40 µA |
+| well floor amplifier (one-sided) | 10 µA | slow; start-up and temperature only |
+| **total** | **≈ 240 µA** | against ≤ 300 µA: 20 % margin |
+
+Area (device areas, MiM at 2 fF/µm², res_high_po 1.41 µm wide at about
+230 Ω per µm of length, 2× spacing):
+
+| block | area (µm²) |
+|---|---|
+| Miller capacitors: ref 1 pF, EA 2 pF, buffer 2 pF | 2 500 |
+| LDO output decoupling, 10 pF on-chip (the rest is the digital block's own) | 5 000 |
+| R1 + R2, 500 kΩ: 2 200 µm of 1.41 µm poly, at ×3 with spacing and dummies | 9 300 |
+| transistors of the three amplifiers, incl. common-centroid pairs and dummies | 3 × 1 500 |
+| replicas, Mn0, mirrors, monitor | 1 500 |
+| pass device (pfet_01v8, about 200 µm/0.15 µm for 1 mA of block current) | 300 |
+| guard rings, well spacing and routing (× 1.5 on the above) | 11 500 |
+| **total** | **≈ 0.035 mm²** against ≤ 0.05 mm² |
+
+Area is dominated by the divider resistor and the capacitors. On-chip
+decoupling is the first thing to give if area grows. At 2 fF/µm² each 10 pF
+costs 0.005 mm².
+
+## 9. The specification table after the hand analysis
+
+Each row of the brief's provisional table is confirmed or revised once, here.
+The lead carries the result into `specs/`. After this no limit moves.
+
+| row | brief (provisional) | fixed | reason | section |
+|---|---|---|---|---|
+| compensator current from 1.8 V (digital load excluded) | ≤ 300 µA | **≤ 300 µA, confirmed** | estimate 240 µA, of which the replicas take 42 µA (8 pfet units for matching, 2 nfet floor units). 20 % margin. | 6, 8 |
+| area | ≤ 0.05 mm² | **≤ 0.05 mm², confirmed** | estimate 0.035 mm², mostly the 500 kΩ divider and MiM; on-chip decoupling is the reserve | 8 |
+| regulated digital supply | 0.8–1.2 V | **0.8–1.2 V, confirmed** | with the pfet leading and a 0.8 V floor on the one-sided well loop, VDD spans 0.800–1.082 V over every corner and −20..80 °C (ideal blocks). The paper's nfet-led supply would also stay inside (0.806–0.994 V), but it fails TC (0.132 %/°C) | 2, 5 |
+| amplifiers: DC gain | ≥ 60 dB | **≥ 60 dB for the reference amplifier and the well buffer; ≥ 70 dB for the supply error amplifier (revised)** | line sensitivity: VDD may move only 0.40 mV per volt of VBAT (S_VDD = −16.7 /V at −20 °C), so the LDO needs ≥ 68 dB of DC loop gain without counting on the pass device. The reference amplifier needs a PSRR ≥ 58 dB and the buffer ≥ 53 dB, so 60 dB serves | 7 |
+| amplifiers: phase margin | ≥ 60° | **≥ 60°, confirmed** | standard; the supply loop must hold it from no load to the chain's peak current | — |
+| reference amplifier GBW into 2 pF | ≥ 10 MHz | **≥ 10 MHz, confirmed** | VREF is static; 10 MHz costs ≈ 30 µA and keeps start-up and VBAT ripple rejection fast | 8 |
+| supply error amplifier GBW | ≥ 20 MHz | **≥ 20 MHz, confirmed** | the chain's switching current steps are ns-scale; the on-chip decoupling covers them, and the loop restores VDD within ~10 ns | 8 |
+| well buffer: into 20 pF, 1 % within 200 ns | as given | **confirmed** | τ ≤ 43 ns → GBW ≥ 3.7 MHz; a 0.2 V step in 100 ns needs 40 µA of slew current. Output range VDD..1.8 V (reverse bias only, section 5) | 5, 8 |
+| chain σ/μ compensated / uncompensated (D2D + mismatch) | ≤ 1/3 | **≤ 1/3, confirmed** | ideal blocks: 0.070/0.324 = 0.22 (perfect Iref), MC_MN0_RATIO with an ideal monitor and kit Mn0. Requires ≥ 8 hvt pfet replica units and an LDO offset σ ≲ 3 mV | 6, 7 |
+| TC −20..80 °C at tt (box) | ≤ 0.1 %/°C | **≤ 0.1 %/°C, confirmed** | ideal blocks give 0.051 %/°C with the pfet leading (ARCH_MN0_TT with the Mn0 reference at the formula's R1/R2). The paper's scheme cannot meet it even with ideal blocks (0.132 %/°C): the scheme was changed, not the row. Reported at every corner (ff 0.16, ss 0.04, sf 0.10, fs 0.07 with ideal blocks) | 4, 5 |
+| line sensitivity, VBAT 1.62–1.98 V | ≤ 2 %/V | **≤ 2 %/V, confirmed** | 0 with ideal blocks; met when the mirrors are cascoded (uncascoded: 3.4 %/V from Mn0 alone), the supply EA has ≥ 70 dB and the buffer and reference amplifier ≥ 60 dB | 7 |
+| **n-well forward bias (new invariant)** | a limit set at this milestone | **VPWR − VPB ≤ 0.40 V at every time, corner and temperature** | 20 nA per inv_1 at ff 80 °C at the limit (a decade per 88 mV beyond); substrate injection far from latch-up | 3 |
+| R1/R2 (invariant) | (α/m − 1)·κT/VTH0 | **0.109: Mn0 at L = 2 µm, α, κ, VTH0 and m from the tt fits at that length** | with m = 1.5 imposed the formula gives −0.047 at L = 0.15 µm (not realisable) or 0.050 at L = 2 µm (Iref TC 0.079 %/°C). With the fitted m it lands on the simulated zero-TC ratio within 0.0003 | 4 |
+
+The paper's published figures stay beside ours for comparison only: σ/μ 9.4 %
+against 35.7 %, TC 0.07 %/°C, line 1.3 %/V, 0.023 mm² (0.35 µm).
+
+Requirements that follow from the analysis, which the netlist must carry and
+the check reports although they are not table rows:
+
+- Eight hvt pfet replica units in parallel, each a separate device.
+- Mn0 nfet_01v8 at L = 2 µm.
+- Cascoded mirrors.
+- A one-sided well loop with a 0.40 V forward clamp.
+- An LDO error amplifier offset σ ≲ 3 mV.
+- A reference amplifier offset that is small against the monitor's own error.
+
+## 10. Worst corners for each amplifier figure (for the check's short form)
+
+The loop's amplifiers are biased from Iref, which holds across PVT, so each
+device runs at a fixed current density. At that density (the tt 27 °C value at
+gm/ID = 15, L = 1 µm), `analysis/corners.tcl` reads the gm/ID tables at every
+corner and temperature:
+
+| figure | governed by | worst | values (tt 27 °C → worst) |
+|---|---|---|---|
+| DC gain | gm/gds | **ss 80 °C** (nfet 123.8 → 116.4), **ff 80 °C** (pfet 357 → 314); lvt input: ss −20 °C (81.7 → 79.3) | |
+| GBW | gm/ID at fixed current | **ss 80 °C** (15.0 → 13.5, all three devices) | |
+| phase margin | non-dominant poles ∝ fT, against GBW | **ss 80 °C** (lowest fT: nfet 683 → 628 MHz, pfet 145 → 133 MHz); check **ff −20 °C** too, where GBW is highest (gm/ID 16.7) | |
+| output swing, input common mode | VGS at the bias | **fs −20 °C** (nfet VGS 0.681 → 0.738 V), **sf −20 °C** (pfet 1.034 → 1.157 V) | |
+| settling / slew | bias current (Iref: constant) and gm | **ss 80 °C** | |
+
+The check's short form should therefore run **tt 27 °C, ss 80 °C and
+ff −20 °C**, plus fs −20 °C and sf −20 °C for the swing figures. For the
+chain figures it should run tt (TC and σ/μ) and ss and ff at −20 °C and 80 °C
+(VDD range, with sf and fs reported).
