@@ -15,7 +15,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set o [dict create -schemes {paper max swap pfet floor vfloor} -corners [tame::pdk::corners] -vfb 0.4 \
-           -iref 20.91e-6 -kp 0.1106 -kn 1.0 -vmin 0.8 -ref const -tag {}]
+           -iref 20.91e-6 -kp 0.1106 -kn 1.0 -vmin 0.8 -ref const -r {} -tag {}]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "analysis/architecture.tcl: unknown option '$k'"; exit 1 }
     dict set o $k $v
@@ -25,7 +25,7 @@ foreach {k v} $argv {
 proc refp {c} {
     upvar #0 o o m0 m0
     if {[dict get $o -ref] eq "const"} { return [list ref const iref [dict get $o -iref]] }
-    return [list ref mn0 r [dict get $m0 r] l0 2 w0 [dict get $m0 w0] kmir 1 \
+    return [list ref mn0 r [dict get $m0 r] l0 2 w0 2 nf0 2 kmir [dict get $m0 kmir] \
                 vth0 [dict get [tame::fits::device nfet_01v8 $c 2] vth0]]
 }
 
@@ -36,9 +36,10 @@ main architecture[dict get $o -tag] {
     dict with o {}
     set refp [list ref const iref ${-iref}]
     if {${-ref} eq "mn0"} {
-        set m0 [mn0_calibrate $dir ${-iref}]
-        say [format "Iref from Mn0: L = 2 um, W = %s um, R1/R2 = %.4f (the tt formula, one netlist ratio at every corner); the ideal monitor puts out each corner's fitted VTH0" \
-                 [dict get $m0 w0] [dict get $m0 r]]
+        set m0 [mn0_calibrate $dir ${-iref} ${-r}]
+        say [format "Iref from Mn0: L = 2 um, 2 fingers of W = 2 um (%.3f uA at tt 27 C), mirror gain %s, R1/R2 = %.4f (%s; one netlist ratio at every corner); the ideal monitor puts out each corner's fitted VTH0" \
+                 [expr {[dict get $m0 i0] * 1e6}] [dict get $m0 kmir] [dict get $m0 r] \
+                 [expr {${-r} eq "" ? "the formula from the tt fits" : "given by -r"}]]
     }
     foreach s ${-schemes} {
         foreach c ${-corners} {

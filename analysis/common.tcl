@@ -68,19 +68,16 @@ proc cross_last {xs ys y} {
 
 # Mn0 of the reference (ideal monitor + amplifier, analysis only): L = 2 um,
 # R1/R2 = the formula's value from the tt fits at that length (m from the
-# data), and the width that carries iref at tt 27 C (two passes: the current
-# is not proportional to W). Returns dict r vth0 w0 l0.
-proc mn0_calibrate {dir {iref 20.91e-6}} {
+# data), built of 2 fingers of W = 2 um (the fits' unit finger), and the
+# mirror gain kmir that turns its tt 27 C current into iref.
+# Returns dict r vth0 w0 nf0 l0 kmir i0.
+proc mn0_calibrate {dir {iref 20.91e-6} {r {}}} {
     set fit [tame::fits::device nfet_01v8 tt 2]
-    set r [dict get $fit r_ratio_mdata]
+    if {$r eq ""} { set r [dict get $fit r_ratio_mdata] }
     set vth0 [dict get $fit vth0]
-    set w0 10.0
-    foreach pass {1 2} {
-        set cal [tame::chain::reference_deck [file join $dir cal$pass.sp] -corner tt -temps 27 -lengths 2 \
-                     -ratios [list $r] -vth0 [list 2 $vth0] -w0 $w0]
-        tame::ngspice::run [list $cal] -quiet 1
-        set i0 [dict get [tame::chain::read_res $cal] iref_l0_r0_t0]
-        set w0 [format %.3f [expr {$w0 * $iref / $i0}]]
-    }
-    return [dict create r $r vth0 $vth0 w0 $w0 l0 2]
+    set cal [tame::chain::reference_deck [file join $dir cal_$r.sp] -corner tt -temps 27 -lengths 2 \
+                 -ratios [list $r] -vth0 [list 2 $vth0] -w0 2 -nf0 2]
+    tame::ngspice::run [list $cal] -quiet 1
+    set i0 [dict get [tame::chain::read_res $cal] iref_l0_r0_t0]
+    return [dict create r $r vth0 $vth0 w0 2 nf0 2 l0 2 kmir [format %.5f [expr {$iref / $i0}]] i0 $i0]
 }

@@ -32,8 +32,8 @@ main mc_chain[dict get $o -tag] {
     dict with o {}
     set dies [tame::mc::dies ${-dies} ${-seed}]
     set m0 [mn0_calibrate $dir]
-    set r [dict get $m0 r]; set vth0 [dict get $m0 vth0]; set w0 [dict get $m0 w0]
-    say [format "Mn0: L = 2 um, W = %s um for 20.91 uA at tt 27 C; VREF = (1 + %.4f) x %.4f V" $w0 $r $vth0]
+    set r [dict get $m0 r]; set vth0 [dict get $m0 vth0]; set kmir [dict get $m0 kmir]
+    say [format "Mn0: L = 2 um, 2 fingers of W = 2 um, %.3f uA at tt 27 C, mirror gain %s to 20.91 uA; VREF = (1 + %.4f) x %.4f V" [expr {[dict get $m0 i0] * 1e6}] $kmir $r $vth0]
     set chunks [expr {min(${-dies}, [tame::ngspice::cores])}]
     set decks {}
     foreach cfg ${-configs} {
@@ -49,7 +49,7 @@ main mc_chain[dict get $o -tag] {
             } else {
                 tame::chain::deck $deck {*}$common -mode ideal \
                     -ideal [list scheme $scheme ref $ref iref 20.91e-6 kp 0.1106 nrep_n $nn nrep_p $np \
-                                kn $kn r $r vth0 $vth0 l0 2 w0 $w0 kmir 1]
+                                kn $kn r $r vth0 $vth0 l0 2 w0 2 nf0 2 kmir $kmir]
             }
             lappend decks $deck
         }

@@ -1,5 +1,5 @@
 # The ideal current reference (analysis only: ideal VTH0 source and ideal
-# non-inverting amplifier, a kit nfet_01v8 as Mn0 at VDS 1.0 V): Iref's box TC
+# non-inverting amplifier, a kit nfet_01v8 as Mn0, one 2 um finger (the fits' unit), at VDS 1.0 V): Iref's box TC
 # over -20..80 C against R1/R2 and Mn0's length, at every corner; the ratio
 # that zeroes it, beside the formula R1/R2 = (alpha/m - 1) kappa T / VTH0 from
 # the fits (m = 1.5 as the documents give it, and the data's m).
@@ -55,7 +55,7 @@ main reference {
                 set i0 [expr {int(round(($r0 + 0.10) / 0.01))}]
                 set ir0 [lindex $cur($i0) 2]
                 set line [format "%-5s %-3s %8.4f %8.4f %8.4f | %9s %10s %10s | %6.2f uA/um, %.3f V" $l $c $r0 $rf $rm \
-                              [interp_at $ratios $box $r0] $tcf $tcm [expr {$ir0 * 1e6 * 0.1}] [expr {(1 + $r0) * [dict get $f vth0]}]]
+                              [interp_at $ratios $box $r0] $tcf $tcm [expr {$ir0 * 1e6 * 0.5}] [expr {(1 + $r0) * [dict get $f vth0]}]]
                 set r0s($c,$l) $r0
             } else {
                 set line [format "%-5s %-3s %8s %8.4f %8.4f | %9s %10s %10s" $l $c "none" $rf $rm "" $tcf $tcm]
@@ -63,6 +63,6 @@ main reference {
             say $line
         }
     }
-    say "(Iref column: per um of Mn0 width, at the zero-TC ratio, 27 C)"
+    say "(Iref column: per um of Mn0 width (one 2 um finger), at the zero-TC ratio, 27 C)"
 }
 

@@ -341,6 +341,17 @@ proc tame::bench::point_control {spec analyses tag dir lines} {
     return $c
 }
 
+# The vectors the analyses need.
+proc tame::bench::save_list {analyses} {
+    set v {}
+    if {"op" in $analyses || "ac" in $analyses} { lappend v i(vcl_amm) v(cl_out) }
+    if {"ac" in $analyses} { lappend v v(lgv_x) i(vlgv_pr) v(lgi_x) i(vlgi_pr) v(ol_out) v(ps_out) }
+    if {"dcsw" in $analyses} { lappend v v(sw_out) }
+    if {"dcic" in $analyses} { lappend v v(ic_out) }
+    if {"tran" in $analyses} { lappend v v(st_out) v(sl_out) }
+    return [join $v " "]
+}
+
 # Write one deck: the block under its fixtures, at one corner, running the
 # given points. points: list of {tag T lines L} dicts (lines: .control text
 # run before that point's analyses, e.g. option temp=, alterparam, reset).
@@ -361,8 +372,13 @@ proc tame::bench::write_deck {deck blockdir spec corner points figures {libsecti
     append d ".include [file normalize $netlist]\n"
     append d [fixtures $name $spec $analyses]
     append d ".option klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    # Keep only the vectors the figures use: saving every node of every
+    # fixture costs memory and time in each analysis, and more per die.
+    append d "save [save_list $analyses]\n"
     foreach pt $points {
         append d [point_control $spec $analyses [dict get $pt tag] $dir [dict get $pt lines]]
+        # free this point's plots before the next one
+        append d "destroy all\n"
     }
     append d [tame::ngspice::footer]
     append d ".endc\n.end\n"

@@ -107,7 +107,9 @@ proc tame::chain::lib_line {corner mm} {
 #   -vbat {1.8}    battery voltages looped (ideal/netlist modes)
 #   -dies {}       list of die dicts (D2D); empty = the corner itself
 #   -seed 1        mismatch seed of the first die
-#   -tedge auto    time of the input edge (netlist mode: after start-up)
+#   -tedge auto    time of the input edge (0.5 ns: every mode starts from its
+#                  operating point; a compensator that needs its start-up
+#                  transient to reach it is the start-up bench's concern)
 #   -tstop 4u      upper bound after the edge (the run stops once stage 92 switches)
 # Every result is printed as NAME_t<i>_d<j>_b<k> = value, for the temperature,
 # die and battery indices: dly (s per stage), vdd, vpb, idd (chain supply current
@@ -127,7 +129,16 @@ proc tame::chain::deck {file args} {
             tame::fail "tame::chain::deck: temperature '$t' is not a number in -55..150 degC"
         }
     }
-    if {$tedge eq "auto"} { set tedge [expr {$mode eq "netlist" ? "20u" : "0.5n"}] }
+    # Every mode starts from the operating point (a netlist compensator's too:
+    # its start-up is the start-up bench's job), so the edge comes early.
+    if {$tedge eq "auto"} { set tedge 0.5n }
+    foreach {k v} [list -vdd $vdd -tedge $tedge -tstop $tstop] {
+        if {[catch {tame::units::parse $v}]} { tame::fail "tame::chain::deck: $k '$v' is not a number" }
+    }
+    if {$vpb ne "" && [catch {tame::units::parse $vpb}]} { tame::fail "tame::chain::deck: -vpb '$vpb' is not a number" }
+    foreach v $vbat {
+        if {[catch {tame::units::parse $v}]} { tame::fail "tame::chain::deck: -vbat '$v' is not a number" }
+    }
     set tedge_s [tame::units::parse $tedge]
     set tstop_s [expr {$tedge_s + [tame::units::parse $tstop]}]
     set d "* tame chain-delay bench: $mode, corner $corner[expr {$mm ? " (mismatch)" : ""}]"
@@ -253,14 +264,14 @@ proc tame::chain::results {deck} {
 #              floor from the reference) instead of the nfet replica.
 #   ref     mn0: Iref from Mn0 at VREF = (1 + r) VMON;  const: Iref = iref
 #   vth0    VTH0 the ideal monitor puts out (V), with ref mn0
-#   l0 w0   Mn0 size (um);  vds0  Mn0 drain voltage (V)
+#   l0 w0 nf0  Mn0: length, finger width (um), fingers;  vds0  its drain voltage (V)
 #   kmir    mirror gain Iref / I(Mn0) (ref mn0)
 #   kp      pfet target / nfet target
 #   vfb     forward-bias limit VPWR - VPB (V);  vnwmax  highest VPB (V)
 #   vofs0   fixed VPB - VDD of scheme pfet
 #   vmon_track 1: with dies, the monitor follows the die's threshold shift
 proc tame::chain::ideal_defaults {} {
-    return {scheme paper ref mn0 iref 0 r 0 vth0 {} l0 4 w0 10 vds0 1.0 kmir 1 kp 1
+    return {scheme paper ref mn0 iref 0 r 0 vth0 {} l0 2 w0 2 nf0 1 vds0 1.0 kmir 1 kp 1
             nrep_n 1 nrep_p 1 vfb 0.4 vnwmax 1.8 vofs0 0 kn 1 vmin 0.8 vmon_track 1}
 }
 
@@ -288,7 +299,9 @@ proc tame::chain::ideal_lines {p} {
         append t "vmon vmon 0 $vth0\n"
         append t "eamp vref 0 vmon 0 [expr {1.0 + $r}]\n"
         append t "vd0 vd0 0 $vds0\nvsref vd0 d0 0\n"
-        append t "xmn0 d0 vref 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l0\n"
+        # Mn0 as nf0 separate fingers of W0 (the gm/ID tables' and fits' unit
+        # finger is W = 2 um), so its mismatch averages as in the layout.
+        append t [replica_lines mn0 "d0 vref 0 0" [dict create model sky130_fd_pr__nfet_01v8 w $w0 l $l0] $nf0]
         # A large device at Mn0's length whose threshold the monitor tracks
         # (its mismatch is negligible at this area).
         append t "vtr dtr 0 0.1\nxtrk dtr vref 0 0 sky130_fd_pr__nfet_01v8 W=200 L=$l0\n"
@@ -379,17 +392,20 @@ proc tame::chain::ideal_die_control {p j res} {
 
 # ------------------------------------------------------------ start-up bench
 # Start-up of a compensator netlist (pins vbat vss vdd vnw) loaded by the
-# chain (input held low) and an optional extra load: VBAT ramps from 0 to
-# -vbat in -ramp, at every temperature of -temps. Prints per temperature i:
+# chain (input held low; -chain 0 leaves it out) and an optional extra load
+# -cload: VBAT ramps from 0 to -vbat in -ramp, then holds for -settle, at every
+# temperature of -temps, from all nodes at 0 V (uic). Prints per temperature i:
 #   vfin_t<i>   the digital supply at the end of the run
 #   tset_t<i>   last time |vdd - vfin| > -tol*vfin, measured from the ramp's start
 #   gap_t<i>    min over the whole run of v(vnw) - v(vdd) (the well must not
 #               go below VPWR by more than the forward-bias limit)
 #   vmax_t<i>   peak digital supply (overshoot)
 #   ibat_t<i>   battery current at the end (compensator + chain leakage)
+#   ripple_t<i> peak-to-peak of the digital supply over the last tenth of the
+#               settling window (an oscillating loop shows here)
 proc tame::chain::startup_deck {file args} {
     set o [opts tame::chain::startup_deck {-corner tt -temps {27} -comp {} -ramp 1u -vbat 1.8
-        -settle 50u -tol 0.01 -cload {} -title {}} $args]
+        -settle 50u -tol 0.01 -cload {} -chain 1 -title {}} $args]
     dict with o {}
     tame::pdk::check_corner $corner
     set res [res_of $file]
@@ -398,19 +414,28 @@ proc tame::chain::startup_deck {file args} {
     }
     set cf [file normalize [dict get $comp file]]
     if {![file readable $cf]} { tame::fail "tame::chain::startup_deck: compensator netlist $cf not found" }
+    foreach {k v} [list -ramp $ramp -settle $settle -tol $tol -vbat $vbat] {
+        if {[catch {tame::units::parse $v} x] || $x <= 0} { tame::fail "tame::chain::startup_deck: $k '$v' is not a positive number" }
+    }
+    if {$chain ni {0 1}} { tame::fail "tame::chain::startup_deck: -chain '$chain' is not 0 or 1" }
     set ramp_s [tame::units::parse $ramp]
     set tend [expr {$ramp_s + [tame::units::parse $settle]}]
     set d "* tame start-up bench: VBAT 0 -> $vbat V in $ramp, corner $corner"
     if {$title ne ""} { append d ", $title" }
-    append d "\n[tame::pdk::lib_line $corner]\n.include [stdcells]\n[subckt].include $cf\n"
+    append d "\n[tame::pdk::lib_line $corner]\n"
+    if {$chain} { append d ".include [stdcells]\n[subckt]" }
+    append d ".include $cf\n"
     append d "vbat vbat 0 pwl(0 0 $ramp $vbat)\n"
     append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
-    append d "xchain 0 vpwr vpb 0 tame_chain\n"
+    # the chain as the load, input held low (its standby current and capacitance)
+    if {$chain} { append d "xchain 0 vpwr vpb 0 tame_chain\n" }
     if {$cload ne ""} { append d "cload vpwr 0 $cload\n" }
     append d [control_head $file]
     set tf [tame::units::format $tend]
-    # Time steps: fine enough for the regulator's loop, and at least 2000 points per ramp.
-    set tmax [tame::units::format [expr {min(10e-9, $tend / 2000.0)}]]
+    # Largest step: 1/2000 of the ramp, within 0.5..50 ns. The solver refines
+    # it wherever the loop moves fast; a slow ramp need not be walked in ns.
+    set tmax [tame::units::format [expr {max(0.5e-9, min(50e-9, $ramp_s / 2000.0))}]]
+    set tlate [tame::units::format [expr {$tend - 0.1 * [tame::units::parse $settle]}]]
     set ti 0
     foreach t $temps {
         append d "option temp=$t\n"
@@ -422,9 +447,12 @@ proc tame::chain::startup_deck {file args} {
         append d "let err = abs(v(vpwr) - vfin) - $tol * vfin\n"
         # err > 0 at t = 0 (vdd = 0); its last fall through 0 is the settling time.
         append d "meas tran ts when err=0 fall=last\n"
+        # ripple over the last tenth of the settling window: a loop that
+        # oscillates has no final value, whatever vfin says
+        append d "meas tran rpp pp v(vpwr) from=$tlate to=$tf\n"
         append d "let vfin_t$ti = vfin\nlet gap_t$ti = gmin\nlet vmax_t$ti = vmx\n"
-        append d "let ibat_t$ti = -ib\nlet tset_t$ti = ts\n"
-        append d "print vfin_t$ti gap_t$ti vmax_t$ti ibat_t$ti tset_t$ti >> $res\n"
+        append d "let ibat_t$ti = -ib\nlet tset_t$ti = ts\nlet ripple_t$ti = rpp\n"
+        append d "print vfin_t$ti gap_t$ti vmax_t$ti ibat_t$ti tset_t$ti ripple_t$ti >> $res\n"
         append d "destroy all\n"
         incr ti
     }
@@ -438,7 +466,7 @@ proc tame::chain::startup_results {deck} {
     set m [read_res $deck]
     set r [dict create]
     dict for {k v} $m {
-        if {[regexp {^(vfin|gap|vmax|ibat|tset)_t(\d+)$} $k -> q t]} { dict set r $q $t $v }
+        if {[regexp {^(vfin|gap|vmax|ibat|tset|ripple)_t(\d+)$} $k -> q t]} { dict set r $q $t $v }
     }
     if {![dict exists $r vfin]} { tame::fail "no start-up result in [res_of $deck]" }
     return $r
@@ -569,11 +597,13 @@ proc tame::chain::junction_deck {file args} {
 # ANALYSIS: the ideal current reference, Iref = I(Mn0) at VGS = VREF = (1 + r) VTH0,
 # with VTH0 an ideal source at the fitted value of Mn0's length (no monitor
 # circuit), for every length of -lengths and every ratio of -ratios, at the
-# temperatures of -temps. Prints iref_l<i>_r<j>_t<k> (A).
+# temperatures of -temps, Mn0 being -nf0 fingers of -w0 (default one finger
+# of 2 um, the unit of the gm/ID tables and so of the fits). Prints
+# iref_l<i>_r<j>_t<k> (A).
 #   -vth0 {L vth0 ...}  the fitted VTH0 per length (tame::fits::device)
 proc tame::chain::reference_deck {file args} {
     set o [opts tame::chain::reference_deck {-corner tt -temps {-20 0 27 55 80} -lengths {}
-        -ratios {} -vth0 {} -w0 10 -vds0 1.0} $args]
+        -ratios {} -vth0 {} -w0 2 -nf0 1 -vds0 1.0} $args]
     dict with o {}
     tame::pdk::check_corner $corner
     set res [res_of $file]
@@ -587,7 +617,7 @@ proc tame::chain::reference_deck {file args} {
         foreach r $ratios {
             set n l${li}_r$ri
             append d "e$n g$n 0 vmon$li 0 [expr {1.0 + $r}]\n"
-            append d "v$n vd0 d$n 0\nx$n d$n g$n 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l\n"
+            append d "v$n vd0 d$n 0\nx$n d$n g$n 0 0 sky130_fd_pr__nfet_01v8 W=$w0 L=$l m=$nf0\n"
             incr ri
         }
         incr li
@@ -607,4 +637,26 @@ proc tame::chain::reference_deck {file args} {
     append d ".endc\n.end\n"
     tame::write_atomic $file $d
     return $file
+}
+
+# The start-up set of the spec: VBAT ramps of 1 us and 1 ms at every corner,
+# one deck per corner and ramp (temperatures looped inside). Returns a list of
+# {deck corner ramp}; run the decks with tame::ngspice::run and read each with
+# tame::chain::startup_results.
+proc tame::chain::startup_decks {dir comp args} {
+    set o [opts tame::chain::startup_decks [dict create -corners [tame::pdk::corners] \
+        -temps [tame::pdk::temps] -ramps {1u 1m} -settle {} -chain 1] $args]
+    dict with o {}
+    set out {}
+    foreach c $corners {
+        foreach r $ramps {
+            # settle: 50 us after a fast ramp, a tenth of the ramp after a slow one
+            set st [expr {$settle ne "" ? $settle : [tame::units::format [expr {max(50e-6, 0.1 * [tame::units::parse $r])}]]}]
+            set deck [file join $dir startup_${c}_$r.sp]
+            startup_deck $deck -corner $c -temps $temps -comp $comp -ramp $r -settle $st -chain $chain \
+                -title "ramp $r"
+            lappend out [list $deck $c $r]
+        }
+    }
+    return $out
 }

@@ -1,5 +1,6 @@
 # The chain-delay and start-up benches (tame/bench_chain.tcl), and the
-# ideal-compensation figures docs/hand-analysis.md claims (section 5).
+# ideal-compensation figures docs/hand-analysis.md claims (section 5: the
+# paper's scheme misses the TC row even with ideal blocks; the chosen one meets it).
 # Budget: under 4 minutes on 2 cores (three small parallel batches).
 source [file join [file dirname [info script]] common.tcl]
 
@@ -27,12 +28,12 @@ test chain-3 {bad options are one clear error, and nothing is written} -body {
     set f [file join $cdir bad.sp]
     file delete -force $f
     set r {}
-    foreach args {{-corner xx} {-mode magic} {-temps {hot}} {-bogus 1} {-mode netlist}} {
+    foreach args {{-corner xx} {-mode magic} {-temps {hot}} {-bogus 1} {-mode netlist} {-vdd 0.9x}} {
         catch {tame::chain::deck $f {*}$args} msg opts
         lappend r [lindex [dict get $opts -errorcode] 0]
     }
     lappend r [file exists $f]
-} -result {TAME TAME TAME TAME TAME 0}
+} -result {TAME TAME TAME TAME TAME TAME 0}
 
 test chain-4 {netlist mode and the start-up bench take any compensator with pins vbat vss vdd vnw} -body {
     set comp [list file [file join $::root tests cases chain follower.spice] subckt tame_follower]
@@ -55,8 +56,8 @@ set ::decks [list \
     [tame::chain::deck [file join $cdir ff80.sp] -corner ff -temps 80] \
     [tame::chain::deck [file join $cdir ideal_paper.sp] -corner tt -temps $tc_temps -mode ideal \
          -ideal {scheme paper ref const iref 20.91e-6 kp 0.1106}] \
-    [tame::chain::deck [file join $cdir ideal_vfloor.sp] -corner tt -temps $tc_temps -mode ideal \
-         -ideal {scheme vfloor ref const iref 20.91e-6 kp 0.1106}] \
+    [tame::chain::deck [file join $cdir ideal_floor.sp] -corner tt -temps $tc_temps -mode ideal \
+         -ideal {scheme floor kn 0.55 vmin 0.8 ref const iref 20.91e-6 kp 0.1106}] \
     [tame::chain::startup_deck [file join $cdir su_run.sp] -comp $comp -ramp 1u -settle 4u -temps 27]]
 set ::run_error ""
 if {[catch {tame::ngspice::run $::decks -label "chain.test" -quiet 1} err]} { set ::run_error $err }
@@ -87,22 +88,24 @@ test chain-7 {ideal blocks, paper scheme: on-currents held, yet the delay TC at 
          [expr {abs([lindex $ds 2] / 666e-12 - 1) < 0.01}]
 } -result {ok 1 1}
 
-test chain-8 {ideal blocks, pfet replica leading VDD (vfloor): TC 0.042 %/C at tt, VDD inside 0.8..1.2 V} -body {
-    set ds [lmap i {0 1 2 3 4} {dly ideal_vfloor $i}]
+test chain-8 {ideal blocks, the chosen scheme (pfet replica leads VDD, one-sided well floor kn 0.55): TC 0.051 %/C at tt, VDD inside 0.8..1.2 V} -body {
+    set ds [lmap i {0 1 2 3 4} {dly ideal_floor $i}]
     set tc [tame::chain::tc_box $::tc_temps $ds]
-    set r [tame::chain::results [file join $::cdir ideal_vfloor.sp]]
+    set r [tame::chain::results [file join $::cdir ideal_floor.sp]]
     set vs [lmap i {0 1 2 3 4} {dict get $r vdd [list $i 0 0]}]
-    list [expr {$tc > 0.03 && $tc < 0.055 ? "ok" : "TC $tc"}] \
+    list [expr {$tc > 0.04 && $tc < 0.062 ? "ok" : "TC $tc"}] \
          [expr {[tcl::mathfunc::min {*}$vs] >= 0.799 && [tcl::mathfunc::max {*}$vs] <= 1.2}]
 } -result {ok 1}
 
-test chain-9 {start-up bench on the fixture: final value, settling time inside the run, well above the supply} -body {
+test chain-9 {start-up bench on the fixture: final value, settling time inside the run, well above the supply, no ripple} -body {
     set r [tame::chain::startup_results [file join $::cdir su_run.sp]]
     set vf [dict get $r vfin 0]; set ts [dict get $r tset 0]; set gap [dict get $r gap 0]
+    set rp [dict get $r ripple 0]
     # the fixture settles to vbat/2 - VGS(follower, body on ground) ~ 0.2 V within the 1 us ramp
     list [expr {$vf > 0.1 && $vf < 0.6 ? "ok" : "vfin $vf"}] \
          [expr {$ts > 0.5e-6 && $ts < 5e-6 ? "ok" : "tset $ts"}] \
-         [expr {$gap > -1e-3 ? "ok" : "gap $gap"}]
-} -result {ok ok ok}
+         [expr {$gap > -1e-3 ? "ok" : "gap $gap"}] \
+         [expr {$rp < 1e-3 ? "ok" : "ripple $rp"}]
+} -result {ok ok ok ok}
 
 cleanupTests

@@ -179,59 +179,90 @@ against the µA on-currents) changes the delay by less than 0.1 %.
 ## 4. The reference: R1/R2, Mn0's length, and what the formula misses
 
 An ideal VTH0 source (the fitted VTH0 at Mn0's length) feeds an ideal
-non-inverting amplifier with gain 1 + R1/R2, which drives Mn0 (nfet_01v8,
+non-inverting amplifier with gain 1 + R1/R2, which drives Mn0 (nfet_01v8, one
+2 µm finger, the unit the gm/ID tables and so the fits are made of, at
 VDS = 1.0 V). `analysis/reference.tcl` sweeps R1/R2 from −0.10 to +0.30 in
 steps of 0.01 at five lengths and five corners. It reports the ratio r0 that
-zeroes Iref's TC, next to the formula R1/R2 = (α/m − 1)·κT/VTH0 at T = 300 K.
+zeroes Iref's TC, next to the formula R1/R2 = (α/m − 1)·κT/VTH0 at 300 K from
+`tame::fits` (m = 1.5 as the documents give it, and the data's m).
 
-| L (µm) | corner | r0 (sim) | formula, m = 1.5 | formula, m from data | box TC at r0 | TC at formula m = 1.5 | TC at formula m data | Iref/W at r0 (µA/µm) |
-|---|---|---|---|---|---|---|---|---|
-| 0.15 | tt | +0.118 | −0.047 | +0.118 | 0.011 | 0.228 | 0.011 | 103 |
-| 0.5 | tt | −0.008 | +0.014 | +0.056 | 0.007 | 0.026 | 0.069 | 24.4 |
-| 1 | tt | +0.033 | +0.021 | +0.043 | 0.005 | 0.015 | 0.011 | 13.4 |
-| **2** | **tt** | **+0.109** | +0.050 | **+0.109** | 0.003 | 0.079 | **0.004** | 7.35 |
-| 2 | ff / ss / sf / fs | 0.099 / 0.105 / 0.119 / 0.106 | ≈ 0.05 | 0.102 / 0.107 / 0.113 / 0.107 | ≤ 0.006 | 0.058..0.086 | ≤ 0.008 | 7.4 |
-| 4 | tt | +0.098 | +0.056 | +0.094 | 0.005 | 0.055 | 0.007 | 3.31 |
+| L (µm) | corner | r0 (sim) | formula, m = 1.5 | formula, m from data | TC at formula m = 1.5 | TC at formula m data | Iref/W at r0 (µA/µm) |
+|---|---|---|---|---|---|---|---|
+| 0.15 | tt | 0.133 | −0.047 | 0.118 | 0.211 | 0.010 | 95 |
+| 0.15 | ff / ss / sf / fs | 0.144 / 0.110 / 0.143 / 0.125 | ≈ −0.046 | 0.130 / 0.101 / 0.129 / 0.108 | ≈ 0.21 | 0.007..0.012 | 91..97 |
+| 0.5 | tt | 0.030 | 0.014 | 0.056 | 0.021 | 0.028 | 26 |
+| 1 | tt | 0.031 | 0.021 | 0.043 | 0.014 | 0.015 | 12.4 |
+| 1 | ff | 0.001 | 0.020 | 0.027 | 0.024 | 0.033 | 12.9 |
+| **2** | **tt** | **0.155** | 0.050 | **0.109** | 0.133 | **0.051** | 7.6 |
+| 2 | ff / ss / sf / fs | 0.142 / 0.152 / 0.164 / 0.152 | ≈ 0.05 | 0.102 / 0.107 / 0.113 / 0.107 | 0.11..0.14 | 0.044..0.055 | 7.5..8.0 |
+| 4 | tt | 0.137 | 0.056 | 0.094 | 0.104 | 0.051 | 3.5 |
 
-TCs are box TCs of Iref over −20..80 °C, in %/°C.
+TCs are box TCs of Iref over −20..80 °C, in %/°C. At r0 the box TC is at most
+0.005 %/°C at every length and corner, so a zero-TC reference exists with
+ideal blocks. (A first run with a single W = 10 µm Mn0 had r0 = 0.109 at
+L = 2 µm, equal to the formula. That agreement was a coincidence of width:
+the narrow-width effect changes both the current and its TC. Mn0 must be
+built from the fits' own 2 µm fingers.)
 
 The findings:
 
-- **At L = 0.15 µm with m = 1.5 the formula gives −0.047.** A non-inverting
-  amplifier cannot realise a negative ratio (gain 1 + R1/R2 ≥ 1), and even
-  the ideal value would leave a TC of 0.23 %/°C. Velocity saturation holds α
-  at 1.1, so α/m < 1. The documents' m = 1.5 is the long-channel textbook
-  exponent, and at L = 0.15 µm the kit's data gives m = 0.67.
-- **The formula is right when α and m come from the same data at Mn0's own
-  length.** With the data's m, the formula lands on the simulated zero-TC
-  ratio within 0.0003 at L = 2 µm (tt) and within 0.006 at every corner at
-  L = 2 µm. That leaves TC ≤ 0.008 %/°C. The brief's "m near 1.5" holds
-  there: at L = 2 µm the data gives m = 1.27–1.31.
-- The same formula with m = 1.5 at L = 2 µm gives 0.050. That is 54 % short,
-  and it leaves Iref with a TC of 0.079 %/°C, most of the 0.1 %/°C budget.
-  The simple model misses by that much when m is imposed rather than fitted.
-- L = 0.5–1 µm is a poor choice. α changes fastest with L there, and the fit
-  error is 6–9 %, so r0 and the formula disagree in sign at 0.5 µm.
+- **With m = 1.5 imposed, the formula does not work at any length.** At
+  L = 0.15 µm it gives −0.047, a negative ratio that a non-inverting amplifier
+  (gain ≥ 1) cannot realise, and even the ideal value would leave
+  0.21 %/°C. Velocity saturation holds α at 1.1 while the kit's data gives
+  m = 0.67 there. At L = 2–4 µm it gives 0.050–0.056, a third of r0, which
+  leaves 0.10–0.13 %/°C. That alone fails the TC row.
+- **With the fitted m, the formula gets the sign and the order right, but
+  misses by 12–30 %.** At L = 0.15 µm it gives 0.118 against 0.133 (Iref TC
+  0.010 %/°C). At L = 2 µm it gives 0.109 against 0.155, with an Iref TC of
+  0.051 %/°C, rising with temperature. The formula is the zero of a
+  derivative, so small errors in the fitted constants move it a lot. The
+  model's error is up to 7 % of ID across the fit range (VGS from
+  Vth + 0.15 V to 1.8 V at VDS = 1.8 V). Mn0, though, works at
+  Vth + 0.3 V and VDS = 1.0 V.
+- **Fitting where Mn0 works brings the formula within 10 %.**
+  `analysis/localfit.tcl` uses tame::fits' own method on the same tables, but
+  at VDS = 1.0 V over VGS = Vth + 0.15..0.45 V. At L = 2 µm it gives
+  α = 1.90, κ = 0.84 mV/K, VTH0 = 0.8125 V and m = 1.31, a value "near 1.5" in
+  the brief's sense. The formula is then 0.139 (tt), 0.114 (ff) and 0.142
+  (ss), against r0 = 0.155, 0.142 and 0.152. The result depends on the window:
+  Vth + 0.1..0.6 V gives 0.129, and Vth + 0.05..0.45 V gives 0.003 because
+  weak inversion enters the fit. The window must be the operating region, and
+  it must be stated.
+- L = 0.15 µm has the best formula agreement but is unusable for Mn0. It
+  carries 95 µA/µm, so a 20 µA Mn0 is W ≈ 0.22 µm (below the bin), and its
+  mismatch (≈ 30 mV σ at 0.42 × 0.15 µm) would be copied onto every die.
+  L = 0.5–1 µm sits where α changes fastest with L, and r0 varies by corner
+  from 0.001 to 0.032.
 
-**Decision.** Mn0 is nfet_01v8 at L = 2 µm (α = 1.767, κ = 0.753 mV/K,
-VTH0 = 0.8033 V, m = 1.273 at tt), so **R1/R2 = (α/m − 1)·κT/VTH0 = 0.109**,
-computed by `tame::fits::device nfet_01v8 tt 2` (key `r_ratio_mdata`). The
-netlist's R1/R2 must equal this value: the sizer reads it from the fits, never
-from a typed number. VREF = 1.109 × 0.803 = 0.891 V. Mn0 carries 7.3 µA/µm at
-W = 10 µm, but less per µm at narrower W (narrow-width effect). Two
-operating-point passes (`mn0_calibrate` in `analysis/common.tcl`) give
-**W = 3.21 µm for 20.9 µA** at tt 27 °C.
+**Decision.**
 
-R1/R2 = 0.109 is realisable with res_high_po unit segments. For example,
-R2 = 46 units and R1 = 5 units give 0.1087 (−0.3 %), a TC change of
-0.0004 %/°C. With a 1.41 µm × 5 µm segment (about 1.4 kΩ), R1 + R2 ≈ 71 kΩ,
-which takes 12 µA at 0.89 V. Larger segments cut that current. The ratio
-sensitivity is dTC/dr ≈ 1.3 %/°C per unit of r. **The fault "one R1 segment
-dropped"** (5 → 4 units, r = 0.087) moves Iref's TC by about 0.03 %/°C. Add
-the chain's own residual (section 5) and the TC row fails. R1 is therefore
-best made of few, larger segments (2 units: dropping one halves r and costs
-0.07 %/°C), so that the fault shows up clearly.
+- Mn0 is nfet_01v8 at **L = 2 µm**, made of 2 µm fingers (two fingers carry
+  7.6 µA/µm × 4 µm ≈ 30 µA at tt 27 °C; a mirror ratio scales this to Iref).
+- The invariant holds: the netlist's R1/R2 is the formula's value from the
+  fits, computed by the tool and never typed.
+- The fits for the reference device must be taken at its operating point.
+  This needs a change in `tame/fits.tcl` (the lead's file; see the report):
+  fit Mn0's length at VDS = 1.0 V over VGS = Vth + 0.15..0.45 V.
+- With that fit, **R1/R2 = 0.139** and Iref's TC is about 0.02 %/°C. With
+  today's fits (strong-inversion range, VDS = 1.8 V) it is **0.109**, with
+  an Iref TC of 0.051 %/°C.
+- Section 5 gives the chain's TC with both. The TC row is held in
+  simulation, not by the formula.
 
+The remaining miss of the window fit (0.139 against 0.155, −10 %) is quantified
+here. It is not corrected by hand: the invariant forbids tuning the ratio
+away from the formula.
+
+R1/R2 of 0.11–0.14 is realisable with res_high_po unit segments, for example
+R1 = 2 units and R2 = 14 units (0.1429) or 18 units (0.111). The sizer picks
+the nearest ratio of small integers to the formula's value and reports the
+error. Ratio sensitivity: dTC/dr ≈ 1.1 %/°C per unit of r at L = 2 µm
+(0.051 %/°C over 0.109..0.155). **The fault "one R1 segment dropped"** with
+R1 = 2 units halves r (0.139 → 0.07). That moves Iref's TC by about
++0.08 %/°C and, through S_I ≈ −0.9 (section 7), the chain's TC by about the
+same. The TC row then fails visibly. R1 should be made of few, larger
+segments so that the fault is seen.
 ## 5. The architecture, tested with ideal blocks
 
 `analysis/architecture.tcl` builds the loop from ideal blocks (a perfect Iref,
