@@ -21,9 +21,9 @@ main junction {
     }
     tame::ngspice::run $decks -label junction
     say "== forward p+/n-well current per inv_1 cell (source and drain both at VPWR,"
-    say "   0.26 um^2 and 2.52 um each; BSIM4 junction of pfet_01v8_hvt), nA"
+    say "   0.26 um^2 and 2.52 um each; BSIM4 junction of pfet_01v8_hvt), nA; below ~1 pA the figure is the solver's gmin (1e-12 S x VF)"
     set vfs {0.2 0.25 0.3 0.35 0.4 0.45 0.5}
-    say [format "%-10s %s" "corner/T" [join [lmap v $vfs {format "%8s" "${v}V"}] ""]]
+    say [format "%-10s%s" "corner/T" [join [lmap v $vfs {format "%9s" "${v}V"}] ""]]
     foreach c {ff tt ss} {
         set ti 0
         foreach t $temps {
@@ -35,7 +35,7 @@ main junction {
                 if {$i < 0} { set i [expr {int(round($v / 0.01))}] }
                 set ic [lindex [dict get $data ijc] $i]
                 set jc($c,$t,$v) $ic
-                append row [format "%8.3g" [expr {$ic * 1e9}]]
+                append row [format "%9.3g" [expr {$ic * 1e9}]]
             }
             say $row
             if {$c eq "tt"} {

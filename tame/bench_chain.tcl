@@ -29,7 +29,8 @@ namespace eval tame::chain {
     # The cells' own devices: the replicas copy them.
     variable rep_n    {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15}
     variable rep_p    {model sky130_fd_pr__pfet_01v8_hvt w 1 l 0.15}
-    # Pins of a compensator netlist, in order.
+    # Pins of a compensator netlist, in order (the netlist-mode and start-up
+    # benches instantiate it as: xcomp vbat 0 vpwr vpb NAME).
     variable comp_pins {vbat vss vdd vnw}
 }
 
@@ -56,7 +57,8 @@ proc tame::chain::stdcells {} {
     return $f
 }
 
-# The chain as a subcircuit: in, out, supply, n-well, ground (VNB = ground).
+# The chain as a subcircuit: input, supply, n-well, ground (VNB = ground);
+# the stages are n1..n100 inside it.
 proc tame::chain::subckt {} {
     variable cell
     variable stages

@@ -136,7 +136,10 @@ proc tame::ngspice::run {decks args} {
             set queue [lrange $queue 1 end]
         }
         vwait [namespace current]::done
-        if {$total > 1 && ![dict get $opts -quiet] && $done != $shown} {
+        # TAME_QUIET silences progress where stderr is read as failure
+        # (tcltest's runAllTests treats a test file's stderr as an error).
+        if {$total > 1 && ![dict get $opts -quiet] && ![info exists ::env(TAME_QUIET)]
+                && $done != $shown} {
             set shown $done
             puts -nonewline stderr "\r[dict get $opts -label]: $done/$total decks"
             if {$done == $total} { puts stderr "" }

@@ -6,6 +6,8 @@ set ::root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $::root tame]
 package require tame
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# No progress lines on stderr: runAllTests counts a file's stderr as an error.
+set ::env(TAME_QUIET) 1
 set ::scratch [file join $::root build tests]
 file mkdir $::scratch
 

@@ -243,7 +243,7 @@ set sim [dict create]
 if {[info commands ::tame::bench::measure_many] ne ""} {
     set t0 [clock seconds]
     foreach k $keys r [tame::bench::measure_many $items -label "size.test benches"] { dict set sim $k $r }
-    puts stderr "size.test: [llength $items] bench decks in [expr {[clock seconds] - $t0}] s"
+    puts "size.test: [llength $items] bench decks in [expr {[clock seconds] - $t0}] s"
 }
 
 # A measured figure against its spec limit; FAIL lines name both.
@@ -268,7 +268,7 @@ test size-sim-spec {each sized block meets its spec in simulation at tt 27, ss -
             lappend bad {*}[spec_fails "$s $c $t" $spec [dict get $sim "$s $c $t"]]
         }
     }
-    if {[llength $bad]} { puts stderr [join $bad \n] }
+    if {[llength $bad]} { puts [join $bad \n] }
     join $bad \n
 } -result {}
 
@@ -280,7 +280,7 @@ test size-sim-prediction {prediction against simulation at tt 27: gain 3 dB, GBW
         set r [dict get $sim "$s tt 27"]
         foreach line [tame::size::compare $d $r] { lappend bad "FAIL $s: $line" }
         set p [dict get $d corners "tt 27"]
-        puts stderr [format "size.test %-10s predicted gain %.1f dB GBW %s PM %.1f | simulated gain %.1f dB GBW %s PM %.1f" $s \
+        puts [format "size.test %-10s predicted gain %.1f dB GBW %s PM %.1f | simulated gain %.1f dB GBW %s PM %.1f" $s \
             [dict get $p gain_db] [tame::units::format [dict get $p gbw]] [dict get $p pm] \
             [dict get $r gain_db] [tame::units::format [dict get $r gbw]] [dict get $r pm]]
     }

@@ -1,0 +1,43 @@
+source [file join [file dirname [info script]] common.tcl]
+# Sign-off of the first usable product's blocks (issue 6, "done when"): the
+# reference amplifier and the well buffer, tiled from their plans, are LVS-
+# and DRC-clean and meet every figure after C and R+C extraction at the CI
+# corners. Both run at once, each through the one ngspice runner.
+
+set blocks {ref_amp well_buf}
+set jobs [expr {max(1, [tame::ngspice::cores] / [llength $blocks])}]
+set chans {}
+foreach b $blocks {
+    set out [file join $::scratch signoff_$b.txt]
+    set cmd [list tclsh [file join $::root bin tame] signoff $b -points ci -jobs $jobs 2>@1]
+    dict set chans $b [list [open |$cmd r] [open $out w]]
+}
+set status {}
+dict for {b pair} $chans {
+    lassign $pair ch f
+    puts -nonewline $f [read $ch]
+    close $f
+    dict set status $b [expr {[catch {close $ch}] ? 1 : 0}]
+}
+
+foreach b $blocks {
+    set text [slurp [file join $::scratch signoff_$b.txt]]
+    test signoff-$b-exit "$b: tame signoff exits 0 (every check passed)" -body {
+        dict get $status $b
+    } -result 0
+    test signoff-$b-lvs "$b: Netgen LVS matches uniquely with pins and sizes" -body {
+        regexp {LVS\s+PASS\s+\(Final result: Circuits match uniquely\.\)} $text
+    } -result 1
+    test signoff-$b-drc "$b: Magic drc(full) and KLayout sky130A_mr both clean" -body {
+        list [regexp {Magic DRC\s+PASS\s+\(0 errors} $text] [regexp {KLayout DRC\s+PASS\s+\(0 items} $text]
+    } -result {1 1}
+    test signoff-$b-figures "$b: no figure fails on the schematic, C or R+C netlist" -body {
+        list [regexp -all {FAIL} $text] [regexp {RESULT PASS} $text]
+    } -result {0 1}
+    test signoff-$b-area "$b: area printed against the 0.05 mm^2 budget, and inside it" -body {
+        regexp {area\s+(\d+) um\^2} $text -> a
+        expr {$a > 0 && $a < 50000}
+    } -result 1
+}
+
+cleanupTests

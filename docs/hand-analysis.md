@@ -7,14 +7,27 @@ The decks are written by `tame/bench_chain.tcl` and run through
 `tame::ngspice::run`. The device constants α, κ, VTH0 and m come from
 `tame::fits::device` (see `docs/device-fits.md`).
 
-| script | what it settles | wall time, 8 cores |
+| script | what it settles | wall time (8 cores, idle) |
 |---|---|---|
-| `analysis/replica.tcl` | on-currents of the cells' devices; the VDD the nfet replica needs; the n-well offset the hvt pfet replica needs | 4 s |
+| `analysis/replica.tcl` | on-currents of the cells' devices; the VDD the nfet replica needs; the n-well offset the hvt pfet replica needs | 20 s |
 | `analysis/junction.tcl` | the n-well forward-bias limit | 6 s |
-| `analysis/reference.tcl` | Iref's TC against R1/R2 and Mn0's length; the formula against simulation | 15 s |
-| `analysis/architecture.tcl` | the loop with ideal blocks on the chain, six schemes, five corners, five temperatures | 4 min per 2 schemes |
-| `analysis/mc_chain.tcl` | σ/μ of the chain delay over D2D dies plus mismatch, uncompensated against compensated | 10 min |
+| `analysis/reference.tcl` | Iref's TC against R1/R2 and Mn0's length; the formula against simulation | 7 s |
+| `analysis/localfit.tcl` | the formula with α, κ, VTH0, m fitted at Mn0's operating point (tables only) | 1 s |
+| `analysis/architecture.tcl` | the loop with ideal blocks on the chain: six schemes, five corners, five temperatures; `-ref mn0` puts the Mn0 reference in | 3 min per 4 schemes |
+| `analysis/mc_chain.tcl` | σ/μ of the chain delay over 40 D2D dies plus mismatch, uncompensated against compensated | 3–4 min per 3 configurations |
 | `analysis/sensitivity.tcl` | the delay's sensitivity to VDD, VPB and Iref, which sets the amplifiers' DC figures | 1 min |
+| `analysis/corners.tcl` | the worst corner for each amplifier figure (tables only) | 1 s |
+
+Times were longer under the shared machine's load (up to 14 min for an MC
+run). The decks run in parallel through the runner, one per core, with the
+dies and temperatures looped inside each deck.
+
+The deck writers are `tame::chain::deck` (the chain bench, with modes fixed,
+ideal and netlist), `startup_deck`/`startup_decks` (the start-up bench),
+`replica_deck`, `junction_deck` and `reference_deck`. Every deck prints its
+results to `DECK.res`, beside the deck, not to the log: in the logs, ngspice's
+stderr warnings interleave with its buffered stdout and can cut a printed line
+in two. This was seen on a 200-value reference deck.
 
 Ideal elements appear only in these analysis decks. They are marked there
 (`tame::chain::ideal_lines`, "analysis only") and never appear in a block
@@ -24,7 +37,7 @@ netlist.
 
 The chain bench (`tame::chain::deck -mode fixed`) reproduces the probe of the
 kit exactly: 666 ps per stage at tt 27 °C, 2803 ps at −20 °C and 283 ps at
-80 °C (`analysis/junction.tcl` and `tests/chain.test`).
+80 °C (`analysis/sensitivity.tcl`, and `tests/chain.test` at tt 27 °C, ss 27 °C and ff 80 °C).
 
 The inv_1 devices carry these on-currents at VGS = VDS = 0.9 V, with no body
 bias (`analysis/replica.tcl`):
@@ -75,6 +88,11 @@ lowest Iref that keeps every corner inside. With this choice the compensated
 chain at tt 27 °C sits exactly at the uncompensated point: VDD = 0.900 V,
 VPB = VDD, **666 ps per stage**. The pfet target is kp·Iref, with kp = Ip/In at
 that point (0.1106, 2.31 µA per unit pfet replica).
+
+In the scheme chosen in section 5 the pfet replica sets VDD, and the nfet
+replica only guards a floor at 0.55·Iref. The compensated delay is still
+fixed by the same two numbers: 666 ps at tt 27 °C with VDD 0.900 V and
+VPB = VDD. Its VDD range is given in section 5 (0.800–1.082 V).
 
 ### The n-well bias the hvt pfet replica needs (paper's scheme)
 
@@ -263,6 +281,7 @@ R1 = 2 units halves r (0.139 → 0.07). That moves Iref's TC by about
 +0.08 %/°C and, through S_I ≈ −0.9 (section 7), the chain's TC by about the
 same. The TC row then fails visibly. R1 should be made of few, larger
 segments so that the fault is seen.
+
 ## 5. The architecture, tested with ideal blocks
 
 `analysis/architecture.tcl` builds the loop from ideal blocks (a perfect Iref,
@@ -282,9 +301,13 @@ in what gives way when the well reaches a bound.
 | vfloor | pfet replica, body on VPB | one-sided: reverse bias only to hold VDD ≥ 0.8 V |
 
 The results: delay in ps per stage, box TC over −20..80 °C in %/°C.
-(`build/analysis/architecture.out`; `..._floors.out` and `..._kn055.out` come
-from `analysis/architecture.tcl -schemes "floor vfloor" -tag _floors` and
-`-schemes floor -kn 0.55 -tag _kn055`.)
+(`build/analysis/architecture.out` for the first four schemes. The others come
+from `analysis/architecture.tcl -schemes "floor vfloor" -tag _floors`,
+`-schemes floor -kn 0.55 -tag _kn055`, and, for the Mn0 rows,
+`-schemes floor -kn 0.55 -ref mn0 ?-r 0.139|0.155? -tag _kn055_mn0...`. The
+Mn0 rows use an ideal monitor that puts out each corner's fitted VTH0 at
+L = 2 µm, an ideal amplifier, and a kit Mn0 of two 2 µm × 2 µm fingers;
+their tt 27 °C current (25.5 µA at 0.109) is mirrored to 20.91 µA.)
 
 | scheme | tt −20/27/80 °C | TC tt | TC ff / ss / sf / fs | all corners × T (max/min) | VDD (V) | VPB − VDD (V) |
 |---|---|---|---|---|---|---|
@@ -296,6 +319,9 @@ from `analysis/architecture.tcl -schemes "floor vfloor" -tag _floors` and
 | floor, kn = 1 | 694 / 666 / 622 | 0.110 | 0.17 / 0.08 / 0.10 / 0.07 | 558..840 (1.51) | 0.816..1.082 | 0..+0.98 |
 | vfloor | 694 / 666 / 680 | 0.042 | 0.16 / 0.04 / 0.10 / 0.28 | 558..1222 (2.19) | 0.800..1.082 | 0..+0.84 |
 | **floor, kn = 0.55** | **694 / 666 / 660** | **0.051** | 0.16 / 0.04 / 0.10 / 0.07 | **558..840 (1.51)** | **0.800..1.082** | **0..+0.97** |
+| floor kn = 0.55, Iref from Mn0, R1/R2 = 0.109 (today's fits) | 713 / 666 / 647 | 0.098 | 0.19 / 0.08 / 0.16 / 0.10 | 557..849 (1.52) | 0.800..1.078 | 0..+0.97 |
+| floor kn = 0.55, Iref from Mn0, R1/R2 = 0.139 (operating-point fit) | 700 / 666 / 656 | 0.065 | 0.16 / 0.05 / 0.12 / 0.08 | 566..830 (1.47) | 0.800..1.080 | 0..+0.97 |
+| floor kn = 0.55, Iref from Mn0, R1/R2 = 0.155 (simulated r0, for reference only) | 695 / 666 / 661 | 0.050 | 0.14 / 0.04 / 0.11 / 0.07 | 571..821 (1.44) | 0.800..1.080 | 0..+0.97 |
 
 What this shows:
 
@@ -331,6 +357,9 @@ What this shows:
    0.80 V to 1.80 V (rail). The 0.40 V forward clamp stays as a protection
    (start-up, faults).
 5. **Residual TC with ideal amplifiers: 0.051 %/°C at tt** (perfect Iref).
+   With the Mn0 reference it is 0.098 %/°C at today's formula ratio (0.109)
+   and 0.065 %/°C at the operating-point ratio (0.139). Iref then rises 3 %
+   (or 1.5 %) over the range, which S_I ≈ −0.9 turns into a falling delay.
    Each corner is reported: ff 0.163, ss 0.042, sf 0.098, fs 0.067. ff is the
    worst. There the pfet is held at its current, but VDD is pushed to the
    0.80 V floor at hot, and the chain is 18–26 % slower than at tt (the
@@ -368,7 +397,7 @@ devices, tt_mm).
 | floor kn = 1, perfect Iref | 16 × 16 | 686 | 0.056 | 0.17 |
 | **floor kn = 0.55, perfect Iref** | **2 × 8** | 690 | **0.070** | **0.22** |
 | floor kn = 0.55, perfect Iref | 1 × 4 | 698 | 0.092 | 0.29 |
-| floor kn = 0.55, Iref from Mn0 (ideal monitor following each die's threshold, ideal amplifier, R1/R2 = 0.109, kit Mn0 W = 3.21 µm L = 2 µm with its mismatch) | 2 × 8 | MC_MN0_MEAN | MC_MN0_SM | MC_MN0_RATIO |
+| **floor kn = 0.55, Iref from Mn0** (ideal monitor following each die's threshold, ideal amplifier, R1/R2 = 0.109, kit Mn0: 2 fingers of 2 µm × 2 µm with their mismatch, ideal mirror × 0.819) | **2 × 8** | 687 | **0.066** | **0.20** |
 
 (Output files: `build/analysis/mc_chain.out` for the first seven rows; the
 rest come from `-tag _floor` and `-tag _mn0` runs with the `-configs` shown in
@@ -384,9 +413,9 @@ the script.)
   floor is inactive on most dies). 8 hvt pfet units (8 × 2.31 µA = 18.5 µA)
   give σ/μ = 0.070, 22 % of uncompensated, with ideal everything else. 4 units
   give 0.092 (29 %), too little margin for the real blocks' errors.
-- What is left for the real blocks: √(0.108² − MC_MN0_SM²) = MC_MN0_LEFT of
+- What is left for the real blocks: √(0.108² − 0.066²) = 0.086 of
   delay σ. With the delay's sensitivity to VDD (−11.7 /V at tt 27 °C,
-  section 7) that is a VDD-referred σ of MC_MN0_MV mV for everything not
+  section 7) that is a VDD-referred σ of 7.3 mV for everything not
   modelled here: the LDO error amplifier's offset, the kp·Iref mirror's
   mismatch (1 % of current moves VDD by 0.8 mV), and the VTH0 monitor's own
   error and the reference amplifier's offset (both × 1.109 onto VREF, 5.6 %
@@ -444,7 +473,7 @@ current is excluded.
 |---|---|---|
 | hvt pfet replica, 8 units × kp·Iref | 18.5 µA | section 6 (σ/μ) |
 | nfet floor replica, 2 units × 0.55·Iref | 23.0 µA | section 5 |
-| Mn0 and its diode mirror | 20.9 µA | section 4 |
+| Mn0 (2 fingers 2 µm × 2 µm at VREF) and its diode mirror | 29 µA | section 4 (25.5 µA at R1/R2 = 0.109, 29.1 µA at 0.139), mirrored to Iref |
 | mirror and cascode bias branches | 15 µA | 3 branches × ≈ 5 µA |
 | VTH0 monitor (subthreshold, Ueno) | 1 µA | |
 | R1 + R2 (≈ 500 kΩ of res_high_po) | 1.8 µA | 0.891 V / 500 kΩ |
@@ -452,7 +481,7 @@ current is excluded.
 | supply error amplifier (GBW 20 MHz, drives the pass gate) | 60 µA | gm1 ≈ 125 µS → 2 × 8 µA, second stage ≈ 40 µA |
 | well buffer (20 pF, 1 % in 200 ns) | 60 µA | τ ≤ 200 ns/4.6 = 43 ns → GBW ≥ 3.7 MHz; slew for a 0.2 V step in 100 ns into 20 pF: 40 µA |
 | well floor amplifier (one-sided) | 10 µA | slow; start-up and temperature only |
-| **total** | **≈ 240 µA** | against ≤ 300 µA: 20 % margin |
+| **total** | **≈ 250 µA** | against ≤ 300 µA: 17 % margin |
 
 Area (device areas, MiM at 2 fF/µm², res_high_po 1.41 µm wide at about
 230 Ω per µm of length, 2× spacing):
@@ -479,19 +508,19 @@ The lead carries the result into `specs/`. After this no limit moves.
 
 | row | brief (provisional) | fixed | reason | section |
 |---|---|---|---|---|
-| compensator current from 1.8 V (digital load excluded) | ≤ 300 µA | **≤ 300 µA, confirmed** | estimate 240 µA, of which the replicas take 42 µA (8 pfet units for matching, 2 nfet floor units). 20 % margin. | 6, 8 |
+| compensator current from 1.8 V (digital load excluded) | ≤ 300 µA | **≤ 300 µA, confirmed** | estimate 250 µA, of which the replicas take 42 µA (8 pfet units for matching, 2 nfet floor units). 17 % margin. | 6, 8 |
 | area | ≤ 0.05 mm² | **≤ 0.05 mm², confirmed** | estimate 0.035 mm², mostly the 500 kΩ divider and MiM; on-chip decoupling is the reserve | 8 |
-| regulated digital supply | 0.8–1.2 V | **0.8–1.2 V, confirmed** | with the pfet leading and a 0.8 V floor on the one-sided well loop, VDD spans 0.800–1.082 V over every corner and −20..80 °C (ideal blocks). The paper's nfet-led supply would also stay inside (0.806–0.994 V), but it fails TC (0.132 %/°C) | 2, 5 |
+| regulated digital supply | 0.8–1.2 V | **0.8–1.2 V, confirmed** | with the pfet leading and a 0.8 V floor on the one-sided well loop, VDD spans 0.800–1.082 V over every corner and −20..80 °C (ideal blocks). The paper's nfet-led supply would also stay inside (0.806–0.994 V), but it fails TC (0.132 %/°C). Open point: the analysis used an exact 0.80 V floor. From VREF through a resistive tap, the floor moves with VTH0: −3.9/+3.5 % over the corners (VREF 0.879 V at sf to 0.947 V at fs at R1/R2 = 0.139). A tap set to 0.833 V at tt keeps ≥ 0.80 V at sf, but lifts tt 80 °C from 0.818 V to 0.833 V, which shortens the hot delay. Its TC cost is to be simulated with the netlist | 2, 5 |
 | amplifiers: DC gain | ≥ 60 dB | **≥ 60 dB for the reference amplifier and the well buffer; ≥ 70 dB for the supply error amplifier (revised)** | line sensitivity: VDD may move only 0.40 mV per volt of VBAT (S_VDD = −16.7 /V at −20 °C), so the LDO needs ≥ 68 dB of DC loop gain without counting on the pass device. The reference amplifier needs a PSRR ≥ 58 dB and the buffer ≥ 53 dB, so 60 dB serves | 7 |
 | amplifiers: phase margin | ≥ 60° | **≥ 60°, confirmed** | standard; the supply loop must hold it from no load to the chain's peak current | — |
 | reference amplifier GBW into 2 pF | ≥ 10 MHz | **≥ 10 MHz, confirmed** | VREF is static; 10 MHz costs ≈ 30 µA and keeps start-up and VBAT ripple rejection fast | 8 |
 | supply error amplifier GBW | ≥ 20 MHz | **≥ 20 MHz, confirmed** | the chain's switching current steps are ns-scale; the on-chip decoupling covers them, and the loop restores VDD within ~10 ns | 8 |
 | well buffer: into 20 pF, 1 % within 200 ns | as given | **confirmed** | τ ≤ 43 ns → GBW ≥ 3.7 MHz; a 0.2 V step in 100 ns needs 40 µA of slew current. Output range VDD..1.8 V (reverse bias only, section 5) | 5, 8 |
-| chain σ/μ compensated / uncompensated (D2D + mismatch) | ≤ 1/3 | **≤ 1/3, confirmed** | ideal blocks: 0.070/0.324 = 0.22 (perfect Iref), MC_MN0_RATIO with an ideal monitor and kit Mn0. Requires ≥ 8 hvt pfet replica units and an LDO offset σ ≲ 3 mV | 6, 7 |
-| TC −20..80 °C at tt (box) | ≤ 0.1 %/°C | **≤ 0.1 %/°C, confirmed** | ideal blocks give 0.051 %/°C with the pfet leading (ARCH_MN0_TT with the Mn0 reference at the formula's R1/R2). The paper's scheme cannot meet it even with ideal blocks (0.132 %/°C): the scheme was changed, not the row. Reported at every corner (ff 0.16, ss 0.04, sf 0.10, fs 0.07 with ideal blocks) | 4, 5 |
+| chain σ/μ compensated / uncompensated (D2D + mismatch) | ≤ 1/3 | **≤ 1/3, confirmed** | ideal blocks: 0.070/0.324 = 0.22 (perfect Iref), 0.066/0.324 = 0.20 with an ideal monitor and kit Mn0. Requires ≥ 8 hvt pfet replica units and an LDO offset σ ≲ 3 mV | 6, 7 |
+| TC −20..80 °C at tt (box) | ≤ 0.1 %/°C | **≤ 0.1 %/°C, confirmed; AT RISK until the fits change** | ideal blocks give 0.051 %/°C with the pfet leading and a perfect Iref. With the Mn0 reference at the formula's R1/R2 it is 0.098 %/°C with today's fits (0.109), which leaves no margin, and 0.065 %/°C with the operating-point fit (0.139). The paper's scheme cannot meet it even with ideal blocks (0.132 %/°C): the scheme was changed, not the row. Reported at every corner (ff 0.16, ss 0.04, sf 0.10, fs 0.07 with ideal blocks) | 4, 5 |
 | line sensitivity, VBAT 1.62–1.98 V | ≤ 2 %/V | **≤ 2 %/V, confirmed** | 0 with ideal blocks; met when the mirrors are cascoded (uncascoded: 3.4 %/V from Mn0 alone), the supply EA has ≥ 70 dB and the buffer and reference amplifier ≥ 60 dB | 7 |
 | **n-well forward bias (new invariant)** | a limit set at this milestone | **VPWR − VPB ≤ 0.40 V at every time, corner and temperature** | 20 nA per inv_1 at ff 80 °C at the limit (a decade per 88 mV beyond); substrate injection far from latch-up | 3 |
-| R1/R2 (invariant) | (α/m − 1)·κT/VTH0 | **0.109: Mn0 at L = 2 µm, α, κ, VTH0 and m from the tt fits at that length** | with m = 1.5 imposed the formula gives −0.047 at L = 0.15 µm (not realisable) or 0.050 at L = 2 µm (Iref TC 0.079 %/°C). With the fitted m it lands on the simulated zero-TC ratio within 0.0003 | 4 |
+| R1/R2 (invariant) | (α/m − 1)·κT/VTH0 | **the formula's value from the fits of Mn0 (nfet_01v8, L = 2 µm, 2 µm fingers), taken at its operating point (VDS 1.0 V, VGS = Vth + 0.15..0.45 V): 0.139 at tt** | with m = 1.5 imposed the formula gives −0.047 at L = 0.15 µm (not realisable) or 0.050 at L = 2 µm (Iref TC 0.13 %/°C). Today's fits (strong inversion, VDS 1.8 V) give 0.109: chain TC 0.098 %/°C with ideal blocks, no margin. The operating-point fit gives 0.139 (chain TC 0.065). The simulated zero-TC ratio is 0.155: the formula misses by −10 %, and this is reported, not tuned away | 4, 5 |
 
 The paper's published figures stay beside ours for comparison only: σ/μ 9.4 %
 against 35.7 %, TC 0.07 %/°C, line 1.3 %/V, 0.023 mm² (0.35 µm).
