@@ -10,7 +10,7 @@ DEPS_STAMP := $(BUILD)/.deps
 
 .PHONY: all deps refs tables fits size test check layout signoff clean bench
 
-all: deps refs tables fits size
+all: deps refs tables fits size check
 
 # ---------------------------------------------------------------- set-up
 # tcllib comes from Debian; install it only when `package require` fails.
@@ -65,6 +65,16 @@ BLOCKS   := $(basename $(notdir $(filter-out specs/table%,$(wildcard specs/*.spe
 size: $(foreach b,$(BLOCKS),blocks/$(b)/sizing.md)
 blocks/%/sizing.md: specs/%.spec $(SIZE_SRC) $(TABLE_STAMPS)
 	$(TAME) size specs/$*.spec -sim 1
+
+# ---------------------------------------------------------------- the check
+# Short form (CI points and a short fixed-seed Monte Carlo) against the
+# specification table; the long form (15 corner-temperatures, >= 100 dies)
+# writes the committed reports under docs/signoff/.
+check: deps tables
+	$(TAME) check
+
+signoff:: deps tables
+	$(TAME) check -long
 
 # ---------------------------------------------------------------- tests
 test: deps tables cells

@@ -9,9 +9,11 @@ Digital blocks that run at 0.9 V on SKY130 have gate delays that spread badly wi
 ## Two commands on a fresh machine
 
 ```
-make          # the main job: tables, fits, (sizing, benches and reports as they land)
+make          # the main job: gm/ID tables, fits, sizing of every block, the spec check
 make test     # the tests; CI runs this through .ci/run
 ```
+
+Other targets: `make tables`, `make fits`, `make size`, `make check` (the short form of every bench against the specification table), `make layout`, `make views`, and `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation).
 
 Both commands install what is missing. When `package require struct::list` fails they install tcllib from Debian with apt-get, and they check that ngspice, magic, netgen, klayout and `$PDK_ROOT/sky130A` are present. `PDK_ROOT` defaults to `/opt/pdk`. Every package the brief names is served here, so nothing is substituted.
 
@@ -19,8 +21,11 @@ Both commands install what is missing. When `package require struct::list` fails
 
 | path | what |
 |---|---|
-| `tame/` | the Tcl package (`package require tame`), one file per concern: `units` (SPICE numbers), `pdk` (corners, temperatures, model library, devices: their one definition), `ngspice` (the one runner: parallel job pool, logs, errors), `gmid` (sweeps, tables, lookup), `fits` (α, κ, VTH0, m, R1/R2) |
-| `bin/tame` | the command line: `tables`, `lookup`, `fits`, `info`; `tame CMD --help` |
+| `tame/` | the Tcl package (`package require tame`), one file per concern: `units` (SPICE numbers), `pdk` (corners, temperatures, model library, devices: their one definition), `ngspice` (the one runner: parallel job pool, logs, errors), `gmid` (sweeps, tables, lookup), `fits` (α, κ, VTH0, m, R1/R2), `spec` (spec files), `size`/`size_miller`/`size_fc`/`netlist` (the sizer), `bench`/`bench_chain`/`mc`/`check` (benches, Monte Carlo, the specification check), `tiler`/`signoff`/`views` (layout, sign-off, views). `docs/interfaces.md` is the contract between them. |
+| `bin/tame` | the command line: `tables`, `lookup`, `fits`, `size`, `bench`, `mc`, `check`, `layout`, `signoff`, `views`, `info`; `tame CMD --help`; subcommands beside their concern in `bin/cmd/` |
+| `specs/` | one spec file per amplifier (`ref_amp`, `supply_amp`, `well_buf`), the reasoning in its comments; `table.tcl`, the specification table |
+| `blocks/NAME/` | per block: schematic netlist, layout plan, sizing report; for the signed-off blocks also LEF, symbol, Verilog-A and datasheet |
+| `analysis/` | the scripts behind every number of `docs/hand-analysis.md` |
 | `cells/` | hand-drawn leaf cells (Magic Tcl): unit MOS fingers with dummies, the MiM tile, the poly resistor segment, guard rings |
 | `docs/` | `device-fits.md` (generated), `refs/` (copied), hand analysis |
 | `tests/` | tcltest files (`tests/all.tcl`); `tests/cases/gmid/` holds the gm/ID tables that `make tables` writes |
