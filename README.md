@@ -77,6 +77,8 @@ It also tabulates R1/R2 against the length of the reference transistor. At L = 0
 |---|---|---|---|---|
 | 2026-12-16 | 8 cores | 41.2 s | 288.2 s (analysis 212.8 s) | 36.0 s |
 
+Whole CI (`bash .ci/run`, clean clone, 324 tests): 19 min 51 s wall on 8 cores shared with other jobs (load average about 40), 69 min of CPU; on 2 idle cores, expect about 35 min.
+
 ## CI
 
 `.ci/run` runs `make test` on a clean clone with `../shared` beside it. Its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, or a test file that dies, counts as a failure.
