@@ -154,7 +154,7 @@ proc tame::check::rows_for {name spec table} {
             continue
         }
         lappend rows [dict create id spec:$key block $name figure $fig sense $sense limit $lim \
-            unit [unit_of $fig] brief "(spec $where)" status spec source spec cond {}]
+            unit [unit_of $fig] brief "(spec [rel [lindex [split $where :] 0]]:[lindex [split $where :] end])" status spec source spec cond {}]
     }
     return $rows
 }
@@ -386,7 +386,7 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
             continue
         }
         set spec [dict get $st spec]
-        append s "\n== $name  ([dict get $b blockdir]/$name.spice, [dict get $b spec], config [dict get $spec config])\n"
+        append s "\n== $name  ([rel [dict get $b blockdir]]/$name.spice, [rel [dict get $b spec]], config [dict get $spec config])\n"
         append s [line {row figure point measured limit margin result brief}]\n
         foreach r [dict get $st rows] {
             set rr [dict create]
@@ -527,6 +527,14 @@ proc tame::check::stats {xs} {
     return [dict create mean $m sigma [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]]
 }
 
+# A path relative to the repository when it lies inside it.
+proc tame::check::rel {path} {
+    set root [file normalize [tame::path]]/
+    set p [file normalize $path]
+    if {[string first $root $p] == 0} { return [string range $p [string length $root] end] }
+    return $path
+}
+
 # The long form's short report per block: docs/signoff/NAME.md.
 proc tame::check::write_reports {dir res} {
     dict for {name b} [dict get $res blocks] {
@@ -534,7 +542,7 @@ proc tame::check::write_reports {dir res} {
         set pts [dict get $res points]
         set t "# $name: specification sign-off (long form)\n\n"
         append t "Written by `tame check -long` (tame/check.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
-        append t "Block [dict get $b block blockdir]/$name.spice, spec [dict get $b block spec] (config [dict get $b spec config]); "
+        append t "Block [rel [dict get $b block blockdir]]/$name.spice, spec [rel [dict get $b block spec]] (config [dict get $b spec config]); "
         append t "[llength $pts] corner-temperatures, Monte Carlo [dict get $res dies] dies (D2D + mismatch, tt 27 C, seed [dict get $res seed]). "
         append t "Limits from specs/table.tcl; spec rows from the spec file.\n\n"
         append t "| row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |\n"
