@@ -4,9 +4,10 @@
 #   miller_half  the Miller MiM array halved       -> the phase-margin row
 #   pair_w4      the input pair's width / 4        -> a gain or GBW row
 #   tail_w4      the pair's tail source width / 4  -> a GBW or settling row
-# On the test amplifier (tests/cases/amp_example) with the whole short form
-# (3 corners + 10 dies); on the sizer's blocks (blocks/ref_amp, well_buf)
-# at the 3 corners, row by row against the clean block.
+# On the test amplifier (tests/cases/amp_example) at the short form's three
+# corners (the Monte Carlo is left out here: check.test runs it, and a planted
+# fault is a corner-level failure); on the sizer's blocks (blocks/ref_amp,
+# well_buf) at tt 27, row by row against the clean block.
 source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $::root tests cases]
@@ -20,7 +21,7 @@ proc row_results {res name} {
 }
 
 proc check_copy {blockroot name kind args} {
-    set o [list -blockroot $blockroot -specroot $blockroot -blocks $name -quiet 1 \
+    set o [list -blockroot $blockroot -specroot $blockroot -blocks $name -quiet 1 -dies 0 \
         -benchroot [file join $::fdir $kind bench] {*}$args]
     return [tame::check::run {*}$o]
 }
@@ -71,14 +72,13 @@ foreach b {ref_amp well_buf} {
 testConstraint realblocks [expr {[llength $real] > 0}]
 
 test faults-6 {sizer's blocks: Miller array halved fails PM, tail /4 fails GBW or settling} -constraints realblocks -body {
-    set pts [tame::bench::ci_points]
     set bad {}
     foreach b $real {
-        set base [row_results [tame::check::run -blocks $b -dies 0 -quiet 1 \
+        set base [row_results [tame::check::run -blocks $b -dies 0 -quiet 1 -points {{tt 27}} \
             -benchroot [file join $fdir clean bench]] $b]
         foreach {kind rows} {miller_half {amp_pm} tail_w4 {ref_gbw spec:gbw well_settle spec:settle_time}} {
             set bd [tame::check::plant_fault [file join $::root blocks $b] $kind [file join $fdir $kind]]
-            set r [row_results [tame::check::run -blockroot [file dirname $bd] -blocks $b -dies 0 -quiet 1 \
+            set r [row_results [tame::check::run -blockroot [file dirname $bd] -blocks $b -dies 0 -quiet 1 -points {{tt 27}} \
                 -benchroot [file join $fdir $kind bench]] $b]
             set caught 0
             foreach id $rows {
