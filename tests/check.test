@@ -5,18 +5,23 @@ source [file join [file dirname [info script]] common.tcl]
 set cases [file join $::root tests cases]
 set table [file join $::root specs table.tcl]
 
-test check-1 {the table holds every row of the brief's provisional table} -body {
+test check-1 {the table holds every row of the brief's table, fixed once by the hand analysis} -body {
     set rows [tame::check::table]
     set ids [lmap r $rows {dict get $r id}]
     set want {comp_current comp_area comp_vdd_lo comp_vdd_hi amp_gain amp_pm ref_gbw
               supply_gbw well_settle chain_sigma chain_tc chain_line well_fwd_bias}
     set missing [lmap w $want {expr {$w in $ids ? [continue] : $w}}]
     set limits [lmap r $rows {expr {[dict get $r limit] eq "" ? "-" : [dict get $r limit]}}]
+    # No row is left provisional; every revised row names its hand-analysis section.
+    set revised [lmap r $rows {expr {[dict get $r status] eq "revised" ? [dict get $r id] : [continue]}}]
+    set cited [lmap r $rows {expr {[dict get $r status] eq "revised" && [string match "*hand-analysis.md section*" [dict get $r reason]] ? 1 : [continue]}}]
+    set row {{rows id k} {dict get [lindex [lsearch -inline -index 1 [lmap r $rows {list x [dict get $r id] $r}] $id] 2] $k}}
     list $missing [lsort -unique [lmap r $rows {dict get $r status}]] \
          [expr {[lsearch -exact $limits 60.0] >= 0}] \
-         [dict get [lindex $rows [lsearch $ids ref_gbw]] limit] \
-         [dict get [lindex $rows [lsearch $ids well_settle]] cond]
-} -result {{} provisional 1 10000000.0 {cload 2e-11 settle_tol 0.01}}
+         [apply $row $rows ref_gbw limit] [apply $row $rows well_settle cond] \
+         $revised [llength $cited] [apply $row $rows well_fwd_bias limit] \
+         [apply $row $rows supply_gain limit] [apply $row $rows supply_gain brief]
+} -result {{} {confirmed revised} 1 10000000.0 {cload 2e-11 settle_tol 0.01} {supply_gain well_fwd_bias} 2 0.4 70.0 {>=60 dB DC gain}}
 
 test check-2 {table rows for a block: its own, the amps rows, and uncovered spec keys} -body {
     set spec [tame::spec::read [file join $cases amp_example amp_example.spec]]
