@@ -23,6 +23,10 @@
 #     met2 track runs left to its net's trunk and drops a via1 there.  The
 #     block pins are the trunks (ports).  met3/met4 only in the MiM rows.
 #   - a p+ guard ring (vss) around the whole block.
+#   - shielded nets (the plan's 'shield' list, else shield.tcl beside the
+#     plan: tame::tiler::shield_nets): the net's trunk is flanked by two vss
+#     met1 trunks in slots of their own, and each of its met2 tracks is
+#     covered by a vss met3 stripe tied to the left flank (via2 + via1).
 namespace eval tame::tiler {
     # Geometry of the tiler's own routing (µm; rule in the comment).
     variable T
@@ -716,7 +720,22 @@ proc tame::tiler::mos_row {plan gn {part 0} {k 1}} {
     # guard ring = bulk tap
     set rp [list box [list $xl $yb $xr $yt] type $rtype tw 0.41 pin ""]
     if {$rtype eq "ntap"} { dict set rp well fill }
-    set rr [lib_call ring $rp]
+    variable fault_now
+    if {$fault_now eq [list noring $gn] && $part == 0} {
+        # planted fault (tests): the ring of the group's first row is not
+        # drawn; its size still places the row (n-well kept for the pfets)
+        variable geo
+        set rr [$geo eval [list tame::cells::ring_draw $rp]]
+        if {$rtype eq "ntap"} { rect nwell {*}[dict get $rr bbox] }
+    } else {
+        set rr [lib_call ring $rp]
+    }
+    if {$fault_now eq [list ringgap $gn] && $part == 0} {
+        # planted fault (tests): a 1 um gap cut through the ring's left side
+        set ym [expr {($yb + $yt)/2.0}]
+        set tl [expr {$rtype eq "ntap" ? {nsubdiff nsc} : {psubdiff psc}}]
+        foreach ly $tl { add erase $ly [g [expr {$xl - 0.45}]] [g [expr {$ym - 0.5}]] [g $xl] [g [expr {$ym + 0.5}]] }
+    }
     # bulk tap point: the ring's lower-left corner square (no contacts there)
     set bx [expr {$xl - 0.205}]; set by [expr {$yb - 0.205}]
     mcon $bx $by
@@ -854,9 +873,9 @@ proc tame::tiler::shift {i0 dx dy} {
     foreach it [lrange $items $i0 end] {
         set k [lindex $it 0]
         switch -- $k {
-            rect {
-                lassign $it - layer x1 y1 x2 y2
-                lappend out [list rect $layer [g [expr {$x1+$dx}]] [g [expr {$y1+$dy}]] \
+            rect - erase {
+                lassign $it k layer x1 y1 x2 y2
+                lappend out [list $k $layer [g [expr {$x1+$dx}]] [g [expr {$y1+$dy}]] \
                                  [g [expr {$x2+$dx}]] [g [expr {$y2+$dy}]]]
             }
             ring {
@@ -926,6 +945,58 @@ proc tame::tiler::row_order {rows weights} {
     return $perm
 }
 
+# ---------------------------------------------------------------- shields
+# The nets a block shields (the n-well bias output of well_buf): the plan's
+# 'shield' key when the sizer writes one, else shield.tcl beside the plan
+# (a dict with the key 'shield', '#' comments allowed).  The file is data,
+# not sourced: a plan copied elsewhere with its shield.tcl keeps its shield.
+proc tame::tiler::shield_file {planfile} {
+    return [file join [file dirname [file normalize $planfile]] shield.tcl]
+}
+
+proc tame::tiler::shield_nets {plan planfile} {
+    if {[dict exists $plan shield]} { return [dict get $plan shield] }
+    set f [shield_file $planfile]
+    if {![file readable $f]} { return {} }
+    set h [open $f]; set t [read $h]; close $h
+    set body [join [lmap l [split $t \n] { expr {[regexp {^\s*#} $l] ? "" : $l} }] \n]
+    if {[catch {dict size $body}] || ![dict exists $body shield]} {
+        tame::fail "$f:1: not a dict with the key 'shield'"
+    }
+    return [dict get $body shield]
+}
+
+# Shield of net n whose trunk is at x = cx over ext {lo hi}: two vss met1
+# trunks one slot (trp) either side, from the block ring's bottom side (an
+# mcon onto its li, as the vss trunk) to the top of n's trunk; a vss met3
+# stripe over each met2 track of n, from the left flank (via1 + met2 pad +
+# via2 there) to the track's end.  In a MiM row the stripe stops 1.2 um into
+# the row: the bottom-plate tab at +2.0 must stay >= 0.3 away (met3.2) and
+# the MiM at +2.6 >= 1.34 (capm.11); the rest of the track is under the
+# net's own plate.  Rules: met1 0.5 trunks 0.5 apart; met2 pad 0.5 encloses
+# via1 0.26 (via.5a) and via2 0.28 by 0.11 (via2.4/4a); met3 stripe 0.2
+# wider than the track each side, encloses via2 by >= 0.14 (via2.5).
+proc tame::tiler::shield_draw {n cx ext taps ry1 xrow} {
+    variable T
+    lassign $ext lo hi
+    if {[pin_class $n] ne "" && $hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+    set xl [expr {$cx - $T(trp)}]
+    foreach sx [list $xl [expr {$cx + $T(trp)}]] {
+        rect metal1 [expr {$sx - $T(trw)/2}] [expr {$ry1 - 0.41}] [expr {$sx + $T(trw)/2}] $hi
+        rect viali [expr {$sx - 0.085}] [expr {$ry1 - 0.29}] [expr {$sx + 0.085}] [expr {$ry1 - 0.12}]
+    }
+    foreach t $taps {
+        lassign $t tn t1 t2 xr kind
+        if {$tn ne $n} continue
+        set tc [expr {($t1 + $t2)/2.0}]
+        if {$kind eq "mim"} { set xr [expr {min($xr, $xrow + 1.2)}] }
+        via1 $xl $tc
+        rect metal2 [expr {$xl - 0.25}] [expr {$tc - 0.25}] [expr {$xl + 0.25}] [expr {$tc + 0.25}]
+        rect via2 [expr {$xl - 0.14}] [expr {$tc - 0.14}] [expr {$xl + 0.14}] [expr {$tc + 0.14}]
+        rect metal3 [expr {$xl - 0.3}] [expr {$t1 - 0.2}] $xr [expr {$t2 + 0.2}]
+    }
+}
+
 # Pin classes of the block's ports (docs/interfaces.md).
 proc tame::tiler::pin_class {net} {
     switch -- $net {
@@ -948,10 +1019,11 @@ proc tame::tiler::tile {planfile {fault {}}} {
     variable items
     variable fault_now $fault
     variable plan_file $planfile
-    if {$fault ne "" && [lindex $fault 0] ni {open short mim_gap}} {
-        tame::fail "unknown planted fault '[lindex $fault 0]' (open, short, mim_gap)"
+    if {$fault ne "" && [lindex $fault 0] ni {open short mim_gap noring ringgap noshield}} {
+        tame::fail "unknown planted fault '[lindex $fault 0]' (open, short, mim_gap, noring, ringgap, noshield)"
     }
     set plan [read_plan $planfile]
+    set shield [shield_nets $plan $planfile]
     set name [dict get $plan block]
     set items {}
     # rows: nfet groups, pfet groups, resistors, capacitors (bottom to top)
@@ -985,7 +1057,11 @@ proc tame::tiler::tile {planfile {fault {}}} {
     }
     set tn [list vss]
     foreach n [concat [pins] $nets] { if {$n ni $tn} { lappend tn $n } }
-    set nt [llength $tn]
+    foreach n $shield {
+        if {$n ni $tn || $n eq "vss"} { bad [shield_file $planfile] $n "shielded net '$n' is no signal net of the block" }
+    }
+    # a shielded net takes three trunk slots: vss flank, net, vss flank
+    set nt [expr {[llength $tn] + 2*[llength $shield]}]
     set x0 0.0
     set xrow [expr {$x0 + $nt*$T(trp) + 0.5}]
     # draw each row at its origin
@@ -1051,8 +1127,10 @@ proc tame::tiler::tile {planfile {fault {}}} {
     set tx [dict create]
     set i 0
     foreach n $tn {
+        if {$n in $shield} { incr i }
         dict set tx $n [expr {$x0 + $i*$T(trp) + $T(trw)/2.0}]
         incr i
+        if {$n in $shield} { incr i }
     }
     # met2 from each tap to its trunk, via1 on the trunk
     set ext [dict create]
@@ -1120,6 +1198,9 @@ proc tame::tiler::tile {planfile {fault {}}} {
             add pin $n metal1 [g $x1] [g [expr {$hi - 1.0}]] [g $x2] [g $hi] {*}$pc
         }
     }
+    if {[lindex $fault_now 0] ne "noshield"} {
+        foreach n $shield { shield_draw $n [dict get $tx $n] [dict get $ext $n] $taps $ry1 $xrow }
+    }
     set bb [dict get $rr bbox]
     lassign $bb X1 Y1 X2 Y2
     set area [expr {($X2 - $X1) * ($Y2 - $Y1)}]
@@ -1128,7 +1209,7 @@ proc tame::tiler::tile {planfile {fault {}}} {
                                            order [expr {[dict exists $r order] ? [dict get $r order] : {}}] \
                                            centroids [expr {[dict exists $r centroids] ? [dict get $r centroids] : {}}] \
                                            warnings [expr {[dict exists $r warnings] ? [dict get $r warnings] : {}}]}] \
-                  nets $tn]
+                  nets $tn shield $shield]
     return [dict create name $name info $info plan $plan]
 }
 
@@ -1157,6 +1238,10 @@ proc tame::tiler::script {name planfile {dir ""}} {
                 append s "box values [um $x1] [um $y1] [um $x2] [um $y2]; label $n c $layer\n"
             }
             ring { append s "ring_draw [list [lindex $it 1]]\n" }
+            erase {
+                lassign $it - layer x1 y1 x2 y2
+                append s "box values [um $x1] [um $y1] [um $x2] [um $y2]; erase $layer\n"
+            }
             res - mim { append s "${k}_draw [lrange $it 1 end]\n" }
         }
     }
