@@ -115,7 +115,8 @@ proc tame::chain::lib_line {corner mm} {
 #   -tstop 4u      upper bound after the edge (the run stops once stage 92 switches)
 # Every result is printed as NAME_t<i>_d<j>_b<k> = value, for the temperature,
 # die and battery indices: dly (s per stage), vdd, vpb, idd (chain supply current
-# before the edge, A), and for ideal mode iref.
+# before the edge, A), ibat (battery current before the edge, ideal and netlist
+# modes), and for ideal mode iref.
 proc tame::chain::deck {file args} {
     variable from
     variable to
@@ -206,6 +207,12 @@ proc tame::chain::deck {file args} {
                 append d "let dly_$tag = (tb - ta) / [expr {$to - $from}]\n"
                 append d "let vdd_$tag = vh\nlet vpb_$tag = vb\nlet idd_$tag = ich\n"
                 append d "print dly_$tag vdd_$tag vpb_$tag idd_$tag >> $res\n"
+                if {$mode ne "fixed"} {
+                    # the battery's current before the edge: the compensator's
+                    # own plus the chain's standby (idd), told apart by the reader
+                    append d "meas tran ibt find i(vbat) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
+                    append d "let ibat_$tag = -ibt\nprint ibat_$tag >> $res\n"
+                }
                 if {$mode eq "ideal"} {
                     append d "meas tran ir find i(vsref) at=[tame::units::format [expr {$tedge_s * 0.98}]]\n"
                     append d "let iref_$tag = ir\nprint iref_$tag >> $res\n"
@@ -228,7 +235,7 @@ proc tame::chain::results {deck} {
     set m [read_res $deck]
     set r [dict create]
     dict for {k v} $m {
-        if {[regexp {^(dly|vdd|vpb|idd|iref)_t(\d+)_d(\d+)_b(\d+)$} $k -> q t d b]} {
+        if {[regexp {^(dly|vdd|vpb|idd|iref|ibat)_t(\d+)_d(\d+)_b(\d+)$} $k -> q t d b]} {
             dict set r $q [list $t $d $b] $v
         }
     }

@@ -16,7 +16,7 @@
 #     NOT RUN never counts as PASS: the short form (CI) prints them and counts
 #     them apart; the long form (sign-off) counts them as failures.
 # Compensator figures come from a provider, when one exists:
-#   tame::chain::table_figures long -> dict figure -> {value V note N}
+#   tame::chain::table_figures long ?-dies N -quiet 0|1? -> dict figure -> {value V note N}
 # (written with the chain-delay and start-up benches, tame/bench_chain.tcl).
 namespace eval tame::check {
     # spec key -> {figure sense}
@@ -112,6 +112,9 @@ proc tame::check::find_blocks {blockroot specroot {only {}}} {
         }
     }
     foreach n $names {
+        # blocks/compensator is the whole loop, held by the compensator rows
+        # through its own benches, not an amplifier with a spec file
+        if {$n eq "compensator"} continue
         set bd [file join $blockroot $n]
         set nl [file join $bd $n.spice]
         set sp [file join $specroot $n.spec]
@@ -304,15 +307,27 @@ proc tame::check::run {args} {
         }
     }
     # Compensator rows from their provider, if any.
+    # They run when the check covers the compensator: no -blocks, or
+    # "compensator" among them. A bench that fails is a FAIL, not a gap.
     set comp [dict create]
     set comp_note "no compensator bench provides these figures yet"
-    if {[llength [info commands ::tame::chain::table_figures]]} {
-        if {[catch {tame::chain::table_figures $long} comp]} {
-            set comp_note "compensator bench failed: $comp"
+    set comp_failed 0
+    set want [expr {![llength [dict get $o -blocks]] || "compensator" in [dict get $o -blocks]}]
+    if {!$want} {
+        set comp_note "the compensator is not among -blocks"
+    } elseif {[llength [info commands ::tame::chain::table_figures]]} {
+        if {[catch {tame::chain::table_figures $long -dies $ndies -quiet [dict get $o -quiet]} comp opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $comp }
+            set comp_note "FAIL: compensator bench failed: $comp"
             set comp [dict create]
+            set comp_failed 1
         }
     }
     set res [report $table $state $results $mc $comp $comp_note $points $ndies $seed $long]
+    if {$comp_failed} {
+        dict incr res fail
+        dict append res text "compensator bench FAILED (counted as a failure): $comp_note\n"
+    }
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict set res wall $wall
     dict set res analysis $analysis

@@ -1,0 +1,407 @@
+# The whole compensator: its netlist, put together from its parts, and the
+# figures of the specification table's compensator rows, measured on that
+# netlist with the chain-delay and start-up benches of tame/bench_chain.tcl.
+#
+# Signal path (docs/hand-analysis.md, section 5, scheme "floor, kn = 0.55"):
+#   tame_refcore (blocks/compensator/refcore.spice, written by tame::refcore
+#     from the fits): VTH0 monitor -> ref_amp with R1/R2 -> Mn0 -> Iref ->
+#     cascoded mirrors: ip_rep, in_rep, the amplifiers' bias currents, vfl
+#   tame_loop (blocks/compensator/loop.spice): hvt pfet replica -> supply_amp
+#     and the pass device -> VDD; nfet floor replica and vfl -> the one-sided
+#     well loop -> well_buf -> VNW, with the forward-bias clamp
+# The sized amplifiers (blocks/NAME/NAME.spice) are copied in whole, so the
+# compensator's netlist is one self-contained file that a designer can
+# include and that LVS can read.
+namespace eval tame::comp {
+    variable subckt tame_compensator
+    # The sized amplifier blocks inside, and the compensator's own parts.
+    variable amps   {ref_amp supply_amp well_buf}
+    variable parts  {refcore loop}
+    # TC row: box method over five temperatures (the row's "at least five").
+    variable tc_temps {-20 0 27 55 80}
+    # Line row: the battery range of the brief, and where it is held: -20 C
+    # is where the delay is most sensitive to VDD (hand analysis, section 7).
+    variable line_vbat  {1.62 1.8 1.98}
+    variable line_temps {-20 27}
+    # Short form (CI): VDD's extremes fall at sf 80 C (lowest: fast nfet,
+    # hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5;
+    # ff 80 C is the fast extreme of the delay.
+    variable short_points {{ss -20} {fs -20} {sf 80} {ff 80}}
+    # Start-up: VBAT ramps of the issue; short form at tt and the extremes.
+    variable ramps {1u 1m}
+    variable short_startup {{tt 27 {1u 1m}} {ss -20 {1u}} {ff 80 {1u}}}
+    # The digital supply must be within 1 % of its final value this long
+    # after the ramp ends (docs/hand-analysis.md, section 11).
+    variable startup_limit 100e-6
+    # Monte Carlo of the sigma row: dies in CI and in the long form.
+    variable dies_short 10
+    variable dies_long  100
+    variable seed 1
+}
+
+proc tame::comp::dir {} { return [tame::path blocks compensator] }
+proc tame::comp::netlist_file {} { return [file join [dir] compensator.spice] }
+
+# The bench's view of the compensator: the file and the subcircuit name.
+proc tame::comp::bench_view {{file {}}} {
+    variable subckt
+    if {$file eq ""} { set file [netlist_file] }
+    return [dict create file $file subckt $subckt]
+}
+
+# ------------------------------------------------------------- the netlist
+
+# The text of a part's netlist file, without comments-only headers removed:
+# every part is a file of .subckt definitions and nothing else.
+proc tame::comp::part_text {file} {
+    if {![file readable $file]} { tame::fail "compensator: part netlist $file not found" }
+    set t [tame::bench::slurp $file]
+    foreach line [split $t \n] {
+        set w [string tolower [lindex [string trim $line] 0]]
+        if {$w in {.lib .include .inc .end .control .option .options .param .temp}} {
+            tame::fail "compensator: $file holds '$w': a part is .subckt definitions only"
+        }
+    }
+    return $t
+}
+
+# Write blocks/compensator/compensator.spice: the amplifiers, the reference
+# core and the loop, then the top subcircuit. Returns the file.
+proc tame::comp::write {{file {}}} {
+    variable subckt
+    variable amps
+    variable parts
+    if {$file eq ""} { set file [netlist_file] }
+    set d "* tame_compensator: the PVT compensator, whole (written by tame::comp::write).\n"
+    append d "* Generated from its parts: do not edit; edit the parts and run `tame comp`.\n"
+    append d "* Pins: vbat (1.8 V battery) vss vdd (digital supply VPWR, out) vnw (n-well bias VPB, out)\n"
+    foreach a $amps {
+        append d "\n* ---- $a (blocks/$a/$a.spice)\n"
+        append d [part_text [tame::path blocks $a $a.spice]]
+    }
+    foreach p $parts {
+        append d "\n* ---- $p (blocks/compensator/$p.spice)\n"
+        append d [part_text [file join [dir] $p.spice]]
+    }
+    append d "\n.subckt $subckt vbat vss vdd vnw\n"
+    append d "xref vbat vss ip_rep in_rep ib_sup ib_well ib_aux vfl tame_refcore\n"
+    append d "xloop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux tame_loop\n"
+    append d ".ends $subckt\n"
+    check_pure $d $file
+    tame::write_atomic $file $d
+    return $file
+}
+
+# A block netlist holds kit devices and its own subcircuits only: no ideal
+# source, controlled source, behavioural source or switch (the field's rule).
+proc tame::comp::check_pure {text file} {
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] in {* + .}} continue
+        set c [string tolower [string index $t 0]]
+        if {$c ni {x}} {
+            tame::fail "$file:$n: '[lindex $t 0]' is not a kit device or subcircuit (ideal elements are not allowed in a block)"
+        }
+    }
+}
+
+# ------------------------------------------------------------- area
+
+# Estimated layout area of a netlist's subcircuit, from its devices, until
+# the compensator's own layout exists. Per device, its footprint with the
+# spacing the tiler gives it (docs/hand-analysis.md, section 8):
+#   FET finger: (W + 0.5) x (L + 0.9) um (contacted diffusion each side)
+#   MiM tile:   (W + 0.84) x (L + 0.84) um (capm.2a spacing)
+#   res_high_po segment: (w + 1.0) x (L + 4.32) um (2.16 um heads, spacing)
+# times 1.5 for guard rings, well spacing and routing.
+proc tame::comp::area {file top} {
+    set subs [subckts $file]
+    if {![dict exists $subs $top]} { tame::fail "compensator area: no subcircuit $top in $file" }
+    return [expr {1.5 * [area_of $subs $top] * 1e-6}]
+}
+
+# mm^2 -> um^2 aside, the area of one subcircuit, recursively.
+proc tame::comp::area_of {subs name} {
+    set a 0.0
+    foreach line [dict get $subs $name] {
+        set toks [string tolower $line]
+        set model ""
+        set p [dict create w 1 l 1 m 1 nf 1]
+        foreach t [lrange $toks 1 end] {
+            if {[regexp {^(\w+)=(.+)$} $t -> k v]} {
+                if {![catch {tame::units::parse $v} x]} { dict set p $k $x }
+            } elseif {$model eq "" && ([dict exists $subs $t] || [string match sky130_fd_pr__* $t])} {
+                set model $t
+            }
+        }
+        if {$model eq ""} { tame::fail "compensator area: cannot read '$line'" }
+        set m [expr {[dict get $p m] * [dict get $p nf]}]
+        set w [dict get $p w]; set l [dict get $p l]
+        switch -glob -- $model {
+            sky130_fd_pr__*fet* { set a [expr {$a + $m * ($w + 0.5) * ($l + 0.9)}] }
+            sky130_fd_pr__cap_mim* { set a [expr {$a + $m * ($w + 0.84) * ($l + 0.84)}] }
+            sky130_fd_pr__res_high_po* {
+                regexp {_(\d)p(\d+)$} $model -> i f
+                if {[info exists i]} { set w $i.$f }
+                set a [expr {$a + $m * ($w + 1.0) * ($l + 4.32)}]
+            }
+            sky130_fd_pr__* { tame::fail "compensator area: no footprint rule for $model" }
+            default { set a [expr {$a + [dict get $p m] * [area_of $subs $model]}] }
+        }
+    }
+    return $a
+}
+
+# The .subckt bodies of a flat SPICE file: dict name -> list of element lines
+# (continuation lines joined).
+proc tame::comp::subckts {file} {
+    set subs [dict create]
+    set cur ""
+    set lines {}
+    foreach raw [split [tame::bench::slurp $file] \n] {
+        set t [string trim $raw]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        if {[string index $t 0] eq "+"} {
+            if {[llength $lines]} { lset lines end "[lindex $lines end] [string range $t 1 end]" }
+            continue
+        }
+        lappend lines $t
+    }
+    foreach t $lines {
+        set w [string tolower [lindex $t 0]]
+        if {$w eq ".subckt"} { set cur [string tolower [lindex $t 1]]; dict set subs $cur {}; continue }
+        if {$w eq ".ends"} { set cur ""; continue }
+        if {$cur ne "" && [string index $w 0] ne "."} { dict lappend subs $cur $t }
+    }
+    return $subs
+}
+
+# ------------------------------------------------------------- the figures
+
+# Where the compensator's decks go.
+proc tame::comp::bench_dir {} { return [tame::path build bench compensator] }
+
+# The chain decks: one per corner, temperatures (and battery voltages) looped
+# inside. Returns a list of {deck corner temps vbats}.
+proc tame::comp::chain_decks {dir comp long} {
+    variable tc_temps
+    variable line_vbat
+    variable line_temps
+    variable short_points
+    set out {}
+    set sets [list [list tt $tc_temps {1.8}] [list tt $line_temps $line_vbat]]
+    if {$long} {
+        foreach c [tame::pdk::corners] { if {$c ne "tt"} { lappend sets [list $c $tc_temps {1.8}] } }
+    } else {
+        foreach pt $short_points { lappend sets [list [lindex $pt 0] [list [lindex $pt 1]] {1.8}] }
+    }
+    set i 0
+    foreach s $sets {
+        lassign $s c temps vbats
+        set deck [file join $dir chain_[incr i]_$c.sp]
+        tame::chain::deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
+            -title "compensated, [join $temps /] C, VBAT [join $vbats /] V"
+        lappend out [list $deck $c $temps $vbats]
+    }
+    return $out
+}
+
+# The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
+# seed) with VPWR fixed at 0.9 V and VPB = VPWR (uncompensated) and with the
+# compensator, mismatch on, tt 27 C. Dies are dealt round-robin into one
+# deck per core. Returns a dict mode -> list of decks.
+proc tame::comp::mc_decks {dir comp n} {
+    variable seed
+    set dies [tame::mc::dies $n $seed]
+    set chunks [expr {min($n, [tame::ngspice::cores])}]
+    set out [dict create fixed {} netlist {}]
+    for {set c 0} {$c < $chunks} {incr c} {
+        set mine {}
+        for {set k $c} {$k < $n} {incr k $chunks} { lappend mine [lindex $dies $k] }
+        set common [list -corner tt -mm 1 -temps 27 -dies $mine -seed [expr {$seed * 1000 + $c * 100}]]
+        set deck [file join $dir mc_fixed_c$c.sp]
+        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC chunk $c"
+        dict lappend out fixed $deck
+        set deck [file join $dir mc_comp_c$c.sp]
+        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC chunk $c"
+        dict lappend out netlist $deck
+    }
+    return $out
+}
+
+# The start-up decks: list of {deck corner temp ramp}.
+proc tame::comp::startup_set {dir comp long} {
+    variable ramps
+    variable short_startup
+    set out {}
+    if {$long} {
+        foreach c [tame::pdk::corners] {
+            foreach r $ramps { lappend out [list $c [tame::pdk::temps] $r] }
+        }
+    } else {
+        foreach s $short_startup {
+            lassign $s c t rs
+            foreach r $rs { lappend out [list $c [list $t] $r] }
+        }
+    }
+    set decks {}
+    foreach s $out {
+        lassign $s c temps r
+        set st [tame::units::format [expr {max(50e-6, 0.1 * [tame::units::parse $r])}]]
+        set deck [file join $dir startup_${c}_${r}_[string map {- m} [join $temps _]].sp]
+        tame::chain::startup_deck $deck -corner $c -temps $temps -comp $comp -ramp $r -settle $st \
+            -title "ramp $r"
+        lappend decks [list $deck $c $temps $r]
+    }
+    return $decks
+}
+
+# Every figure of the compensator rows, measured on the netlist now:
+# dict figure -> {value V note N}. Decks of all three benches run in one
+# parallel batch; a deck that fails or does not converge is an error.
+proc tame::comp::figures {long args} {
+    variable dies_short
+    variable dies_long
+    variable tc_temps
+    variable line_vbat
+    variable startup_limit
+    set o [dict merge [dict create -file {} -dies {} -quiet 0 -benches {chain mc startup} -dir {}] $args]
+    set comp [bench_view [dict get $o -file]]
+    set dir [expr {[dict get $o -dir] eq "" ? [bench_dir] : [dict get $o -dir]}]
+    file mkdir $dir
+    set benches [dict get $o -benches]
+    foreach b $benches {
+        if {$b ni {chain tc mc startup}} { tame::fail "compensator figures: unknown bench '$b' (chain tc mc startup)" }
+    }
+    set n [dict get $o -dies]
+    if {$n eq ""} { set n [expr {$long ? $dies_long : $dies_short}] }
+    if {"mc" ni $benches} { set n 0 }
+    # tc alone: the tt deck of the TC row only (the planted-fault tests)
+    set chain [expr {"chain" in $benches ? [chain_decks $dir $comp $long]
+        : "tc" in $benches ? [lrange [chain_decks $dir $comp 0] 0 0] : {}}]
+    set mc [expr {$n > 0 ? [mc_decks $dir $comp $n] : [dict create fixed {} netlist {}]}]
+    set su [expr {"startup" in $benches ? [startup_set $dir $comp $long] : {}}]
+    set decks [concat [lmap c $chain {lindex $c 0}] [dict get $mc fixed] [dict get $mc netlist] \
+        [lmap s $su {lindex $s 0}]]
+    tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]
+    set f [dict create]
+    dict set f area [dict create value [area [dict get $comp file] [dict get $comp subckt]] \
+        note "estimate from device areas"]
+    if {[llength $chain]} { set f [dict merge $f [chain_figures $chain]] }
+    if {$n > 0} { set f [dict merge $f [mc_figures $mc $n]] }
+    if {[llength $su]} { set f [dict merge $f [startup_figures $su $f]] }
+    return $f
+}
+
+# Supply range, TC, line, current and steady forward bias from the chain decks.
+proc tame::comp::chain_figures {chain} {
+    variable tc_temps
+    variable line_vbat
+    set vdds {}; set fwd {}; set iq {}
+    set tcs [dict create]
+    set lines {}
+    foreach c $chain {
+        lassign $c deck corner temps vbats
+        set r [tame::chain::results $deck]
+        dict for {key v} [dict get $r vdd] {
+            lassign $key ti di bi
+            set pt "$corner/[lindex $temps $ti]"
+            lappend vdds [list $v $pt]
+            lappend fwd [list [expr {$v - [dict get $r vpb $key]}] $pt]
+            lappend iq [list [expr {[dict get $r ibat $key] - [dict get $r idd $key]}] $pt]
+        }
+        if {[llength $vbats] == 1 && $temps eq $tc_temps} {
+            dict set tcs $corner [tame::chain::tc_box $temps [lmap k [lsort -integer -index 0 [dict keys [dict get $r dly]]] {dict get $r dly $k}]]
+        }
+        if {[llength $vbats] == [llength $line_vbat]} {
+            set ti 0
+            foreach t $temps {
+                set d [lmap bi {0 1 2} {dict get $r dly [list $ti 0 $bi]}]
+                lassign $d lo mid hi
+                set span [expr {[lindex $vbats end] - [lindex $vbats 0]}]
+                lappend lines [list [expr {100.0 * abs($hi - $lo) / $mid / $span}] "tt/$t"]
+                incr ti
+            }
+        }
+    }
+    set out [dict create]
+    set lo [lindex [lsort -real -index 0 $vdds] 0]
+    set hi [lindex [lsort -real -index 0 $vdds] end]
+    dict set out vdd_dig_min [dict create value [lindex $lo 0] note "at [lindex $lo 1]"]
+    dict set out vdd_dig_max [dict create value [lindex $hi 0] note "at [lindex $hi 1]"]
+    set w [lindex [lsort -real -index 0 $iq] end]
+    dict set out iq [dict create value [lindex $w 0] note "at [lindex $w 1], chain excluded"]
+    set w [lindex [lsort -real -index 0 $fwd] end]
+    dict set out nwell_fwd_bias_dc [dict create value [lindex $w 0] note "steady, at [lindex $w 1]"]
+    set others [lmap c [dict keys $tcs] {expr {$c eq "tt" ? [continue] : [format "%s %.3f" $c [dict get $tcs $c]]}}]
+    dict set out tc_pct_per_c [dict create value [dict get $tcs tt] \
+        note "tt, [llength $tc_temps] temps[expr {[llength $others] ? "; [join $others {, }]" : ""}]"]
+    if {[llength $lines]} {
+        set w [lindex [lsort -real -index 0 $lines] end]
+        dict set out line_pct_per_v [dict create value [lindex $w 0] note "at [lindex $w 1]"]
+    }
+    return $out
+}
+
+# sigma/mu of the delay, compensated over uncompensated, on the same dies.
+proc tame::comp::mc_figures {mc n} {
+    set sm [dict create]
+    dict for {mode decks} $mc {
+        set ds {}
+        foreach deck $decks {
+            set r [tame::chain::results $deck]
+            dict for {key v} [dict get $r dly] { lappend ds $v }
+        }
+        if {[llength $ds] != $n} { tame::fail "compensator MC: $mode gave [llength $ds] delays for $n dies" }
+        dict set sm $mode [tame::chain::sigma_over_mu $ds]
+    }
+    set ratio [expr {[dict get $sm netlist] / [dict get $sm fixed]}]
+    return [dict create sigma_ratio [dict create value $ratio \
+        note [format "%d dies: %.3f / %.3f" $n [dict get $sm netlist] [dict get $sm fixed]]]]
+}
+
+# Forward bias at any time of start-up (and in steady state), and the time the
+# supply takes to settle after the ramp.
+proc tame::comp::startup_figures {su f} {
+    variable startup_limit
+    set fwd {}
+    set ts {}
+    foreach s $su {
+        lassign $s deck corner temps ramp
+        set r [tame::chain::startup_results $deck]
+        set ti 0
+        foreach t $temps {
+            set pt "$corner/$t ramp $ramp"
+            set vfin [dict get $r vfin $ti]
+            lappend fwd [list [expr {-[dict get $r gap $ti]}] $pt]
+            set after [expr {[dict get $r tset $ti] - [tame::units::parse $ramp]}]
+            # a supply still moving at the end (ripple) has not settled at all
+            if {[dict get $r ripple $ti] > 0.01 * $vfin} { set after Inf }
+            lappend ts [list [expr {max(0.0, $after)}] $pt]
+            incr ti
+        }
+    }
+    set out [dict create]
+    set w [lindex [lsort -real -index 0 $fwd] end]
+    if {[dict exists $f nwell_fwd_bias_dc]} {
+        set dc [dict get $f nwell_fwd_bias_dc]
+        if {[dict get $dc value] > [lindex $w 0]} { set w [list [dict get $dc value] [dict get $dc note]] }
+    }
+    dict set out nwell_fwd_bias [dict create value [lindex $w 0] note "worst VPWR - VPB at [lindex $w 1]"]
+    set w [lindex [lsort -real -index 0 $ts] end]
+    dict set out startup_time [dict create value [lindex $w 0] note "after the ramp, at [lindex $w 1]"]
+    return $out
+}
+
+# The check's hook (tame/check.tcl): the compensator rows' figures. The
+# netlist is written afresh from its parts under build/ first, so the figures
+# are always those of the parts as they stand (tests/compensator.test holds
+# the committed blocks/compensator/compensator.spice to the same text).
+# -dies 0 leaves the sigma row out.
+proc tame::chain::table_figures {long args} {
+    set o [dict merge [dict create -dies {} -quiet 0] $args]
+    set file [tame::comp::write [file join [tame::comp::bench_dir] compensator.spice]]
+    return [tame::comp::figures $long -file $file -dies [dict get $o -dies] -quiet [dict get $o -quiet]]
+}
