@@ -352,8 +352,9 @@ proc tame::layoutcheck::check_rings {plan m fingers nets} {
         lassign $f model x y g d s
         set k [list $model $g [lsort [list $d $s]]]
         set cand [expr {[dict exists $sig $k] ? [dict get $sig $k] : {}}]
-        lappend F [list $model $x $y $cand [innermost $rings $x $y]]
+        lappend F [list $model $x $y $cand [innermost $rings $x $y] [llength $F]]
     }
+    set counted {}
     set nwell [layers $m nwell]
     set out [dict create]
     dict for {gn g} [dict get $plan groups] {
@@ -362,7 +363,15 @@ proc tame::layoutcheck::check_rings {plan m fingers nets} {
         set want [tap_type $model]
         set tie [expr {$want eq "ptap" ? "vss" : [dict get $d0 nets b]}]
         set probs {}
-        set mine [lmap f $F {expr {$gn in [lindex $f 3] ? $f : [continue]}}]
+        # fingers whose signature names this group alone place it; a
+        # finger that matches several groups (identical dummies) counts
+        # where such fingers put the group's rings
+        set uniq [lmap f $F {expr {[lindex $f 3] eq [list $gn] ? $f : [continue]}}]
+        set own [lsort -unique [lmap f $uniq {lindex $f 4}]]
+        set mine [lmap f $F {
+            expr {$gn in [lindex $f 3] && ([lindex $f 3] eq [list $gn] || ![llength $uniq] || [lindex $f 4] in $own) ? $f : [continue]}
+        }]
+        lappend counted {*}[lmap f $mine {lindex $f 5}]
         set used [lsort -unique [lmap f $mine {lindex $f 4}]]
         if {![llength $mine]} { lappend probs "no finger of it found in the layout" }
         if {-1 in $used} {
@@ -400,6 +409,22 @@ proc tame::layoutcheck::check_rings {plan m fingers nets} {
         }
         dict set out $gn [dict create pass [expr {![llength $probs]}] problems $probs \
                               fingers [llength $mine] model $model type $want tie $tie rings $boxes]
+    }
+    # a finger no group claimed (it matches no device of the plan, or only
+    # groups placed elsewhere) still needs a ring of its tap type
+    set lost 0
+    set where ""
+    foreach f $F {
+        if {[lindex $f 5] in $counted} continue
+        set ri [lindex $f 4]
+        if {$ri < 0 || [dict get [lindex $rings $ri] type] ne [tap_type [lindex $f 0]]} {
+            incr lost
+            set where [format "%s at (%.2f, %.2f) um" [lindex $f 0] [expr {[lindex $f 1] * $::tame::layoutcheck::U}] [expr {[lindex $f 2] * $::tame::layoutcheck::U}]]
+        }
+    }
+    if {$lost} {
+        dict set out (unassigned) [dict create pass 0 fingers $lost model - type - tie - rings {} \
+            problems [list "$lost fingers of no group of the plan lie in no tap ring of their type (the last: $where)"]]
     }
     return [list $out $rings]
 }

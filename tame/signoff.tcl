@@ -284,11 +284,14 @@ proc tame::signoff::run {planfile args} {
     set md [tame::cellcheck::parse_magic [file join $dir $name.drc]]
     lassign [tame::cellcheck::parse_lyrdb [file join $dir $name.lyrdb]] kn krules
     set info [dict get $t info]
-    set pass [expr {[dict get $lvs pass] && $md == 0 && $kn == 0}]
+    # brief part 6: the guard rings and the well-bias shield, read back from
+    # the drawn layout (tame/layoutcheck.tcl)
+    set lc [tame::layoutcheck::check $planfile [file join $dir $name.mag] [file join $dir layoutcheck]]
+    set pass [expr {[dict get $lvs pass] && $md == 0 && $kn == 0 && [dict get $lc pass]}]
     set res [dict create name $name dir $dir plan [file normalize $planfile] schematic $sch \
                  tiling $info area_um2 [dict get $info area_um2] \
                  lvs $lvs magic_drc $md klayout $kn kl_rules $krules \
-                 rc [dict map {k v} $rcs {set v}] pass $pass \
+                 rc [dict map {k v} $rcs {set v}] pass $pass layoutcheck $lc \
                  files [dict create mag [file join $dir $name.mag] gds [file join $dir $name.gds] \
                             lvs [file join $dir ${name}_lvs.spice] \
                             pex_c [file join $dir ${name}_pex_c.spice] \
@@ -317,6 +320,13 @@ proc tame::signoff::summary {res} {
     append s [format "  KLayout DRC %s  (%s items, sky130A_mr feol beol offgrid floating_met)%s\n" \
                   [expr {[dict get $res klayout] == 0 ? "PASS" : "FAIL"}] [dict get $res klayout] \
                   [expr {[dict size [dict get $res kl_rules]] ? " [dict get $res kl_rules]" : ""}]]
+    if {[dict exists $res layoutcheck]} {
+        set lc [dict get $res layoutcheck]
+        append s [format "  Layout chk  %s  (guard rings of %d groups, shielded nets: %s)%s\n" \
+                      [expr {[dict get $lc pass] ? "PASS" : "FAIL"}] [dict size [dict get $lc groups]] \
+                      [expr {[dict size [dict get $lc shields]] ? [dict keys [dict get $lc shields]] : "none"}] \
+                      [join [lmap m [dict get $lc messages] {string cat "\n    " $m}] ""]]
+    }
     foreach r [dict get $res tiling rows] {
         set c ""
         if {[dict size [dict get $r centroids]]} {

@@ -90,3 +90,24 @@ plots (loop-gain Bode, step response, Monte Carlo histograms of -mc N dies)." {
               [expr {100*[dict get $tr gain]}] [expr {100*[dict get $tr gbw]}]]
     if {![dict get $d pass]} { tame::fail "views of $name FAILED (see [dict get $d out]/datasheet.md)" }
 }
+
+cli::command layoutcheck "tame layoutcheck NAME|PLAN ?-mag FILE? ?-dir DIR?" \
+"Check a block's layout for what brief part 6 asks (tame/layoutcheck.tcl):
+every transistor group of the plan inside a closed guard ring of its own
+(p+ tied to vss around nfets, n+ in n-well tied to the supply around pfets),
+and every shielded net (the plan's 'shield' key or shield.tcl beside the
+plan; well_buf: out, the n-well bias) flanked or covered by vss metal along
+its route.  Found from the drawn geometry and its extraction, not from the
+plan's intent.  Without -mag the block is tiled and drawn first (into
+build/layout/NAME, or -dir).  Report: DIR/layoutcheck/layoutcheck.txt.
+Exits 1 when a ring or a shield is missing." {
+    if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "layoutcheck: needs NAME or a .plan file (try: tame layoutcheck --help)" }
+    set plan [tame::signoff::plan_of [lindex $argv 0]]
+    set o [cli::options layoutcheck [lrange $argv 1 end] [dict create -mag "" -dir ""]]
+    set r [tame::layoutcheck::run $plan -mag [dict get $o -mag] -dir [dict get $o -dir]]
+    puts -nonewline [tame::layoutcheck::summary $r]
+    if {![dict get $r pass]} {
+        tame::fail "layout check of [dict get $r block] FAILED: [lindex [dict get $r messages] 0][expr {[llength [dict get $r messages]] > 1 ? " (and [expr {[llength [dict get $r messages]] - 1}] more)" : ""}]"
+    }
+    puts "tame layoutcheck: [dict get $r block] PASS"
+}
