@@ -7,13 +7,16 @@
 #
 # No ngspice runs here: a sizing is table look-ups and algebra.
 namespace eval tame::size {
-    # Corner-temperatures a design is checked at. tt 27 is the nominal; the
-    # four extremes bound the figures the sizer watches: ss -20 the highest
-    # thresholds (headroom, ICMR, swing), ff/ss 80 the lowest gm at a given
-    # current and the largest gds (gain, GBW), ff -20 the lowest VGS.
-    # The sf/fs corners move nfet against pfet; currents come from mirrors, so
-    # they move headroom only, which ss -20 (both slow) bounds.
-    variable corners {tt 27 ss -20 ss 80 ff -20 ff 80}
+    # Corner-temperatures a design is checked at: tt 27 (the nominal) and
+    # every corner of the tables at both temperature extremes. sf and fs
+    # count: they move nfet against pfet, so a pfet mirror ratio, a slow
+    # pfet's vdsat and the cascode bias (VGS differences of both types)
+    # land where neither ss nor ff puts them; the long-form sign-off found
+    # supply_amp's slew and GBW worst at sf -20 C. 27 C is never the worst
+    # of a corner's three temperatures for these figures (the gm/ID tables:
+    # gm/ID, fT and gm/gds are monotonic in T at a fixed current density),
+    # so the 9 points bound all 15.
+    variable corners {tt 27 ss -20 ss 80 ff -20 ff 80 sf -20 sf 80 fs -20 fs 80}
 
     # Gate overlap (cgso = cgdo) and drain/source junction capacitance per um
     # of width for a unit finger (W = 2 um, no ad/as given, as the netlists
@@ -209,65 +212,25 @@ proc tame::size::cdiv {a b} {
 #   vccs   {{from to cp cn gm} ...}        current gm (v(cp)-v(cn)) from->to
 #   cccs   {{from to cp cn cm} ...}        the same with admittance -jw cm
 # Solve at angular frequency w; returns dict node -> {re im}.
+# The nodal matrix is A(w) = G + jw B with right-hand side r + jw q; G, B,
+# r and q do not depend on w, so they are stamped once per circuit (cached
+# on the circuit's value) and each frequency only forms A and eliminates.
+# A response sweep solves one circuit at some 50-90 frequencies: stamping
+# per frequency was three quarters of the sizer's time.
 proc tame::size::solve {ckt w} {
-    set nodes [dict get $ckt nodes]
+    variable asm_cache
+    if {![info exists asm_cache($ckt)]} {
+        if {[array size asm_cache] > 64} { array unset asm_cache }
+        set asm_cache($ckt) [assemble $ckt]
+    }
+    lassign $asm_cache($ckt) nodes G B r q
     set n [llength $nodes]
-    set i 0
-    foreach nd $nodes { set ix($nd) $i; incr i }
-    set known [dict merge {0 0.0} [dict get $ckt inputs]]
-    for {set r 0} {$r < $n} {incr r} {
-        for {set c 0} {$c <= $n} {incr c} { set Are($r,$c) 0.0; set Aim($r,$c) 0.0 }
-    }
-    # Stamp an admittance y = {re im} between a and b.
-    set stamp {{a b yr yi} {
-        upvar Are Are Aim Aim ix ix known known n n
-        foreach {p q s} [list $a $b 1 $b $a 1] {
-            if {![info exists ix($p)]} continue
-            set r $ix($p)
-            set Are($r,$r) [expr {$Are($r,$r) + $yr}]; set Aim($r,$r) [expr {$Aim($r,$r) + $yi}]
-            if {[info exists ix($q)]} {
-                set c $ix($q)
-                set Are($r,$c) [expr {$Are($r,$c) - $yr}]; set Aim($r,$c) [expr {$Aim($r,$c) - $yi}]
-            } else {
-                set v [dict get $known $q]
-                set Are($r,$n) [expr {$Are($r,$n) + $yr * $v}]; set Aim($r,$n) [expr {$Aim($r,$n) + $yi * $v}]
-            }
+    for {set i 0} {$i < $n} {incr i} {
+        set gi [lindex $G $i]; set bi [lindex $B $i]
+        for {set c 0} {$c < $n} {incr c} {
+            set Are($i,$c) [lindex $gi $c]; set Aim($i,$c) [expr {$w * [lindex $bi $c]}]
         }
-    }}
-    foreach e [dict get $ckt g] { lassign $e a b v; apply $stamp $a $b $v 0.0 }
-    foreach e [dict get $ckt c] { lassign $e a b v; apply $stamp $a $b 0.0 [expr {$w * $v}] }
-    # gm (v(cp) - v(cn)) flows out of 'from' into 'to' through the device.
-    foreach e [dict get $ckt vccs] {
-        lassign $e from to cp cn gm
-        foreach {node sign} [list $from 1.0 $to -1.0] {
-            if {![info exists ix($node)]} continue
-            set r $ix($node)
-            foreach {ctl s2} [list $cp 1.0 $cn -1.0] {
-                set k [expr {$sign * $s2 * $gm}]
-                if {[info exists ix($ctl)]} {
-                    set Are($r,$ix($ctl)) [expr {$Are($r,$ix($ctl)) + $k}]
-                } else {
-                    set Are($r,$n) [expr {$Are($r,$n) - $k * [dict get $known $ctl]}]
-                }
-            }
-        }
-    }
-    if {[dict exists $ckt cccs]} {
-        foreach e [dict get $ckt cccs] {
-            lassign $e from to cp cn cm
-            foreach {node sign} [list $from 1.0 $to -1.0] {
-                if {![info exists ix($node)]} continue
-                set r $ix($node)
-                foreach {ctl s2} [list $cp 1.0 $cn -1.0] {
-                    set k [expr {-$sign * $s2 * $w * $cm}]
-                    if {[info exists ix($ctl)]} {
-                        set Aim($r,$ix($ctl)) [expr {$Aim($r,$ix($ctl)) + $k}]
-                    } else {
-                        set Aim($r,$n) [expr {$Aim($r,$n) - $k * [dict get $known $ctl]}]
-                    }
-                }
-            }
-        }
+        set Are($i,$n) [lindex $r $i]; set Aim($i,$n) [expr {$w * [lindex $q $i]}]
     }
     # Gaussian elimination with partial pivoting (complex).
     for {set k 0} {$k < $n} {incr k} {
@@ -306,8 +269,67 @@ proc tame::size::solve {ckt w} {
         lassign [cdiv [list $sr $si] [list $Are($r,$r) $Aim($r,$r)]] xr($r) xi($r)
     }
     set out [dict create]
-    foreach nd $nodes { dict set out $nd [list $xr($ix($nd)) $xi($ix($nd))] }
+    set i 0
+    foreach nd $nodes { dict set out $nd [list $xr($i) $xi($i)]; incr i }
     return $out
+}
+
+# The frequency-independent parts of a circuit's nodal equations:
+# {nodes G B r q} with A(w) = G + jw B (rows of lists) and the right-hand
+# side r + jw q from the driven nodes.
+proc tame::size::assemble {ckt} {
+    set nodes [dict get $ckt nodes]
+    set n [llength $nodes]
+    set i 0
+    foreach nd $nodes { set ix($nd) $i; incr i }
+    set known [dict merge {0 0.0} [dict get $ckt inputs]]
+    for {set r 0} {$r < $n} {incr r} {
+        for {set c 0} {$c <= $n} {incr c} { set G($r,$c) 0.0; set B($r,$c) 0.0 }
+    }
+    # Stamp an admittance y between a and b into M (G or B).
+    set stamp {{M a b y} {
+        upvar $M A ix ix known known n n
+        foreach {p q} [list $a $b $b $a] {
+            if {![info exists ix($p)]} continue
+            set r $ix($p)
+            set A($r,$r) [expr {$A($r,$r) + $y}]
+            if {[info exists ix($q)]} {
+                set A($r,$ix($q)) [expr {$A($r,$ix($q)) - $y}]
+            } else {
+                set A($r,$n) [expr {$A($r,$n) + $y * [dict get $known $q]}]
+            }
+        }
+    }}
+    foreach e [dict get $ckt g] { lassign $e a b v; apply $stamp G $a $b $v }
+    foreach e [dict get $ckt c] { lassign $e a b v; apply $stamp B $a $b $v }
+    # gm (v(cp) - v(cn)) flows out of 'from' into 'to' through the device;
+    # cccs: the same with admittance -jw cm.
+    set ctrl {{M from to cp cn k0} {
+        upvar $M A ix ix known known n n
+        foreach {node sign} [list $from 1.0 $to -1.0] {
+            if {![info exists ix($node)]} continue
+            set r $ix($node)
+            foreach {ctl s2} [list $cp 1.0 $cn -1.0] {
+                set k [expr {$sign * $s2 * $k0}]
+                if {[info exists ix($ctl)]} {
+                    set A($r,$ix($ctl)) [expr {$A($r,$ix($ctl)) + $k}]
+                } else {
+                    set A($r,$n) [expr {$A($r,$n) - $k * [dict get $known $ctl]}]
+                }
+            }
+        }
+    }}
+    foreach e [dict get $ckt vccs] { lassign $e from to cp cn gm; apply $ctrl G $from $to $cp $cn $gm }
+    if {[dict exists $ckt cccs]} {
+        foreach e [dict get $ckt cccs] { lassign $e from to cp cn cm; apply $ctrl B $from $to $cp $cn [expr {-$cm}] }
+    }
+    set Gl {}; set Bl {}; set rl {}; set ql {}
+    for {set r 0} {$r < $n} {incr r} {
+        set gr {}; set br {}
+        for {set c 0} {$c < $n} {incr c} { lappend gr $G($r,$c); lappend br $B($r,$c) }
+        lappend Gl $gr; lappend Bl $br; lappend rl $G($r,$n); lappend ql $B($r,$n)
+    }
+    return [list $nodes $Gl $Bl $rl $ql]
 }
 
 # Figures of v(out) of a small-signal circuit driven by a unit differential
@@ -360,14 +382,18 @@ proc tame::size::figures_of {resp args} {
     }}
     lassign [apply $at $resp $args 1.0] a0 ph0
     if {$a0 <= 1} { return [dict create gain_db [expr {20 * log10(max($a0, 1e-12))}] gbw 0 pm 0] }
-    set ph $ph0; set f 1.0
+    set ph $ph0; set f 1.0; set m $a0
     set step [expr {10 ** 0.25}]
     while {1} {
-        set f2 [expr {$f * $step}]
+        # A decade at a time while the gain is above 60 dB: only the
+        # dominant pole lies that far below the crossing (the others sit
+        # near the GBW), so the phase moves less than 180 deg a step and
+        # unwraps; quarter decades from there on.
+        set f2 [expr {$f * ($m > 1000 ? 10.0 : $step)}]
         lassign [apply $at $resp $args $f2] m2 p2
         set ph2 [apply $unwrap $ph $p2]
         if {$m2 < 1.0} break
-        set f $f2; set ph $ph2
+        set f $f2; set ph $ph2; set m $m2
         if {$f > 1e11} { tame::fail "model gain does not fall below 1 by 100 GHz" }
     }
     set lo $f; set hi $f2; set plo $ph
@@ -749,6 +775,16 @@ proc tame::size::fmt {v {digits 3}} { return [tame::units::format $v $digits] }
 
 # ---------------------------------------------------------------- driver
 
+# Read the gm/ID tables of the devices the sizers use at every check
+# corner: file reading, not sizing, so the command line times it apart
+# (about 0.8 s cold, 0.1 s warm, against a few tenths for the equations).
+proc tame::size::preload {} {
+    variable corners
+    foreach dev {nfet_01v8 nfet_01v8_lvt pfet_01v8} {
+        foreach {c t} $corners { tame::gmid::load $dev $c $t }
+    }
+}
+
 # Read a spec file, check it, size it with its topology's sizer.
 proc tame::size::run {file} {
     set spec [tame::spec::read $file]
@@ -774,15 +810,16 @@ proc tame::size::run {file} {
     return $d
 }
 
-proc tame::size::summary {d dt} {
+proc tame::size::summary {d dt {dtload {}}} {
     set f [dict get $d corners "tt 27"]
     set wc [dict get $d corners]
     set mins [dict create]
     foreach k {gain_db gbw pm} {
         dict set mins $k [tcl::mathfunc::min {*}[lmap {c v} $wc {dict get $v $k}]]
     }
-    return [format "tame size: %s (%s) sized in %.2f s: predicted tt 27 C gain %.1f dB, GBW %sHz, PM %.1f deg, %sA; worst corner gain %.1f dB, GBW %sHz, PM %.1f deg" \
-        [dict get $d block] [dict get $d topology] $dt [dict get $f gain_db] [fmt [dict get $f gbw]] [dict get $f pm] \
+    set load [expr {$dtload eq "" ? "" : [format " (tables read in %.2f s)" $dtload]}]
+    return [format "tame size: %s (%s) sized in %.2f s%s: predicted tt 27 C gain %.1f dB, GBW %sHz, PM %.1f deg, %sA; worst corner gain %.1f dB, GBW %sHz, PM %.1f deg" \
+        [dict get $d block] [dict get $d topology] $dt $load [dict get $f gain_db] [fmt [dict get $f gbw]] [dict get $f pm] \
         [fmt [dict get $d itotal]] [dict get $mins gain_db] [fmt [dict get $mins gbw]] [dict get $mins pm]]
 }
 

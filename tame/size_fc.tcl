@@ -22,7 +22,13 @@
 # The output node is the only high-impedance node: the load compensates, the
 # fold nodes and the mirror node give the non-dominant poles.
 namespace eval tame::size::fc {
-    variable gmid {pair 15 ptop 8 pcas 13 ncas 15 nbot 11 bias 15}
+    # gm/ID per role. The devices under the output's low swing (the nfet
+    # cascodes at 20, the bottom mirror at 17) and the pfet cascodes (16)
+    # run near weak inversion: a lower vdsat leaves the mirror more VDS,
+    # and near saturation each 40 mV doubles its gm/gds. With the old
+    # {pcas 13 ncas 15 nbot 11} the sizer found 65.1 dB at ss 80 C; with
+    # these, 71.7 dB at the first lengths (the tables, all 9 check points).
+    variable gmid {pair 15 ptop 8 pcas 16 ncas 20 nbot 17 bias 15}
     variable lsets {
         {pair 0.5 ptop 1 pcas 0.5 ncas 0.5 nbot 1 bias 1}
         {pair 0.5 ptop 2 pcas 0.5 ncas 0.5 nbot 2 bias 1}
@@ -30,12 +36,20 @@ namespace eval tame::size::fc {
         {pair 1 ptop 4 pcas 1 ncas 1 nbot 4 bias 2}
         {pair 2 ptop 4 pcas 2 ncas 2 nbot 4 bias 4}
     }
-    # Current of each cascode branch, as a fraction of the tail current:
-    # the top sources carry I0/2 + Ic. Ic below I0/2 cuts a branch off while
-    # slewing; more costs current for the fold poles.
-    variable kc_choices {0.5 0.75 1.0}
+    # Current of each cascode branch, as a fraction of I0/2: the top
+    # sources carry I3 = I0/2 + Ic. Ic must exceed I0/2, i.e. I3 > I0: when
+    # a step steers the whole tail into one side, a top source that gives
+    # less than I0 lets its fold node collapse onto the tail, the input
+    # device goes triode and the loop is open until the node recharges.
+    # Simulated with Ic = 0.75 I0/2: f1 fell from 1.36 to 0.44 V and the
+    # 0.4 V step's 20-80 % rate was 10 V/us against 14 V/us of slewing.
+    # 1.1 and up keep 10 % for the mirrors' corner errors.
+    variable kc_choices {1.1 1.25 1.5}
     # Bias branch current, in units of the ibias diode's finger current.
     variable nbias 1
+    # Headroom kept beyond the swing for the cascode bias's spread over the
+    # corners (VGS differences of replica pairs move by some 30-50 mV).
+    variable spread 0.06
 }
 
 proc tame::size::fc::size {spec} {
@@ -46,13 +60,29 @@ proc tame::size::fc::size {spec} {
 }
 
 # The drain-source target of the top sources (M3/M4) and of the bottom
-# mirror (M9/M10): their vdsat at the slow cold corner plus the margin.
-proc tame::size::fc::vds_targets {ls} {
+# mirror (M9/M10). A current source at vdsat + 50 mV has a gm/gds of only
+# 20-30 (the tables: pfet L = 1 um at gm/ID 8 gives 24 at 0.27 V, 110 at
+# 0.45 V), which caps the output resistance and so the DC gain (65 dB at
+# ss 80 C with the old targets). So each takes the largest VDS the output
+# swing leaves it: swing_hi = vdd - VSD3 - vdsat6 - margin at the top,
+# swing_lo = VDS9 + vdsat8 + margin at the bottom, with vdsat at the slow
+# cold corner and a further margin for the cascode bias's spread over the
+# corners; at least vdsat + margin, at most 0.5 V (beyond it the gain gains
+# little and the fold node's headroom for icmr_hi shrinks).
+proc tame::size::fc::vds_targets {spec ls} {
     variable gmid
+    variable spread
     set m $tame::size::vmargin
+    set vdd [dict get $spec supply]
     set p3 [tame::size::point pfet_01v8 ss -20 [dict get $ls ptop] 0 0.3 -gmid [dict get $gmid ptop]]
     set p9 [tame::size::point nfet_01v8 ss -20 [dict get $ls nbot] 0 0.3 -gmid [dict get $gmid nbot]]
-    return [list [expr {[dict get $p3 vdsat] + $m}] [expr {[dict get $p9 vdsat] + $m}]]
+    set p6 [tame::size::point pfet_01v8 ss -20 [dict get $ls pcas] 0.3 0.5 -gmid [dict get $gmid pcas]]
+    set p8 [tame::size::point nfet_01v8 ss -20 [dict get $ls ncas] 0.3 0.5 -gmid [dict get $gmid ncas]]
+    set top [expr {$vdd - [dict get $spec swing_hi] - [dict get $p6 vdsat] - $m - $spread}]
+    set bot [expr {[dict get $spec swing_lo] - [dict get $p8 vdsat] - $m - $spread}]
+    set vsd3 [expr {max([dict get $p3 vdsat] + $m, min($top, 0.5))}]
+    set vds9 [expr {max([dict get $p9 vdsat] + $m, min($bot, 0.5))}]
+    return [list $vsd3 $vds9]
 }
 
 proc tame::size::fc::design {spec ls tgt} {
@@ -75,7 +105,7 @@ proc tame::size::fc::design {spec ls tgt} {
     set pb [tame::size::point nfet_01v8 $c $t $lb 0 0.7 -id_w [expr {$iu / $wf}]]
     lassign [tame::size::pair_device $spec [dict get $ls pair] $lb [dict get $gmid pair] [dict get $gmid bias]] pairdev gpair lp
     dict set ls pair $lp
-    lassign [vds_targets $ls] vsd3 vds9
+    lassign [vds_targets $spec $ls] vsd3 vds9
 
     # Top pfet array (M3, M4, M13, M16) at one density: the vbp diode M13
     # carries one bias branch; its finger count sets the top's unit current.
@@ -99,12 +129,16 @@ proc tame::size::fc::design {spec ls tgt} {
     foreach kc $kc_choices {
         # GBW = gm1 / (2 pi Cout); Cout holds the load and the output
         # drains, which grow with the currents: two passes settle it.
-        set cout $cl
+        set cout $cl; set cslew $cl
         for {set pass 0} {$pass < 3} {incr pass} {
             set gm1 [expr {2 * $pi * [dict get $tgt gbw] * $cout}]
-            set i0 [expr {max(2 * $gm1 / [dict get $p1 gm_id], [dict get $tgt slew] * $cout)}]
+            # Slewing, one side of the fold cuts off and the output moves
+            # at min(I0, I3)/Cout (I3 = I0/2 + Ic is all the top source
+            # gives; the mirror sinks at most I3): I0 (1 + kc)/2 for kc < 1.
+            set i0 [expr {max(2 * $gm1 / [dict get $p1 gm_id], [dict get $tgt slew] * $cslew * max(1.0, 2.0 / (1 + $kc)))}]
             set cand [candidate $spec $ls $ctx $i0 $kc]
             set cout [dict get $cand cout]
+            set cslew [dict get $cand cslew]
         }
         if {[dict get $cand itotal] > [dict get $spec imax]} continue
         set f [closed_form $spec $cand]
@@ -164,13 +198,17 @@ proc tame::size::fc::candidate {spec ls ctx i0 kc} {
     set res [dict create \
         RP [dict create model res_high_po_1p41 w 1.41 lseg $lp nseg $np nets {a vbp b vbpc} dummies 2] \
         RN [dict create model res_high_po_1p41 w 1.41 lseg $ln nseg $nn nets {a vbnc b vbn} dummies 2]]
-    set itotal [expr {$ib + $i0 + 2 * $i3 + 2 * $ibr}]
+    # From vdd: ibias, the top sources (the tail's current is part of
+    # theirs: it returns through the pair) and the two bias branches.
+    set itotal [expr {$ib + 2 * $i3 + 2 * $ibr}]
     set ops [dict create]
     foreach {m p} [list M1 $p1 M2 $p1 M3 $pt M4 $pt M5 $pc M6 $pc M7 $pn M8 $pn M9 $pm M10 $pm M0 $pb] {
         dict set ops $m [tame::size::op_scaled [dict get $devs $m] $p]
     }
     set cout [expr {[dict get $spec cload] + [dict get $ops M6 cdb] + [dict get $ops M6 cgd] + [dict get $ops M8 cdb] + [dict get $ops M8 cgd]}]
-    return [dict create devs $devs res $res ops $ops cout $cout itotal $itotal i0 $i0 ic $ic kc $kc]
+    # The slewing node adds the gate of the cut-off input device (evaluate).
+    set cslew [expr {$cout + [dict get $ops M2 cgs] + [dict get $ops M2 cgd] + [dict get $ops M2 cgb]}]
+    return [dict create devs $devs res $res ops $ops cout $cout cslew $cslew itotal $itotal i0 $i0 ic $ic kc $kc]
 }
 
 # Closed form at tt: GBW = gm1 / (2 pi Cout); the fold poles
@@ -281,6 +319,43 @@ proc tame::size::fc::model {spec d ops mode} {
     return $ckt
 }
 
+# The currents the mirrors really give at a corner: a copy runs at its own
+# VDS, not at its diode's (VDS = VGS), so channel-length modulation moves
+# it. The ratio is the tables' ID/W at the diode's VGS, at the copy's VDS
+# against at the diode's (the tail M0 against M11 at the tail node, the top
+# sources M3/M4 against M13 at VSD = vdd - fold node): 6-7 % less at tt
+# 27 C with the old targets, measured 14.1 of 15 uA and 11.6 of 12.5 uA.
+proc tame::size::fc::mirror_ratio {d ref vds corner temp} {
+    set vgs [dict get $ref vgs]
+    set p0 [tame::size::point [dict get $d dev] $corner $temp [dict get $d l] 0 $vgs -vgs $vgs]
+    set p1 [tame::size::point [dict get $d dev] $corner $temp [dict get $d l] 0 [expr {max(0.05, $vds)}] -vgs $vgs]
+    return [expr {[dict get $p1 id_w] / [dict get $p0 id_w]}]
+}
+
+# The devices and operating points with the currents the corner's mirrors
+# give (KCL: the pair halves the tail, the cascode branches carry
+# I3 - I0/2). The small-signal parameters scale with the current at the
+# solved VGS (gm, gmb, gds ~ ID for the few per cent the ratio moves);
+# the capacitances stay: one DC solution per corner, not two.
+proc tame::size::fc::corner_currents {devs ops corner temp} {
+    set v [dict get $ops _v]
+    set vdd [expr {[dict get $v vbp] + [dict get $ops M13 vgs]}]
+    set k0 [mirror_ratio [dict get $devs M0] [dict get $ops M11] [dict get $v tail] $corner $temp]
+    set k3 [mirror_ratio [dict get $devs M3] [dict get $ops M13] [expr {$vdd - [dict get $v f]}] $corner $temp]
+    set i0 [expr {$k0 * [dict get $devs M0 id]}]
+    set i3 [expr {$k3 * [dict get $devs M3 id]}]
+    set ic [expr {max(0.05 * [dict get $devs M5 id], $i3 - $i0 / 2)}]
+    foreach {m i} [list M0 $i0 M1 [expr {$i0 / 2}] M2 [expr {$i0 / 2}] M3 $i3 M4 $i3 \
+                       M5 $ic M6 $ic M7 $ic M8 $ic M9 $ic M10 $ic] {
+        set k [expr {$i / [dict get $devs $m id]}]
+        dict set devs $m id $i
+        set o [dict get $ops $m]
+        foreach q {gm gmb gds} { dict set o $q [expr {$k * [dict get $o $q]}] }
+        dict set ops $m $o
+    }
+    return [list $devs $ops]
+}
+
 proc tame::size::fc::evaluate {d corner temp} {
     set spec [dict get $d spec]
     set devs [dict get $d devices]
@@ -288,9 +363,16 @@ proc tame::size::fc::evaluate {d corner temp} {
     set v0 [dict get $spec vout_dc]
     set m $tame::size::vmargin
     set ops [dc_ops $spec $devs [dict get $d resistors] $corner $temp $v0 $v0]
+    lassign [corner_currents $devs $ops $corner $temp] devs ops
     set f [tame::size::model_figures ::tame::size::fc::model $spec $d $ops]
     set cl [tame::size::cload $spec $corner]
-    set sr [expr {[dict get $devs M0 id] / ($cl + [dict get $ops M6 cdb] + [dict get $ops M8 cdb])}]
+    # Large-signal slew: min(I0, I3) into the output node (see design).
+    set islew [expr {min([dict get $devs M0 id], [dict get $devs M3 id])}]
+    # The slewing node: the load, the output drains, and the gate of the
+    # cut-off input device M2 (its source, the tail, holds still).
+    set cs [expr {$cl + [dict get $ops M6 cdb] + [dict get $ops M6 cgd] + [dict get $ops M8 cdb] + [dict get $ops M8 cgd]
+                  + [dict get $ops M2 cgs] + [dict get $ops M2 cgd] + [dict get $ops M2 cgb]}]
+    set sr [expr {$islew / $cs}]
     dict set f slew_large $sr
     dict set f slew [tame::size::step_rate $spec $sr [dict get $f f3db]]
     dict set f current [dict get $d itotal]

@@ -14,8 +14,11 @@ the predicted-against-simulated table; a figure outside its tolerance
     set o [cli::options size [lrange $argv 1 end] [dict create -o {} -sim 0]]
     if {[dict get $o -sim] ni {0 1}} { tame::fail "size: -sim takes 0 or 1" }
     set t0 [clock microseconds]
+    tame::size::preload
+    set t1 [clock microseconds]
     set d [tame::size::run $file]
-    set dt [expr {([clock microseconds] - $t0) * 1e-6}]
+    set dt [expr {([clock microseconds] - $t1) * 1e-6}]
+    set dtload [expr {($t1 - $t0) * 1e-6}]
     set dir [dict get $o -o]
     if {$dir eq ""} { set dir [tame::path blocks [dict get $d block]] }
     set sim {}
@@ -28,7 +31,7 @@ the predicted-against-simulated table; a figure outside its tolerance
         set sim [tame::size::simulate $d $tmp]
     }
     set files [tame::netlist::write $d $dir $sim]
-    puts [tame::size::summary $d $dt]
+    puts [tame::size::summary $d $dt $dtload]
     foreach f $files { puts "  wrote [tame::netlist::relpath $f]" }
     if {[llength $sim]} {
         set bad [tame::size::compare $d $sim]
