@@ -8,9 +8,9 @@ TAME       := tclsh bin/tame
 BUILD      := build
 DEPS_STAMP := $(BUILD)/.deps
 
-.PHONY: all deps refs tables fits size test check layout signoff clean bench
+.PHONY: all deps refs tables fits size comp test check layout signoff clean bench
 
-all: deps refs tables fits size check
+all: deps refs tables fits size comp check
 
 # ---------------------------------------------------------------- set-up
 # tcllib comes from Debian; install it only when `package require` fails.
@@ -65,6 +65,15 @@ BLOCKS   := $(basename $(notdir $(filter-out specs/table%,$(wildcard specs/*.spe
 size: $(foreach b,$(BLOCKS),blocks/$(b)/sizing.md)
 blocks/%/sizing.md: specs/%.spec $(SIZE_SRC) $(TABLE_STAMPS)
 	$(TAME) size specs/$*.spec -sim 1
+
+# ---------------------------------------------------------------- the compensator
+# One netlist, put together from the sized amplifiers, the reference core
+# (written from the fits: R1/R2 is the formula's) and the loop.
+COMP_PARTS := blocks/compensator/refcore.spice blocks/compensator/loop.spice \
+              $(foreach b,ref_amp supply_amp well_buf,blocks/$(b)/$(b).spice)
+comp: blocks/compensator/compensator.spice
+blocks/compensator/compensator.spice: $(COMP_PARTS) tame/compensator.tcl
+	$(TAME) comp
 
 # ---------------------------------------------------------------- the check
 # Short form (CI points and a short fixed-seed Monte Carlo) against the

@@ -62,12 +62,14 @@ proc tame::comp::part_text {file} {
             tame::fail "compensator: $file holds '$w': a part is .subckt definitions only"
         }
     }
+    check_pure $t $file
     return $t
 }
 
 # Write blocks/compensator/compensator.spice: the amplifiers, the reference
-# core and the loop, then the top subcircuit. Returns the file.
-proc tame::comp::write {{file {}}} {
+# core and the loop, then the top subcircuit. Returns the file. A part may
+# be taken from another file (a planted fault's copy): over = dict part -> file.
+proc tame::comp::write {{file {}} {over {}}} {
     variable subckt
     variable amps
     variable parts
@@ -80,14 +82,14 @@ proc tame::comp::write {{file {}}} {
         append d [part_text [tame::path blocks $a $a.spice]]
     }
     foreach p $parts {
-        append d "\n* ---- $p (blocks/compensator/$p.spice)\n"
-        append d [part_text [file join [dir] $p.spice]]
+        set pf [expr {[dict exists $over $p] ? [dict get $over $p] : [file join [dir] $p.spice]}]
+        append d "\n* ---- $p ([tame::netlist::relpath $pf])\n"
+        append d [part_text $pf]
     }
     append d "\n.subckt $subckt vbat vss vdd vnw\n"
     append d "xref vbat vss ip_rep in_rep ib_sup ib_well ib_aux vfl tame_refcore\n"
     append d "xloop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux tame_loop\n"
     append d ".ends $subckt\n"
-    check_pure $d $file
     tame::write_atomic $file $d
     return $file
 }
