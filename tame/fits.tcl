@@ -13,6 +13,20 @@ namespace eval tame::fits {
     # Strong inversion: from this far above the model's Vth to the rail.
     variable overdrive_min 0.15
     variable t_ratio 300.0
+    # The reference device Mn0 (nfet_01v8, L = 2 um, 2 um fingers) fitted where
+    # it works: VDS 1.0 V, VGS = Vth + 0.15..0.45 V (docs/hand-analysis.md
+    # section 4). Its R1/R2 with the data's m is the netlist's ratio.
+    variable ref_device nfet_01v8
+    variable ref_l 2
+    variable ref_window {vds 1.0 lo 0.15 hi 0.45}
+}
+
+# The operating-point fit of Mn0 at one corner (tame::refcore takes its ratio).
+proc tame::fits::reference {corner} {
+    variable ref_device
+    variable ref_l
+    variable ref_window
+    return [device $ref_device $corner $ref_l -window $ref_window]
 }
 
 proc tame::fits::kelvin {c} { return [expr {$c + 273.15}] }
@@ -34,22 +48,52 @@ proc tame::fits::linfit {xs ys} {
     return [list $a $b [expr {sqrt($ss / $n)}]]
 }
 
-# Saturated strong-inversion points {vgs id} at one temperature.
-proc tame::fits::points {dev corner temp {l {}}} {
+# Saturated strong-inversion points {vgs id} at one temperature. Without a
+# window: VDS = vds_fit, VGS from the model's Vth + overdrive_min to the rail
+# (the default fits). A window {vds V lo A hi B} fits where a device actually
+# works instead: VDS = V, VGS from Vth + A to Vth + B (docs/hand-analysis.md
+# section 4: the reference device Mn0 at VDS 1.0 V, Vth + 0.15..0.45 V).
+proc tame::fits::points {dev corner temp {l {}} {window {}}} {
     variable l_fit
     variable vds_fit
-    if {$l eq ""} { set l $l_fit }
     variable overdrive_min
-    set c [tame::gmid::curve $dev $corner $temp $l 0 $vds_fit]
+    if {$l eq ""} { set l $l_fit }
+    lassign [window_bounds $window] vds lo hi
+    set c [tame::gmid::curve $dev $corner $temp $l 0 $vds]
     set vth [lindex [dict get $c vth] end]
     set pts {}
     foreach vgs [tame::gmid::vgs_grid] id [dict get $c id] {
-        if {$vgs >= $vth + $overdrive_min} { lappend pts $vgs $id }
+        if {$vgs >= $vth + $lo && $vgs <= $vth + $hi + 1e-9} { lappend pts $vgs $id }
     }
-    if {[llength $pts] < 20} {
+    # A window spans fewer grid points (20 mV steps) than the full range.
+    set need [expr {[llength $window] ? 8 : 20}]
+    if {[llength $pts] < 2 * $need} {
         tame::fail "fit: too few strong-inversion points for $dev $corner ${temp}C"
     }
     return $pts
+}
+
+# {vds lo hi} of a fit window; the empty window is the default fit.
+proc tame::fits::window_bounds {window} {
+    variable vds_fit
+    variable overdrive_min
+    if {![llength $window]} { return [list $vds_fit $overdrive_min 1e9] }
+    if {[llength $window] % 2} { tame::fail "fit: window '$window' is not a list of key value pairs" }
+    foreach k [dict keys $window] {
+        if {$k ni {vds lo hi}} { tame::fail "fit: unknown window key '$k' (vds lo hi)" }
+    }
+    set w [dict merge [dict create vds $vds_fit lo $overdrive_min hi 1e9] $window]
+    dict with w {
+        foreach v [list $vds $lo $hi] {
+            if {![string is double -strict $v]} { tame::fail "fit: window value '$v' is not a number" }
+        }
+        if {$lo >= $hi} { tame::fail "fit: window lo $lo is not below hi $hi" }
+        # Between the table's VDS points the curve is interpolated (tame::gmid::curve).
+        if {$vds < [lindex $tame::gmid::vds_grid 0] || $vds > [lindex $tame::gmid::vds_grid end]} {
+            tame::fail "fit: window vds $vds is outside the tables' VDS range"
+        }
+        return [list $vds $lo $hi]
+    }
 }
 
 # Alpha-power fit at one temperature: for a trial Vth, ln ID against
@@ -77,15 +121,23 @@ proc tame::fits::loglog {pts vth} {
 }
 
 # The full fit of one device at one corner over the table temperatures.
-proc tame::fits::device {dev corner {l {}}} {
+#   tame::fits::device DEV CORNER ?L? ?-window {vds V lo A hi B}?
+proc tame::fits::device {dev corner {l {}} args} {
     variable l_fit
     if {$l eq ""} { set l $l_fit }
+    set window {}
+    foreach {k v} $args {
+        if {$k ne "-window"} { tame::fail "fits::device: unknown option '$k' (-window)" }
+        set window $v
+    }
+    if {[llength $args] % 2} { tame::fail "fits::device: option '[lindex $args end]' needs a value" }
+    lassign [window_bounds $window] vds_w lo_w hi_w
     variable m_doc
     variable t_ratio
     set temps [tame::pdk::temps]
     set per {}
     foreach t $temps {
-        set pts [points $dev $corner $t $l]
+        set pts [points $dev $corner $t $l $window]
         dict set per $t [dict merge [alpha_power $pts] [dict create pts $pts]]
     }
     set alpha 0.0
@@ -99,6 +151,7 @@ proc tame::fits::device {dev corner {l {}}} {
         set s 0.0; set n 0
         set vt [expr {$vth0 - $kappa * [kelvin $t]}]
         foreach {vgs id} [dict get $per $t pts] {
+            if {$vgs - $vt <= 0} continue
             set s [expr {$s + log($id) - $alpha * log($vgs - $vt)}]; incr n
         }
         lappend lnks [expr {$s / $n}]
@@ -124,7 +177,8 @@ proc tame::fits::device {dev corner {l {}}} {
                 err_max $emax err_rms [expr {sqrt($ss / $n)}] \
                 r_ratio [expr {($alpha / $m_doc - 1.0) * $kT}] \
                 r_ratio_mdata [expr {($alpha / $m_data - 1.0) * $kT}] \
-                lnk0 $lnk0 vgs_range [list [lindex [dict get $per 27 pts] 0] 1.8]]
+                lnk0 $lnk0 window $window vds $vds_w \
+                vgs_range [list [lindex [dict get $per 27 pts] 0] [lindex [dict get $per 27 pts] end-1]]]
 }
 
 # Model current of a fit at VGS and temperature (degC): for tests and checks.
@@ -187,6 +241,7 @@ proc tame::fits::report {fits} {
             }
         }
     }
+    append r [reference_report]
     append r "\n## Finding: can a non-inverting amplifier realise the ratio?\n\n"
     if {[llength $findings]} {
         append r "A non-inverting amplifier has gain 1 + R1/R2 >= 1: it needs R1/R2 > 0, and a ratio "
@@ -200,6 +255,32 @@ proc tame::fits::report {fits} {
         append r "the m the data gives, sets a realisable ratio); it is not hidden here.\n"
     } else {
         append r "Every device and corner gives a positive ratio above 0.05: realisable.\n"
+    }
+    return $r
+}
+
+# The report section of Mn0's operating-point fit, the one the netlist uses.
+proc tame::fits::reference_report {} {
+    variable ref_device
+    variable ref_l
+    variable ref_window
+    variable t_ratio
+    set r "\n## The reference device Mn0 at its operating point (the netlist's R1/R2)\n\n"
+    append r "$ref_device at L = $ref_l um (2 um fingers), fitted where Mn0 works: VDS = [dict get $ref_window vds] V, "
+    append r "VGS from Vth + [dict get $ref_window lo] V to Vth + [dict get $ref_window hi] V "
+    append r "(`tame::fits::device $ref_device CORNER $ref_l -window {$ref_window}`). "
+    append r "The refcore's R1/R2 is the m-data column at tt (`tame refcore`, blocks/compensator/refcore.md); "
+    append r "the window must be stated, since a fit reaching into weak inversion changes the ratio "
+    append r "(docs/hand-analysis.md section 4).\n\n"
+    append r "| corner | alpha | kappa (mV/K) | VTH0 (V) | m data | ID err max | ID err rms | R1/R2 (m=1.5) | R1/R2 (m data) |\n"
+    append r "|---|---|---|---|---|---|---|---|---|\n"
+    foreach corner [tame::pdk::corners] {
+        set f [reference $corner]
+        dict with f {
+            append r [format "| %s | %.3f | %.3f | %.4f | %.3f | %.1f %% | %.1f %% | %.4f | %.4f |\n" \
+                $corner $alpha [expr {$kappa * 1e3}] $vth0 $m_data \
+                [expr {$err_max * 100}] [expr {$err_rms * 100}] $r_ratio $r_ratio_mdata]
+        }
     }
     return $r
 }

@@ -59,6 +59,18 @@ Mn0, which turns VREF into Iref, need not be minimum length: alpha rises towards
 | 4 | sf | 1.797 | 0.708 | 0.7454 | 1.319 | 7.7 % | 0.0564 | 0.1032 |
 | 4 | fs | 1.787 | 0.704 | 0.8041 | 1.300 | 7.6 % | 0.0503 | 0.0985 |
 
+## The reference device Mn0 at its operating point (the netlist's R1/R2)
+
+nfet_01v8 at L = 2 um (2 um fingers), fitted where Mn0 works: VDS = 1.0 V, VGS from Vth + 0.15 V to Vth + 0.45 V (`tame::fits::device nfet_01v8 CORNER 2 -window {vds 1.0 lo 0.15 hi 0.45}`). The refcore's R1/R2 is the m-data column at tt (`tame refcore`, blocks/compensator/refcore.md); the window must be stated, since a fit reaching into weak inversion changes the ratio (docs/hand-analysis.md section 4).
+
+| corner | alpha | kappa (mV/K) | VTH0 (V) | m data | ID err max | ID err rms | R1/R2 (m=1.5) | R1/R2 (m data) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.902 | 0.838 | 0.8125 | 1.312 | 1.7 % | 0.7 % | 0.0828 | 0.1390 |
+| ff | 1.904 | 0.885 | 0.8099 | 1.413 | 2.6 % | 1.1 % | 0.0884 | 0.1139 |
+| ss | 1.891 | 0.827 | 0.8271 | 1.283 | 1.5 % | 0.6 % | 0.0782 | 0.1420 |
+| sf | 1.897 | 0.794 | 0.7699 | 1.218 | 1.9 % | 0.6 % | 0.0818 | 0.1725 |
+| fs | 1.886 | 0.801 | 0.8333 | 1.234 | 2.0 % | 0.6 % | 0.0742 | 0.1523 |
+
 ## Finding: can a non-inverting amplifier realise the ratio?
 
 A non-inverting amplifier has gain 1 + R1/R2 >= 1: it needs R1/R2 > 0, and a ratio below about 0.05 is set by a resistor far smaller than its neighbour, where res_high_po heads (about 300 ohm each) and contact spread dominate. These fits give a ratio it cannot realise:
