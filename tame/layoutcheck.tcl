@@ -600,7 +600,9 @@ proc tame::layoutcheck::check {planfile mag dir} {
     lassign [check_rings $plan $m $fingers $nets] groups rings
     set msgs {}
     dict for {gn r} $groups {
-        foreach p [dict get $r problems] { lappend msgs "guard ring of group $gn ([dict get $r model]): $p" }
+        foreach p [dict get $r problems] {
+            lappend msgs [expr {$gn eq "(unassigned)" ? "guard ring: $p" : "guard ring of group $gn ([dict get $r model]): $p"}]
+        }
     }
     set shields [dict create]
     foreach n $shield {
@@ -632,6 +634,10 @@ proc tame::layoutcheck::summary {res} {
     set s "layout check of [dict get $res block] ([dict get $res mag])\n"
     append s "  [dict get $res fingers] transistor fingers, [dict get $res rings] closed tap rings\n"
     dict for {gn r} [dict get $res groups] {
+        if {$gn eq "(unassigned)"} {
+            append s "  ring   $gn FAIL  [dict get $r fingers] fingers of no group outside a ring of their tap type\n"
+            continue
+        }
         append s [format "  ring   %-10s %s  %d fingers of %s in %s tied to %s%s\n" $gn \
                       [expr {[dict get $r pass] ? "PASS" : "FAIL"}] [dict get $r fingers] [dict get $r model] \
                       [expr {[dict get $r type] eq "ptap" ? "p+" : "n+"}] [dict get $r tie] \
