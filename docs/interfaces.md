@@ -54,3 +54,4 @@ The finger counts `nf` are even inside a `common_centroid` group. The tiler deri
 - Members of a group share model, wf, l and bulk. Sources may differ, one diffusion each. nf may be odd, except in `common_centroid`.
 - A resistor's `dummies` is the total and is even. The `body` net defaults to vss.
 - A cap's `a` is the met4 top plate and `b` the met3 bottom plate, so the low-impedance node goes on `b`.
+- Shielded nets (added with the layout check, brief part 6): a plan key `shield {NET ...}`, or, while the sizer does not write that key, a file `shield.tcl` beside the plan holding the same line. The tiler flanks each such net's met1 trunk with vss trunks and covers its met2 tracks with vss met3; `tame layoutcheck` holds the drawn shield to it (the well-bias net, well_buf's `out`). The plan key wins over the file.
