@@ -57,7 +57,8 @@ proc tame::comp::part_text {file} {
     if {![file readable $file]} { tame::fail "compensator: part netlist $file not found" }
     set t [tame::bench::slurp $file]
     foreach line [split $t \n] {
-        set w [string tolower [lindex [string trim $line] 0]]
+        # first word only, read as text: comments may hold anything
+        regexp {^\s*(\S*)} [string tolower $line] -> w
         if {$w in {.lib .include .inc .end .control .option .options .param .temp}} {
             tame::fail "compensator: $file holds '$w': a part is .subckt definitions only"
         }
@@ -104,7 +105,8 @@ proc tame::comp::check_pure {text file} {
         if {$t eq "" || [string index $t 0] in {* + .}} continue
         set c [string tolower [string index $t 0]]
         if {$c ni {x}} {
-            tame::fail "$file:$n: '[lindex $t 0]' is not a kit device or subcircuit (ideal elements are not allowed in a block)"
+            regexp {^(\S+)} $t -> w
+            tame::fail "$file:$n: '$w' is not a kit device or subcircuit (ideal elements are not allowed in a block)"
         }
     }
 }
