@@ -409,3 +409,41 @@ proc tame::chain::table_figures {long args} {
     set file [tame::comp::write [file join [tame::comp::bench_dir] compensator.spice]]
     return [tame::comp::figures $long -file $file -dies [dict get $o -dies] -quiet [dict get $o -quiet]]
 }
+
+# ------------------------------------------------------------- planted faults
+# Faults of the brief and of issue 5, planted on a copy of a part (never on
+# the part itself). Each returns the copy's file.
+#   r1_drop   one segment of R1 taken out of the reference divider: the
+#             segment's line goes and its two nets become one
+#   no_clamp  the well's forward-bias clamp (XCLAMP) removed from the loop
+proc tame::comp::plant {kind dir} {
+    file mkdir $dir
+    switch -- $kind {
+        r1_drop  { set part refcore; set text [drop_segment [part_file refcore] XRr1_] }
+        no_clamp { set part loop; set text [drop_device [part_file loop] XCLAMP] }
+        default  { tame::fail "compensator: unknown fault '$kind' (r1_drop no_clamp)" }
+    }
+    set out [file join $dir ${part}_$kind.spice]
+    tame::write_atomic $out $text
+    return [dict create $part $out]
+}
+
+proc tame::comp::part_file {p} { return [file join [dir] $p.spice] }
+
+# The first series segment whose name starts with prefix, shorted out.
+proc tame::comp::drop_segment {file prefix} {
+    set t [tame::bench::slurp $file]
+    if {![regexp -line -nocase "^${prefix}\\S*\\s+(\\S+)\\s+(\\S+)\\s.*\$" $t line a b]} {
+        tame::fail "compensator fault: no segment $prefix* in $file"
+    }
+    set t [string map [list "$line\n" ""] $t]
+    return [regsub -all "\\m[string map {. \\.} $b]\\M" $t $a]
+}
+
+# The device named exactly name, removed.
+proc tame::comp::drop_device {file name} {
+    set t [tame::bench::slurp $file]
+    set n [regsub -line -all -nocase "^$name\\s.*\n" $t "" t]
+    if {$n != 1} { tame::fail "compensator fault: $n lines for device $name in $file (expected 1)" }
+    return $t
+}

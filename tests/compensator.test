@@ -50,4 +50,29 @@ test comp-check {the check of the compensator reports no FAIL and no NOT RUN row
     list [dict get $res fail] [dict get $res notrun]
 } -result {0 0}
 
+# Planted faults (on copies of the parts): the row each must fail, judged by
+# the table's own limit, while the clean netlist passes that row above.
+proc table_row {id} {
+    foreach r [tame::check::table] { if {[dict get $r id] eq $id} { return $r } }
+    error "no row $id"
+}
+proc fault_figures {kind benches} {
+    set d [file join $::fdir $kind]
+    set over [tame::comp::plant $kind $d]
+    set nl [tame::comp::write [file join $d compensator.spice] $over]
+    return [tame::comp::figures 0 -file $nl -benches $benches -dir [file join $d bench] -quiet 1]
+}
+
+test comp-fault-r1 {one R1 segment dropped: the TC row fails} -body {
+    set f [fault_figures r1_drop tc]
+    set v [dict get $f tc_pct_per_c value]
+    list [lindex [tame::check::judge [table_row chain_tc] $v] 0] [regexp -line {^\s+chain_tc\s.*\sPASS\s} $text]
+} -result {FAIL 1}
+
+test comp-fault-clamp {the well clamp removed: the forward-bias row fails} -body {
+    set f [fault_figures no_clamp startup]
+    set v [dict get $f nwell_fwd_bias value]
+    list [lindex [tame::check::judge [table_row well_fwd_bias] $v] 0] [regexp -line {^\s+well_fwd_bias\s.*\sPASS\s} $text]
+} -result {FAIL 1}
+
 cleanupTests
