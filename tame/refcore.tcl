@@ -18,14 +18,19 @@ namespace eval tame::refcore {
     variable n_prep 8
     variable kn_rep [expr {2 * 0.55}]
     variable ib 5e-6
-    variable vfl 0.833
+    # vfl: hand-analysis section 9 asks about 0.833 V at tt 27 C so that the
+    # 0.8 V floor holds at sf. This monitor's VREF at sf 80 C is 0.952 of its
+    # tt 27 C value (refcore.md), so 0.833 V would leave 0.793 V at sf; the
+    # tap aims at 0.845 V, the lowest that keeps sf >= 0.80 V with the
+    # tap's resolution (tap_max segments).
+    variable vfl 0.845
     # R1 is made of few segments so that one dropped segment shows in the TC
     # (hand-analysis section 4 end): R1 = 2 unit segments, R2 follows.
     variable n_r1 2
     # One res_high_po_1p41 unit segment (about 23 kOhm) for R1, R2 and the tap.
     variable rseg_l 100
     # The tap string's most segments.
-    variable tap_max 12
+    variable tap_max 16
     # Mn0: 2 fingers of 2 um x 2 um (hand-analysis section 4 decision).
     variable mn0_fingers 2
     # Mirror unit: one pfet_01v8 2/1 um finger under a 2/0.5 um cascode,
@@ -90,18 +95,21 @@ proc tame::refcore::design {args} {
     variable iref
     variable ib
     variable vfl
-    set o [dict merge [dict create -i_mn0 $i_mn0_guess -drop 0] $args]
+    set o [dict merge [dict create -i_mn0 $i_mn0_guess -vref {} -drop 0] $args]
     set fm [formula tt]
     set r [dict get $fm r]
     lassign [segments $r] n1 n2
     set vth0 [dict get $fm fit vth0]
-    # The tap divides VREF, which is (1 + n1/n2) VMON, VMON about VTH0.
-    set vref [expr {(1.0 + double($n1) / $n2) * $vth0}]
+    # The tap divides VREF: measured at tt 27 C when known, else (1 + n1/n2) VTH0.
+    set vref [dict get $o -vref]
+    if {$vref eq ""} { set vref [expr {(1.0 + double($n1) / $n2) * $vth0}] }
     lassign [tap [expr {$vfl / $vref}]] ntop nbot
     set nd [master_units [dict get $o -i_mn0]]
     set u [expr {[dict get $o -i_mn0] / $nd}]
-    # ib legs: two unit fingers widened so that they carry ib.
-    set wib [expr {2.0 * $ib / (2 * $kp * $iref)}]
+    # ib legs: two fingers of the unit, widened so that they carry ib at the
+    # unit current the master realises.
+    variable unit_w
+    set wib [expr {$unit_w * $ib / (2 * $u)}]
     return [dict create r_formula $r n1 $n1 n2 $n2 r_real [expr {double($n1) / $n2}] vth0 $vth0 \
                 ntop $ntop nbot $nbot nd $nd u $u i_mn0 [dict get $o -i_mn0] wib $wib \
                 drop [dict get $o -drop] fit [dict get $fm fit]]
@@ -155,10 +163,10 @@ proc tame::refcore::spice {d} {
     append t "* VTH0 monitor, output: VMON = VGS(Md) + VGS(MA) - VGS(MB); Md is Mn0's device, the\n"
     append t "* subthreshold step VGS(MA) - VGS(MB) is PTAT and cancels Md's threshold slope (Ueno)\n"
     append t [fet XPA k3 b vbat vbat pfet_01v8 4 16 8]
-    append t [fet XPAC p b k3 vbat pfet_01v8_lvt 1 2 1]
+    append t [fet XPAC p b k3 vbat pfet_01v8_lvt 2 1 1]
     append t [fet XMA p p md vss nfet_01v8 1 4 8]
     append t [fet XMD md md vss vss nfet_01v8 2 2 8]
-    append t [fet XMBC vbat vcn mbd vss nfet_01v8 4 1 2]
+    append t [fet XMBC vbat vcn mbd vss nfet_01v8 8 1 2]
     append t [fet XMB mbd p vmon vss nfet_01v8 8 4 32]
     append t [fet XMS vmon a vss vss nfet_01v8 0.5 20 1]
     append t "* start-up: s high while the core is off pulls b down; the running core pulls s low\n"
@@ -171,10 +179,10 @@ proc tame::refcore::spice {d} {
     append t "* ref_amp bias from the monitor (so it starts with the monitor), and cascode biases\n"
     append t [fet XPI ibr b vbat vbat pfet_01v8 13 4 4]
     append t [fet XPN vcn b vbat vbat pfet_01v8 2 4 4]
-    append t [fet XN1 vcn vcn n1 vss nfet_01v8 1 1 1]
-    append t [fet XN2 n1 n1 vss vss nfet_01v8 1 1 1]
+    append t [fet XN1 vcn vcn n1 vss nfet_01v8 2 1 1]
+    append t [fet XN2 n1 n1 vss vss nfet_01v8 2 1 1]
     append t [fet XNB vcp a vss vss nfet_01v8 1 4 4]
-    append t [fet XPB vcp vcp vbat vbat pfet_01v8_lvt 0.42 4 1]
+    append t [fet XPB vcp vcp vbat vbat pfet_01v8_lvt 0.42 8 1]
     append t "* non-inverting reference amplifier: VREF = (1 + R1/R2) VMON\n"
     append t "XAMP vbat vss vmon fb vref ibr ref_amp\n"
     append t "* R1: $n1_real segments (vref-fb), R2: $n2 segments (fb-vss)\n"
@@ -187,17 +195,17 @@ proc tame::refcore::spice {d} {
     append t [fet XMN0 n0d vref vss vss nfet_01v8 2 2 $mn0_fingers]
     append t [fet XMNC g vcn n0d vss nfet_01v8 2 0.5 4]
     append t [fet XPM0 m0 g vbat vbat pfet_01v8_lvt $unit_w 1 $nd]
-    append t [fet XPC0 g vcp m0 vbat pfet_01v8_lvt $unit_w 0.5 $nd]
+    append t [fet XPC0 g vcp m0 vbat pfet_01v8_lvt $unit_w 2 $nd]
     append t "* outputs: cascoded unit copies (unit current kp Iref)\n"
     set units [dict create ip_rep $n_prep in_rep [expr {int(round($kn_rep / [set [namespace current]::kp]))}]]
     foreach pin {ip_rep in_rep} {
         set n [dict get $units $pin]
         append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt $unit_w 1 $n]
-        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $unit_w 0.5 $n]
+        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $unit_w 2 $n]
     }
     foreach pin {ib_sup ib_well ib_aux} {
         append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt $wib 1 2]
-        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $wib 0.5 2]
+        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $wib 2 2]
     }
     append t ".ends tame_refcore\n"
     return $t
@@ -305,10 +313,16 @@ proc tame::refcore::pin_deck {file netlist} {
 # at each temperature; ip_rep's current is written out for the settling check.
 proc tame::refcore::startup_deck {file corner temps ramp netlist} {
     set r [tame::units::parse $ramp]
-    set stop [expr {$r + max(50e-6, 0.2 * $r)}]
-    set step [expr {min($r, $stop) / 2000.0}]
+    # After a fast ramp the monitor's nA-level nodes settle in about 100 us.
+    set stop [expr {$r + max(300e-6, 0.2 * $r)}]
+    # Print step: 40 points on a 1 us ramp, 2000 over the run (the internal
+    # step follows it; a finer one made the 1 us decks ten times slower).
+    set step [expr {min($r / 40.0, $stop / 2000.0)}]
     set base [file rootname $file]
     set t [bench_head $corner $netlist "pwl(0 0 [tame::units::format $r] 1.8)"]
+    # Gear integration: trapezoidal rings point to point (+-2 %) on the
+    # monitor's stiff nA-level nodes after the fast ramp, a numerical artefact.
+    append t ".option method=gear\n"
     append t ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n"
     foreach temp $temps {
         append t "option temp=$temp\n"
@@ -461,15 +475,15 @@ proc tame::refcore::measure_mn0 {d} {
     set rec [dict get $r tt 27 v180]
     # Mn0 carries nd units; the ip_rep pin carries n_prep of them.
     variable n_prep
-    return [expr {[dict get $rec ip_rep] / $n_prep * [dict get $d nd]}]
+    return [list [expr {[dict get $rec ip_rep] / $n_prep * [dict get $d nd]}] [dict get $rec vref]]
 }
 
 # The writer: formula -> segments -> netlist; Mn0's current measured at tt 27 C
 # sets the master's unit count (the mirror ratio that scales Mn0 to Iref).
 proc tame::refcore::build {args} {
     set d [design {*}$args]
-    set i0 [measure_mn0 $d]
-    set d [design -i_mn0 $i0 {*}$args]
+    lassign [measure_mn0 $d] i0 vref
+    set d [design -i_mn0 $i0 -vref $vref {*}$args]
     write $d
     return $d
 }
@@ -619,9 +633,37 @@ proc tame::refcore::report {d f} {
     append r [format "\n## Fault: one R1 segment dropped (R1/R2 %d/%d -> %d/%d)\n\nIref TC at tt moves from %.4f to **%.4f %%/C** (%+.4f %%/C); Iref at 27 C %s -> %s uA.\n" \
         $n1 $n2 [expr {$n1 - 1}] $n2 [dict get $tt tc] [dict get $fl tc] [expr {[dict get $fl tc] - [dict get $tt tc]}] \
         [ua [lindex [dict get $tt irefs] [lsearch -real [dict get $tt temps] 27]]] [ua [lindex [dict get $fl irefs] [lsearch -real [dict get $fl temps] 27]]]]
+    append r [verdicts $f]
     set x [dict get $f dc tt 27 v180]
     append r [format "\n## Current and area\n\n- From VBAT at tt 27 C: %s uA in all, of which %s uA leave through the output pins and **%s uA** is the core's own (monitor, cascode biases, ref_amp, Mn0 branch, dividers).\n" \
         [ua [dict get $x ibat]] [ua [expr {[dict get $x ibat] - [dict get $x icore]}]] [ua [dict get $x icore]]]
     append r [format "- Estimated area (device footprints x 1.5, tame::comp::area, ref_amp included): %.4f mm^2.\n" [dict get $f area]]
+    return $r
+}
+
+# Each figure against its limit, worst case over the corners run; a failing
+# figure is printed as failing, with its margin.
+proc tame::refcore::verdicts {f} {
+    variable iref
+    set r "\n## Verdicts (limits from docs/hand-analysis.md)\n\n| figure | limit | measured | verdict |\n|---|---|---|---|\n"
+    set tc [dict get $f tt_tc tc]
+    append r [format "| Iref box TC at tt | <= 0.05 %%/C (0.02-0.05 expected) | %.4f %%/C | %s |\n" $tc [expr {$tc <= 0.05 ? "pass" : "**FAIL**"}]]
+    set worst 0.0; set wc ""
+    dict for {c cf} [dict get $f corner] {
+        if {[dict get $cf line] > $worst} { set worst [dict get $cf line]; set wc $c }
+    }
+    append r [format "| line, worst output and corner (%s) | <= 0.73 %%/V | %.2f %%/V | %s |\n" $wc $worst \
+        [expr {$worst <= 0.73 ? "pass" : [format "**FAIL** (x%.1f)" [expr {$worst / 0.73}]]}]]
+    set i27 [dict get $f dc tt 27 v180 iref]
+    append r [format "| Iref at tt 27 C | 20.91 uA | %.2f uA (%+.1f %%) | %s |\n" [expr {$i27 * 1e6}] [expr {100 * ($i27 / $iref - 1)}] \
+        [expr {abs($i27 / $iref - 1) < 0.05 ? "pass (mirror quantisation)" : "**FAIL**"}]]
+    set n 0; set bad 0
+    foreach s [dict get $f startup] { incr n; if {[startup_ok $s [dict get $f dc]] != 1} { incr bad } }
+    append r "| start-up, final currents equal DC | all runs | [expr {$n - $bad}]/$n | [expr {$bad ? {**FAIL**} : {pass}}] |\n"
+    set ft [dict get $f fault tc]
+    append r [format "| fault: one R1 segment dropped | Iref TC > 0.05 %%/C (caught) | %.4f %%/C | %s |\n" $ft [expr {$ft > 0.05 ? "caught" : "**NOT CAUGHT**"}]]
+    set vmin 1e9
+    dict for {c temps} [dict get $f dc] { dict for {t x} $temps { set vmin [expr {min($vmin, [dict get $x v180 vfl])}] } }
+    append r [format "| vfl (0.8 V floor) lowest over the corners run | >= 0.80 V | %.4f V | %s |\n" $vmin [expr {$vmin >= 0.80 ? "pass" : "**FAIL**"}]]
     return $r
 }
