@@ -159,7 +159,7 @@ proc tame::netlist::report {d {sim {}}} {
     append t "\n## Predicted figures (small-signal model from the gm/ID tables)\n\n"
     append t "The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances "
     append t "(intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the "
-    append t "spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg over the spec at every corner checked.\n\n"
+    append t "spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg (plus the $tame::size::layout_pm deg the layout takes), slew +10 % over the spec at every corner checked.\n\n"
     append t [row corner "gain (dB)" "GBW (Hz)" "PM (deg)" "slew (V/us)" "ICMR reach (V)*" "swing reach (V)*" "current (uA)"]
     append t [row --- --- --- --- --- --- --- ---]
     dict for {c f} [dict get $d corners] {

@@ -415,10 +415,11 @@ proc tame::size::fc::build {spec ls tgt ctx cand} {
         closed $f itotal [dict get $cand itotal]]
     dict set d notes [list \
         "Input pair [dict get $ctx pairdev], L = [dict get $ls pair] um at gm/ID [dict get $ctx gpair]; the pair folds into pfet sources, so its input range reaches above the supply's middle (icmr_hi is set by the fold node, not by a load's VSG)." \
-        "GBW = gm1 / (2 pi Cout), Cout = CL + the output drains; tail current [tame::size::fmt [dict get $cand i0]]A from max(GBW, slew x Cout)." \
-        "Cascode branches carry Ic = [tame::size::fmt [dict get $cand ic]]A ([dict get $cand kc] x I0/2, the cheapest ratio that meets the PM target); the top sources I0/2 + Ic." \
-        "Top sources M3/M4 and the bias diode M13 (vbp) in one pfet array at gm/ID [dict get $gmid ptop], L = [dict get $ls ptop] um; drain-source target [format %.3f [dict get $ctx vsd3]] V (vdsat at ss -20 C + [expr {int($tame::size::vmargin * 1000)}] mV)." \
-        "Cascode bias: vbpc = vbp - Ib RP (RP = [tame::size::fmt [rvalue [dict get $cand res RP]]]Ohm) and vbnc = VGS17 + Ib RN (RN = [tame::size::fmt [rvalue [dict get $cand res RN]]]Ohm) with M13, M17 replicas of M3, M9; M9's drain-source target [format %.3f [dict get $ctx vds9]] V; both checked at every corner." \
+        "GBW = gm1 / (2 pi Cout), Cout = CL + the output drains; tail current [tame::size::fmt [dict get $cand i0]]A from max(GBW, slew x Cslew), Cslew = Cout + the gate of the cut-off input device." \
+        "Cascode branches carry Ic = [tame::size::fmt [dict get $cand ic]]A ([dict get $cand kc] x I0/2, the cheapest ratio above 1 that meets the PM target: I3 = I0/2 + Ic > I0, so a slewing step never empties a fold node); the top sources I0/2 + Ic." \
+        "Top sources M3/M4 and the bias diode M13 (vbp) in one pfet array at gm/ID [dict get $gmid ptop], L = [dict get $ls ptop] um; drain-source target [format %.3f [dict get $ctx vsd3]] V, the most the output's high swing leaves (at most 0.5 V), for gm/gds." \
+        "Corner checks take the mirrors' real currents: ID/W at the diode's VGS and the copy's own VDS (tail M0 from M11, top sources from M13)." \
+        "Cascode bias: vbpc = vbp - Ib RP (RP = [tame::size::fmt [rvalue [dict get $cand res RP]]]Ohm) and vbnc = VGS17 + Ib RN (RN = [tame::size::fmt [rvalue [dict get $cand res RN]]]Ohm) with M13, M17 replicas of M3, M9; M9's drain-source target [format %.3f [dict get $ctx vds9]] V, the most the output's low swing leaves; both checked at every corner." \
         [format "Closed form at tt 27 C: output pole %sHz, fold pole %sHz, mirror pole %sHz." \
             [tame::size::fmt [dict get $po pout]] [tame::size::fmt [dict get $po pfold]] [tame::size::fmt [dict get $po pmirror]]] \
         "Checked at the corners [join [lmap {c t} $tame::size::corners {string cat $c " " $t C}] {, }] with operating points solved per corner."]

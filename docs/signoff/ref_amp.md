@@ -17,4 +17,4 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/ref_a
 
 Result: **PASS**.
 
-Wall time of the whole check run: 3127.4 s; ngspice analysis time summed over its decks: 6407.4 s.
+Wall time of the whole check run: 2968.8 s; ngspice analysis time summed over its decks: 966.7 s.

@@ -4,17 +4,18 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/suppl
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
-| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | ss/80 | 66.23 dB | 6.235 dB | 62.05 dB / 68.68 dB / 2.31 dB (0 of 100 fail) | **PASS** |
-| amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | sf/-20 | 78.45 deg | 18.45 deg | 76.99 deg / 78.72 deg / 0.6666 deg (0 of 100 fail) | **PASS** |
-| supply_gbw | gbw | &ge; 20 MHz | GBW >=20 MHz | ss/80 | 20.82 MHz | 821.2 kHz | 19.99 MHz / 23.01 MHz / 1.247 MHz (1 of 100 fail) | **FAIL** |
-| spec:slew | slew | &ge; 10 MV/s | (spec specs/supply_amp.spec:26) | sf/-20 | 8.701 MV/s | -1.299 MV/s | 5.7 MV/s / 8.782 MV/s / 1.07 MV/s (88 of 100 fail) | **FAIL** |
-| spec:swing_lo | swing_lo | &le; 450 mV | (spec specs/supply_amp.spec:33) | fs/80 | 275.9 mV | 174.1 mV | 294 mV / 247.4 mV / 20.36 mV (0 of 100 fail) | **PASS** |
-| spec:swing_hi | swing_hi | &ge; 1.1 V | (spec specs/supply_amp.spec:34) | fs/80 | 1.394 V | 294 mV | 1.385 V / 1.426 V / 13.57 mV (0 of 100 fail) | **PASS** |
-| spec:icmr_lo | icmr_lo | &le; 750 mV | (spec specs/supply_amp.spec:28) | fs/-20 | 555 mV | 195 mV | 640 mV / 552.5 mV / 54.95 mV (0 of 100 fail) | **PASS** |
-| spec:icmr_hi | icmr_hi | &ge; 1.25 V | (spec specs/supply_amp.spec:29) | fs/80 | 1.435 V | 185 mV | 1.42 V / 1.466 V / 15.79 mV (0 of 100 fail) | **PASS** |
-| spec:imax | iq | &le; 100 uA | (spec specs/supply_amp.spec:37) | ff/80 | 33.63 uA | 66.37 uA | 38.28 uA / 33.14 uA / 2.095 uA (0 of 100 fail) | **PASS** |
-| spec:settle_time | settle_time | &le; 200 ns | (spec specs/supply_amp.spec:42) | sf/-20 | 61.58 ns | 138.4 ns | 110.2 ns / 62.84 ns / 9.173 ns (0 of 100 fail) | **PASS** |
+| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | fs/80 | 72.45 dB | 12.45 dB | 71.47 dB / 73.55 dB / 0.7317 dB (0 of 100 fail) | **PASS** |
+| amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | sf/-20 | 73.84 deg | 13.84 deg | 72.21 deg / 74.53 deg / 1.017 deg (0 of 100 fail) | **PASS** |
+| supply_gbw | gbw | &ge; 20 MHz | GBW >=20 MHz | ss/80 | 28.51 MHz | 8.505 MHz | 27.41 MHz / 31.34 MHz / 1.65 MHz (0 of 100 fail) | **PASS** |
+| supply_gain | gain_db | &ge; 70 dB | >=60 dB DC gain | fs/80 | 72.45 dB | 2.447 dB | 71.47 dB / 73.55 dB / 0.7317 dB (0 of 100 fail) | **PASS** |
+| spec:slew | slew | &ge; 10 MV/s | (spec specs/supply_amp.spec:30) | fs/-20 | 14.76 MV/s | 4.763 MV/s | 11.38 MV/s / 14.52 MV/s / 1.179 MV/s (0 of 100 fail) | **PASS** |
+| spec:swing_lo | swing_lo | &le; 450 mV | (spec specs/supply_amp.spec:37) | fs/80 | 335.5 mV | 114.5 mV | 373 mV / 308.7 mV / 22.3 mV (0 of 100 fail) | **PASS** |
+| spec:swing_hi | swing_hi | &ge; 1.1 V | (spec specs/supply_amp.spec:38) | fs/80 | 1.239 V | 139.3 mV | 1.221 V / 1.287 V / 20.1 mV (0 of 100 fail) | **PASS** |
+| spec:icmr_lo | icmr_lo | &le; 750 mV | (spec specs/supply_amp.spec:32) | fs/-20 | 465 mV | 285 mV | 680 mV / 577.6 mV / 60.66 mV (0 of 100 fail) | **PASS** |
+| spec:icmr_hi | icmr_hi | &ge; 1.25 V | (spec specs/supply_amp.spec:33) | ff/80 | 1.3 V | 50 mV | 1.275 V / 1.337 V / 25.06 mV (0 of 100 fail) | **PASS** |
+| spec:imax | iq | &le; 100 uA | (spec specs/supply_amp.spec:41) | fs/80 | 52.02 uA | 47.98 uA | 60.22 uA / 50.97 uA / 3.35 uA (0 of 100 fail) | **PASS** |
+| spec:settle_time | settle_time | &le; 200 ns | (spec specs/supply_amp.spec:46) | fs/80 | 41.14 ns | 158.9 ns | 53.58 ns / 40.02 ns / 3.758 ns (0 of 100 fail) | **PASS** |
 
-Result: **FAIL**.
+Result: **PASS**.
 
-Wall time of the whole check run: 3127.4 s; ngspice analysis time summed over its decks: 6407.4 s.
+Wall time of the whole check run: 2968.8 s; ngspice analysis time summed over its decks: 966.7 s.
