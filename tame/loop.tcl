@@ -87,7 +87,9 @@ proc tame::loop::wrapper {file args} {
         # with the chain attached, an operating point that broke KCL by 80 uA.
         # A 1 TOhm shunt per node (1 pA at 1 V) is far below every current
         # in the loop.
-        append t ".option rshunt=1e12\n"
+        # noopiter: straight to gmin stepping; the direct Newton start failed
+        # to converge at ff 27 C and ss 80 C with the chain attached.
+        append t ".option rshunt=1e12 noopiter\n"
     }
     append t ".include $lf\n"
     append t ".subckt $name vbat vss vdd vnw\n"
@@ -169,4 +171,74 @@ proc tame::loop::pm_deck {file args} {
     append d ".endc\n.end\n"
     tame::write_atomic $file $d
     return $file
+}
+
+# ------------------------------------------------------------ chain decks
+# The 100-stage chain on the loop (tame::chain::deck, netlist mode, through
+# the bench wrapper), one deck per corner with its temperatures and VBAT
+# values looped inside. Returns the deck.
+proc tame::loop::chain_deck {corner temps {vbat {1.8}} {tag {}}} {
+    set w [wrapper [file join [dir] wrap_plain$tag.spice]]
+    set deck [file join [dir] chain${tag}_${corner}.sp]
+    return [tame::chain::deck $deck -corner $corner -temps $temps -mode netlist \
+        -comp [list file $w subckt tame_loop_bench] -vbat $vbat -title "tame_loop"]
+}
+
+# ------------------------------------------------------------ start-up decks
+# VBAT 0 -> 1.8 V in `ramp`, the chain as load (input low), through
+# tame::chain::startup_deck; the bench currents and vfl rise with VBAT.
+# variant plain or noclamp; chain 0 drops the chain (its wells and supply
+# load are small against the 20 pF and 5 pF here) for a shorter run.
+proc tame::loop::startup_deck {corner temps ramp {variant plain} {tag {}} {chain 1}} {
+    set w [wrapper [file join [dir] wrap_${variant}_$ramp$tag.spice] -variant $variant -ramp $ramp]
+    set deck [file join [dir] startup${tag}_${variant}_${corner}_$ramp.sp]
+    set rs [tame::units::parse $ramp]
+    set settle [tame::units::format [expr {max(20e-6, 0.1 * $rs)}]]
+    return [tame::chain::startup_deck $deck -corner $corner -temps $temps \
+        -comp [list file $w subckt tame_loop_bench] -ramp $ramp -settle $settle -chain $chain -title "tame_loop $variant"]
+}
+
+# ------------------------------------------------------------ figures
+# Delay, VDD, VPB and battery current per temperature of a chain deck:
+# list of dicts {temp dly vdd vpb gap ibat iloop} (iloop = the loop's own
+# current from VBAT: the battery current less the bench's injected currents
+# and the chain's own supply current).
+proc tame::loop::chain_rows {deck temps {b 0}} {
+    variable stim
+    set inj 0.0
+    foreach {pin i} $stim { set inj [expr {$inj + [tame::units::parse $i]}] }
+    set r [tame::chain::results $deck]
+    set rows {}
+    set ti 0
+    foreach t $temps {
+        set key [list $ti 0 $b]
+        set vdd [dict get $r vdd $key]
+        set vpb [dict get $r vpb $key]
+        set row [dict create temp $t dly [dict get $r dly $key] vdd $vdd vpb $vpb gap [expr {$vpb - $vdd}]]
+        if {[dict exists $r ibat $key]} {
+            set ib [dict get $r ibat $key]
+            dict set row ibat $ib
+            dict set row iloop [expr {$ib - $inj - [dict get $r idd $key]}]
+        }
+        lappend rows $row
+        incr ti
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------ report
+# Markdown rows of the chain decks (per corner: deck and temperatures) for
+# blocks/compensator/loop.md: corner, T, VDD, VPB, VPB - VDD, delay, the
+# loop's own current (battery less the bench's 56.5 uA and the chain).
+proc tame::loop::chain_table {items} {
+    set t "| corner | T (C) | VDD (V) | VPB (V) | VPB - VDD (V) | delay (ps/stage) | loop current from VBAT (uA) |\n"
+    append t "|---|---|---|---|---|---|---|\n"
+    foreach {c deck temps} $items {
+        foreach row [chain_rows $deck $temps] {
+            dict with row {}
+            append t [format "| %s | %s | %.3f | %.3f | %+.3f | %.0f | %.1f |\n" $c $temp $vdd $vpb $gap \
+                [expr {$dly * 1e12}] [expr {$iloop * 1e6}]]
+        }
+    }
+    return $t
 }

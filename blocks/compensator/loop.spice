@@ -84,14 +84,19 @@ XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 XBPR vgn pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
-* Native nfets (nfet_03v3_nvt, VGS ~ 0 at 2.5 uA in W=0.42 L=0.5) as source
+* Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
 * followers keep the levels where the well amplifier's nmos pair works
-* (0.75..1.25 V). Two followers on one sink form a wired maximum; VDD goes
-* through an identical follower on an identical sink, so the level shift
-* cancels and well_buf sees max(in_rep, vfl) - VDD.
-XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5
-XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5
-XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5
+* (0.75..1.05 V). The two floor followers share one sink and form a wired
+* maximum; VDD goes through a follower on an equal sink, so the level shift
+* cancels and well_buf sees max(in_rep, vfl) - VDD. A wired maximum in weak
+* inversion carries an error: when both floors are equal, each follower
+* takes half the current and the maximum reads n*Ut*ln2 (~40 mV) high. With 2
+* units per floor follower and 3 for VDD the error is split: -18 mV (one
+* floor alone) to +13 mV (both equal), against 0..+46 mV with equal units
+* (measured at tt 80 C, where in_rep and vfl sit 15 mV apart).
+XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
 
 * ---- well amplifier (sized block well_buf, Miller, supply on vbat): floor
 * above VDD raises its output; its Miller output stage drives the n-well
@@ -100,11 +105,15 @@ XWA vbat vss fmax fvdd vnw ib_well well_buf
 
 * ---- XCLAMP: the one-sided selection and the forward-bias clamp (the fault
 * test removes XCLAMP). XCLREF is a native nfet diode on VDD fed 5 uA, so vgn =
-* VDD + VGS(native). XCLAMP, 13x the same device, is a follower from vbat
-* whose source is the n-well: at the well amplifier's sink current (65 uA, 13x
-* the reference's density) it holds VPB = VDD when the amplifier is low, and it
-* turns off as soon as the amplifier lifts VPB above VDD. At any current it
-* holds VPB >= VDD - a few 100 mV at most, during start-up too.
+* VDD + VGS(native), about VDD + 0.1 V. XCLAMP, 12 units of the same device, is
+* a follower from vbat whose source is the n-well: it sources the well
+* amplifier's sink current (65 uA) when the amplifier is low, and so holds VPB
+* = VDD; it turns off as soon as the amplifier lifts VPB above VDD. Its drain
+* sits at vbat (VDS ~0.9 V) against the diode's 0.1 V, and the native device's
+* DIBL makes it ~12x stronger per unit than the diode: 12 units (not the 26
+* of equal density) cancel that, measured VPB - VDD = -0.01..+0.06 V where
+* the floor is inactive (26 units gave +0.06..+0.16 V, 4 gave -0.17..-0.07 V).
+* At any current it holds VPB >= VDD - a few 100 mV, during start-up too.
 XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
 XCLAMP vbat vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=12
 .ends tame_loop

@@ -1,0 +1,79 @@
+# The supply and well-bias loop (blocks/compensator/loop.spice) at
+# transistor level, short form: tt 27 C, ss -20 C, ff 80 C. Benches from
+# tame/loop.tcl; the figures against docs/hand-analysis.md section 5 (scheme
+# "floor, kn = 0.55") and the fixed table (section 9). The full 15-point
+# figures are in blocks/compensator/loop.md.
+source [file join [file dirname [info script]] common.tcl]
+
+set ::points {{tt 27} {ss -20} {ff 80}}
+set ::env(TAME_JOBS) [expr {[info exists ::env(TAME_JOBS)] ? $::env(TAME_JOBS) : 2}]
+set ::jobs [expr {min(3, $::env(TAME_JOBS))}]
+
+# Every deck of the short form, run once, in parallel.
+proc run_all {} {
+    set chain {}
+    set pm {}
+    set su {}
+    foreach p $::points {
+        lassign $p c t
+        lappend chain [tame::loop::chain_deck $c [list $t] {1.8} _short]
+        # no load, and the chain's switching peak with margin (20 uA; the
+        # measured peak is ~10 uA at 1.08 V, ff)
+        lappend pm [tame::loop::pm_deck [tame::path build loop pm_short_$c.sp] -corner $c -temps [list $t] -loads {0 20u}]
+        lappend su [tame::loop::startup_deck $c [list $t] 1u plain _short 0]
+    }
+    set fault [tame::loop::startup_deck tt {27} 1u noclamp _short 0]
+    tame::ngspice::run [concat $chain $pm $su [list $fault]] -jobs $::jobs -quiet 1
+    return [list $chain $pm $su $fault]
+}
+lassign [run_all] ::chain ::pm ::su ::fault
+
+foreach p $::points deck $::chain pmdeck $::pm sudeck $::su {
+    lassign $p c t
+    set row [lindex [tame::loop::chain_rows $deck [list $t]] 0]
+    set pmr [tame::chain::read_res $pmdeck]
+    set sur [tame::chain::startup_results $sudeck]
+
+    test loop-vdd-$c$t "VDD inside the table's 0.8-1.2 V and the hand analysis' 0.800-1.082 V (+-10 mV) at $c $t C" -body {
+        set v [dict get $row vdd]
+        expr {$v >= 0.790 && $v <= 1.092 ? "ok" : "VDD $v V"}
+    } -result ok
+
+    test loop-delay-$c$t "chain delay inside the hand analysis' 558..840 ps (+-5 %) at $c $t C" -body {
+        set d [dict get $row dly]
+        expr {$d >= 0.95 * 558e-12 && $d <= 1.05 * 840e-12 ? "ok" : "delay $d s"}
+    } -result ok
+
+    test loop-well-$c$t "VPB - VDD within -0.40..+1.0 V in steady state at $c $t C" -body {
+        set g [dict get $row gap]
+        expr {$g >= -0.40 && $g <= 1.0 ? "ok" : "VPB - VDD $g V"}
+    } -result ok
+
+    test loop-current-$c$t "loop current from VBAT (its own + the 56.5 uA the core feeds it) <= 223 uA (300 uA less the core's 77 uA, section 8)" -body {
+        set i [expr {[dict get $row ibat] - [dict get $row idd]}]
+        expr {$i > 50e-6 && $i <= 223e-6 ? "ok" : "current $i A"}
+    } -result ok
+
+    test loop-pm-$c$t "regulator phase margin >= 60 deg at no load and at the chain's peak (20 uA), $c $t C" -body {
+        set bad {}
+        foreach l {0 1} {
+            set pmv [dict get $pmr pm_t0_l$l]
+            if {$pmv < 60} { lappend bad "load $l: $pmv deg" }
+        }
+        expr {$bad eq "" ? "ok" : $bad}
+    } -result ok
+
+    test loop-startup-$c$t "start-up, 1 us VBAT ramp at $c $t C: VPB never below VDD - 0.40 V, VDD settles, no ripple" -body {
+        set g [dict get $sur gap 0]
+        set rp [dict get $sur ripple 0]
+        set vf [dict get $sur vfin 0]
+        expr {$g >= -0.40 && $rp < 0.01 && abs($vf - [dict get $row vdd]) < 0.01 ? "ok" : "gap $g ripple $rp vfin $vf"}
+    } -result ok
+}
+
+test loop-fault-noclamp "XCLAMP removed: the start-up/well-limit row fails (VPB below VDD - 0.40 V)" -body {
+    set g [dict get [tame::chain::startup_results $::fault] gap 0]
+    expr {$g < -0.40 ? "caught" : "not caught: min(VPB - VDD) $g V"}
+} -result caught
+
+cleanupTests

@@ -57,7 +57,7 @@ Passives:
 
 ## Predicted figures (small-signal model from the gm/ID tables)
 
-The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances (intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg over the spec at every corner checked.
+The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances (intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg (plus the 6.0 deg the layout takes), slew +10 % over the spec at every corner checked.
 
 | corner | gain (dB) | GBW (Hz) | PM (deg) | slew (V/us) | ICMR reach (V)* | swing reach (V)* | current (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -77,9 +77,15 @@ Spec: gain >= 60.0 dB, GBW >= 6megHz, PM >= 60.0 deg, slew >= 2.00 V/us, ICMR 0.
 
 ## Sizing rounds
 
-- round 1: lengths pair 0.5 pmos 0.5 bias 1; targets GBW 6.6megHz, PM 71.0 deg, slew 2.40 V/us; short: slew 2200000.0 2051704.1217060436
+- round 1: lengths pair 0.5 pmos 0.5 bias 1; targets GBW 6.6megHz, PM 71.0 deg, slew 2.40 V/us; short: slew 2200000.0 2051704.121706044
 - round 2: lengths pair 0.5 pmos 0.5 bias 1; targets GBW 7.15megHz, PM 71.0 deg, slew 2.60 V/us; short: none
 
 ## Predicted against simulated (tt, 27 C)
 
-Not simulated in this run (`tame size SPEC -sim 1` runs the bench, tame::bench::measure).
+| figure | predicted | simulated | difference | limit | verdict |
+| --- | --- | --- | --- | --- | --- |
+| gain_db | 70.06 | 69.91 | +0.15 | 3 | ok |
+| gbw | 9.76meg | 9.58meg | +1.8 % | 10 % | ok |
+| pm | 73.34 | 73.76 | -0.42 | 5 | ok |
+
+The simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration.
