@@ -80,11 +80,18 @@ namespace eval tame::bench {
 
 proc tame::bench::figures_known {} { variable figures_known; return $figures_known }
 
-# The short form's corner-temperatures (CI): typical and the two extremes of
-# the kit's lists, slow-cold and fast-hot.
+# The short form's corner-temperatures (CI): typical and the worst points
+# of docs/hand-analysis.md section 10: ss 80 C (lowest gm/ID, fT and
+# gm/gds: gain, GBW, phase margin, slew), ff -20 C (highest GBW: phase
+# margin), and sf -20 C and fs -20 C (the pfet's and the nfet's largest VGS
+# against the other's: swing, input range, and the mirrors' ratios). The
+# long-form sign-off found its failing rows at sf -20 C (supply_amp slew,
+# well_buf icmr_hi) and ss 80 C (supply_amp GBW), which the old short form
+# (tt 27, ss -20, ff 80) never ran.
 proc tame::bench::ci_points {} {
     set t [tame::pdk::temps]
-    return [list [list tt 27] [list ss [lindex $t 0]] [list ff [lindex $t end]]]
+    set cold [lindex $t 0]; set hot [lindex $t end]
+    return [list [list tt 27] [list ss $hot] [list ff $cold] [list sf $cold] [list fs $cold]]
 }
 
 # Every corner-temperature (the long form).

@@ -98,4 +98,11 @@ test bench-10 {a broken block is an error naming its deck, not a number} -body {
     list $e [string match "*amp_broken.sp*" $m]
 } -result {1 1}
 
+test bench-10 {the short form runs tt 27 and the worst points of hand analysis section 10} -body {
+    # ss 80 (gain, GBW, PM, slew), ff -20 (PM at the highest GBW), sf -20 and
+    # fs -20 (swing, input range, mirrors): where the long form found FAILs.
+    set pts [tame::bench::ci_points]
+    list [lindex $pts 0] [lsort [lrange $pts 1 end]] [expr {[llength $pts] <= 5}]
+} -result {{tt 27} {{ff -20} {fs -20} {sf -20} {ss 80}} 1}
+
 cleanupTests

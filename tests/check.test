@@ -57,12 +57,15 @@ test check-4 {bad table: one line naming file, line and the fault} -body {
 test check-5 {tame check (short form): every row PASSes per corner and over the dies} -body {
     set r [tame_cli check -blockroot $cases -specroot $cases -blocks amp_example]
     lassign $r code out err
-    set rows [regexp -all -line {^\s+\S+\s+\S+\s+(tt/27|ss/-20|ff/80|mc)\s.*\s(PASS|FAIL)\s} $out]
-    list $code [regexp -all -line {\sFAIL\s} $out] [expr {$rows >= 40}] \
-         [regexp -line {^\s+amp_gain\s+gain_db\s+ss/-20\s+\S+ dB\s+>= 60 dB\s+\+\S+ dB\s+PASS\s+>=60 dB DC gain} $out] \
+    # every point of the short form (tame::bench::ci_points) and the dies
+    set pts [lmap p [tame::bench::ci_points] {join $p /}]
+    set rows [regexp -all -line "^\\s+\\S+\\s+\\S+\\s+([join [list {*}$pts mc] |])\\s.*\\s(PASS|FAIL)\\s" $out]
+    set seen [lmap p $pts {regexp -line "^\\s+amp_gain\\s+gain_db\\s+$p\\s" $out}]
+    list $code [regexp -all -line {\sFAIL\s} $out] [expr {$rows >= 10 * [llength $pts] + 10}] [lsort -unique $seen] \
+         [regexp -line {^\s+amp_gain\s+gain_db\s+sf/-20\s+\S+ dB\s+>= 60 dB\s+\+\S+ dB\s+PASS\s+>=60 dB DC gain} $out] \
          [regexp -line {amp_pm\s+pm\s+mc\s.*PASS\s+worst of 10} $out] \
          [regexp -line {comp_current.*NOT RUN} $out] [regexp {result: \d+ PASS, 0 FAIL, \d+ NOT RUN} $out]
-} -result {0 0 1 1 1 1 1}
+} -result {0 0 1 1 1 1 1 1}
 
 test check-6 {a figure outside its limit fails the check: FAIL row and exit 1} -body {
     set dir [file join $::scratch tight]

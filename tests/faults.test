@@ -4,7 +4,7 @@
 #   miller_half  the Miller MiM array halved       -> the phase-margin row
 #   pair_w4      the input pair's width / 4        -> a gain or GBW row
 #   tail_w4      the pair's tail source width / 4  -> a GBW or settling row
-# On the test amplifier (tests/cases/amp_example) at the short form's three
+# On the test amplifier (tests/cases/amp_example) at the short form's
 # corners (the Monte Carlo is left out here: check.test runs it, and a planted
 # fault is a corner-level failure); on the sizer's blocks (blocks/ref_amp,
 # well_buf) at tt 27, row by row against the clean block.

@@ -117,6 +117,33 @@ test size-topologies {both topologies are sized and used} -body {
     lsort -unique [lmap s $specs {dict get [dict get $designs $s] topology}]
 } -result {folded_cascode miller}
 
+test size-corners {every design is checked at tt 27 and all five corners at both temperature extremes} -body {
+    set want {}
+    foreach c {ss ff sf fs} { foreach t {-20 80} { lappend want "$c $t" } }
+    set bad {}
+    foreach s $specs {
+        set have [dict keys [dict get [dict get $designs $s] corners]]
+        foreach w [list "tt 27" {*}$want] { if {$w ni $have} { lappend bad "$s: $w not checked" } }
+    }
+    join $bad
+} -result {}
+
+test size-fc-fold {folded cascode: the top sources carry more than the tail at every check corner (slewing keeps the fold nodes)} -body {
+    set bad {}
+    foreach s $specs {
+        set d [dict get $designs $s]
+        if {[dict get $d topology] ne "folded_cascode"} continue
+        dict for {c f} [dict get $d corners] {
+            set o [dict get $f ops]
+            # currents at the corner are gm / (gm/ID)
+            set i0 [expr {[dict get $o M0 gm] / [dict get $o M0 gm_id]}]
+            set i3 [expr {[dict get $o M3 gm] / [dict get $o M3 gm_id]}]
+            if {$i3 <= $i0} { lappend bad [format "%s %s: I3 %.2f uA <= I0 %.2f uA" $s $c [expr {$i3 * 1e6}] [expr {$i0 * 1e6}]] }
+        }
+    }
+    join $bad
+} -result {}
+
 test size-netlists {netlists follow docs/interfaces.md: pins, kit devices only, plan agrees} -body {
     set bad {}
     foreach s $specs {

@@ -58,7 +58,7 @@ Passives:
 
 ## Predicted figures (small-signal model from the gm/ID tables)
 
-The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances (intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg over the spec at every corner checked.
+The prediction is a nodal small-signal model of the whole amplifier: every device's gm, gmb, gds and capacitances (intrinsic from the tables, overlap and junction per um added), the MiM and the resistors, at the DC point the spec's vout_dc sets. Design margins: gain +1.5 dB, GBW +6 %, PM +3 deg (plus the 6.0 deg the layout takes), slew +10 % over the spec at every corner checked.
 
 | corner | gain (dB) | GBW (Hz) | PM (deg) | slew (V/us) | ICMR reach (V)* | swing reach (V)* | current (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
