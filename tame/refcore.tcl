@@ -166,7 +166,7 @@ proc tame::refcore::spice {d} {
     append t [fet XPAC p b k3 vbat pfet_01v8_lvt 2 1 1]
     append t [fet XMA p p md vss nfet_01v8 1 4 8]
     append t [fet XMD md md vss vss nfet_01v8 2 2 8]
-    append t [fet XMBC vbat vcn mbd vss nfet_01v8 8 1 2]
+    append t [fet XMBC vbat vcn mbd vss nfet_01v8_lvt 8 1 2]
     append t [fet XMB mbd p vmon vss nfet_01v8 8 4 32]
     append t [fet XMS vmon a vss vss nfet_01v8 0.5 20 1]
     append t "* start-up: s high while the core is off pulls b down; the running core pulls s low\n"
@@ -179,8 +179,8 @@ proc tame::refcore::spice {d} {
     append t "* ref_amp bias from the monitor (so it starts with the monitor), and cascode biases\n"
     append t [fet XPI ibr b vbat vbat pfet_01v8 13 4 4]
     append t [fet XPN vcn b vbat vbat pfet_01v8 2 4 4]
-    append t [fet XN1 vcn vcn n1 vss nfet_01v8 2 1 1]
-    append t [fet XN2 n1 n1 vss vss nfet_01v8 2 1 1]
+    append t [fet XN1 vcn vcn n1 vss nfet_01v8 4 1 1]
+    append t [fet XN2 n1 n1 vss vss nfet_01v8 4 1 1]
     append t [fet XNB vcp a vss vss nfet_01v8 1 4 4]
     append t [fet XPB vcp vcp vbat vbat pfet_01v8_lvt 0.42 8 1]
     append t "* non-inverting reference amplifier: VREF = (1 + R1/R2) VMON\n"
