@@ -50,7 +50,8 @@ foreach p $::points deck $::chain pmdeck $::pm sudeck $::su {
     } -result ok
 
     test loop-current-$c$t "loop current from VBAT (its own + the 56.5 uA the core feeds it) <= 223 uA (300 uA less the core's 77 uA, section 8)" -body {
-        set i [expr {[dict get $row ibat] - [dict get $row idd]}]
+        # iloop: the battery current less the bench's 56.5 uA and the chain
+        set i [expr {[dict get $row iloop] + 56.5e-6}]
         expr {$i > 50e-6 && $i <= 223e-6 ? "ok" : "current $i A"}
     } -result ok
 
