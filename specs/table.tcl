@@ -14,7 +14,9 @@
 #   unit    unit shown in reports
 #   brief   the brief's figure, as the brief writes it
 #   status  provisional | confirmed | revised (a limit is revised at most
-#           once, at the first milestone, from written hand analysis)
+#           once, at the first milestone, from written hand analysis) |
+#           added (a row the brief's table lacks, stated by an issue and
+#           fixed by the hand analysis; it needs a reason like a revision)
 #   reason  for a revised limit: why, and the section of
 #           docs/hand-analysis.md it comes from; otherwise {}
 #   cond    (optional) bench conditions the brief attaches to the row, as
@@ -30,6 +32,8 @@
 #                  others): the LDO's line rejection (section 7).
 #   well_fwd_bias  the n-well forward-bias limit the brief asks to be set at
 #                  the first milestone: 0.40 V (section 3).
+# One row is added: comp_startup, the time issue 5 asks to be stated
+# (section 11).
 #
 # Rows held on amplifier blocks whose names the sizer has not used yet are NOT
 # RUN until blocks/NAME/NAME.spice and specs/NAME.spec exist.
@@ -49,3 +53,4 @@ chain_tc         compensator  tc_pct_per_c    max   0.1    %/C    {TC <=0.1 %/C 
 chain_line       compensator  line_pct_per_v  max   2      %/V    {line sensitivity <=2 %/V over 1.62-1.98 V} confirmed  {}
 supply_gain      supply_amp   gain_db         min   70     dB     {>=60 dB DC gain}              revised    {line sensitivity: VDD may move 0.40 mV per volt of VBAT (S_VDD = -16.7 /V at -20 C), so the LDO needs >= 68 dB of DC loop gain without counting on the pass device, whose gain falls to a few V/V at the chain's peak current: docs/hand-analysis.md sections 7 and 9}
 well_fwd_bias    compensator  nwell_fwd_bias  max   0.40   V      {n-well never forward-biased by more than a limit set at the first milestone} revised {set at the first milestone: 20 nA of p+/n-well junction current per inv_1 at ff 80 C (2 uA per 100-stage chain, 0.7 % of the current budget), a decade more every 88 mV beyond; substrate injection two orders below latch-up: docs/hand-analysis.md sections 3 and 9}
+comp_startup     compensator  startup_time    max   100u   s      {(none: issue 5, start-up within a stated time)} added {VPWR within 1 % of its final value 100 us after the VBAT ramp ends, 1 us and 1 ms ramps: five times the reference core's own start-up, short against a battery ramp: docs/hand-analysis.md section 11}

@@ -68,11 +68,11 @@ proc tame::check::table {{file {}}} {
         if {[dict get $r sense] ni {min max}} {
             tame::fail "$file:$n: row '$id': sense '[dict get $r sense]' is not min or max"
         }
-        if {[dict get $r status] ni {provisional confirmed revised}} {
-            tame::fail "$file:$n: row '$id': status '[dict get $r status]' is not provisional, confirmed or revised"
+        if {[dict get $r status] ni {provisional confirmed revised added}} {
+            tame::fail "$file:$n: row '$id': status '[dict get $r status]' is not provisional, confirmed, revised or added"
         }
-        if {[dict get $r status] eq "revised" && [string trim [dict get $r reason]] eq ""} {
-            tame::fail "$file:$n: row '$id': a revised limit needs its reason and hand-analysis section"
+        if {[dict get $r status] in {revised added} && [string trim [dict get $r reason]] eq ""} {
+            tame::fail "$file:$n: row '$id': a [dict get $r status] limit needs its reason and hand-analysis section"
         }
         if {[dict get $r limit] ne ""} {
             if {[catch {tame::units::parse [dict get $r limit]} v]} {

@@ -21,7 +21,7 @@ test check-1 {the table holds every row of the brief's table, fixed once by the 
          [apply $row $rows ref_gbw limit] [apply $row $rows well_settle cond] \
          $revised [llength $cited] [apply $row $rows well_fwd_bias limit] \
          [apply $row $rows supply_gain limit] [apply $row $rows supply_gain brief]
-} -result {{} {confirmed revised} 1 10000000.0 {cload 2e-11 settle_tol 0.01} {supply_gain well_fwd_bias} 2 0.4 70.0 {>=60 dB DC gain}}
+} -result {{} {added confirmed revised} 1 10000000.0 {cload 2e-11 settle_tol 0.01} {supply_gain well_fwd_bias} 2 0.4 70.0 {>=60 dB DC gain}}
 
 test check-2 {table rows for a block: its own, the amps rows, and uncovered spec keys} -body {
     set spec [tame::spec::read [file join $cases amp_example amp_example.spec]]

@@ -554,3 +554,34 @@ The check's short form should therefore run **tt 27 °C, ss 80 °C and
 ff −20 °C**, plus fs −20 °C and sf −20 °C for the swing figures. For the
 chain figures it should run tt (TC and σ/μ) and ss and ff at −20 °C and 80 °C
 (VDD range, with sf and fs reported).
+
+## 11. Start-up: the stated time
+
+Issue 5 asks that the digital supply reach its final value within a stated
+time after VBAT ramps up (1 µs and 1 ms ramps, every corner and
+temperature). The brief's table has no such row, so the time is stated here
+and carried in the table as an added row (`comp_startup`, status `added`).
+
+**Stated time: VPWR within 1 % of its final value no later than 100 µs after
+the battery ramp ends.**
+
+The reasons:
+
+- What sets it is the slowest node of the loop. The reference core's
+  monitor runs on sub-µA currents into a few hundred fF of gates, and the
+  reference core alone settles about 21 µs after a 1 µs ramp
+  (`blocks/compensator/refcore.md`). The well loop is slow on purpose: it
+  follows temperature, and it charges 20 pF of n-well. The LDO follows the
+  replica within its own bandwidth (µs). 100 µs leaves room for the
+  well loop to settle after the reference does, five times the reference's
+  own time.
+- What it costs the user: the digital block is held in reset until the
+  supply is good. A 100 µs power-on delay is short against the ms-scale
+  ramps of a battery rail and against any power-on-reset a near-threshold
+  block already carries.
+- The start-up bench (`tame::chain::startup_deck`) measures the last time
+  |VPWR − Vfinal| exceeds 1 % of Vfinal, from the ramp's start, and the
+  check subtracts the ramp. A supply still moving in the last tenth of the
+  run (peak-to-peak ripple above 1 %) counts as not settled at all. The
+  same bench holds the forward-bias row over the whole ramp: min(VPB − VPWR)
+  ≥ −0.40 V at every time step (section 3).
