@@ -86,13 +86,32 @@ The cause of the line sensitivity is XCLAMP's drain: it sits on vbat, and the na
 
 Minimum: 74° (tt 80 °C, no load); ≥ 60° at every corner, temperature and load. The DC loop gain is 96–98 dB where the well is inactive, and the crossing is 3.6–7.6 MHz (up to 47 MHz at 200 µA).
 
-**Start-up** (`tame::loop::startup_deck`, through `tame::chain::startup_deck`: VBAT 0 → 1.8 V, the bench currents and vfl ramp with it, the chain as load, input low). "gap" is min over the run of VPB − VDD (the limit is −0.40 V). "tset" is the time to 1 % of final VDD.
+**Start-up** (`tame::loop::startup_deck`, through `tame::chain::startup_deck`: VBAT 0 → 1.8 V, the bench currents and vfl ramp with it). "gap" is the minimum over the run of VPB − VDD (the limit is −0.40 V). "tset" is the time to 1 % of the final VDD, counted from the start of the ramp.
 
-STARTUP_ROWS
+These runs **do not include the chain** (`chain 0`): the load is the 20 pF n-well and the loop's own 5.5 pF of decoupling. With the chain attached, a 1 µs start-up took more than 8 minutes per deck on the shared machine, and those runs were stopped unfinished. The chain's own wells and its standby current are small against these loads, but the runs with the chain attached are still open. The runs cover tt 27 °C, ss −20 °C and ff 80 °C, not all 15 points.
+
+| deck | corner | T | ramp | chain | final VDD (V) | min(VPB − VDD) (V) | peak VDD (V) | tset (µs from 0) | ripple (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| startup_nc_plain_ff_1m | ff | 80 | 1m | no | 0.813 | +0.000 | 0.813 | 973.18 | 1.73e-09 |
+| startup_nc_plain_ss_1m | ss | -20 | 1m | no | 1.068 | -0.045 | 1.068 | 889.64 | 2.36e-09 |
+| startup_nc_plain_tt_1m | tt | 27 | 1m | no | 0.905 | -0.001 | 0.905 | 908.93 | 1.8e-09 |
+| startup_short_plain_ff_1u | ff | 80 | 1u | no | 0.813 | -0.000 | 0.842 | 1.41 | 2.63e-10 |
+| startup_short_plain_ss_1u | ss | -20 | 1u | no | 1.068 | -0.009 | 1.125 | 1.14 | 4.6e-10 |
+| startup_short_plain_tt_1u | tt | 27 | 1u | no | 0.905 | -0.000 | 1.003 | 1.10 | 6.82e-10 |
 
 **Clamp removed** (XCLAMP deleted, variant `noclamp`):
 
-NOCLAMP_ROWS
+| deck | corner | T | ramp | chain | final VDD (V) | min(VPB − VDD) (V) | peak VDD (V) | tset (µs from 0) | ripple (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| startup_nc_noclamp_ss_1u | ss | -20 | 1u | no | 1.068 | -0.824 | 1.115 | 20.88 | 642 |
+| startup_short_noclamp_tt_1u | tt | 27 | 1u | no | 0.851 | -0.661 | 0.979 | 1.65 | 2.68e-10 |
+
+Without XCLAMP, nothing sources the well amplifier's 65 µA sink while the floor is inactive, so the sink pulls VPB down far below VDD. The fault therefore shows in steady state, not only during start-up: at tt 27 °C the final VPB sits 0.66 V under VDD. At ss −20 °C the loop oscillates (642 mV of ripple). Both violate the 0.40 V limit, and the test catches it.
+
+**well_buf sign-off** after the re-size (`tclsh bin/tame signoff well_buf -points ci`, exit 0):
+- LVS matches uniquely; Magic and KLayout DRC are clean; the layout check passes.
+- Every figure passes before and after C and R+C extraction at tt 27 °C, ss 80 °C, ff −20 °C, sf −20 °C and fs −20 °C. Worst cases: PM 68.1° (pex_rc, ff −20 °C); swing_hi 1.654 V (ss 80 °C); icmr_hi 1.105 V (sf −20 °C, against 1.05 V); settling 149 ns; 77 µA.
+- `tests/layout.test`: 54/54 pass. `tests/signoff.test` as a whole was not run: it also signs off ref_amp, and I did not have the time or the ngspice slots. Its well_buf half is the command above.
 
 **Current**: the loop's own current is 152–159 µA from VBAT. Add the 56.5 µA that the core feeds into it (replicas and amplifier biases), and the loop takes 209–215 µA. That leaves 85–91 µA of the 300 µA for the reference core (section 8 estimates 77 µA).
 
