@@ -105,8 +105,9 @@ These runs **do not include the chain** (`chain 0`): the load is the 20 pF n-wel
 |---|---|---|---|---|---|---|---|---|---|
 | startup_nc_noclamp_ss_1u | ss | -20 | 1u | no | 1.068 | -0.824 | 1.115 | 20.88 | 642 |
 | startup_short_noclamp_tt_1u | tt | 27 | 1u | no | 0.851 | -0.661 | 0.979 | 1.65 | 2.68e-10 |
+| startup_nc_noclamp_ff_1u | ff | 80 | 1u | no | 0.813 | -0.249 | 0.813 | 1.39 | 3.85e-10 |
 
-Without XCLAMP, nothing sources the well amplifier's 65 µA sink while the floor is inactive, so the sink pulls VPB down far below VDD. The fault therefore shows in steady state, not only during start-up: at tt 27 °C the final VPB sits 0.66 V under VDD. At ss −20 °C the loop oscillates (642 mV of ripple). Both violate the 0.40 V limit, and the test catches it.
+Without XCLAMP, nothing sources the well amplifier's 65 µA sink while the floor is inactive, so the sink pulls VPB down far below VDD. The fault therefore shows in steady state, not only during start-up: at tt 27 °C the final VPB sits 0.66 V under VDD. At ss −20 °C the loop oscillates (642 mV of ripple). Both violate the 0.40 V limit, and the test catches it (tt 27 °C). **At ff 80 °C the fault is not caught:** the floor is active there, so the amplifier itself holds VPB high. The only dip is during the ramp (−0.25 V), inside the limit. The row catches the fault wherever the floor is inactive, which is most corners.
 
 **well_buf sign-off** after the re-size (`tclsh bin/tame signoff well_buf -points ci`, exit 0):
 - LVS matches uniquely; Magic and KLayout DRC are clean; the layout check passes.
@@ -126,5 +127,5 @@ Without XCLAMP, nothing sources the well amplifier's 65 µA sink while the floor
 
 ## Commands
 
-- `tclsh tests/loop.test`: short form at tt 27 °C, ss −20 °C and ff 80 °C (VDD, delay, VPB − VDD, current, PM at no load and 20 µA, 1 µs start-up without the chain, clamp-removed fault). TEST_TIME.
+- `tclsh tests/loop.test`: short form at tt 27 °C, ss −20 °C and ff 80 °C (VDD, delay, VPB − VDD, current, PM at no load and 20 µA, 1 µs start-up without the chain, clamp-removed fault). 19 tests, 2 min 16 s with TAME_JOBS=2 on the shared machine (3 min 31 s on the first run under heavier load).
 - Full figures: `tame::loop::chain_deck`, `pm_deck`, `startup_deck` and `chain_table` (see `tame/loop.tcl`), run through `tame::ngspice::run`.
