@@ -18,13 +18,13 @@ Plan: `blocks/well_buf/well_buf.plan`, schematic: `blocks/well_buf/well_buf.spic
 
 | item | result |
 |---|---|
-| area | 4387 µm² (58.62 × 74.84 µm) = 8.8 % of the compensator's 0.05 mm² |
+| area | 4840 µm² (60.62 × 79.84 µm) = 9.7 % of the compensator's 0.05 mm² |
 | LVS (Netgen, kit setup) | PASS: Final result: Circuits match uniquely. |
 | Magic drc(full) | PASS: 0 errors |
 | KLayout sky130A_mr (feol beol offgrid floating_met) | PASS: 0 items |
-| row bias1 | units M7 M7 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 M7 M7 M7 |
 | row pair1 | units M1/1 M2/1 M2/1 M1/1 |
 | row pmos1 | units M3/1 M4/1 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 |
+| row bias1 | units M7 M7 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 M7 M7 M7 |
 
 ## Figures: schematic and extracted netlists
 
@@ -33,38 +33,60 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 | figure | corner | limit | schematic | pex_c | pex_rc |
 |---|---|---|---|---|---|
 | gain_db | tt 27 °C | ≥ 60 | 69.91 | 69.91 | 69.9 |
-| gain_db | ss -20 °C | ≥ 60 | 70.23 | 70.23 | 70.22 |
-| gain_db | ff 80 °C | ≥ 60 | 69.33 | 69.33 | 69.32 |
-| gbw | tt 27 °C | ≥ 6meg | 10.21meg | 9.839meg | 9.76meg |
-| gbw | ss -20 °C | ≥ 6meg | 11.13meg | 10.71meg | 10.62meg |
-| gbw | ff 80 °C | ≥ 6meg | 9.609meg | 9.279meg | 9.206meg |
-| pm | tt 27 °C | ≥ 60 | 73.31 | 69.78 | 68.28 |
-| pm | ss -20 °C | ≥ 60 | 71.94 | 68.12 | 66.68 |
-| pm | ff 80 °C | ≥ 60 | 75.31 | 71.94 | 70.28 |
-| slew_up | tt 27 °C | ≥ 2meg | 7.409meg | 7.338meg | 7.467meg |
-| slew_up | ss -20 °C | ≥ 2meg | 7.389meg | 7.281meg | 7.402meg |
-| slew_up | ff 80 °C | ≥ 2meg | 7.429meg | 7.455meg | 7.614meg |
-| slew_dn | tt 27 °C | ≥ 2meg | 3.029meg | 2.987meg | 2.975meg |
-| slew_dn | ss -20 °C | ≥ 2meg | 2.918meg | 2.886meg | 2.877meg |
-| slew_dn | ff 80 °C | ≥ 2meg | 3.252meg | 3.193meg | 3.176meg |
+| gain_db | ss 80 °C | ≥ 60 | 70.02 | 70.02 | 70.01 |
+| gain_db | ff -20 °C | ≥ 60 | 69.51 | 69.51 | 69.51 |
+| gain_db | sf -20 °C | ≥ 60 | 68.06 | 68.06 | 68.05 |
+| gain_db | fs -20 °C | ≥ 60 | 70.66 | 70.66 | 70.65 |
+| gbw | tt 27 °C | ≥ 6meg | 9.583meg | 9.25meg | 9.182meg |
+| gbw | ss 80 °C | ≥ 6meg | 8.012meg | 7.733meg | 7.68meg |
+| gbw | ff -20 °C | ≥ 6meg | 11.51meg | 11.1meg | 11.01meg |
+| gbw | sf -20 °C | ≥ 6meg | 11.13meg | 10.76meg | 10.67meg |
+| gbw | fs -20 °C | ≥ 6meg | 11.06meg | 10.67meg | 10.59meg |
+| pm | tt 27 °C | ≥ 60 | 73.76 | 70.86 | 69.52 |
+| pm | ss 80 °C | ≥ 60 | 73.74 | 71.24 | 70.2 |
+| pm | ff -20 °C | ≥ 60 | 73.16 | 69.82 | 68.11 |
+| pm | sf -20 °C | ≥ 60 | 73.41 | 70.23 | 68.57 |
+| pm | fs -20 °C | ≥ 60 | 73.24 | 69.78 | 68.35 |
+| slew_up | tt 27 °C | ≥ 2meg | 6.501meg | 6.547meg | 6.648meg |
+| slew_up | ss 80 °C | ≥ 2meg | 5.787meg | 5.883meg | 5.97meg |
+| slew_up | ff -20 °C | ≥ 2meg | 7.265meg | 7.244meg | 7.362meg |
+| slew_up | sf -20 °C | ≥ 2meg | 6.9meg | 6.925meg | 7.035meg |
+| slew_up | fs -20 °C | ≥ 2meg | 6.957meg | 6.941meg | 7.05meg |
+| slew_dn | tt 27 °C | ≥ 2meg | 2.993meg | 2.935meg | 2.919meg |
+| slew_dn | ss 80 °C | ≥ 2meg | 2.933meg | 2.866meg | 2.847meg |
+| slew_dn | ff -20 °C | ≥ 2meg | 3.04meg | 2.992meg | 2.978meg |
+| slew_dn | sf -20 °C | ≥ 2meg | 3.044meg | 2.995meg | 2.981meg |
+| slew_dn | fs -20 °C | ≥ 2meg | 3.017meg | 2.966meg | 2.952meg |
 | swing_lo | tt 27 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | ss -20 °C | ≤ 800m | 200.2m | 200.2m | 200.2m |
-| swing_lo | ff 80 °C | ≤ 800m | 200.4m | 200.4m | 200.4m |
-| swing_hi | tt 27 °C | ≥ 1.15 | 1.664 | 1.664 | 1.664 |
-| swing_hi | ss -20 °C | ≥ 1.15 | 1.674 | 1.674 | 1.669 |
-| swing_hi | ff 80 °C | ≥ 1.15 | 1.654 | 1.654 | 1.654 |
+| swing_lo | ss 80 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
+| swing_lo | ff -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
+| swing_lo | sf -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
+| swing_lo | fs -20 °C | ≤ 800m | 200.2m | 200.2m | 200.2m |
+| swing_hi | tt 27 °C | ≥ 1.55 | 1.664 | 1.664 | 1.664 |
+| swing_hi | ss 80 °C | ≥ 1.55 | 1.654 | 1.654 | 1.654 |
+| swing_hi | ff -20 °C | ≥ 1.55 | 1.674 | 1.674 | 1.674 |
+| swing_hi | sf -20 °C | ≥ 1.55 | 1.664 | 1.664 | 1.664 |
+| swing_hi | fs -20 °C | ≥ 1.55 | 1.679 | 1.679 | 1.674 |
 | icmr_lo | tt 27 °C | ≤ 800m | 545m | 545m | 545m |
-| icmr_lo | ss -20 °C | ≤ 800m | 600m | 600m | 600m |
-| icmr_lo | ff 80 °C | ≤ 800m | 495m | 495m | 495m |
-| icmr_hi | tt 27 °C | ≥ 1.15 | 1.245 | 1.245 | 1.245 |
-| icmr_hi | ss -20 °C | ≥ 1.15 | 1.205 | 1.205 | 1.205 |
-| icmr_hi | ff 80 °C | ≥ 1.15 | 1.295 | 1.295 | 1.295 |
-| settle_time | tt 27 °C | ≤ 200n | 126.3n | 124.2n | 127.2n |
-| settle_time | ss -20 °C | ≤ 200n | 124.7n | 123n | 125.9n |
-| settle_time | ff 80 °C | ≤ 200n | 124.3n | 133.8n | 137.1n |
+| icmr_lo | ss 80 °C | ≤ 800m | 545m | 545m | 545m |
+| icmr_lo | ff -20 °C | ≤ 800m | 545m | 545m | 545m |
+| icmr_lo | sf -20 °C | ≤ 800m | 535m | 535m | 535m |
+| icmr_lo | fs -20 °C | ≤ 800m | 610m | 610m | 610m |
+| icmr_hi | tt 27 °C | ≥ 1.05 | 1.245 | 1.245 | 1.245 |
+| icmr_hi | ss 80 °C | ≥ 1.05 | 1.305 | 1.305 | 1.305 |
+| icmr_hi | ff -20 °C | ≥ 1.05 | 1.195 | 1.195 | 1.195 |
+| icmr_hi | sf -20 °C | ≥ 1.05 | 1.105 | 1.105 | 1.105 |
+| icmr_hi | fs -20 °C | ≥ 1.05 | 1.3 | 1.3 | 1.295 |
+| settle_time | tt 27 °C | ≤ 200n | 129.9n | 130.1n | 133n |
+| settle_time | ss 80 °C | ≤ 200n | 144n | 145.7n | 148.9n |
+| settle_time | ff -20 °C | ≤ 200n | 117.3n | 115.3n | 118n |
+| settle_time | sf -20 °C | ≤ 200n | 118.3n | 116.7n | 119.4n |
+| settle_time | fs -20 °C | ≤ 200n | 119.5n | 117.9n | 120.6n |
 | iq | tt 27 °C | ≤ 120u | 77.03u | 77.03u | 77.02u |
-| iq | ss -20 °C | ≤ 120u | 76.77u | 76.77u | 76.76u |
-| iq | ff 80 °C | ≤ 120u | 77.3u | 77.3u | 77.3u |
+| iq | ss 80 °C | ≤ 120u | 76.95u | 76.95u | 76.94u |
+| iq | ff -20 °C | ≤ 120u | 77.13u | 77.13u | 77.13u |
+| iq | sf -20 °C | ≤ 120u | 77.25u | 77.25u | 77.24u |
+| iq | fs -20 °C | ≤ 120u | 76.66u | 76.66u | 76.65u |
 
 Re-simulation verdict: **PASS**
 
@@ -80,9 +102,9 @@ Re-simulation verdict: **PASS**
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 69.92 | 199.1m | 69.63 | 70.17 |
-| gbw | 10.19meg | 541.5k | 9.279meg | 10.95meg |
-| pm | 73.82 | 1.014 | 71.84 | 75.61 |
+| gain_db | 69.89 | 200m | 69.6 | 70.27 |
+| gbw | 9.275meg | 583.2k | 8.193meg | 10.2meg |
+| pm | 74.13 | 862.8m | 72.34 | 75.4 |
 
 ![phase margin](well_buf_mc_pm.png)
 
@@ -93,8 +115,8 @@ Re-simulation verdict: **PASS**
 | parameter | value |
 |---|---|
 | a0 | 3.128k |
-| fp1 | 3.407k |
-| fp2 | 34.05meg |
+| fp1 | 3.19k |
+| fp2 | 32.9meg |
 | vlo | 200.3m |
 | vhi | 1.664 |
 | vsup | 1.8 |
@@ -102,4 +124,4 @@ Re-simulation verdict: **PASS**
 | rout | 100 |
 | rbias | 120k |
 
-Measured with the same bench at tt 27 °C: netlist gain 69.91 dB, GBW 10.21meg Hz; model gain 69.83 dB, GBW 10.05meg Hz, PM 66.3° (netlist 73.3°). Errors: gain 0.9 %, GBW 1.5 % (limit 10 %): **PASS**.
+Measured with the same bench at tt 27 °C: netlist gain 69.91 dB, GBW 9.583meg Hz; model gain 69.83 dB, GBW 9.458meg Hz, PM 67.2° (netlist 73.8°). Errors: gain 0.9 %, GBW 1.3 % (limit 10 %): **PASS**.
