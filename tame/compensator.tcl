@@ -255,8 +255,11 @@ proc tame::comp::startup_set {dir comp long} {
         lassign $s c temps r
         set st [tame::units::format [expr {max(50e-6, 0.1 * [tame::units::parse $r])}]]
         set deck [file join $dir startup_${c}_${r}_[string map {- m} [join $temps _]].sp]
+        # Without the chain: its idle load is nA and a few pF against the
+        # 5.5 pF of on-chip decoupling, while its 200 gates cost minutes of
+        # transient per ramp (blocks/compensator/loop.md).
         tame::chain::startup_deck $deck -corner $c -temps $temps -comp $comp -ramp $r -settle $st \
-            -title "ramp $r"
+            -chain 0 -title "ramp $r"
         lappend decks [list $deck $c $temps $r]
     }
     return $decks
