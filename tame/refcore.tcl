@@ -44,6 +44,12 @@ namespace eval tame::refcore {
     variable pin_extremes {ip_rep {0.75 1.15} in_rep {0.5 1.1} ib_sup {0.4 0.9} ib_well {0.4 0.9} ib_aux {0.4 0.9}}
     variable outputs {ip_rep in_rep ib_sup ib_well ib_aux}
     variable line_vbat {1.62 1.98}
+    # ref_amp's bias leg XPI (4 fingers, L = 4 um, gated by the monitor's b):
+    # W = 13 um gave 6.9 uA at tt 27 C, 38 % over ref_amp's 5 uA spec, and
+    # its output stage (M7 = 8 x the bias) scales with it: 9.4 um brings the
+    # bias to 5.0 uA at tt 27 C (about 4.6 uA at -20 C and 5.6 uA at 80 C,
+    # as b tracks the core) and saves about 14 uA of the core's own current.
+    variable pi_w 9.4
     variable temps_tt {-20 0 27 55 80}
 }
 
@@ -177,7 +183,7 @@ proc tame::refcore::spice {d} {
     append t [fet XS2D s3 vss vbat vbat pfet_01v8 0.5 20 1]
     append t [fet XS3 s a vss vss nfet_01v8 1 4 8]
     append t "* ref_amp bias from the monitor (so it starts with the monitor), and cascode biases\n"
-    append t [fet XPI ibr b vbat vbat pfet_01v8 13 4 4]
+    append t [fet XPI ibr b vbat vbat pfet_01v8 [set [namespace current]::pi_w] 4 4]
     append t [fet XPN vcn b vbat vbat pfet_01v8 2 4 4]
     append t [fet XN1 vcn vcn n1 vss nfet_01v8 4 1 1]
     append t [fet XN2 n1 n1 vss vss nfet_01v8 4 1 1]
