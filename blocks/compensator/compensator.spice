@@ -1,0 +1,391 @@
+* tame_compensator: the PVT compensator, whole (written by tame::comp::write).
+* Generated from its parts: do not edit; edit the parts and run `tame comp`.
+* Pins: vbat (1.8 V battery) vss vdd (digital supply VPWR, out) vnw (n-well bias VPB, out)
+
+* ---- ref_amp (blocks/ref_amp/ref_amp.spice)
+* ref_amp: Miller two-stage op-amp, nmos input, sized by `tame size` from ref_amp.spec
+* Generated: do not edit; the sizing report is sizing.md beside this file.
+* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
+* 5uA from a source tied to vdd.
+.subckt ref_amp vdd vss inp inn out ibias
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=32
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=7
+XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_7 rz_6 nz vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM3 n1 vdd n1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM5 tail vss tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+.ends ref_amp
+
+* ---- supply_amp (blocks/supply_amp/supply_amp.spice)
+* supply_amp: folded-cascode OTA, nmos input, sized by `tame size` from supply_amp.spec
+* Generated: do not edit; the sizing report is sizing.md beside this file.
+* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
+* 5uA from a source tied to vdd.
+.subckt supply_amp vdd vss inp inn out ibias
+XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
+XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
+XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
+XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
+XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
+XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
+XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
+XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
+XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
+XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
+XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XRP_1 vbp rp_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_4 rp_3 rp_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_5 rp_4 rp_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_6 rp_5 rp_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_7 rp_6 rp_7 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_8 rp_7 rp_8 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_9 rp_8 rp_9 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_10 rp_9 rp_10 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_11 rp_10 rp_11 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_12 rp_11 rp_12 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_13 rp_12 rp_13 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_14 rp_13 rp_14 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_15 rp_14 rp_15 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_16 rp_15 rp_16 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_17 rp_16 rp_17 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_18 rp_17 rp_18 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_19 rp_18 rp_19 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_20 rp_19 rp_20 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_21 rp_20 rp_21 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_22 rp_21 rp_22 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_23 rp_22 rp_23 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_24 rp_23 rp_24 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_25 rp_24 rp_25 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_26 rp_25 rp_26 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_27 rp_26 rp_27 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_28 rp_27 rp_28 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_29 rp_28 rp_29 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_30 rp_29 rp_30 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_31 rp_30 rp_31 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_32 rp_31 rp_32 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_33 rp_32 rp_33 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRP_34 rp_33 vbpc vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRPD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRPD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_1 vbnc rn_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_4 rn_3 rn_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_5 rn_4 rn_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_6 rn_5 rn_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_7 rn_6 rn_7 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_8 rn_7 rn_8 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_9 rn_8 rn_9 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_10 rn_9 rn_10 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_11 rn_10 rn_11 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_12 rn_11 rn_12 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_13 rn_12 rn_13 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_14 rn_13 rn_14 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_15 rn_14 rn_15 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_16 rn_15 rn_16 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_17 rn_16 rn_17 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_18 rn_17 rn_18 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_19 rn_18 rn_19 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_20 rn_19 rn_20 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_21 rn_20 rn_21 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_22 rn_21 rn_22 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_23 rn_22 rn_23 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_24 rn_23 rn_24 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_25 rn_24 rn_25 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRN_26 rn_25 vbn vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRND1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRND2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM3 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM5 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM6 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
+XDUM7 vbp vdd vbp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XDUM9 f1 vdd f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM10 f2 vdd f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM11 x1 vss x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM12 x2 vss x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM13 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM14 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM15 vbpc vss vbpc vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM16 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM17 vbn vss vbn vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM18 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+.ends supply_amp
+
+* ---- well_buf (blocks/well_buf/well_buf.spice)
+* well_buf: Miller two-stage op-amp, nmos input, sized by `tame size` from well_buf.spec
+* Generated: do not edit; the sizing report is sizing.md beside this file.
+* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
+* 5uA from a source tied to vdd.
+.subckt well_buf vdd vss inp inn out ibias
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=2
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=2
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=26
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=26
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=6
+XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZ_7 rz_6 nz vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
+XDUM1 n2 vss n2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
+XDUM2 n2 vss n2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
+XDUM3 n1 vdd n1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+.ends well_buf
+
+* ---- refcore (blocks/compensator/refcore.spice)
+* tame_refcore: threshold-tracking reference core of the compensator.
+* Generated by `tame refcore` (tame/refcore.tcl): do not edit; report refcore.md.
+* R1/R2 = 2/14 = 0.1429 unit segments; formula (alpha/m - 1) kappa T / VTH0 from Mn0's operating-point fit at tt: 0.1390
+* Needs ref_amp (blocks/ref_amp/ref_amp.spice). Currents flow out of the output pins.
+.subckt tame_refcore vbat vss ip_rep in_rep ib_sup ib_well ib_aux vfl
+* VTH0 monitor, current core: subthreshold M1/M2 (1:8) beta multiplier; its resistor is
+* MR, an nfet in deep triode gated by VMON (no resistor in the core)
+* (pMOS cascodes are lvt devices gated by b, nfet cascode M2C gated by VMON: the
+* copies' drains stay put as VBAT moves; hand-analysis section 7's line budget)
+XP1 k1 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=1
+XP1C b b k1 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=1
+XP2 k2 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=1
+XP2C a b k2 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=1
+XM1 a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=1
+XM2 m2d a x vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
+XM2C b vmon m2d vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
+XMR x vmon vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 m=1
+* VTH0 monitor, output: VMON = VGS(Md) + VGS(MA) - VGS(MB); Md is Mn0's device, the
+* subthreshold step VGS(MA) - VGS(MB) is PTAT and cancels Md's threshold slope (Ueno)
+XPA k3 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=8
+XPAC p b k3 vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=1
+XMA p p md vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
+XMD md md vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8
+XMBC vbat vcn mbd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 m=2
+XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 m=32
+XMS vmon a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+* start-up: s high while the core is off pulls b down; the running core pulls s low
+XS1 b s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 m=1
+XS2A s vss s1 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
+XS2B s1 vss s2 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
+XS2C s2 vss s3 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
+XS2D s3 vss vbat vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
+XS3 s a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
+* ref_amp bias from the monitor (so it starts with the monitor), and cascode biases
+XPI ibr b vbat vbat sky130_fd_pr__pfet_01v8 W=9.4 L=4 nf=1 m=4
+XPN vcn b vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 m=4
+XN1 vcn vcn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
+XN2 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
+XNB vcp a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=4
+XPB vcp vcp vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 m=1
+* non-inverting reference amplifier: VREF = (1 + R1/R2) VMON
+XAMP vbat vss vmon fb vref ibr ref_amp
+* R1: 2 segments (vref-fb), R2: 14 segments (fb-vss)
+XRr1_1 vref r1_1 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr1_2 r1_1 fb vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_1 fb r2_1 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRr2_14 r2_13 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+* vfl tap: 1 over 12 segments
+XRrt_1 vref vfl vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_1 vfl rb_1 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_4 rb_3 rb_4 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_5 rb_4 rb_5 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_6 rb_5 rb_6 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_7 rb_6 rb_7 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_8 rb_7 rb_8 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_9 rb_8 rb_9 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_10 rb_9 rb_10 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_11 rb_10 rb_11 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_12 rb_11 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+* Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master (12 units)
+XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+XMNC g vcn n0d vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=4
+XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=12
+XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=12
+* outputs: cascoded unit copies (unit current kp Iref)
+XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=8
+XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=8
+XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=10
+XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=10
+XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
+XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
+XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
+XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
+XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
+XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
+.ends tame_refcore
+
+* ---- loop (blocks/compensator/loop.spice)
+* tame_loop: the supply and well-bias loop of the PVT compensator
+* (docs/hand-analysis.md section 5, scheme "floor, kn = 0.55"; blocks/compensator/loop.md).
+* Hand-written. Every device is a sky130_fd_pr device; the amplifiers are the
+* sized blocks supply_amp and well_buf, referenced by name (include
+* blocks/supply_amp/supply_amp.spice and blocks/well_buf/well_buf.spice).
+*
+* Pins:
+*   vbat     1.8 V battery (1.62..1.98 V)
+*   vss      ground
+*   vdd      regulated digital supply VPWR (output)
+*   vnw      n-well bias VPB of the digital block (output)
+*   ip_rep   18.5 uA in: 8 x kp x Iref, feeds the hvt pfet replica; its node is the supply target
+*   in_rep   23.0 uA in: 2 x 0.55 x Iref, feeds the nfet floor replica
+*   vfl      0.833 V floor reference (gate load only)
+*   ib_sup   5 uA in: bias of the supply error amplifier
+*   ib_well  5 uA in: bias of the well amplifier
+*   ib_aux   5 uA in: bias of this loop's own mirrors (bleed, level shifters, clamp reference)
+*
+* The loop:
+*   VDD  = VSG of the pfet replica at kp*Iref with its body on VPB (the LDO follows it).
+*   VPB  = VDD while VDD >= max(VGS of the nfet replica at 0.55*Iref, vfl);
+*          otherwise the well amplifier raises VPB (reverse bias weakens the pfet
+*          replica, its VSG and so the LDO target rise) until VDD sits at that floor.
+*   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower from
+*          vbat whose gate sits at VDD + its own VGS) sources whatever the well
+*          amplifier's output sink pulls, so VPB cannot fall below VDD by more than
+*          the follower's offset (a few mV, far inside the 0.40 V forward-bias limit).
+.subckt tame_loop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux
+
+* ---- pfet replica: 8 separate devices (mismatch averages as in silicon,
+* section 6), the standard cell's hvt pfet W=1 L=0.15, diode connected
+* (gate = drain = vss), sources together at ip_rep (= the supply target, VSG =
+* VSD = VDD), bodies on the n-well net so the well loop can weaken it.
+XPREP1 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP2 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP3 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP4 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP5 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP6 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP7 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP8 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+
+* ---- nfet floor replica: 2 separate cell nfets W=0.65 L=0.15, diode connected,
+* fed with 2 x 0.55 x Iref: in_rep = the VDD the cells' nfet needs to carry 0.55*Iref.
+XNREP1 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XNREP2 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+
+* ---- LDO: error amplifier (sized block, supply on vbat). The pass stage
+* inverts, so VPWR goes to inp and the target (the pfet replica) to inn.
+XEA vbat vss vdd ip_rep vg ib_sup supply_amp
+* pass device: pfet_01v8_hvt from vbat, 8 x 5 um / 0.15 um. Its load is small:
+* the bleed (20 uA net), the chain's switching peaks (~10 uA, 1.08 V, ff) and
+* its leakage. The hvt device puts the pass gate inside the error amplifier's
+* output range (0.45..1.1 V, specs/supply_amp.spec) at every corner: VSG
+* 0.71..0.99 V at 20 uA and 0.94..1.14 V at 200 uA (ff 80 C .. ss -20 C), so
+* the gate sits at 0.66..1.09 V at VBAT 1.8 V. A regular pfet_01v8 of 100 um
+* needed only 0.58 V at 15 uA: its gate at 1.22 V put the amplifier's output
+* cascode in triode and the loop's DC gain fell to 18 dB.
+XPASS vdd vg vbat vbat sky130_fd_pr__pfet_01v8_hvt W=5 L=0.15 nf=1 m=8
+* Miller compensation of the regulator loop, VPWR to the pass gate (pole
+* splitting: the pass gate becomes the dominant pole, the VPWR pole moves to
+* gm_pass/C_out ~ 0.6 mS / 11 pF = 8.8 MHz at no load). Unity gain at
+* gm1/(2 pi Cc) = 0.13 mS / (2 pi 5 pF) ~ 4 MHz. RZ (~2 kOhm, about
+* 1/gm_pass at no load) moves the right-half-plane zero gm_pass/Cc into the
+* left half plane. Cc: 4 tiles of 25 x 25 um, 5.1 pF.
+XCC vg ncc sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=6
+XRZ ncc vdd vss sky130_fd_pr__res_high_po_1p41 L=26 m=1
+* on-chip decoupling of VPWR: 6 tiles of 30 x 30 um, 10.9 pF, 5 500 um2
+* (section 8 budgets 10 pF; the digital block's own decoupling adds to it).
+XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
+
+* ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 2.5 uA per finger.
+XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+* minimum load of the LDO (25 uA): keeps the pass device's gm, and so the
+* VPWR pole, up at no load, and absorbs the clamp reference's 5 uA (the pass
+* device then carries 20 uA at no load).
+XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=10
+* sinks of the level shifters (2.5 uA each)
+XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+* pfet mirror on vbat for the clamp reference (5 uA)
+XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+XBPR vgn pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+
+* ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
+* Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
+* followers keep the levels where the well amplifier's nmos pair works
+* (0.75..1.05 V). The two floor followers share one sink and form a wired
+* maximum; VDD goes through a follower on an equal sink, so the level shift
+* cancels and well_buf sees max(in_rep, vfl) - VDD. A wired maximum in weak
+* inversion carries an error: when both floors are equal, each follower
+* takes half the current and the maximum reads n*Ut*ln2 (~40 mV) high. With 2
+* units per floor follower and 3 for VDD the error is split: -18 mV (one
+* floor alone) to +13 mV (both equal), against 0..+46 mV with equal units
+* (measured at tt 80 C, where in_rep and vfl sit 15 mV apart).
+XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
+
+* ---- well amplifier (sized block well_buf, Miller, supply on vbat): floor
+* above VDD raises its output; its Miller output stage drives the n-well
+* directly (20 pF), 0.8..1.75 V.
+XWA vbat vss fmax fvdd vnw ib_well well_buf
+
+* ---- XCLAMP: the one-sided selection and the forward-bias clamp (the fault
+* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed 5 uA, so vgn =
+* VDD + VGS(native), about VDD + 0.1 V. XCLAMP, 12 units of the same device, is
+* a follower from vbat whose source is the n-well: it sources the well
+* amplifier's sink current (65 uA) when the amplifier is low, and so holds VPB
+* = VDD; it turns off as soon as the amplifier lifts VPB above VDD. Its drain
+* sits at vbat (VDS ~0.9 V) against the diode's 0.1 V, and the native device's
+* DIBL makes it ~12x stronger per unit than the diode: 12 units (not the 26
+* of equal density) cancel that, measured VPB - VDD = -0.01..+0.06 V where
+* the floor is inactive (26 units gave +0.06..+0.16 V, 4 gave -0.17..-0.07 V).
+* At any current it holds VPB >= VDD - a few 100 mV, during start-up too.
+XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XCLAMP vbat vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=12
+.ends tame_loop
+
+.subckt tame_compensator vbat vss vdd vnw
+xref vbat vss ip_rep in_rep ib_sup ib_well ib_aux vfl tame_refcore
+xloop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux tame_loop
+.ends tame_compensator
