@@ -6,8 +6,10 @@ cli::command check "tame check ?-long? ?-blocks {NAME ...}? ?-dies N? ?-seed S? 
 specs/NAME.spec and hold each figure against the specification table
 (specs/table.tcl) and the spec file: per row and corner the measured figure,
 the limit in force, the brief's figure, the margin, PASS or FAIL.
-Short form (default, CI): tt 27, ss -20, ff 80 and a 10-die fixed-seed Monte
-Carlo at tt 27. Long form (-long): all 15 corner-temperatures and 100 dies; it
+Short form (default, CI): the points of tame::bench::ci_points (tt 27, ss 80,
+ff -20, sf -20, fs -20: docs/hand-analysis.md section 10) and a 10-die
+fixed-seed Monte Carlo at tt 27. Without -blocks, or with compensator among
+them, the compensator's rows are measured too (tame/compensator.tcl). Long form (-long): all 15 corner-temperatures and 100 dies; it
 writes a report per block to docs/signoff/NAME.md (-report DIR to change).
 Rows of blocks that do not exist yet are NOT RUN: printed, and counted as
 failures in the long form only. Exits 1 on any FAIL.
