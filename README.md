@@ -87,7 +87,14 @@ It also tabulates R1/R2 against the length of the reference transistor. At L = 0
 |---|---|---|---|---|
 | 2026-12-16 | 8 cores | 41.2 s | 288.2 s (analysis 212.8 s) | 36.0 s |
 
-Whole CI (`bash .ci/run`, clean clone, 324 tests): 19 min 51 s wall on 8 cores shared with other jobs (load average about 40), 69 min of CPU; on 2 idle cores, expect about 35 min.
+Whole CI (`bash .ci/run`, clean clone):
+
+| date | machine | tests | wall | CPU (user) |
+|---|---|---|---|---|
+| 2026-12-16 (session 1) | 8 cores shared (load ≈ 40) | 324 | 19 min 51 s | 69 min |
+| 2026-12-16 (session 2: five short-form points, layout check, loop, reference core) | 8 cores, one other job | 372 | 22 min 44 s | 90 min |
+
+On 2 idle cores expect about 45–50 min (CPU / 2 plus the serial Magic steps), inside CI's 60 minutes but with little room: the largest share is `tests/signoff.test` (LVS, DRC and re-simulation after extraction at all five short-form points).
 
 ## CI
 
