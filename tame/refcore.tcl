@@ -33,8 +33,11 @@ namespace eval tame::refcore {
     variable tap_max 16
     # Mn0: 2 fingers of 2 um x 2 um (hand-analysis section 4 decision).
     variable mn0_fingers 2
-    # Mirror unit: one pfet_01v8 2/1 um finger under a 2/0.5 um cascode,
-    # carrying u = kp Iref (one hvt pfet replica unit's current, 2.31 uA).
+    # Mirror unit: one pfet_01v8_lvt finger of 2 unit_w / 2 um under a
+    # 2 unit_w / 4 um cascode, carrying u = kp Iref (one hvt pfet replica
+    # unit's current, 2.31 uA). L = 2/4 um rather than 1/2 um: half the
+    # channel-length modulation, the mirror's share of the line budget
+    # (hand-analysis section 7) fell from ~1 %/V to ~0.35 %/V of Iref.
     variable unit_w 2
     # Mn0's current at tt 27 C with the monitor as sized here (tame refcore
     # measures it and picks the master's unit count; this is only the first guess).
@@ -168,13 +171,20 @@ proc tame::refcore::spice {d} {
     append t [fet XMR x vmon vss vss nfet_01v8 0.5 12 1]
     append t "* VTH0 monitor, output: VMON = VGS(Md) + VGS(MA) - VGS(MB); Md is Mn0's device, the\n"
     append t "* subthreshold step VGS(MA) - VGS(MB) is PTAT and cancels Md's threshold slope (Ueno)\n"
+    append t "* (MA 2/2 um: p = md + VGS(MA) sits ~60 mV lower than with 1/4 um, which the\n"
+    append t "* VBAT = 1.62 V headroom needs; MB 8/1 um x 96 keeps the step's ratio, and MB's body\n"
+    append t "* effect (source at VMON) puts the flat VMON at VTH0: 0.800/0.797/0.798 V at -20/27/80 C)\n"
     append t [fet XPA k3 b vbat vbat pfet_01v8 4 16 8]
-    append t [fet XPAC p b k3 vbat pfet_01v8_lvt 2 1 1]
-    append t [fet XMA p p md vss nfet_01v8 1 4 8]
+    append t [fet XPAC p vcq k3 vbat pfet_01v8_lvt 8 1 1]
+    append t [fet XMA p p md vss nfet_01v8 2 2 8]
     append t [fet XMD md md vss vss nfet_01v8 2 2 8]
     append t [fet XMBC vbat vcn mbd vss nfet_01v8_lvt 8 1 2]
-    append t [fet XMB mbd p vmon vss nfet_01v8 8 4 32]
+    append t [fet XMB mbd p vmon vss nfet_01v8 8 1 96]
     append t [fet XMS vmon a vss vss nfet_01v8 0.5 20 1]
+    append t "* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.45 V) so that XPA\n"
+    append t "* and XPAC both stay saturated under p (1.29 V at tt -20 C) down to VBAT = 1.62 V\n"
+    append t [fet XPQ vcq vcq vbat vbat pfet_01v8_lvt 0.5 2 1]
+    append t [fet XNQ vcq a vss vss nfet_01v8 1 4 4]
     append t "* start-up: s high while the core is off pulls b down; the running core pulls s low\n"
     append t [fet XS1 b s vss vss nfet_01v8 0.42 1 1]
     append t [fet XS2A s vss s1 vbat pfet_01v8 0.5 20 1]
@@ -200,18 +210,18 @@ proc tame::refcore::spice {d} {
     append t "* Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master ($nd units)\n"
     append t [fet XMN0 n0d vref vss vss nfet_01v8 2 2 $mn0_fingers]
     append t [fet XMNC g vcn n0d vss nfet_01v8 2 0.5 4]
-    append t [fet XPM0 m0 g vbat vbat pfet_01v8_lvt $unit_w 1 $nd]
-    append t [fet XPC0 g vcp m0 vbat pfet_01v8_lvt $unit_w 2 $nd]
+    append t [fet XPM0 m0 g vbat vbat pfet_01v8_lvt [expr {2 * $unit_w}] 2 $nd]
+    append t [fet XPC0 g vcp m0 vbat pfet_01v8_lvt [expr {2 * $unit_w}] 4 $nd]
     append t "* outputs: cascoded unit copies (unit current kp Iref)\n"
     set units [dict create ip_rep $n_prep in_rep [expr {int(round($kn_rep / [set [namespace current]::kp]))}]]
     foreach pin {ip_rep in_rep} {
         set n [dict get $units $pin]
-        append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt $unit_w 1 $n]
-        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $unit_w 2 $n]
+        append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt [expr {2 * $unit_w}] 2 $n]
+        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt [expr {2 * $unit_w}] 4 $n]
     }
     foreach pin {ib_sup ib_well ib_aux} {
-        append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt $wib 1 2]
-        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt $wib 2 2]
+        append t [fet XPM_$pin m_$pin g vbat vbat pfet_01v8_lvt [expr {2 * $wib}] 2 2]
+        append t [fet XPC_$pin $pin vcp m_$pin vbat pfet_01v8_lvt [expr {2 * $wib}] 4 2]
     }
     append t ".ends tame_refcore\n"
     return $t
