@@ -1,5 +1,6 @@
 # The supply and well-bias loop (blocks/compensator/loop.spice) at
-# transistor level, short form: tt 27 C, ss -20 C, ff 80 C. Benches from
+# transistor level, short form: tt 27 C, ss -20 C, ff 80 C, and the line at
+# tt 27 C (VBAT 1.62 and 1.98 V). Benches from
 # tame/loop.tcl; the figures against docs/hand-analysis.md section 5 (scheme
 # "floor, kn = 0.55") and the fixed table (section 9). The full 15-point
 # figures are in blocks/compensator/loop.md.
@@ -23,10 +24,12 @@ proc run_all {} {
         lappend su [tame::loop::startup_deck $c [list $t] 1u plain _short 0]
     }
     set fault [tame::loop::startup_deck tt {27} 1u noclamp _short 0]
-    tame::ngspice::run [concat $chain $pm $su [list $fault]] -jobs $::jobs -quiet 1
-    return [list $chain $pm $su $fault]
+    # line: the chain at both battery ends, tt 27 C (one deck, VBAT looped)
+    set line [tame::loop::chain_deck tt {27} {1.62 1.98} _line]
+    tame::ngspice::run [concat $chain $pm $su [list $fault $line]] -jobs $::jobs -quiet 1
+    return [list $chain $pm $su $fault $line]
 }
-lassign [run_all] ::chain ::pm ::su ::fault
+lassign [run_all] ::chain ::pm ::su ::fault ::line
 
 foreach p $::points deck $::chain pmdeck $::pm sudeck $::su {
     lassign $p c t
@@ -76,5 +79,13 @@ test loop-fault-noclamp "XCLAMP removed: the start-up/well-limit row fails (VPB 
     set g [dict get [tame::chain::startup_results $::fault] gap 0]
     expr {$g < -0.40 ? "caught" : "not caught: min(VPB - VDD) $g V"}
 } -result caught
+
+test loop-line-tt27 "line: chain delay moves <= 0.5 %/V over VBAT 1.62..1.98 V at tt 27 C (ideal Iref; the loop's share of the 2 %/V row), and VPB stays within -0.40 V of VDD at both ends" -body {
+    set lo [lindex [tame::loop::chain_rows $::line {27} 0] 0]
+    set hi [lindex [tame::loop::chain_rows $::line {27} 1] 0]
+    set s [expr {abs([dict get $hi dly] - [dict get $lo dly]) / [dict get $lo dly] / (1.98 - 1.62) * 100}]
+    set g [expr {min([dict get $lo gap], [dict get $hi gap])}]
+    expr {$s <= 0.5 && $g >= -0.40 ? "ok" : [format "%.2f %%/V, min(VPB - VDD) %.3f V" $s $g]}
+} -result ok
 
 cleanupTests

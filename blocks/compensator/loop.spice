@@ -21,10 +21,11 @@
 *   VPB  = VDD while VDD >= max(VGS of the nfet replica at 0.55*Iref, vfl);
 *          otherwise the well amplifier raises VPB (reverse bias weakens the pfet
 *          replica, its VSG and so the LDO target rise) until VDD sits at that floor.
-*   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower from
-*          vbat whose gate sits at VDD + its own VGS) sources whatever the well
-*          amplifier's output sink pulls, so VPB cannot fall below VDD by more than
-*          the follower's offset (a few mV, far inside the 0.40 V forward-bias limit).
+*   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower,
+*          cascoded from vbat, whose gate sits at VDD + its own VGS) sources
+*          whatever the well amplifier's output sink pulls, so VPB cannot fall
+*          below VDD by more than the follower's offset (a few 10 mV, far inside
+*          the 0.40 V forward-bias limit).
 .subckt tame_loop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux
 
 * ---- pfet replica: 8 separate devices (mismatch averages as in silicon,
@@ -81,7 +82,7 @@ XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 * pfet mirror on vbat for the clamp reference (5 uA)
 XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
 XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
-XBPR vgn pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
 * Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
@@ -104,16 +105,26 @@ XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
 XWA vbat vss fmax fvdd vnw ib_well well_buf
 
 * ---- XCLAMP: the one-sided selection and the forward-bias clamp (the fault
-* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed 5 uA, so vgn =
-* VDD + VGS(native), about VDD + 0.1 V. XCLAMP, 12 units of the same device, is
-* a follower from vbat whose source is the n-well: it sources the well
-* amplifier's sink current (65 uA) when the amplifier is low, and so holds VPB
-* = VDD; it turns off as soon as the amplifier lifts VPB above VDD. Its drain
-* sits at vbat (VDS ~0.9 V) against the diode's 0.1 V, and the native device's
-* DIBL makes it ~12x stronger per unit than the diode: 12 units (not the 26
-* of equal density) cancel that, measured VPB - VDD = -0.01..+0.06 V where
-* the floor is inactive (26 units gave +0.06..+0.16 V, 4 gave -0.17..-0.07 V).
-* At any current it holds VPB >= VDD - a few 100 mV, during start-up too.
+* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed by XBPR, so
+* vgn = VDD + VGS(native), about VDD + 0.1 V. XCLAMP, a follower of the same
+* device whose source is the n-well, sources the well amplifier's sink current
+* (65 uA) when the amplifier is low, and so holds VPB = VDD; it turns off as
+* soon as the amplifier lifts VPB above VDD.
+* Cascode (line sensitivity): with XCLAMP's drain on vbat, the native
+* device's DIBL moved VPB by 37 mV over VBAT 1.62..1.98 V (0.9..1.44 %/V of
+* chain delay at tt). XCLC now holds XCLAMP's drain at ncl = vcb - VGS(XCLC)
+* ~ VDD + 0.25..0.3 V, a level set by the loop's own VDD, not by VBAT: vcb is
+* one more native diode (XCLD, L = 0.6 um: VGS ~0.2 V) stacked on vgn in the
+* same current. The VBAT swing then lands on XCLC (native too, DIBL ~0.13:
+* ncl moves ~45 mV) and reaches VPB as ~10 mV. XCLC and XCLD share XBPR's
+* current with XCLREF, so the cascode costs no current. Headroom: vcb is
+* highest at ss -20 C (~1.65 V at VBAT 1.8 V); at VBAT 1.62 V XBPR runs out of
+* headroom there, vgn sags and VPB sits ~40 mV under VDD, inside the limit.
+* The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
+* less DIBL help against the diode: 20 units (not 12) put the offset at
+* VPB - VDD = -0.01..+0.03 V where the floor is inactive.
+XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
 XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XCLAMP vbat vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=12
+XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
+XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=20
 .ends tame_loop
