@@ -118,7 +118,8 @@ proc tame::loop::wrapper {file args} {
 # ------------------------------------------------------------ loop gain deck
 # The regulator's loop gain by Middlebrook voltage injection at the error
 # amplifier's VPWR input (variant probe), one AC run per temperature and load.
-# Loads: DC currents on vdd (0 = no load: the loop's own 20 uA bleed only).
+# Loads: DC currents on vdd (0 = no load: the loop's own bleed only, 17.5 uA net
+# through the pass device).
 # Results: pm_t<i>_l<k> (deg), fc_t<i>_l<k> (Hz, unity loop gain),
 # a0_t<i>_l<k> (dB at 10 Hz). Where the well loop is active it stays
 # closed around the amplifier's other input, so a0 there is the return ratio

@@ -50,7 +50,7 @@ XNREP2 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * inverts, so VPWR goes to inp and the target (the pfet replica) to inn.
 XEA vbat vss vdd ip_rep vg ib_sup supply_amp
 * pass device: pfet_01v8_hvt from vbat, 8 x 5 um / 0.15 um. Its load is small:
-* the bleed (20 uA net), the chain's switching peaks (~10 uA, 1.08 V, ff) and
+* the bleed (17.5 uA net), the chain's switching peaks (~10 uA, 1.08 V, ff) and
 * its leakage. The hvt device puts the pass gate inside the error amplifier's
 * output range (0.45..1.1 V, specs/supply_amp.spec) at every corner: VSG
 * 0.71..0.99 V at 20 uA and 0.94..1.14 V at 200 uA (ff 80 C .. ss -20 C), so
@@ -70,18 +70,27 @@ XRZ ncc vdd vss sky130_fd_pr__res_high_po_1p41 L=26 m=1
 * (section 8 budgets 10 pF; the digital block's own decoupling adds to it).
 XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
-* ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 2.5 uA per finger.
-XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-* minimum load of the LDO (25 uA): keeps the pass device's gm, and so the
-* VPWR pole, up at no load, and absorbs the clamp reference's 5 uA (the pass
-* device then carries 20 uA at no load).
-XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=10
-* sinks of the level shifters (2.5 uA each)
+* ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 1.25 uA per
+* finger (4 input fingers; 2.5 uA per finger before the current cut).
+XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
+* minimum load of the LDO (20 uA): keeps the pass device's gm, and so the
+* VPWR pole, up at no load, and absorbs the clamp reference's 2.5 uA (the
+* pass device then carries 17.5 uA at no load). It is the LDO's cost in
+* battery current (the clamp reference's current returns through VDD). It
+* was 25 uA; the no-load phase margin sets its floor. Minimum PM over tt/ff/fs
+* x -20/27/80 C against the pass device's no-load current: 17.5 uA 65 deg
+* (tt 80 C, this netlist), 12.5 uA 52..54 deg, 10 uA 32..49 deg, 7.5 uA 7 deg.
+* More Cc, RZ or less decoupling lift the no-load margin only at the cost of
+* the 200 uA one (e.g. RZ L=40 at 10 uA: no load >= 56, 200 uA 26 deg).
+XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+* sinks of the level shifters (1.25 uA each; the wired maximum's error is a
+* ratio of units and stays)
 XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-* pfet mirror on vbat for the clamp reference (5 uA)
-XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+* pfet mirror on vbat for the clamp reference: 1.25 uA reference leg, 1:2,
+* 2.5 uA out
+XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
 XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
@@ -105,7 +114,8 @@ XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
 XWA vbat vss fmax fvdd vnw ib_well well_buf
 
 * ---- XCLAMP: the one-sided selection and the forward-bias clamp (the fault
-* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed by XBPR, so
+* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed by XBPR
+* (2.5 uA into one unit: the density of the former 5 uA into two), so
 * vgn = VDD + VGS(native), about VDD + 0.1 V. XCLAMP, a follower of the same
 * device whose source is the n-well, sources the well amplifier's sink current
 * (65 uA) when the amplifier is low, and so holds VPB = VDD; it turns off as
@@ -118,13 +128,13 @@ XWA vbat vss fmax fvdd vnw ib_well well_buf
 * same current. The VBAT swing then lands on XCLC (native too, DIBL ~0.13:
 * ncl moves ~45 mV) and reaches VPB as ~10 mV. XCLC and XCLD share XBPR's
 * current with XCLREF, so the cascode costs no current. Headroom: vcb is
-* highest at ss -20 C (~1.65 V at VBAT 1.8 V); at VBAT 1.62 V XBPR runs out of
-* headroom there, vgn sags and VPB sits ~40 mV under VDD, inside the limit.
+* highest at ss -20 C (~1.59 V at VBAT 1.8 V); at VBAT 1.62 V XBPR runs out of
+* headroom there, vgn sags and VPB sits ~30 mV under VDD, inside the limit.
 * The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
 * less DIBL help against the diode: 20 units (not 12) put the offset at
-* VPB - VDD = -0.01..+0.03 V where the floor is inactive.
+* VPB - VDD = -0.01..+0.02 V where the floor is inactive (VBAT 1.8 V).
 XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
-XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
+XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=1
 XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
 XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=20
 .ends tame_loop
