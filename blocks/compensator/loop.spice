@@ -79,7 +79,8 @@ XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
 * battery current (the clamp reference's current returns through VDD). It
 * was 25 uA; the no-load phase margin sets its floor. Minimum PM over tt/ff/fs
 * x -20/27/80 C against the pass device's no-load current: 17.5 uA 65 deg
-* (tt 80 C, this netlist), 12.5 uA 52..54 deg, 10 uA 32..49 deg, 7.5 uA 7 deg.
+* (tt 80 C, this netlist), 12.5 uA 52..54 deg, 10 uA 32..49 deg, 7.5 uA 7 deg
+* (tt/ff/fs x -20/27/80 C x 0/20/200 uA).
 * More Cc, RZ or less decoupling lift the no-load margin only at the cost of
 * the 200 uA one (e.g. RZ L=40 at 10 uA: no load >= 56, 200 uA 26 deg).
 XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
@@ -132,7 +133,7 @@ XWA vbat vss fmax fvdd vnw ib_well well_buf
 * headroom there, vgn sags and VPB sits ~30 mV under VDD, inside the limit.
 * The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
 * less DIBL help against the diode: 20 units (not 12) put the offset at
-* VPB - VDD = -0.01..+0.02 V where the floor is inactive (VBAT 1.8 V).
+* VPB - VDD = -0.01..+0.04 V where the floor is inactive (VBAT 1.8 V).
 XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
 XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=1
 XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
