@@ -350,6 +350,29 @@ proc tame::signoff::ci_points {} {
     return [list [list tt 27] [list ss [lindex $t 0]] [list ff [lindex $t end]]]
 }
 
+# The points at which CI re-simulates the extracted views (tame signoff
+# -points layout, tests/signoff.test): tt 27 and the dynamic worst corners of
+# docs/hand-analysis.md section 10, ss at the hot end (GBW, PM, slew,
+# settling) and ff at the cold end (PM at the highest GBW).  Extraction adds
+# capacitance and wire resistance: what it moves is GBW, PM, slew and
+# settling.  sf and fs at the cold end set the DC figures (swing, input
+# range; well_buf's gain is lowest at sf -20 C), which extraction leaves
+# alone; the schematic's short form (`make check`) keeps those points.  The
+# 5-point runs of ref_amp and well_buf (2026-12-16, build/layout/NAME/
+# resim.txt) bear this out: at sf and fs -20 C extraction moved gain by at
+# most 0.01 dB, swing and input range by at most one 5 mV step and iq by
+# 0.02 %, as at the other points; its shifts of GBW, PM and slew there were
+# within 0.05 MHz, 0.25 deg and 0.1 MV/s of those at ff -20 C, of settling
+# within 0.7 ns.  Every extracted worst of GBW, PM and slew fell on ss 80 C or
+# ff -20 C; settling's did too for well_buf, while ref_amp's was at fs -20 C
+# (C, 61.2 ns) and sf -20 C (R+C, 63.4 ns), against 60.6 and 63.0 ns at
+# ff -20 C and a 1 us limit.  `make signoff` (-points all, the long form)
+# keeps every corner and temperature.
+proc tame::signoff::layout_points {} {
+    set t [tame::pdk::temps]
+    return [list [list tt 27] [list ss [lindex $t end]] [list ff [lindex $t 0]]]
+}
+
 # How a figure is held against its spec key: {figure key sense}; sense min
 # means figure >= limit, max means figure <= limit.
 proc tame::signoff::rows {} {

@@ -33,11 +33,16 @@ test faults-1 {without a fault the test amplifier passes every row} -body {
     list [dict get $clean rawfail] [lsort -unique [dict values $cr]]
 } -result {0 PASS}
 
+# One run of the command line serves faults-2 and faults-5 (the same decks
+# at tt 27 were run twice before).
 test faults-2 {Miller MiM array halved: the phase-margin row fails} -body {
     set bd [tame::check::plant_fault [file join $cases amp_example] miller_half [file join $fdir miller_half]]
     set t [slurp [file join $bd amp_example.spice]]
-    set r [row_results [check_copy [file dirname $bd] amp_example miller_half -specroot [file join $cases amp_example]] amp_example]
-    list [regexp {XCC nz out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3} $t] [dict get $r amp_pm]
+    set ::half [tame_cli check -blockroot [file dirname $bd] -specroot [file join $cases amp_example] -blocks amp_example \
+        -dies 0 -benchroot [file join $fdir miller_half bench]]
+    set out [lindex $::half 1]
+    list [regexp {XCC nz out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3} $t] \
+         [expr {[regexp -all -line {^\s*amp_pm\s+pm\s+\S+/\S+\s.*\sFAIL\s} $out] > 0 ? "FAIL" : "PASS"}]
 } -result {1 FAIL}
 
 test faults-3 {input pair width divided by four: a gain or GBW row fails} -body {
@@ -54,9 +59,7 @@ test faults-4 {the real netlist is never touched by a planted fault} -body {
 } -result {1 0}
 
 test faults-5 {the CLI exits 1 on a planted fault} -body {
-    set bd [file join $fdir miller_half amp_example]
-    lassign [tame_cli check -blockroot [file dirname $bd] -specroot [file join $cases amp_example] -blocks amp_example \
-        -dies 0 -points tt/27 -benchroot [file join $fdir miller_half bench]] code out
+    lassign $::half code out
     list $code [regexp -line {amp_pm\s+pm\s+tt/27.*FAIL} $out]
 } -result {1 1}
 

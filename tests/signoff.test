@@ -1,15 +1,18 @@
 source [file join [file dirname [info script]] common.tcl]
 # Sign-off of the first usable product's blocks (issue 6, "done when"): the
 # reference amplifier and the well buffer, tiled from their plans, are LVS-
-# and DRC-clean and meet every figure after C and R+C extraction at the CI
-# corners. Both run at once, each through the one ngspice runner.
+# and DRC-clean and meet every figure after C and R+C extraction at the
+# layout sign-off's CI points (tame::signoff::layout_points: tt 27, ss 80,
+# ff -20, the dynamic worst corners; make signoff runs all 15). Both run at
+# once, each through the one ngspice runner with half of TAME_JOBS, so that
+# together they start no more ngspice than the cores allow.
 
 set blocks {ref_amp well_buf}
 set jobs [expr {max(1, [tame::ngspice::cores] / [llength $blocks])}]
 set chans {}
 foreach b $blocks {
     set out [file join $::scratch signoff_$b.txt]
-    set cmd [list tclsh [file join $::root bin tame] signoff $b -points ci -jobs $jobs 2>@1]
+    set cmd [list env TAME_JOBS=$jobs tclsh [file join $::root bin tame] signoff $b -points layout -jobs $jobs 2>@1]
     dict set chans $b [list [open |$cmd r] [open $out w]]
 }
 set status {}
@@ -32,8 +35,14 @@ foreach b $blocks {
         list [regexp {Magic DRC\s+PASS\s+\(0 errors} $text] [regexp {KLayout DRC\s+PASS\s+\(0 items} $text]
     } -result {1 1}
     test signoff-$b-figures "$b: no figure fails on the schematic, C or R+C netlist" -body {
-        list [regexp -all {FAIL} $text] [regexp {RESULT PASS} $text]
-    } -result {0 1}
+        # one RESULT line for the layout checks, one for the re-simulation
+        list [regexp -all {FAIL} $text] [regexp -all -line {^RESULT PASS$} $text]
+    } -result {0 2}
+    test signoff-$b-points "$b: schematic, C and R+C re-simulated at tt 27, ss 80 and ff -20" -body {
+        set pts [lmap p [tame::signoff::layout_points] {join $p /}]
+        list $pts [lmap p $pts {regexp -all -line "^gbw\\s+$p\\s+\\S+\\s+\\S+ PASS\\s+\\S+ PASS\\s+\\S+ PASS" $text}] \
+             [regexp -all -line {^settle_time\s} $text]
+    } -result {{tt/27 ss/80 ff/-20} {1 1 1} 3}
     test signoff-$b-area "$b: area printed against the 0.05 mm^2 budget, and inside it" -body {
         regexp {area\s+(\d+) um\^2} $text -> a
         expr {$a > 0 && $a < 50000}

@@ -17,9 +17,10 @@ proc cli::layout_spec {what name given} {
 
 proc cli::layout_points {which} {
     switch -- $which {
-        ci  { return [tame::signoff::ci_points] }
-        all { return [tame::bench::all_points] }
-        default { tame::fail "-points must be ci or all, not '$which'" }
+        ci     { return [tame::signoff::ci_points] }
+        layout { return [tame::signoff::layout_points] }
+        all    { return [tame::bench::all_points] }
+        default { tame::fail "-points must be ci, layout or all, not '$which'" }
     }
 }
 
@@ -42,18 +43,22 @@ the compensator's 0.05 mm^2 budget." {
               [expr {100.0 * [dict get $i area_um2] / [tame::signoff::budget_um2]}]]
 }
 
-cli::command signoff "tame signoff NAME|PLAN ?-spec FILE? ?-schematic FILE? ?-dir DIR? ?-points ci|all? ?-resim 0|1? ?-jobs N?" \
+cli::command signoff "tame signoff NAME|PLAN ?-spec FILE? ?-schematic FILE? ?-dir DIR? ?-points ci|layout|all? ?-resim 0|1? ?-jobs N?" \
 "Tile and sign off a block: Magic extraction, Netgen LVS against the schematic
 (blocks/NAME/NAME.spice) with the kit's setup, Magic drc(full), KLayout sky130A_mr
 with feol, beol, offgrid and floating_met, C and R+C extraction, and the bench
-writer's decks on the schematic and both extracted netlists at the CI points
-(-points all: every corner and temperature). Reports under build/layout/NAME/
+writer's decks on the schematic and both extracted netlists (-points ci, the
+default: the short form's five points of tame check; -points layout: tt 27,
+ss 80 and ff -20, the dynamic worst corners, as CI runs it; -points all: every
+corner and temperature). Reports under build/layout/NAME/
 (signoff.txt, resim.txt). Exits 1 when anything fails." {
     if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "signoff: needs NAME or a .plan file (try: tame signoff --help)" }
     set what [lindex $argv 0]
     set plan [tame::signoff::plan_of $what]
     set o [cli::options signoff [lrange $argv 1 end] \
                [dict create -spec "" -schematic "" -dir "" -points ci -resim 1 -jobs [tame::ngspice::cores]]]
+    # a bad -points fails before any tool runs
+    set points [cli::layout_points [dict get $o -points]]
     set name [dict get [tame::tiler::read_plan $plan] block]
     set sch [dict get $o -schematic]
     if {$sch eq "" && ![string match *.plan $what]} { set sch [tame::path blocks $name $name.spice] }
@@ -62,7 +67,7 @@ writer's decks on the schematic and both extracted netlists at the CI points
     set ok [dict get $res pass]
     if {[dict get $o -resim]} {
         set spec [cli::layout_spec $what $name [dict get $o -spec]]
-        set rs [tame::signoff::resim $res $spec -points [cli::layout_points [dict get $o -points]]]
+        set rs [tame::signoff::resim $res $spec -points $points]
         puts -nonewline [tame::signoff::resim_table $name $rs]
         set ok [expr {$ok && [dict get $rs pass]}]
     }
