@@ -32,6 +32,13 @@ namespace eval tame::chain {
     # Pins of a compensator netlist, in order (the netlist-mode and start-up
     # benches instantiate it as: xcomp vbat 0 vpwr vpb NAME).
     variable comp_pins {vbat vss vdd vnw}
+    # The n-well of the digital block the compensator drives (the brief's
+    # 20 pF, specs/well_buf.spec cload): a load the specification names, on
+    # VPB in every bench of a netlist compensator. Without it VPB is a few fF
+    # and the well amplifier's 65 uA sink slews it faster than the clamp's
+    # bias nodes can follow: the start-up bench saw a 0.46 V dip at ss -20 C
+    # that the real well (3 V/us at 65 uA) does not have (0.14 V with it).
+    variable nwell_c  20p
 }
 
 # Results go to a file beside the deck (DECK.res), not to the log: ngspice's
@@ -69,6 +76,31 @@ proc tame::chain::subckt {} {
     }
     append t ".ends tame_chain\n"
     return $t
+}
+
+# The n-well load line of a netlist-compensator bench: -cnw default is
+# nwell_c; 0 leaves it out (a wrapper that carries its own, tame/loop.tcl).
+proc tame::chain::nwell_line {cnw} {
+    variable nwell_c
+    if {$cnw eq "default"} { set cnw $nwell_c }
+    if {[catch {tame::units::parse $cnw} c] || $c < 0} { tame::fail "tame::chain: -cnw '$cnw' is not a capacitance" }
+    return [expr {$c > 0 ? "cnw vpb 0 $cnw\n" : ""}]
+}
+
+# A start guess for the operating point of a compensator driving the chain:
+# with the input low, stage k sits at VPWR (k odd) or 0 (k even). Newton's
+# gmin and source stepping, and ngspice's transient op, fail on the chain's
+# 100 alternating high-gain stages hung on a supply that is itself a loop's
+# output (tt -20 C and 0 C, and at 27 C a transient op that landed on an
+# unsettled state, 643 ps instead of 683 ps). A nodeset only chooses where
+# Newton starts; the solution is still the circuit's own.
+proc tame::chain::nodeset {vdd} {
+    variable stages
+    set t ".nodeset v(vpwr)=$vdd v(vpb)=$vdd"
+    for {set k 1} {$k <= $stages} {incr k} {
+        append t " v(xchain.n$k)=[expr {$k % 2 ? $vdd : 0}]"
+    }
+    return "$t\n"
 }
 
 # Option handling shared by the deck writers: -key value against defaults,
@@ -123,7 +155,7 @@ proc tame::chain::deck {file args} {
     variable stop_at
     variable tstep
     set o [opts tame::chain::deck {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
-        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {}} $args]
+        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default} $args]
     dict with o {}
     tame::pdk::check_corner $corner
     set res [res_of $file]
@@ -168,6 +200,8 @@ proc tame::chain::deck {file args} {
             append d ".include $cf\n"
             append d "vbat vbat 0 [lindex $vbat 0]\n"
             append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+            append d [nwell_line $cnw]
+            append d [nodeset 0.9]
         }
         default { tame::fail "tame::chain::deck: -mode '$mode' is not fixed, ideal or netlist" }
     }
@@ -414,7 +448,7 @@ proc tame::chain::ideal_die_control {p j res} {
 #               settling window (an oscillating loop shows here)
 proc tame::chain::startup_deck {file args} {
     set o [opts tame::chain::startup_deck {-corner tt -temps {27} -comp {} -ramp 1u -vbat 1.8
-        -settle 50u -tol 0.01 -cload {} -chain 1 -title {}} $args]
+        -settle 50u -tol 0.01 -cload {} -chain 1 -title {} -cnw default} $args]
     dict with o {}
     tame::pdk::check_corner $corner
     set res [res_of $file]
@@ -436,6 +470,7 @@ proc tame::chain::startup_deck {file args} {
     append d ".include $cf\n"
     append d "vbat vbat 0 pwl(0 0 $ramp $vbat)\n"
     append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+    append d [nwell_line $cnw]
     # the chain as the load, input held low (its standby current and capacitance)
     if {$chain} { append d "xchain 0 vpwr vpb 0 tame_chain\n" }
     if {$cload ne ""} { append d "cload vpwr 0 $cload\n" }

@@ -214,22 +214,26 @@ proc tame::comp::chain_decks {dir comp long} {
 
 # The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
 # seed) with VPWR fixed at 0.9 V and VPB = VPWR (uncompensated) and with the
-# compensator, mismatch on, tt 27 C. Dies are dealt round-robin into one
-# deck per core. Returns a dict mode -> list of decks.
+# compensator, mismatch on, tt 27 C. Dies are cut into one contiguous run
+# per core; die k always takes mismatch seed 1000 seed + k, so the figure
+# does not depend on how many cores the machine has (it did when dies were
+# dealt round-robin: 0.269 on 4 jobs against 0.307 on 5, same dies).
+# Returns a dict mode -> list of decks.
 proc tame::comp::mc_decks {dir comp n} {
     variable seed
     set dies [tame::mc::dies $n $seed]
     set chunks [expr {min($n, [tame::ngspice::cores])}]
     set out [dict create fixed {} netlist {}]
     for {set c 0} {$c < $chunks} {incr c} {
-        set mine {}
-        for {set k $c} {$k < $n} {incr k $chunks} { lappend mine [lindex $dies $k] }
-        set common [list -corner tt -mm 1 -temps 27 -dies $mine -seed [expr {$seed * 1000 + $c * 100}]]
+        set first [expr {$c * $n / $chunks}]
+        set last [expr {($c + 1) * $n / $chunks - 1}]
+        set common [list -corner tt -mm 1 -temps 27 -dies [lrange $dies $first $last] \
+            -seed [expr {$seed * 1000 + $first}]]
         set deck [file join $dir mc_fixed_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC chunk $c"
+        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC dies $first..$last"
         dict lappend out fixed $deck
         set deck [file join $dir mc_comp_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC chunk $c"
+        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC dies $first..$last"
         dict lappend out netlist $deck
     }
     return $out

@@ -181,8 +181,9 @@ proc tame::loop::pm_deck {file args} {
 proc tame::loop::chain_deck {corner temps {vbat {1.8}} {tag {}}} {
     set w [wrapper [file join [dir] wrap_plain$tag.spice]]
     set deck [file join [dir] chain${tag}_${corner}.sp]
+    # -cnw 0: the wrapper carries the n-well load (C_nw) itself
     return [tame::chain::deck $deck -corner $corner -temps $temps -mode netlist \
-        -comp [list file $w subckt tame_loop_bench] -vbat $vbat -title "tame_loop"]
+        -comp [list file $w subckt tame_loop_bench] -vbat $vbat -title "tame_loop" -cnw 0]
 }
 
 # ------------------------------------------------------------ start-up decks
@@ -196,7 +197,7 @@ proc tame::loop::startup_deck {corner temps ramp {variant plain} {tag {}} {chain
     set rs [tame::units::parse $ramp]
     set settle [tame::units::format [expr {max(20e-6, 0.1 * $rs)}]]
     return [tame::chain::startup_deck $deck -corner $corner -temps $temps \
-        -comp [list file $w subckt tame_loop_bench] -ramp $ramp -settle $settle -chain $chain -title "tame_loop $variant"]
+        -comp [list file $w subckt tame_loop_bench] -ramp $ramp -settle $settle -chain $chain -title "tame_loop $variant" -cnw 0]
 }
 
 # ------------------------------------------------------------ figures

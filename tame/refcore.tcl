@@ -31,8 +31,13 @@ namespace eval tame::refcore {
     variable rseg_l 100
     # The tap string's most segments.
     variable tap_max 16
-    # Mn0: 2 fingers of 2 um x 2 um (hand-analysis section 4 decision).
-    variable mn0_fingers 2
+    # Mn0: fingers of 2 um x 2 um (hand-analysis section 4 decision). One
+    # finger (14 uA at tt 27 C) rather than the section's two (28 uA): the
+    # assembled compensator drew 326 uA at ff 80 C against 300 uA, and the
+    # master mirror copies whatever Mn0 carries. One finger's mismatch
+    # (sigma VT ~2.5 mV, ~1.7 % of Iref) is small beside the replicas' share
+    # of the compensated sigma (0.103 over 10 dies, section 6).
+    variable mn0_fingers 1
     # Mirror unit: one pfet_01v8_lvt finger of 2 unit_w / 2 um under a
     # 2 unit_w / 4 um cascode, carrying u = kp Iref (one hvt pfet replica
     # unit's current, 2.31 uA). L = 2/4 um rather than 1/2 um: half the
@@ -41,7 +46,7 @@ namespace eval tame::refcore {
     variable unit_w 2
     # Mn0's current at tt 27 C with the monitor as sized here (tame refcore
     # measures it and picks the master's unit count; this is only the first guess).
-    variable i_mn0_guess 30e-6
+    variable i_mn0_guess 15e-6
     # Pin voltages of the benches (the brief's ranges, mid) and the extremes.
     variable pin_v {ip_rep 0.95 in_rep 0.8 ib_sup 0.65 ib_well 0.65 ib_aux 0.65}
     variable pin_extremes {ip_rep {0.75 1.15} in_rep {0.5 1.1} ib_sup {0.4 0.9} ib_well {0.4 0.9} ib_aux {0.4 0.9}}

@@ -192,13 +192,20 @@ XM2C b vmon m2d vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
 XMR x vmon vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 m=1
 * VTH0 monitor, output: VMON = VGS(Md) + VGS(MA) - VGS(MB); Md is Mn0's device, the
 * subthreshold step VGS(MA) - VGS(MB) is PTAT and cancels Md's threshold slope (Ueno)
+* (MA 2/2 um: p = md + VGS(MA) sits ~60 mV lower than with 1/4 um, which the
+* VBAT = 1.62 V headroom needs; MB 8/1 um x 96 keeps the step's ratio, and MB's body
+* effect (source at VMON) puts the flat VMON at VTH0: 0.800/0.797/0.798 V at -20/27/80 C)
 XPA k3 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=8
-XPAC p b k3 vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=1
-XMA p p md vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
+XPAC p vcq k3 vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=1
+XMA p p md vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8
 XMD md md vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8
 XMBC vbat vcn mbd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 m=2
-XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 m=32
+XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 m=96
 XMS vmon a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.45 V) so that XPA
+* and XPAC both stay saturated under p (1.29 V at tt -20 C) down to VBAT = 1.62 V
+XPQ vcq vcq vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 m=1
+XNQ vcq a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=4
 * start-up: s high while the core is off pulls b down; the running core pulls s low
 XS1 b s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 m=1
 XS2A s vss s1 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
@@ -232,7 +239,7 @@ XRr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRr2_14 r2_13 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
-* vfl tap: 1 over 12 segments
+* vfl tap: 1 over 13 segments
 XRrt_1 vref vfl vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_1 vfl rb_1 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
@@ -245,23 +252,24 @@ XRrb_8 rb_7 rb_8 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_9 rb_8 rb_9 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_10 rb_9 rb_10 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_11 rb_10 rb_11 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
-XRrb_12 rb_11 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
-* Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master (12 units)
-XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+XRrb_12 rb_11 rb_12 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+XRrb_13 rb_12 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
+* Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master (6 units)
+XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
 XMNC g vcn n0d vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=4
-XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=12
-XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=12
+XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=6
+XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=6
 * outputs: cascoded unit copies (unit current kp Iref)
-XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=8
-XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=8
-XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 m=10
-XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 m=10
-XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
-XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
-XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
-XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
-XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=1 nf=1 m=2
-XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1 m=2
+XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=8
+XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=8
+XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=10
+XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=10
+XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
+XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
+XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
+XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
+XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
+XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
 .ends tame_refcore
 
 * ---- loop (blocks/compensator/loop.spice)
@@ -288,10 +296,11 @@ XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=2.091 L=2 nf=1
 *   VPB  = VDD while VDD >= max(VGS of the nfet replica at 0.55*Iref, vfl);
 *          otherwise the well amplifier raises VPB (reverse bias weakens the pfet
 *          replica, its VSG and so the LDO target rise) until VDD sits at that floor.
-*   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower from
-*          vbat whose gate sits at VDD + its own VGS) sources whatever the well
-*          amplifier's output sink pulls, so VPB cannot fall below VDD by more than
-*          the follower's offset (a few mV, far inside the 0.40 V forward-bias limit).
+*   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower,
+*          cascoded from vbat, whose gate sits at VDD + its own VGS) sources
+*          whatever the well amplifier's output sink pulls, so VPB cannot fall
+*          below VDD by more than the follower's offset (a few 10 mV, far inside
+*          the 0.40 V forward-bias limit).
 .subckt tame_loop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux
 
 * ---- pfet replica: 8 separate devices (mismatch averages as in silicon,
@@ -316,7 +325,7 @@ XNREP2 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * inverts, so VPWR goes to inp and the target (the pfet replica) to inn.
 XEA vbat vss vdd ip_rep vg ib_sup supply_amp
 * pass device: pfet_01v8_hvt from vbat, 8 x 5 um / 0.15 um. Its load is small:
-* the bleed (20 uA net), the chain's switching peaks (~10 uA, 1.08 V, ff) and
+* the bleed (17.5 uA net), the chain's switching peaks (~10 uA, 1.08 V, ff) and
 * its leakage. The hvt device puts the pass gate inside the error amplifier's
 * output range (0.45..1.1 V, specs/supply_amp.spec) at every corner: VSG
 * 0.71..0.99 V at 20 uA and 0.94..1.14 V at 200 uA (ff 80 C .. ss -20 C), so
@@ -336,19 +345,29 @@ XRZ ncc vdd vss sky130_fd_pr__res_high_po_1p41 L=26 m=1
 * (section 8 budgets 10 pF; the digital block's own decoupling adds to it).
 XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
-* ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 2.5 uA per finger.
-XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-* minimum load of the LDO (25 uA): keeps the pass device's gm, and so the
-* VPWR pole, up at no load, and absorbs the clamp reference's 5 uA (the pass
-* device then carries 20 uA at no load).
-XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=10
-* sinks of the level shifters (2.5 uA each)
+* ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 1.25 uA per
+* finger (4 input fingers; 2.5 uA per finger before the current cut).
+XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
+* minimum load of the LDO (20 uA): keeps the pass device's gm, and so the
+* VPWR pole, up at no load, and absorbs the clamp reference's 2.5 uA (the
+* pass device then carries 17.5 uA at no load). It is the LDO's cost in
+* battery current (the clamp reference's current returns through VDD). It
+* was 25 uA; the no-load phase margin sets its floor. Minimum PM over tt/ff/fs
+* x -20/27/80 C against the pass device's no-load current: 17.5 uA 65 deg
+* (tt 80 C, this netlist), 12.5 uA 52..54 deg, 10 uA 32..49 deg, 7.5 uA 7 deg
+* (tt/ff/fs x -20/27/80 C x 0/20/200 uA).
+* More Cc, RZ or less decoupling lift the no-load margin only at the cost of
+* the 200 uA one (e.g. RZ L=40 at 10 uA: no load >= 56, 200 uA 26 deg).
+XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+* sinks of the level shifters (1.25 uA each; the wired maximum's error is a
+* ratio of units and stays)
 XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-* pfet mirror on vbat for the clamp reference (5 uA)
-XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
-XBPR vgn pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+* pfet mirror on vbat for the clamp reference: 1.25 uA reference leg, 1:2,
+* 2.5 uA out
+XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
+XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
 * Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
@@ -371,18 +390,29 @@ XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
 XWA vbat vss fmax fvdd vnw ib_well well_buf
 
 * ---- XCLAMP: the one-sided selection and the forward-bias clamp (the fault
-* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed 5 uA, so vgn =
-* VDD + VGS(native), about VDD + 0.1 V. XCLAMP, 12 units of the same device, is
-* a follower from vbat whose source is the n-well: it sources the well
-* amplifier's sink current (65 uA) when the amplifier is low, and so holds VPB
-* = VDD; it turns off as soon as the amplifier lifts VPB above VDD. Its drain
-* sits at vbat (VDS ~0.9 V) against the diode's 0.1 V, and the native device's
-* DIBL makes it ~12x stronger per unit than the diode: 12 units (not the 26
-* of equal density) cancel that, measured VPB - VDD = -0.01..+0.06 V where
-* the floor is inactive (26 units gave +0.06..+0.16 V, 4 gave -0.17..-0.07 V).
-* At any current it holds VPB >= VDD - a few 100 mV, during start-up too.
-XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XCLAMP vbat vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=12
+* test removes XCLAMP). XCLREF is a native nfet diode on VDD fed by XBPR
+* (2.5 uA into one unit: the density of the former 5 uA into two), so
+* vgn = VDD + VGS(native), about VDD + 0.1 V. XCLAMP, a follower of the same
+* device whose source is the n-well, sources the well amplifier's sink current
+* (65 uA) when the amplifier is low, and so holds VPB = VDD; it turns off as
+* soon as the amplifier lifts VPB above VDD.
+* Cascode (line sensitivity): with XCLAMP's drain on vbat, the native
+* device's DIBL moved VPB by 37 mV over VBAT 1.62..1.98 V (0.9..1.44 %/V of
+* chain delay at tt). XCLC now holds XCLAMP's drain at ncl = vcb - VGS(XCLC)
+* ~ VDD + 0.25..0.3 V, a level set by the loop's own VDD, not by VBAT: vcb is
+* one more native diode (XCLD, L = 0.6 um: VGS ~0.2 V) stacked on vgn in the
+* same current. The VBAT swing then lands on XCLC (native too, DIBL ~0.13:
+* ncl moves ~45 mV) and reaches VPB as ~10 mV. XCLC and XCLD share XBPR's
+* current with XCLREF, so the cascode costs no current. Headroom: vcb is
+* highest at ss -20 C (~1.59 V at VBAT 1.8 V); at VBAT 1.62 V XBPR runs out of
+* headroom there, vgn sags and VPB sits ~30 mV under VDD, inside the limit.
+* The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
+* less DIBL help against the diode: 20 units (not 12) put the offset at
+* VPB - VDD = -0.01..+0.04 V where the floor is inactive (VBAT 1.8 V).
+XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
+XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=1
+XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
+XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=20
 .ends tame_loop
 
 .subckt tame_compensator vbat vss vdd vnw
