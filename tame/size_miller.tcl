@@ -83,41 +83,189 @@ proc tame::size::miller::design {spec ls tgt} {
     set p7 [tame::size::point nfet_01v8 $c $t $lb 0 $v0 -vgs [dict get $pb vgs]]
     set ctx [dict create nf8 $nf8 iu $iu pairdev $pairdev gpair $gpair p1 $p1 pp $pp p6 $p6 p7 $p7 pb $pb]
 
-    set best {}
+    # The search: the least total current I = ibias + (nf5 + nf7) iu that
+    # meets the targets at tt 27 C. Every choice is discrete: the tail M5 and
+    # the sink M7 are whole units of the bias array, Cc whole MiM tiles, RZ
+    # one of rz_choices. For one (nf5, nf7, RZ) the figures move with Cc in
+    # one direction each, as by hand:
+    #   GBW = gm1 / (2 pi (Cc + Cgd6))   falls with Cc (gm1 fixed by nf5),
+    #   slew up = I5 / Cc, down = I7 / (Cc + CL)   fall with Cc,
+    #   PM   rises with Cc (GBW falls, p2 ~ gm6 Cc / (C1 C2 + Cc (C1 + C2))
+    #        rises).
+    # So the largest Cc that still meets GBW and slew is the one that gives
+    # this current its best PM; if PM is not met there, no Cc meets it with
+    # this current (cc_search). The least Cc for its own sake
+    # (the old rule) maximises GBW and so buys a large gm6, I6, for the
+    # second pole; a larger Cc lowers GBW towards its target and lets I6 fall.
+    # Totals are walked in increasing order, so the first total with a
+    # design is the least; among its splits and RZ choices the one with the
+    # largest PM wins (the most room for the corners and the layout's PM).
     set imax [dict get $spec imax]
     set nmax [expr {min(400, int(($imax - $ib) / $iu))}]
     set n7min [expr {max(1, int(ceil([dict get $tgt slew] * $cl / $iu)))}]
-    for {set nf7 $n7min} {$nf7 <= $nmax} {incr nf7} {
-        set i6 [expr {$nf7 * $iu}]
-        # Nothing with this second stage can beat the best so far.
-        if {[llength $best] && $ib + $i6 + $iu >= [lindex $best 0 0]} break
-        foreach rzc $rz_choices {
-            # Cc: the least that meets the PM target; PM rises with Cc at
-            # fixed GBW (gm1 scales with Cc, the second pole hardly moves).
-            set lo 20e-15; set hi 200e-12
-            set cand [candidate $spec $ls $tgt $ctx $nf7 $hi $rzc]
-            if {![dict get $cand pm_ok]} continue
-            for {set k 0} {$k < 14 && $hi / $lo > 1.03} {incr k} {
-                set mid [expr {sqrt($lo * $hi)}]
-                set cm [candidate $spec $ls $tgt $ctx $nf7 $mid $rzc]
-                if {[dict get $cm pm_ok]} { set hi $mid; set cand $cm } else { set lo $mid }
+    set ccs [cc_values]
+    set best {}
+    set bestcost inf
+    set pm7 -inf; set stall7 0
+    for {set nf7 $n7min} {$nf7 < $nmax} {incr nf7} {
+        if {$ib + ($nf7 + 1) * $iu > $bestcost + 1e-12} break
+        set pm5 -inf; set stall5 0; set top7 -inf
+        for {set nf5 1} {$nf5 + $nf7 <= $nmax} {incr nf5} {
+            set cost [expr {$ib + ($nf5 + $nf7) * $iu}]
+            if {$cost > $bestcost + 1e-12} break
+            lassign [cc_search $spec $ls $tgt $ctx $nf5 $nf7 $rz_choices $ccs] cand pmtop
+            if {[llength $cand]} {
+                if {$cost < $bestcost - 1e-12 || [dict get $cand nodal pm] > [dict get $best nodal pm]} {
+                    set best $cand; set bestcost $cost
+                }
+                break
             }
-            # Quantise Cc up to whole tiles and re-check.
-            lassign [tame::size::mim_tiles $hi] side ntile
-            set cand [candidate $spec $ls $tgt $ctx $nf7 [expr {$ntile * [tame::size::mim_unit $side]}] $rzc]
-            if {![dict get $cand ok]} continue
-            dict set cand side $side; dict set cand ntile $ntile
-            set cost [list [dict get $cand itotal] [dict get $cand cc]]
-            if {![llength $best] || [lindex $cost 0] < [lindex $best 0 0] - 1e-12
-                || (abs([lindex $cost 0] - [lindex $best 0 0]) < 1e-12 && [lindex $cost 1] < [lindex $best 0 1])} {
-                set best [list $cost $cand]
-            }
+            # More tail buys PM only through a larger Cc; once the best PM
+            # this split reaches stops rising, more tail does not help.
+            set top7 [expr {max($top7, $pmtop)}]
+            if {$pmtop <= $pm5 + 0.2} { incr stall5 } else { set stall5 0 }
+            set pm5 [expr {max($pm5, $pmtop)}]
+            if {$stall5 >= 2} break
+        }
+        # Likewise the sink: gm6 / C2 rises with I7 but M6's own fT caps
+        # the second pole; three sinks in a row with no PM gained and no
+        # design found end the search.
+        if {![llength $best]} {
+            if {$top7 <= $pm7 + 0.2} { incr stall7 } else { set stall7 0 }
+            set pm7 [expr {max($pm7, $top7)}]
+            if {$stall7 >= 3} break
         }
     }
     if {![llength $best]} {
         tame::fail [list nodesign $nmax]
     }
-    return [build $spec $ls $tgt $ctx [lindex $best 1]]
+    return [build $spec $ls $tgt $ctx $best]
+}
+
+# The capacitances whole MiM tiles give, ascending: n tiles of the side
+# tame::size::mim_tiles would choose for that value (so each value maps
+# back to itself), from 20 fF to 20 pF.
+proc tame::size::miller::cc_values {} {
+    variable cc_list
+    if {[info exists cc_list]} { return $cc_list }
+    set vs {}
+    foreach side {4 6 8 10 15 20} {
+        set u [tame::size::mim_unit $side]
+        for {set k 1} {$k * $u <= 20e-12} {incr k} {
+            if {[tame::size::mim_tiles [expr {$k * $u}]] eq [list $side $k] && $k * $u >= 20e-15} {
+                lappend vs [expr {$k * $u}]
+            }
+        }
+    }
+    set cc_list [lsort -real -unique $vs]
+    return $cc_list
+}
+
+# For a tail of nf5 units and a sink of nf7 units: a candidate at the
+# largest Cc tile that keeps GBW and slew at tt 27 C, if PM is met there,
+# else {}. GBW, the large-signal slew and the bench's slew (which also
+# counts the closed loop's bandwidth) all fall with Cc, PM rises with it: so
+# the largest Cc that keeps GBW and slew gives the best PM this current
+# buys, and if the PM target is not met there no Cc meets it. Bisection on
+# the sorted tiles, bounded above by the large-signal slew (Cc <= I5 / SR,
+# Cc <= I7 / SR - CL: exact, no model needed).
+# RZ: cancellation first (the zero on the second pole gives the most PM and
+# GBW for a Cc); the fixed choices k/gm6 only when it fails, each below
+# cancellation's Cc (without the cancelling zero the GBW is lower at the
+# same Cc, so their largest Cc is no larger).
+proc tame::size::miller::cc_search {spec ls tgt ctx nf5 nf7 rz_choices ccs} {
+    set at {{spec ls tgt ctx nf7 cc rzc nf5} {
+        set c [tame::size::miller::candidate $spec $ls $tgt $ctx $nf7 $cc $rzc $nf5]
+        if {![dict get $c slew_ok]} { return {} }
+        set n [tame::size::miller::nodal $spec $c]
+        if {[dict get $n gbw] < 0.97 * [dict get $tgt gbw] || [dict get $n slew] < [dict get $tgt slew]} { return {} }
+        dict set c nodal $n
+        return $c
+    }}
+    # the slew bound: index of the last tile the large-signal slew allows
+    set c0 [candidate $spec $ls $tgt $ctx $nf7 [lindex $ccs 0] cancel $nf5]
+    if {![dict get $c0 slew_ok]} { return {{} -inf} }
+    set pmtop -inf
+    set cmax [expr {min($nf5 * [dict get $ctx iu] / [dict get $tgt slew],
+        [dict get $c0 idn] / [dict get $tgt slew] - [tame::size::cload_max $spec])}]
+    set top 0
+    while {$top + 1 < [llength $ccs] && [lindex $ccs $top+1] <= $cmax} { incr top }
+    # GBW and slew at the least tile, with the cancelling zero (the most GBW
+    # any choice gives): if they fail there, they fail everywhere.
+    if {![llength [apply $at $spec $ls $tgt $ctx $nf7 [lindex $ccs 0] cancel $nf5]]} { return {{} -inf} }
+    foreach rzc [concat cancel [lsearch -all -inline -not $rz_choices cancel]] {
+        # PM at top bounds PM at every smaller Cc: a choice short there is
+        # short everywhere (one model run instead of a search).
+        if {$rzc ne "cancel"} {
+            # For the fixed choices the closed form first (it read 2..7 deg
+            # above the nodal model for these choices wherever compared,
+            # 0.3 ms against 12), then the model.
+            set ct [candidate $spec $ls $tgt $ctx $nf7 [lindex $ccs $top] $rzc $nf5]
+            if {[dict get $ct closed pm] < [dict get $tgt pm] - 5} continue
+        }
+        set ct [candidate $spec $ls $tgt $ctx $nf7 [lindex $ccs $top] $rzc $nf5]
+        set pt [dict get [nodal $spec $ct] pm]
+        set pmtop [expr {max($pmtop, $pt)}]
+        if {$pt < [dict get $tgt pm]} continue
+        set c [largest $spec $ls $tgt $ctx $nf5 $nf7 $rzc $ccs $top $at]
+        if {![llength $c]} continue
+        set lo [lsearch -exact -real $ccs [dict get $c cc]]
+        if {$rzc eq "cancel"} { set top $lo }
+        if {[dict get $c nodal pm] < [dict get $tgt pm] || [dict get $c itotal] > [dict get $spec imax]} continue
+        lassign [tame::size::mim_tiles [dict get $c cc]] side ntile
+        dict set c side $side; dict set c ntile $ntile
+        return [list $c $pmtop]
+    }
+    return [list {} $pmtop]
+}
+
+# The candidate at the largest tile index in 0..top that keeps GBW and
+# slew (the predicate 'at' returns {} where it does not), or {}. The
+# predicate holds up to some index and fails above it. Where it fails at
+# top, GBW ~ 1 / (Cc + Cgd6) places the first guess (one model evaluation
+# instead of a bisection's seven); a bisection finishes from there.
+proc tame::size::miller::largest {spec ls tgt ctx nf5 nf7 rzc ccs top at} {
+    set try {{i} {
+        upvar spec spec ls ls tgt tgt ctx ctx nf7 nf7 rzc rzc nf5 nf5 ccs ccs at at
+        apply $at $spec $ls $tgt $ctx $nf7 [lindex $ccs $i] $rzc $nf5
+    }}
+    set c [apply $try $top]
+    if {[llength $c]} { return $c }
+    # the guess from the GBW at top (where the model ran)
+    set ct [candidate $spec $ls $tgt $ctx $nf7 [lindex $ccs $top] $rzc $nf5]
+    set g $top
+    if {[dict get $ct slew_ok]} {
+        set n [nodal $spec $ct]
+        set cg [expr {[dict get $ct cgd6]}]
+        set want [expr {([lindex $ccs $top] + $cg) * [dict get $n gbw] / (0.97 * [dict get $tgt gbw]) - $cg}]
+        set g 0
+        while {$g + 1 < $top && [lindex $ccs $g+1] <= $want} { incr g }
+    }
+    # bracket: lo holds (or -1, unknown), hi fails
+    set hi $top; set lo -1; set best {}
+    if {$g < $top} {
+        set c [apply $try $g]
+        if {[llength $c]} {
+            set lo $g; set best $c
+            if {$g + 1 < $hi} {
+                set c [apply $try [expr {$g + 1}]]
+                if {[llength $c]} { set lo [expr {$g + 1}]; set best $c } else { set hi [expr {$g + 1}] }
+            }
+        } else {
+            set hi $g
+        }
+    }
+    if {$lo < 0} {
+        set c [apply $try 0]
+        if {![llength $c]} { return {} }
+        set lo 0; set best $c
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set c [apply $try $mid]
+        if {[llength $c]} { set lo $mid; set best $c } else { set hi $mid }
+    }
+    return $best
 }
 
 # Device records of a candidate (currents, fingers, lengths, nets).
@@ -142,7 +290,7 @@ proc tame::size::miller::devices {spec ls pairdev nf8 nf5 nf7 nf1 nf3 nf6} {
 # current follows from GBW = gm1 / (2 pi (Cc + Cgd6)). Returns dict with ok
 # (PM, GBW, slew and current met) and pm_ok (PM and GBW met: what grows with
 # Cc), the current, the device records and the closed-form figures.
-proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc} {
+proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc {nf5 {}}} {
     set pi $tame::size::pi
     set wf $tame::size::wf
     set cl [tame::size::cload_max $spec]
@@ -154,15 +302,18 @@ proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc} {
     set cgd6 [expr {$nf6e * $wf * [dict get $tame::size::parasitics pfet_01v8 cov]}]
     set gm1 [expr {2 * $pi * [dict get $tgt gbw] * ($cc + $cgd6)}]
     set i1 [expr {$gm1 / [dict get $p1 gm_id]}]
-    set nf5 [expr {max(1, int(ceil(2 * $i1 / $iu)))}]
+    if {$nf5 eq ""} { set nf5 [expr {max(1, int(ceil(2 * $i1 / $iu)))}] }
     set i1 [expr {$nf5 * $iu / 2}]
     set nf1 [tame::size::fingers $i1 [dict get $p1 id_w] 1]
     set nf3 [tame::size::fingers $i1 [dict get $pp id_w]]
     # M6 at M3's current density: nf6 / nf3 = I6 / I3 (balanced first stage).
     set nf6 [expr {max(1, int(round($nf3 * $i7 / $i1)))}]
     set itotal [expr {$ib + $nf5 * $iu + $i7}]
-    # Slew: the tail charges Cc, the sink discharges Cc + CL.
-    set slew [expr {min($nf5 * $iu / $cc, $i7 / ($cc + $cl))}]
+    # Slew: the tail charges Cc, the sink discharges Cc + CL less what the
+    # feedback divider draws at the output (as evaluate counts it).
+    lassign [tame::size::feedback $spec] beta rfb
+    set idn [expr {$i7 - ($rfb > 0 ? [dict get $spec vout_dc] / $rfb : 0.0)}]
+    set slew [expr {min($nf5 * $iu / $cc, $idn / ($cc + $cl))}]
     set devs [devices $spec $ls $pairdev $nf8 $nf5 $nf7 $nf1 $nf3 $nf6]
     set ops [dict create]
     foreach {m p} [list M1 $p1 M2 $p1 M3 $pp M4 $pp M6 $p6 M7 $p7 M5 $pb M8 $pb] {
@@ -171,10 +322,35 @@ proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc} {
     set rz [rz_value $rzc $ops $cc $cl]
     lassign [tame::size::res_segments $rz] lseg nseg rzq
     set f [closed_form $spec $ops $cc $rzq]
-    set pm_ok [expr {[dict get $f pm] >= [dict get $tgt pm] && [dict get $f gbw] >= [dict get $tgt gbw] * 0.97}]
-    set ok [expr {$pm_ok && $slew >= [dict get $tgt slew] && $itotal <= [dict get $spec imax]}]
-    return [dict create ok $ok pm_ok $pm_ok itotal $itotal cc $cc rzc $rzc \
-        lseg $lseg nseg $nseg rz $rzq devs $devs nf5 $nf5 nf7 $nf7 closed $f slew $slew]
+    set gbw_ok [expr {[dict get $f gbw] >= [dict get $tgt gbw] * 0.97}]
+    set slew_ok [expr {$slew >= [dict get $tgt slew]}]
+    set pm_ok [expr {[dict get $f pm] >= [dict get $tgt pm] && $gbw_ok}]
+    set ok [expr {$pm_ok && $slew_ok && $itotal <= [dict get $spec imax]}]
+    return [dict create ok $ok pm_ok $pm_ok gbw_ok $gbw_ok slew_ok $slew_ok itotal $itotal cc $cc rzc $rzc \
+        lseg $lseg nseg $nseg rz $rzq devs $devs ops $ops idn $idn cgd6 $cgd6 nf5 $nf5 nf7 $nf7 closed $f slew $slew]
+}
+
+# The nodal model's figures of a candidate at tt 27 C (gain, GBW of A, PM
+# of the loop, the closed loop's f3db) on the candidate's per-unit
+# operating points, and the slew as the bench measures it (step_rate: the
+# large-signal slew and the closed loop's bandwidth). The closed form
+# misses what the nodal model holds (RZ's substrate capacitance, the pair's
+# transcapacitance near its fT): by up to 25 deg of PM when gm6 is small and
+# RZ large, and 30 % of GBW, so the search decides on this model.
+proc tame::size::miller::nodal {spec cand} {
+    variable nodal_memo
+    if {[dict exists $cand nodal]} { return [dict get $cand nodal] }
+    set key [list $spec [dict get $cand ops] [dict get $cand cc] [dict get $cand nseg] [dict get $cand lseg] [dict get $cand slew]]
+    if {[info exists nodal_memo($key)]} { return $nodal_memo($key) }
+    if {[array size nodal_memo] > 256} { array unset nodal_memo }
+    set ops [dict get $cand ops]
+    dict set ops _corner tt
+    set d [dict create cc [dict get $cand cc] \
+        resistors [dict create RZ [dict create nseg [dict get $cand nseg] lseg [dict get $cand lseg]]]]
+    set f [tame::size::model_figures ::tame::size::miller::model $spec $d $ops]
+    dict set f slew [tame::size::step_rate $spec [dict get $cand slew] [dict get $f f3db]]
+    set nodal_memo($key) $f
+    return $f
 }
 
 # RZ for a choice: k/gm6, or the LHP zero on the second pole:
@@ -323,7 +499,7 @@ proc tame::size::miller::build {spec ls tgt ctx cand} {
         "Input pair [dict get $ctx pairdev], L = [dict get $ls pair] um at gm/ID [dict get $ctx gpair]: [expr {[dict get $ctx pairdev] eq "nfet_01v8" ? "the regular nfet reaches icmr_lo" : "the regular nfet's VGS at ss -20 C plus the tail's vdsat does not fit under icmr_lo [dict get $spec icmr_lo] V, so the lvt nfet"}]." \
         "pfet mirror M3/M4 and second stage M6 at one length ([dict get $ls pmos] um) and one current density (gm/ID [dict get $gm pmos]): VSG6 = VSG3, the first stage balanced; fingers nf6/nf3 = I6/I3." \
         "Bias array M8 (ibias diode), M5 (tail), M7 (second-stage sink): nfet_01v8 L = [dict get $ls bias] um at gm/ID [dict get $gm bias]; unit current [tame::size::fmt [dict get $ctx iu]]A per finger; ratios are finger counts." \
-        "GBW = gm1 / (2 pi (Cc + Cgd6)); Cc the least MiM that meets the PM target at tt 27 C with the nulling resistor [expr {$rzc eq "cancel" ? "placing the LHP zero on the second pole, RZ = (1 + (C1 + C2)/Cc)/gm6" : "RZ = $rzc/gm6"}] (the cheapest of the choices 1, 1.5, 2, 3/gm6 and cancellation)." \
+        "GBW = gm1 / (2 pi (Cc + Cgd6)). Tail (M5), sink (M7) and Cc for the least total current: totals walked upward in units of the bias array, each split into tail and sink units, each RZ choice; for each, Cc the largest MiM that keeps GBW and slew (both fall with Cc) at tt 27 C, which gives that current its best PM; the first total whose PM meets the target (nodal model) wins, and among its splits the largest PM. A larger Cc than the least that meets PM lowers GBW towards its target and lets gm6, and so I6, fall; here [tame::size::fmt [dict get $cand itotal]]A with [dict get $cand nf5] tail and [dict get $cand nf7] sink units and RZ [expr {$rzc eq "cancel" ? "placing the LHP zero on the second pole, RZ = (1 + (C1 + C2)/Cc)/gm6" : "= $rzc/gm6"}] (of the choices 1, 1.5, 2, 3/gm6 and cancellation)." \
         [format "Closed form at tt 27 C: p1 %sHz, p2 %sHz, zero %sHz, p3 %sHz, mirror pole %sHz; C1 = %sF at n2, C2 = %sF at out." \
             [tame::size::fmt [dict get $po p1]] [tame::size::fmt [dict get $po p2]] \
             [expr {[string is double [dict get $po z]] ? [tame::size::fmt [dict get $po z]] : "inf "}] \
