@@ -18,13 +18,13 @@ Plan: `blocks/ref_amp/ref_amp.plan`, schematic: `blocks/ref_amp/ref_amp.spice`, 
 
 | item | result |
 |---|---|
-| area | 3033 µm² (51.72 × 58.64 µm) = 6.1 % of the compensator's 0.05 mm² |
+| area | 3020 µm² (47.31 × 63.84 µm) = 6.0 % of the compensator's 0.05 mm² |
 | LVS (Netgen, kit setup) | PASS: Final result: Circuits match uniquely. |
 | Magic drc(full) | PASS: 0 errors |
 | KLayout sky130A_mr (feol beol offgrid floating_met) | PASS: 0 items |
-| row bias1 | units M5/1 M7 M7 M7 M7 M8 M7 M7 M7 M7 |
+| row bias1 | units M5/1 M7/1 M7 M8 M7 |
 | row pair1 | units M1 M2 M2 M1 |
-| row pmos1 | units M3/1 M4/1 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 |
+| row pmos1 | units M3/1 M4/1 M6 M6 M6 M6 M6 |
 
 ## Figures: schematic and extracted netlists
 
@@ -32,39 +32,61 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 
 | figure | corner | limit | schematic | pex_c | pex_rc |
 |---|---|---|---|---|---|
-| gain_db | tt 27 °C | ≥ 60 | 70.12 | 70.12 | 70.12 |
-| gain_db | ss -20 °C | ≥ 60 | 70.67 | 70.67 | 70.67 |
-| gain_db | ff 80 °C | ≥ 60 | 69.37 | 69.37 | 69.37 |
-| gbw | tt 27 °C | ≥ 10meg | 16.9meg | 15.41meg | 15.35meg |
-| gbw | ss -20 °C | ≥ 10meg | 18.57meg | 16.93meg | 16.91meg |
-| gbw | ff 80 °C | ≥ 10meg | 15.32meg | 13.98meg | 13.89meg |
-| pm | tt 27 °C | ≥ 60 | 70.93 | 67.54 | 65.76 |
-| pm | ss -20 °C | ≥ 60 | 71.09 | 67.63 | 65.79 |
-| pm | ff 80 °C | ≥ 60 | 71.05 | 67.74 | 66.01 |
-| slew_up | tt 27 °C | ≥ 2meg | 8.67meg | 7.878meg | 7.918meg |
-| slew_up | ss -20 °C | ≥ 2meg | 8.638meg | 7.896meg | 7.946meg |
-| slew_up | ff 80 °C | ≥ 2meg | 8.632meg | 7.813meg | 7.848meg |
-| slew_dn | tt 27 °C | ≥ 2meg | 8.228meg | 7.113meg | 7.117meg |
-| slew_dn | ss -20 °C | ≥ 2meg | 8.286meg | 7.076meg | 7.093meg |
-| slew_dn | ff 80 °C | ≥ 2meg | 8.093meg | 7.082meg | 7.077meg |
-| swing_lo | tt 27 °C | ≤ 750m | 81.99m | 81.99m | 82m |
-| swing_lo | ss -20 °C | ≤ 750m | 71.93m | 71.93m | 76.89m |
-| swing_lo | ff 80 °C | ≤ 750m | 92.09m | 92.09m | 97.04m |
+| gain_db | tt 27 °C | ≥ 60 | 66.01 | 66.01 | 66.01 |
+| gain_db | ss 80 °C | ≥ 60 | 65.49 | 65.49 | 65.49 |
+| gain_db | ff -20 °C | ≥ 60 | 66.38 | 66.38 | 66.38 |
+| gain_db | sf -20 °C | ≥ 60 | 66.23 | 66.23 | 66.22 |
+| gain_db | fs -20 °C | ≥ 60 | 66.64 | 66.64 | 66.64 |
+| gbw | tt 27 °C | ≥ 10meg | 15.22meg | 14.45meg | 14.45meg |
+| gbw | ss 80 °C | ≥ 10meg | 12.5meg | 11.85meg | 11.86meg |
+| gbw | ff -20 °C | ≥ 10meg | 18.98meg | 17.99meg | 17.88meg |
+| gbw | sf -20 °C | ≥ 10meg | 18.58meg | 17.62meg | 17.53meg |
+| gbw | fs -20 °C | ≥ 10meg | 17.94meg | 17.02meg | 16.97meg |
+| pm | tt 27 °C | ≥ 60 | 83.01 | 77.3 | 73.83 |
+| pm | ss 80 °C | ≥ 60 | 82.72 | 77.95 | 75.2 |
+| pm | ff -20 °C | ≥ 60 | 82.11 | 75.11 | 70.67 |
+| pm | sf -20 °C | ≥ 60 | 81.83 | 75.09 | 70.8 |
+| pm | fs -20 °C | ≥ 60 | 82.63 | 75.95 | 71.73 |
+| slew_up | tt 27 °C | ≥ 2meg | 6.586meg | 6.198meg | 6.366meg |
+| slew_up | ss 80 °C | ≥ 2meg | 6.26meg | 5.948meg | 6.1meg |
+| slew_up | ff -20 °C | ≥ 2meg | 6.833meg | 6.399meg | 6.59meg |
+| slew_up | sf -20 °C | ≥ 2meg | 6.841meg | 6.398meg | 6.582meg |
+| slew_up | fs -20 °C | ≥ 2meg | 6.655meg | 6.257meg | 6.437meg |
+| slew_dn | tt 27 °C | ≥ 2meg | 5.672meg | 5.19meg | 5.139meg |
+| slew_dn | ss 80 °C | ≥ 2meg | 5.41meg | 4.934meg | 4.883meg |
+| slew_dn | ff -20 °C | ≥ 2meg | 5.941meg | 5.456meg | 5.407meg |
+| slew_dn | sf -20 °C | ≥ 2meg | 5.952meg | 5.473meg | 5.421meg |
+| slew_dn | fs -20 °C | ≥ 2meg | 5.817meg | 5.281meg | 5.237meg |
+| swing_lo | tt 27 °C | ≤ 750m | 81.99m | 81.99m | 81.99m |
+| swing_lo | ss 80 °C | ≤ 750m | 97m | 97m | 97m |
+| swing_lo | ff -20 °C | ≤ 750m | 76.91m | 76.91m | 76.91m |
+| swing_lo | sf -20 °C | ≤ 750m | 76.91m | 76.91m | 76.91m |
+| swing_lo | fs -20 °C | ≤ 750m | 76.89m | 76.89m | 76.89m |
 | swing_hi | tt 27 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | ss -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | ff 80 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
+| swing_hi | ss 80 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
+| swing_hi | ff -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
+| swing_hi | sf -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
+| swing_hi | fs -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
 | icmr_lo | tt 27 °C | ≤ 750m | 460m | 460m | 460m |
-| icmr_lo | ss -20 °C | ≤ 750m | 510m | 510m | 510m |
-| icmr_lo | ff 80 °C | ≤ 750m | 410m | 410m | 410m |
+| icmr_lo | ss 80 °C | ≤ 750m | 450m | 450m | 450m |
+| icmr_lo | ff -20 °C | ≤ 750m | 470m | 470m | 470m |
+| icmr_lo | sf -20 °C | ≤ 750m | 460m | 460m | 460m |
+| icmr_lo | fs -20 °C | ≤ 750m | 520m | 520m | 520m |
 | icmr_hi | tt 27 °C | ≥ 1 | 1.26 | 1.26 | 1.26 |
-| icmr_hi | ss -20 °C | ≥ 1 | 1.215 | 1.215 | 1.215 |
-| icmr_hi | ff 80 °C | ≥ 1 | 1.32 | 1.32 | 1.32 |
-| settle_time | tt 27 °C | ≤ 1u | 56.2n | 57.83n | 55.62n |
-| settle_time | ss -20 °C | ≤ 1u | 55.64n | 59.98n | 62.83n |
-| settle_time | ff 80 °C | ≤ 1u | 57.37n | 57.83n | 55.81n |
-| iq | tt 27 °C | ≤ 60u | 53.29u | 53.29u | 53.28u |
-| iq | ss -20 °C | ≤ 60u | 53.11u | 53.11u | 53.11u |
-| iq | ff 80 °C | ≤ 60u | 53.46u | 53.46u | 53.45u |
+| icmr_hi | ss 80 °C | ≥ 1 | 1.325 | 1.325 | 1.32 |
+| icmr_hi | ff -20 °C | ≥ 1 | 1.21 | 1.21 | 1.21 |
+| icmr_hi | sf -20 °C | ≥ 1 | 1.125 | 1.125 | 1.12 |
+| icmr_hi | fs -20 °C | ≥ 1 | 1.3 | 1.3 | 1.3 |
+| settle_time | tt 27 °C | ≤ 1u | 105.3n | 111.2n | 114.2n |
+| settle_time | ss 80 °C | ≤ 1u | 109.4n | 114.7n | 117.3n |
+| settle_time | ff -20 °C | ≤ 1u | 102.2n | 107.9n | 111n |
+| settle_time | sf -20 °C | ≤ 1u | 101.5n | 107.6n | 110.9n |
+| settle_time | fs -20 °C | ≤ 1u | 102.7n | 107.8n | 111n |
+| iq | tt 27 °C | ≤ 60u | 24.98u | 24.98u | 24.98u |
+| iq | ss 80 °C | ≤ 60u | 24.98u | 24.98u | 24.98u |
+| iq | ff -20 °C | ≤ 60u | 24.99u | 24.99u | 24.99u |
+| iq | sf -20 °C | ≤ 60u | 25.01u | 25.01u | 25.01u |
+| iq | fs -20 °C | ≤ 60u | 24.87u | 24.87u | 24.87u |
 
 Re-simulation verdict: **PASS**
 
@@ -80,9 +102,9 @@ Re-simulation verdict: **PASS**
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 70.08 | 132.9m | 69.82 | 70.25 |
-| gbw | 16.29meg | 783.4k | 15.27meg | 18.1meg |
-| pm | 71.57 | 1.612 | 67.47 | 73.29 |
+| gain_db | 65.92 | 150.3m | 65.73 | 66.17 |
+| gbw | 14.57meg | 943.2k | 13.42meg | 16.27meg |
+| pm | 83.74 | 1.828 | 79.17 | 85.89 |
 
 ![phase margin](ref_amp_mc_pm.png)
 
@@ -92,14 +114,14 @@ Re-simulation verdict: **PASS**
 
 | parameter | value |
 |---|---|
-| a0 | 3.208k |
-| fp1 | 5.574k |
-| fp2 | 48.89meg |
+| a0 | 1.998k |
+| fp1 | 7.678k |
+| fp2 | 124.2meg |
 | vlo | 81.99m |
 | vhi | 1.681 |
 | vsup | 1.8 |
-| iq | 48.29u |
+| iq | 19.98u |
 | rout | 100 |
 | rbias | 120k |
 
-Measured with the same bench at tt 27 °C: netlist gain 70.12 dB, GBW 16.9meg Hz; model gain 70.05 dB, GBW 16.8meg Hz, PM 71.9° (netlist 70.9°). Errors: gain 0.8 %, GBW 0.6 % (limit 10 %): **PASS**.
+Measured with the same bench at tt 27 °C: netlist gain 66.01 dB, GBW 15.22meg Hz; model gain 65.94 dB, GBW 15.12meg Hz, PM 82.9° (netlist 83.0°). Errors: gain 0.8 %, GBW 0.6 % (limit 10 %): **PASS**.

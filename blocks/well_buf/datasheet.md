@@ -18,13 +18,13 @@ Plan: `blocks/well_buf/well_buf.plan`, schematic: `blocks/well_buf/well_buf.spic
 
 | item | result |
 |---|---|
-| area | 4840 µm² (60.62 × 79.84 µm) = 9.7 % of the compensator's 0.05 mm² |
+| area | 5119 µm² (81.72 × 62.64 µm) = 10.2 % of the compensator's 0.05 mm² |
 | LVS (Netgen, kit setup) | PASS: Final result: Circuits match uniquely. |
 | Magic drc(full) | PASS: 0 errors |
 | KLayout sky130A_mr (feol beol offgrid floating_met) | PASS: 0 items |
-| row pair1 | units M1/1 M2/1 M2/1 M1/1 |
-| row pmos1 | units M3/1 M4/1 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 |
-| row bias1 | units M7 M7 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 M7 M7 M7 |
+| row bias1 | units M5/1 M7/1 M7 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 M7 |
+| row pair1 | units M1 M2 M2 M1 |
+| row pmos1 | units M3/1 M4/1 M6 M6 M6 M6 M6 M6 M6 |
 
 ## Figures: schematic and extracted netlists
 
@@ -32,61 +32,61 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 
 | figure | corner | limit | schematic | pex_c | pex_rc |
 |---|---|---|---|---|---|
-| gain_db | tt 27 °C | ≥ 60 | 69.91 | 69.91 | 69.9 |
-| gain_db | ss 80 °C | ≥ 60 | 70.02 | 70.02 | 70.01 |
-| gain_db | ff -20 °C | ≥ 60 | 69.51 | 69.51 | 69.51 |
-| gain_db | sf -20 °C | ≥ 60 | 68.06 | 68.06 | 68.05 |
-| gain_db | fs -20 °C | ≥ 60 | 70.66 | 70.66 | 70.65 |
-| gbw | tt 27 °C | ≥ 6meg | 9.583meg | 9.25meg | 9.182meg |
-| gbw | ss 80 °C | ≥ 6meg | 8.012meg | 7.733meg | 7.68meg |
-| gbw | ff -20 °C | ≥ 6meg | 11.51meg | 11.1meg | 11.01meg |
-| gbw | sf -20 °C | ≥ 6meg | 11.13meg | 10.76meg | 10.67meg |
-| gbw | fs -20 °C | ≥ 6meg | 11.06meg | 10.67meg | 10.59meg |
-| pm | tt 27 °C | ≥ 60 | 73.76 | 70.86 | 69.52 |
-| pm | ss 80 °C | ≥ 60 | 73.74 | 71.24 | 70.2 |
-| pm | ff -20 °C | ≥ 60 | 73.16 | 69.82 | 68.11 |
-| pm | sf -20 °C | ≥ 60 | 73.41 | 70.23 | 68.57 |
-| pm | fs -20 °C | ≥ 60 | 73.24 | 69.78 | 68.35 |
-| slew_up | tt 27 °C | ≥ 2meg | 6.501meg | 6.547meg | 6.648meg |
-| slew_up | ss 80 °C | ≥ 2meg | 5.787meg | 5.883meg | 5.97meg |
-| slew_up | ff -20 °C | ≥ 2meg | 7.265meg | 7.244meg | 7.362meg |
-| slew_up | sf -20 °C | ≥ 2meg | 6.9meg | 6.925meg | 7.035meg |
-| slew_up | fs -20 °C | ≥ 2meg | 6.957meg | 6.941meg | 7.05meg |
-| slew_dn | tt 27 °C | ≥ 2meg | 2.993meg | 2.935meg | 2.919meg |
-| slew_dn | ss 80 °C | ≥ 2meg | 2.933meg | 2.866meg | 2.847meg |
-| slew_dn | ff -20 °C | ≥ 2meg | 3.04meg | 2.992meg | 2.978meg |
-| slew_dn | sf -20 °C | ≥ 2meg | 3.044meg | 2.995meg | 2.981meg |
-| slew_dn | fs -20 °C | ≥ 2meg | 3.017meg | 2.966meg | 2.952meg |
+| gain_db | tt 27 °C | ≥ 60 | 68.51 | 68.51 | 68.5 |
+| gain_db | ss 80 °C | ≥ 60 | 68.7 | 68.7 | 68.69 |
+| gain_db | ff -20 °C | ≥ 60 | 68 | 68 | 67.99 |
+| gain_db | sf -20 °C | ≥ 60 | 65.27 | 65.27 | 65.26 |
+| gain_db | fs -20 °C | ≥ 60 | 69.41 | 69.41 | 69.4 |
+| gbw | tt 27 °C | ≥ 6meg | 11.13meg | 10.83meg | 10.71meg |
+| gbw | ss 80 °C | ≥ 6meg | 9.287meg | 9.025meg | 8.921meg |
+| gbw | ff -20 °C | ≥ 6meg | 13.38meg | 12.99meg | 12.81meg |
+| gbw | sf -20 °C | ≥ 6meg | 12.63meg | 12.3meg | 12.15meg |
+| gbw | fs -20 °C | ≥ 6meg | 12.91meg | 12.52meg | 12.37meg |
+| pm | tt 27 °C | ≥ 60 | 74.93 | 71.66 | 69.93 |
+| pm | ss 80 °C | ≥ 60 | 74.71 | 71.99 | 70.55 |
+| pm | ff -20 °C | ≥ 60 | 74.57 | 70.76 | 68.74 |
+| pm | sf -20 °C | ≥ 60 | 75.09 | 71.58 | 69.69 |
+| pm | fs -20 °C | ≥ 60 | 74.45 | 70.69 | 68.73 |
+| slew_up | tt 27 °C | ≥ 2meg | 8.537meg | 8.635meg | 8.704meg |
+| slew_up | ss 80 °C | ≥ 2meg | 7.635meg | 7.803meg | 7.89meg |
+| slew_up | ff -20 °C | ≥ 2meg | 9.146meg | 9.213meg | 9.272meg |
+| slew_up | sf -20 °C | ≥ 2meg | 6.315meg | 6.365meg | 6.415meg |
+| slew_up | fs -20 °C | ≥ 2meg | 9.595meg | 9.538meg | 9.6meg |
+| slew_dn | tt 27 °C | ≥ 2meg | 2.397meg | 2.384meg | 2.382meg |
+| slew_dn | ss 80 °C | ≥ 2meg | 2.402meg | 2.385meg | 2.381meg |
+| slew_dn | ff -20 °C | ≥ 2meg | 2.394meg | 2.383meg | 2.382meg |
+| slew_dn | sf -20 °C | ≥ 2meg | 2.397meg | 2.386meg | 2.385meg |
+| slew_dn | fs -20 °C | ≥ 2meg | 2.382meg | 2.371meg | 2.37meg |
 | swing_lo | tt 27 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | ss 80 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
+| swing_lo | ss 80 °C | ≤ 800m | 200.4m | 200.4m | 200.4m |
 | swing_lo | ff -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | sf -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | fs -20 °C | ≤ 800m | 200.2m | 200.2m | 200.2m |
-| swing_hi | tt 27 °C | ≥ 1.55 | 1.664 | 1.664 | 1.664 |
-| swing_hi | ss 80 °C | ≥ 1.55 | 1.654 | 1.654 | 1.654 |
-| swing_hi | ff -20 °C | ≥ 1.55 | 1.674 | 1.674 | 1.674 |
-| swing_hi | sf -20 °C | ≥ 1.55 | 1.664 | 1.664 | 1.664 |
-| swing_hi | fs -20 °C | ≥ 1.55 | 1.679 | 1.679 | 1.674 |
+| swing_lo | sf -20 °C | ≤ 800m | 200.4m | 200.4m | 200.4m |
+| swing_lo | fs -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
+| swing_hi | tt 27 °C | ≥ 1.55 | 1.639 | 1.639 | 1.639 |
+| swing_hi | ss 80 °C | ≥ 1.55 | 1.629 | 1.629 | 1.624 |
+| swing_hi | ff -20 °C | ≥ 1.55 | 1.649 | 1.649 | 1.649 |
+| swing_hi | sf -20 °C | ≥ 1.55 | 1.628 | 1.628 | 1.628 |
+| swing_hi | fs -20 °C | ≥ 1.55 | 1.654 | 1.654 | 1.654 |
 | icmr_lo | tt 27 °C | ≤ 800m | 545m | 545m | 545m |
 | icmr_lo | ss 80 °C | ≤ 800m | 545m | 545m | 545m |
 | icmr_lo | ff -20 °C | ≤ 800m | 545m | 545m | 545m |
 | icmr_lo | sf -20 °C | ≤ 800m | 535m | 535m | 535m |
 | icmr_lo | fs -20 °C | ≤ 800m | 610m | 610m | 610m |
-| icmr_hi | tt 27 °C | ≥ 1.05 | 1.245 | 1.245 | 1.245 |
-| icmr_hi | ss 80 °C | ≥ 1.05 | 1.305 | 1.305 | 1.305 |
-| icmr_hi | ff -20 °C | ≥ 1.05 | 1.195 | 1.195 | 1.195 |
-| icmr_hi | sf -20 °C | ≥ 1.05 | 1.105 | 1.105 | 1.105 |
-| icmr_hi | fs -20 °C | ≥ 1.05 | 1.3 | 1.3 | 1.295 |
-| settle_time | tt 27 °C | ≤ 200n | 129.9n | 130.1n | 133n |
-| settle_time | ss 80 °C | ≤ 200n | 144n | 145.7n | 148.9n |
-| settle_time | ff -20 °C | ≤ 200n | 117.3n | 115.3n | 118n |
-| settle_time | sf -20 °C | ≤ 200n | 118.3n | 116.7n | 119.4n |
-| settle_time | fs -20 °C | ≤ 200n | 119.5n | 117.9n | 120.6n |
-| iq | tt 27 °C | ≤ 120u | 77.03u | 77.03u | 77.02u |
-| iq | ss 80 °C | ≤ 120u | 76.95u | 76.95u | 76.94u |
-| iq | ff -20 °C | ≤ 120u | 77.13u | 77.13u | 77.13u |
-| iq | sf -20 °C | ≤ 120u | 77.25u | 77.25u | 77.24u |
-| iq | fs -20 °C | ≤ 120u | 76.66u | 76.66u | 76.65u |
+| icmr_hi | tt 27 °C | ≥ 1.05 | 1.195 | 1.195 | 1.195 |
+| icmr_hi | ss 80 °C | ≥ 1.05 | 1.25 | 1.25 | 1.25 |
+| icmr_hi | ff -20 °C | ≥ 1.05 | 1.15 | 1.15 | 1.15 |
+| icmr_hi | sf -20 °C | ≥ 1.05 | 1.06 | 1.06 | 1.06 |
+| icmr_hi | fs -20 °C | ≥ 1.05 | 1.25 | 1.25 | 1.25 |
+| settle_time | tt 27 °C | ≤ 200n | 159n | 163.1n | 167.4n |
+| settle_time | ss 80 °C | ≤ 200n | 166.7n | 171.3n | 175.8n |
+| settle_time | ff -20 °C | ≤ 200n | 153.7n | 157n | 161.1n |
+| settle_time | sf -20 °C | ≤ 200n | 152.9n | 156.4n | 160.4n |
+| settle_time | fs -20 °C | ≤ 200n | 154.2n | 157.7n | 161.8n |
+| iq | tt 27 °C | ≤ 120u | 66.53u | 66.53u | 66.53u |
+| iq | ss 80 °C | ≤ 120u | 66.47u | 66.47u | 66.47u |
+| iq | ff -20 °C | ≤ 120u | 66.6u | 66.6u | 66.6u |
+| iq | sf -20 °C | ≤ 120u | 66.7u | 66.7u | 66.7u |
+| iq | fs -20 °C | ≤ 120u | 66.17u | 66.17u | 66.16u |
 
 Re-simulation verdict: **PASS**
 
@@ -102,9 +102,9 @@ Re-simulation verdict: **PASS**
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 69.89 | 200m | 69.6 | 70.27 |
-| gbw | 9.275meg | 583.2k | 8.193meg | 10.2meg |
-| pm | 74.13 | 862.8m | 72.34 | 75.4 |
+| gain_db | 68.39 | 231.6m | 67.95 | 68.59 |
+| gbw | 10.61meg | 745.9k | 9.455meg | 11.7meg |
+| pm | 75.09 | 487.5m | 74.15 | 75.79 |
 
 ![phase margin](well_buf_mc_pm.png)
 
@@ -114,14 +114,14 @@ Re-simulation verdict: **PASS**
 
 | parameter | value |
 |---|---|
-| a0 | 3.128k |
-| fp1 | 3.19k |
-| fp2 | 32.9meg |
+| a0 | 2.664k |
+| fp1 | 4.327k |
+| fp2 | 41.33meg |
 | vlo | 200.3m |
-| vhi | 1.664 |
+| vhi | 1.639 |
 | vsup | 1.8 |
-| iq | 72.03u |
+| iq | 61.53u |
 | rout | 100 |
 | rbias | 120k |
 
-Measured with the same bench at tt 27 °C: netlist gain 69.91 dB, GBW 9.583meg Hz; model gain 69.83 dB, GBW 9.458meg Hz, PM 67.2° (netlist 73.8°). Errors: gain 0.9 %, GBW 1.3 % (limit 10 %): **PASS**.
+Measured with the same bench at tt 27 °C: netlist gain 68.51 dB, GBW 11.13meg Hz; model gain 68.40 dB, GBW 10.92meg Hz, PM 67.4° (netlist 74.9°). Errors: gain 1.3 %, GBW 1.9 % (limit 10 %): **PASS**.
