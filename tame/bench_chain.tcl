@@ -476,9 +476,12 @@ proc tame::chain::startup_deck {file args} {
     if {$cload ne ""} { append d "cload vpwr 0 $cload\n" }
     append d [control_head $file]
     set tf [tame::units::format $tend]
-    # Largest step: 1/2000 of the ramp, within 0.5..50 ns. The solver refines
-    # it wherever the loop moves fast; a slow ramp need not be walked in ns.
-    set tmax [tame::units::format [expr {max(0.5e-9, min(50e-9, $ramp_s / 2000.0))}]]
+    # Largest step: 1/200 of the ramp, within 1..50 ns. The solver's own
+    # truncation-error control refines it wherever the loop moves fast; the
+    # cap only keeps the ramp itself resolved. 1/2000 (0.5 ns over the whole
+    # 51 us of a 1 us ramp) took 118 s against 12 s at ss -20 C for the same
+    # answer (gap -0.1412 V both, settling 8.1034 us both, peak 1 mV apart).
+    set tmax [tame::units::format [expr {max(1e-9, min(50e-9, $ramp_s / 200.0))}]]
     set tlate [tame::units::format [expr {$tend - 0.1 * [tame::units::parse $settle]}]]
     set ti 0
     foreach t $temps {

@@ -500,6 +500,7 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
     }
     # The compensator rows.
     set crow {}
+    set comprows {}
     foreach r $table {
         if {[dict get $r block] ne "compensator"} continue
         lappend crow $r
@@ -514,22 +515,27 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
                 set c [dict get $comp [dict get $r figure]]
                 set v [dict get $c value]
                 lassign [judge $r $v] ok m
-                append s [line [list [dict get $r id] [dict get $r figure] [expr {[dict exists $c note] ? [dict get $c note] : "-"}] \
+                set note [expr {[dict exists $c note] ? [dict get $c note] : "-"}]
+                append s [line [list [dict get $r id] [dict get $r figure] $note \
                     [fmtv $v $u] $limtxt "[expr {$m eq "" ? "" : [fmtv $m $u]}]" $ok [dict get $r brief]]]\n
                 if {$ok eq "PASS"} { incr npass } else { incr nfail }
+                lappend comprows [dict merge $r [dict create value $v note $note result $ok limtxt $limtxt]]
             } else {
                 append s [line [list [dict get $r id] [dict get $r figure] - - $limtxt "" "NOT RUN" [dict get $r brief]]]\n
                 incr nnot
+                lappend comprows [dict merge $r [dict create value "" note $comp_note result "NOT RUN" limtxt $limtxt]]
             }
         }
         append s "  ($comp_note)\n"
+        set pub [tame::comp::published]
+        append s "  published 0.35 um, for comparison only (docs/refs/brief.md): [join [lmap {k v} $pub {string cat "$k " $v}] {; }]\n"
     }
     set nf [expr {$nfail + ($long ? $nnot : 0)}]
     append s [format "\nresult: %d PASS, %d FAIL, %d NOT RUN%s -> %s\n" $npass $nfail $nnot \
         [expr {$long ? " (NOT RUN counts as FAIL in the long form)" : " (NOT RUN is not a pass; it fails the long form)"}] \
         [expr {$nf ? "FAIL" : "PASS"}]]
     return [dict create text $s fail $nf pass $npass notrun $nnot rawfail $nfail blocks $blocks \
-        points $points dies $ndies seed $seed long $long]
+        points $points dies $ndies seed $seed long $long comp $comprows]
 }
 
 proc tame::check::stats {xs} {
@@ -589,6 +595,34 @@ proc tame::check::write_reports {dir res} {
         append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
         tame::write_atomic [file join $dir $name.md] $t
     }
+    if {[llength [dict get $res comp]]} { write_comp_report $dir $res }
+}
+
+# The compensator's long-form report: docs/signoff/compensator.md, with the
+# published 0.35 um figures beside ours (for comparison only; read from the
+# brief by tame::comp::published, never typed).
+proc tame::check::write_comp_report {dir res} {
+    set pub [tame::comp::published]
+    set t "# compensator: specification sign-off (long form)\n\n"
+    append t "Written by `tame check -long` (tame/check.tcl, benches tame/compensator.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
+    append t "Netlist [rel [tame::comp::netlist_file]]; chain delay of the 100-stage sky130_fd_sc_hd__inv_1 chain at every corner over -20..80 C, "
+    append t "line at VBAT 1.62/1.8/1.98 V, Monte Carlo [dict get $res dies] dies (D2D + mismatch, tt 27 C, seed [dict get $res seed]), "
+    append t "start-up with 1 us and 1 ms ramps at every corner-temperature. Limits from specs/table.tcl.\n\n"
+    append t "| row | figure | limit | brief | measured | where | published 0.35 um (comparison only) | result |\n"
+    append t "|---|---|---|---|---|---|---|---|\n"
+    set all PASS
+    foreach r [dict get $res comp] {
+        set u [dict get $r unit]
+        set v [dict get $r value]
+        if {[dict get $r result] ne "PASS"} { set all FAIL }
+        set p [expr {[dict exists $pub [dict get $r figure]] ? [dict get $pub [dict get $r figure]] : "-"}]
+        append t "| [dict get $r id] | [dict get $r figure] | [dict get $r limtxt] | [dict get $r brief] | "
+        append t "[expr {$v eq "" ? "-" : [fmtv $v $u]}] | [dict get $r note] | $p | **[dict get $r result]** |\n"
+    }
+    append t "\nResult: **$all**.\n\n"
+    append t "Wall time of the whole check run: [format %.1f [dict get $res wall]] s; "
+    append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
+    tame::write_atomic [file join $dir compensator.md] $t
 }
 
 # ---------------------------------------------------------------- faults

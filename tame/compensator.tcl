@@ -23,6 +23,12 @@ namespace eval tame::comp {
     # is where the delay is most sensitive to VDD (hand analysis, section 7).
     variable line_vbat  {1.62 1.8 1.98}
     variable line_temps {-20 27}
+    # ... and, off tt, at two extreme points in the short form (the rule:
+    # typical and at least two extremes; the reference core's line is worst
+    # at fs and ff, blocks/compensator/refcore.md) and at -20/80 C of every
+    # corner in the long form.
+    variable line_points {{fs -20} {ff 80}}
+    variable line_temps_long {-20 80}
     # Short form (CI): VDD's extremes fall at sf 80 C (lowest: fast nfet,
     # hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5;
     # ff 80 C is the fast extreme of the delay.
@@ -193,13 +199,21 @@ proc tame::comp::chain_decks {dir comp long} {
     variable tc_temps
     variable line_vbat
     variable line_temps
+    variable line_points
+    variable line_temps_long
     variable short_points
     set out {}
     set sets [list [list tt $tc_temps {1.8}] [list tt $line_temps $line_vbat]]
     if {$long} {
-        foreach c [tame::pdk::corners] { if {$c ne "tt"} { lappend sets [list $c $tc_temps {1.8}] } }
+        foreach c [tame::pdk::corners] {
+            if {$c eq "tt"} continue
+            lappend sets [list $c $tc_temps {1.8}] [list $c $line_temps_long $line_vbat]
+        }
     } else {
-        foreach pt $short_points { lappend sets [list [lindex $pt 0] [list [lindex $pt 1]] {1.8}] }
+        foreach pt $short_points {
+            lappend sets [list [lindex $pt 0] [list [lindex $pt 1]] \
+                [expr {$pt in $line_points ? $line_vbat : {1.8}}]]
+        }
     }
     set i 0
     foreach s $sets {
@@ -321,7 +335,10 @@ proc tame::comp::chain_figures {chain} {
             set pt "$corner/[lindex $temps $ti]"
             lappend vdds [list $v $pt]
             lappend fwd [list [expr {$v - [dict get $r vpb $key]}] $pt]
-            lappend iq [list [expr {[dict get $r ibat $key] - [dict get $r idd $key]}] $pt]
+            # the current row is "from 1.8 V": the line decks' other batteries are not it
+            if {[lindex $vbats $bi] == 1.8} {
+                lappend iq [list [expr {[dict get $r ibat $key] - [dict get $r idd $key]}] $pt]
+            }
         }
         if {[llength $vbats] == 1 && $temps eq $tc_temps} {
             dict set tcs $corner [tame::chain::tc_box $temps [lmap k [lsort -integer -index 0 [dict keys [dict get $r dly]]] {dict get $r dly $k}]]
@@ -332,7 +349,7 @@ proc tame::comp::chain_figures {chain} {
                 set d [lmap bi {0 1 2} {dict get $r dly [list $ti 0 $bi]}]
                 lassign $d lo mid hi
                 set span [expr {[lindex $vbats end] - [lindex $vbats 0]}]
-                lappend lines [list [expr {100.0 * abs($hi - $lo) / $mid / $span}] "tt/$t"]
+                lappend lines [list [expr {100.0 * abs($hi - $lo) / $mid / $span}] "$corner/$t"]
                 incr ti
             }
         }
@@ -454,3 +471,22 @@ proc tame::comp::drop_device {file name} {
     if {$n != 1} { tame::fail "compensator fault: $n lines for device $name in $file (expected 1)" }
     return $t
 }
+
+# The published 0.35 um figures (for comparison only), read from the brief as
+# the project copies it (docs/refs/brief.md, by `make refs`): the sentence
+# "The published 0.35 um results (9.4 % against 35.7 %, 0.07 %/C, 1.3 %/V,
+# 0.023 mm2)". Returns figure -> text for the compensator rows it covers.
+proc tame::comp::published {} {
+    set f [tame::path docs refs brief.md]
+    if {![file readable $f]} { tame::fail "$f: the brief is not copied in (run make refs)" }
+    set h [open $f]; set text [read $h]; close $h
+    set n {([0-9]+(?:\.[0-9]+)?)}
+    if {![regexp "published 0\\.35 \u00b5m results \\($n %\\s+against\\s+$n %,\\s*$n %/\u00b0C,\\s*$n %/V,\\s*$n mm" \
+            $text -> sc su tc line area]} {
+        tame::fail "$f: no sentence 'The published 0.35 \u00b5m results (... %, ... %/\u00b0C, ... %/V, ... mm\u00b2)'"
+    }
+    return [dict create \
+        sigma_ratio [format "%s %% / %s %% = %.3f" $sc $su [expr {$sc / $su}]] \
+        tc_pct_per_c "$tc %/C" line_pct_per_v "$line %/V" area "$area mm2"]
+}
+

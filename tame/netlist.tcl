@@ -56,11 +56,17 @@ proc tame::netlist::spice {d} {
     append t "* Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks\n"
     append t "* [tame::size::fmt [dict get $spec ibias]]A from a source tied to vdd.\n"
     append t ".subckt $name vdd vss inp inn out ibias\n"
+    # mult= beside m=: the kit scales a FET's mismatch by 1/sqrt(l w mult)
+    # with its own subcircuit parameter mult (default 1), which ngspice's m=
+    # does not set. Without it m fingers mismatch like one finger: a 2/2 um
+    # lvt pair at m=30 gave 4.1 mV sigma of VGS difference against 0.76 mV
+    # with mult=30 and 0.58 mV for one 60/2 um device. Netgen's kit setup
+    # deletes mult, so LVS is unchanged; nominal currents are identical.
     dict for {m r} [dict get $d devices] {
         set nets [dict get $r nets]
-        append t [format "X%s %s %s %s %s %s%s W=%s L=%s nf=1 m=%d\n" $m \
+        append t [format "X%s %s %s %s %s %s%s W=%s L=%s nf=1 mult=%d m=%d\n" $m \
             [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b] \
-            $prefix [dict get $r dev] [num $tame::size::wf] [num [dict get $r l]] [dict get $r nf]]
+            $prefix [dict get $r dev] [num $tame::size::wf] [num [dict get $r l]] [dict get $r nf] [dict get $r nf]]
     }
     dict for {c r} [dict get $d caps] {
         set s [num [dict get $r side]]

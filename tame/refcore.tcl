@@ -131,8 +131,9 @@ proc tame::refcore::design {args} {
 
 # ------------------------------------------------------------- the netlist
 
+# mult= beside m= so that m fingers mismatch as m devices (tame/netlist.tcl).
 proc tame::refcore::fet {name d g s b model w l m} {
-    return "$name $d $g $s $b sky130_fd_pr__$model W=[tame::netlist::num $w] L=[tame::netlist::num $l] nf=1 m=$m\n"
+    return "$name $d $g $s $b sky130_fd_pr__$model W=[tame::netlist::num $w] L=[tame::netlist::num $l] nf=1 mult=$m m=$m\n"
 }
 
 # n res_high_po_1p41 unit segments in series from a to b (internal nodes prefix_k).

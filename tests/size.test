@@ -163,7 +163,7 @@ test size-netlists {netlists follow docs/interfaces.md: pins, kit devices only, 
         if {[catch {dict size $plan}]} { lappend bad "$s: plan is not a Tcl dict"; continue }
         dict for {m r} [dict get $plan devices] {
             set nets [dict get $r nets]
-            set re "^X$m [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b] sky130_fd_pr__[dict get $r model] W=2 L=[dict get $r l] nf=1 m=[dict get $r nf]\$"
+            set re "^X$m [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b] sky130_fd_pr__[dict get $r model] W=2 L=[dict get $r l] nf=1 mult=[dict get $r nf] m=[dict get $r nf]\$"
             if {![regexp -line $re $text]} { lappend bad "$s: $m of the plan is not in the netlist" }
         }
         dict for {g r} [dict get $plan groups] {

@@ -4,6 +4,9 @@
 * sized blocks supply_amp and well_buf, referenced by name (include
 * blocks/supply_amp/supply_amp.spice and blocks/well_buf/well_buf.spice).
 *
+* Fingers are written mult=N m=N: the kit scales mismatch by mult, not by m
+* (tame/netlist.tcl).
+*
 * Pins:
 *   vbat     1.8 V battery (1.62..1.98 V)
 *   vss      ground
@@ -57,7 +60,7 @@ XEA vbat vss vdd ip_rep vg ib_sup supply_amp
 * the gate sits at 0.66..1.09 V at VBAT 1.8 V. A regular pfet_01v8 of 100 um
 * needed only 0.58 V at 15 uA: its gate at 1.22 V put the amplifier's output
 * cascode in triode and the loop's DC gain fell to 18 dB.
-XPASS vdd vg vbat vbat sky130_fd_pr__pfet_01v8_hvt W=5 L=0.15 nf=1 m=8
+XPASS vdd vg vbat vbat sky130_fd_pr__pfet_01v8_hvt W=5 L=0.15 nf=1 mult=8 m=8
 * Miller compensation of the regulator loop, VPWR to the pass gate (pole
 * splitting: the pass gate becomes the dominant pole, the VPWR pole moves to
 * gm_pass/C_out ~ 0.6 mS / 11 pF = 8.8 MHz at no load). Unity gain at
@@ -72,7 +75,7 @@ XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
 * ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 1.25 uA per
 * finger (4 input fingers; 2.5 uA per finger before the current cut).
-XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
+XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4
 * minimum load of the LDO (20 uA): keeps the pass device's gm, and so the
 * VPWR pole, up at no load, and absorbs the clamp reference's 2.5 uA (the
 * pass device then carries 17.5 uA at no load). It is the LDO's cost in
@@ -83,16 +86,16 @@ XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
 * (tt/ff/fs x -20/27/80 C x 0/20/200 uA).
 * More Cc, RZ or less decoupling lift the no-load margin only at the cost of
 * the 200 uA one (e.g. RZ L=40 at 10 uA: no load >= 56, 200 uA 26 deg).
-XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=16 m=16
 * sinks of the level shifters (1.25 uA each; the wired maximum's error is a
 * ratio of units and stays)
-XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * pfet mirror on vbat for the clamp reference: 1.25 uA reference leg, 1:2,
 * 2.5 uA out
-XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
 * Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
@@ -105,9 +108,9 @@ XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 * units per floor follower and 3 for VDD the error is split: -18 mV (one
 * floor alone) to +13 mV (both equal), against 0..+46 mV with equal units
 * (measured at tt 80 C, where in_rep and vfl sit 15 mV apart).
-XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
+XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
 
 * ---- well amplifier (sized block well_buf, Miller, supply on vbat): floor
 * above VDD raises its output; its Miller output stage drives the n-well
@@ -134,8 +137,8 @@ XWA vbat vss fmax fvdd vnw ib_well well_buf
 * The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
 * less DIBL help against the diode: 20 units (not 12) put the offset at
 * VPB - VDD = -0.01..+0.04 V where the floor is inactive (VBAT 1.8 V).
-XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
-XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=1
-XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
-XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=20
+XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 mult=1 m=1
+XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=1 m=1
+XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=24 m=24
+XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=20 m=20
 .ends tame_loop

@@ -3,22 +3,22 @@
 * Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
 * 5uA from a source tied to vdd.
 .subckt supply_amp vdd vss inp inn out ibias
-XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
-XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
-XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
-XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
-XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
-XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
-XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
-XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=30 m=30
+XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=30 m=30
+XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=16 m=16
+XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=16 m=16
+XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=9 m=9
+XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=9 m=9
+XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 XRP_1 vbp rp_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
