@@ -585,3 +585,66 @@ The reasons:
   run (peak-to-peak ripple above 1 %) counts as not settled at all. The
   same bench holds the forward-bias row over the whole ramp: min(VPB − VPWR)
   ≥ −0.40 V at every time step (section 3).
+
+## 12. As built: what the transistor-level compensator changed in the plan
+
+Issue 5's netlist (`blocks/compensator/compensator.spice`, put together by
+`tame comp` from `refcore.spice`, `loop.spice` and the three sized
+amplifiers) is measured by `tame check` on the chain benches of
+`tame/compensator.tcl`. Five findings changed the plan of sections 4–8. None
+moved a limit.
+
+**Mismatch in the kit's models scales with `mult`, not with `m`.** The
+sky130 FET subcircuits draw their mismatch as
+`AGAUSS(0,1,1)/sqrt(l*w*mult)` with their own parameter `mult` (default 1);
+ngspice's instance multiplier `m=` does not set it. A pair of 2/2 µm lvt
+devices at `m=30` showed 4.1 mV σ of ΔVGS over 40 draws, one 60/2 µm device
+0.58 mV, and `mult=30 m=30` 0.76 mV. Every multi-finger device of the
+project therefore mismatched like a single finger. The supply error
+amplifier's offset came out at 7.25 mV σ (30 dies) against the ≲ 3 mV of
+section 7, and the chain's compensated σ/μ at 0.132 against 0.325
+uncompensated (ratio 0.41, 30 dies, FAIL). The netlist writers now emit
+`mult=N m=N` (`tame/netlist.tcl`, `tame/refcore.tcl`, `loop.spice`); nominal
+currents are unchanged and Netgen's kit setup deletes `mult`, so LVS is
+unchanged. Offset σ: 2.20 mV; chain ratio 0.257 (30 dies). The per-die
+correlation that found it: ln(delay) against the LDO's error VDD − V(ip_rep),
+−0.84 over 33 dies.
+
+**The budget of section 8 was short by the sizer's margins.** The assembled
+compensator first drew 326 µA at ff 80 °C. Three cuts brought it to 252 µA:
+Mn0 as one 2/2 µm finger instead of two (−14 µA; its mismatch, ~1.7 % of
+Iref, is small beside the replicas' share); the loop's bleed 25 → 20 µA and
+its level-shifter and clamp-reference legs at 1.25 µA (−11 µA; the no-load
+phase margin sets the bleed: 17.5 µA through the pass device gives 65°,
+12.5 µA only 52°); and the Miller sizer now spends the least current that
+meets every target instead of taking the least Miller capacitor (ref_amp
+47.5 → 20 µA, well_buf 75 → 65 µA, `blocks/*/sizing.md`).
+
+**The line budget, re-split from measurement.** Section 7 split 2 %/V in
+three shares of 0.67 %/V. Measured with ideal Iref, the loop uses 0.14–0.39
+%/V at tt (0.20 at ss −20 °C) after its clamp was cascoded
+(`blocks/compensator/loop.md`). The reference core uses 1.1–1.7 %/V of Iref
+(`refcore.md`): its VTH0 monitor had to be re-centred for VBAT = 1.62 V (the
+PTAT stage's node sat at 1.34 V with 0.28 V left for a cascoded source) and
+its mirrors lengthened to L = 2/4 µm, which took it from 2.3–4.0 to 1.1–1.7
+%/V; what remains is the pMOS mirrors' headroom at 1.62 V, worst at fs. With
+S_I = −0.91, 1.5 %/V of Iref is 1.37 %/V of delay; with the loop's 0.4 %/V
+the total stays under 2 %/V. The reference core's share is therefore 1.5 %/V
+of Iref at the short-form points (tests/refcore.test), and the row itself is
+held on the chain at tt −20/27 °C, fs −20 °C and ff 80 °C.
+
+**Operating points.** ngspice's gmin and source stepping fail on the
+100-stage chain hung on a supply that is itself a loop's output, and its
+transient op can land on an unsettled state (683 ps measured as 643 ps at tt
+27 °C). The chain benches give Newton a start at the chain's logic state (a
+`.nodeset`, `tame::chain::nodeset`); the solution is still the circuit's.
+The digital block's 20 pF n-well, a load the brief names, is on VPB in every
+compensator bench: without it VPB was a few fF, and the well amplifier's sink
+slewed it faster than the clamp's bias nodes could follow (a 0.46 V dip at
+ss −20 °C in the 1 µs start-up, 0.14 V with the well).
+
+**The railed well at ff 80 °C.** Where the pfet is fastest the well loop
+asks for VPB ≈ 1.9 V, above what a 1.8 V battery gives. VDD then follows the
+too-strong replica under its floor: 0.795 / 0.815 / 0.824 V at VBAT 1.62 /
+1.8 / 1.98 V, and the delay moves 3.8 %/V. See the loop report for the floor
+keeper that holds VDD at the floor there.
