@@ -84,7 +84,9 @@ proc tame::size::miller::design {spec ls tgt} {
     set ctx [dict create nf8 $nf8 iu $iu pairdev $pairdev gpair $gpair p1 $p1 pp $pp p6 $p6 p7 $p7 pb $pb]
 
     # The search: the least total current I = ibias + (nf5 + nf7) iu that
-    # meets the targets at tt 27 C. Every choice is discrete: the tail M5 and
+    # meets the targets at tt 27 C on the nodal model (nodal below; the
+    # targets carry the design margins, and tame::size::iterate checks the
+    # design at every corner and raises a target a corner misses). Every choice is discrete: the tail M5 and
     # the sink M7 are whole units of the bias array, Cc whole MiM tiles, RZ
     # one of rz_choices. For one (nf5, nf7, RZ) the figures move with Cc in
     # one direction each, as by hand:
@@ -97,9 +99,14 @@ proc tame::size::miller::design {spec ls tgt} {
     # this current (cc_search). The least Cc for its own sake
     # (the old rule) maximises GBW and so buys a large gm6, I6, for the
     # second pole; a larger Cc lowers GBW towards its target and lets I6 fall.
-    # Totals are walked in increasing order, so the first total with a
-    # design is the least; among its splits and RZ choices the one with the
-    # largest PM wins (the most room for the corners and the layout's PM).
+    # The walk: sinks nf7 upward from the least the falling slew allows,
+    # for each the tails nf5 upward; a split costing more than the best
+    # found ends its row, a sink whose least split costs more ends the walk.
+    # At equal current the larger PM wins (room for the corners and the
+    # layout's PM). Where no design is found yet, a row ends when more tail
+    # stops buying PM (two tails in a row within 0.2 deg), the walk when
+    # three sinks in a row buy none: the search is bounded for specs no
+    # current meets (tame::size::no_design bisects on them).
     set imax [dict get $spec imax]
     set nmax [expr {min(400, int(($imax - $ib) / $iu))}]
     set n7min [expr {max(1, int(ceil([dict get $tgt slew] * $cl / $iu)))}]
@@ -499,7 +506,7 @@ proc tame::size::miller::build {spec ls tgt ctx cand} {
         "Input pair [dict get $ctx pairdev], L = [dict get $ls pair] um at gm/ID [dict get $ctx gpair]: [expr {[dict get $ctx pairdev] eq "nfet_01v8" ? "the regular nfet reaches icmr_lo" : "the regular nfet's VGS at ss -20 C plus the tail's vdsat does not fit under icmr_lo [dict get $spec icmr_lo] V, so the lvt nfet"}]." \
         "pfet mirror M3/M4 and second stage M6 at one length ([dict get $ls pmos] um) and one current density (gm/ID [dict get $gm pmos]): VSG6 = VSG3, the first stage balanced; fingers nf6/nf3 = I6/I3." \
         "Bias array M8 (ibias diode), M5 (tail), M7 (second-stage sink): nfet_01v8 L = [dict get $ls bias] um at gm/ID [dict get $gm bias]; unit current [tame::size::fmt [dict get $ctx iu]]A per finger; ratios are finger counts." \
-        "GBW = gm1 / (2 pi (Cc + Cgd6)). Tail (M5), sink (M7) and Cc for the least total current: totals walked upward in units of the bias array, each split into tail and sink units, each RZ choice; for each, Cc the largest MiM that keeps GBW and slew (both fall with Cc) at tt 27 C, which gives that current its best PM; the first total whose PM meets the target (nodal model) wins, and among its splits the largest PM. A larger Cc than the least that meets PM lowers GBW towards its target and lets gm6, and so I6, fall; here [tame::size::fmt [dict get $cand itotal]]A with [dict get $cand nf5] tail and [dict get $cand nf7] sink units and RZ [expr {$rzc eq "cancel" ? "placing the LHP zero on the second pole, RZ = (1 + (C1 + C2)/Cc)/gm6" : "= $rzc/gm6"}] (of the choices 1, 1.5, 2, 3/gm6 and cancellation)." \
+        "GBW = gm1 / (2 pi (Cc + Cgd6)). Tail (M5), sink (M7) and Cc chosen for the least total current that meets the targets at tt 27 C on the nodal model: sinks from the least the falling slew allows upward, tails from one unit upward, each RZ choice; for each, Cc the largest MiM that keeps GBW and slew (both fall with Cc), which gives that current its best PM; the least current whose PM meets the target wins (at equal current the larger PM). The least Cc that meets PM (the former rule) maximises GBW and so buys a large gm6, I6, for the second pole; a larger Cc lowers GBW towards its target and lets I6 fall. Here [tame::size::fmt [dict get $cand itotal]]A: [dict get $cand nf5] tail and [dict get $cand nf7] sink units, RZ [expr {$rzc eq "cancel" ? "placing the LHP zero on the second pole, RZ = (1 + (C1 + C2)/Cc)/gm6" : "= $rzc/gm6"}] (of the choices 1, 1.5, 2, 3/gm6 and cancellation)." \
         [format "Closed form at tt 27 C: p1 %sHz, p2 %sHz, zero %sHz, p3 %sHz, mirror pole %sHz; C1 = %sF at n2, C2 = %sF at out." \
             [tame::size::fmt [dict get $po p1]] [tame::size::fmt [dict get $po p2]] \
             [expr {[string is double [dict get $po z]] ? [tame::size::fmt [dict get $po z]] : "inf "}] \

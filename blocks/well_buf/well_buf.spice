@@ -3,14 +3,14 @@
 * Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
 * 5uA from a source tied to vdd.
 .subckt well_buf vdd vss inp inn out ibias
-XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=4
-XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=4
-XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=14
-XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=3
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=21
-XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 mult=4 m=4
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 mult=4 m=4
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=14 m=14
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=3 m=3
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=21 m=21
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 XCC nz out sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=7
 XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1

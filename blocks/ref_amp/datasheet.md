@@ -102,9 +102,9 @@ Re-simulation verdict: **PASS**
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 65.92 | 150.3m | 65.73 | 66.17 |
-| gbw | 14.57meg | 943.2k | 13.42meg | 16.27meg |
-| pm | 83.74 | 1.828 | 79.17 | 85.89 |
+| gain_db | 65.96 | 88.5m | 65.83 | 66.13 |
+| gbw | 14.7meg | 872.1k | 13.57meg | 15.97meg |
+| pm | 83.69 | 1.914 | 78.78 | 85.66 |
 
 ![phase margin](ref_amp_mc_pm.png)
 

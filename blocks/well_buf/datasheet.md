@@ -102,9 +102,9 @@ Re-simulation verdict: **PASS**
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 68.39 | 231.6m | 67.95 | 68.59 |
-| gbw | 10.61meg | 745.9k | 9.455meg | 11.7meg |
-| pm | 75.09 | 487.5m | 74.15 | 75.79 |
+| gain_db | 68.46 | 239.2m | 67.98 | 68.81 |
+| gbw | 10.69meg | 513.6k | 9.943meg | 11.57meg |
+| pm | 75.07 | 351m | 74.22 | 75.52 |
 
 ![phase margin](well_buf_mc_pm.png)
 
