@@ -30,6 +30,8 @@ proc tame::loop::dir {} { return [tame::path build loop] }
 # build/loop/, never the block):
 #   plain     the netlist itself
 #   noclamp   XCLAMP removed (the fault the start-up/well-limit row must catch)
+#   nokeeper  XKS removed: the floor keeper cannot pull the pass gate (the
+#             fault the railed-corner VDD test must catch)
 #   probe_v, probe_i   the regulator loop broken for a Tian probe (the
 #             method of tame/bench.tcl): the pass device's drain and the
 #             Miller capacitor stay on the driven side vdd_p; every element
@@ -38,6 +40,14 @@ proc tame::loop::dir {} { return [tame::path build loop] }
 #             pins) stays on vdd. VPRB runs from the sense side vdd to vdd_p,
 #             IPRB injects into vdd; _v carries the AC voltage, _i the AC
 #             current. Every feedback path from VPWR passes this one wire.
+#             The floor keeper (XK*) senses VPWR through its own follower
+#             XKFD on vdd and acts on vg, so its loop is inside this probe.
+#   wprobe_v, wprobe_i   the n-well loop broken for a Tian probe at well_buf's
+#             output: the amplifier (with its internal Miller capacitor)
+#             drives vnw_p; everything on the n-well (replica bodies,
+#             XCLAMP, the cap divider XVD, the 20 pF) stays on vnw. Every
+#             path from VPB back to well_buf (through the cap divider XVD/XFV,
+#             and through the replica, the LDO and XFD) passes this wire.
 # Returns {file subckt}.
 proc tame::loop::variant {name} {
     set src [netlist]
@@ -48,6 +58,9 @@ proc tame::loop::variant {name} {
         noclamp {
             set n [regsub -all -line {^XCLAMP .*$} $t "* XCLAMP removed (planted fault)" t]
         }
+        nokeeper {
+            set n [regsub -all -line {^XKS .*$} $t "* XKS removed (planted fault: no floor keeper)" t]
+        }
         probe_v - probe_i {
             lassign [expr {$name eq "probe_v" ? {1 0} : {0 1}}] va ia
             set n [regsub -all -line {^XPASS vdd } $t "XPASS vdd_p " t]
@@ -55,6 +68,12 @@ proc tame::loop::variant {name} {
             incr n -1
             set t [regsub -line {^\.ends tame_loop} $t \
                 "* bench probe\nVPRB vdd vdd_p dc 0 ac $va\nIPRB 0 vdd dc 0 ac $ia\n.ends tame_loop"]
+        }
+        wprobe_v - wprobe_i {
+            lassign [expr {$name eq "wprobe_v" ? {1 0} : {0 1}}] va ia
+            set n [regsub -all -line {^(XWA vbat vss fmax fvdd) vnw } $t "\\1 vnw_p " t]
+            set t [regsub -line {^\.ends tame_loop} $t \
+                "* bench probe\nVPRB vnw vnw_p dc 0 ac $va\nIPRB 0 vnw dc 0 ac $ia\n.ends tame_loop"]
         }
         default { tame::fail "tame::loop::variant: unknown variant '$name'" }
     }
@@ -120,14 +139,20 @@ proc tame::loop::wrapper {file args} {
 # amplifier's VPWR input (variant probe), one AC run per temperature and load.
 # Loads: DC currents on vdd (0 = no load: the loop's own bleed only, 17.5 uA net
 # through the pass device).
+# -loop well: the n-well loop instead (variant wprobe, at well_buf's output).
 # Results: pm_t<i>_l<k> (deg), fc_t<i>_l<k> (Hz, unity loop gain),
 # a0_t<i>_l<k> (dB at 10 Hz). Where the well loop is active it stays
 # closed around the amplifier's other input, so a0 there is the return ratio
 # of the VPWR-sense path alone (low at DC by design); PM and fc are the
 # regulator's.
 proc tame::loop::pm_deck {file args} {
-    set o [tame::chain::opts tame::loop::pm_deck {-corner tt -temps {27} -loads {0} -vbat 1.8} $args]
+    set o [tame::chain::opts tame::loop::pm_deck {-corner tt -temps {27} -loads {0} -vbat 1.8 -loop reg} $args]
     dict with o {}
+    switch -- $loop {
+        reg { set pv probe; set node vdd }
+        well { set pv wprobe; set node vnw }
+        default { tame::fail "tame::loop::pm_deck: -loop '$loop' is not reg or well" }
+    }
     tame::pdk::check_corner $corner
     set res [tame::chain::res_of $file]
     set d "* tame_loop regulator loop gain (Tian probe), corner $corner\n"
@@ -136,7 +161,7 @@ proc tame::loop::pm_deck {file args} {
     set inc 1
     foreach il $loads {
         foreach m {v i} {
-            set w [wrapper [file rootname $file]_l$k$m.spice -variant probe_$m -iload $il \
+            set w [wrapper [file rootname $file]_l$k$m.spice -variant ${pv}_$m -iload $il \
                 -name bench_l$k$m -include $inc]
             set inc 0
             append d ".include [file normalize $w]\n"
@@ -152,8 +177,8 @@ proc tame::loop::pm_deck {file args} {
             set tag t${ti}_l$k
             # Tian: A1 = v(x), B1 = i(Vi) under voltage injection; C2 = v(x),
             # D2 = i(Vi) under current injection (tame/bench.tcl)
-            append d "let a1 = v(vdd_l${k}v)\nlet b1 = i(v.x_l${k}v.xloop.vprb)\n"
-            append d "let c2 = v(vdd_l${k}i)\nlet d2 = i(v.x_l${k}i.xloop.vprb)\n"
+            append d "let a1 = v(${node}_l${k}v)\nlet b1 = i(v.x_l${k}v.xloop.vprb)\n"
+            append d "let c2 = v(${node}_l${k}i)\nlet d2 = i(v.x_l${k}i.xloop.vprb)\n"
             append d "let tl = -1/(1 - 1/(2*(b1*c2 - a1*d2) + a1 + d2))\n"
             append d "let tdb = db(tl)\nlet tph = 180/pi*cph(tl)\n"
             append d "meas ac a0 find tdb at=10\n"
@@ -177,9 +202,9 @@ proc tame::loop::pm_deck {file args} {
 # ------------------------------------------------------------ chain decks
 # The 100-stage chain on the loop (tame::chain::deck, netlist mode, through
 # the bench wrapper), one deck per corner with its temperatures and VBAT
-# values looped inside. Returns the deck.
-proc tame::loop::chain_deck {corner temps {vbat {1.8}} {tag {}}} {
-    set w [wrapper [file join [dir] wrap_plain$tag.spice]]
+# values looped inside; variant as for tame::loop::variant. Returns the deck.
+proc tame::loop::chain_deck {corner temps {vbat {1.8}} {tag {}} {variant plain}} {
+    set w [wrapper [file join [dir] wrap_${variant}$tag.spice] -variant $variant]
     set deck [file join [dir] chain${tag}_${corner}.sp]
     # -cnw 0: the wrapper carries the n-well load (C_nw) itself
     return [tame::chain::deck $deck -corner $corner -temps $temps -mode netlist \

@@ -1,6 +1,7 @@
 # The supply and well-bias loop (blocks/compensator/loop.spice) at
-# transistor level, short form: tt 27 C, ss -20 C, ff 80 C, and the line at
-# tt 27 C (VBAT 1.62 and 1.98 V). Benches from
+# transistor level, short form: tt 27 C, ss -20 C, ff 80 C, the line at
+# tt 27 C (VBAT 1.62 and 1.98 V), and the railed corner ff 80 C at both
+# battery ends (floor keeper and n-well cap). Benches from
 # tame/loop.tcl; the figures against docs/hand-analysis.md section 5 (scheme
 # "floor, kn = 0.55") and the fixed table (section 9). The full 15-point
 # figures are in blocks/compensator/loop.md.
@@ -26,10 +27,15 @@ proc run_all {} {
     set fault [tame::loop::startup_deck tt {27} 1u noclamp _short 0]
     # line: the chain at both battery ends, tt 27 C (one deck, VBAT looped)
     set line [tame::loop::chain_deck tt {27} {1.62 1.98} _line]
-    tame::ngspice::run [concat $chain $pm $su [list $fault $line]] -jobs $::jobs -quiet 1
-    return [list $chain $pm $su $fault $line]
+    # the railed corner: ff 80 C at both battery ends (the n-well cap and the
+    # floor keeper hold VPB and VDD), and the n-well loop's phase margin there
+    set rail [tame::loop::chain_deck ff {80} {1.62 1.98} _rail]
+    set nokeep [tame::loop::chain_deck ff {80} {1.62} _nokeep nokeeper]
+    set wpm [tame::loop::pm_deck [tame::path build loop pmw_short_ff.sp] -corner ff -temps {80} -loads {0} -vbat 1.62 -loop well]
+    tame::ngspice::run [concat $chain $pm $su [list $fault $line $rail $nokeep $wpm]] -jobs $::jobs -quiet 1
+    return [list $chain $pm $su $fault $line $rail $nokeep $wpm]
 }
-lassign [run_all] ::chain ::pm ::su ::fault ::line
+lassign [run_all] ::chain ::pm ::su ::fault ::line ::rail ::nokeep ::wpm
 
 foreach p $::points deck $::chain pmdeck $::pm sudeck $::su {
     lassign $p c t
@@ -86,6 +92,30 @@ test loop-line-tt27 "line: chain delay moves <= 0.5 %/V over VBAT 1.62..1.98 V a
     set s [expr {abs([dict get $hi dly] - [dict get $lo dly]) / [dict get $lo dly] / (1.98 - 1.62) * 100}]
     set g [expr {min([dict get $lo gap], [dict get $hi gap])}]
     expr {$s <= 0.5 && $g >= -0.40 ? "ok" : [format "%.2f %%/V, min(VPB - VDD) %.3f V" $s $g]}
+} -result ok
+
+test loop-keeper-ff80 "railed n-well, ff 80 C, VBAT 1.62 V: the floor keeper holds VDD >= 0.81 V (it fell to 0.79 V without it)" -body {
+    set lo [lindex [tame::loop::chain_rows $::rail {80} 0] 0]
+    set v [dict get $lo vdd]
+    expr {$v >= 0.810 ? "ok" : "VDD $v V"}
+} -result ok
+
+test loop-fault-nokeeper "XKS removed: the railed-corner test fails (VDD under 0.81 V at ff 80 C, VBAT 1.62 V)" -body {
+    set v [dict get [lindex [tame::loop::chain_rows $::nokeep {80} 0] 0] vdd]
+    expr {$v < 0.810 ? "caught" : "not caught: VDD $v V"}
+} -result caught
+
+test loop-line-ff80 "line at the railed corner, ff 80 C: chain delay moves <= 1.5 %/V over VBAT 1.62..1.98 V (VPB capped below the rail, VDD kept), VPB within -0.40 V of VDD" -body {
+    set lo [lindex [tame::loop::chain_rows $::rail {80} 0] 0]
+    set hi [lindex [tame::loop::chain_rows $::rail {80} 1] 0]
+    set s [expr {abs([dict get $hi dly] - [dict get $lo dly]) / [dict get $lo dly] / (1.98 - 1.62) * 100}]
+    set g [expr {min([dict get $lo gap], [dict get $hi gap])}]
+    expr {$s <= 1.5 && $g >= -0.40 ? "ok" : [format "%.2f %%/V, min(VPB - VDD) %.3f V" $s $g]}
+} -result ok
+
+test loop-wellpm-ff80 "n-well loop (capped, well_buf regulating VPB) phase margin >= 60 deg at ff 80 C, VBAT 1.62 V" -body {
+    set p [dict get [tame::chain::read_res $::wpm] pm_t0_l0]
+    expr {$p >= 60 ? "ok" : "PM $p deg"}
 } -result ok
 
 cleanupTests

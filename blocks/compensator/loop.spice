@@ -17,13 +17,19 @@
 *   vfl      0.833 V floor reference (gate load only)
 *   ib_sup   5 uA in: bias of the supply error amplifier
 *   ib_well  5 uA in: bias of the well amplifier
-*   ib_aux   5 uA in: bias of this loop's own mirrors (bleed, level shifters, clamp reference)
+*   ib_aux   5 uA in: bias of this loop's own mirrors (bleed, level shifters, clamp
+*            reference, n-well cap, floor keeper)
 *
 * The loop:
 *   VDD  = VSG of the pfet replica at kp*Iref with its body on VPB (the LDO follows it).
 *   VPB  = VDD while VDD >= max(VGS of the nfet replica at 0.55*Iref, vfl);
 *          otherwise the well amplifier raises VPB (reverse bias weakens the pfet
 *          replica, its VSG and so the LDO target rise) until VDD sits at that floor.
+*   VPB <= a VBAT-independent cap (XFC/XFV/XVD/XVS, below well_buf's rail at
+*          VBAT 1.62 V): where the floor would need more, the well loop holds
+*          VPB at the cap instead of railing, and the floor keeper (XK*)
+*          holds VDD at the floor (less its ~9 mV offset) instead of letting
+*          it follow the too-strong pfet replica down.
 *   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower,
 *          cascoded from vbat, whose gate sits at VDD + its own VGS) sources
 *          whatever the well amplifier's output sink pulls, so VPB cannot fall
@@ -108,9 +114,9 @@ XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 * units per floor follower and 3 for VDD the error is split: -18 mV (one
 * floor alone) to +13 mV (both equal), against 0..+46 mV with equal units
 * (measured at tt 80 C, where in_rep and vfl sit 15 mV apart).
-XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
-XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
-XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
+XFN fcas in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFL fcas vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFD fcas vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
 
 * ---- well amplifier (sized block well_buf, Miller, supply on vbat): floor
 * above VDD raises its output; its Miller output stage drives the n-well
@@ -141,4 +147,69 @@ XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 mult=1 m=1
 XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=1 m=1
 XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=24 m=24
 XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=20 m=20
+
+* ---- the followers' drains: XFC, a native follower from vbat with its gate
+* on the clamp group's cascode bias vcb (~VDD + 0.3..0.5 V), holds fcas at a
+* VDD-referred level, so VBAT no longer moves the followers' levels through
+* their DIBL (fmax moved 24 mV over VBAT 1.62..1.98 V with the drains on
+* vbat, and the cap follower XFV only 16 mV: VPB moved 8.5 mV at the cap and
+* the ff 80 C delay 2.2 %/V; with fcas: 2.2 mV, 0.24 %/V). It carries the
+* followers' sinks (5 x 1.25 uA), no extra current.
+XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
+
+* ---- the n-well cap (XFV, XVD, XVS). At ff and fs 80 C the well loop needs
+* VPB ~1.9 V; well_buf's output rails at VBAT - 0.05..0.14 V, so VPB (and
+* with it the pfet replica's VSG and the chain delay) followed VBAT. XVD, one
+* hvt pfet W=0.42 L=0.15 (the cells' device, body on the n-well) on a
+* 1.25 uA sink, puts gv = VPB - VSG(XVD) ~ VPB - 0.7 V, and XFV adds gv to
+* the VDD side's wired maximum (fvdd). When gv reaches the floor's level,
+* well_buf regulates VPB there: cap = floor + VSG(XVD) + (follower
+* offsets), measured 1.453 V at ff 80 C and 1.495 V at fs 80 C (VBAT
+* 1.62 V; the rail is 1.548 / 1.582 V), 2-4 mV higher at 1.98 V. Where the
+* floor is inactive gv sits 0.5..0.9 V under the other inputs and XFV is
+* off. The loop vnw -> XVD -> XFV -> well_buf -> vnw has its own probe
+* (tame::loop::pm_deck -loop well): 70-85 deg.
+XFV fcas gv fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XVD gv gv vnw vnw sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 mult=1 m=1
+XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+
+* ---- XK*: the floor keeper, a second, floor-keeping loop on the LDO. With
+* VPB capped, the replica target (ip_rep) falls under the floor; the keeper
+* then pulls the pass gate vg down beside XEA and overrides it, so VPWR sits
+* at the floor less the keeper's offset: the pass gate takes the minimum of
+* the two drives, i.e. the maximum of the two targets.
+* Sense: fmax (the floor; gate load only) against fk, VDD through XKFD, a
+* copy of XFD (3 native units on a 1.25 uA sink). It cannot share fvdd, which
+* now carries the cap's maximum. Its level shift equals XFD's, so the keeper
+* sees what well_buf sees, the wired maximum's error included, and its
+* threshold sits a fixed step under the well loop's: it stays off where the
+* well loop regulates VDD (tt 80, ff 27, fs -20 C: ks 0.14..0.27 V, XKS off).
+* Stage: nfet pair XKA/XKB on a 1.25 uA tail, pfet diode loads on vbat
+* (lvt: headroom at VBAT 1.62 V). ks receives I(XKA) through XKPM (1:1) and
+* loses c x I(XKB) through XKPN and the nfet mirror XKNB:XKNM (c = 10/9).
+* The net current is negative, and ks sits near 0 V, until fmax - fk
+* exceeds n Ut ln c plus the stage's systematic offset (9-10 mV measured).
+* ks is a high-impedance node with XKC (2.5 pF MiM) to vss: the keeper is an
+* integrator, the integral action beside XEA's proportional one; its zero
+* lies below the regulator's crossing (PM >= 63.9 deg with it, tt 80 C).
+* XKS pulls vg through XKL, which limits the sink to 12 x 1.25 = 15 uA,
+* under XEA's full 20 uA output, so XEA still wins if ks has wound up
+* (start-up).
+* Current: the tail, the XKB-side mirror branch and the follower sink, about
+* 3.75 uA, plus XVS 1.25 uA: +4.5 uA from VBAT at tt 27 C. XKS's current is
+* XEA's own output current redirected, not extra battery current.
+XKFD fcas vdd fk vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
+XKFS fk ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKT ktail ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKA ka fmax ktail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XKB kb fk ktail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XKPA ka ka vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPM ks ka vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPB kb kb vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPN kn kb vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKNB kn kn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XKNM ks kn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=10 m=10
+XKC ks vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XKS vg ks ksrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=2 m=2
+XKL ksrc ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=12 m=12
 .ends tame_loop
