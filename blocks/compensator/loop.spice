@@ -153,7 +153,7 @@ XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=20 m=2
 * VDD-referred level, so VBAT no longer moves the followers' levels through
 * their DIBL (fmax moved 24 mV over VBAT 1.62..1.98 V with the drains on
 * vbat, and the cap follower XFV only 16 mV: VPB moved 8.5 mV at the cap and
-* the ff 80 C delay 2.2 %/V; with fcas: 2.2 mV, 0.24 %/V). It carries the
+* the ff 80 C delay 2.2 %/V; with fcas: 2.2 mV, 0.70 %/V). It carries the
 * followers' sinks (5 x 1.25 uA), no extra current.
 XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
 
@@ -191,7 +191,7 @@ XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * exceeds n Ut ln c plus the stage's systematic offset (9-10 mV measured).
 * ks is a high-impedance node with XKC (2.5 pF MiM) to vss: the keeper is an
 * integrator, the integral action beside XEA's proportional one; its zero
-* lies below the regulator's crossing (PM >= 63.9 deg with it, tt 80 C).
+* lies below the regulator's crossing (PM min 62.6 deg, ff 80 C no load).
 * XKS pulls vg through XKL, which limits the sink to 12 x 1.25 = 15 uA,
 * under XEA's full 20 uA output, so XEA still wins if ks has wound up
 * (start-up).
