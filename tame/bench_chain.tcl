@@ -87,6 +87,18 @@ proc tame::chain::nwell_line {cnw} {
     return [expr {$c > 0 ? "cnw vpb 0 $cnw\n" : ""}]
 }
 
+# The operating point's last resort, ngspice's transient op, runs 10 us by
+# default and returns whatever state it reached. The reference core's
+# monitor and its amplifier's Miller node take tens of us to settle, so a
+# 10 us transient op handed back a charging, unbalanced state (fb 12 mV off
+# VMON, a DC current through the Miller resistor; VDD 4 mV and delay 6 %
+# off at tt 27 C, VBAT 1.62 V), which then read as a 15 %/V line. 300 us
+# in steps of at most 100 ns lets it settle: VREF and VDD as a physical
+# start-up (0.9140 V and 0.9934 V at tt -20 C, 1.8 V). With 1 us steps it
+# did not (VREF 0.840 V at 1.98 V), and a ramped transient op drifted.
+# 150 us in 200 ns steps gives the same VDD to 1 uV at 1.62/1.8/1.98 V.
+proc tame::chain::optran_line {} { return "optran 1 1 1 200n 150u 0\n" }
+
 # A start guess for the operating point of a compensator driving the chain:
 # with the input low, stage k sits at VPWR (k odd) or 0 (k even). Newton's
 # gmin and source stepping, and ngspice's transient op, fail on the chain's
@@ -212,6 +224,7 @@ proc tame::chain::deck {file args} {
     append d "bin in 0 v = v(pul) * v(vpwr)\n"
     append d "xchain in vpwrc vpb 0 tame_chain\n"
     append d [control_head $file]
+    if {$mode eq "netlist"} { append d [optran_line] }
     set stop_node "v(xchain.n$stop_at)"
     set ndies [expr {max(1, [llength $dies])}]
     set vbats [expr {$mode eq "fixed" ? [list {}] : $vbat}]

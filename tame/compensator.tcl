@@ -22,13 +22,16 @@ namespace eval tame::comp {
     # Line row: the battery range of the brief, and where it is held: -20 C
     # is where the delay is most sensitive to VDD (hand analysis, section 7).
     variable line_vbat  {1.62 1.8 1.98}
-    variable line_temps {-20 27}
+    variable line_temps {-20}
     # ... and, off tt, at two extreme points in the short form (the rule:
     # typical and at least two extremes; the reference core's line is worst
     # at fs and ff, blocks/compensator/refcore.md) and at -20/80 C of every
     # corner in the long form.
     variable line_points {{fs -20} {ff 80}}
     variable line_temps_long {-20 80}
+    # (27 C at tt too, in the long form only: it was 0.23 %/V against
+    # 1.0-1.7 %/V at -20 C, tt, fs)
+    variable line_temps_tt_long {-20 27 80}
     # Short form (CI): VDD's extremes fall at sf 80 C (lowest: fast nfet,
     # hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5;
     # ff 80 C is the fast extreme of the delay.
@@ -203,7 +206,8 @@ proc tame::comp::chain_decks {dir comp long} {
     variable line_temps_long
     variable short_points
     set out {}
-    set sets [list [list tt $tc_temps {1.8}] [list tt $line_temps $line_vbat]]
+    variable line_temps_tt_long
+    set sets [list [list tt $tc_temps {1.8}] [list tt [expr {$long ? $line_temps_tt_long : $line_temps}] $line_vbat]]
     if {$long} {
         foreach c [tame::pdk::corners] {
             if {$c eq "tt"} continue

@@ -284,7 +284,7 @@ proc tame::refcore::dc_deck {file corner temps netlist {line 1}} {
     variable line_vbat
     set res [res_of $file]
     set t [bench_head $corner $netlist 1.8]
-    append t ".control\nset noaskquit\nshell rm -f $res\n"
+    append t ".control\nset noaskquit\nshell rm -f $res\n[tame::chain::optran_line]"
     foreach temp $temps {
         set tt [tag_temp $temp]
         append t "option temp=$temp\nalter vbat dc=1.8\n"

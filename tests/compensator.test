@@ -1,7 +1,6 @@
 # The whole compensator (tame/compensator.tcl): its netlist is put together
 # from its parts and holds no ideal element, and its area estimate is inside
-# the budget. Its rows and planted faults are in tests/long/compensator.test
-# (make signoff) until the compensator meets them.
+# the budget. Its rows and planted faults are in tests/comp_rows.test.
 source [file join [file dirname [info script]] common.tcl]
 
 set fdir [file join $::scratch compensator]

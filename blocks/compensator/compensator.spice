@@ -8,22 +8,30 @@
 * Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
 * 5uA from a source tied to vdd.
 .subckt ref_amp vdd vss inp inn out ibias
-XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
-XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=4
-XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=32
-XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
-XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=7
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=4 m=4
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=4 m=4
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=10 m=10
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=5 m=5
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=10
 XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
-XRZ_7 rz_6 nz vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_7 rz_6 rz_7 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_8 rz_7 rz_8 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_9 rz_8 rz_9 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_10 rz_9 rz_10 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_11 rz_10 rz_11 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_12 rz_11 rz_12 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_13 rz_12 rz_13 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_14 rz_13 rz_14 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_15 rz_14 nz vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
 XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
@@ -40,22 +48,22 @@ XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 * Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
 * 5uA from a source tied to vdd.
 .subckt supply_amp vdd vss inp inn out ibias
-XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
-XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=30
-XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
-XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=9
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
-XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=16
-XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
-XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=9
-XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=8
-XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XM1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=30 m=30
+XM2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 mult=30 m=30
+XM3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XM4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM16 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM5 c1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=16 m=16
+XM6 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=16 m=16
+XM7 c1 vbnc x1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=9 m=9
+XM8 out vbnc x2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=9 m=9
+XM9 x1 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM10 x2 c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM17 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XM0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XM11 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XM12 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 XRP_1 vbp rp_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
 XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
@@ -146,29 +154,34 @@ XDUM18 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 * Pins (docs/interfaces.md): vdd vss inp inn out ibias; ibias sinks
 * 5uA from a source tied to vdd.
 .subckt well_buf vdd vss inp inn out ibias
-XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=2
-XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=2
-XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=26
-XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=26
-XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
-XCC nz out sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=6
-XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZ_7 rz_6 nz vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=20 m=1
-XDUM1 n2 vss n2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
-XDUM2 n2 vss n2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
+XM1 n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 mult=4 m=4
+XM2 n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 mult=4 m=4
+XM3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=1 m=1
+XM6 out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 mult=14 m=14
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=3 m=3
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=21 m=21
+XM8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XCC nz out sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=7
+XRZ_1 n2 rz_1 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_7 rz_6 rz_7 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_8 rz_7 rz_8 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_9 rz_8 rz_9 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_10 rz_9 rz_10 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_11 rz_10 rz_11 vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZ_12 rz_11 nz vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD1 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XRZD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=12 m=1
+XDUM1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
+XDUM2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 m=1
 XDUM3 n1 vdd n1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
 XDUM4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
-XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XDUM5 tail vss tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 .ends well_buf
 
@@ -182,44 +195,44 @@ XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 * MR, an nfet in deep triode gated by VMON (no resistor in the core)
 * (pMOS cascodes are lvt devices gated by b, nfet cascode M2C gated by VMON: the
 * copies' drains stay put as VBAT moves; hand-analysis section 7's line budget)
-XP1 k1 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=1
-XP1C b b k1 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=1
-XP2 k2 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=1
-XP2C a b k2 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=1
-XM1 a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=1
-XM2 m2d a x vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
-XM2C b vmon m2d vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-XMR x vmon vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 m=1
+XP1 k1 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 mult=1 m=1
+XP1C b b k1 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 mult=1 m=1
+XP2 k2 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 mult=1 m=1
+XP2C a b k2 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 mult=1 m=1
+XM1 a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=1 m=1
+XM2 m2d a x vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=8 m=8
+XM2C b vmon m2d vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 mult=1 m=1
+XMR x vmon vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 mult=1 m=1
 * VTH0 monitor, output: VMON = VGS(Md) + VGS(MA) - VGS(MB); Md is Mn0's device, the
 * subthreshold step VGS(MA) - VGS(MB) is PTAT and cancels Md's threshold slope (Ueno)
 * (MA 2/2 um: p = md + VGS(MA) sits ~60 mV lower than with 1/4 um, which the
 * VBAT = 1.62 V headroom needs; MB 8/1 um x 96 keeps the step's ratio, and MB's body
 * effect (source at VMON) puts the flat VMON at VTH0: 0.800/0.797/0.798 V at -20/27/80 C)
-XPA k3 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=8
-XPAC p vcq k3 vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=1
-XMA p p md vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8
-XMD md md vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8
-XMBC vbat vcn mbd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 m=2
-XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 m=96
-XMS vmon a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+XPA k3 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 mult=8 m=8
+XPAC p vcq k3 vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=1 m=1
+XMA p p md vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=8 m=8
+XMD md md vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=8 m=8
+XMBC vbat vcn mbd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 mult=2 m=2
+XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 mult=96 m=96
+XMS vmon a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
 * XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.45 V) so that XPA
 * and XPAC both stay saturated under p (1.29 V at tt -20 C) down to VBAT = 1.62 V
-XPQ vcq vcq vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 m=1
-XNQ vcq a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=4
+XPQ vcq vcq vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 mult=1 m=1
+XNQ vcq a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=4 m=4
 * start-up: s high while the core is off pulls b down; the running core pulls s low
-XS1 b s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 m=1
-XS2A s vss s1 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
-XS2B s1 vss s2 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
-XS2C s2 vss s3 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
-XS2D s3 vss vbat vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 m=1
-XS3 s a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=8
+XS1 b s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 mult=1 m=1
+XS2A s vss s1 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
+XS2B s1 vss s2 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
+XS2C s2 vss s3 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
+XS2D s3 vss vbat vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
+XS3 s a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=8 m=8
 * ref_amp bias from the monitor (so it starts with the monitor), and cascode biases
-XPI ibr b vbat vbat sky130_fd_pr__pfet_01v8 W=9.4 L=4 nf=1 m=4
-XPN vcn b vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 m=4
-XN1 vcn vcn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-XN2 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-XNB vcp a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 m=4
-XPB vcp vcp vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 m=1
+XPI ibr b vbat vbat sky130_fd_pr__pfet_01v8 W=9.4 L=4 nf=1 mult=4 m=4
+XPN vcn b vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 mult=4 m=4
+XN1 vcn vcn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 mult=1 m=1
+XN2 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 mult=1 m=1
+XNB vcp a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=4 m=4
+XPB vcp vcp vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 mult=1 m=1
 * non-inverting reference amplifier: VREF = (1 + R1/R2) VMON
 XAMP vbat vss vmon fb vref ibr ref_amp
 * R1: 2 segments (vref-fb), R2: 14 segments (fb-vss)
@@ -255,21 +268,21 @@ XRrb_11 rb_10 rb_11 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_12 rb_11 rb_12 vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 XRrb_13 rb_12 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 * Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master (6 units)
-XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
-XMNC g vcn n0d vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 m=4
-XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=6
-XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=6
+XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=1 m=1
+XMNC g vcn n0d vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=4 m=4
+XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=6 m=6
+XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=6 m=6
 * outputs: cascoded unit copies (unit current kp Iref)
-XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=8
-XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=8
-XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 m=10
-XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 m=10
-XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
-XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
-XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
-XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
-XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=2 nf=1 m=2
-XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1 m=2
+XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=8 m=8
+XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=8 m=8
+XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=10 m=10
+XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=10 m=10
+XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
+XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
+XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
+XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
+XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
+XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
 .ends tame_refcore
 
 * ---- loop (blocks/compensator/loop.spice)
@@ -278,6 +291,9 @@ XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1
 * Hand-written. Every device is a sky130_fd_pr device; the amplifiers are the
 * sized blocks supply_amp and well_buf, referenced by name (include
 * blocks/supply_amp/supply_amp.spice and blocks/well_buf/well_buf.spice).
+*
+* Fingers are written mult=N m=N: the kit scales mismatch by mult, not by m
+* (tame/netlist.tcl).
 *
 * Pins:
 *   vbat     1.8 V battery (1.62..1.98 V)
@@ -289,13 +305,19 @@ XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.312 L=4 nf=1
 *   vfl      0.833 V floor reference (gate load only)
 *   ib_sup   5 uA in: bias of the supply error amplifier
 *   ib_well  5 uA in: bias of the well amplifier
-*   ib_aux   5 uA in: bias of this loop's own mirrors (bleed, level shifters, clamp reference)
+*   ib_aux   5 uA in: bias of this loop's own mirrors (bleed, level shifters, clamp
+*            reference, n-well cap, floor keeper)
 *
 * The loop:
 *   VDD  = VSG of the pfet replica at kp*Iref with its body on VPB (the LDO follows it).
 *   VPB  = VDD while VDD >= max(VGS of the nfet replica at 0.55*Iref, vfl);
 *          otherwise the well amplifier raises VPB (reverse bias weakens the pfet
 *          replica, its VSG and so the LDO target rise) until VDD sits at that floor.
+*   VPB <= a VBAT-independent cap (XFC/XFV/XVD/XVS, below well_buf's rail at
+*          VBAT 1.62 V): where the floor would need more, the well loop holds
+*          VPB at the cap instead of railing, and the floor keeper (XK*)
+*          holds VDD at the floor (less its ~9 mV offset) instead of letting
+*          it follow the too-strong pfet replica down.
 *   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower,
 *          cascoded from vbat, whose gate sits at VDD + its own VGS) sources
 *          whatever the well amplifier's output sink pulls, so VPB cannot fall
@@ -332,7 +354,7 @@ XEA vbat vss vdd ip_rep vg ib_sup supply_amp
 * the gate sits at 0.66..1.09 V at VBAT 1.8 V. A regular pfet_01v8 of 100 um
 * needed only 0.58 V at 15 uA: its gate at 1.22 V put the amplifier's output
 * cascode in triode and the loop's DC gain fell to 18 dB.
-XPASS vdd vg vbat vbat sky130_fd_pr__pfet_01v8_hvt W=5 L=0.15 nf=1 m=8
+XPASS vdd vg vbat vbat sky130_fd_pr__pfet_01v8_hvt W=5 L=0.15 nf=1 mult=8 m=8
 * Miller compensation of the regulator loop, VPWR to the pass gate (pole
 * splitting: the pass gate becomes the dominant pole, the VPWR pole moves to
 * gm_pass/C_out ~ 0.6 mS / 11 pF = 8.8 MHz at no load). Unity gain at
@@ -347,7 +369,7 @@ XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
 * ---- bias mirrors from ib_aux (5 uA in): nfet_01v8 W=2 L=1, 1.25 uA per
 * finger (4 input fingers; 2.5 uA per finger before the current cut).
-XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
+XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4
 * minimum load of the LDO (20 uA): keeps the pass device's gm, and so the
 * VPWR pole, up at no load, and absorbs the clamp reference's 2.5 uA (the
 * pass device then carries 17.5 uA at no load). It is the LDO's cost in
@@ -358,16 +380,16 @@ XBAUX ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=4
 * (tt/ff/fs x -20/27/80 C x 0/20/200 uA).
 * More Cc, RZ or less decoupling lift the no-load margin only at the cost of
 * the 200 uA one (e.g. RZ L=40 at 10 uA: no load >= 56, 200 uA 26 deg).
-XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=16
+XBLEED vdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=16 m=16
 * sinks of the level shifters (1.25 uA each; the wired maximum's error is a
 * ratio of units and stays)
-XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XBSFM fmax ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBSFD fvdd ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * pfet mirror on vbat for the clamp reference: 1.25 uA reference leg, 1:2,
 * 2.5 uA out
-XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
-XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=1
-XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
+XBPN pbias ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBPD pbias pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 
 * ---- floor selection max(VGS of nfet replica, vfl) and its comparison with VDD.
 * Native nfets (nfet_03v3_nvt W=0.42 L=0.5, VGS ~ 0 V at 1-2 uA) as source
@@ -380,9 +402,9 @@ XBPR vcb pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2
 * units per floor follower and 3 for VDD the error is split: -18 mV (one
 * floor alone) to +13 mV (both equal), against 0..+46 mV with equal units
 * (measured at tt 80 C, where in_rep and vfl sit 15 mV apart).
-XFN vbat in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XFL vbat vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=2
-XFD vbat vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=3
+XFN fcas in_rep fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFL fcas vfl fmax vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XFD fcas vdd fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
 
 * ---- well amplifier (sized block well_buf, Miller, supply on vbat): floor
 * above VDD raises its output; its Miller output stage drives the n-well
@@ -409,10 +431,75 @@ XWA vbat vss fmax fvdd vnw ib_well well_buf
 * The drain now sits ~0.3 V above the source instead of ~0.9 V, so XCLAMP has
 * less DIBL help against the diode: 20 units (not 12) put the offset at
 * VPB - VDD = -0.01..+0.04 V where the floor is inactive (VBAT 1.8 V).
-XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 m=1
-XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=1
-XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=24
-XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 m=20
+XCLD vcb vcb vgn vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.6 nf=1 mult=1 m=1
+XCLREF vgn vgn vdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=1 m=1
+XCLC vbat vcb ncl vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=24 m=24
+XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=20 m=20
+
+* ---- the followers' drains: XFC, a native follower from vbat with its gate
+* on the clamp group's cascode bias vcb (~VDD + 0.3..0.5 V), holds fcas at a
+* VDD-referred level, so VBAT no longer moves the followers' levels through
+* their DIBL (fmax moved 24 mV over VBAT 1.62..1.98 V with the drains on
+* vbat, and the cap follower XFV only 16 mV: VPB moved 8.5 mV at the cap and
+* the ff 80 C delay 2.2 %/V; with fcas: 2.2 mV, 0.70 %/V). It carries the
+* followers' sinks (5 x 1.25 uA), no extra current.
+XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
+
+* ---- the n-well cap (XFV, XVD, XVS). At ff and fs 80 C the well loop needs
+* VPB ~1.9 V; well_buf's output rails at VBAT - 0.05..0.14 V, so VPB (and
+* with it the pfet replica's VSG and the chain delay) followed VBAT. XVD, one
+* hvt pfet W=0.42 L=0.15 (the cells' device, body on the n-well) on a
+* 1.25 uA sink, puts gv = VPB - VSG(XVD) ~ VPB - 0.7 V, and XFV adds gv to
+* the VDD side's wired maximum (fvdd). When gv reaches the floor's level,
+* well_buf regulates VPB there: cap = floor + VSG(XVD) + (follower
+* offsets), measured 1.453 V at ff 80 C and 1.495 V at fs 80 C (VBAT
+* 1.62 V; the rail is 1.548 / 1.582 V), 2-4 mV higher at 1.98 V. Where the
+* floor is inactive gv sits 0.5..0.9 V under the other inputs and XFV is
+* off. The loop vnw -> XVD -> XFV -> well_buf -> vnw has its own probe
+* (tame::loop::pm_deck -loop well): 70-85 deg.
+XFV fcas gv fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+XVD gv gv vnw vnw sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 mult=1 m=1
+XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+
+* ---- XK*: the floor keeper, a second, floor-keeping loop on the LDO. With
+* VPB capped, the replica target (ip_rep) falls under the floor; the keeper
+* then pulls the pass gate vg down beside XEA and overrides it, so VPWR sits
+* at the floor less the keeper's offset: the pass gate takes the minimum of
+* the two drives, i.e. the maximum of the two targets.
+* Sense: fmax (the floor; gate load only) against fk, VDD through XKFD, a
+* copy of XFD (3 native units on a 1.25 uA sink). It cannot share fvdd, which
+* now carries the cap's maximum. Its level shift equals XFD's, so the keeper
+* sees what well_buf sees, the wired maximum's error included, and its
+* threshold sits a fixed step under the well loop's: it stays off where the
+* well loop regulates VDD (tt 80, ff 27, fs -20 C: ks 0.14..0.27 V, XKS off).
+* Stage: nfet pair XKA/XKB on a 1.25 uA tail, pfet diode loads on vbat
+* (lvt: headroom at VBAT 1.62 V). ks receives I(XKA) through XKPM (1:1) and
+* loses c x I(XKB) through XKPN and the nfet mirror XKNB:XKNM (c = 10/9).
+* The net current is negative, and ks sits near 0 V, until fmax - fk
+* exceeds n Ut ln c plus the stage's systematic offset (9-10 mV measured).
+* ks is a high-impedance node with XKC (2.5 pF MiM) to vss: the keeper is an
+* integrator, the integral action beside XEA's proportional one; its zero
+* lies below the regulator's crossing (PM min 62.6 deg, ff 80 C no load).
+* XKS pulls vg through XKL, which limits the sink to 12 x 1.25 = 15 uA,
+* under XEA's full 20 uA output, so XEA still wins if ks has wound up
+* (start-up).
+* Current: the tail, the XKB-side mirror branch and the follower sink, about
+* 3.75 uA, plus XVS 1.25 uA: +4.5 uA from VBAT at tt 27 C. XKS's current is
+* XEA's own output current redirected, not extra battery current.
+XKFD fcas vdd fk vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
+XKFS fk ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKT ktail ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKA ka fmax ktail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XKB kb fk ktail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+XKPA ka ka vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPM ks ka vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPB kb kb vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKPN kn kb vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+XKNB kn kn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=9 m=9
+XKNM ks kn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=10 m=10
+XKC ks vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XKS vg ks ksrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=2 m=2
+XKL ksrc ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=12 m=12
 .ends tame_loop
 
 .subckt tame_compensator vbat vss vdd vnw

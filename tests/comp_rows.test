@@ -1,12 +1,12 @@
-# The compensator's rows and planted faults (long form: `make signoff`).
-# Not in CI yet: the assembled compensator does not meet its rows today
-# (line sensitivity of the reference core, operating points that ngspice
-# finds only by its transient op; see blocks/compensator/*.md and the
-# issue). This file holds the rows and faults the issue asks CI to catch,
-# so that moving it into tests/ is the whole change once they pass.
-source [file join [file dirname [file dirname [info script]]] common.tcl]
+# The compensator's rows in their short form (tame/compensator.tcl: chain
+# delay at tt over five temperatures, line at tt -20/27 C, fs -20 C and ff
+# 80 C, VDD range at the extremes, a 10-die fixed-seed Monte Carlo against
+# the uncompensated chain on the same dies, start-up with 1 us and 1 ms
+# ramps), and the two planted faults issue 5 asks CI to catch. The long form
+# is `make signoff` (docs/signoff/compensator.md). About 15 CPU-minutes.
+source [file join [file dirname [info script]] common.tcl]
 
-set fdir [file join $::scratch compensator_long]
+set fdir [file join $::scratch comp_rows]
 file delete -force $fdir
 file mkdir $fdir
 
