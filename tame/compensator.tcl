@@ -28,9 +28,9 @@ namespace eval tame::comp {
     # at fs and ff, blocks/compensator/refcore.md) and at -20/80 C of every
     # corner in the long form.
     variable line_points {{fs -20} {ff 80}}
-    variable line_temps_long {-20 80}
-    # (27 C at tt too, in the long form only: it was 0.23 %/V against
-    # 1.0-1.7 %/V at -20 C, tt, fs)
+    variable line_temps_long {-20 27 80}
+    # (27 C: fs 27 C was the one point where the n-well cap sat above the
+    # well's rail at VBAT 1.62 V, blocks/compensator/loop.spice XVD)
     variable line_temps_tt_long {-20 27 80}
     # Short form (CI): VDD's extremes fall at sf 80 C (lowest: fast nfet,
     # hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5;

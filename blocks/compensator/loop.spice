@@ -170,7 +170,13 @@ XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
 * off. The loop vnw -> XVD -> XFV -> well_buf -> vnw has its own probe
 * (tame::loop::pm_deck -loop well): 70-85 deg.
 XFV fcas gv fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
-XVD gv gv vnw vnw sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 mult=1 m=1
+* XVD at 4 units (not 1): its VSG is ~0.08 V lower, so the cap sits at
+* ~1.51 V at fs 27 C, under the well amplifier's rail at VBAT 1.62 V (1.57 V).
+* With 1 unit the cap (1.61 V) was above that rail: at 1.62 V the well railed
+* instead, the delay fell 4.3 % and the line was 11.9 %/V at fs 27 C (whole
+* compensator). 4 units: fs 27 / ff 80 / fs 80 C line 0.66 / 0.59 / 1.62 %/V;
+* 16 units went too low (fs 80 C 2.76 %/V).
+XVD gv gv vnw vnw sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 mult=4 m=4
 XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 
 * ---- XK*: the floor keeper, a second, floor-keeping loop on the LDO. With

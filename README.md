@@ -13,7 +13,7 @@ make          # the main job: gm/ID tables, fits, sizing of every block, the spe
 make test     # the tests; CI runs this through .ci/run
 ```
 
-Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (guard rings and the well-bias shield, from the drawn layout), `make views`, and `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation, and the long-form tests in `tests/long/`).
+Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (guard rings and the well-bias shield, from the drawn layout), `make views`, and `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation; reports in `docs/signoff/`).
 
 Both commands install what is missing. When `package require struct::list` fails they install tcllib from Debian with apt-get, and they check that ngspice, magic, netgen, klayout and `$PDK_ROOT/sky130A` are present. `PDK_ROOT` defaults to `/opt/pdk`. Every package the brief names is served here, so nothing is substituted.
 
@@ -28,18 +28,22 @@ Both commands install what is missing. When `package require struct::list` fails
 | `analysis/` | the scripts behind every number of `docs/hand-analysis.md` |
 | `cells/` | hand-drawn leaf cells (Magic Tcl): unit MOS fingers with dummies, the MiM tile, the poly resistor segment, guard rings |
 | `docs/` | `device-fits.md` (generated), `refs/` (copied), hand analysis |
-| `tests/` | tcltest files (`tests/all.tcl`, CI); `tests/long/` the long-form tests `make signoff` runs (`tests/long/run.tcl`); `tests/cases/gmid/` holds the gm/ID tables that `make tables` writes |
+| `tests/` | tcltest files (`tests/all.tcl`, CI); `tests/cases/gmid/` holds the gm/ID tables that `make tables` writes |
 | `build/` | everything generated: decks, logs, sweep data, GDS, extraction (ignored by git) |
 
-## The compensator (work in progress)
+## The compensator
 
 `blocks/compensator/` holds the whole loop at transistor level, as three parts and their sum:
 
-- `refcore.spice`, written by `tame refcore` from the fits: a subthreshold VTH0 monitor with start-up, the sized `ref_amp` with R1/R2 = 2/14 res_high_po segments (0.1429 against the formula's 0.1390 from Mn0's operating-point fit), Mn0 (nfet_01v8, L = 2 µm) and cascoded mirrors that hand Iref on;
-- `loop.spice`, by hand: eight hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device), two nfet floor replicas, the one-sided well loop that drives the n-well through `well_buf`, and the forward-bias clamp `XCLAMP`;
+- `refcore.spice`, written by `tame refcore` from the fits: a subthreshold VTH0 monitor with start-up, the sized `ref_amp` with R1/R2 = 2/14 res_high_po segments (0.1429 against the formula's 0.1390 from Mn0's operating-point fit), Mn0 (nfet_01v8, one 2/2 µm finger) and cascoded mirrors that hand Iref on (`refcore.md`: Iref TC 0.012 %/°C at tt);
+- `loop.spice`, by hand: eight hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device), two nfet floor replicas, the one-sided well loop that drives the n-well through `well_buf`, the forward-bias clamp `XCLAMP` (cascoded), and where the well rails (ff/fs hot) a floor keeper and an n-well cap (`loop.md`);
 - `compensator.spice`, written by `tame comp`: the amplifiers, both parts and the top `tame_compensator vbat vss vdd vnw`. It holds no ideal element (`tests/compensator.test`).
 
-The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9): every row confirmed, the supply error amplifier's gain revised to ≥ 70 dB, the n-well forward-bias limit set to 0.40 V, and a start-up row added (section 11). The compensator rows are measured by `tame check` (chain delay over temperature and corners, line, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, start-up). **They do not pass yet**: the reference core's line sensitivity is 2.3–4.0 %/V of Iref against its 0.73 %/V share, and ngspice finds the assembled compensator's operating point only through its transient op, at some temperatures not at all. Until they pass, their tests and planted faults live in `tests/long/` (run by `make signoff`), with the limits unchanged; `blocks/compensator/refcore.md` and `loop.md` give the parts' figures.
+The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/comp_rows.test` holds the short form in CI, with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
+
+Short form, measured (10 dies): VDD 0.814–1.069 V, 257 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.16, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.041 mm².
+
+Two kit traps found on the way, both in `docs/hand-analysis.md` section 12: the FET models scale mismatch by their own `mult` parameter, not by ngspice's `m` (every netlist writes `mult=N m=N`); and ngspice's transient operating point runs 10 µs by default and returns unsettled states of this slow loop (the benches run it 150 µs).
 
 ## gm/ID tables
 

@@ -275,3 +275,15 @@ Older items (before the keeper; figures from the older tables):
 - `tclsh tests/loop.test`: short form at tt 27 °C, ss −20 °C and ff 80 °C (VDD, delay, VPB − VDD, current, PM at no load and 20 µA, 1 µs start-up without the chain, clamp-removed fault), and the line at tt 27 °C (VBAT 1.62 and 1.98 V, ≤ 0.5 %/V). 20 tests, 1 min 55 s with TAME_JOBS=2 on the shared machine.
 - Full figures: `tame::loop::chain_deck` (optional 5th argument: variant, e.g. `nokeeper`), `pm_deck` (`-loop reg` the regulator, `-loop well` the n-well loop), `startup_deck` and `chain_table` (see `tame/loop.tcl`), run through `tame::ngspice::run`.
 - `tclsh tests/loop.test` now also runs ff 80 °C at VBAT 1.62 and 1.98 V (keeper, line), the keeper-removed fault, and the n-well loop's PM: 24 tests, 2 min 14 s with TAME_JOBS=2.
+
+## Later change: the n-well cap at four units (lead, measured on the whole compensator)
+
+The cap XFV/XVD held VPB at floor + one hvt VSG, 1.61 V at fs 27 °C. That is above the well amplifier's rail at VBAT 1.62 V (1.57 V), so at the low battery end the well railed instead of capping, the delay fell 4.3 % and the chain's line at fs 27 °C was 11.9 %/V (`tame comp`'s netlist, real reference core). XVD is now 4 units, which lowers the cap by ~0.08 V (1.51 V at fs 27 °C). Chain line on the whole compensator, VBAT 1.62/1.8/1.98 V:
+
+| XVD units | fs 27 °C | ff 80 °C | fs 80 °C |
+|---|---|---|---|
+| 1 (before) | 11.9 %/V | – | – |
+| **4 (now)** | **0.66 %/V** (614 ps) | **0.59 %/V** (465 ps, VDD 0.813 V) | **1.62 %/V** (350 ps) |
+| 16 | 0.56 %/V | 0.80 %/V | 2.76 %/V |
+
+`tests/loop.test` passes 24/24 with it. The delays at ff and fs 80 °C are now well under the hand analysis' range (the cap, not the replica, sets them there); no table row holds that spread.
