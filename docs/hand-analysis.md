@@ -643,8 +643,26 @@ compensator bench: without it VPB was a few fF, and the well amplifier's sink
 slewed it faster than the clamp's bias nodes could follow (a 0.46 V dip at
 ss −20 °C in the 1 µs start-up, 0.14 V with the well).
 
-**The railed well at ff 80 °C.** Where the pfet is fastest the well loop
-asks for VPB ≈ 1.9 V, above what a 1.8 V battery gives. VDD then follows the
-too-strong replica under its floor: 0.795 / 0.815 / 0.824 V at VBAT 1.62 /
-1.8 / 1.98 V, and the delay moves 3.8 %/V. See the loop report for the floor
-keeper that holds VDD at the floor there.
+**The railed well at ff and fs hot.** Where the pfet is fastest the well
+loop asks for VPB ≈ 1.9 V, above what a 1.8 V battery gives. VDD then
+followed the too-strong replica under its floor: 0.795 / 0.815 / 0.824 V at
+VBAT 1.62 / 1.8 / 1.98 V at ff 80 °C, and the delay moved 3.8 %/V. The loop
+now has a floor keeper (a second, slow loop on the pass gate that holds VDD
+at the floor when the replica would take it lower) and an n-well cap at
+floor + one hvt VSG, under the well amplifier's rail at VBAT 1.62 V, so that
+neither VDD nor VPB follows the battery there (`blocks/compensator/loop.md`).
+ff 80 °C: VDD 0.813 V, line 0.59 %/V. The price is the delay at those
+corners: 465 ps at ff 80 °C and 350 ps at fs 80 °C, under section 5's
+558–840 ps, because the cap and the floor, not the replica, set them. No row
+holds that spread; it is reported.
+
+**Operating points, second trap.** ngspice falls back to a transient
+operating point when gmin and source stepping fail, which they do at most
+points of the assembled compensator. That transient runs 10 µs by default
+and returns whatever state it reached. The reference core's monitor and its
+amplifier's Miller node need tens of µs, so the "operating point" at tt
+−20 °C, VBAT 1.98 V had VREF at 0.840 V instead of 0.914 V (a DC current
+through the Miller resistor gave it away), and a line figure of 4.8–15 %/V
+was the bench's, not the circuit's. The chain benches now run it 150 µs in
+200 ns steps (`tame::chain::optran_line`): the same VREF and VDD as a
+physical 1 µs start-up, to 0.1 mV.
