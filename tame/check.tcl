@@ -590,12 +590,18 @@ proc tame::check::write_reports {dir res} {
             append t "| [dict get $r id] | [dict get $r figure] | $limtxt | [dict get $r brief] | $wp | $wv | "
             append t "[expr {$wm in {Inf -Inf} ? "-" : [fmtv $wm $u]}] | $mctxt | **$res_r** |\n"
         }
-        append t "\nResult: **$all**.\n\n"
-        append t "Wall time of the whole check run: [format %.1f [dict get $res wall]] s; "
-        append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
+        append t [report_tail $all $res]
         tame::write_atomic [file join $dir $name.md] $t
     }
     if {[llength [dict get $res comp]]} { write_comp_report $dir $res }
+}
+
+# The end every long-form report shares: the verdict and the run's times.
+proc tame::check::report_tail {all res} {
+    set t "\nResult: **$all**.\n\n"
+    append t "Wall time of the whole check run: [format %.1f [dict get $res wall]] s; "
+    append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
+    return $t
 }
 
 # The compensator's long-form report: docs/signoff/compensator.md, with the
@@ -619,9 +625,7 @@ proc tame::check::write_comp_report {dir res} {
         append t "| [dict get $r id] | [dict get $r figure] | [dict get $r limtxt] | [dict get $r brief] | "
         append t "[expr {$v eq "" ? "-" : [fmtv $v $u]}] | [dict get $r note] | $p | **[dict get $r result]** |\n"
     }
-    append t "\nResult: **$all**.\n\n"
-    append t "Wall time of the whole check run: [format %.1f [dict get $res wall]] s; "
-    append t "ngspice analysis time summed over its decks: [format %.1f [dict get $res analysis]] s.\n"
+    append t [report_tail $all $res]
     tame::write_atomic [file join $dir compensator.md] $t
 }
 
