@@ -302,7 +302,7 @@ proc tame::comp::figures {long args} {
     file mkdir $dir
     set benches [dict get $o -benches]
     foreach b $benches {
-        if {$b ni {chain tc mc startup}} { tame::fail "compensator figures: unknown bench '$b' (chain tc mc startup)" }
+        if {$b ni {chain tc mc startup startup1}} { tame::fail "compensator figures: unknown bench '$b' (chain tc mc startup startup1)" }
     }
     set n [dict get $o -dies]
     if {$n eq ""} { set n [expr {$long ? $dies_long : $dies_short}] }
@@ -311,7 +311,10 @@ proc tame::comp::figures {long args} {
     set chain [expr {"chain" in $benches ? [chain_decks $dir $comp $long]
         : "tc" in $benches ? [lrange [chain_decks $dir $comp 0] 0 0] : {}}]
     set mc [expr {$n > 0 ? [mc_decks $dir $comp $n] : [dict create fixed {} netlist {}]}]
-    set su [expr {"startup" in $benches ? [startup_set $dir $comp $long] : {}}]
+    # startup1: the first start-up deck alone (tt 27 C, 1 us ramp), for a
+    # planted fault that shows in steady state (the clamp removed)
+    set su [expr {"startup" in $benches ? [startup_set $dir $comp $long]
+        : "startup1" in $benches ? [lrange [startup_set $dir $comp 0] 0 0] : {}}]
     set decks [concat [lmap c $chain {lindex $c 0}] [dict get $mc fixed] [dict get $mc netlist] \
         [lmap s $su {lindex $s 0}]]
     tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]

@@ -45,7 +45,9 @@ test comp-fault-r1 {one R1 segment dropped: the TC row fails} -body {
 } -result {FAIL 1}
 
 test comp-fault-clamp {the well clamp removed: the forward-bias row fails} -body {
-    set f [fault_figures no_clamp startup]
+    # tt 27 C, 1 us ramp: without the clamp the well amplifier's sink holds
+    # VPB ~0.9 V under VDD in steady state (blocks/compensator/loop.md)
+    set f [fault_figures no_clamp startup1]
     set v [dict get $f nwell_fwd_bias value]
     list [lindex [tame::check::judge [table_row well_fwd_bias] $v] 0] [regexp -line {^\s+well_fwd_bias\s.*\sPASS\s} $text]
 } -result {FAIL 1}

@@ -98,6 +98,8 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 1) | 8 cores shared (load ≈ 40) | 324 | 19 min 51 s | 69 min |
 | 2026-12-16 (session 2: five short-form points, layout check, loop, reference core) | 8 cores, one other job | 372 | 22 min 44 s | 90 min |
 
+Session 3 (2026-12-16): a clean clone ran 392 passed, 0 failed in 43 min wall with `TAME_JOBS=4` on the shared 8-core machine while a 4-job long-form run shared it (133 CPU-min, inflated by the sharing: the same chain deck took 5x longer under that load than alone). `tests/comp_rows.test`, new in CI, takes 5 min wall and 26 CPU-min alone on 6 jobs (about 13 min on 2 cores); the rest was about 70 CPU-min before it. Estimate on 2 idle cores: about 45-50 min, inside the 60.
+
 Each test file alone with `TAME_JOBS=2` (2026-12-16, 8 cores shared, load ≈ 8): 1308 s wall and 2612 s CPU for all 17 files, 373 of 374 passed (the one failure, `compensator.test` comp-1, was the committed compensator netlist against parts being edited in the tree at the time). Before `tests/signoff.test` re-simulated the extracted views at three points instead of five, the files took 1602 s wall and 3969 s CPU; `tests/signoff.test` alone went from 547 s to 255 s wall and from 2108 s to 753 s CPU. On 2 idle cores expect about 25 min for the tests (each file's CPU / 2 or its wall, whichever is larger) plus about 3 min for the tables and cells, so about 28–30 min, which leaves room for the compensator's row tests (about 10 min) inside CI's 60 minutes. The largest shares are now `tests/signoff.test` (LVS, DRC, and re-simulation of the schematic, C and R+C netlists at tt 27 °C, ss 80 °C and ff −20 °C, about 6 min on 2 cores; `make signoff` runs all 15 points), then `loop.test` and `faults.test` (about 3 min each).
 
 ## CI
