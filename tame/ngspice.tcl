@@ -24,6 +24,27 @@ namespace eval tame::ngspice {
         {unknown subckt}                    {unknown subcircuit}
         {Unable to find definition}         {unknown model or subcircuit}
     }
+    # A singular matrix met while ngspice is still stepping towards an
+    # operating point (gmin or source stepping with the supplies scaled down,
+    # where a bias leg is briefly unpowered) is not a result: ngspice goes on
+    # to its next method. It is forgiven only when the very next outcome of
+    # that same operating-point search, past nothing but its own Note/Warning
+    # lines, is a success. Any other singular matrix stays fatal.
+    variable op_success {{stepping completed} {op finished successfully}}
+}
+
+# 1 when the op-search warning at index i is followed, within the same search,
+# by a success line.
+proc tame::ngspice::op_recovered {lines i} {
+    variable op_success
+    foreach line [lrange $lines [expr {$i + 1}] end] {
+        set t [string trim $line]
+        foreach ok $op_success {
+            if {[string first $ok $t] >= 0} { return 1 }
+        }
+        if {$t ne "" && ![regexp {^(Note|Warning):} $t]} { return 0 }
+    }
+    return 0
 }
 
 proc tame::ngspice::cores {} {
@@ -62,11 +83,16 @@ proc tame::ngspice::log_problem {logtext status} {
     # Patterns in order, most specific first, so the reason names the cause.
     set lines [split $logtext \n]
     foreach {pat why} $fatal_patterns {
+        set i -1
         foreach line $lines {
+            incr i
             if {[string index $pat 0] eq "^"} {
                 set hit [string match "[string range $pat 1 end]*" [string trimleft $line]]
             } else {
                 set hit [expr {[string first $pat $line] >= 0}]
+            }
+            if {$hit && $pat eq "singular matrix" && [op_recovered $lines $i]} {
+                continue
             }
             if {$hit} { return "$why: [string trim $line]" }
         }

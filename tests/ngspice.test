@@ -77,4 +77,19 @@ test ngspice-7 "decks run in parallel: four decks take far less than four times 
     expr {[tame::ngspice::cores] < 2 || $four < 3.2 * $one}
 } -result 1
 
+# Log fragments as ngspice 45 prints them (build/bench/compensator/chain_8_sf.log).
+set stepping "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: singular matrix:  check nodes vpb and xloop.pbias\n\nWarning: source stepping failed\nNote: Transient op started\n"
+
+test ngspice-8 "a singular matrix inside an op search that then succeeds is forgiven" -body {
+    tame::ngspice::log_problem "${stepping}Note: Transient op finished successfully\nx = 1\n$tame::ngspice::sentinel\n" 0
+} -result {}
+
+test ngspice-9 "a singular matrix whose op search never succeeds is fatal" -body {
+    tame::ngspice::log_problem "${stepping}Warning: Transient op failed\nx = 1\n$tame::ngspice::sentinel\n" 0
+} -result {singular matrix: Warning: singular matrix:  check nodes vpb and xloop.pbias}
+
+test ngspice-10 "a singular matrix away from an op search is fatal even if an op later succeeds" -body {
+    tame::ngspice::log_problem "Warning: singular matrix:  check nodes a\nx = 1\nNote: Transient op finished successfully\n$tame::ngspice::sentinel\n" 0
+} -result {singular matrix: Warning: singular matrix:  check nodes a}
+
 cleanupTests
