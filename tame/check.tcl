@@ -322,6 +322,10 @@ proc tame::check::run {args} {
             set comp [dict create]
             set comp_failed 1
         }
+        foreach d $tame::comp::last_decks {
+            set log [tame::ngspice::log_of $d]
+            if {[file exists $log]} { set analysis [expr {$analysis + [lindex [tame::ngspice::log_times $log] 1]}] }
+        }
     }
     set res [report $table $state $results $mc $comp $comp_note $points $ndies $seed $long]
     if {$comp_failed} {
@@ -526,7 +530,10 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
                 lappend comprows [dict merge $r [dict create value "" note $comp_note result "NOT RUN" limtxt $limtxt]]
             }
         }
-        append s "  ($comp_note)\n"
+        # why rows were not run; said only when some were not
+        if {[llength [lsearch -all -exact [lmap r $comprows {dict get $r result}] "NOT RUN"]]} {
+            append s "  ($comp_note)\n"
+        }
         set pub [tame::comp::published]
         append s "  published 0.35 um, for comparison only (docs/refs/brief.md): [join [lmap {k v} $pub {string cat "$k " $v}] {; }]\n"
     }

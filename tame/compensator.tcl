@@ -14,6 +14,8 @@
 # include and that LVS can read.
 namespace eval tame::comp {
     variable subckt tame_compensator
+    # the decks of the last figures run, so the check can sum their ngspice times
+    variable last_decks {}
     # The sized amplifier blocks inside, and the compensator's own parts.
     variable amps   {ref_amp supply_amp well_buf}
     variable parts  {refcore loop}
@@ -317,6 +319,7 @@ proc tame::comp::figures {long args} {
         : "startup1" in $benches ? [lrange [startup_set $dir $comp 0] 0 0] : {}}]
     set decks [concat [lmap c $chain {lindex $c 0}] [dict get $mc fixed] [dict get $mc netlist] \
         [lmap s $su {lindex $s 0}]]
+    variable last_decks $decks
     tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]
     set f [dict create]
     dict set f area [dict create value [area [dict get $comp file] [dict get $comp subckt]] \
