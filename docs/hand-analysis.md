@@ -666,3 +666,31 @@ through the Miller resistor gave it away), and a line figure of 4.8–15 %/V
 was the bench's, not the circuit's. The chain benches now run it 150 µs in
 200 ns steps (`tame::chain::optran_line`): the same VREF and VDD as a
 physical 1 µs start-up, to 0.1 mV.
+
+**The long form (`make signoff`, `docs/signoff/compensator.md`).** Every
+corner at −20/27/80 °C and VBAT 1.62/1.8/1.98 V, 100 dies, both ramps at
+every corner-temperature: all nine rows pass. Two figures there are thinner
+than the short form showed, and one spread is larger than section 5's:
+
+- σ/μ ratio: 0.309 over 100 dies (0.093 / 0.303) against ≤ 1/3, where the
+  10 CI dies gave 0.16. Ten dies are too few to pin a ratio of σ's (its own
+  spread at n = 10 is about ±25 %); the long form's figure is the one to
+  trust, and it leaves 7 % margin. The replicas' mismatch (section 6) is
+  what remains: eight hvt replicas at 2/2 µm lead the supply.
+- Forward bias: 233 mV worst (fs −20 °C, 1 µs ramp) against 400 mV; the
+  short form's three start-up corners saw 140 mV.
+- TC reported at every corner: ff 0.49, ss 0.054, sf 0.11, fs 0.78 %/°C
+  (tt 0.082, the row). Section 5 had ff 0.16 and fs 0.07 with ideal blocks.
+  The difference is the railed well above: at ff and fs 80 °C the floor and
+  the n-well cap set VDD and VPB, so the delay stops tracking: at fs
+  818/796/614/430/350 ps at −20/0/27/55/80 °C (the well already rails at
+  27 °C there), at ff 816/795/766/718/465 ps. The table holds TC at tt only (section 9); at ff
+  and fs the hot end is traded for the floor's VDD ≥ 0.8 V. A wider well
+  range (VPB above 1.8 V) would need a charge pump, outside this milestone.
+
+A singular-matrix warning stopped the first long run at `chain_8_sf`:
+ngspice met it during source stepping (node xloop.pbias, whose bias leg is
+unpowered while the supplies are scaled down), then found the operating
+point by its transient op. The runner now forgives a singular matrix only
+when that same operating-point search then succeeds (`tame/ngspice.tcl`,
+`tests/ngspice.test`); anywhere else it stays fatal.
