@@ -110,6 +110,12 @@ proc tame::ngspice::start {deck} {
     # Run in the deck's folder: the models drop side files (bsim4v5.out) in the
     # working directory, and they belong in build/, not in the repository.
     set deck [file normalize $deck]
+    # ngspice runs its device loads on OpenMP threads (two by default) that
+    # spin while they wait. With one deck per core, the spinning threads of
+    # one deck steal the core of another: two gm/ID sweeps sharing two cores
+    # took 122 s each against 13 s with passive waiting (measured, this
+    # machine; docs/hand-analysis.md section 12). A caller's own setting wins.
+    if {![info exists ::env(OMP_WAIT_POLICY)]} { set ::env(OMP_WAIT_POLICY) PASSIVE }
     set cmd [list ngspice -b $deck 2>@1]
     set here [pwd]
     cd [file dirname $deck]

@@ -77,6 +77,16 @@ test ngspice-7 "decks run in parallel: four decks take far less than four times 
     expr {[tame::ngspice::cores] < 2 || $four < 3.2 * $one}
 } -result 1
 
+test ngspice-11 "every deck runs with passive OpenMP waiting (spinning threads starve parallel decks)" -body {
+    set keep [array get ::env OMP_WAIT_POLICY]
+    unset -nocomplain ::env(OMP_WAIT_POLICY)
+    set d [file join $dir omp.sp]
+    tame::write_atomic $d "* omp\nr1 a 0 1k\nv1 a 0 1\n.control\nshell echo omp=\$OMP_WAIT_POLICY\nop\n[tame::ngspice::footer].endc\n.end\n"
+    set log [lindex [tame::ngspice::run [list $d] -quiet 1] 0]
+    array set ::env $keep
+    regexp -line {^omp=PASSIVE$} [slurp $log]
+} -result 1
+
 # Log fragments as ngspice 45 prints them (build/bench/compensator/chain_8_sf.log).
 set stepping "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: singular matrix:  check nodes vpb and xloop.pbias\n\nWarning: source stepping failed\nNote: Transient op started\n"
 
