@@ -694,3 +694,14 @@ unpowered while the supplies are scaled down), then found the operating
 point by its transient op. The runner now forgives a singular matrix only
 when that same operating-point search then succeeds (`tame/ngspice.tcl`,
 `tests/ngspice.test`); anywhere else it stays fatal.
+
+**A machine trap: ngspice's OpenMP threads.** This ngspice is built with
+OpenMP and runs each deck's device loads on two threads that spin while they
+wait (libgomp's default). The flow runs one deck per core, so every core
+held two spinning threads of other decks: two gm/ID sweeps sharing two cores
+took 122 s each, against 13 s with `OMP_WAIT_POLICY=PASSIVE` and 15 s each
+pinned to a core of its own; a compensator chain deck took 89 s in CI
+against 31 s. The runner now sets passive waiting for every deck it starts
+(`tame/ngspice.tcl`, `tests/ngspice.test`). Every wall time recorded before
+this (the CI table in the README, the long-form reports' run times) carries
+that loss; the figures themselves do not change.
