@@ -43,6 +43,8 @@ The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` 
 
 Short form, measured (10 dies): VDD 0.814–1.069 V, 257 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.16, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.041 mm².
 
+Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere): all nine rows PASS. VDD 0.813–1.087 V, 256 µA (ff 80 °C), TC 0.082 %/°C at tt (ff 0.49, ss 0.054, sf 0.11, fs 0.78: at ff and fs hot the well rails and the floor sets VDD), line 1.67 %/V (fs −20 °C), σ/μ ratio 0.309 (0.093 / 0.303; ten dies said 0.16, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
+
 Two kit traps found on the way, both in `docs/hand-analysis.md` section 12: the FET models scale mismatch by their own `mult` parameter, not by ngspice's `m` (every netlist writes `mult=N m=N`); and ngspice's transient operating point runs 10 µs by default and returns unsettled states of this slow loop (the benches run it 150 µs).
 
 ## gm/ID tables
@@ -97,10 +99,9 @@ Whole CI (`bash .ci/run`, clean clone):
 |---|---|---|---|---|
 | 2026-12-16 (session 1) | 8 cores shared (load ≈ 40) | 324 | 19 min 51 s | 69 min |
 | 2026-12-16 (session 2: five short-form points, layout check, loop, reference core) | 8 cores, one other job | 372 | 22 min 44 s | 90 min |
+| 2026-12-16 (session 4: passive OpenMP waiting, compensator rows in CI) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 396 | 35 min 8 s | 55 min |
 
-Session 3 (2026-12-16): a clean clone ran 392 passed, 0 failed in 43 min wall with `TAME_JOBS=4` on the shared 8-core machine while a 4-job long-form run shared it (133 CPU-min, inflated by the sharing: the same chain deck took 5x longer under that load than alone). `tests/comp_rows.test`, new in CI, takes 5 min wall and 26 CPU-min alone on 6 jobs (about 13 min on 2 cores); the rest was about 70 CPU-min before it. Estimate on 2 idle cores: about 45-50 min, inside the 60.
-
-Each test file alone with `TAME_JOBS=2` (2026-12-16, 8 cores shared, load ≈ 8): 1308 s wall and 2612 s CPU for all 17 files, 373 of 374 passed (the one failure, `compensator.test` comp-1, was the committed compensator netlist against parts being edited in the tree at the time). Before `tests/signoff.test` re-simulated the extracted views at three points instead of five, the files took 1602 s wall and 3969 s CPU; `tests/signoff.test` alone went from 547 s to 255 s wall and from 2108 s to 753 s CPU. On 2 idle cores expect about 25 min for the tests (each file's CPU / 2 or its wall, whichever is larger) plus about 3 min for the tables and cells, so about 28–30 min, which leaves room for the compensator's row tests (about 10 min) inside CI's 60 minutes. The largest shares are now `tests/signoff.test` (LVS, DRC, and re-simulation of the schematic, C and R+C netlists at tt 27 °C, ss 80 °C and ff −20 °C, about 6 min on 2 cores; `make signoff` runs all 15 points), then `loop.test` and `faults.test` (about 3 min each).
+The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`. The largest shares on 2 cores are now `tests/comp_rows.test` (the compensator rows and their two faults, about 12 min), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
 ## CI
 
