@@ -705,3 +705,35 @@ against 31 s. The runner now sets passive waiting for every deck it starts
 (`tame/ngspice.tcl`, `tests/ngspice.test`). Every wall time recorded before
 this (the CI table in the README, the long-form reports' run times) carries
 that loss; the figures themselves do not change.
+
+**Open weakness: the floor keeper can override the well loop on a fast
+die.** The long-form Monte Carlo's one outlier, die 81 (chunk 4, die 15,
+mismatch seed 1081), is a die as fast as the ff corner: 270 ps uncompensated
+at tt 27 °C (ff: 273 ps). Compensated it gives 358 ps, where the ff corner
+itself gives 766 ps; without that die σ/μ would be 0.080, not 0.093 (ratio
+0.26, not 0.31). Probed on that die (the same deck, operating point settled:
+600 µs of transient op give the same figures to 1 µV):
+
+| node | die 81 | die 82 (typical) |
+|---|---|---|
+| ip_rep (pfet replica target) | 0.808 V | 0.913 V |
+| floor max(in_rep, vfl) | 0.839 V | 0.859 V |
+| VDD | 0.873 V | 0.915 V |
+| VPB | 0.886 V | 0.943 V |
+| keeper ks | 0.81 V (on) | 0.01 V (off) |
+| fmax − fk (keeper's input) | +2 mV | −62 mV |
+| fmax − fvdd (well_buf's input) | −26 mV | −34 mV |
+
+The replica wants VDD under the floor, so the well loop should raise VPB.
+Instead the keeper regulates VDD 34 mV above the floor, and well_buf, whose
+own copy of VDD (XFD) reads 28 mV higher than the keeper's (XKFD), sees VDD
+above the floor and leaves VPB at the clamp. The keeper's threshold sits
+only 9–10 mV under the well loop's by design (loop.spice, XK*), but the two
+copies of VDD are native followers of 3 × 0.42/0.5 µm: σ(ΔVGS) of such a pair
+is 21 mV (60 draws, tt_mm, 1.25 µA each; 10.4 mV at 12 units). On a fast
+die the keeper therefore often takes the floor away from the well loop, and
+the n-well is not reverse-biased. The row passes on the sign-off dies, but
+this is the σ budget's largest single loss and it should be fixed at the
+circuit: the keeper must sense the same copy of VDD as well_buf, or act only
+when VPB is at its cap, rather than rely on a step smaller than the
+followers' mismatch.
