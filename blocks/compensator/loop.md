@@ -287,3 +287,7 @@ The cap XFV/XVD held VPB at floor + one hvt VSG, 1.61 V at fs 27 °C. That is ab
 | 16 | 0.56 %/V | 0.80 %/V | 2.76 %/V |
 
 `tests/loop.test` passes 24/24 with it. The delays at ff and fs 80 °C are now well under the hand analysis' range (the cap, not the replica, sets them there); no table row holds that spread.
+
+## Open: keeper against well loop under mismatch (2026-12-16, session 4)
+
+On the long-form Monte Carlo's fastest die (die 81: 270 ps uncompensated, as fast as ff) the floor keeper, not the well loop, holds VDD (ks 0.81 V, VDD 0.873 V, 34 mV above the floor) and VPB stays at the clamp (0.886 V): 358 ps, where the ff corner gives 766 ps. The keeper's threshold sits 9–10 mV under the well loop's, but its copy of VDD (XKFD) and well_buf's (XFD) are separate native followers whose pair mismatch is 21 mV σ (3 × 0.42/0.5 µm, 60 draws; 10.4 mV at 12 units). The σ row passes on the sign-off dies (0.309 ≤ 1/3); without this die it would be 0.26. Fix at the circuit, next: one shared copy of VDD for both loops, or a keeper that acts only when VPB is at its cap. Details: `docs/hand-analysis.md` section 12.
