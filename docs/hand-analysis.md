@@ -737,3 +737,74 @@ this is the σ budget's largest single loss and it should be fixed at the
 circuit: the keeper must sense the same copy of VDD as well_buf, or act only
 when VPB is at its cap, rather than rely on a step smaller than the
 followers' mismatch.
+
+**The keeper weakness, measured and four fixes tried (session 5; none
+adopted yet).** A deterministic stand-in for die 81's draw makes the
+weakness testable at the corners: the keeper's copy of VDD, XKFD, at 1 unit
+instead of 3 reads VDD n·Ut·ln 3 ≈ 37 mV low, a 1.8 σ draw of the
+followers' pair mismatch. On the committed loop (ideal-Iref loop bench,
+`tame::loop::chain_deck`, VBAT 1.8 V) that step takes the floor away from
+the well loop wherever the well loop regulates VDD:
+
+| point | delay, as built | with the 37 mV step | VPB, as built → with the step |
+|---|---|---|---|
+| ff 27 °C | 795.9 ps | 359.9 ps | 1.062 → 0.928 V |
+| tt 80 °C | 663.3 ps | 305.4 ps | 1.103 → 0.943 V |
+| fs −20 °C | 869.6 ps | 398.3 ps | 1.172 → 0.972 V |
+
+Four keepers were simulated against it (netlists kept out of the block;
+the last one is described well enough below to redraw):
+
+1. *The keeper senses the cap follower's share of the fvdd sink* (XFV's
+   drain on its own native cascode and an lvt pfet diode, mirrored into ks
+   against a reference): one threshold only, so the followers' mismatch
+   cannot split two loops. Die 81: 696 ps (VDD 0.848 V, VPB 1.225 V; as
+   built 358 ps). But with a 1:8 mirror (a 12.5 % share) the regulator's
+   phase margin at ff 80 °C fell to 15° (no load) and the n-well loop's to
+   10°: the share's slope, 32 µS into ks, and the diode's pole near 4.5 MHz
+   sit on the regulator's 3–4 MHz crossing. With a 1:1 mirror against
+   0.16 µA the margins came back (loop.test 23 of 24) and the line failed:
+   5.8 %/V at ff 80 °C (limit 1.5 for the loop). A current-ratio threshold
+   follows VBAT through the output pfet's VSD and the cascode's DIBL
+   (−13.5 mV of VPB over 1.62–1.98 V; +6.4 mV with the mirror on a fixed
+   supply in an experiment).
+2. *The committed keeper, its output switched by a comparator on XFV's
+   share.* Die 81: 711 ps; ff 80 °C as built to 0.1 mV. With the 37 mV step
+   at fs 27 °C (capped there) it has no DC equilibrium: a comparator inside
+   two integrating loops relaxes (VDD 0.88–0.93 V, VPB 1.29–1.47 V from one
+   operating point to the next). Rejected. It also showed that a node left
+   without current (XFV's cascode when the cap is off) stalls ngspice's
+   transient operating point (tt 27 °C, VBAT 1.98 V: not done in 3 min,
+   18 s as built); a 30 nA standing current cured it.
+3. *The same keeper, its authority proportional to XFV's share*
+   (30 × I(XFV) less a dead zone): stable, die 81 fixed, the step harmless;
+   but at the cap the gate then sets VPB, and VPB fell 4.7–9.7 mV over the
+   battery range at ff/fs 80 °C (about 2.4 %/V of delay at ff 80 °C).
+4. *The committed keeper in series with a proportional gate that does not
+   bind at the nominal caps.* XFV's drain: native cascode XFVC (gate vcb)
+   and an lvt pfet diode of 4 units (its drain then tracks fcas: 1.1638
+   against 1.1634 V at ff 80 °C, 1.62 V; with 1 unit of L = 4 µm it sat
+   140 mV lower and XFV, at VDS 60 mV, followed VBAT); a 30 nA standing
+   current (nfet 0.42/16 µm from ib_aux); a mirror into a diode with a dead
+   zone of twice that standing current, and a 96-unit gate device between
+   XKS and the 15 µA limiter XKL. Measured: die 81 707 ps (VDD 0.848 V,
+   VPB 1.226 V); the 37 mV step moves the delay by ≤ 0.04 % at ff 27,
+   tt 80 and fs −20 °C (with the three XKC tiles below); at ff 80 °C VDD
+   0.8121 V at 1.62 V and the line 0.67 %/V (472.7 → 471.6 ps); loop.test
+   23 of 24. **It fails the
+   regulator's phase margin at no load**: 59.3° at ff 80 °C (as built
+   62.3°; moving XFV's drain alone costs 0.8°, the 96-unit gate's
+   capacitance on XKS's source 2.2°). Three tiles in XKC instead of two:
+   ff 80 °C 61.8°, but fs 80 °C 59.7°. A 24-unit gate of L = 0.5 µm bound
+   at the cap and gave 48°.
+
+Kit trap met on the way: `sky130_fd_pr__nfet_01v8` W = 0.42 µm, L = 20 µm
+stops ngspice at the ss corner ("Pclm = −0.0043 is not positive",
+nshort_model.41), at −20 and 80 °C; L = 16 µm and W = 1 µm, L = 20 µm load.
+
+Next step for candidate 4: a gate device with less capacitance on XKS's
+source (a smaller, triode-biased gate: more mirror current into the diode
+rather than more width), then the 15 × 3 phase-margin table, the whole
+compensator's rows and a fresh long form before it replaces the keeper.
+Until then the committed loop stands, with die 81 as its σ row's one
+outlier (0.309 against ≤ 1/3).

@@ -291,3 +291,5 @@ The cap XFV/XVD held VPB at floor + one hvt VSG, 1.61 V at fs 27 °C. That is ab
 ## Open: keeper against well loop under mismatch (2026-12-16, session 4)
 
 On the long-form Monte Carlo's fastest die (die 81: 270 ps uncompensated, as fast as ff) the floor keeper, not the well loop, holds VDD (ks 0.81 V, VDD 0.873 V, 34 mV above the floor) and VPB stays at the clamp (0.886 V): 358 ps, where the ff corner gives 766 ps. The keeper's threshold sits 9–10 mV under the well loop's, but its copy of VDD (XKFD) and well_buf's (XFD) are separate native followers whose pair mismatch is 21 mV σ (3 × 0.42/0.5 µm, 60 draws; 10.4 mV at 12 units). The σ row passes on the sign-off dies (0.309 ≤ 1/3); without this die it would be 0.26. Fix at the circuit, next: one shared copy of VDD for both loops, or a keeper that acts only when VPB is at its cap. Details: `docs/hand-analysis.md` section 12.
+
+Session 5 measured the weakness at the corners and tried four keepers (`docs/hand-analysis.md` section 12, "The keeper weakness, measured and four fixes tried"). With XKFD at 1 unit (VDD read 37 mV low, a 1.8 σ draw) the committed keeper halves the delay wherever the well loop regulates VDD: ff 27 °C 795.9 → 359.9 ps, tt 80 °C 663.3 → 305.4 ps, fs −20 °C 869.6 → 398.3 ps. The best candidate (the keeper's output in series with a gate proportional to the cap follower's share of fvdd) fixes die 81 (707 ps), shrugs off the 37 mV step (≤ 0.04 %) and keeps the ff 80 °C line at 0.67 %/V, but leaves the regulator's no-load phase margin at 59.3° (ff 80 °C, two XKC tiles) or 59.7° (fs 80 °C, three), under 60°. Not adopted; the netlist above is unchanged.
