@@ -45,6 +45,8 @@ Short form, measured (10 dies): VDD 0.814–1.069 V, 257 µA from 1.8 V, TC 0.08
 
 Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere): all nine rows PASS. VDD 0.813–1.087 V, 256 µA (ff 80 °C), TC 0.082 %/°C at tt (ff 0.49, ss 0.054, sf 0.11, fs 0.78: at ff and fs hot the well rails and the floor sets VDD), line 1.67 %/V (fs −20 °C), σ/μ ratio 0.309 (0.093 / 0.303; ten dies said 0.16, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
 
+One weakness is known and not yet fixed: on a die as fast as the ff corner the floor keeper can take the floor away from the well loop, because the two loops read VDD through separate native followers whose mismatch (21 mV σ) exceeds the 9–10 mV step between their thresholds. It is the long-form Monte Carlo's one outlier (die 81: 358 ps compensated, where ff gives 766 ps; σ ratio 0.26 without it). A 37 mV step planted in the keeper's follower halves the delay at ff 27, tt 80 and fs −20 °C. Four keepers were tried; the best fixes both but misses the regulator's 60° phase margin by 0.7° (`docs/hand-analysis.md` section 12, `blocks/compensator/loop.md`).
+
 Two kit traps found on the way, both in `docs/hand-analysis.md` section 12: the FET models scale mismatch by their own `mult` parameter, not by ngspice's `m` (every netlist writes `mult=N m=N`); and ngspice's transient operating point runs 10 µs by default and returns unsettled states of this slow loop (the benches run it 150 µs).
 
 ## gm/ID tables
@@ -100,6 +102,7 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 1) | 8 cores shared (load ≈ 40) | 324 | 19 min 51 s | 69 min |
 | 2026-12-16 (session 2: five short-form points, layout check, loop, reference core) | 8 cores, one other job | 372 | 22 min 44 s | 90 min |
 | 2026-12-16 (session 4: passive OpenMP waiting, compensator rows in CI) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 396 | 35 min 8 s | 55 min |
+| 2026-12-16 (session 5, clean clone of b33c5aa) | 4 cores (`taskset -c 4-7`, `TAME_JOBS=4`), simulations of this session on the other 4 | 396 | 15 min 9 s | not recorded |
 
 The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`. The largest shares on 2 cores are now `tests/comp_rows.test` (the compensator rows and their two faults, about 12 min), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
