@@ -32,6 +32,13 @@ proc tame::loop::dir {} { return [tame::path build loop] }
 #   noclamp   XCLAMP removed (the fault the start-up/well-limit row must catch)
 #   nokeeper  XKS removed: the floor keeper cannot pull the pass gate (the
 #             fault the railed-corner VDD test must catch)
+#   keeperstep  the keeper's copy of VDD (XKFD) at 1 unit instead of 3: it
+#             reads VDD n Ut ln 3 ~ 37 mV low, a 1.8 sigma draw of the two
+#             followers' mismatch (21 mV), so the keeper's threshold sits
+#             above the well loop's, as on MC die 81 (docs/hand-analysis.md
+#             section 12). Below the cap the clamp XKCL must keep it off.
+#   keeperstep_noclamp  the same with XKCL removed (the fault the keeper-step
+#             test must catch)
 #   probe_v, probe_i   the regulator loop broken for a Tian probe (the
 #             method of tame/bench.tcl): the pass device's drain and the
 #             Miller capacitor stay on the driven side vdd_p; every element
@@ -41,7 +48,8 @@ proc tame::loop::dir {} { return [tame::path build loop] }
 #             IPRB injects into vdd; _v carries the AC voltage, _i the AC
 #             current. Every feedback path from VPWR passes this one wire.
 #             The floor keeper (XK*) senses VPWR through its own follower
-#             XKFD on vdd and acts on vg, so its loop is inside this probe.
+#             XKFD on vdd (and its clamp through XFD's share of fvdd) and
+#             acts on vg, so its loop is inside this probe.
 #   wprobe_v, wprobe_i   the n-well loop broken for a Tian probe at well_buf's
 #             output: the amplifier (with its internal Miller capacitor)
 #             drives vnw_p; everything on the n-well (replica bodies,
@@ -60,6 +68,14 @@ proc tame::loop::variant {name} {
         }
         nokeeper {
             set n [regsub -all -line {^XKS .*$} $t "* XKS removed (planted fault: no floor keeper)" t]
+        }
+        keeperstep {
+            set n [regsub -all -line {^(XKFD .*) mult=3 m=3$} $t "\\1 mult=1 m=1" t]
+        }
+        keeperstep_noclamp {
+            set n [regsub -all -line {^(XKFD .*) mult=3 m=3$} $t "\\1 mult=1 m=1" t]
+            incr n [regsub -all -line {^XKCL .*$} $t "* XKCL removed (planted fault: keeper not clamped)" t]
+            incr n -1
         }
         probe_v - probe_i {
             lassign [expr {$name eq "probe_v" ? {1 0} : {0 1}}] va ia

@@ -32,10 +32,17 @@ proc run_all {} {
     set rail [tame::loop::chain_deck ff {80} {1.62 1.98} _rail]
     set nokeep [tame::loop::chain_deck ff {80} {1.62} _nokeep nokeeper]
     set wpm [tame::loop::pm_deck [tame::path build loop pmw_short_ff.sp] -corner ff -temps {80} -loads {0} -vbat 1.62 -loop well]
-    tame::ngspice::run [concat $chain $pm $su [list $fault $line $rail $nokeep $wpm]] -jobs $::jobs -quiet 1
-    return [list $chain $pm $su $fault $line $rail $nokeep $wpm]
+    # the keeper against a mismatched copy of VDD, where the well loop (not
+    # the cap) sets VDD: tt 80 C as built, with the 37 mV step, and with the
+    # step and the keeper's clamp removed (the fault)
+    set kstep {}
+    foreach v {plain keeperstep keeperstep_noclamp} {
+        lappend kstep [tame::loop::chain_deck tt {80} {1.8} _k$v $v]
+    }
+    tame::ngspice::run [concat $chain $pm $su [list $fault $line $rail $nokeep $wpm] $kstep] -jobs $::jobs -quiet 1
+    return [list $chain $pm $su $fault $line $rail $nokeep $wpm $kstep]
 }
-lassign [run_all] ::chain ::pm ::su ::fault ::line ::rail ::nokeep ::wpm
+lassign [run_all] ::chain ::pm ::su ::fault ::line ::rail ::nokeep ::wpm ::kstep
 
 foreach p $::points deck $::chain pmdeck $::pm sudeck $::su {
     lassign $p c t
@@ -123,5 +130,23 @@ test loop-wellpm-ff80 "n-well loop (capped, well_buf regulating VPB) phase margi
     set p [dict get [tame::chain::read_res $::wpm] pm_t0_l0]
     expr {$p >= 60 ? "ok" : "PM $p deg"}
 } -result ok
+
+# Delay at tt 80 C of the three keeper-step decks, relative to as built.
+proc kstep_moves {} {
+    set d {}
+    foreach deck $::kstep { lappend d [dict get [lindex [tame::loop::chain_rows $deck {80}] 0] dly] }
+    lassign $d d0 d1 d2
+    return [list [expr {($d1 - $d0) / $d0}] [expr {($d2 - $d0) / $d0}]]
+}
+
+test loop-keeperstep-tt80 "keeper against a 37 mV low copy of VDD (XKFD 1 unit, a 1.8 sigma draw), tt 80 C: the well loop still sets VDD and VPB, chain delay within 1 % of as built (it halved before the clamp: MC die 81)" -body {
+    set m [lindex [kstep_moves] 0]
+    expr {abs($m) <= 0.01 ? "ok" : [format "delay moved %.1f %%" [expr {100 * $m}]]}
+} -result ok
+
+test loop-fault-keeperclamp "XKCL removed, same step: the keeper-step test fails (the keeper takes the floor from the well loop)" -body {
+    set m [lindex [kstep_moves] 1]
+    expr {abs($m) > 0.01 ? "caught" : [format "not caught: delay moved %.2f %%" [expr {100 * $m}]]}
+} -result caught
 
 cleanupTests

@@ -29,7 +29,10 @@
 *          VBAT 1.62 V): where the floor would need more, the well loop holds
 *          VPB at the cap instead of railing, and the floor keeper (XK*)
 *          holds VDD at the floor (less its ~9 mV offset) instead of letting
-*          it follow the too-strong pfet replica down.
+*          it follow the too-strong pfet replica down. The keeper is held off
+*          (XKCL clamps its integrator) unless the cap follower XFV carries
+*          a share of fvdd, i.e. unless VPB is at its cap: below the cap the
+*          well loop alone sets VDD, whatever the followers' mismatch.
 *   VPB >= VDD at all times: the clamp group XCLAMP* (a native nfet follower,
 *          cascoded from vbat, whose gate sits at VDD + its own VGS) sources
 *          whatever the well amplifier's output sink pulls, so VPB cannot fall
@@ -154,7 +157,8 @@ XCLAMP ncl vgn vnw vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=20 m=2
 * their DIBL (fmax moved 24 mV over VBAT 1.62..1.98 V with the drains on
 * vbat, and the cap follower XFV only 16 mV: VPB moved 8.5 mV at the cap and
 * the ff 80 C delay 2.2 %/V; with fcas: 2.2 mV, 0.70 %/V). It carries the
-* followers' sinks (5 x 1.25 uA), no extra current.
+* followers' sinks (fmax, fk and XFD's share of fvdd; XFV's share goes
+* through its own cascode XFVC), no extra current.
 XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
 
 * ---- the n-well cap (XFV, XVD, XVS). At ff and fs 80 C the well loop needs
@@ -169,7 +173,8 @@ XFC vbat vcb fcas vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=8 m=8
 * floor is inactive gv sits 0.5..0.9 V under the other inputs and XFV is
 * off. The loop vnw -> XVD -> XFV -> well_buf -> vnw has its own probe
 * (tame::loop::pm_deck -loop well): 70-85 deg.
-XFV fcas gv fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
+* XFV's drain: its own cascode XFVC (the keeper's clamp senses its current)
+XFV kfv gv fvdd vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=2 m=2
 * XVD at 4 units (not 1): its VSG is ~0.08 V lower, so the cap sits at
 * ~1.51 V at fs 27 C, under the well amplifier's rail at VBAT 1.62 V (1.57 V).
 * With 1 unit the cap (1.61 V) was above that rail: at 1.62 V the well railed
@@ -186,10 +191,8 @@ XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * the two drives, i.e. the maximum of the two targets.
 * Sense: fmax (the floor; gate load only) against fk, VDD through XKFD, a
 * copy of XFD (3 native units on a 1.25 uA sink). It cannot share fvdd, which
-* now carries the cap's maximum. Its level shift equals XFD's, so the keeper
-* sees what well_buf sees, the wired maximum's error included, and its
-* threshold sits a fixed step under the well loop's: it stays off where the
-* well loop regulates VDD (tt 80, ff 27, fs -20 C: ks 0.14..0.27 V, XKS off).
+* carries the cap's maximum. Its level shift equals XFD's, so the keeper's
+* threshold sits a fixed step (9-10 mV) under the well loop's.
 * Stage: nfet pair XKA/XKB on a 1.25 uA tail, pfet diode loads on vbat
 * (lvt: headroom at VBAT 1.62 V). ks receives I(XKA) through XKPM (1:1) and
 * loses c x I(XKB) through XKPN and the nfet mirror XKNB:XKNM (c = 10/9).
@@ -197,13 +200,36 @@ XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * exceeds n Ut ln c plus the stage's systematic offset (9-10 mV measured).
 * ks is a high-impedance node with XKC (2.5 pF MiM) to vss: the keeper is an
 * integrator, the integral action beside XEA's proportional one; its zero
-* lies below the regulator's crossing (PM min 62.6 deg, ff 80 C no load).
+* lies below the regulator's crossing (PM min 61.5 deg, ff 80 C no load).
 * XKS pulls vg through XKL, which limits the sink to 12 x 1.25 = 15 uA,
 * under XEA's full 20 uA output, so XEA still wins if ks has wound up
 * (start-up).
+* The keeper's clamp (XFVC..XKCL): the step between the two thresholds is
+* smaller than the mismatch of the two native followers that read VDD (XFD,
+* XKFD: 21 mV sigma), so on a fast die the keeper alone could hold VDD above
+* the floor and leave VPB at VDD (MC die 81: 358 ps where ff gives 766;
+* a 37 mV step in XKFD halved the delay at ff 27, tt 80, fs -20 C). The
+* keeper is only needed where VPB is at its cap, and that is where the cap
+* follower XFV takes a share of the fvdd sink (0.19-0.29 uA of 1.25 uA at
+* the nominal caps; pA elsewhere). So XFV's drain leaves fcas for its own
+* native cascode XFVC (gate vcb, as XFC; the 4-unit lvt diode XKPD keeps
+* XFVC out of triode so kfv tracks fcas within 1 mV, else XFV, at a VDS of
+* 60 mV, moved VPB with VBAT), XKPG mirrors 2 x I(XFV) into the diode XKGD
+* less a dead zone (XKGO, twice the 30 nA standing current XKFB that keeps
+* kfv and kpd defined when XFV is off: a node left without current stalled
+* ngspice's transient operating point), and XKEN (8x) takes that enable
+* current from XKCR's 1.25 uA (pbias mirror). What XKEN does not take flows
+* in XKCD and, doubled by XKCL, sinks from ks: 2.5 uA, more than the pair
+* can source, whenever the cap is off, and nothing once XFV carries ~0.1 uA.
+* The clamp acts on the integrator's node, not in series with XKS, so it
+* adds no capacitance to XKS's source (a series gate of 96 units cost the
+* regulator 2.2 deg of margin). Where both thresholds meet at the cap with
+* the keeper's above the well loop's, the clamp is linear (no comparator:
+* a comparator there relaxed between the two loops at fs 27 C).
 * Current: the tail, the XKB-side mirror branch and the follower sink, about
-* 3.75 uA, plus XVS 1.25 uA: +4.5 uA from VBAT at tt 27 C. XKS's current is
-* XEA's own output current redirected, not extra battery current.
+* 3.75 uA, plus XVS 1.25 uA, plus XKCR's 1.25 uA and XKFB's 30 nA: about
+* +6 uA from VBAT at tt 27 C. XKS's current is XEA's own output current
+* redirected, not extra battery current.
 XKFD fcas vdd fk vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
 XKFS fk ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 XKT ktail ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
@@ -218,4 +244,14 @@ XKNM ks kn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=10 m=10
 XKC ks vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 XKS vg ks ksrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=2 m=2
 XKL ksrc ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=12 m=12
+XFVC kpd vcb kfv vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=1 m=1
+XKFB kfv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 mult=1 m=1
+XKPD kpd kpd vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=4 m=4
+XKPG kg kpd vbat vbat sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=8 m=8
+XKGO kg ib_aux vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 mult=4 m=4
+XKGD kg kg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKEN kc kg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+XKCR kc pbias vbat vbat sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKCD kc kc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+XKCL ks kc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 .ends tame_loop
