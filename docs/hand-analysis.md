@@ -706,8 +706,8 @@ against 31 s. The runner now sets passive waiting for every deck it starts
 this (the CI table in the README, the long-form reports' run times) carries
 that loss; the figures themselves do not change.
 
-**Open weakness: the floor keeper can override the well loop on a fast
-die.** The long-form Monte Carlo's one outlier, die 81 (chunk 4, die 15,
+**Weakness (fixed below, "five keepers"): the floor keeper could override
+the well loop on a fast die.** The long-form Monte Carlo's one outlier, die 81 (chunk 4, die 15,
 mismatch seed 1081), is a die as fast as the ff corner: 270 ps uncompensated
 at tt 27 °C (ff: 273 ps). Compensated it gives 358 ps, where the ff corner
 itself gives 766 ps; without that die σ/μ would be 0.080, not 0.093 (ratio
@@ -738,8 +738,8 @@ circuit: the keeper must sense the same copy of VDD as well_buf, or act only
 when VPB is at its cap, rather than rely on a step smaller than the
 followers' mismatch.
 
-**The keeper weakness, measured and four fixes tried (session 5; none
-adopted yet).** A deterministic stand-in for die 81's draw makes the
+**The keeper weakness, measured, and five keepers tried (session 5; the
+fifth adopted).** A deterministic stand-in for die 81's draw makes the
 weakness testable at the corners: the keeper's copy of VDD, XKFD, at 1 unit
 instead of 3 reads VDD n·Ut·ln 3 ≈ 37 mV low, a 1.8 σ draw of the
 followers' pair mismatch. On the committed loop (ideal-Iref loop bench,
@@ -752,8 +752,8 @@ the well loop wherever the well loop regulates VDD:
 | tt 80 °C | 663.3 ps | 305.4 ps | 1.103 → 0.943 V |
 | fs −20 °C | 869.6 ps | 398.3 ps | 1.172 → 0.972 V |
 
-Four keepers were simulated against it (netlists kept out of the block;
-the last one is described well enough below to redraw):
+Five keepers were simulated against it (the first four kept out of the
+block):
 
 1. *The keeper senses the cap follower's share of the fvdd sink* (XFV's
    drain on its own native cascode and an lvt pfet diode, mirrored into ks
@@ -798,13 +798,27 @@ the last one is described well enough below to redraw):
    ff 80 °C 61.8°, but fs 80 °C 59.7°. A 24-unit gate of L = 0.5 µm bound
    at the cap and gave 48°.
 
+5. **Adopted: the committed keeper, its integrator clamped unless the cap
+   is on** (`loop.spice`, XFVC..XKCL). XFV's share is sensed as in 4 (own
+   cascode, 4-unit diode, 30 nA standing current, dead zone), but the
+   enable current it gives steers XKCR's 1.25 µA away from XKCL, which
+   otherwise sinks 2.5 µA from ks: more than the keeper's pair can source,
+   so below the cap the keeper is held off whatever its threshold, and at
+   the cap nothing is added to its signal path. Where the keeper's
+   threshold sits above the well loop's at the cap (a mismatched die at a
+   railed corner) the clamp is linear and the two loops share the cap
+   (ff 80 °C with the 37 mV step: VDD 0.8104 V, VPB 1.279 V, delay −3.7 %;
+   fs 27 °C: −7.4 %). Measured on the loop bench: the 37 mV step moves the
+   delay by 0.001 % at tt 80 °C, 0.0006 % at ff 27 °C and 0.0003 % at
+   fs −20 °C (as built before: −54 %); with XKCL removed it is −54 % again
+   (the planted fault in `tests/loop.test`). Die 81: 704 ps (VDD 0.848 V,
+   VPB 1.226 V; was 358 ps). ff 80 °C: VDD 0.8128 V at VBAT 1.62 V, line
+   0.15 %/V (was 0.59); regulator PM 61.5° at ff 80 °C no load (was 62.3°),
+   fs 80 °C 70.1°, n-well loop 75.3°. loop.test 26 of 26. Cost: XKCR's
+   1.25 µA and XKFB's 30 nA from VBAT, 30 small FET units and one native
+   unit.
+
 Kit trap met on the way: `sky130_fd_pr__nfet_01v8` W = 0.42 µm, L = 20 µm
 stops ngspice at the ss corner ("Pclm = −0.0043 is not positive",
 nshort_model.41), at −20 and 80 °C; L = 16 µm and W = 1 µm, L = 20 µm load.
 
-Next step for candidate 4: a gate device with less capacitance on XKS's
-source (a smaller, triode-biased gate: more mirror current into the diode
-rather than more width), then the 15 × 3 phase-margin table, the whole
-compensator's rows and a fresh long form before it replaces the keeper.
-Until then the committed loop stands, with die 81 as its σ row's one
-outlier (0.309 against ≤ 1/3).

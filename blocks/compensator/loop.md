@@ -19,7 +19,7 @@ The scheme is docs/hand-analysis.md section 5, "floor, kn = 0.55".
 | well amplifier | XWA = `well_buf` (inp = floor, inn = VDD, out = vnw, on vbat) | Its Miller output stage drives the 20 pF n-well directly |
 | followers' cascode | XFC: native follower from vbat, gate on vcb, source fcas = the drains of XFN, XFL, XFD, XFV, XKFD | VBAT no longer moves the level shifters through their DIBL (fmax moved 24 mV over 1.62..1.98 V). Needed by the cap: without it VPB at the cap moved 8.5 mV and the ff 80 °C delay 2.2 %/V. No extra current. |
 | **n-well cap** | XVD (hvt pfet W=0.42 L=0.15, body on vnw, diode) on XVS (1.25 µA): gv = VPB − VSG; XFV (2 native units) adds gv to the VDD side's wired maximum fvdd | Where the floor needs more VPB than well_buf can give at the low battery end, well_buf regulates VPB at floor + VSG(XVD) ≈ 1.45 V (ff 80 °C) / 1.50 V (fs 80 °C) instead of railing at VBAT − 0.05..0.14 V |
-| **floor keeper** | XKFD/XKFS (VDD follower, copy of XFD), pair XKA/XKB (fmax vs fk, 1.25 µA tail), lvt pfet diode loads, mirrors to ks (I_A − 10/9·I_B), XKC 2.5 pF on ks, XKS pulls the pass gate vg through the 15 µA limiter XKL | Where VPB is capped, the replica target falls under the floor; the keeper overrides XEA and holds VDD about 9–10 mV (in fk − fmax) under the well loop's own threshold, i.e. at the floor. Integrating (ks high-impedance). Off where the well loop regulates VDD. |
+| **floor keeper** | XKFD/XKFS (VDD follower, copy of XFD), pair XKA/XKB (fmax vs fk, 1.25 µA tail), lvt pfet diode loads, mirrors to ks (I_A − 10/9·I_B), XKC 2.5 pF on ks, XKS pulls the pass gate vg through the 15 µA limiter XKL | Where VPB is capped, the replica target falls under the floor; the keeper overrides XEA and holds VDD about 9–10 mV (in fk − fmax) under the well loop's own threshold, i.e. at the floor. Integrating (ks high-impedance). Off where the well loop regulates VDD. Clamped off (XKCL sinks 2.5 µA from ks) unless XFV carries a share of fvdd, i.e. unless VPB is at its cap, so a mismatched copy of VDD cannot take the floor from the well loop (session 5). |
 | **clamp group** | XCLREF (native diode on VDD, 2.5 µA from a 1:2 pfet mirror on vbat), XCLD (native diode L=0.6 stacked on it, same current: the cascode bias vcb ≈ VDD + 0.3 V), XCLC (24 native units, cascode from vbat, gate vcb) and **XCLAMP** (20 native units, follower from the cascode's source ncl, source on vnw) | One-sided selection and forward-bias clamp: XCLAMP sources the amplifier's 65 µA sink when the floor is inactive, which holds VPB ≈ VDD. It turns off when the amplifier raises VPB. XCLC holds XCLAMP's drain at a VDD-referred level, so VBAT no longer reaches VPB through XCLAMP's DIBL (Line). The fault test removes XCLAMP. |
 
 ### The well_buf redesign (issue 3, "Gap 1")
@@ -288,8 +288,22 @@ The cap XFV/XVD held VPB at floor + one hvt VSG, 1.61 V at fs 27 °C. That is ab
 
 `tests/loop.test` passes 24/24 with it. The delays at ff and fs 80 °C are now well under the hand analysis' range (the cap, not the replica, sets them there); no table row holds that spread.
 
-## Open: keeper against well loop under mismatch (2026-12-16, session 4)
+## Keeper against well loop under mismatch (found in session 4, fixed in session 5)
 
 On the long-form Monte Carlo's fastest die (die 81: 270 ps uncompensated, as fast as ff) the floor keeper, not the well loop, holds VDD (ks 0.81 V, VDD 0.873 V, 34 mV above the floor) and VPB stays at the clamp (0.886 V): 358 ps, where the ff corner gives 766 ps. The keeper's threshold sits 9–10 mV under the well loop's, but its copy of VDD (XKFD) and well_buf's (XFD) are separate native followers whose pair mismatch is 21 mV σ (3 × 0.42/0.5 µm, 60 draws; 10.4 mV at 12 units). The σ row passes on the sign-off dies (0.309 ≤ 1/3); without this die it would be 0.26. Fix at the circuit, next: one shared copy of VDD for both loops, or a keeper that acts only when VPB is at its cap. Details: `docs/hand-analysis.md` section 12.
 
-Session 5 measured the weakness at the corners and tried four keepers (`docs/hand-analysis.md` section 12, "The keeper weakness, measured and four fixes tried"). With XKFD at 1 unit (VDD read 37 mV low, a 1.8 σ draw) the committed keeper halves the delay wherever the well loop regulates VDD: ff 27 °C 795.9 → 359.9 ps, tt 80 °C 663.3 → 305.4 ps, fs −20 °C 869.6 → 398.3 ps. The best candidate (the keeper's output in series with a gate proportional to the cap follower's share of fvdd) fixes die 81 (707 ps), shrugs off the 37 mV step (≤ 0.04 %) and keeps the ff 80 °C line at 0.67 %/V, but leaves the regulator's no-load phase margin at 59.3° (ff 80 °C, two XKC tiles) or 59.7° (fs 80 °C, three), under 60°. Not adopted; the netlist above is unchanged.
+Session 5 measured the weakness at the corners and tried five keepers (`docs/hand-analysis.md` section 12, "The keeper weakness, measured, and five keepers tried"). With XKFD at 1 unit (VDD read 37 mV low, a 1.8 σ draw) the session-4 keeper halved the delay wherever the well loop regulates VDD: ff 27 °C 795.9 → 359.9 ps, tt 80 °C 663.3 → 305.4 ps, fs −20 °C 869.6 → 398.3 ps.
+
+**Adopted: the keeper's clamp** (XFVC, XKFB, XKPD, XKPG, XKGO, XKGD, XKEN, XKCR, XKCD, XKCL; the netlist's comments give the stage). The keeper's integrator ks is sunk by 2.5 µA unless the cap follower XFV carries a share of the fvdd sink, i.e. unless VPB is at its cap. Measured on the loop bench (ideal Iref):
+
+| figure | session 4 | with the clamp |
+|---|---|---|
+| 37 mV step in XKFD, delay change at tt 80 / ff 27 / fs −20 °C | −54 / −55 / −54 % | +0.001 / +0.0006 / +0.0003 % |
+| the same with XKCL removed (planted fault) | | −54 % at tt 80 °C (caught) |
+| MC die 81 (whole compensator, tt 27 °C) | 358 ps, VPB 0.886 V | 704 ps, VPB 1.226 V |
+| ff 80 °C, VBAT 1.62 / 1.98 V: VDD | 0.8128 / 0.8130 V | 0.8128 / 0.8130 V |
+| ff 80 °C line (chain delay) | 0.59 %/V | 0.15 %/V |
+| regulator PM, ff 80 °C no load | 62.3° | 61.5° |
+| n-well loop PM, ff 80 °C, VBAT 1.62 V | 81.9° | 75.3° |
+
+`tests/loop.test`: 26 of 26 (new: `loop-keeperstep-tt80` and its fault `loop-fault-keeperclamp`).
