@@ -36,16 +36,16 @@ Both commands install what is missing. When `package require struct::list` fails
 `blocks/compensator/` holds the whole loop at transistor level, as three parts and their sum:
 
 - `refcore.spice`, written by `tame refcore` from the fits: a subthreshold VTH0 monitor with start-up, the sized `ref_amp` with R1/R2 = 2/14 res_high_po segments (0.1429 against the formula's 0.1390 from Mn0's operating-point fit), Mn0 (nfet_01v8, one 2/2 µm finger) and cascoded mirrors that hand Iref on (`refcore.md`: Iref TC 0.012 %/°C at tt);
-- `loop.spice`, by hand: eight hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device), two nfet floor replicas, the one-sided well loop that drives the n-well through `well_buf`, the forward-bias clamp `XCLAMP` (cascoded), and where the well rails (ff/fs hot) a floor keeper and an n-well cap (`loop.md`);
+- `loop.spice`, by hand: eight hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device), two nfet floor replicas, the one-sided well loop that drives the n-well through `well_buf`, the forward-bias clamp `XCLAMP` (cascoded), and where the well rails (ff/fs hot) a floor keeper, clamped off unless VPB is at its cap, and an n-well cap (`loop.md`);
 - `compensator.spice`, written by `tame comp`: the amplifiers, both parts and the top `tame_compensator vbat vss vdd vnw`. It holds no ideal element (`tests/compensator.test`).
 
 The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/comp_rows.test` holds the short form in CI, with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
-Short form, measured (10 dies): VDD 0.814–1.069 V, 257 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.16, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.041 mm².
+Short form, measured (10 dies): VDD 0.813–1.069 V, 258 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.042 mm².
 
 Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere): all nine rows PASS. VDD 0.813–1.087 V, 256 µA (ff 80 °C), TC 0.082 %/°C at tt (ff 0.49, ss 0.054, sf 0.11, fs 0.78: at ff and fs hot the well rails and the floor sets VDD), line 1.67 %/V (fs −20 °C), σ/μ ratio 0.309 (0.093 / 0.303; ten dies said 0.16, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
 
-One weakness is known and not yet fixed: on a die as fast as the ff corner the floor keeper can take the floor away from the well loop, because the two loops read VDD through separate native followers whose mismatch (21 mV σ) exceeds the 9–10 mV step between their thresholds. It is the long-form Monte Carlo's one outlier (die 81: 358 ps compensated, where ff gives 766 ps; σ ratio 0.26 without it). A 37 mV step planted in the keeper's follower halves the delay at ff 27, tt 80 and fs −20 °C. Four keepers were tried; the best fixes both but misses the regulator's 60° phase margin by 0.7° (`docs/hand-analysis.md` section 12, `blocks/compensator/loop.md`).
+The floor keeper is clamped off unless VPB is at its cap (session 5). Before that, on a die as fast as the ff corner it could take the floor away from the well loop: the two loops read VDD through separate native followers whose mismatch (21 mV σ) exceeds the 9–10 mV step between their thresholds. That was the long-form Monte Carlo's one outlier (die 81: 358 ps compensated, where ff gives 766 ps; 704 ps with the clamp), and a 37 mV step planted in the keeper's follower halved the delay at ff 27, tt 80 and fs −20 °C (now ≤ 0.001 %; `tests/loop.test` holds it, with the clamp removed as its fault). Five keepers were tried (`docs/hand-analysis.md` section 12, `blocks/compensator/loop.md`).
 
 Two kit traps found on the way, both in `docs/hand-analysis.md` section 12: the FET models scale mismatch by their own `mult` parameter, not by ngspice's `m` (every netlist writes `mult=N m=N`); and ngspice's transient operating point runs 10 µs by default and returns unsettled states of this slow loop (the benches run it 150 µs).
 
