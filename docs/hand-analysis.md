@@ -814,7 +814,13 @@ block):
    (the planted fault in `tests/loop.test`). Die 81: 704 ps (VDD 0.848 V,
    VPB 1.226 V; was 358 ps). ff 80 °C: VDD 0.8128 V at VBAT 1.62 V, line
    0.15 %/V (was 0.59); regulator PM 61.5° at ff 80 °C no load (was 62.3°),
-   fs 80 °C 70.1°, n-well loop 75.3°. loop.test 26 of 26. Cost: XKCR's
+   fs 80 °C 70.1°, n-well loop 75.3° (73.3–88.2° at the capped points);
+   the regulator's minimum over 15 corner-temperatures × 0/20/200 µA ×
+   VBAT 1.8/1.62 V is 61.55° (ff 80 °C, no load). loop.test 26 of 26.
+   Whole compensator, long form (`docs/signoff/compensator.md`): all nine
+   rows pass; σ/μ ratio 0.251 over the same 100 dies (0.076 / 0.303; it
+   was 0.309), 258.4 µA, line 1.669 %/V (sf −20 °C), forward bias
+   234 mV. Cost: XKCR's
    1.25 µA and XKFB's 30 nA from VBAT, 30 small FET units and one native
    unit.
 
