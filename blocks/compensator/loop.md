@@ -307,3 +307,15 @@ Session 5 measured the weakness at the corners and tried five keepers (`docs/han
 | n-well loop PM, ff 80 °C, VBAT 1.62 V | 81.9° | 75.3° |
 
 `tests/loop.test`: 26 of 26 (new: `loop-keeperstep-tt80` and its fault `loop-fault-keeperclamp`).
+
+Regulator phase margin with the clamp (Tian probe, min over −20/27/80 °C × 0/20/200 µA; every minimum is at 80 °C, no load):
+
+| corner | VBAT 1.8 V | VBAT 1.62 V |
+|---|---|---|
+| tt | 63.3° | 64.0° |
+| ff | 61.6° | 62.3° |
+| ss | 86.6° | 87.0° |
+| sf | 85.8° | 85.8° |
+| fs | 70.0° | 70.5° |
+
+n-well loop (well_buf regulating VPB at its cap, VBAT 1.62 V): ff 80 °C 75.3°, fs 80 °C 73.3°, fs 27 °C 88.2°. Whole compensator, long form: nine rows PASS, σ/μ ratio 0.251 over 100 dies (0.309 before the clamp).
