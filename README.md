@@ -103,6 +103,7 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 2: five short-form points, layout check, loop, reference core) | 8 cores, one other job | 372 | 22 min 44 s | 90 min |
 | 2026-12-16 (session 4: passive OpenMP waiting, compensator rows in CI) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 396 | 35 min 8 s | 55 min |
 | 2026-12-16 (session 5, clean clone of b33c5aa) | 4 cores (`taskset -c 4-7`, `TAME_JOBS=4`), simulations of this session on the other 4 | 396 | 15 min 9 s | not recorded |
+| 2026-12-16 (session 5, clean clone of bee053d: the keeper's clamp, its two loop tests) | 2 cores (`taskset -c 6,7`, `TAME_JOBS=2`), the compensator's long form on the other 6 for half of it | 398 | 20 min 36 s | 33 min |
 
 The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`. The largest shares on 2 cores are now `tests/comp_rows.test` (the compensator rows and their two faults, about 12 min), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
