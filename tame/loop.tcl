@@ -69,13 +69,12 @@ proc tame::loop::variant {name} {
         nokeeper {
             set n [regsub -all -line {^XKS .*$} $t "* XKS removed (planted fault: no floor keeper)" t]
         }
-        keeperstep {
+        keeperstep - keeperstep_noclamp {
             set n [regsub -all -line {^(XKFD .*) mult=3 m=3$} $t "\\1 mult=1 m=1" t]
-        }
-        keeperstep_noclamp {
-            set n [regsub -all -line {^(XKFD .*) mult=3 m=3$} $t "\\1 mult=1 m=1" t]
-            incr n [regsub -all -line {^XKCL .*$} $t "* XKCL removed (planted fault: keeper not clamped)" t]
-            incr n -1
+            if {$name eq "keeperstep_noclamp"} {
+                incr n [regsub -all -line {^XKCL .*$} $t "* XKCL removed (planted fault: keeper not clamped)" t]
+                incr n -1
+            }
         }
         probe_v - probe_i {
             lassign [expr {$name eq "probe_v" ? {1 0} : {0 1}}] va ia
