@@ -813,7 +813,7 @@ block):
    fs −20 °C (as built before: −54 %); with XKCL removed it is −54 % again
    (the planted fault in `tests/loop.test`). Die 81: 704 ps (VDD 0.848 V,
    VPB 1.226 V; was 358 ps). ff 80 °C: VDD 0.8128 V at VBAT 1.62 V, line
-   0.15 %/V (was 0.59); regulator PM 61.5° at ff 80 °C no load (was 62.3°),
+   0.15 %/V on the loop bench (was 0.70); regulator PM 61.5° at ff 80 °C no load (was 62.3°),
    fs 80 °C 70.1°, n-well loop 75.3° (73.3–88.2° at the capped points);
    the regulator's minimum over 15 corner-temperatures × 0/20/200 µA ×
    VBAT 1.8/1.62 V is 61.55° (ff 80 °C, no load). loop.test 26 of 26.

@@ -302,7 +302,7 @@ Session 5 measured the weakness at the corners and tried five keepers (`docs/han
 | the same with XKCL removed (planted fault) | | −54 % at tt 80 °C (caught) |
 | MC die 81 (whole compensator, tt 27 °C) | 358 ps, VPB 0.886 V | 704 ps, VPB 1.226 V |
 | ff 80 °C, VBAT 1.62 / 1.98 V: VDD | 0.8128 / 0.8130 V | 0.8128 / 0.8130 V |
-| ff 80 °C line (chain delay) | 0.59 %/V | 0.15 %/V |
+| ff 80 °C line (chain delay, loop bench) | 0.70 %/V | 0.15 %/V |
 | regulator PM, ff 80 °C no load | 62.3° | 61.5° |
 | n-well loop PM, ff 80 °C, VBAT 1.62 V | 81.9° | 75.3° |
 
