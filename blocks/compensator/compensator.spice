@@ -516,8 +516,9 @@ XVS gv ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 * a comparator there relaxed between the two loops at fs 27 C).
 * Current: the tail, the XKB-side mirror branch and the follower sink, about
 * 3.75 uA, plus XVS 1.25 uA, plus XKCR's 1.25 uA and XKFB's 30 nA: about
-* +6 uA from VBAT at tt 27 C. XKS's current is XEA's own output current
-* redirected, not extra battery current.
+* +6 uA from VBAT at tt 27 C. The clamp's own share, measured on the
+* compensator's current row (worst, ff 80 C): 256.2 -> 258.4 uA. XKS's
+* current is XEA's own output current redirected, not extra battery current.
 XKFD fcas vdd fk vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 nf=1 mult=3 m=3
 XKFS fk ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 XKT ktail ib_aux vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
