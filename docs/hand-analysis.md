@@ -821,8 +821,8 @@ block):
    rows pass; σ/μ ratio 0.251 over the same 100 dies (0.076 / 0.303; it
    was 0.309), 258.4 µA, line 1.669 %/V (sf −20 °C), forward bias
    234 mV. Cost: XKCR's
-   1.25 µA and XKFB's 30 nA from VBAT, 30 small FET units and one native
-   unit.
+   1.25 µA and XKFB's 30 nA from VBAT (the current row at ff 80 °C:
+   256.2 → 258.4 µA), 30 small FET units and one native unit.
 
 Kit trap met on the way: `sky130_fd_pr__nfet_01v8` W = 0.42 µm, L = 20 µm
 stops ngspice at the ss corner ("Pclm = −0.0043 is not positive",
