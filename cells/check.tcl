@@ -99,7 +99,7 @@ proc tame::cellcheck::job_event {j fh} {
 
 # ---- parsers
 proc tame::cellcheck::read_file {f} {
-    set h [open $f r]; set t [read $h]; close $h; return $t
+    set h [open $f r]; chan configure $h -encoding utf-8; set t [read $h]; close $h; return $t
 }
 
 # Magic: "count N" first line

@@ -49,7 +49,7 @@ ref_gbw          ref_amp      gbw             min   10meg  Hz     {GBW >=10 MHz 
 supply_gbw       supply_amp   gbw             min   20meg  Hz     {GBW >=20 MHz}                 confirmed  {}
 well_settle      well_buf     settle_time     max   200n   s      {settles to 1% within 200 ns into 20 pF of n-well} confirmed  {} {cload 20p settle_tol 0.01}
 chain_sigma      compensator  sigma_ratio     max   0.3333 {}     {sigma/mu <= 1/3 of uncompensated (fixed-seed D2D + mismatch MC)} confirmed  {}
-chain_tc         compensator  tc_pct_per_c    max   0.1    %/C    {TC <=0.1 %/C from -20 to 80 C} confirmed  {}
+chain_tc         compensator  tc_pct_per_c    max   0.1    %/°C   {TC ≤0.1 %/°C from -20 to 80 °C} confirmed  {}
 chain_line       compensator  line_pct_per_v  max   2      %/V    {line sensitivity <=2 %/V over 1.62-1.98 V} confirmed  {}
 supply_gain      supply_amp   gain_db         min   70     dB     {>=60 dB DC gain}              revised    {line sensitivity: VDD may move 0.40 mV per volt of VBAT (S_VDD = -16.7 /V at -20 C), so the LDO needs >= 68 dB of DC loop gain without counting on the pass device, whose gain falls to a few V/V at the chain's peak current: docs/hand-analysis.md sections 7 and 9}
 well_fwd_bias    compensator  nwell_fwd_bias  max   0.40   V      {n-well never forward-biased by more than a limit set at the first milestone} revised {set at the first milestone: 20 nA of p+/n-well junction current per inv_1 at ff 80 C (2 uA per 100-stage chain, 0.7 % of the current budget), a decade more every 88 mV beyond; substrate injection two orders below latch-up: docs/hand-analysis.md sections 3 and 9}

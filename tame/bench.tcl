@@ -112,14 +112,12 @@ proc tame::bench::netlist_of {blockdir} {
     set name [file tail [file normalize $blockdir]]
     set f [file join [file normalize $blockdir] $name.spice]
     if {![file readable $f]} { tame::fail "$f: block netlist not found" }
-    set t [tame::bench::slurp $f]
+    set t [tame::slurp $f]
     if {![regexp -line -nocase "^\\s*\\.subckt\\s+$name\\s+vdd\\s+vss\\s+inp\\s+inn\\s+out\\s+ibias\\s*\$" $t]} {
         tame::fail "$f: expected '.subckt $name vdd vss inp inn out ibias' (docs/interfaces.md)"
     }
     return [list $name $f]
 }
-
-proc tame::bench::slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
 
 proc tame::bench::fmt {x} { return [format %.6g $x] }
 

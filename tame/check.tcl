@@ -50,7 +50,7 @@ proc tame::check::table {{file {}}} {
     set rows {}
     set ids {}
     set n 0
-    foreach line [split [tame::bench::slurp $file] \n] {
+    foreach line [split [tame::slurp $file] \n] {
         incr n
         set t [string trim $line]
         if {$t eq "" || [string index $t 0] eq "#"} continue
@@ -170,7 +170,7 @@ proc tame::check::unit_of {fig} {
 # A value with its unit, engineering suffix for SI units.
 proc tame::check::fmtv {v unit} {
     if {$v eq ""} { return - }
-    if {$unit in {dB deg % %/C %/V mm2 ""}} { return "[format %.4g $v][expr {$unit eq "" ? "" : " $unit"}]" }
+    if {$unit in {dB deg % %/C %/°C %/V mm2 ""}} { return "[format %.4g $v][expr {$unit eq "" ? "" : " $unit"}]" }
     set s [tame::units::format $v 4]
     regsub {meg$} $s M s
     if {[regexp {^(.*[0-9])([a-zA-Z]?)$} $s -> num suf]} { return "$num $suf$unit" }
@@ -535,7 +535,7 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
             append s "  ($comp_note)\n"
         }
         set pub [tame::comp::published]
-        append s "  published 0.35 um, for comparison only (docs/refs/brief.md): [join [lmap {k v} $pub {string cat "$k " $v}] {; }]\n"
+        append s "  for comparison only, from docs/refs/brief.md: [dict get $pub sentence]\n"
     }
     set nf [expr {$nfail + ($long ? $nnot : 0)}]
     append s [format "\nresult: %d PASS, %d FAIL, %d NOT RUN%s -> %s\n" $npass $nfail $nnot \
@@ -621,7 +621,7 @@ proc tame::check::write_comp_report {dir res} {
     append t "Netlist [rel [tame::comp::netlist_file]]; chain delay of the 100-stage sky130_fd_sc_hd__inv_1 chain at every corner over -20..80 C, "
     append t "line at VBAT 1.62/1.8/1.98 V, Monte Carlo [dict get $res dies] dies (D2D + mismatch, tt 27 C, seed [dict get $res seed]), "
     append t "start-up with 1 us and 1 ms ramps at every corner-temperature. Limits from specs/table.tcl.\n\n"
-    append t "| row | figure | limit | brief | measured | where | published 0.35 um (comparison only) | result |\n"
+    append t "| row | figure | limit | brief | measured | where | published 0.35 µm (comparison only) | result |\n"
     append t "|---|---|---|---|---|---|---|---|\n"
     set all PASS
     foreach r [dict get $res comp] {
@@ -652,7 +652,7 @@ proc tame::check::write_comp_report {dir res} {
 # Returns the new block folder. The real netlist is only read.
 proc tame::check::plant_fault {blockdir kind dir} {
     lassign [tame::bench::netlist_of $blockdir] name src
-    set text [tame::bench::slurp $src]
+    set text [tame::slurp $src]
     set out {}
     set hits 0
     # the pair's common source net (the tail)

@@ -66,7 +66,7 @@ proc tame::comp::bench_view {{file {}}} {
 # every part is a file of .subckt definitions and nothing else.
 proc tame::comp::part_text {file} {
     if {![file readable $file]} { tame::fail "compensator: part netlist $file not found" }
-    set t [tame::bench::slurp $file]
+    set t [tame::slurp $file]
     foreach line [split $t \n] {
         # first word only, read as text: comments may hold anything
         regexp {^\s*(\S*)} [string tolower $line] -> w
@@ -175,7 +175,7 @@ proc tame::comp::subckts {file} {
     set subs [dict create]
     set cur ""
     set lines {}
-    foreach raw [split [tame::bench::slurp $file] \n] {
+    foreach raw [split [tame::slurp $file] \n] {
         set t [string trim $raw]
         if {$t eq "" || [string index $t 0] eq "*"} continue
         if {[string index $t 0] eq "+"} {
@@ -466,7 +466,7 @@ proc tame::comp::part_file {p} { return [file join [dir] $p.spice] }
 
 # The first series segment whose name starts with prefix, shorted out.
 proc tame::comp::drop_segment {file prefix} {
-    set t [tame::bench::slurp $file]
+    set t [tame::slurp $file]
     if {![regexp -line -nocase "^${prefix}\\S*\\s+(\\S+)\\s+(\\S+)\\s.*\$" $t line a b]} {
         tame::fail "compensator fault: no segment $prefix* in $file"
     }
@@ -476,7 +476,7 @@ proc tame::comp::drop_segment {file prefix} {
 
 # The device named exactly name, removed.
 proc tame::comp::drop_device {file name} {
-    set t [tame::bench::slurp $file]
+    set t [tame::slurp $file]
     set n [regsub -line -all -nocase "^$name\\s.*\n" $t "" t]
     if {$n != 1} { tame::fail "compensator fault: $n lines for device $name in $file (expected 1)" }
     return $t
@@ -484,19 +484,20 @@ proc tame::comp::drop_device {file name} {
 
 # The published 0.35 um figures (for comparison only), read from the brief as
 # the project copies it (docs/refs/brief.md, by `make refs`): the sentence
-# "The published 0.35 um results (9.4 % against 35.7 %, 0.07 %/C, 1.3 %/V,
+# "The published 0.35 µm results (9.4 % against 35.7 %, 0.07 %/C, 1.3 %/V,
 # 0.023 mm2)". Returns figure -> text for the compensator rows it covers.
 proc tame::comp::published {} {
     set f [tame::path docs refs brief.md]
     if {![file readable $f]} { tame::fail "$f: the brief is not copied in (run make refs)" }
-    set h [open $f]; set text [read $h]; close $h
+    set text [tame::slurp $f]
     set n {([0-9]+(?:\.[0-9]+)?)}
     if {![regexp "published 0\\.35 \u00b5m results \\($n %\\s+against\\s+$n %,\\s*$n %/\u00b0C,\\s*$n %/V,\\s*$n mm" \
             $text -> sc su tc line area]} {
         tame::fail "$f: no sentence 'The published 0.35 \u00b5m results (... %, ... %/\u00b0C, ... %/V, ... mm\u00b2)'"
     }
-    return [dict create \
+    regexp "The published 0\\.35 \u00b5m results \\(\[^)\]*\\)" $text sentence
+    return [dict create sentence $sentence \
         sigma_ratio [format "%s %% / %s %% = %.3f" $sc $su [expr {$sc / $su}]] \
-        tc_pct_per_c "$tc %/C" line_pct_per_v "$line %/V" area "$area mm2"]
+        tc_pct_per_c "$tc %/\u00b0C" line_pct_per_v "$line %/V" area "$area mm\u00b2"]
 }
 

@@ -216,7 +216,7 @@ proc tame::gmid::parse_table {file} {
     variable lengths
     variable vsb_grid
     variable vds_grid
-    set f [open $file]; set text [read $f]; close $f
+    set text [tame::slurp $file]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "# tame gm/ID table"
             || [lindex $lines 2] ne "# columns $columns"} {

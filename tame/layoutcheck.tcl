@@ -78,7 +78,7 @@ proc tame::layoutcheck::probe {mag dir nets} {
 proc tame::layoutcheck::read_mag {file} {
     set d [dict create]
     if {![file readable $file]} { return $d }
-    set h [open $file]; set t [read $h]; close $h
+    set t [tame::slurp $file]
     set layer ""
     foreach l [split $t \n] {
         if {[regexp {^<< (\S+) >>} $l -> layer]} continue
@@ -101,7 +101,7 @@ proc tame::layoutcheck::layers {m args} {
 # "sub" "gate" len attrs "t1" len attrs ["t2" len attrs]
 proc tame::layoutcheck::read_ext {file} {
     set out {}
-    set h [open $file]; set t [read $h]; close $h
+    set t [tame::slurp $file]
     foreach l [split $t \n] {
         if {![string match "device *" $l]} continue
         set w [lrange $l 0 end]

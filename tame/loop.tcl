@@ -60,7 +60,7 @@ proc tame::loop::dir {} { return [tame::path build loop] }
 proc tame::loop::variant {name} {
     set src [netlist]
     if {$name eq "plain"} { return [list $src tame_loop] }
-    set f [open $src]; set t [read $f]; close $f
+    set t [tame::slurp $src]
     set sub tame_loop_$name
     switch -- $name {
         noclamp {

@@ -53,7 +53,7 @@ proc tame::mc::stats {} {
     foreach rel $nom_files {
         set f [kit_file $rel]
         if {![file readable $f]} { tame::fail "$f: kit parameter file not found" }
-        foreach line [split [tame::bench::slurp $f] \n] {
+        foreach line [split [tame::slurp $f] \n] {
             if {[regexp {^\s*(?:\.param|\+)\s+(sw_\w+)\s*=\s*\{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> n v]
                     && [string is double -strict $v] && ![dict exists $nom $n]} {
                 dict set nom $n $v
@@ -63,7 +63,7 @@ proc tame::mc::stats {} {
     set file [kit_file $stat_file]
     set n 0; set in 0
     set out {}; set skipped {}
-    foreach line [split [tame::bench::slurp $file] \n] {
+    foreach line [split [tame::slurp $file] \n] {
         incr n
         if {[regexp {^\*\s*process\s*\{} $line]} { set in 1; continue }
         if {!$in} continue

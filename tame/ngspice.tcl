@@ -67,7 +67,7 @@ proc tame::ngspice::footer {} {
 
 # ngspice's own elapsed and analysis seconds from a finished log.
 proc tame::ngspice::log_times {logfile} {
-    set f [open $logfile]; set text [read $f]; close $f
+    set text [tame::slurp $logfile]
     set el 0.0; set an 0.0
     regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> el
     foreach {- a} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
@@ -123,7 +123,7 @@ proc tame::ngspice::start {deck} {
     cd $here
     if {$failed} { tame::fail "cannot start ngspice on $deck: $chan" }
     chan configure $chan -blocking 0 -translation auto
-    set out [open $log w]
+    set out [tame::open_text $log w]
     chan event $chan readable [list [namespace current]::drain $chan $out $deck]
     incr running
 }
@@ -141,7 +141,7 @@ proc tame::ngspice::drain {chan out deck} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     close $out
-    set f [open [log_of $deck]]; set text [read $f]; close $f
+    set text [tame::slurp [log_of $deck]]
     set why [log_problem $text $status]
     if {$why ne ""} { lappend failures $deck $why }
     incr running -1
@@ -191,7 +191,7 @@ proc tame::ngspice::run {decks args} {
 # name -> list of values. The scale column is kept under its own name.
 proc tame::ngspice::read_wrdata {file} {
     if {![file readable $file]} { tame::fail "missing simulation output $file" }
-    set f [open $file]; set text [read $f]; close $f
+    set text [tame::slurp $file]
     set lines [split [string trim $text] \n]
     set names [lindex $lines 0]
     set i 0
@@ -211,7 +211,7 @@ proc tame::ngspice::read_wrdata {file} {
 
 # Measurements printed by `meas`/`print` as "name = value" lines of a log.
 proc tame::ngspice::read_measures {logfile} {
-    set f [open $logfile]; set text [read $f]; close $f
+    set text [tame::slurp $logfile]
     set m [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> k v]

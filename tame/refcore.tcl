@@ -533,8 +533,8 @@ proc tame::refcore::fault_netlist {d drop} {
 # footprint rules (tame::comp::area) on a joined copy under build/.
 proc tame::refcore::area {netlist} {
     set f [file join [bench_dir] area.spice]
-    set h [open $netlist]; set a [read $h]; close $h
-    set h [open [amp_file]]; set b [read $h]; close $h
+    set a [tame::slurp $netlist]
+    set b [tame::slurp [amp_file]]
     tame::write_atomic $f "$a\n$b"
     return [tame::comp::area $f tame_refcore]
 }

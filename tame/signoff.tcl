@@ -28,8 +28,6 @@ proc tame::signoff::pdk_file {args} {
     return $f
 }
 
-proc tame::signoff::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-
 # ---------------------------------------------------------------- Magic scripts
 
 # Extraction for LVS, C-only parasitic extraction and GDS, in one Magic run.
@@ -130,7 +128,7 @@ quit -noprompt
 proc tame::signoff::parse_lvs {report {extracted ""}} {
     set r [dict create pass 0 result "no report" property 0 pins 0 blackbox {} devices {}]
     if {![file exists $report]} { return $r }
-    set t [slurp $report]
+    set t [tame::slurp $report]
     set i [string last "Final result" $t]
     if {$i < 0} { dict set r result "no Final result in $report"; return $r }
     set tail [string range $t $i end]
@@ -150,7 +148,7 @@ proc tame::signoff::parse_lvs {report {extracted ""}} {
         foreach c [list $a $b] { if {![string match sky130_fd_pr__* $c]} { lappend bb $c } }
     }
     if {$extracted ne "" && [file exists $extracted]} {
-        foreach line [split [slurp $extracted] \n] {
+        foreach line [split [tame::slurp $extracted] \n] {
             if {![string match {X*} $line]} continue
             set toks [split [regsub -all {\s+} [string trim $line] " "] " "]
             set m ""
@@ -181,7 +179,7 @@ proc tame::signoff::parse_lvs {report {extracted ""}} {
 # Re-head an extracted netlist as the block's subcircuit with the pin order
 # of docs/interfaces.md (vdd vss inp inn out ibias), for the benches.
 proc tame::signoff::rehead {src dst name} {
-    set t [slurp $src]
+    set t [tame::slurp $src]
     if {![regexp -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $t line cell pins]} {
         tame::fail "$src: no .subckt line in the extracted netlist"
     }

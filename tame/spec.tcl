@@ -40,7 +40,7 @@ proc tame::spec::read {file} {
     variable keys
     variable required
     if {![file readable $file]} { tame::fail "$file: cannot read spec file" }
-    set f [open $file]; set text [::read $f]; close $f
+    set text [tame::slurp $file]
     set spec [dict create _file $file _lines {}]
     set n 0
     foreach line [split $text \n] {

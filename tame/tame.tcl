@@ -20,18 +20,50 @@ proc tame::path {args} {
     return [file join $root {*}$args]
 }
 
+# Every text file is UTF-8, whatever the locale. Tcl reads and writes in the
+# system encoding, which is iso8859-1 when no locale is set (env -i, cron,
+# CI): "\u00b5" and "\u00b0" of the brief then do not match, and are written as
+# single Latin-1 bytes. The three procs below are the only way the tool opens
+# a text file; the system encoding is set too, for pipes and exec.
+encoding system utf-8
+foreach ch {stdin stdout stderr} { catch {chan configure $ch -encoding utf-8} }
+unset ch
+
+# Open a text file (mode r, w or a) as UTF-8; a failure is a TAME error.
+proc tame::open_text {file {mode r}} {
+    if {[catch {open $file $mode} f]} {
+        set what [expr {$mode eq "r" ? "read" : "write"}]
+        tame::fail "cannot $what $file: [lindex [split $f :] end]"
+    }
+    chan configure $f -encoding utf-8
+    return $f
+}
+
+# The whole text of a file, read as UTF-8.
+proc tame::slurp {file} {
+    set f [open_text $file r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
 # Write a file so that it either appears whole or not at all: a crash or an
-# error half-way leaves no output that looks valid.
+# error half-way leaves no output that looks valid. UTF-8.
 proc tame::write_atomic {file text} {
-    file mkdir [file dirname $file]
+    set dir [file dirname $file]
+    if {[file isdirectory $file]} { tame::fail "cannot write $file: it is a directory" }
+    if {[catch {file mkdir $dir} err]} { tame::fail "cannot write $file: [lindex [split $err :] end]" }
     set tmp $file.tmp[pid]
-    set f [open $tmp w]
+    set f [open_text $tmp w]
     if {[catch {puts -nonewline $f $text; close $f} err]} {
         catch {close $f}
         file delete -force $tmp
         tame::fail "cannot write $file: $err"
     }
-    file rename -force $tmp $file
+    if {[catch {file rename -force $tmp $file} err]} {
+        file delete -force $tmp
+        tame::fail "cannot write $file: $err"
+    }
 }
 
 # The foundation first, in dependency order; then every other concern file

@@ -61,7 +61,7 @@ namespace eval tame::tiler {
 # Line of the first occurrence of a word in the plan file (for messages).
 proc tame::tiler::line_of {file word} {
     if {![file readable $file]} { return 0 }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set lines [split [tame::slurp $file] \n]
     set w [string map {. \\.} $word]
     # the line that defines the key (the word first on its line), else the
     # first line that mentions it
@@ -106,7 +106,7 @@ proc tame::tiler::need_keys {file word d keys} {
 # row record (see row_spec).  Every error names file, line and key.
 proc tame::tiler::read_plan {file} {
     if {![file readable $file]} { tame::fail "$file: plan not found" }
-    set f [open $file]; set text [read $f]; close $f
+    set text [tame::slurp $file]
     # '#' comment lines are allowed in a plan file
     set body [join [lmap l [split $text \n] {
         expr {[regexp {^\s*#} $l] ? "" : $l}
@@ -958,7 +958,7 @@ proc tame::tiler::shield_nets {plan planfile} {
     if {[dict exists $plan shield]} { return [dict get $plan shield] }
     set f [shield_file $planfile]
     if {![file readable $f]} { return {} }
-    set h [open $f]; set t [read $h]; close $h
+    set t [tame::slurp $f]
     set body [join [lmap l [split $t \n] { expr {[regexp {^\s*#} $l] ? "" : $l} }] \n]
     if {[catch {dict size $body}] || ![dict exists $body shield]} {
         tame::fail "$f:1: not a dict with the key 'shield'"

@@ -372,7 +372,7 @@ proc tame::views::lef {dir name} {
 
 # Pins of a LEF: dict name -> {direction use}.
 proc tame::views::lef_pins {file} {
-    set t [tame::signoff::slurp $file]
+    set t [tame::slurp $file]
     set pins [dict create]
     foreach {- n body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1\n} $t] {
         set dir ""; set use ""
@@ -438,7 +438,7 @@ proc tame::views::symbol_check {symfile name dir} {
         if {![file exists $net]} { tame::fail "xschem could not netlist the symbol test: [string range $out 0 300]" }
     }
     if {![file exists $net]} { tame::fail "xschem wrote no netlist for $schf" }
-    set t [tame::signoff::slurp $net]
+    set t [tame::slurp $net]
     if {![regexp -line -nocase "^x1 (.*) $name\\s*\$" $t line nodes]} {
         tame::fail "symbol test netlist has no instance of $name: $net"
     }

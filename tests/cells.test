@@ -34,7 +34,7 @@ if {[testConstraint tools]} {
 
 # .mag text without the timestamp line
 proc mag_body {f} {
-    set h [open $f]; set t [read $h]; close $h
+    set t [tame::cellcheck::read_file $f]
     return [regsub -all -line {^timestamp .*$} $t {}]
 }
 
@@ -84,7 +84,7 @@ test cells-fault-klayout "planted fault: MiM tiles 0.6 apart, KLayout reports ca
 } -result 1
 
 test cells-fault-magic "planted fault: Magic drc(full) reports capm.2a too" -constraints tools -body {
-    set h [open [file join $out fault fault_mim_gap.drc]]; set t [read $h]; close $h
+    set t [tame::cellcheck::read_file [file join $out fault fault_mim_gap.drc]]
     expr {[dict get $RES fault fault_mim_gap magic] > 0 && [string match *capm.2a* $t]}
 } -result 1
 

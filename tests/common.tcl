@@ -20,8 +20,8 @@ proc tame_cli {args} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
     }
-    set f [open $out]; set o [read $f]; close $f
-    set f [open $err]; set e [read $f]; close $f
+    set o [tame::slurp $out]
+    set e [tame::slurp $err]
     return [list $code $o $e]
 }
 
@@ -34,4 +34,4 @@ proc one_line_error {res} {
                   && [string first "internal error" $err] < 0}]
 }
 
-proc slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
+proc slurp {file} { return [tame::slurp $file] }

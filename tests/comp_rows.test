@@ -13,7 +13,7 @@ file mkdir $fdir
 # The short form of the compensator rows, on the netlist as it stands.
 set res [tame::check::run -blocks compensator -quiet 1]
 set text [dict get $res text]
-set fh [open [file join $fdir check.txt] w]; puts $fh $text; close $fh
+tame::write_atomic [file join $fdir check.txt] $text\n
 
 foreach id {comp_current comp_area comp_vdd_lo comp_vdd_hi chain_sigma chain_tc chain_line well_fwd_bias comp_startup} {
     test comp-row-$id "compensator row $id is measured and PASSes (short form)" -body {

@@ -35,7 +35,7 @@ proc plan_variant {tag from to} {
     }
     set f [file join $::out plans $tag miller.plan]
     file mkdir [file dirname $f]
-    set h [open $f w]; puts -nonewline $h $t; close $h
+    tame::write_atomic $f $t
     return $f
 }
 
@@ -144,9 +144,7 @@ test layout-bad-missing "a missing plan is one line" -body {
 
 proc lvs_text {tail} {
     set f [file join $::out lvs_parse.out]
-    set h [open $f w]
-    puts $h "Cell pin lists are equivalent.\nDevice classes miller and miller are equivalent.\n\nFinal result: $tail"
-    close $h
+    tame::write_atomic $f "Cell pin lists are equivalent.\nDevice classes miller and miller are equivalent.\n\nFinal result: $tail\n"
     return $f
 }
 
@@ -203,7 +201,7 @@ proc plan_spice {planfile out} {
         }
     }
     append t ".ends $name\n"
-    set h [open $out w]; puts -nonewline $h $t; close $h
+    tame::write_atomic $out $t
     return $out
 }
 

@@ -117,7 +117,7 @@ test lc-shield-any-block "a shield.tcl beside a copied plan shields that block's
     set d [file join $out ref_amp_shielded]
     file mkdir $d
     file copy -force [file join $::root blocks ref_amp ref_amp.plan] $d
-    set h [open [file join $d shield.tcl] w]; puts $h "shield {out}"; close $h
+    tame::write_atomic [file join $d shield.tcl] "shield {out}\n"
     set r [tame::layoutcheck::run [file join $d ref_amp.plan] -dir $d]
     set n [tame::layoutcheck::run [file join $d ref_amp.plan] -dir [file join $d noshield] -fault {noshield {}}]
     list [dict get $r pass] [dict keys [dict get $r shields]] [dict get $n pass]

@@ -13,7 +13,7 @@ set chans {}
 foreach b $blocks {
     set out [file join $::scratch signoff_$b.txt]
     set cmd [list env TAME_JOBS=$jobs tclsh [file join $::root bin tame] signoff $b -points layout -jobs $jobs 2>@1]
-    dict set chans $b [list [open |$cmd r] [open $out w]]
+    dict set chans $b [list [open |$cmd r] [tame::open_text $out w]]
 }
 set status {}
 dict for {b pair} $chans {

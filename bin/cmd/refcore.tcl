@@ -17,7 +17,7 @@ corner-temperatures and start-up with 1 us and 1 ms ramps everywhere;
     set saved [file join [tame::refcore::bench_dir] figures.dict]
     if {[dict get $o -report]} {
         if {![file readable $saved]} { tame::fail "refcore: no saved figures ($saved): run tame refcore first" }
-        set h [open $saved]; lassign [read $h] d f; close $h
+        lassign [tame::slurp $saved] d f
         tame::write_atomic [tame::refcore::report_file] [tame::refcore::report $d $f]
         puts "  wrote [tame::netlist::relpath [tame::refcore::report_file]] from $saved"
         return
