@@ -6,27 +6,18 @@ export PDK_ROOT
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 TAME       := tclsh bin/tame
 BUILD      := build
-DEPS_STAMP := $(BUILD)/.deps
 
-.PHONY: all deps refs tables fits size comp test check layout signoff clean bench
+.PHONY: all deps refs tables fits size comp test check layout signoff clean bench release
 
 all: deps refs tables fits size comp check
 
 # ---------------------------------------------------------------- set-up
-# tcllib comes from Debian; install it only when `package require` fails.
-deps: $(DEPS_STAMP)
-$(DEPS_STAMP):
-	@mkdir -p $(BUILD)
-	@if ! echo 'package require struct::list; package require tcltest' | tclsh >/dev/null 2>&1; then \
-	  echo "installing tcllib from Debian"; \
-	  SUDO=$$( [ "$$(id -u)" = 0 ] || echo sudo ); \
-	  $$SUDO apt-get install -y tcllib >/dev/null 2>&1 || \
-	  { $$SUDO apt-get update >/dev/null 2>&1 && $$SUDO apt-get install -y tcllib >/dev/null; }; \
-	fi
-	@echo 'package require struct::list' | tclsh >/dev/null 2>&1 || { echo "tcllib could not be installed" >&2; exit 1; }
-	@for t in ngspice magic netgen klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
-	@test -r $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "PDK_ROOT=$(PDK_ROOT) has no sky130A" >&2; exit 1; }
-	@touch $@
+# Every program the targets and the tests call, and the kit: mk/deps.sh
+# installs what Debian packages and names on one line what is still missing.
+# It runs every time (well under a second): a stamp would let a changed
+# PDK_ROOT or a removed tool through.
+deps:
+	@bash mk/deps.sh
 
 # The user's documents, copied by command, never retyped.
 refs:
@@ -88,6 +79,11 @@ signoff:: deps tables
 # ---------------------------------------------------------------- tests
 test: deps tables cells
 	tclsh tests/all.tcl
+
+# ---------------------------------------------------------------- release
+# build/release/ (bin/cmd/release.tcl); refused while specs/unmet.tcl holds a row.
+release: deps
+	$(TAME) release
 
 # Wall time of the table build against the sum of ngspice's own times.
 bench: deps

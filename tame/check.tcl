@@ -328,6 +328,8 @@ proc tame::check::run {args} {
         }
     }
     set res [report $table $state $results $mc $comp $comp_note $points $ndies $seed $long]
+    # the blocks this run judged (tame::unmet::stale holds the list to them)
+    dict set res covered [concat [dict keys $state] [expr {$want ? "compensator" : ""}]]
     if {$comp_failed} {
         dict incr res fail
         dict append res text "compensator bench FAILED (counted as a failure): $comp_note\n"
@@ -515,25 +517,34 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
             set lim [dict get $r limit]
             set u [dict get $r unit]
             set limtxt [expr {$lim eq "" ? "(no limit)" : "[expr {[dict get $r sense] eq "min" ? ">=" : "<="}] [fmtv $lim $u]"}]
-            if {$lim ne "" && [dict exists $comp [dict get $r figure]]} {
-                set c [dict get $comp [dict get $r figure]]
+            set c [expr {[dict exists $comp [dict get $r figure]] ? [dict get $comp [dict get $r figure]] : {}}]
+            if {$lim ne "" && [dict exists $c value] && [dict get $c value] ne ""} {
                 set v [dict get $c value]
                 lassign [judge $r $v] ok m
                 set note [expr {[dict exists $c note] ? [dict get $c note] : "-"}]
-                append s [line [list [dict get $r id] [dict get $r figure] $note \
+                # a figure measured at several points (the TC row: one per
+                # corner) is judged at each; its value is the worst of them
+                set pres [dict create]
+                if {[dict exists $c points]} {
+                    dict for {p pv} [dict get $c points] { dict set pres $p [list $pv {*}[judge $r $pv]] }
+                    if {"FAIL" in [lmap x [dict values $pres] {lindex $x 1}]} { set ok FAIL }
+                }
+                append s [line [list [dict get $r id] [dict get $r figure] - \
                     [fmtv $v $u] $limtxt "[expr {$m eq "" ? "" : [fmtv $m $u]}]" $ok [dict get $r brief]]]\n
+                append s "      $note\n"
                 if {$ok eq "PASS"} { incr npass } else { incr nfail }
-                lappend comprows [dict merge $r [dict create value $v note $note result $ok limtxt $limtxt]]
+                lappend comprows [dict merge $r [dict create value $v note $note result $ok limtxt $limtxt points $pres]]
             } else {
+                # a figure with no value carries the reason in its note;
+                # the others share the compensator's note, said once below
+                set why [expr {[dict exists $c note] ? [dict get $c note] : $comp_note}]
                 append s [line [list [dict get $r id] [dict get $r figure] - - $limtxt "" "NOT RUN" [dict get $r brief]]]\n
+                if {[dict exists $c note]} { append s "      ($why)\n" } else { set shared_note 1 }
                 incr nnot
-                lappend comprows [dict merge $r [dict create value "" note $comp_note result "NOT RUN" limtxt $limtxt]]
+                lappend comprows [dict merge $r [dict create value "" note $why result "NOT RUN" limtxt $limtxt points {}]]
             }
         }
-        # why rows were not run; said only when some were not
-        if {[llength [lsearch -all -exact [lmap r $comprows {dict get $r result}] "NOT RUN"]]} {
-            append s "  ($comp_note)\n"
-        }
+        if {[info exists shared_note]} { append s "  ($comp_note)\n" }
         set pub [tame::comp::published]
         append s "  for comparison only, from docs/refs/brief.md: [dict get $pub sentence]\n"
     }

@@ -22,22 +22,20 @@ namespace eval tame::comp {
     # TC row: box method over five temperatures (the row's "at least five").
     variable tc_temps {-20 0 27 55 80}
     # Line row: the battery range of the brief, and where it is held: -20 C
-    # is where the delay is most sensitive to VDD (hand analysis, section 7).
+    # is where the delay is most sensitive to VDD (hand analysis, section 7),
+    # at tt and, in the short form, at two extreme points (the rule: typical
+    # and at least two extremes; the reference core's line is worst at fs and
+    # ff, blocks/compensator/refcore.md); -20/27/80 C of every corner in the
+    # long form.
     variable line_vbat  {1.62 1.8 1.98}
-    variable line_temps {-20}
-    # ... and, off tt, at two extreme points in the short form (the rule:
-    # typical and at least two extremes; the reference core's line is worst
-    # at fs and ff, blocks/compensator/refcore.md) and at -20/80 C of every
-    # corner in the long form.
-    variable line_points {{fs -20} {ff 80}}
-    variable line_temps_long {-20 27 80}
+    variable line_short {{tt -20} {fs -20} {ff 80}}
     # (27 C: fs 27 C was the one point where the n-well cap sat above the
     # well's rail at VBAT 1.62 V, blocks/compensator/loop.spice XVD)
-    variable line_temps_tt_long {-20 27 80}
-    # Short form (CI): VDD's extremes fall at sf 80 C (lowest: fast nfet,
-    # hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5;
-    # ff 80 C is the fast extreme of the delay.
-    variable short_points {{ss -20} {fs -20} {sf 80} {ff 80}}
+    variable line_temps_long {-20 27 80}
+    # The TC decks (VBAT 1.8 V, tc_temps) run at every corner in both forms:
+    # the TC row is held at every corner, its worst is the row's figure. They
+    # also give the VDD range: its extremes fall at sf 80 C (lowest: fast
+    # nfet, hot) and at ss/fs -20 C (highest), hand analysis sections 2 and 5.
     # Start-up: VBAT ramps of the issue; short form at tt and the extremes.
     variable ramps {1u 1m}
     variable short_startup {{tt 27 {1u 1m}} {ss -20 {1u}} {ff 80 {1u}}}
@@ -198,29 +196,23 @@ proc tame::comp::subckts {file} {
 # Where the compensator's decks go.
 proc tame::comp::bench_dir {} { return [tame::path build bench compensator] }
 
-# The chain decks: one per corner, temperatures (and battery voltages) looped
-# inside. Returns a list of {deck corner temps vbats}.
+# The chain decks: one per corner and kind, temperatures (and battery
+# voltages) looped inside. Returns a list of {deck corner temps vbats}.
 proc tame::comp::chain_decks {dir comp long} {
     variable tc_temps
     variable line_vbat
-    variable line_temps
-    variable line_points
+    variable line_short
     variable line_temps_long
-    variable short_points
-    set out {}
-    variable line_temps_tt_long
-    set sets [list [list tt $tc_temps {1.8}] [list tt [expr {$long ? $line_temps_tt_long : $line_temps}] $line_vbat]]
-    if {$long} {
-        foreach c [tame::pdk::corners] {
-            if {$c eq "tt"} continue
-            lappend sets [list $c $tc_temps {1.8}] [list $c $line_temps_long $line_vbat]
-        }
-    } else {
-        foreach pt $short_points {
-            lappend sets [list [lindex $pt 0] [list [lindex $pt 1]] \
-                [expr {$pt in $line_points ? $line_vbat : {1.8}}]]
-        }
+    set sets {}
+    foreach c [tame::pdk::corners] {
+        lappend sets [list $c $tc_temps {1.8}]
     }
+    if {$long} {
+        foreach c [tame::pdk::corners] { lappend sets [list $c $line_temps_long $line_vbat] }
+    } else {
+        foreach pt $line_short { lappend sets [list [lindex $pt 0] [list [lindex $pt 1]] $line_vbat] }
+    }
+    set out {}
     set i 0
     foreach s $sets {
         lassign $s c temps vbats
@@ -322,12 +314,20 @@ proc tame::comp::figures {long args} {
     variable last_decks $decks
     tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]
     set f [dict create]
-    dict set f area [dict create value [area [dict get $comp file] [dict get $comp subckt]] \
-        note "estimate from device areas"]
+    dict set f area [area_figure $comp]
     if {[llength $chain]} { set f [dict merge $f [chain_figures $chain]] }
     if {$n > 0} { set f [dict merge $f [mc_figures $mc $n]] }
     if {[llength $su]} { set f [dict merge $f [startup_figures $su $f]] }
     return $f
+}
+
+# The area row is measured on the drawn block's boundary. The estimate from
+# device areas is not a measurement: the drawn amplifiers came out well above
+# their own estimates (their datasheets), so until the compensator is laid out
+# whole the row is NOT RUN and the estimate is only its note.
+proc tame::comp::area_figure {comp} {
+    set est [area [dict get $comp file] [dict get $comp subckt]]
+    return [dict create value "" note [format "no drawn layout of the compensator yet; estimate %.4f mm\u00b2 from device areas x 1.5, not a measurement" $est]]
 }
 
 # Supply range, TC, line, current and steady forward bias from the chain decks.
@@ -373,14 +373,24 @@ proc tame::comp::chain_figures {chain} {
     dict set out iq [dict create value [lindex $w 0] note "at [lindex $w 1], chain excluded"]
     set w [lindex [lsort -real -index 0 $fwd] end]
     dict set out nwell_fwd_bias_dc [dict create value [lindex $w 0] note "steady, at [lindex $w 1]"]
-    set others [lmap c [dict keys $tcs] {expr {$c eq "tt" ? [continue] : [format "%s %.3f" $c [dict get $tcs $c]]}}]
-    dict set out tc_pct_per_c [dict create value [dict get $tcs tt] \
-        note "tt, [llength $tc_temps] temps[expr {[llength $others] ? "; [join $others {, }]" : ""}]"]
+    dict set out tc_pct_per_c [tc_figure $tcs]
     if {[llength $lines]} {
         set w [lindex [lsort -real -index 0 $lines] end]
         dict set out line_pct_per_v [dict create value [lindex $w 0] note "at [lindex $w 1]"]
     }
     return $out
+}
+
+# The TC row's figure: the worst corner's box TC (the brief holds each figure
+# at every corner it names), each corner kept as a point of its own so the
+# check judges them one by one, and tt's figure printed beside the worst.
+proc tame::comp::tc_figure {tcs} {
+    variable tc_temps
+    set worst [lindex [lsort -real -stride 2 -index 1 $tcs] end-1]
+    set all [join [lmap {c v} $tcs {format "%s %.3f" $c $v}] {, }]
+    set tt [expr {[dict exists $tcs tt] ? [format "tt %.3f %%/\u00b0C; " [dict get $tcs tt]] : ""}]
+    return [dict create value [dict get $tcs $worst] points $tcs \
+        note "worst at $worst; ${tt}[llength $tc_temps] temps; $all"]
 }
 
 # sigma/mu of the delay, compensated over uncompensated, on the same dies.

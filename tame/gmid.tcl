@@ -21,6 +21,9 @@ namespace eval tame::gmid {
     variable logq {id gm gds gmb}
     variable cache
     array set cache {}
+    # Lookups made since the package loaded: the sizer's cost, which the
+    # tests hold as a count (a wall-time limit breaks on a loaded machine).
+    variable lookups 0
 }
 
 proc tame::gmid::table_root {} {
@@ -58,6 +61,12 @@ proc tame::gmid::vectors {kind} {
 
 proc tame::gmid::data_file {dir corner kind temp ib id} {
     return [file join $dir ${corner}_${kind}_T${temp}_B${ib}_D${id}.dat]
+}
+
+# Each corner and temperature sweeps in a folder of its own (BUILD/CORNER_TEMP):
+# make runs the 15 sweeps as separate processes, which must not share one.
+proc tame::gmid::sweep_dir {builddir corner temp} {
+    return [file join $builddir ${corner}_$temp]
 }
 
 # One deck per corner and temperature: the models load once and every device,
@@ -164,12 +173,12 @@ proc tame::gmid::make_tables {builddir {corners {}} {temps {}}} {
         tame::pdk::check_corner $corner
         foreach temp $temps {
             tame::pdk::check_temp $temp
-            lappend decks [sweep_deck $corner $temp $builddir]
+            lappend decks [sweep_deck $corner $temp [sweep_dir $builddir $corner $temp]]
             lappend jobs $corner $temp
         }
     }
     tame::ngspice::run $decks -label "gm/ID sweeps"
-    foreach {corner temp} $jobs { assemble $corner $temp $builddir }
+    foreach {corner temp} $jobs { assemble $corner $temp [sweep_dir $builddir $corner $temp] }
     return [llength $decks]
 }
 
@@ -517,6 +526,8 @@ proc tame::gmid::at_vgs {parts vgs} {
 proc tame::gmid::lookup {dev corner temp l args} {
     variable wref
     variable vgs_max
+    variable lookups
+    incr lookups
     set o [dict merge {-vds 0.9 -vsb 0} $args]
     dict for {k v} $o {
         if {$k ni {-vgs -gmid -id_w -vds -vsb}} { tame::fail "lookup: unknown option '$k'" }

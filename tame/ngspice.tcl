@@ -1,10 +1,20 @@
 # The one ngspice runner: every deck the tool writes goes through here. Decks
-# run as a pool of batch processes, one per core; each leaves a .log beside it.
-# Any error, non-convergence, missing model bin or failed measurement becomes
-# a TAME error that names the deck, never a silently missing number.
+# run as a pool of batch processes, one per core, each in a run folder of its
+# own beside it; each leaves a .log beside it. Any error, non-convergence,
+# missing model bin or failed measurement becomes a TAME error that names the
+# deck, never a silently missing number.
 namespace eval tame::ngspice {
     variable running 0
     variable failures {}
+    # Counts the tests hold instead of wall time, which a loaded machine
+    # breaks: decks started since the package loaded (the sizer starts none),
+    # and the most decks alive at once in the last run (never above -jobs).
+    variable started 0
+    variable peak 0
+    # Files the kit's models drop in the working directory (BSIM4 parameter
+    # checks: bsim4v5.out). They stay in the deck's run folder; any other file
+    # a deck writes there is a relative output and goes beside the deck.
+    variable side_files {bsim*.out}
     # Every deck the tool writes ends its .control with this line, so a run that
     # died part-way (killed, crashed) is told from one that finished.
     variable sentinel "tame-deck-complete"
@@ -104,21 +114,72 @@ proc tame::ngspice::log_problem {logtext status} {
     return ""
 }
 
+# A deck's run folder: DECKDIR/run_NAME, its own even when decks share a
+# folder (the compensator's 14), so that parallel decks never write the kit's
+# side files over each other.
+proc tame::ngspice::run_dir {deck} {
+    return [file join [file dirname $deck] run_[file rootname [file tail $deck]]]
+}
+
+# ngspice's start-up file for every deck. ngspice runs its device loads on
+# OpenMP threads, two by default, set from its own num_threads variable: it
+# ignores OMP_NUM_THREADS (measured, ngspice 45: OMP_NUM_THREADS=1 still runs
+# two threads). The pool already runs one deck per core, so a second thread
+# per deck only oversubscribes the cores; one thread each. ngspice reads
+# ./.spiceinit instead of ~/.spiceinit, so the user's own is sourced first.
+proc tame::ngspice::spiceinit {} {
+    set t "* written by tame/ngspice.tcl for this deck's run\n"
+    if {[info exists ::env(HOME)] && [file readable [file join $::env(HOME) .spiceinit]]} {
+        append t "source [file join $::env(HOME) .spiceinit]\n"
+    }
+    append t "set num_threads=1\n"
+    return $t
+}
+
+# Make a deck's run folder afresh (nothing left from an earlier run) with its
+# start-up file; returns the folder.
+proc tame::ngspice::fresh_run_dir {deck} {
+    set dir [run_dir $deck]
+    file delete -force $dir
+    file mkdir $dir
+    tame::write_atomic [file join $dir .spiceinit] [spiceinit]
+    return $dir
+}
+
+# Move what a finished deck wrote by a relative path (wrdata x.dat, print
+# ... >> x.res) from its run folder to the deck's folder, where it landed
+# before decks had run folders and where its reader looks. .include and .lib
+# paths need nothing: ngspice resolves them against the deck's own folder.
+proc tame::ngspice::hand_over {deck} {
+    variable side_files
+    foreach f [glob -nocomplain -types f -directory [run_dir $deck] *] {
+        set name [file tail $f]
+        set side 0
+        foreach p $side_files { if {[string match $p $name]} { set side 1 } }
+        if {!$side} { file rename -force $f [file join [file dirname $deck] $name] }
+    }
+}
+
 proc tame::ngspice::start {deck} {
     variable running
+    variable started
+    variable peak
     set log [log_of $deck]
-    # Run in the deck's folder: the models drop side files (bsim4v5.out) in the
-    # working directory, and they belong in build/, not in the repository.
     set deck [file normalize $deck]
-    # ngspice runs its device loads on OpenMP threads (two by default) that
-    # spin while they wait. With one deck per core, the spinning threads of
-    # one deck steal the core of another: two gm/ID sweeps sharing two cores
-    # took 122 s each against 13 s with passive waiting (measured, this
-    # machine; docs/hand-analysis.md section 12). A caller's own setting wins.
+    # ngspice runs its device loads on OpenMP threads that spin while they
+    # wait. With one deck per core, the spinning threads of one deck steal
+    # the core of another: two gm/ID sweeps sharing two cores took 122 s
+    # each against 13 s with passive waiting (measured, this machine;
+    # docs/hand-analysis.md section 12). One thread per deck (spiceinit)
+    # leaves no worker to spin; passive waiting stays for a deck that sets
+    # num_threads in its own .control. A caller's own setting wins.
     if {![info exists ::env(OMP_WAIT_POLICY)]} { set ::env(OMP_WAIT_POLICY) PASSIVE }
     set cmd [list ngspice -b $deck 2>@1]
+    # Run in the deck's own run folder: the models drop side files
+    # (bsim4v5.out) in the working directory; they belong in build/, not in
+    # the repository, and not in a folder that parallel decks share.
     set here [pwd]
-    cd [file dirname $deck]
+    cd [fresh_run_dir $deck]
     set failed [catch {open |$cmd r} chan]
     cd $here
     if {$failed} { tame::fail "cannot start ngspice on $deck: $chan" }
@@ -126,6 +187,8 @@ proc tame::ngspice::start {deck} {
     set out [tame::open_text $log w]
     chan event $chan readable [list [namespace current]::drain $chan $out $deck]
     incr running
+    incr started
+    set peak [expr {max($peak, $running)}]
 }
 
 proc tame::ngspice::drain {chan out deck} {
@@ -141,6 +204,7 @@ proc tame::ngspice::drain {chan out deck} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     close $out
+    hand_over $deck
     set text [tame::slurp [log_of $deck]]
     set why [log_problem $text $status]
     if {$why ne ""} { lappend failures $deck $why }
@@ -155,11 +219,13 @@ proc tame::ngspice::run {decks args} {
     variable running
     variable failures
     variable done
+    variable peak
     set opts [dict merge [dict create -jobs [cores] -label ngspice -quiet 0] $args]
     set jobs [dict get $opts -jobs]
     set total [llength $decks]
     set failures {}
     set done 0
+    set peak 0
     set queue $decks
     set shown 0
     while {[llength $queue] || $running > 0} {

@@ -39,8 +39,7 @@ namespace eval tame::spec {
 proc tame::spec::read {file} {
     variable keys
     variable required
-    if {![file readable $file]} { tame::fail "$file: cannot read spec file" }
-    set text [tame::slurp $file]
+    set text [text $file]
     set spec [dict create _file $file _lines {}]
     set n 0
     foreach line [split $text \n] {
@@ -67,6 +66,18 @@ proc tame::spec::read {file} {
     return $spec
 }
 
+# The text of a spec file. A folder, a missing or an unreadable file is one
+# line naming the file: open succeeds on a folder and only the read fails,
+# which is not a TAME error of tame::slurp.
+proc tame::spec::text {file} {
+    if {[file isdirectory $file]} { tame::fail "$file: cannot read spec file: it is a folder" }
+    if {[catch {tame::slurp $file} text]} {
+        tame::fail "$file: cannot read spec file: [string trim [lindex [split $text :] end]]"
+    }
+    return $text
+}
+
+# One value of a spec file in SI, checked against the kind of its key.
 proc tame::spec::value {file n key raw} {
     variable keys
     lassign [dict get $keys $key] kind

@@ -16,21 +16,18 @@ set out  [file join $root build cells test]
 set jobs [expr {[info exists ::env(TAME_JOBS)] ? $::env(TAME_JOBS) : 2}]
 file mkdir $out
 
-testConstraint tools [expr {[auto_execok magic] ne "" && [auto_execok klayout] ne ""
-    && [file exists [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]}]
-
 # One run of every tool on every cell (about 30 s on 2 cores), shared by the
 # tests below; plus a redraw of the default set to compare with cells/*.mag.
-if {[testConstraint tools]} {
-    set redraw [file join $out redraw]
-    file delete -force $redraw
-    set ::env(TAME_MAGDIR) $redraw
-    set ::env(TAME_SET) [tame::cells::default_set]
-    catch {exec {*}[tame::cellcheck::magic_cmd [file join $root cells draw.tcl]] \
-               > [file join $out redraw.log] 2>@1}
-    unset ::env(TAME_MAGDIR) ::env(TAME_SET)
-    set RES [tame::cellcheck::run [file join $root cells] $out $jobs 1]
-}
+# Magic, KLayout and the kit are required (make deps checks them): without
+# them this fails, it is not skipped.
+set redraw [file join $out redraw]
+file delete -force $redraw
+set ::env(TAME_MAGDIR) $redraw
+set ::env(TAME_SET) [tame::cells::default_set]
+catch {exec {*}[tame::cellcheck::magic_cmd [file join $root cells draw.tcl]] \
+           > [file join $out redraw.log] 2>@1}
+unset ::env(TAME_MAGDIR) ::env(TAME_SET)
+set RES [tame::cellcheck::run [file join $root cells] $out $jobs 1]
 
 # .mag text without the timestamp line
 proc mag_body {f} {
@@ -54,52 +51,52 @@ proc mos_terms_ok {raw} {
 foreach part {main sweep} {
     foreach {name kind params} [expr {$part eq "main" ? [tame::cells::default_set]
                                                        : [tame::cellcheck::sweep_set]}] {
-        test cells-$name-magic "$part $name: Magic drc(full) count is 0" -constraints tools -body {
+        test cells-$name-magic "$part $name: Magic drc(full) count is 0" -body {
             dict get $RES $part $name magic
         } -result 0
 
-        test cells-$name-klayout "$part $name: KLayout sky130A_mr violations are 0" -constraints tools -body {
+        test cells-$name-klayout "$part $name: KLayout sky130A_mr violations are 0" -body {
             set r [dict get $RES $part $name]
             list [dict get $r klayout] [dict get $r kl_rules]
         } -result {0 {}}
 
-        test cells-$name-extract "$part $name: extracted model, w, l, count = drawn" -constraints tools -body {
+        test cells-$name-extract "$part $name: extracted model, w, l, count = drawn" -body {
             set r [dict get $RES $part $name]
             expr {[dict get $r devices] eq [dict get $r expect] ? "ok"
                   : "got [dict get $r devices] expected [dict get $r expect]"}
         } -result ok
 
         if {$kind eq "mos"} {
-            test cells-$name-terminals "$part $name: fingers on D/G/S/B, dummies off" -constraints tools -body {
+            test cells-$name-terminals "$part $name: fingers on D/G/S/B, dummies off" -body {
                 mos_terms_ok [dict get $RES $part $name raw]
             } -result ok
         }
     }
 }
 
-test cells-fault-klayout "planted fault: MiM tiles 0.6 apart, KLayout reports capm.2a" -constraints tools -body {
+test cells-fault-klayout "planted fault: MiM tiles 0.6 apart, KLayout reports capm.2a" -body {
     set r [dict get $RES fault fault_mim_gap]
     expr {[dict exists [dict get $r kl_rules] capm.2a] && [dict get $r kl_rules capm.2a] > 0
           && [dict get $r klayout] > 0}
 } -result 1
 
-test cells-fault-magic "planted fault: Magic drc(full) reports capm.2a too" -constraints tools -body {
+test cells-fault-magic "planted fault: Magic drc(full) reports capm.2a too" -body {
     set t [tame::cellcheck::read_file [file join $out fault fault_mim_gap.drc]]
     expr {[dict get $RES fault fault_mim_gap magic] > 0 && [string match *capm.2a* $t]}
 } -result 1
 
-test cells-fault-extract "planted fault: still two MiM caps (the fault is spacing only)" -constraints tools -body {
+test cells-fault-extract "planted fault: still two MiM caps (the fault is spacing only)" -body {
     dict get $RES fault fault_mim_gap devices
 } -result {{sky130_fd_pr__cap_mim_m3_1 4.0 4.0 2 real}}
 
-test cells-tools-exit "every tool process exited 0" -constraints tools -body {
+test cells-tools-exit "every tool process exited 0" -body {
     set bad {}
     dict for {k rc} [dict get $RES rc] { if {$rc} { lappend bad $k } }
     set bad
 } -result {}
 
 foreach {name kind params} [tame::cells::default_set] {
-    test cells-$name-committed "cells/$name.mag is what cells/lib.tcl draws" -constraints tools -body {
+    test cells-$name-committed "cells/$name.mag is what cells/lib.tcl draws" -body {
         expr {[mag_body [file join $root cells $name.mag]] eq
               [mag_body [file join $out redraw $name.mag]]}
     } -result 1

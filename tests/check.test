@@ -44,11 +44,11 @@ test check-3 {a spec looser than the table, or a load below the brief's, is a FA
 test check-4 {bad table: one line naming file, line and the fault} -body {
     set t [file join $::scratch bad_table.tcl]
     tame::write_atomic $t "# x\namp_gain amps gain_db min 60 dB {>=60} provisional {}\namp_pm amps pm most 60 deg {>=60} provisional {}\n"
-    set r1 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -dies 0]
+    set r1 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -mc 0]
     tame::write_atomic $t "amp_gain amps gain_db min 60 dB {>=60} revised {}\n"
-    set r2 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -dies 0]
+    set r2 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -mc 0]
     tame::write_atomic $t "amp_gain amps gain_db min 60 dB \{>=60 provisional {}\n"
-    set r3 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -dies 0]
+    set r3 [tame_cli check -table $t -blockroot $cases -specroot $cases -blocks amp_example -mc 0]
     list [one_line_error $r1] [string match "*bad_table.tcl:3: row 'amp_pm': sense 'most'*" [lindex $r1 2]] \
          [one_line_error $r2] [string match "*bad_table.tcl:1:*needs its reason*" [lindex $r2 2]] \
          [one_line_error $r3] [string match "*bad_table.tcl:1:*" [lindex $r3 2]]
@@ -73,7 +73,7 @@ test check-6 {a figure outside its limit fails the check: FAIL row and exit 1} -
     file copy -force [file join $cases amp_example amp_example.spice] [file join $dir amp_example]
     tame::write_atomic [file join $dir amp_example amp_example.spec] \
         [string map {"gbw         10meg" "gbw         100meg"} [slurp [file join $cases amp_example amp_example.spec]]]
-    lassign [tame_cli check -blockroot $dir -specroot $dir -blocks amp_example -dies 0 -points tt/27] code out
+    lassign [tame_cli check -blockroot $dir -specroot $dir -blocks amp_example -mc 0 -points tt/27] code out
     list $code [regexp -line {spec:gbw\s+gbw\s+tt/27\s+\S+ MHz\s+>= 100 MHz\s+-\S+ MHz\s+FAIL} $out] \
          [regexp -- {-> FAIL} $out]
 } -result {1 1 1}

@@ -1,6 +1,7 @@
 # The whole compensator (tame/compensator.tcl): its netlist is put together
-# from its parts and holds no ideal element, and its area estimate is inside
-# the budget. Its rows and planted faults are in tests/comp_rows.test.
+# from its parts and holds no ideal element, and its area row waits for a
+# drawn layout (an estimate is not a measurement). Its rows and planted faults
+# are in tests/rows.test.
 source [file join [file dirname [info script]] common.tcl]
 
 set fdir [file join $::scratch compensator]
@@ -34,10 +35,11 @@ test comp-3 {an ideal element planted in a part is refused, and nothing is writt
     list $code [string match "*loop_vcvs.spice:*eamp*ideal elements are not allowed*" $msg] [file exists $out]
 } -result {1 1 0}
 
-test comp-4 {the area estimate from device areas is inside the 0.05 mm^2 row} -body {
+test comp-4 {the area row waits for the drawn block: no value from an estimate, the estimate only in its note} -body {
     set a [tame::comp::area [tame::comp::netlist_file] tame_compensator]
-    list [expr {$a > 0.005}] [lindex [tame::check::judge [lindex [lsearch -inline -index 1 \
-        [lmap r [tame::check::table] {list x [dict get $r id] $r}] comp_area] 2] $a] 0]
-} -result {1 PASS}
+    set f [tame::comp::area_figure [tame::comp::bench_view]]
+    list [expr {$a > 0.005 && $a < 0.5}] [dict get $f value] \
+         [string match "*no drawn layout*[format %.4f $a] mm\u00b2*not a measurement*" [dict get $f note]]
+} -result {1 {} 1}
 
 cleanupTests

@@ -39,7 +39,7 @@ test faults-2 {Miller MiM array halved: the phase-margin row fails} -body {
     set bd [tame::check::plant_fault [file join $cases amp_example] miller_half [file join $fdir miller_half]]
     set t [slurp [file join $bd amp_example.spice]]
     set ::half [tame_cli check -blockroot [file dirname $bd] -specroot [file join $cases amp_example] -blocks amp_example \
-        -dies 0 -benchroot [file join $fdir miller_half bench]]
+        -mc 0 -benchroot [file join $fdir miller_half bench]]
     set out [lindex $::half 1]
     list [regexp {XCC nz out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3} $t] \
          [expr {[regexp -all -line {^\s*amp_pm\s+pm\s+\S+/\S+\s.*\sFAIL\s} $out] > 0 ? "FAIL" : "PASS"}]
@@ -63,19 +63,22 @@ test faults-5 {the CLI exits 1 on a planted fault} -body {
     list $code [regexp -line {amp_pm\s+pm\s+tt/27.*FAIL} $out]
 } -result {1 1}
 
-# The sizer's blocks, when they exist: each fault's row FAILs where the
-# clean block's same row PASSes (other rows may fail on the clean block for
-# their own reasons; the check reports those itself).
+# The sizer's blocks (committed: one missing fails here, it is not skipped):
+# each fault's row FAILs where the clean block's same row PASSes (other rows
+# may fail on the clean block for their own reasons; the check reports those
+# itself).
 set real {}
+set missing {}
 foreach b {ref_amp well_buf} {
     if {[file exists [file join $::root blocks $b $b.spice]] && [file exists [file join $::root specs $b.spec]]} {
         lappend real $b
+    } else {
+        lappend missing "$b: no blocks/$b/$b.spice or specs/$b.spec"
     }
 }
-testConstraint realblocks [expr {[llength $real] > 0}]
 
-test faults-6 {sizer's blocks: Miller array halved fails PM, tail /4 fails GBW or settling} -constraints realblocks -body {
-    set bad {}
+test faults-6 {sizer's blocks: Miller array halved fails PM, tail /4 fails GBW or settling} -body {
+    set bad $missing
     foreach b $real {
         set base [row_results [tame::check::run -blocks $b -dies 0 -quiet 1 -points {{tt 27}} \
             -benchroot [file join $fdir clean bench]] $b]

@@ -20,10 +20,6 @@ set out   [file join $::scratch layout]
 set jobs  [expr {[info exists ::env(TAME_JOBS)] ? $::env(TAME_JOBS) : 2}]
 file mkdir $out
 
-testConstraint tools [expr {[auto_execok magic] ne "" && [auto_execok klayout] ne ""
-    && [auto_execok netgen] ne "" && [file exists [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]}]
-testConstraint views [expr {[testConstraint tools] && [auto_execok openvaf] ne "" && [auto_execok xschem] ne ""}]
-
 # A plan file made from miller.plan by a text substitution (for bad plans
 # and re-tiling); returns its path.
 proc plan_variant {tag from to} {
@@ -205,45 +201,45 @@ proc plan_spice {planfile out} {
     return $out
 }
 
-if {[testConstraint tools]} {
-    set CLEAN [tame::signoff::run $plan -dir [file join $out miller] -jobs $jobs]
-    set SW [tame::signoff::run [file join $plans sweep.plan] -dir [file join $out sweep] -jobs $jobs -rc 0 \
-                -schematic [plan_spice [file join $plans sweep.plan] [file join $out sweep_sch.spice]]]
-    foreach {tag fault} {open {open out} short {short {inp inn}} mimgap {mim_gap {}}} {
-        set F($tag) [tame::signoff::run $plan -dir [file join $out fault_$tag] -jobs $jobs -fault $fault -rc 0]
-    }
+# Magic, KLayout, Netgen, xschem, OpenVAF and the kit are required (make deps
+# checks them): without one of them this file fails, it is not skipped.
+set CLEAN [tame::signoff::run $plan -dir [file join $out miller] -jobs $jobs]
+set SW [tame::signoff::run [file join $plans sweep.plan] -dir [file join $out sweep] -jobs $jobs -rc 0 \
+            -schematic [plan_spice [file join $plans sweep.plan] [file join $out sweep_sch.spice]]]
+foreach {tag fault} {open {open out} short {short {inp inn}} mimgap {mim_gap {}}} {
+    set F($tag) [tame::signoff::run $plan -dir [file join $out fault_$tag] -jobs $jobs -fault $fault -rc 0]
 }
 
-test layout-clean-lvs "the tiled Miller amplifier matches its schematic uniquely (pins, sizes, no black box)" -constraints tools -body {
+test layout-clean-lvs "the tiled Miller amplifier matches its schematic uniquely (pins, sizes, no black box)" -body {
     set l [dict get $CLEAN lvs]
     list [dict get $l pass] [dict get $l pins] [dict get $l property] [dict get $l blackbox] [dict get $l result]
 } -result {1 1 0 {} {Final result: Circuits match uniquely.}}
 
-test layout-clean-devices "LVS compared every device class of the schematic" -constraints tools -body {
+test layout-clean-devices "LVS compared every device class of the schematic" -body {
     lsort [lmap d [dict get $CLEAN lvs devices] {lindex [lindex $d 0] 0}]
 } -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po_1p41}
 
-test layout-clean-magic "Magic drc(full) finds no error" -constraints tools -body {
+test layout-clean-magic "Magic drc(full) finds no error" -body {
     dict get $CLEAN magic_drc
 } -result 0
 
-test layout-clean-klayout "KLayout sky130A_mr with feol, beol, offgrid, floating_met: 0 items" -constraints tools -body {
+test layout-clean-klayout "KLayout sky130A_mr with feol, beol, offgrid, floating_met: 0 items" -body {
     list [dict get $CLEAN klayout] [dict get $CLEAN kl_rules]
 } -result {0 {}}
 
-test layout-clean-tools "every Magic, KLayout and Netgen process exited 0" -constraints tools -body {
+test layout-clean-tools "every Magic, KLayout and Netgen process exited 0" -body {
     set bad {}
     dict for {k rc} [dict get $CLEAN rc] { if {$rc} { lappend bad $k } }
     set bad
 } -result {}
 
-test layout-clean-area "area printed against the budget, and inside it" -constraints tools -body {
+test layout-clean-area "area printed against the budget, and inside it" -body {
     set s [slurp [file join [dict get $CLEAN dir] signoff.txt]]
     list [regexp {area\s+(\d+) um\^2 = [0-9.]+ mm\^2 \(([0-9.]+) % of the compensator's 0.05 mm\^2\)} $s - a p] \
          [expr {$a > 500 && $a < [tame::signoff::budget_um2]}] [string match "*RESULT PASS*" $s]
 } -result {1 1 1}
 
-test layout-clean-files "GDS, .mag and the extracted netlists are under build/" -constraints tools -body {
+test layout-clean-files "GDS, .mag and the extracted netlists are under build/" -body {
     set bad {}
     dict for {k f} [dict get $CLEAN files] {
         if {![file exists $f] || [string first [file join $::root build] $f] != 0} { lappend bad $k }
@@ -251,32 +247,32 @@ test layout-clean-files "GDS, .mag and the extracted netlists are under build/" 
     set bad
 } -result {}
 
-test layout-sweep "corner cases (L 0.15, finger ABBA, odd fingers, islands, hvt/lvt, MiM, 0p69 resistor): LVS and both DRCs clean" -constraints tools -body {
+test layout-sweep "corner cases (L 0.15, finger ABBA, odd fingers, islands, hvt/lvt, MiM, 0p69 resistor): LVS and both DRCs clean" -body {
     list [dict get $SW lvs pass] [dict get $SW magic_drc] [dict get $SW klayout] [dict get $SW kl_rules]
 } -result {1 0 0 {}}
 
-test layout-cli "tame layout: draws the .mag and prints the area against the budget" -constraints tools -body {
+test layout-cli "tame layout: draws the .mag and prints the area against the budget" -body {
     set r [tame_cli layout $plan -dir [file join $out cli]]
     list [lindex $r 0] [file exists [file join $out cli miller.mag]] \
          [regexp {area \d+ um\^2 \([0-9.]+ x [0-9.]+ um\) = [0-9.]+ % of the compensator's 0.05 mm\^2} [lindex $r 1]]
 } -result {0 1 1}
 
-test layout-script "the Magic script draws with cells/lib.tcl's procs (rings, resistor segments, MiM tiles)" -constraints tools -body {
+test layout-script "the Magic script draws with cells/lib.tcl's procs (rings, resistor segments, MiM tiles)" -body {
     set t [slurp [file join [dict get $CLEAN dir] miller.tcl]]
     list [string match "*source [file join $::root cells lib.tcl]*" $t] \
          [expr {[regexp -all {ring_draw } $t] >= 6}] [regexp -all {res_draw } $t] [regexp -all {mim_draw } $t]
 } -result {1 1 6 4}
 
-test layout-fault-open "planted fault: the output opened in the layout -> LVS fails (and passes without it)" -constraints tools -body {
+test layout-fault-open "planted fault: the output opened in the layout -> LVS fails (and passes without it)" -body {
     list [dict get $CLEAN lvs pass] [dict get $F(open) lvs pass] \
          [string match "*Circuits match uniquely*" [dict get $F(open) lvs result]] [dict get $F(open) klayout]
 } -result {1 0 0 0}
 
-test layout-fault-short "planted fault: inp shorted to inn in the layout -> LVS fails (and passes without it)" -constraints tools -body {
+test layout-fault-short "planted fault: inp shorted to inn in the layout -> LVS fails (and passes without it)" -body {
     list [dict get $CLEAN lvs pass] [dict get $F(short) lvs pass] [dict get $F(short) klayout]
 } -result {1 0 0}
 
-test layout-fault-mimgap "planted fault: MiM spacing cut -> KLayout and Magic report capm.2a (and not without it)" -constraints tools -body {
+test layout-fault-mimgap "planted fault: MiM spacing cut -> KLayout and Magic report capm.2a (and not without it)" -body {
     set r $F(mimgap)
     set t [slurp [file join [dict get $r dir] miller.drc]]
     list [dict exists [dict get $CLEAN kl_rules] capm.2a] \
@@ -286,18 +282,15 @@ test layout-fault-mimgap "planted fault: MiM spacing cut -> KLayout and Magic re
 
 # ---------------------------------------------------------------- re-simulation
 
-testConstraint bench [expr {[testConstraint tools] && [llength [info commands ::tame::bench::run_jobs]]}]
-if {[testConstraint bench]} {
-    # AC and operating point only: the extracted netlists' transients are
-    # the long part of a bench deck (make signoff runs them all)
-    set RS [tame::signoff::resim $CLEAN $spec -points {{tt 27}} -figures {gain_db gbw pm iq}]
-}
+# AC and operating point only: the extracted netlists' transients are the
+# long part of a bench deck (make signoff runs them all)
+set RS [tame::signoff::resim $CLEAN $spec -points {{tt 27}} -figures {gain_db gbw pm iq}]
 
 # extracted against schematic at tt: the layout adds parasitics, it must not
 # change what the amplifier is
 foreach {fig tol kind} {gain_db 1.0 abs gbw 0.10 rel pm 5.0 abs iq 0.02 rel} {
     foreach v {pex_c pex_rc} {
-        test layout-resim-$v-$fig "$v re-simulation: $fig within $tol ($kind) of the schematic at tt 27" -constraints bench -body {
+        test layout-resim-$v-$fig "$v re-simulation: $fig within $tol ($kind) of the schematic at tt 27" -body {
             set s [dict get $RS figures schematic {tt 27} $fig]
             set x [dict get $RS figures $v {tt 27} $fig]
             set e [expr {$kind eq "rel" ? abs($x - $s) / abs($s) : abs($x - $s)}]
@@ -306,47 +299,44 @@ foreach {fig tol kind} {gain_db 1.0 abs gbw 0.10 rel pm 5.0 abs iq 0.02 rel} {
     }
 }
 
-test layout-resim-rc "the R+C netlist carries resistors, the C netlist capacitors" -constraints tools -body {
+test layout-resim-rc "the R+C netlist carries resistors, the C netlist capacitors" -body {
     set c [slurp [dict get $CLEAN files pex_c]]
     set r [slurp [dict get $CLEAN files pex_rc]]
     list [expr {[regexp -all -line {^C\d+ } $c] > 20}] [expr {[regexp -all -line {^R\d+ } $r] > 20}]
 } -result {1 1}
 
-test layout-resim-table "resim.txt holds the schematic beside both extracted netlists" -constraints bench -body {
+test layout-resim-table "resim.txt holds the schematic beside both extracted netlists" -body {
     set t [slurp [file join [dict get $CLEAN dir] resim.txt]]
     list [regexp {gain_db\s+tt/27\s+>40\s+[0-9.]+ PASS\s+[0-9.]+ PASS\s+[0-9.]+ PASS} $t] [string match "*RESULT PASS*" $t]
 } -result {1 1}
 
 # ---------------------------------------------------------------- views
 
-testConstraint allviews [expr {[testConstraint views] && [testConstraint bench] && [llength [info commands ::tame::mc::run]]}]
-if {[testConstraint allviews]} {
-    set VD [tame::views::make $plan $spec -out [file join $out views] -signoff $CLEAN -resim $RS -mc 4 -seed 1]
-}
+set VD [tame::views::make $plan $spec -out [file join $out views] -signoff $CLEAN -resim $RS -mc 4 -seed 1]
 
-test layout-views-lef "LEF: every block pin, with its direction and use" -constraints allviews -body {
+test layout-views-lef "LEF: every block pin, with its direction and use" -body {
     set p [tame::views::lef_pins [file join $out views miller.lef]]
     lmap n {vdd vss inp inn out ibias} { list $n {*}[dict get $p $n] }
 } -result {{vdd INOUT POWER} {vss INOUT GROUND} {inp INPUT SIGNAL} {inn INPUT SIGNAL} {out OUTPUT SIGNAL} {ibias INPUT SIGNAL}}
 
-test layout-views-sym "the xschem symbol loads with the kit's xschemrc and netlists its pins in order" -constraints allviews -body {
+test layout-views-sym "the xschem symbol loads with the kit's xschemrc and netlists its pins in order" -body {
     dict get $VD symbol
 } -result {x1 net_vdd net_vss net_inp net_inn net_out net_ibias miller}
 
-test layout-views-va "the Verilog-A model compiles and tracks gain and GBW within 10 %" -constraints allviews -body {
+test layout-views-va "the Verilog-A model compiles and tracks gain and GBW within 10 %" -body {
     set tr [dict get $VD va track]
     list [file exists [file join $out miller sim]] [expr {[dict get $tr gain] <= 0.10}] [expr {[dict get $tr gbw] <= 0.10}] \
          [string match "*module miller_va(vdd, vss, inp, inn, out, ibias)*" [slurp [file join $out views miller.va]]]
 } -result {1 1 1 1}
 
-test layout-views-va-detects "the tracking check can fail: a model with half the GBW is 50 % off" -constraints allviews -body {
+test layout-views-va-detects "the tracking check can fail: a model with half the GBW is 50 % off" -body {
     set net [dict get $VD va net]
     set m [dict get $VD va model]
     dict set m gbw [expr {[dict get $m gbw] / 2}]
     expr {[dict get [tame::views::va_tracking $net $m] gbw] > 0.10}
 } -result 1
 
-test layout-views-png "the datasheet's plots are PNG files it links" -constraints allviews -body {
+test layout-views-png "the datasheet's plots are PNG files it links" -body {
     set md [slurp [file join $out views datasheet.md]]
     set bad {}
     foreach p {miller_bode.png miller_step.png miller_mc_pm.png miller_mc_gbw.png} {
@@ -357,10 +347,12 @@ test layout-views-png "the datasheet's plots are PNG files it links" -constraint
     set bad
 } -result {}
 
-test layout-views-datasheet "the datasheet's figures are the re-simulated ones (generated, not typed)" -constraints allviews -body {
+test layout-views-datasheet "the datasheet's figures are the re-simulated ones (generated, not typed)" -body {
     set md [slurp [file join $out views datasheet.md]]
     set g [tame::views::md_num [dict get $RS figures pex_rc {tt 27} gbw]]
-    list [string match "*| gbw | tt 27 °C |*$g*" $md] [string match "*LVS (Netgen, kit setup) | PASS*" $md]
+    # \u00b0, not the sign itself: tclsh reads this file in the system
+    # encoding, Latin-1 where no locale is set (.ci/run's env -i)
+    list [string match "*| gbw | tt 27 \u00b0C |*$g*" $md] [string match "*LVS (Netgen, kit setup) | PASS*" $md]
 } -result {1 1}
 
 cleanupTests

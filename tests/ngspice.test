@@ -60,22 +60,24 @@ test ngspice-6 "a non-converging transient is an error" -body {
     list [dict get $opts -errorcode] [string match "*conv.sp*" $m]
 } -result {{TAME USER} 1}
 
-test ngspice-7 "decks run in parallel: four decks take far less than four times one" -body {
+# Counts, not wall time (a loaded machine stretches any time): the pool
+# starts one ngspice process per deck and keeps as many alive at once as its
+# job count allows, never more.
+test ngspice-7 "decks run in parallel: one process per deck, as many at once as -jobs and no more" -body {
     set ds {}
     foreach i {1 2 3 4} {
         set f [file join $dir par$i.sp]
         tame::write_atomic $f "* par$i\n[tame::pdk::lib_line tt]\n$good\n.control\nop\n[tame::ngspice::footer].endc\n.end\n"
         lappend ds $f
     }
-    set t0 [clock milliseconds]
-    tame::ngspice::run [lrange $ds 0 0] -quiet 1
-    set one [expr {[clock milliseconds] - $t0}]
-    set t0 [clock milliseconds]
-    tame::ngspice::run $ds -quiet 1 -jobs 4
-    set four [expr {[clock milliseconds] - $t0}]
-    # On two cores four decks take about two loads; serial would take four.
-    expr {[tame::ngspice::cores] < 2 || $four < 3.2 * $one}
-} -result 1
+    set r {}
+    foreach jobs {1 2 4 8} {
+        set n0 $tame::ngspice::started
+        tame::ngspice::run $ds -quiet 1 -jobs $jobs
+        lappend r [expr {$tame::ngspice::started - $n0}] $tame::ngspice::peak
+    }
+    set r
+} -result {4 1 4 2 4 4 4 4}
 
 test ngspice-11 "every deck runs with passive OpenMP waiting (spinning threads starve parallel decks)" -body {
     set keep [array get ::env OMP_WAIT_POLICY]
@@ -86,6 +88,55 @@ test ngspice-11 "every deck runs with passive OpenMP waiting (spinning threads s
     array set ::env $keep
     regexp -line {^omp=PASSIVE$} [slurp $log]
 } -result 1
+
+# The threads of a running ngspice, read by the process itself from /proc
+# after an operating point (the device loads start ngspice's OpenMP threads;
+# $$ is ngspice's own process id, substituted by ngspice).
+proc threads_deck {name} {
+    set f [file join $::dir $name.sp]
+    tame::write_atomic $f "* $name\n[tame::pdk::lib_line tt]\n$::good\n.control\nop\nshell grep Threads /proc/\$\$/status\n[tame::ngspice::footer].endc\n.end\n"
+    return $f
+}
+proc threads_of {logtext} {
+    if {![regexp {Threads:\s+(\d+)} $logtext -> n]} { return "none" }
+    return $n
+}
+
+test ngspice-12 "every deck runs on one OpenMP thread (ngspice's default of two oversubscribes the pool's cores)" -body {
+    set d [threads_deck threads]
+    set log [lindex [tame::ngspice::run [list $d] -quiet 1] 0]
+    # The control: the same deck outside the runner (no start-up files, its
+    # own folder) runs more than one thread, so the probe sees the threads.
+    set bare [file join $dir bare]
+    file delete -force $bare
+    file mkdir $bare
+    set here [pwd]
+    cd $bare
+    catch {exec ngspice -n -b $d 2>@1} text
+    cd $here
+    list [threads_of [slurp $log]] [expr {[threads_of $text] > 1}]
+} -result {1 1}
+
+test ngspice-13 "each deck runs in a fresh folder of its own; relative outputs still land beside the deck" -body {
+    # Two decks of one folder, run together; ss nfet_01v8 at L = 1 um makes
+    # the kit's models drop bsim4v5.out in the working directory.
+    set sub [file join $dir own]
+    file delete -force $sub
+    set ds {}
+    foreach n {a b} {
+        set f [file join $sub $n.sp]
+        tame::write_atomic $f "* $n\n[tame::pdk::lib_line ss]\nvg g 0 0.9\nxn d g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1\nvd d 0 0.9\n.control\nset wr_singlescale\nset wr_vecnames\nop\nwrdata rel_$n.dat v(g)\n[tame::ngspice::footer].endc\n.end\n"
+        lappend ds $f
+    }
+    tame::write_atomic [file join [tame::ngspice::run_dir [lindex $ds 0]] stale.dat] "left from an earlier run\n"
+    tame::ngspice::run $ds -quiet 1 -jobs 2
+    set runs [lmap f $ds {tame::ngspice::run_dir $f}]
+    list [llength [lsort -unique $runs]] \
+        [lmap r $runs {file exists [file join $r bsim4v5.out]}] \
+        [file exists [file join $sub bsim4v5.out]] \
+        [file exists [file join $sub stale.dat]] [file exists [file join [lindex $runs 0] stale.dat]] \
+        [lmap n {a b} {dict get [tame::ngspice::read_wrdata [file join $sub rel_$n.dat]] v(g)}]
+} -result {2 {1 1} 0 0 0 {0.9 0.9}}
 
 # Log fragments as ngspice 45 prints them (build/bench/compensator/chain_8_sf.log).
 set stepping "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: singular matrix:  check nodes vpb and xloop.pbias\n\nWarning: source stepping failed\nNote: Transient op started\n"

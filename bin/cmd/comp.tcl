@@ -10,11 +10,13 @@ With -figures 1 the compensator rows' figures are then measured on that
 netlist (chain delay over temperature and corners, line, Monte Carlo of
 -dies dies, start-up) and printed; -long 1 takes every corner. The pass or
 fail against the table is `tame check`'s." {
-    set o [cli::options comp $argv [dict create -o {} -figures 0 -long 0 -dies {}]]
-    foreach k {-figures -long} {
-        if {[dict get $o $k] ni {0 1}} { tame::fail "comp: $k takes 0 or 1" }
-    }
-    set file [tame::comp::write [dict get $o -o]]
+    set o [cli::options comp $argv [dict create -o {} -figures 0 -long 0 -dies {}] \
+        {-figures flag -long flag -dies count}]
+    set file [dict get $o -o]
+    if {$file eq ""} { set file [tame::comp::netlist_file] }
+    # Refused in one line naming the path, before the parts are read.
+    tame::netlist::writable [list $file]
+    set file [tame::comp::write $file]
     puts "wrote [tame::netlist::relpath $file]"
     if {[dict get $o -figures]} {
         set f [tame::comp::figures [dict get $o -long] -file $file -dies [dict get $o -dies]]

@@ -11,8 +11,7 @@ the predicted-against-simulated table; a figure outside its tolerance
         tame::fail "size: needs a spec file (try: tame size --help)"
     }
     set file [lindex $argv 0]
-    set o [cli::options size [lrange $argv 1 end] [dict create -o {} -sim 0]]
-    if {[dict get $o -sim] ni {0 1}} { tame::fail "size: -sim takes 0 or 1" }
+    set o [cli::options size [lrange $argv 1 end] [dict create -o {} -sim 0] {-sim flag}]
     set t0 [clock microseconds]
     tame::size::preload
     set t1 [clock microseconds]
@@ -21,6 +20,8 @@ the predicted-against-simulated table; a figure outside its tolerance
     set dtload [expr {($t1 - $t0) * 1e-6}]
     set dir [dict get $o -o]
     if {$dir eq ""} { set dir [tame::path blocks [dict get $d block]] }
+    # Refused before the simulation, not after it.
+    tame::netlist::writable [tame::netlist::files $d $dir]
     set sim {}
     if {[dict get $o -sim]} {
         # The netlist must exist for the bench: write it to a scratch

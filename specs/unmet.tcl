@@ -1,0 +1,37 @@
+# The list of figures not yet met: every table row (specs/table.tcl) that
+# FAILs or is NOT RUN in the check, at the point where it does, and every view
+# of the IP (tame/release.tcl) that does not exist yet. Read by
+# tame::unmet::read (tame/unmet.tcl), never sourced; `tame unmet` prints it,
+# CI prints it on every run, and `tame release` refuses while it holds a row.
+# tests/rows.test runs the check and fails when a FAIL or NOT RUN is missing
+# here, when a row here passes now, or when a measured figure here is more
+# than 10 % off the one measured now: the list cannot go stale.
+#
+# Each row is one line, a Tcl list of exactly these fields:
+#   id        a row of specs/table.tcl, or view:NAME (signoff lef sym va
+#             datasheet report)
+#   block     the block it is held on
+#   where     corner/temp, corner (a row measured per corner, as the TC),
+#             mc (the Monte Carlo), or - (the row as a whole)
+#   measured  the figure measured now, SI units (SPICE suffixes allowed), or
+#             NOT RUN; "missing" for a view
+#   limit     the limit in force (the table's); "present" for a view
+#   brief     the brief's figure, as the table (or tame/release.tcl) gives it
+#   why       why it is not met, with what was measured
+#   issue     the issue that mends it
+#
+# id        block        where measured    limit   brief   why   issue
+chain_tc    compensator  ff    0.494       0.1     {TC ≤0.1 %/°C from -20 to 80 °C} {the n-well rails hot: VPB stops at 1.35-1.38 V from 55 °C (the n-well cap, sized to keep the line at VBAT 1.62 V) and the floor, not the pfet replica, sets VDD (0.814 V at 80 °C); the delay falls 717 -> 465 ps from 55 to 80 °C. The ideal-block analysis puts VPB near 1.8 V there (docs/hand-analysis.md sections 5 and 12)} 14
+chain_tc    compensator  fs    0.778       0.1     {TC ≤0.1 %/°C from -20 to 80 °C} {as at ff, from 0 °C on: VPB at its cap (1.42-1.51 V), VDD 0.89-0.93 V set by the floor; the delay falls 818 -> 350 ps over -20..80 °C (docs/hand-analysis.md section 12)} 14
+chain_tc    compensator  sf    0.106       0.1     {TC ≤0.1 %/°C from -20 to 80 °C} {the well stays in range (VPB 0.03-0.09 V above VDD) but the loop under-corrects: VDD falls 1.086 -> 0.902 V from -20 to 80 °C and the delay still falls 653 -> 587 ps (6 % past the limit)} 14
+comp_area   compensator  -     {NOT RUN}   0.05    {<=0.05 mm^2} {no drawn layout of the compensator: its estimate from device areas x 1.5 is not a measurement, and the drawn amplifiers came out 1.8-2.6 x their own estimates (issue 16), so as they are tiled today the block would exceed 0.05 mm²} 19
+view:signoff   supply_amp   - missing present {layout with zero errors on the kit's full DRC deck, LVS with pins and device sizes, figures met after parasitic extraction} {drawn but not signed off: the tiler lays out amplifiers one flat cell at a time and supply_amp's regulator configuration has no re-simulation yet} 16
+view:lef       supply_amp   - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {the views follow the sign-off (tame views), which supply_amp has not passed} 16
+view:sym       supply_amp   - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 16
+view:va        supply_amp   - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 16
+view:datasheet supply_amp   - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 16
+view:signoff   compensator  - missing present {layout with zero errors on the kit's full DRC deck, LVS with pins and device sizes, figures met after parasitic extraction} {the reference core, the loop and the whole block have no layout yet (issues 17 and 18 lay out the parts)} 19
+view:lef       compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {no layout yet, so no LEF; symbol, model and datasheet follow the sign-off} 19
+view:sym       compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19
+view:va        compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19
+view:datasheet compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19

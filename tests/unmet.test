@@ -1,0 +1,134 @@
+# The list of figures not yet met (specs/unmet.tcl, tame/unmet.tcl) and the
+# release it holds back (tame/release.tcl): the reader's gates, the staleness
+# rules on a made-up check result, `tame unmet` and `tame release`. The list
+# against a real check run is in tests/rows.test.
+source [file join [file dirname [info script]] common.tcl]
+
+set udir [file join $::scratch unmet]
+file delete -force $udir
+file mkdir $udir
+
+# A list file from rows (each a list of the eight fields).
+proc unmet_file {name rows} {
+    set f [file join $::udir $name.tcl]
+    tame::write_atomic $f "# test list\n[join [lmap r $rows {list {*}$r}] \n]\n"
+    return $f
+}
+set tc_brief "TC \u22640.1 %/\u00b0C from -20 to 80 \u00b0C"
+set lef_brief [tame::release::view_brief lef]
+proc tc_row {where measured} { list chain_tc compensator $where $measured 0.1 $::tc_brief {hot, the well rails} 14 }
+proc view_row {block view} { list view:$view $block - missing present [tame::release::view_brief $view] {not yet} 16 }
+# The rows of the views missing today, so that a made-up list is complete.
+proc view_rows {} { lmap m [tame::release::missing_views] { view_row {*}$m } }
+
+# A made-up check result: chain_tc per corner (ff fails), comp_current passes.
+proc fake_res {ff} {
+    set pts [dict create tt [list 0.082 PASS 0.018] ff [list $ff {*}[expr {$ff > 0.1 ? {FAIL x} : {PASS x}}]]]
+    set worst [expr {max(0.082, $ff)}]
+    return [dict create covered compensator blocks {} comp [list \
+        [dict create id chain_tc value $worst result [expr {$ff > 0.1 ? "FAIL" : "PASS"}] points $pts] \
+        [dict create id comp_current value 258e-6 result PASS points {}]]]
+}
+proc problems {res file} { dict get [tame::unmet::stale $res $file] problems }
+
+test unmet-read {the committed list reads; every view missing today is listed, and no listed view exists} -body {
+    set listed [lmap r [tame::unmet::read] {expr {[string match view:* [dict get $r id]] ? "[dict get $r block]:[string range [dict get $r id] 5 end]" : [continue]}}]
+    expr {[lsort $listed] eq [lsort [lmap m [tame::release::missing_views] {join $m :}]]}
+} -result 1
+
+# The reader's gates: each fault gives one line naming file, line and field;
+# its good neighbour reads.
+foreach {name row want} [list \
+    limit-off   [list chain_tc compensator ff 0.494 0.2 $tc_brief why 14]      {*:2: limit '0.2': the one in force is '0.1'} \
+    brief-off   [list chain_tc compensator ff 0.494 0.1 {TC <= 0.2} why 14]    {*:2: brief 'TC <= 0.2': the one in force is*} \
+    id-unknown  [list chain_tx compensator ff 0.494 0.1 $tc_brief why 14]      {*:2: id 'chain_tx': not a row of specs/table.tcl*} \
+    block-wrong [list chain_tc ref_amp ff 0.494 0.1 $tc_brief why 14]          {*:2: block 'ref_amp': row chain_tc is held on 'compensator'} \
+    measured    [list chain_tc compensator ff 0.494x 0.1 $tc_brief why 14]     {*:2: measured '0.494x': a number*} \
+    why-empty   [list chain_tc compensator ff 0.494 0.1 $tc_brief {} 14]       {*:2: why: say why*} \
+    issue-zero  [list chain_tc compensator ff 0.494 0.1 $tc_brief why 0]       {*:2: issue '0': the number of the issue*} \
+    view-bad    [list view:gds compensator - missing present $lef_brief why 19] {*:2: id 'view:gds': no such view*} \
+    fields-7    [list chain_tc compensator ff 0.494 0.1 $tc_brief why]         {*:2: row has 7 fields, expected 8*} \
+] {
+    test unmet-gate-$name "a list row with $name is refused with one line naming file and line" -body {
+        set f [unmet_file $name [list $row]]
+        set r [tame_cli unmet -file $f]
+        list [one_line_error $r] [string match $want [string trim [lindex $r 2]]] [string match "*$name.tcl:2:*" [lindex $r 2]]
+    } -result {1 1 1}
+}
+
+test unmet-gate-good {the good neighbour of every gate reads and prints} -body {
+    set f [unmet_file good [list [tc_row ff 0.494] [view_row compensator lef]]]
+    lassign [tame_cli unmet -file $f] code out
+    list $code [regexp -line {^\s+chain_tc\s+compensator\s+ff\s+0.494 %/°C\s+<= 0.1 %/°C\s+#14\s} $out] \
+         [regexp {2 rows} $out] [regexp -line {^\s+why: hot, the well rails$} $out]
+} -result {0 1 1 1}
+
+test unmet-gate-twice {a row given twice is refused} -body {
+    set f [unmet_file twice [list [tc_row ff 0.494] [tc_row ff 0.494]]]
+    set r [tame_cli unmet -file $f]
+    list [one_line_error $r] [string match "*twice.tcl:3: row chain_tc/compensator/ff given twice" [string trim [lindex $r 2]]]
+} -result {1 1}
+
+# Staleness, each rule on both sides of its edge.
+test unmet-stale-listed {a FAIL that is listed, with the views listed: no problem} -body {
+    problems [fake_res 0.494] [unmet_file ok [list [tc_row ff 0.494] {*}[view_rows]]]
+} -result {}
+
+test unmet-stale-missing {a FAIL missing from the list is a problem} -body {
+    problems [fake_res 0.494] [unmet_file miss [view_rows]]
+} -match glob -result {{chain_tc/compensator/- FAIL*not in the list} {chain_tc/compensator/ff FAIL (measured 0.494) and is not in the list}}
+
+test unmet-stale-passes {a listed row that passes now is a problem} -body {
+    problems [fake_res 0.09] [unmet_file pass [list [tc_row ff 0.494] {*}[view_rows]]]
+} -result {{chain_tc/compensator/ff is listed but PASSes now (measured 0.09): take it off the list}}
+
+test unmet-stale-drift {a listed figure 10 % off the one measured now: inside passes, past fails} -body {
+    set inside [problems [fake_res 0.494] [unmet_file din [list [tc_row ff [expr {0.494 * 1.0999}]] {*}[view_rows]]]]
+    set past [problems [fake_res 0.494] [unmet_file dout [list [tc_row ff [expr {0.494 * 1.1001}]] {*}[view_rows]]]]
+    set below [problems [fake_res 0.494] [unmet_file dlo [list [tc_row ff [expr {0.494 * 0.8999}]] {*}[view_rows]]]]
+    list $inside [llength $past] [string match "*update the list*" $past] [llength $below]
+} -result {{} 1 1 1}
+
+test unmet-stale-view {a missing view not in the list, and a listed view that exists, are problems} -body {
+    set views [view_rows]
+    set short [problems [fake_res 0.494] [unmet_file v1 [list [tc_row ff 0.494] {*}[lrange $views 1 end]]]]
+    set extra [problems [fake_res 0.494] [unmet_file v2 [list [tc_row ff 0.494] {*}$views [view_row ref_amp lef]]]]
+    list $short $extra
+} -result [list [list "view:[lindex [tame::release::missing_views] 0 1]/[lindex [tame::release::missing_views] 0 0]/- is missing and not in the list"] \
+               {{view:lef/ref_amp/- is listed but the view exists now: take it off the list}}]
+
+test unmet-stale-uncovered {rows of a block the run did not cover are not judged} -body {
+    set res [dict create covered {} blocks {} comp [dict get [fake_res 0.494] comp]]
+    set st [tame::unmet::stale $res [unmet_file unc [view_rows]]]
+    list [dict get $st problems] [lsearch -all -inline [dict get $st judged] chain_tc*]
+} -result {{} {}}
+
+# tame unmet and tame release from the command line.
+test unmet-cli {tame unmet prints the committed list, each row and its why} -body {
+    lassign [tame_cli unmet] code out err
+    set n [llength [tame::unmet::read]]
+    list $code [regexp "figures not yet met \\(specs/unmet.tcl\\): $n rows" $out] \
+         [regexp -all -line {^\s+why: } $out] $err
+} -result [list 0 1 [llength [tame::unmet::read]] {}]
+
+test release-refused {tame release refuses while the list holds a row, naming them, and writes nothing} -body {
+    set out [file join $::udir release]
+    file delete -force $out
+    set r [tame_cli release -o $out]
+    set first [tame::unmet::label [lindex [tame::unmet::read] 0]]
+    list [one_line_error $r] [string match "*release refused: specs/unmet.tcl holds [llength [tame::unmet::read]] figures not yet met: $first, *" [lindex $r 2]] \
+         [file exists $out] [llength [glob -nocomplain $out*]]
+} -result {1 1 0 0}
+
+test release-refused-views {with an empty list it still refuses while a view is missing} -body {
+    set out [file join $::udir release]
+    set r [tame_cli release -o $out -unmet [unmet_file empty {}]]
+    list [one_line_error $r] [string match "*views missing*supply_amp:lef*" [lindex $r 2]] [file exists $out]
+} -result {1 1 0}
+
+test release-make {make release refuses too, with the list's rows} -body {
+    set code [catch {exec make -s -C $::root release 2>@1} out]
+    list $code [string match "*release refused: specs/unmet.tcl holds*" $out] [file exists [file join $::root build release]]
+} -result {1 1 0}
+
+cleanupTests
