@@ -49,19 +49,8 @@ proc tame::check::table {{file {}}} {
     if {![file readable $file]} { tame::fail "$file: cannot read the specification table" }
     set rows {}
     set ids {}
-    set n 0
-    foreach line [split [tame::slurp $file] \n] {
-        incr n
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} continue
-        if {![info complete $t] || [catch {llength $t} len]} {
-            tame::fail "$file:$n: row is not a well-formed list (unbalanced braces or quotes)"
-        }
-        if {$len != 9 && $len != 10} {
-            tame::fail "$file:$n: row has $len fields, expected 9 or 10 ($fields ?cond?)"
-        }
-        set r [dict create line $n file $file cond {}]
-        foreach k [concat $fields cond] v $t { if {$k ne ""} { dict set r $k $v } }
+    foreach r [tame::spec::table_rows $file $fields cond] {
+        set n [dict get $r line]
         set id [dict get $r id]
         if {$id in $ids} { tame::fail "$file:$n: row id '$id' given twice" }
         lappend ids $id

@@ -116,3 +116,31 @@ proc tame::spec::where {spec key} {
 proc tame::spec::fail {spec key msg} {
     tame::fail "[where $spec $key]: key '$key': $msg"
 }
+
+# The rows of a table file (specs/table.tcl, specs/unmet.tcl): one Tcl list
+# per line, '#' lines and blank lines skipped, each row a dict of the names
+# in fields (optional trailing names in optional), with file and line. A
+# malformed row is one line naming the file and line.
+proc tame::spec::table_rows {file fields {optional {}}} {
+    set rows {}
+    set n 0
+    foreach line [split [tame::slurp $file] \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        if {![info complete $t] || [catch {llength $t} len]} {
+            tame::fail "$file:$n: row is not a well-formed list (unbalanced braces or quotes)"
+        }
+        set lo [llength $fields]
+        set hi [expr {$lo + [llength $optional]}]
+        if {$len < $lo || $len > $hi} {
+            set want [expr {$lo == $hi ? $lo : "$lo to $hi"}]
+            tame::fail "$file:$n: row has $len fields, expected $want ($fields[expr {[llength $optional] ? " ?$optional?" : ""}])"
+        }
+        set r [dict create file $file line $n]
+        foreach k $optional { dict set r $k {} }
+        foreach k [concat $fields $optional] v $t { if {$k ne ""} { dict set r $k $v } }
+        lappend rows $r
+    }
+    return $rows
+}

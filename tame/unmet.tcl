@@ -30,19 +30,8 @@ proc tame::unmet::read {{file {}}} {
     set table [tame::check::table]
     set rows {}
     set seen {}
-    set n 0
-    foreach text [split [tame::slurp $file] \n] {
-        incr n
-        set t [string trim $text]
-        if {$t eq "" || [string index $t 0] eq "#"} continue
-        if {![info complete $t] || [catch {llength $t} len]} {
-            tame::fail "$file:$n: row is not a well-formed list (unbalanced braces or quotes)"
-        }
-        if {$len != [llength $fields]} {
-            tame::fail "$file:$n: row has $len fields, expected [llength $fields] ($fields)"
-        }
-        set r [dict create file $file line $n]
-        foreach k $fields v $t { dict set r $k $v }
+    foreach r [tame::spec::table_rows $file $fields] {
+        set n [dict get $r line]
         check_row $r $table
         if {[label $r] in $seen} { tame::fail "$file:$n: row [label $r] given twice" }
         lappend seen [label $r]

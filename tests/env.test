@@ -4,6 +4,7 @@
 #   - the short check prints the brief's sentence, "0.35 µm" and "%/°C",
 #     as UTF-8 bytes;
 #   - the long form's reports are UTF-8;
+#   - the files tclsh reads before that is set to UTF-8 are ASCII;
 #   - PDK_ROOT pointing at a folder without the kit (build/tests/nokit) gives
 #     one clean line and a non-zero exit, from make deps' check (mk/deps.sh)
 #     and from the tool.
@@ -75,6 +76,29 @@ test env-long "long form under env -i: its reports are UTF-8, the compensator's 
         [utf8_with [file join $rep amp_example.md]] [utf8_with [file join $rep compensator.md] {*}$signs] \
         [string match "*reports: $rep/NAME.md*" $o]
 } -result {1 ok ok 1}
+
+# tclsh reads the script it is given, and what that script sources before
+# tame has set the system encoding to UTF-8, in the system encoding: Latin-1
+# under env -i, where a "\u00b0" written as the sign itself no longer matches.
+# Those files are the test files, bin/tame, tame/tame.tcl, tame/pkgIndex.tcl
+# and the scripts run on their own (cells/, analysis/).
+test env-ascii "files read before UTF-8 is set hold no non-ASCII character outside comments (write \\u00b0)" -body {
+    set files [list [file join $::root bin tame] [file join $::root tame tame.tcl] [file join $::root tame pkgIndex.tcl]]
+    foreach {dir pat} {tests *.test tests *.tcl cells *.tcl analysis *.tcl} {
+        lappend files {*}[glob -nocomplain -directory [file join $::root $dir] $pat]
+    }
+    set bad {}
+    foreach f [lsort $files] {
+        set n 0
+        foreach line [split [slurp $f] \n] {
+            incr n
+            if {![regexp {^\s*#} $line] && [regexp {[^\x00-\x7f]} $line]} {
+                lappend bad [string range $f [string length $::root/] end]:$n
+            }
+        }
+    }
+    set bad
+} -result {}
 
 test env-nokit-deps "make deps' check with PDK_ROOT at a folder without the kit: one line naming it, exit 1" -body {
     set r [bare nokit_deps $nokit bash [file join $::root mk deps.sh]]

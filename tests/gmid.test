@@ -67,6 +67,39 @@ foreach dev [tame::pdk::device_names] {
     }
 }
 
+# The sweep decks, read without running them. make runs the 15 sweeps as
+# separate processes: each writes into a folder of its own, and runs in a run
+# folder of its own. The models load once per deck: one .lib line, and every
+# device, length, VSB and VDS swept inside it with nothing that reloads them.
+test gmid-sweep-folders "each corner and temperature sweeps in its own folder" -body {
+    set build [file join $::scratch sweeps]
+    file delete -force $build
+    set dirs {}
+    set outside {}
+    foreach c [tame::pdk::corners] {
+        foreach t [tame::pdk::temps] {
+            set dir [tame::gmid::sweep_dir $build $c $t]
+            set deck [tame::gmid::sweep_deck $c $t $dir]
+            lappend dirs [file dirname $deck] [tame::ngspice::run_dir $deck]
+            foreach {- f} [regexp -all -inline -line {^wrdata (\S+)} [slurp $deck]] {
+                if {[file dirname $f] ne $dir} { lappend outside $f }
+            }
+        }
+    }
+    list [llength [lsort -unique $dirs]] [lrange $outside 0 2]
+} -result {30 {}}
+
+test gmid-sweep-one-load "a sweep deck loads the models once and sweeps everything inside" -body {
+    set deck [tame::gmid::sweep_deck tt 27 [file join $::scratch sweeps one]]
+    set text [slurp $deck]
+    set nvsb [llength $tame::gmid::vsb_grid]
+    set nvds [llength $tame::gmid::vds_grid]
+    list [regexp -all -line {^\.lib } $text] \
+        [regexp -all -line {^(reset|source|load|destroy|\.include)\M} $text] \
+        [expr {[regexp -all -line {^dc } $text] == 2 * $nvsb * $nvds}] \
+        [expr {[regexp -all -line {^x} $text] == [llength [tame::pdk::device_names]] * [llength $tame::gmid::lengths]}]
+} -result {1 0 1 1}
+
 # Off-grid points in VGS, VDS and VSB (and gm/ID), against a direct .op of the
 # same device at the table's unit width.
 set cases {

@@ -14,8 +14,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 set out [file join $::scratch layoutcheck]
 file mkdir $out
-testConstraint tools [expr {[auto_execok magic] ne ""
-    && [file exists [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]}]
+# Magic and the kit are required (make deps checks them): a missing tool fails
+# these tests loudly instead of skipping them.
 
 # Tile PLAN with a planted fault into build/tests/layoutcheck/TAG and check it.
 proc lc {plan tag {fault {}}} {
@@ -53,7 +53,7 @@ test lc-ring-pieces "a ring drawn in abutting pieces (as Magic stores it) is one
 
 foreach b {ref_amp well_buf} {
     set plan [file join $::root blocks $b $b.plan]
-    test lc-$b-pass "$b as tiled: every group of its plan in a ring of its own, shields in place" -constraints tools -body {
+    test lc-$b-pass "$b as tiled: every group of its plan in a ring of its own, shields in place" -body {
         set r [lc $plan $b]
         set p [tame::tiler::read_plan $plan]
         list [dict get $r pass] [dict get $r messages] \
@@ -64,7 +64,7 @@ foreach b {ref_amp well_buf} {
              [lsort [tame::tiler::shield_nets $p $plan]]
     } -match glob -result [list 1 {} 1 1 1 * *]
 
-    test lc-$b-noring "$b: the guard ring of one nfet group removed fails, naming the group" -constraints tools -body {
+    test lc-$b-noring "$b: the guard ring of one nfet group removed fails, naming the group" -body {
         set g [group_of $plan n]
         set r [lc $plan ${b}_noring [list noring $g]]
         list [dict get $r pass] [dict get $r groups $g pass] \
@@ -74,14 +74,14 @@ foreach b {ref_amp well_buf} {
 
 set wplan [file join $::root blocks well_buf well_buf.plan]
 
-test lc-well_buf-shielded "well_buf: out, the n-well bias, is a shielded net with its route covered" -constraints tools -body {
+test lc-well_buf-shielded "well_buf: out, the n-well bias, is a shielded net with its route covered" -body {
     set r [lc $wplan well_buf]
     set s [dict get $r shields out]
     list [dict get $s pass] [expr {[dict get $s route] > 20.0}] \
          [expr {[dict get $s exposed] <= 0.05 * [dict get $s route]}] [expr {[dict get $s worst] <= 1.0}]
 } -result {1 1 1 1}
 
-test lc-well_buf-noring-p "well_buf: the n+ ring of the pfet group removed fails, naming the group" -constraints tools -body {
+test lc-well_buf-noring-p "well_buf: the n+ ring of the pfet group removed fails, naming the group" -body {
     set g [group_of $wplan p]
     set r [lc $wplan well_buf_noring_p [list noring $g]]
     list [dict get $r pass] [dict get $r groups $g pass] \
@@ -89,7 +89,7 @@ test lc-well_buf-noring-p "well_buf: the n+ ring of the pfet group removed fails
          [llength [lsearch -all -inline -glob [dict get $r messages] "guard ring of group *"]]
 } -match glob -result {0 0 [1-9]*}
 
-test lc-well_buf-ringgap "well_buf: a 1 um gap cut in one ring (not closed) fails, naming the group" -constraints tools -body {
+test lc-well_buf-ringgap "well_buf: a 1 um gap cut in one ring (not closed) fails, naming the group" -body {
     set g [group_of $wplan n]
     set r [lc $wplan well_buf_ringgap [list ringgap $g]]
     set others [lmap {gn x} [dict get $r groups] {expr {$gn eq $g ? [continue] : [dict get $x pass]}}]
@@ -97,14 +97,14 @@ test lc-well_buf-ringgap "well_buf: a 1 um gap cut in one ring (not closed) fail
          [string match "*group $g *no guard ring of its own*" [join [dict get $r messages]]]
 } -result {0 0 1 1}
 
-test lc-well_buf-noshield "well_buf: the shield of out removed fails, naming the net; the rings still pass" -constraints tools -body {
+test lc-well_buf-noshield "well_buf: the shield of out removed fails, naming the net; the rings still pass" -body {
     set r [lc $wplan well_buf_noshield {noshield {}}]
     list [dict get $r pass] [dict get $r shields out pass] \
          [lsort -unique [lmap {g x} [dict get $r groups] {dict get $x pass}]] \
          [string match "shield of net out: *exposed*" [lindex [dict get $r messages] 0]]
 } -result {0 0 1 1}
 
-test lc-cli "tame layoutcheck: PASS on the tiled layout, exit 1 with one line naming the group on a planted copy" -constraints tools -body {
+test lc-cli "tame layoutcheck: PASS on the tiled layout, exit 1 with one line naming the group on a planted copy" -body {
     set ok [tame_cli layoutcheck well_buf -dir [file join $out cli]]
     set g [group_of $wplan n]
     lc $wplan well_buf_cli_noring [list noring $g]
@@ -113,7 +113,7 @@ test lc-cli "tame layoutcheck: PASS on the tiled layout, exit 1 with one line na
          [string match "*layout check of well_buf FAILED: guard ring of group $g *" [lindex $bad 2]]
 } -result {0 1 1 1}
 
-test lc-shield-any-block "a shield.tcl beside a copied plan shields that block's net too (no edits for a new block)" -constraints tools -body {
+test lc-shield-any-block "a shield.tcl beside a copied plan shields that block's net too (no edits for a new block)" -body {
     set d [file join $out ref_amp_shielded]
     file mkdir $d
     file copy -force [file join $::root blocks ref_amp ref_amp.plan] $d

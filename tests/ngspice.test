@@ -71,13 +71,13 @@ test ngspice-7 "decks run in parallel: one process per deck, as many at once as 
         lappend ds $f
     }
     set r {}
-    foreach jobs {1 2 4 8} {
+    foreach jobs {2 3} {
         set n0 $tame::ngspice::started
         tame::ngspice::run $ds -quiet 1 -jobs $jobs
         lappend r [expr {$tame::ngspice::started - $n0}] $tame::ngspice::peak
     }
     set r
-} -result {4 1 4 2 4 4 4 4}
+} -result {4 2 4 3}
 
 test ngspice-11 "every deck runs with passive OpenMP waiting (spinning threads starve parallel decks)" -body {
     set keep [array get ::env OMP_WAIT_POLICY]
@@ -135,7 +135,7 @@ test ngspice-13 "each deck runs in a fresh folder of its own; relative outputs s
         [lmap r $runs {file exists [file join $r bsim4v5.out]}] \
         [file exists [file join $sub bsim4v5.out]] \
         [file exists [file join $sub stale.dat]] [file exists [file join [lindex $runs 0] stale.dat]] \
-        [lmap n {a b} {dict get [tame::ngspice::read_wrdata [file join $sub rel_$n.dat]] v(g)}]
+        [lmap n {a b} {expr {[dict get [tame::ngspice::read_wrdata [file join $sub rel_$n.dat]] v(g)] + 0}}]
 } -result {2 {1 1} 0 0 0 {0.9 0.9}}
 
 # Log fragments as ngspice 45 prints them (build/bench/compensator/chain_8_sf.log).

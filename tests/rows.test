@@ -66,7 +66,7 @@ test rows-tc-every-corner {the TC row is judged at every corner; its figure is t
     set pts [dict get $r points]
     set worst [tcl::mathfunc::max {*}[lmap {p x} $pts {lindex $x 0}]]
     list [lsort [dict keys $pts]] [expr {[dict get $r value] == $worst}] \
-         [regexp -line {^\s+worst at \w+; tt [0-9.]+ %/°C; 5 temps; } $text]
+         [regexp -line {^\s+worst at \w+; tt [0-9.]+ %/\u00b0C; 5 temps; } $text]
 } -result [list [lsort [tame::pdk::corners]] 1 1]
 
 # Planted faults (on copies of the parts): the row each must fail, judged by

@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] common.tcl]
 # once, each through the one ngspice runner with half of TAME_JOBS, so that
 # together they start no more ngspice than the cores allow.
 
-set blocks {ref_amp well_buf}
+# the blocks the release counts as signed off in CI (tame/release.tcl)
+set blocks [tame::release::signed_off]
 set jobs [expr {max(1, [tame::ngspice::cores] / [llength $blocks])}]
 set chans {}
 foreach b $blocks {

@@ -2,9 +2,9 @@
 #   - the sizer's measured constants (overlap, junction, MiM, res_high_po)
 #     still hold for the kit, re-measured by one ngspice deck;
 #   - its fast table point agrees with tame::gmid::lookup;
-#   - each of the three specs sizes in well under a second to a netlist and
-#     plan that follow docs/interfaces.md, and blocks/ holds what the code
-#     writes today;
+#   - each of the three specs sizes, with no ngspice deck and a bounded
+#     number of table lookups, to a netlist and plan that follow
+#     docs/interfaces.md, and blocks/ holds what the code writes today;
 #   - every malformed spec in tests/cases/badspecs is rejected with its own
 #     one-line message, and nothing is written;
 #   - the sized netlists meet their specs in simulation (bench writer's
@@ -95,22 +95,29 @@ test size-point {a lookup by current density inverts a lookup by gm/ID or VGS} -
 
 # ---------------------------------------------------------------- sizing
 
-# Size each spec (warm: the first call builds the table digests), timed.
+# Size each spec, counting what it costs: table lookups and ngspice decks.
+# Counts, not seconds: a loaded machine stretched the old 1 s limit (1.09 s).
 set designs [dict create]
-set times [dict create]
+set costs [dict create]
 foreach s $specs {
-    tame::size::run [file join $::root specs $s.spec]
-    set t0 [clock microseconds]
+    set lookups $tame::gmid::lookups
+    set decks $tame::ngspice::started
     set d [tame::size::run [file join $::root specs $s.spec]]
-    dict set times $s [expr {([clock microseconds] - $t0) * 1e-6}]
+    dict set costs $s [list [expr {$tame::gmid::lookups - $lookups}] [expr {$tame::ngspice::started - $decks}]]
     dict set designs $s $d
     tame::netlist::write $d [file join $out $s]
 }
 
-test size-time {each spec sizes in under a second of Tcl (no ngspice)} -body {
-    set slow {}
-    dict for {s t} $times { if {$t >= 1.0} { lappend slow [format "%s %.2f s" $s $t] } }
-    join $slow
+# The sizer is equations on table lookups: no simulator, and at most 700
+# lookups a spec (measured 253 ref_amp, 474 supply_amp, 229 well_buf; about
+# a millisecond each), so a search that grows out of hand fails here.
+test size-cost {each spec sizes from the tables alone: no ngspice deck, at most 700 lookups} -body {
+    set bad {}
+    dict for {s c} $costs {
+        lassign $c lookups decks
+        if {$decks != 0 || $lookups < 1 || $lookups > 700} { lappend bad "$s: $lookups lookups, $decks ngspice decks" }
+    }
+    join $bad \n
 } -result {}
 
 test size-topologies {both topologies are sized and used} -body {

@@ -59,7 +59,7 @@ foreach {name row want} [list \
 test unmet-gate-good {the good neighbour of every gate reads and prints} -body {
     set f [unmet_file good [list [tc_row ff 0.494] [view_row compensator lef]]]
     lassign [tame_cli unmet -file $f] code out
-    list $code [regexp -line {^\s+chain_tc\s+compensator\s+ff\s+0.494 %/°C\s+<= 0.1 %/°C\s+#14\s} $out] \
+    list $code [regexp -line {^\s+chain_tc\s+compensator\s+ff\s+0.494 %/\u00b0C\s+<= 0.1 %/\u00b0C\s+#14\s} $out] \
          [regexp {2 rows} $out] [regexp -line {^\s+why: hot, the well rails$} $out]
 } -result {0 1 1 1}
 

@@ -22,6 +22,7 @@ folder; the real netlist is only read." {
         lassign $argv - kind block
         set o [cli::options check [lrange $argv 3 end] [dict create -o [tame::path build faults $kind] \
             -blockroot [tame::path blocks]]]
+        tame::netlist::writable_dir [dict get $o -o]
         puts [tame::check::plant_fault [file join [dict get $o -blockroot] $block] $kind [dict get $o -o]]
         return
     }

@@ -501,6 +501,12 @@ Area is dominated by the divider resistor and the capacitors. On-chip
 decoupling is the first thing to give if area grows. At 2 fF/µm² each 10 pF
 costs 0.005 mm².
 
+This budget is a plan, not a measurement. The drawn amplifiers came out at
+1.8–2.6 × the same estimate of their own devices (issue 12), so the area row
+is judged on the drawn block's boundary only: until the compensator is laid
+out whole it is NOT RUN, the estimate printed as its note, and a row of
+`specs/unmet.tcl`.
+
 ## 9. The specification table after the hand analysis
 
 Each row of the brief's provisional table is confirmed or revised once, here.
@@ -684,9 +690,18 @@ than the short form showed, and one spread is larger than section 5's:
   The difference is the railed well above: at ff and fs 80 °C the floor and
   the n-well cap set VDD and VPB, so the delay stops tracking: at fs
   818/796/614/430/350 ps at −20/0/27/55/80 °C (the well already rails at
-  27 °C there), at ff 816/795/766/718/465 ps. The table holds TC at tt only (section 9); at ff
-  and fs the hot end is traded for the floor's VDD ≥ 0.8 V. A wider well
-  range (VPB above 1.8 V) would need a charge pump, outside this milestone.
+  27 °C there), at ff 816/795/766/718/465 ps. At ff and fs the hot end is
+  traded for the floor's VDD ≥ 0.8 V. A wider well range (VPB above 1.8 V)
+  would need a charge pump, outside this milestone.
+- The TC row is now held at every corner, as the brief holds each figure at
+  typical and at least two extreme corners (issue 12): the check judges
+  each corner's box TC and reports the worst, tt beside it. Until then it
+  was judged at tt alone and passed. No limit moved; the three corners that
+  fail (ff 0.494, fs 0.778, sf 0.106 %/°C in the short form, the same
+  decks as the long form's) are rows of `specs/unmet.tcl`. At sf the well
+  does not rail (VPB 0.03–0.09 V above VDD): the loop under-corrects, VDD
+  falling 1.086 → 0.902 V from −20 to 80 °C while the delay still falls
+  653 → 587 ps.
 
 A singular-matrix warning stopped the first long run at `chain_8_sf`:
 ngspice met it during source stepping (node xloop.pbias, whose bias leg is
