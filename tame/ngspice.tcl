@@ -174,6 +174,11 @@ proc tame::ngspice::start {deck} {
     # leaves no worker to spin; passive waiting stays for a deck that sets
     # num_threads in its own .control. A caller's own setting wins.
     if {![info exists ::env(OMP_WAIT_POLICY)]} { set ::env(OMP_WAIT_POLICY) PASSIVE }
+    # OMP_NUM_THREADS alone does not do it: ngspice 45 takes its thread count
+    # from its own num_threads variable (2), which the run folder's
+    # .spiceinit sets to 1 (tests/ngspice.test ngspice-12 counts the
+    # threads). It is set all the same, for any OpenMP code the models load.
+    set ::env(OMP_NUM_THREADS) 1
     set cmd [list ngspice -b $deck 2>@1]
     # Run in the deck's own run folder: the models drop side files
     # (bsim4v5.out) in the working directory; they belong in build/, not in

@@ -274,11 +274,7 @@ foreach s $specs {
     lappend faults $s
 }
 set sim [dict create]
-if {[info commands ::tame::bench::measure_many] ne ""} {
-    set t0 [clock seconds]
-    foreach k $keys r [tame::bench::measure_many $items -label "size.test benches"] { dict set sim $k $r }
-    puts "size.test: [llength $items] bench decks in [expr {[clock seconds] - $t0}] s"
-}
+foreach k $keys r [tame::bench::measure_many $items -label "size.test benches"] { dict set sim $k $r }
 
 # A measured figure against its spec limit; FAIL lines name both.
 proc spec_fails {name spec r} {
@@ -293,8 +289,7 @@ proc spec_fails {name spec r} {
     return $bad
 }
 
-test size-sim-spec {each sized block meets its spec in simulation at tt 27, ss -20, ff 80} -constraints {} -body {
-    if {![dict size $sim]} { return "no bench writer (tame::bench::measure_many)" }
+test size-sim-spec {each sized block meets its spec in simulation at tt 27, ss -20, ff 80} -body {
     set bad {}
     foreach s $specs {
         set spec [dict get [dict get $designs $s] spec]
@@ -307,7 +302,6 @@ test size-sim-spec {each sized block meets its spec in simulation at tt 27, ss -
 } -result {}
 
 test size-sim-prediction {prediction against simulation at tt 27: gain 3 dB, GBW 10 %, PM 5 deg} -body {
-    if {![dict size $sim]} { return "no bench writer (tame::bench::measure_many)" }
     set bad {}
     foreach s $specs {
         set d [dict get $designs $s]
@@ -322,7 +316,6 @@ test size-sim-prediction {prediction against simulation at tt 27: gain 3 dB, GBW
 } -result {}
 
 test size-fault-mim-halved {the Miller MiM array halved: the PM check fails (simulated and predicted)} -body {
-    if {![dict size $sim]} { return "no bench writer (tame::bench::measure_many)" }
     set res {}
     foreach s $faults {
         set d [dict get $designs $s]
