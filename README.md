@@ -13,17 +13,23 @@ make          # the main job: gm/ID tables, fits, sizing of every block, the spe
 make test     # the tests; CI runs this through .ci/run
 ```
 
-Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (guard rings and the well-bias shield, from the drawn layout), `make views`, and `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation; reports in `docs/signoff/`).
+Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (guard rings and the well-bias shield, from the drawn layout), `make views`, `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation; reports in `docs/signoff/`), and `make release` (the IP bundle under `build/release/`: GDS, LEF, netlists, symbols, Verilog-A, datasheets, sign-off reports; it refuses, naming the rows, while the list of figures not yet met holds any).
 
-Both commands install what is missing. When `package require struct::list` fails they install tcllib from Debian with apt-get, and they check that ngspice, magic, netgen, klayout and `$PDK_ROOT/sky130A` are present. `PDK_ROOT` defaults to `/opt/pdk`. Every package the brief names is served here, so nothing is substituted.
+Both commands first run `make deps` (`mk/deps.sh`): it checks every program the targets call (bash, make, tclsh with tcltest, nproc, env, mktemp, awk, ngspice, magic, netgen, klayout, xschem, openvaf) and the kit (`tame info lib`), installs from Debian with apt-get, after `apt-get update`, whatever is missing and packaged there under the same name (tcl, coreutils, mawk, make, ngspice, xschem), and names on one line what is still missing. Magic, KLayout and OpenVAF are not in Debian, and Debian's netgen-lvs gives no `netgen` command, so those four come with the machine. `PDK_ROOT` defaults to `/opt/pdk`; a wrong one (say `nokit`) is one line and exit 1. Every package the brief names is served here, so nothing is substituted.
+
+Every text file is read and written as UTF-8 (`tame::slurp`, `tame::open_text`, `tame::write_atomic`), whatever the locale: with none set, Tcl would read the brief's "µm" and "°C" as Latin-1. Spec values are SPICE numbers: a number and at most one scale suffix (`t g meg k m u n p f`; `meg` is mega, `m` milli). Unit words (`10MHz`, `60dB`, `2pF`), `A` and `%` are refused with one line naming the file, line and key, as is every other bad input.
+
+## Figures not yet met
+
+`specs/unmet.tcl` is the one list of what does not meet the specification yet: a row for each table row that FAILs or is NOT RUN in the check (at the point where it does) and for each view of the IP that does not exist, with the measured figure, the limit in force, the brief's figure, why, and the issue that mends it. `tame unmet` prints it; CI prints it on every run, just before its last line; `make release` refuses while it holds a row. `tests/rows.test` runs the short form of every row and fails when a FAIL or NOT RUN is missing from the list, when a listed row passes now, or when a listed figure is more than 10 % off the one measured now.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `tame/` | the Tcl package (`package require tame`), one file per concern: `units` (SPICE numbers), `pdk` (corners, temperatures, model library, devices: their one definition), `ngspice` (the one runner: parallel job pool, logs, errors), `gmid` (sweeps, tables, lookup), `fits` (α, κ, VTH0, m, R1/R2), `spec` (spec files), `size`/`size_miller`/`size_fc`/`netlist` (the sizer), `bench`/`bench_chain`/`mc`/`check` (benches, Monte Carlo, the specification check), `tiler`/`signoff`/`views` (layout, sign-off, views). `docs/interfaces.md` is the contract between them. |
-| `bin/tame` | the command line: `tables`, `lookup`, `fits`, `size`, `bench`, `mc`, `check`, `layout`, `signoff`, `views`, `info`; `tame CMD --help`; subcommands beside their concern in `bin/cmd/` |
-| `specs/` | one spec file per amplifier (`ref_amp`, `supply_amp`, `well_buf`), the reasoning in its comments; `table.tcl`, the specification table |
+| `tame/` | the Tcl package (`package require tame`), one file per concern: `units` (SPICE numbers), `pdk` (corners, temperatures, model library, devices: their one definition), `ngspice` (the one runner: parallel job pool, logs, errors), `gmid` (sweeps, tables, lookup), `fits` (α, κ, VTH0, m, R1/R2), `spec` (spec files), `size`/`size_miller`/`size_fc`/`netlist` (the sizer), `bench`/`bench_chain`/`mc`/`check` (benches, Monte Carlo, the specification check), `tiler`/`signoff`/`views` (layout, sign-off, views), `unmet`/`release` (the list of figures not yet met, the IP bundle). `docs/interfaces.md` is the contract between them. |
+| `bin/tame` | the command line: `tables`, `lookup`, `fits`, `size`, `bench`, `mc`, `check`, `layout`, `signoff`, `views`, `unmet`, `release`, `info`; `tame CMD --help`; subcommands beside their concern in `bin/cmd/` |
+| `specs/` | one spec file per amplifier (`ref_amp`, `supply_amp`, `well_buf`), the reasoning in its comments; `table.tcl`, the specification table; `unmet.tcl`, the figures not yet met |
 | `blocks/NAME/` | per block: schematic netlist, layout plan, sizing report; for the signed-off blocks also LEF, symbol, Verilog-A and datasheet |
 | `analysis/` | the scripts behind every number of `docs/hand-analysis.md` |
 | `cells/` | hand-drawn leaf cells (Magic Tcl): unit MOS fingers with dummies, the MiM tile, the poly resistor segment, guard rings |
@@ -39,7 +45,7 @@ Both commands install what is missing. When `package require struct::list` fails
 - `loop.spice`, by hand: eight hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device), two nfet floor replicas, the one-sided well loop that drives the n-well through `well_buf`, the forward-bias clamp `XCLAMP` (cascoded), and where the well rails (ff/fs hot) a floor keeper, clamped off unless VPB is at its cap, and an n-well cap (`loop.md`);
 - `compensator.spice`, written by `tame comp`: the amplifiers, both parts and the top `tame_compensator vbat vss vdd vnw`. It holds no ideal element (`tests/compensator.test`).
 
-The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/comp_rows.test` holds the short form in CI, with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
+The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it), with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
 Short form, measured (10 dies): VDD 0.813–1.069 V, 258 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.042 mm².
 

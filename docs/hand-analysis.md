@@ -721,6 +721,14 @@ against 31 s. The runner now sets passive waiting for every deck it starts
 this (the CI table in the README, the long-form reports' run times) carries
 that loss; the figures themselves do not change.
 
+`OMP_NUM_THREADS=1` does not bring it to one thread: ngspice 45 takes its
+thread count from its own `num_threads` variable (2 by default), and a deck
+still showed `Threads: 2` with it exported. Each deck now runs in a run
+folder of its own (`run_DECKNAME/` beside the deck, also where the models
+drop `bsim4v5.out`), whose `.spiceinit` sets `num_threads=1`; the runner sets
+`OMP_NUM_THREADS=1` as well. `tests/ngspice.test` counts the threads of a
+running deck (`/proc/PID/status`): 1 through the runner, 2 without it.
+
 **Weakness (fixed below, "five keepers"): the floor keeper could override
 the well loop on a fast die.** The long-form Monte Carlo's one outlier, die 81 (chunk 4, die 15,
 mismatch seed 1081), is a die as fast as the ff corner: 270 ps uncompensated

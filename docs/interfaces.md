@@ -55,3 +55,11 @@ The finger counts `nf` are even inside a `common_centroid` group. The tiler deri
 - A resistor's `dummies` is the total and is even. The `body` net defaults to vss.
 - A cap's `a` is the met4 top plate and `b` the met3 bottom plate, so the low-impedance node goes on `b`.
 - Shielded nets (added with the layout check, brief part 6): a plan key `shield {NET ...}`, or, while the sizer does not write that key, a file `shield.tcl` beside the plan holding the same line. The tiler flanks each such net's met1 trunk with vss trunks and covers its met2 tracks with vss met3; `tame layoutcheck` holds the drawn shield to it (the well-bias net, well_buf's `out`). The plan key wins over the file.
+
+## Compensator figures (`tame::chain::table_figures`, read by `tame::check::run`)
+
+A dict figure -> `{value V note N ?points {WHERE V ...}?}`, one figure per compensator row of `specs/table.tcl`. `value` is the row's figure, the worst where the row is measured at several points; `points` (added with issue 12: the TC row at every corner) gives each point's figure, and the check judges every point and records each result, so a row can fail at one corner and be listed there in `specs/unmet.tcl`. A `value` of "" means the row is NOT RUN, its `note` saying why (the area row until the compensator is drawn).
+
+## Figures not yet met (`specs/unmet.tcl`, read by `tame::unmet::read`)
+
+One Tcl list per line: `id block where measured limit brief why issue`. `id` is a table row or `view:NAME` of `tame::release::views`; `where` is a check point (`corner/temp`, a corner, `mc`) or `-` for the row as a whole; `limit` and `brief` must be the table's (or the view's) in force. `tame::unmet::stale RESULT` holds the list to a check result (`tame::check::run`, whose `covered` key names the blocks it judged) and to the views as they stand.
