@@ -47,9 +47,9 @@ Every text file is read and written as UTF-8 (`tame::slurp`, `tame::open_text`, 
 
 The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it), with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
-Short form, measured (10 dies): VDD 0.813–1.069 V, 258 µA from 1.8 V, TC 0.082 %/°C at tt, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp, area estimate 0.042 mm².
+Short form, measured (10 dies): VDD 0.813–1.086 V, 258 µA from 1.8 V, TC 0.778 %/°C at its worst corner (fs; tt 0.082, ff 0.494, ss 0.054, sf 0.106 %/°C): the row fails at ff, fs and sf, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.042 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
 
-Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere; 10 min wall on 6 cores): all nine rows PASS. VDD 0.813–1.087 V, 258 µA (ff 80 °C), TC 0.082 %/°C at tt (ff 0.49, ss 0.054, sf 0.11, fs 0.78: at ff and fs hot the well rails and the floor sets VDD), line 1.67 %/V (sf −20 °C), σ/μ ratio 0.251 (0.076 / 0.303; 0.309 before the keeper's clamp, ten dies say 0.14, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
+Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere; 13.5 min wall on 6 cores): seven rows PASS, the TC row FAILs (the same five corner figures as the short form; at ff and fs hot the well rails and the floor sets VDD, at sf the loop under-corrects) and the area row is NOT RUN; all three are in `specs/unmet.tcl`. VDD 0.813–1.087 V, 258 µA (ff 80 °C), line 1.67 %/V (sf −20 °C), σ/μ ratio 0.251 (0.076 / 0.303; 0.309 before the keeper's clamp, ten dies say 0.14, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
 
 The floor keeper is clamped off unless VPB is at its cap (session 5). Before that, on a die as fast as the ff corner it could take the floor away from the well loop: the two loops read VDD through separate native followers whose mismatch (21 mV σ) exceeds the 9–10 mV step between their thresholds. That was the long-form Monte Carlo's one outlier (die 81: 358 ps compensated, where ff gives 766 ps; 704 ps with the clamp), and a 37 mV step planted in the keeper's follower halved the delay at ff 27, tt 80 and fs −20 °C (now ≤ 0.001 %; `tests/loop.test` holds it, with the clamp removed as its fault). Five keepers were tried (`docs/hand-analysis.md` section 12, `blocks/compensator/loop.md`).
 
@@ -111,8 +111,10 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 5, clean clone of b33c5aa) | 4 cores (`taskset -c 4-7`, `TAME_JOBS=4`), simulations of this session on the other 4 | 396 | 15 min 9 s | not recorded |
 | 2026-12-16 (session 5, clean clone of bee053d: the keeper's clamp, its two loop tests) | 2 cores (`taskset -c 6,7`, `TAME_JOBS=2`), the compensator's long form on the other 6 for half of it | 398 | 20 min 36 s | 33 min |
 
-The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`. The largest shares on 2 cores are now `tests/comp_rows.test` (the compensator rows and their two faults, about 12 min), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
+The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`, and one thread per deck. The largest shares on 2 cores are now `tests/rows.test` (every row of the table in its short form, the list of figures not yet met against it, and the two compensator faults), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
 ## CI
 
-`.ci/run` runs `make test` on a clean clone with `../shared` beside it. Its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, or a test file that dies, counts as a failure.
+`.ci/run` runs `make test` on a clean clone with `../shared` beside it, under `env -i` with only PATH, PDK_ROOT, an empty temporary HOME (and TAME_JOBS and CI when set): no locale, as a fresh machine or cron gives. It then prints the list of figures not yet met (`tame unmet`), and its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, a test file that dies, and a test file that was not sourced count as failures (tcltest's default skips every `l*.test`: `layout.test`, `layoutcheck.test` and `loop.test` went unrun that way until issue 12); make failing outside the tests (deps, tables, cells) counts as one failure, said on a line of its own. No test depends on a tool being present: a missing one fails. `bash .ci/run --count LOG RC` counts a saved log of `make test` alone.
+
+Every ngspice run goes through one runner (`tame/ngspice.tcl`) that runs each deck in a fresh run folder of its own (`run_DECKNAME/` beside the deck, where the models also drop `bsim4v5.out`) on one thread (ngspice's own `num_threads=1` from that folder's `.spiceinit`: ngspice 45 ignores `OMP_NUM_THREADS`, which is set too), with passive OpenMP waiting; the gm/ID sweeps each have `build/gmid/CORNER_TEMP/`. No test holds a limit in seconds: the sizer is held to no ngspice deck and at most 700 table lookups, the pool to its peak of parallel decks.
