@@ -233,33 +233,7 @@ proc tame::netlist::files {d dir} {
 proc tame::netlist::write {d dir {sim {}}} {
     set texts [list [spice $d] [plan $d] [report $d $sim]]
     set files [files $d $dir]
-    writable $files
+    tame::writable $files
     foreach f $files t $texts { tame::write_atomic $f $t }
     return $files
 }
-
-# Check that every file of an output set can be written, before any is:
-# none is a folder, and each one's folder exists (or is made) and takes a
-# new file. A TAME error naming the file otherwise.
-proc tame::netlist::writable {files} {
-    foreach f $files {
-        if {[file isdirectory $f]} { tame::fail "cannot write $f: it is a folder" }
-    }
-    foreach f $files { writable_dir [file dirname $f] $f }
-}
-
-# Make folder dir if needed and prove that a file can be created in it, by
-# creating one: [file writable] is true for root on a read-only folder and
-# says nothing of /proc. An error names path (the file to be written there,
-# or the folder itself).
-proc tame::netlist::writable_dir {dir {path {}}} {
-    if {$path eq ""} { set path $dir }
-    if {[catch {file mkdir $dir} err]} { tame::fail "cannot write $path: cannot make folder $dir ([reason $err])" }
-    set probe [file join $dir .tame_probe[pid]]
-    if {[catch {close [open $probe w]} err]} { tame::fail "cannot write $path: folder $dir takes no new file ([reason $err])" }
-    file delete $probe
-}
-
-# The system's reason at the end of a Tcl file error ("couldn't open "x":
-# permission denied" -> "permission denied").
-proc tame::netlist::reason {err} { return [string trim [lindex [split $err :] end]] }

@@ -48,9 +48,10 @@ proc tame::release::has_view {block view} {
 }
 
 # Every missing view: list of {block view}.
-proc tame::release::missing_views {} {
+proc tame::release::missing_views {{which {}}} {
+    if {![llength $which]} { set which [blocks] }
     set out {}
-    foreach b [blocks] {
+    foreach b $which {
         foreach v [view_names] {
             if {![has_view $b $v]} { lappend out [list $b $v] }
         }
@@ -61,23 +62,28 @@ proc tame::release::missing_views {} {
 # Build the bundle in DIR: per block its netlist, GDS (from the sign-off's
 # build folder), LEF, symbol, Verilog-A, datasheet and sign-off report, and an
 # index. Refuses, with one line and nothing written, while the list of
-# figures not yet met holds a row or a view is missing. Returns the index.
-proc tame::release::build {dir {unmetfile {}}} {
+# figures not yet met holds a row or a view is missing. Options: -unmet FILE
+# (default specs/unmet.tcl), -blocks (default every block of the release),
+# -layout DIR (where the GDS are, DIR/NAME/NAME.gds; default build/layout).
+# Returns the index.
+proc tame::release::build {dir args} {
+    set o [dict merge [dict create -unmet {} -blocks [blocks] -layout [tame::path build layout]] $args]
+    set unmetfile [dict get $o -unmet]
     set rows [tame::unmet::read $unmetfile]
     if {[llength $rows]} {
         set names [lmap r $rows {tame::unmet::label $r}]
         tame::fail "release refused: [tame::netlist::relpath [tame::unmet::file_of $unmetfile]] holds [llength $rows] figures not yet met: [join $names {, }]"
     }
-    set miss [missing_views]
+    set miss [missing_views [dict get $o -blocks]]
     if {[llength $miss]} {
         tame::fail "release refused: views missing and not listed in the unmet list: [join [lmap m $miss {join $m :}] {, }]"
     }
     # collect every file first: a missing GDS refuses before anything is copied
     set files {}
-    foreach b [blocks] {
+    foreach b [dict get $o -blocks] {
         set netlist [expr {$b eq "compensator" ? [tame::comp::netlist_file] : [tame::path blocks $b $b.spice]}]
-        set gds [tame::path build layout $b $b.gds]
-        if {![file exists $gds]} { tame::fail "release: $gds not found (run make signoff)" }
+        set gds [file join [dict get $o -layout] $b $b.gds]
+        if {![file exists $gds]} { tame::fail "release refused: $gds not found (run make signoff)" }
         lappend files $b $netlist $b $gds
         foreach v [view_names] {
             set f [view_file $b $v]

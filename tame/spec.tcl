@@ -66,13 +66,12 @@ proc tame::spec::read {file} {
     return $spec
 }
 
-# The text of a spec file. A folder, a missing or an unreadable file is one
-# line naming the file: open succeeds on a folder and only the read fails,
-# which is not a TAME error of tame::slurp.
+# The text of a spec file; a folder, a missing or an unreadable file is one
+# line naming the file as a spec file.
 proc tame::spec::text {file} {
-    if {[file isdirectory $file]} { tame::fail "$file: cannot read spec file: it is a folder" }
-    if {[catch {tame::slurp $file} text]} {
-        tame::fail "$file: cannot read spec file: [string trim [lindex [split $text :] end]]"
+    if {[catch {tame::slurp $file} text opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $text }
+        tame::fail "$file: cannot read spec file: [regsub {^cannot read .*?: } $text {}]"
     }
     return $text
 }

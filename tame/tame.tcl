@@ -29,12 +29,16 @@ encoding system utf-8
 foreach ch {stdin stdout stderr} { catch {chan configure $ch -encoding utf-8} }
 unset ch
 
-# Open a text file (mode r, w or a) as UTF-8; a failure is a TAME error.
+# The system's reason at the end of a Tcl file error ("couldn't open "x":
+# permission denied" -> "permission denied").
+proc tame::os_reason {err} { return [string trim [lindex [split $err :] end]] }
+
+# Open a text file (mode r, w or a) as UTF-8; a failure is a TAME error. A
+# folder opens for reading on Linux and fails only at the read: named here.
 proc tame::open_text {file {mode r}} {
-    if {[catch {open $file $mode} f]} {
-        set what [expr {$mode eq "r" ? "read" : "write"}]
-        tame::fail "cannot $what $file: [lindex [split $f :] end]"
-    }
+    set what [expr {$mode eq "r" ? "read" : "write"}]
+    if {[file isdirectory $file]} { tame::fail "cannot $what $file: it is a folder" }
+    if {[catch {open $file $mode} f]} { tame::fail "cannot $what $file: [os_reason $f]" }
     chan configure $f -encoding utf-8
     return $f
 }
@@ -42,7 +46,10 @@ proc tame::open_text {file {mode r}} {
 # The whole text of a file, read as UTF-8.
 proc tame::slurp {file} {
     set f [open_text $file r]
-    set t [read $f]
+    if {[catch {read $f} t]} {
+        close $f
+        tame::fail "cannot read $file: [os_reason $t]"
+    }
     close $f
     return $t
 }
@@ -50,20 +57,41 @@ proc tame::slurp {file} {
 # Write a file so that it either appears whole or not at all: a crash or an
 # error half-way leaves no output that looks valid. UTF-8.
 proc tame::write_atomic {file text} {
-    set dir [file dirname $file]
-    if {[file isdirectory $file]} { tame::fail "cannot write $file: it is a directory" }
-    if {[catch {file mkdir $dir} err]} { tame::fail "cannot write $file: [lindex [split $err :] end]" }
+    if {[file isdirectory $file]} { tame::fail "cannot write $file: it is a folder" }
+    if {[catch {file mkdir [file dirname $file]} err]} { tame::fail "cannot write $file: [os_reason $err]" }
     set tmp $file.tmp[pid]
     set f [open_text $tmp w]
     if {[catch {puts -nonewline $f $text; close $f} err]} {
         catch {close $f}
         file delete -force $tmp
-        tame::fail "cannot write $file: $err"
+        tame::fail "cannot write $file: [os_reason $err]"
     }
     if {[catch {file rename -force $tmp $file} err]} {
         file delete -force $tmp
-        tame::fail "cannot write $file: $err"
+        tame::fail "cannot write $file: [os_reason $err]"
     }
+}
+
+# Check that every file of an output set can be written, before any is, so
+# that a command writing several files refuses with none written: none is a
+# folder, and each one's folder exists (or is made) and takes a new file.
+proc tame::writable {files} {
+    foreach f $files {
+        if {[file isdirectory $f]} { tame::fail "cannot write $f: it is a folder" }
+    }
+    foreach f $files { writable_dir [file dirname $f] $f }
+}
+
+# Make folder dir if needed and prove that a file can be created in it, by
+# creating one: [file writable] is true for root on a read-only folder and
+# says nothing of /proc. An error names path (the file to be written there,
+# or the folder itself).
+proc tame::writable_dir {dir {path {}}} {
+    if {$path eq ""} { set path $dir }
+    if {[catch {file mkdir $dir} err]} { tame::fail "cannot write $path: cannot make folder $dir ([os_reason $err])" }
+    set probe [file join $dir .tame_probe[pid]]
+    if {[catch {close [open $probe w]} err]} { tame::fail "cannot write $path: folder $dir takes no new file ([os_reason $err])" }
+    file delete $probe
 }
 
 # The foundation first, in dependency order; then every other concern file

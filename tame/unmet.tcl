@@ -54,7 +54,8 @@ proc tame::unmet::check_row {r table} {
         if {[dict get $r block] ni [tame::release::blocks]} {
             tame::fail "$at: block '[dict get $r block]': not a block of the release ([tame::release::blocks])"
         }
-        set want [list missing present [tame::release::view_brief $v]]
+        if {[dict get $r measured] ne "missing"} { tame::fail "$at: measured '[dict get $r measured]': a view's is 'missing'" }
+        set want [list present [tame::release::view_brief $v]]
     } else {
         set tr [table_row $table $id]
         if {$tr eq ""} { tame::fail "$at: id '$id': not a row of specs/table.tcl nor view:NAME" }
@@ -66,9 +67,9 @@ proc tame::unmet::check_row {r table} {
         if {$m ne "NOT RUN" && [catch {tame::units::parse $m}]} {
             tame::fail "$at: measured '$m': a number (SPICE suffixes allowed) or NOT RUN"
         }
-        set want [list [dict get $r measured] [dict get $tr limit] [dict get $tr brief]]
+        set want [list [dict get $tr limit] [dict get $tr brief]]
     }
-    foreach k {measured limit brief} w $want {
+    foreach k {limit brief} w $want {
         set got [dict get $r $k]
         set same [expr {$k eq "limit" && [string is double -strict $w]
             ? ![catch {tame::units::parse $got} x] && $x == $w : $got eq $w}]

@@ -6,8 +6,9 @@
 # Carlo against the uncompensated chain on the same dies, start-up with 1 us
 # and 1 ms ramps). Each result is held against the list of figures not yet
 # met (specs/unmet.tcl): a FAIL or NOT RUN must be listed, a listed row must
-# still fail, so the list cannot go stale. Then the two planted faults issue
-# 5 asks CI to catch. The long form is `make signoff`
+# still fail, so the list cannot go stale. The TC row's corner figures are
+# held against an independent bench (tests/indep_tc.tcl). Then the two
+# planted faults issue 5 asks CI to catch. The long form is `make signoff`
 # (docs/signoff/*.md).
 source [file join [file dirname [info script]] common.tcl]
 
@@ -69,12 +70,70 @@ test rows-tc-every-corner {the TC row is judged at every corner; its figure is t
          [regexp -line {^\s+worst at \w+; tt [0-9.]+ %/\u00b0C; 5 temps; } $text]
 } -result [list [lsort [tame::pdk::corners]] 1 1]
 
-# Planted faults (on copies of the parts): the row each must fail, judged by
-# the table's own limit, while the clean netlist passes that row above.
+# The TC row's figures against an independent bench (tests/indep_tc.tcl:
+# physical start-up instead of the operating-point search, the chain on the
+# other edge and window, on fixed supplies), on the netlist the check ran.
+# Measured (2026-12-16): tool 0.082 / 0.494 / 0.054 / 0.106 / 0.778, bench
+# 0.090 / 0.509 / 0.056 / 0.111 / 0.799 %/C at tt ff ss sf fs; the edge and
+# window make its delays 3-4 % shorter, most at the hot end. 15 % + 0.005
+# %/C catches a factor of 2 at every corner (tt: 0.082 against 0.164).
+source [file join [file dirname [info script]] indep_tc.tcl]
 proc table_row {id} {
     foreach r [tame::check::table] { if {[dict get $r id] eq $id} { return $r } }
     error "no row $id"
 }
+set ind [indep::tc [tame::pdk::corners] [file join $fdir indep] [file join [tame::comp::bench_dir] compensator.spice]]
+set tcrow [lindex [lsearch -inline -index 1 [lmap r [dict get $res comp] {list x [dict get $r id] $r}] chain_tc] 2]
+proc near {a b} { expr {abs($a - $b) <= 0.15 * max(abs($a), abs($b)) + 0.005} }
+
+test rows-tc-near-edge {the agreement gate: just inside passes, just past fails, a factor of 2 fails at every corner's figure} -body {
+    # b above a: tolerance 0.15 b + 0.005, so b = (a + 0.005) / 0.85 is the edge
+    set a 0.1
+    set edge [expr {($a + 0.005) / 0.85}]
+    set out [list [near $a [expr {$edge * 0.9999}]] [near $a [expr {$edge * 1.0001}]]]
+    foreach c [tame::pdk::corners] {
+        set v [lindex [dict get $tcrow points $c] 0]
+        lappend out [near $v [expr {2 * $v}]] [near $v [expr {$v / 2}]]
+    }
+    list {*}[lrange $out 0 1] [lsort -unique [lrange $out 2 end]]
+} -result {1 0 0}
+
+test rows-tc-independent {the TC of every corner agrees with an independent bench, and so does its verdict} -body {
+    set bad {}
+    set lim [dict get [table_row chain_tc] limit]
+    foreach c [tame::pdk::corners] {
+        set a [lindex [dict get $tcrow points $c] 0]
+        set b [dict get $ind $c tc]
+        if {![near $a $b] || (($a > $lim) != ($b > $lim))} { lappend bad [format "%s: %.4f against %.4f" $c $a $b] }
+    }
+    set bad
+} -result {}
+
+test rows-tc-independent-worst {the row's figure is the independent bench's worst corner, not another} -body {
+    set worst [lindex [lsort -real -stride 2 -index 1 [concat {*}[lmap {c x} $ind {list $c [dict get $x tc]}]]] end-1]
+    list [near [dict get $tcrow value] [dict get $ind $worst tc]] [string match "worst at $worst;*" [dict get $tcrow note]]
+} -result {1 1}
+
+test rows-tc-independent-supplies {the chain bench's VDD and VNW, from its operating-point search, are the physical start-up's to 2 mV} -body {
+    set bad {}
+    set seen {}
+    foreach deck [lsearch -all -inline -regexp $tame::comp::last_decks {chain_\d+_\w+\.sp$}] {
+        set r [tame::chain::results $deck]
+        regexp {chain_\d+_(\w+)\.sp$} $deck -> c
+        if {[dict size [dict get $r vdd]] != [llength $indep::temps]} continue
+        foreach i [lsort -integer [lmap k [dict keys [dict get $r vdd]] {lindex $k 0}]] s [dict get $ind $c supplies] {
+            lassign $s vdd vnw
+            set dv [expr {abs([dict get $r vdd [list $i 0 0]] - $vdd)}]
+            set dw [expr {abs([dict get $r vpb [list $i 0 0]] - $vnw)}]
+            if {$dv > 2e-3 || $dw > 2e-3} { lappend bad [format "%s t%d: VDD %.1f mV, VNW %.1f mV apart" $c $i [expr {$dv * 1e3}] [expr {$dw * 1e3}]] }
+        }
+        lappend seen $c
+    }
+    list $bad [lsort $seen]
+} -result [list {} [lsort [tame::pdk::corners]]]
+
+# Planted faults (on copies of the parts): the row each must fail, judged by
+# the table's own limit, while the clean netlist passes that row above.
 proc fault_figures {kind benches} {
     set d [file join $::fdir $kind]
     set over [tame::comp::plant $kind $d]

@@ -47,6 +47,8 @@ foreach {name row want} [list \
     why-empty   [list chain_tc compensator ff 0.494 0.1 $tc_brief {} 14]       {*:2: why: say why*} \
     issue-zero  [list chain_tc compensator ff 0.494 0.1 $tc_brief why 0]       {*:2: issue '0': the number of the issue*} \
     view-bad    [list view:gds compensator - missing present $lef_brief why 19] {*:2: id 'view:gds': no such view*} \
+    view-found  [list view:lef compensator - found present $lef_brief why 19]   {*:2: measured 'found': a view's is 'missing'} \
+    view-limit  [list view:lef compensator - missing here $lef_brief why 19]    {*:2: limit 'here': the one in force is 'present'} \
     fields-7    [list chain_tc compensator ff 0.494 0.1 $tc_brief why]         {*:2: row has 7 fields, expected 8*} \
 ] {
     test unmet-gate-$name "a list row with $name is refused with one line naming file and line" -body {
@@ -124,6 +126,41 @@ test release-refused-views {with an empty list it still refuses while a view is 
     set out [file join $::udir release]
     set r [tame_cli release -o $out -unmet [unmet_file empty {}]]
     list [one_line_error $r] [string match "*views missing*supply_amp:lef*" [lindex $r 2]] [file exists $out]
+} -result {1 1 0}
+
+# The gate's inside: an empty list and every view present (the signed-off
+# blocks), GDS in a layout folder: the bundle is built whole. The GDS here are
+# made-up bytes: the bundle's assembly is under test, not the layout.
+proc fake_layout {blocks} {
+    set dir [file join $::udir layout]
+    foreach b $blocks { tame::write_atomic [file join $dir $b $b.gds] "gds of $b\n" }
+    return $dir
+}
+test release-built {with no row and no view missing, the bundle holds every file of each block and an index} -body {
+    set out [file join $::udir bundle]
+    set blocks [tame::release::signed_off]
+    set idx [tame::release::build $out -unmet [unmet_file empty {}] -blocks $blocks -layout [fake_layout $blocks]]
+    set want {}
+    foreach b $blocks { lappend want $b/$b.spice $b/$b.gds $b/$b.lef $b/$b.sym $b/$b.va $b/datasheet.md $b/$b.md }
+    set got [lsort [lmap f [glob -directory $out */*] {file join [file tail [file dirname $f]] [file tail $f]}]]
+    list [expr {$got eq [lsort $want]}] [regexp -all -line {^\| \w+ \| \w+/\S+ \|$} $idx] [file exists [file join $out README.md]]
+} -result [list 1 [expr {7 * [llength [tame::release::signed_off]]}] 1]
+
+test release-one-row {the same release with one row in the list is refused, and the earlier bundle stays as it was} -body {
+    set out [file join $::udir bundle]
+    set blocks [tame::release::signed_off]
+    set before [lsort [glob -directory $out */*]]
+    set code [catch {tame::release::build $out -unmet [unmet_file one [list [tc_row ff 0.494]]] \
+        -blocks $blocks -layout [fake_layout $blocks]} msg]
+    list $code [string match "release refused: *one.tcl holds 1 figures not yet met: chain_tc/compensator/ff" $msg] \
+         [expr {[lsort [glob -directory $out */*]] eq $before}]
+} -result {1 1 1}
+
+test release-no-gds {a missing GDS refuses before anything is copied} -body {
+    set out [file join $::udir bundle_nogds]
+    set code [catch {tame::release::build $out -unmet [unmet_file empty {}] -blocks ref_amp \
+        -layout [file join $::udir nolayout]} msg]
+    list $code [string match "release refused: *nolayout/ref_amp/ref_amp.gds not found*" $msg] [llength [glob -nocomplain $out*]]
 } -result {1 1 0}
 
 test release-make {make release refuses too, with the list's rows} -body {

@@ -22,7 +22,7 @@ folder; the real netlist is only read." {
         lassign $argv - kind block
         set o [cli::options check [lrange $argv 3 end] [dict create -o [tame::path build faults $kind] \
             -blockroot [tame::path blocks]]]
-        tame::netlist::writable_dir [dict get $o -o]
+        tame::writable_dir [dict get $o -o]
         puts [tame::check::plant_fault [file join [dict get $o -blockroot] $block] $kind [dict get $o -o]]
         return
     }
@@ -55,7 +55,7 @@ proc cli::check_options {argv} {
     }
     check_blocks $o
     # the long form's reports are written last, after every simulation
-    if {$long} { tame::netlist::writable_dir [dict get $o -report] }
+    if {$long} { tame::writable_dir [dict get $o -report] }
     dict set o -points [check_points [dict get $o -points]]
     return $o
 }

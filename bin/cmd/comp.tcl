@@ -15,7 +15,7 @@ fail against the table is `tame check`'s." {
     set file [dict get $o -o]
     if {$file eq ""} { set file [tame::comp::netlist_file] }
     # Refused in one line naming the path, before the parts are read.
-    tame::netlist::writable [list $file]
+    tame::writable [list $file]
     set file [tame::comp::write $file]
     puts "wrote [tame::netlist::relpath $file]"
     if {[dict get $o -figures]} {

@@ -19,6 +19,6 @@ datasheet and sign-off report, and an index. Refuses with one line naming the
 rows, and writes nothing, while the list of figures not yet met
 (specs/unmet.tcl) holds any row or a view is missing." {
     set o [cli::options release $argv [dict create -o [tame::path build release] -unmet {}]]
-    tame::release::build [dict get $o -o] [dict get $o -unmet]
+    tame::release::build [dict get $o -o] -unmet [dict get $o -unmet]
     puts "tame release: [dict get $o -o]"
 }

@@ -21,7 +21,7 @@ the predicted-against-simulated table; a figure outside its tolerance
     set dir [dict get $o -o]
     if {$dir eq ""} { set dir [tame::path blocks [dict get $d block]] }
     # Refused before the simulation, not after it.
-    tame::netlist::writable [tame::netlist::files $d $dir]
+    tame::writable [tame::netlist::files $d $dir]
     set sim {}
     if {[dict get $o -sim]} {
         # The netlist must exist for the bench: write it to a scratch

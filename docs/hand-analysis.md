@@ -702,6 +702,12 @@ than the short form showed, and one spread is larger than section 5's:
   does not rail (VPB 0.03–0.09 V above VDD): the loop under-corrects, VDD
   falling 1.086 → 0.902 V from −20 to 80 °C while the delay still falls
   653 → 587 ps.
+  An independent bench (`tests/indep_tc.tcl`, run by `tests/rows.test`:
+  physical start-up over 300 µs instead of the operating-point search, the
+  chain timed on fixed supplies on the falling edge of stages 11 to 81) gives
+  tt 0.090, ff 0.509, ss 0.056, sf 0.111, fs 0.799 %/°C: the same verdict
+  at every corner, within 10 %; its supplies match the chain bench's to
+  2 mV, its delays are 3–4 % shorter (the other edge and window).
 
 A singular-matrix warning stopped the first long run at `chain_8_sf`:
 ngspice met it during source stepping (node xloop.pbias, whose bias leg is
