@@ -8,15 +8,18 @@
 # than 10 % off the one measured now: the list cannot go stale.
 #
 # Each row is one line, a Tcl list of exactly these fields:
-#   id        a row of specs/table.tcl, or view:NAME (signoff lef sym va
-#             datasheet report)
+#   id        a row of specs/table.tcl, spec:KEY (a figure the block's spec
+#             file asks for, as the check names it), or view:NAME (signoff
+#             lef sym va datasheet report)
 #   block     the block it is held on
 #   where     corner/temp, corner (a row measured per corner, as the TC),
 #             mc (the Monte Carlo), or - (the row as a whole)
 #   measured  the figure measured now, SI units (SPICE suffixes allowed), or
 #             NOT RUN; "missing" for a view
-#   limit     the limit in force (the table's); "present" for a view
-#   brief     the brief's figure, as the table (or tame/release.tcl) gives it
+#   limit     the limit in force (the table's, or the spec file's for
+#             spec:KEY); "present" for a view
+#   brief     the brief's figure, as the table (or tame/release.tcl) gives
+#             it; for spec:KEY the check's "(spec FILE:LINE)"
 #   why       why it is not met, with what was measured
 #   issue     the issue that mends it
 #
@@ -35,3 +38,11 @@ view:lef       compensator  - missing present {LEF, a symbol, a Verilog-A model 
 view:sym       compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19
 view:va        compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19
 view:datasheet compensator  - missing present {LEF, a symbol, a Verilog-A model and a datasheet per block} {as view:lef} 19
+
+spec:swing_hi well_buf   tt/27  1.526   1.55    {(spec specs/well_buf.spec:63)} {the output stage keeps half its peak open-loop gain only to 1.51-1.54 V (issue 13: swing is now where the gain is at least half its peak, measured from the virtual-ground error; the old 1 %-of-closed-loop-gain rule said 1.64 V). M6 at gm/ID 12 (vdsat 0.12-0.14 V) loses half its gain at VSD ~0.27 V, twice its vdsat, where the sizer reserves vdsat + 50 mV; a wider M6 (lower vdsat) moves the second pole and needs the sizer and the loop redone (blocks/well_buf/sizing.md)} 16
+spec:swing_hi well_buf   ss/80  1.509   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
+spec:swing_hi well_buf   ff/-20 1.542   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
+spec:swing_hi well_buf   sf/-20 1.525   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
+spec:swing_hi well_buf   fs/-20 1.541   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
+spec:swing_hi well_buf   mc     1.523   1.55    {(spec specs/well_buf.spec:63)} {worst of 10 dies at tt 27 (all 10 under 1.55 V): as at tt/27} 16
+spec:swing_lo supply_amp mc     0.4573  0.45    {(spec specs/supply_amp.spec:37)} {one die of 10 at tt 27 reaches only 457 mV (mean 433 mV, sigma 12 mV) under the half-peak-gain swing of issue 13; at ss 80 C the margin is 1.5 mV: the output nfet M8 and its cascode need more room, which the sizer and tiler rework of issue 16 gives} 16

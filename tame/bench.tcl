@@ -8,11 +8,17 @@
 # load once per deck. A deck may run several "points" (temperatures, Monte
 # Carlo dies) in turn: each point's measurements carry the suffix _pN.
 #
-# Fixtures (nodes are prefixed with the fixture name):
-#   lgv, lgi  the amplifier in its real feedback configuration with a Tian
-#             probe at the loop break (voltage source Vi in series, current
-#             source Ii into the sense side). Both sources carry 0 V / 0 A DC,
-#             so the DC point is the loop's own. lgv injects the voltage, lgi
+# Fixtures (nodes are prefixed with the fixture name). Every fixture carries
+# the block's stated load on out: the spec's cload and, for config
+# noninverting, the feedback divider (R1 + R2 = the spec's rfb, R1/R2 =
+# gain_cl - 1), which loads the output in every configuration (where a
+# fixture has its own feedback the divider's total stays as the load).
+#   lgv, lgi  the amplifier at unity feedback (beta = 1: for noninverting,
+#             R1 = 0 and R2 = rfb, the worst case of every divider ratio,
+#             as the spec's pm asks) with a Tian probe at the loop break
+#             (voltage source Vi in series, current source Ii into the sense
+#             side). Both sources carry 0 V / 0 A DC, so the DC point is the
+#             loop's own (output at vout_dc). lgv injects the voltage, lgi
 #             the current; the two copies give both injections in one AC run.
 #             Loop gain T = -1/(1 - 1/(2(B1 C2 - A1 D2) + A1 + D2)) with
 #             A1 = v(x), B1 = i(Vi) under voltage injection and C2 = v(x),
@@ -22,27 +28,36 @@
 #             then A1 = 1/D, B1 = -1/(Z2 D), C2 = Z1/D, D2 = (1+K)/D with
 #             D = 1 + K + Z1/Z2, so 2(B1 C2 - A1 D2) + A1 + D2 = K/D and the
 #             formula gives T = K Z2/(Z1+Z2), the true loop gain.
-#   ol        open loop: the same feedback network, but the fed-back node
+#   ol        open loop: the real feedback network, but the fed-back node
 #             reaches the inverting input through a 1 GOhm / 1 F servo, so the
-#             DC point is the loop's and the AC gain is the amplifier's.
-#   cl, ps    the closed loop with AC on the input (cl) or on the supply
-#             (ps); PSRR = signal gain / supply gain, input-referred.
-#   sw        an inverting gain of -1 around the operating common mode:
-#             output swing = output range where |dvout/dvin| >= 0.99 (the
-#             loop still has more than ~46 dB of gain).
+#             DC point is the loop's and the AC gain is the amplifier's:
+#             gain_db at 0.1 Hz, gbw where it crosses 0 dB.
+#   cl, ps    the real configuration with AC on the input (cl) or on the
+#             supply (ps); PSRR = signal gain / supply gain, input-referred.
+#   sw        an inverting gain of -1 around the operating common mode
+#             (Rin = Rf = 1 GOhm), swept in DC: the open-loop gain at each
+#             output voltage is A = -dvout/dv(inn) (inp sits at the common
+#             mode, so v(inn) moves by the input error vout/A), solved with
+#             tight tolerances. Output swing = the stretch around vout_dc
+#             where A stays at or above half its peak (6 dB down).
 #   ic        a unity follower: ICMR = input range where dvout/dvin >= 0.99.
 #   st        the real configuration with an input step of the spec's
-#             `step`: settling to settle_tol (both edges, the slower counts).
+#             `step` at the output: settling to settle_tol (both edges, the
+#             slower counts).
 #   sl        the real configuration with a large step, the output moving
 #             across the range the spec asks of it (max of swing_lo and
 #             gain_cl icmr_lo to min of swing_hi and gain_cl icmr_hi): slew
-#             rate up and down as the 20-80 % slope. A small step would only
-#             show the linear rise, not the slew limit.
+#             rate up (rising output) and down as the average slope between
+#             20 % and 80 % of the transition. A small step would only show
+#             the linear rise, not the slew limit.
 # The supply current iq is the current the block draws from vdd, its ibias
 # included (the bias source hangs from the block's vdd pin, after the ammeter),
-# in the cl fixture at its operating point. offset is the input-referred DC
-# error of that loop, vout/gain_cl - vin (offset, systematic and random, plus
-# the finite-gain error vout/(gain_cl A0)).
+# in the cl fixture at its operating point: for noninverting it includes the
+# current the output sources into the divider. offset is the input-referred
+# DC error of that loop, vout/gain_cl - vin (offset, systematic and random,
+# plus the finite-gain error vout/(gain_cl A0)).
+# tame::bench::conditions gives these definitions per figure, as the
+# datasheets state them.
 namespace eval tame::bench {
     variable figures_known {
         gain_db gbw pm psrr_dc_db psrr_1meg_db swing_lo swing_hi
@@ -54,18 +69,17 @@ namespace eval tame::bench {
         swing_lo dcsw swing_hi dcsw icmr_lo dcic icmr_hi dcic
         slew_up tran slew_dn tran settle_time tran iq op offset op
     }
-    # Feedback network of the non-inverting configuration: R1 + R2 = rfb_total
-    # (bench load, ideal resistors), R1/R2 = gain_cl - 1. 200 kOhm draws
-    # 5.5 uA at 1.1 V: a realistic res_high_po divider of the compensator.
-    variable rfb_total 200e3
     # The inverting -1 swing fixture: Rin = Rf, large enough not to load a
     # single-stage OTA's output (MOhms): the swing is a DC figure.
     variable rsw 1e9
     # Frequencies of the AC figures.
     variable f_dc 0.1
     variable f_psrr 1e6
-    # Gain threshold (fraction of the ideal closed-loop gain) for swing/ICMR.
+    # Gain threshold (fraction of the ideal closed-loop gain) for ICMR.
     variable lin_frac 0.99
+    # Output swing: where the open-loop gain is at least this fraction of
+    # its peak over the sweep (half: 6 dB down).
+    variable swing_frac 0.5
     # n-well junction of the well buffer's load: the kit's n-well/p-substrate
     # diode, sky130_fd_pr__photodiode (anode = substrate, cathode = n-well),
     # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
@@ -79,6 +93,42 @@ namespace eval tame::bench {
 }
 
 proc tame::bench::figures_known {} { variable figures_known; return $figures_known }
+
+# The conditions of each figure as the datasheets state them: a dict figure
+# -> one line (load, feedback, step, definition), from the spec's values.
+proc tame::bench::conditions {spec} {
+    set spec [load_spec $spec]
+    lassign [op_point $spec] vcm vo g
+    set u {apply {{x unit} { return "[tame::units::format $x 4]$unit" }}}
+    set cl [{*}$u [dict get $spec cload] F]
+    if {[dict get $spec config] eq "follower"} { set cl "$cl of n-well junction (sky130_fd_pr__photodiode) at [{*}$u $vo V]" }
+    set load "load $cl"
+    set real [expr {[dict get $spec config] eq "open" ? "a unity follower (config open is characterised at unity feedback)" : "the real configuration (unity follower)"}]
+    if {[dict get $spec config] eq "noninverting"} {
+        set r [rfb $spec]
+        append load " and the feedback divider R1 + R2 = [{*}$u $r Ohm] on out"
+        set real "the real configuration (non-inverting, gain [format %.4g $g]: R1/R2 = [format %.4g [expr {$g - 1}]])"
+    }
+    set sup "supply [{*}$u [dict get $spec supply] V], bias [{*}$u [dict get $spec ibias] A] into ibias"
+    set c [dict create]
+    dict set c gain_db "open-loop gain at 0.1 Hz, output at [{*}$u $vo V] held by a 1 GOhm / 1 F DC servo around $real; $load; $sup"
+    dict set c gbw "frequency where that open-loop gain crosses 0 dB; $load"
+    dict set c pm "phase margin of the loop gain (Tian probe) at unity feedback[expr {$g > 1.0 ? " (R1 = 0, R2 = rfb: the worst of every divider ratio)" : ""}], output at [{*}$u $vo V]; $load"
+    if {[dict exists $spec step] && [dict exists $spec settle_time]} {
+        lassign [slew_levels $spec] lo hi
+        set tr [{*}$u [expr {[dict get $spec settle_time] / 1000.0}] s]
+        dict set c slew_up "rising output: average slope from 20 % to 80 % of a step from [{*}$u $lo V] to [{*}$u $hi V] in $real, input edge $tr; $load"
+        dict set c slew_dn "falling output: the same step back from [{*}$u $hi V] to [{*}$u $lo V]"
+        set tol [expr {[dict exists $spec settle_tol] ? [dict get $spec settle_tol] : 0.01}]
+        dict set c settle_time "from the input edge to the last exit from a band of [format %g [expr {100 * $tol}]] % of the step around its final value, for a [{*}$u [dict get $spec step] V] step at the output around [{*}$u $vo V] in $real, the slower of both edges; $load"
+    }
+    dict set c swing_lo "lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at [{*}$u $vcm V] common mode, gain from the virtual-ground error); $load"
+    dict set c swing_hi "highest output where the open-loop DC gain is at least half its peak (as swing_lo)"
+    dict set c icmr_lo "lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; $load"
+    dict set c icmr_hi "highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo)"
+    dict set c iq "current from the supply, the bias current included[expr {[dict get $spec config] eq "noninverting" ? " and the divider's current the output sources" : ""}], at the operating point of $real"
+    return $c
+}
 
 # The short form's corner-temperatures (CI): typical and the worst points
 # of docs/hand-analysis.md section 10: ss 80 C (lowest gm/ID, fT and
@@ -175,19 +225,36 @@ proc tame::bench::block_lines {f name spec {inp inp} {inn inn} {out out} {supply
     return $s
 }
 
-# The real feedback network from node `from` (the output side) to the node
-# `to` that reaches the inverting input.
-proc tame::bench::feedback_lines {f spec from to} {
-    variable rfb_total
+# The feedback divider's total R1 + R2 (the spec's rfb) of a non-inverting
+# configuration, 0 for the others (their feedback is a wire into a gate).
+proc tame::bench::rfb {spec} {
+    if {[dict get $spec config] ne "noninverting"} { return 0 }
+    need $spec rfb
+    return [dict get $spec rfb]
+}
+
+# The feedback network from node `from` (the output side) to the node `to`
+# that reaches the inverting input, at closed-loop gain g (default the
+# spec's gain_cl): the divider R1 + R2 = rfb with R1/R2 = g - 1 for
+# noninverting (g = 1 leaves R1 = 0: a wire, R2 the divider's load).
+proc tame::bench::feedback_lines {f spec from to {g {}}} {
     if {[dict get $spec config] eq "noninverting"} {
-        set g [dict get $spec gain_cl]
-        set r2 [expr {$rfb_total / $g}]
-        set r1 [expr {$rfb_total - $r2}]
-        # A gain of exactly 1 leaves R1 = 0: a plain wire then.
+        if {$g eq ""} { set g [dict get $spec gain_cl] }
+        set r [rfb $spec]
+        set r2 [expr {$r / $g}]
+        set r1 [expr {$r - $r2}]
         if {$r1 < 1.0} { set r1 1e-3 }
         return "R${f}_1 ${f}_$from ${f}_$to [fmt $r1]\nR${f}_2 ${f}_$to 0 [fmt $r2]\n"
     }
     return "R${f}_w ${f}_$from ${f}_$to 1e-3\n"
+}
+
+# The divider's load on a fixture that has no divider of its own (the swing
+# and input-range fixtures): rfb from out to ground.
+proc tame::bench::divider_load {f spec} {
+    set r [rfb $spec]
+    if {$r == 0} { return "" }
+    return "R${f}_fbl ${f}_out 0 [fmt $r]\n"
 }
 
 # The netlist of every fixture the analyses need.
@@ -198,13 +265,15 @@ proc tame::bench::fixtures {name spec analyses} {
     set t ""
     if {"ac" in $analyses} {
         # Tian probe: Vi from the sense side x to the driven side y = out.
+        # At unity feedback (the worst phase margin of any divider ratio):
+        # the input sits at vout_dc so that the output does.
         foreach {f va ia} {lgv 1 0 lgi 0 1} {
             append t [block_lines $f $name $spec inp inn out]
-            append t "V${f}_in ${f}_inp 0 dc [fmt $vcm]\n"
+            append t "V${f}_in ${f}_inp 0 dc [fmt $vo]\n"
             append t [load_lines $f $spec]
             append t "V${f}_pr ${f}_x ${f}_out dc 0 ac $va\n"
             append t "I${f}_pr 0 ${f}_x dc 0 ac $ia\n"
-            append t [feedback_lines $f $spec x inn]
+            append t [feedback_lines $f $spec x inn 1.0]
         }
         # open loop with the DC servo
         append t [block_lines ol $name $spec inp inn out]
@@ -232,11 +301,13 @@ proc tame::bench::fixtures {name spec analyses} {
         append t "Vsw_cm sw_inp 0 dc [fmt $vcm]\nVsw_in sw_in 0 dc [fmt $vcm]\n"
         append t "Rsw_i sw_in sw_inn [fmt $rsw]\nRsw_f sw_inn sw_out [fmt $rsw]\n"
         append t [load_lines sw $spec]
+        append t [divider_load sw $spec]
     }
     if {"dcic" in $analyses} {
         append t [block_lines ic $name $spec inp out out]
         append t "Vic_in ic_inp 0 dc [fmt $vcm]\n"
         append t [load_lines ic $spec]
+        append t [divider_load ic $spec]
     }
     if {"tran" in $analyses} {
         need $spec step settle_time
@@ -330,8 +401,13 @@ proc tame::bench::point_control {spec analyses tag dir lines} {
         append c "wrdata [file join $dir ac_$tag.dat] tl_db tl_ph ol_db ol_ph\n"
     }
     if {"dcsw" in $analyses} {
+        # v(inn) moves by vout/A, microvolts a step: solve tightly here
+        # (1e-6 gives the gain to 0.1 %; 1e-9 fails to converge on some
+        # Monte Carlo dies), then back to ngspice's defaults
+        append c "option reltol=1e-6 vntol=1e-12 abstol=1e-15\n"
         append c "dc vsw_in 0 [fmt $sup] 5m\n"
-        append c "wrdata [file join $dir dcsw_$tag.dat] v(sw_out)\n"
+        append c "wrdata [file join $dir dcsw_$tag.dat] v(sw_out) v(sw_inn)\n"
+        append c "option reltol=1e-3 vntol=1e-6 abstol=1e-12\n"
     }
     if {"dcic" in $analyses} {
         append c "dc vic_in 0 [fmt $sup] 5m\n"
@@ -351,7 +427,7 @@ proc tame::bench::save_list {analyses} {
     set v {}
     if {"op" in $analyses || "ac" in $analyses} { lappend v i(vcl_amm) v(cl_out) }
     if {"ac" in $analyses} { lappend v v(lgv_x) i(vlgv_pr) v(lgi_x) i(vlgi_pr) v(ol_out) v(ps_out) }
-    if {"dcsw" in $analyses} { lappend v v(sw_out) }
+    if {"dcsw" in $analyses} { lappend v v(sw_out) v(sw_inn) }
     if {"dcic" in $analyses} { lappend v v(ic_out) }
     if {"tran" in $analyses} { lappend v v(st_out) v(sl_out) }
     return [join $v " "]
@@ -440,11 +516,9 @@ proc tame::bench::extract_one {spec analyses tag dir m} {
     }
     if {"dcsw" in $analyses} {
         set d [tame::ngspice::read_wrdata [file join $dir dcsw_$tag.dat]]
-        lassign [linear_range [dict get $d v-sweep] [dict get $d v(sw_out)] -1.0 $vcm] a b
-        # inverting: the output range is the image of the input range
-        set vin [dict get $d v-sweep]; set vout [dict get $d v(sw_out)]
-        dict set r swing_lo [tcl::mathfunc::min [lindex $vout $a] [lindex $vout $b]]
-        dict set r swing_hi [tcl::mathfunc::max [lindex $vout $a] [lindex $vout $b]]
+        lassign [swing_range [dict get $d v(sw_out)] [dict get $d v(sw_inn)] $vo] lo hi
+        dict set r swing_lo $lo
+        dict set r swing_hi $hi
     }
     if {"dcic" in $analyses} {
         set d [tame::ngspice::read_wrdata [file join $dir dcic_$tag.dat]]
@@ -488,6 +562,47 @@ proc tame::bench::linear_range {x y g vop} {
     while {$a > 0 && [lindex $ok $a-1]} { incr a -1 }
     while {$b < $n - 2 && [lindex $ok $b+1]} { incr b }
     return [list $a [expr {$b + 1}]]
+}
+
+# Output swing from the inverting fixture's sweep: vout and v(inn) per
+# input step. The open-loop gain over each step is A = -dvout/dv(inn); the
+# swing is the stretch of steps around vout_dc (the operating point) where
+# A >= swing_frac of its peak. Returns {lo hi} in volts.
+proc tame::bench::swing_range {vout vinn vop} {
+    variable swing_frac
+    set n [llength $vout]
+    set a {}; set mid {}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set dvo [expr {[lindex $vout $i+1] - [lindex $vout $i]}]
+        set dvi [expr {[lindex $vinn $i+1] - [lindex $vinn $i]}]
+        # a step whose error does not move the other way (or at all) has
+        # no gain: the output is railed there
+        lappend a [expr {$dvi * $dvo < 0 ? -$dvo / $dvi : 0.0}]
+        lappend mid [expr {([lindex $vout $i+1] + [lindex $vout $i]) / 2.0}]
+    }
+    set peak [tcl::mathfunc::max {*}$a]
+    set i0 0; set best Inf
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set dd [expr {abs([lindex $mid $i] - $vop)}]
+        if {$dd < $best} { set best $dd; set i0 $i }
+    }
+    set lim [expr {$swing_frac * $peak}]
+    if {[lindex $a $i0] < $lim} {
+        tame::fail "the amplifier is not linear at its operating point ([fmt $vop] V): open-loop gain [fmt [lindex $a $i0]] there, under half its peak [fmt $peak]"
+    }
+    set lo $i0; set hi $i0
+    while {$lo > 0 && [lindex $a $lo-1] >= $lim} { incr lo -1 }
+    while {$hi < $n - 2 && [lindex $a $hi+1] >= $lim} { incr hi }
+    # each end where the gain crosses the limit, interpolated between the
+    # steps' midpoints (or the sweep's end when the gain never falls)
+    set ends {}
+    foreach {i j end} [list $lo [expr {$lo - 1}] 0 $hi [expr {$hi + 1}] [expr {$n - 1}]] {
+        if {$j < 0 || $j > $n - 2} { lappend ends [lindex $vout $end]; continue }
+        set ai [lindex $a $i]; set aj [lindex $a $j]
+        set mi [lindex $mid $i]; set mj [lindex $mid $j]
+        lappend ends [expr {$mi + ($mj - $mi) * ($ai - $lim) / ($ai - $aj)}]
+    }
+    return [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
 }
 
 # Settling (to settle_tol of the step, from the input edge to the last time

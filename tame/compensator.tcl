@@ -266,10 +266,16 @@ proc tame::comp::startup_set {dir comp long} {
             foreach r $rs { lappend out [list $c [list $t] $r] }
         }
     }
+    variable startup_limit
     set decks {}
     foreach s $out {
         lassign $s c temps r
-        set st [tame::units::format [expr {max(50e-6, 0.1 * [tame::units::parse $r])}]]
+        # The run goes on past the ramp for longer than the start-up limit
+        # (and a tenth of the ramp), so that a supply settling just after
+        # the limit is seen settling late, not judged against a final value
+        # it has not reached (a 50 us window passed a supply that settled
+        # 200 us after the ramp: tests/edges.test edges-startup-window).
+        set st [tame::units::format [expr {max(1.2 * $startup_limit, 0.1 * [tame::units::parse $r])}]]
         set deck [file join $dir startup_${c}_${r}_[string map {- m} [join $temps _]].sp]
         # Without the chain: its idle load is nA and a few pF against the
         # 5.5 pF of on-chip decoupling, while its 200 gates cost minutes of

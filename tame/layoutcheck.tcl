@@ -22,6 +22,8 @@
 #       - tied by li/metal to vss (p+) or to the group's bulk, the supply
 #         (n+): the tap region is part of that net's saved geometry,
 #       - and, for n+, inside n-well everywhere.
+#     The block's own p+ ring (the outermost p+ tap) must be closed,
+#     enclose every extracted device and be tied to vss (check_block_ring).
 # (b) Shield.  For each shielded net (tame::tiler::shield_nets: the plan's
 #     'shield' key or shield.tcl beside the plan) its route -- its met2
 #     everywhere, its met1 except the pieces that land on li through an mcon
@@ -115,6 +117,18 @@ proc tame::layoutcheck::read_ext {file} {
         for {set i 4} {$i < [llength $rest]} {incr i 3} { lappend terms [lindex $rest $i] }
         if {[llength $terms] == 1} { lappend terms [lindex $terms 0] }
         lappend out [list $model [expr {$x + 1}] [expr {$y + 1}] $gate [lindex $terms 0] [lindex $terms 1]]
+    }
+    return $out
+}
+
+# Every device of an extracted .ext (MOS fingers, resistor segments, MiM
+# caps): {model x y}, x y a point inside it (sky130_fd_pr__ dropped).
+proc tame::layoutcheck::read_devices {file} {
+    set out {}
+    foreach l [split [tame::slurp $file] \n] {
+        if {![string match "device *" $l]} continue
+        if {![regexp {^device \S+ sky130_fd_pr__(\S+) (-?\d+) (-?\d+)} $l -> model x y]} continue
+        lappend out [list $model [expr {$x + 1}] [expr {$y + 1}]]
     }
     return $out
 }
@@ -429,6 +443,64 @@ proc tame::layoutcheck::check_rings {plan m fingers nets} {
     return [list $out $rings]
 }
 
+# ---------------------------------------------------------------- (a') block ring
+
+# The block's own guard ring: the tiler draws a p+ ring on vss around
+# everything (tame::tiler::block_ring).  It is found as the outermost p+ tap
+# of the layout (the tap region with the largest bounding box) and passes
+# when it is a closed ring (ring_of), encloses every device of the
+# extraction (transistor fingers, resistor segments, MiM caps) and is tied
+# to vss (its tap is part of vss's saved geometry).  A group ring cannot
+# stand in for it: it does not enclose the other rows.
+# Returns {pass problems bbox devices N enclosed K tie vss tied 0|1}.
+proc tame::layoutcheck::check_block_ring {m devs nets} {
+    variable U
+    set n [llength $devs]
+    set res [dict create pass 0 problems {} bbox {} devices $n enclosed 0 tie vss tied 0]
+    set comps [components [layers $m {*}[tap_layers ptap]]]
+    if {!$n} {
+        dict set res problems [list "no device in the extraction"]
+        return $res
+    }
+    if {![llength $comps]} {
+        dict set res problems [list "no p+ tap in the layout: nothing surrounds the block's $n devices"]
+        return $res
+    }
+    set best -1
+    foreach c $comps {
+        set xs {}; set ys {}
+        foreach r $c { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+        set bb [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        if {[bbox_area $bb] > $best} { set best [bbox_area $bb]; set outer $c; set obb $bb }
+    }
+    dict set res bbox [um_box $obb]
+    set ring [ring_of $outer]
+    set inbb 0; set enc 0; set first ""
+    foreach d $devs {
+        lassign $d model x y
+        if {[inside $x $y $obb]} { incr inbb }
+        if {$ring ne "" && [encloses $ring $x $y]} { incr enc; continue }
+        if {$first eq ""} { set first [format "%s at (%.2f, %.2f) um" $model [expr {$x * $U}] [expr {$y * $U}]] }
+    }
+    dict set res enclosed $enc
+    set where "the outermost p+ tap, at ([um_box $obb]) um,"
+    set probs {}
+    if {$enc < $n} {
+        if {$inbb == $n} {
+            lappend probs "$where is not closed around the block: it encloses $enc of $n devices (the first outside: $first); a gap lets the outside in"
+        } elseif {$ring eq ""} {
+            lappend probs "no p+ ring around the block: $where is no closed ring and spans $inbb of $n devices (the first outside: $first)"
+        } else {
+            lappend probs "no p+ ring around the block: $where encloses $enc of $n devices (the first outside: $first)"
+        }
+    }
+    dict set res tied [expr {[dict exists $nets vss] && [overlaps $outer [layers [dict get $nets vss] {*}[tap_layers ptap]]]}]
+    if {![dict get $res tied]} { lappend probs "$where is not tied to vss" }
+    dict set res problems $probs
+    dict set res pass [expr {![llength $probs]}]
+    return $res
+}
+
 # ---------------------------------------------------------------- (b) shield
 
 # Route samples of net n and how each is shielded.  The .mag splits a wire
@@ -604,6 +676,8 @@ proc tame::layoutcheck::check {planfile mag dir} {
             lappend msgs [expr {$gn eq "(unassigned)" ? "guard ring: $p" : "guard ring of group $gn ([dict get $r model]): $p"}]
         }
     }
+    set block [check_block_ring $m [read_devices [file join $dir $name.ext]] $nets]
+    foreach p [dict get $block problems] { lappend msgs "block guard ring: $p" }
     set shields [dict create]
     foreach n $shield {
         if {![dict exists $nets $n] || ![dict exists $nets vss]} {
@@ -624,7 +698,7 @@ proc tame::layoutcheck::check {planfile mag dir} {
         dict set shields $n $s
     }
     set res [dict create block $name plan [file normalize $planfile] mag [file normalize $mag] dir $dir \
-                 groups $groups shields $shields rings [llength $rings] \
+                 groups $groups blockring $block shields $shields rings [llength $rings] \
                  fingers [llength $fingers] messages $msgs pass [expr {![llength $msgs]}]]
     tame::write_atomic [file join $dir layoutcheck.txt] [summary $res]
     return $res
@@ -642,6 +716,12 @@ proc tame::layoutcheck::summary {res} {
                       [expr {[dict get $r pass] ? "PASS" : "FAIL"}] [dict get $r fingers] [dict get $r model] \
                       [expr {[dict get $r type] eq "ptap" ? "p+" : "n+"}] [dict get $r tie] \
                       [expr {[llength [dict get $r rings]] ? " at ([join [dict get $r rings] {), (}]) um" : ""}]]
+    }
+    if {[dict exists $res blockring]} {
+        set b [dict get $res blockring]
+        append s [format "  ring   %-10s %s  p+ at (%s) um enclosing %d of %d devices, tied to vss: %s\n" (block) \
+                      [expr {[dict get $b pass] ? "PASS" : "FAIL"}] [dict get $b bbox] [dict get $b enclosed] \
+                      [dict get $b devices] [expr {[dict get $b tied] ? "yes" : "no"}]]
     }
     dict for {n r} [dict get $res shields] {
         append s [format "  shield %-10s %s  route %.1f um, exposed %.2f um (longest %.2f um), terminal landings %.2f um\n" \

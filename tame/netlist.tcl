@@ -175,8 +175,8 @@ proc tame::netlist::report {d {sim {}}} {
             [format "%.2f..%.2f" [dict get $f swing_lo] [dict get $f swing_hi]] \
             [format %.1f [expr {[dict get $f current] * 1e6}]]]
     }
-    append t "\n\\* Reach: the input and output range over which every device keeps [expr {int($tame::size::vmargin * 1000)}] mV above its vdsat (a design bound; the bench's 1 %-gain criterion reaches further). "
-    append t "Slew: the bench's figure, the 10-90 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.\n"
+    append t "\n\\* Reach: the input and output range over which every device keeps [expr {int($tame::size::vmargin * 1000)}] mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). "
+    append t "Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.\n"
     append t "\nSpec: gain >= [dict get $spec gain_db] dB, GBW >= [tame::size::fmt [dict get $spec gbw]]Hz, PM >= [dict get $spec pm] deg, "
     append t "slew >= [format %.2f [expr {[dict get $spec slew] * 1e-6}]] V/us, ICMR [dict get $spec icmr_lo]..[dict get $spec icmr_hi] V, "
     append t "swing [dict get $spec swing_lo]..[dict get $spec swing_hi] V, current <= [tame::size::fmt [dict get $spec imax]]A.\n\n"
@@ -207,9 +207,9 @@ proc tame::netlist::report {d {sim {}}} {
                 append t [row $k [format %.2f $pv] [format %.2f $sv] [format %+.2f $diff] $lim [expr {$ok ? "ok" : "FAIL"}]]
             }
         }
-        append t "\nThe simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration"
-        append t [expr {[dict get $spec config] in {noninverting} ? " (beta = 1/gain_cl, so its GBW is the loop's unity-gain frequency)" : ""}]
-        append t ".\n"
+        append t "\nThe simulation is the bench's (tame::bench::measure): open-loop gain and GBW through a DC servo, PM from the loop gain at unity feedback"
+        append t [expr {[dict get $spec config] in {noninverting} ? " (the divider's R2 = rfb as the load, the worst phase margin of every divider ratio)" : ""}]
+        append t "; conditions as tame::bench::conditions states them.\n"
     }
     return $t
 }

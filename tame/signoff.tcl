@@ -3,9 +3,12 @@
 # Magic drc(full) runs in its own process (after drc check, extract drops
 # res_high_po devices); KLayout runs the kit's full sky130A_mr deck with
 # feol, beol, offgrid and floating_met on; Netgen compares the extracted
-# netlist with blocks/NAME/NAME.spice using the kit's setup.  Netgen exits 0
-# whatever it finds, so its report is parsed.  Everything goes under
-# build/layout/NAME/.
+# netlist with blocks/NAME/NAME.spice using tame/netgen/lvs_setup.tcl: the
+# kit's setup, then every MOS finger, resistor segment and MiM tile held at
+# the schematic's size (parallel devices merge only when W and L are equal,
+# no series merging, W and L to 1e-6).  Netgen exits 0 whatever it finds, so
+# its report is parsed, and the LVS line of the summary says why it failed.
+# Everything goes under build/layout/NAME/.
 #
 # The process runner, the Magic/KLayout command lines and the report parsers
 # are cells/check.tcl's (tame::cellcheck), shared with the leaf cells.
@@ -117,26 +120,124 @@ quit -noprompt
 
 # ---------------------------------------------------------------- parsers
 
-# Netgen's report: the verdict after the last "Final result".
-#   pass      1 when the circuits match uniquely with equivalent pins and
-#             no property error
+# A parallel network of a netgen report ({key value} pairs, one group per
+# size: a key seen again starts the next group; M/m counts the group) as
+# "9 x (w 2 l 0.5) + 1 x (w 2.005 l 0.5)".
+proc tame::signoff::lvs_network {pairs} {
+    set groups {}
+    set g {}
+    set n 1
+    foreach kv $pairs {
+        lassign $kv k v
+        set k [string tolower $k]
+        if {$k eq "m"} { set n $v; continue }
+        if {$k ni {w l}} { set k "-$k" }
+        if {[dict exists $g $k]} {
+            lappend groups [list $n $g]
+            set g {}
+            set n 1
+        }
+        dict set g $k $v
+    }
+    if {[dict size $g]} { lappend groups [list $n $g] }
+    set out {}
+    foreach x $groups {
+        lassign $x n g
+        set s {}
+        foreach k {w l} { if {[dict exists $g $k]} { lappend s "$k [dict get $g $k]" } }
+        lappend out "$n x ([join $s { }])"
+    }
+    return [join $out " + "]
+}
+
+# Netgen's report: the verdict after the last "Final result".  Circuit 1 is
+# the extracted layout, circuit 2 the schematic (as tame::signoff::run gives
+# them).  Options: -top NAME (the top cell; default: the cell of the last
+# pin comparison, which must be no kit device), -log FILE (netgen's console
+# log: it must hold tame/netgen/lvs_setup.tcl's line saying the sizes are
+# held, else LVS fails).
+#   pass      1 when the circuits match uniquely with equivalent top-cell
+#             pins, no property error, no black box and the setup loaded
 #   result    the text of the final verdict line(s)
 #   property  1 when property errors were found
-#   pins      1 when the top cell's pin lists are equivalent
+#   pins      1 when the top cell's pin lists are equivalent (netgen compares
+#             every kit device's pins first, each "equivalent": only the top
+#             cell's comparison, the last before the final result, counts)
+#   setup     1 when the log says the setup held the sizes (1 without -log)
 #   blackbox  names of cells netgen treated as black boxes (or that the
 #             extracted netlist instantiates and are not kit devices)
-proc tame::signoff::parse_lvs {report {extracted ""}} {
-    set r [dict create pass 0 result "no report" property 0 pins 0 blackbox {} devices {}]
-    if {![file exists $report]} { return $r }
+#   reasons   one short text per cause of a FAIL, naming the devices
+proc tame::signoff::parse_lvs {report {extracted ""} args} {
+    set o [dict merge {-top "" -log ""} $args]
+    set r [dict create pass 0 result "no report" property 0 pins 0 setup 1 blackbox {} devices {} reasons {}]
+    set why {}
+    if {[dict get $o -log] ne ""} {
+        set lg [dict get $o -log]
+        set lt [expr {[file exists $lg] ? [tame::slurp $lg] : ""}]
+        if {![regexp -line {^tame-lvs-setup: sizes held} $lt]
+                || [string match "*There were errors reading the setup file*" $lt]} {
+            dict set r setup 0
+            set m "no line from it in [file tail $lg]"
+            regexp -line {^tame-lvs-setup FAILED: (.*)$} $lt - m
+            regexp -line {^(Error \S+ \(ignoring\).*)$} $lt - m
+            lappend why "the LVS setup (tame/netgen/lvs_setup.tcl) did not hold the sizes: $m"
+        }
+    }
+    if {![file exists $report]} { dict set r reasons [list {*}$why "no report $report"]; return $r }
     set t [tame::slurp $report]
     set i [string last "Final result" $t]
-    if {$i < 0} { dict set r result "no Final result in $report"; return $r }
+    if {$i < 0} {
+        dict set r result "no Final result in $report"
+        dict set r reasons [list {*}$why "no Final result in $report"]
+        return $r
+    }
     set tail [string range $t $i end]
+    set lines [split [string range $t 0 [expr {$i - 1}]] \n]
     set fin [string trim [lindex [split $tail \n] 0]]
     set match [string match "*Circuits match uniquely.*" $tail]
     set prop [expr {[string match "*Property errors were found*" $t] ||
                     [regexp -nocase {property error} $tail]}]
-    set pins [string match "*Cell pin lists are equivalent.*" $t]
+    # the top cell's pin comparison: the last verdict on pin lists before
+    # the final result, with the cell named in its block's header ("Circuit
+    # 1: A |Circuit 2: B") or on the line after it ("Device classes A and B")
+    set pins 0
+    set last -1
+    set n 0
+    foreach l $lines {
+        if {[regexp {^Cell pin lists (are equivalent\.|for \S+ and \S+ altered to match\.)} $l]} { set last $n }
+        incr n
+    }
+    if {$last < 0} {
+        lappend why "no pin comparison of the top cell in the report"
+    } else {
+        set b -1
+        for {set k $last} {$k >= 0} {incr k -1} {
+            if {[string match "Subcircuit pins:*" [lindex $lines $k]]} { set b $k; break }
+            if {$k < $last && [string match "Cell pin lists*" [lindex $lines $k]]} break
+        }
+        set cell ""
+        if {$b >= 0} {
+            regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)} [lindex $lines [expr {$b + 1}]] - cell
+            set block [lrange $lines [expr {$b + 2}] [expr {$last - 1}]]
+        } else {
+            regexp {^Device classes (\S+) and (\S+) are} [lindex $lines [expr {$last + 1}]] - cell
+            set block {}
+        }
+        set top [dict get $o -top]
+        set bad {}
+        foreach l $block {
+            if {[regexp {\*\*Mismatch\*\*|\(no pin|\(no matching pin\)} $l]} {
+                lappend bad [regsub -all {\s+} [string map {| " / "} [string trim $l]] " "]
+            }
+        }
+        if {$cell eq "" || ($top ne "" && $cell ne $top) || ($top eq "" && [string match sky130_fd_pr__* $cell])} {
+            lappend why "no pin comparison of the top cell[expr {$top ne "" ? " $top" : ""}] in the report (the last is of '$cell')"
+        } elseif {![string match "Cell pin lists are equivalent.*" [lindex $lines $last]] || [llength $bad]} {
+            lappend why "pin lists of $cell differ[expr {[llength $bad] ? ": [join $bad {, }]" : ""}]"
+        } else {
+            set pins 1
+        }
+    }
     set bb {}
     # netgen treats every subcircuit it has no definition of as a black box;
     # the kit's devices are such placeholders by design (their properties
@@ -161,12 +262,82 @@ proc tame::signoff::parse_lvs {report {extracted ""}} {
     foreach {- a b} [regexp -all -inline -line {^(sky130_fd_pr__\S+ \(\d+(?:->\d+)?\))\s+\|(.*)$} $t] {
         lappend devs [list $a [string trim $b]]
     }
+    # property errors: "MODEL:INST1 vs. MODEL:INST2:" then one line per
+    # property " P circuit1: A   circuit2: B   (delta ...)"; INST2 is the
+    # schematic's device (netgen drops the X of XM6).  Devices merged in
+    # parallel follow as "Circuit N instance .. network:" with "  key = value"
+    # lines, one group per size; then the reason gives both networks
+    # (fingers x W/L) instead of the differing totals.
+    set perr {}
+    set cur ""
+    foreach l [concat $lines [list ""]] {
+        if {[regexp {^(\S+):(\S+) vs\. (\S+):(\S+):$} $l - m1 i1 m2 i2]} {
+            if {$cur ne ""} { lappend perr $cur }
+            set cur [dict create dev "$i2 ([string map {sky130_fd_pr__ {}} $m2])" props {} side 0 net1 {} net2 {}]
+        } elseif {$cur eq ""} {
+            continue
+        } elseif {[regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $l - p a b]} {
+            dict lappend cur props "$p $a in the layout, $b in the schematic"
+        } elseif {[regexp {^Circuit ([12]) instance \S+ network:$} $l - k]} {
+            dict set cur side $k
+        } elseif {[dict get $cur side] && [regexp {^\s+(\S+) = (\S+)$} $l - p v]} {
+            dict lappend cur net[dict get $cur side] [list $p $v]
+        } elseif {![string match "Circuit 2 parallel/series network*" $l]} {
+            lappend perr $cur
+            set cur ""
+        }
+    }
+    set pe {}
+    foreach x $perr {
+        if {![llength [dict get $x props]]} continue
+        if {[llength [dict get $x net1]] && [llength [dict get $x net2]]} {
+            lappend pe "[dict get $x dev] [lvs_network [dict get $x net1]] in the layout,\
+                        [lvs_network [dict get $x net2]] in the schematic"
+        } else {
+            lappend pe "[dict get $x dev] [join [dict get $x props] {, }]"
+        }
+    }
+    set perr $pe
+    if {[llength $perr]} {
+        set more [expr {[llength $perr] > 4 ? " and [expr {[llength $perr] - 4}] more" : ""}]
+        lappend why "property errors: [join [lrange $perr 0 3] {; }]$more"
+    } elseif {$prop} {
+        lappend why "property errors"
+    }
+    if {!$match && [lsearch -glob $lines {Netlists do not match*}] >= 0} {
+        # what differs: the device counts of the summary, the schematic's
+        # devices netgen could not match (a failed pin match, or a match
+        # that is not unique, says so in the result)
+        set cnt {}
+        foreach l $lines {
+            if {[regexp {^sky130_fd_pr__(\S+) \((\d+)(?:->\d+)?\)\s+\|sky130_fd_pr__\S+ \((\d+)(?:->\d+)?\)} $l - m a b] && $a != $b} {
+                lappend cnt "$m $a in the layout, $b in the schematic"
+            }
+            if {[regexp {^Number of nets: (\d+)\s.*\|Number of nets: (\d+)} $l - a b] && $a != $b} {
+                lappend cnt "nets $a in the layout, $b in the schematic"
+            }
+        }
+        set un {}
+        set indev 0
+        foreach l $lines {
+            if {[string match "DEVICE mismatches*" $l]} { set indev 1 }
+            if {$indev && [regexp {\|Instance: [^:\s]+:(\S+)} $l - x]} { lappend un $x }
+        }
+        set un [lsort -unique $un]
+        set s "netlists do not match"
+        if {[llength $cnt]} { append s ": [join $cnt {, }]" }
+        if {[llength $un]} { append s "; unmatched in the schematic: [join [lrange $un 0 7] { }][expr {[llength $un] > 8 ? " ..." : ""}]" }
+        set why [linsert $why 0 $s]
+    }
+    set bb [lsort -unique $bb]
+    if {[llength $bb]} { lappend why "black boxes: $bb" }
     dict set r devices $devs
     dict set r result $fin
     dict set r property $prop
     dict set r pins $pins
-    dict set r blackbox [lsort -unique $bb]
-    dict set r pass [expr {$match && !$prop && $pins && ![llength $bb]}]
+    dict set r blackbox $bb
+    dict set r reasons $why
+    dict set r pass [expr {$match && !$prop && $pins && ![llength $bb] && [dict get $r setup]}]
     if {!$match} {
         # the verdict text when it is not a unique match
         dict set r result [string trim [join [lrange [split $tail \n] 0 2] " "]]
@@ -236,12 +407,25 @@ proc tame::signoff::rc_nets {plan} {
 # Layout and sign-off of one plan into dir (default build/layout/NAME).
 # options: -schematic FILE (default blocks/NAME/NAME.spice, or the plan's
 #          folder's NAME.spice), -jobs N, -fault {kind arg} (planted, for
-#          the tests: see tame::tiler::tile), -rc 1 (R+C extraction)
+#          the tests: see tame::tiler::tile), -rc 1 (R+C extraction),
+#          -checks LIST (the checks to run, default all of: lvs magic_drc
+#          klayout layoutcheck; the tests' planted LVS faults run lvs alone:
+#          a check not run is NOT RUN in the summary, and the run does not
+#          pass)
+# LVS compares with tame/netgen/lvs_setup.tcl, which sources the kit's setup
+# (sky130A_setup.tcl, by path) and then holds every finger, resistor segment
+# and MiM tile at the schematic's size.
 # Returns a dict: name dir tiling lvs {..} magic_drc N klayout N kl_rules {..}
-#   area_um2, files {lvs pex_c pex_rc gds mag}, rc {job rc}, pass 0/1.
+#   area_um2, files {lvs pex_c pex_rc gds mag}, rc {job rc}, checks {..},
+#   pass 0/1 (magic_drc and klayout are "" and layoutcheck absent when not
+#   run).
 proc tame::signoff::run {planfile args} {
     init
-    set o [dict merge {-schematic "" -jobs 2 -fault {} -rc 1 -dir ""} $args]
+    set o [dict merge [dict create -schematic "" -jobs 2 -fault {} -rc 1 -dir "" -checks [all_checks]] $args]
+    set checks [dict get $o -checks]
+    foreach c $checks {
+        if {$c ni [all_checks]} { tame::fail "signoff: unknown check '$c' (one of: [all_checks])" }
+    }
     set t [tame::tiler::write $planfile [dict get $o -dir] [dict get $o -fault]]
     set name [dict get $t name]
     set dir [file normalize [dict get $t dir]]
@@ -268,34 +452,65 @@ proc tame::signoff::run {planfile args} {
     if {[dict get $o -rc]} {
         dict set J rc [list {} [tame::cellcheck::magic_cmd [file join $dir rc.tcl]] [file join $dir rc.log] draw]
     }
-    dict set J drc [list {} [tame::cellcheck::magic_cmd [file join $dir drc.tcl]] [file join $dir drc.log] draw]
-    dict set J klayout [list {} [tame::cellcheck::klayout_cmd [file join $dir $name.gds] [file join $dir $name.lyrdb]] \
-                            [file join $dir klayout.log] extract]
-    dict set J lvs [list {} [list netgen -batch lvs "[file join $dir ${name}_lvs.spice] $name" "$sch $name" \
-                                  [pdk_file netgen sky130A_setup.tcl] [file join $dir lvs.out]] \
-                        [file join $dir netgen.log] extract]
+    if {"magic_drc" in $checks} {
+        dict set J drc [list {} [tame::cellcheck::magic_cmd [file join $dir drc.tcl]] [file join $dir drc.log] draw]
+    }
+    if {"klayout" in $checks} {
+        dict set J klayout [list {} [tame::cellcheck::klayout_cmd [file join $dir $name.gds] [file join $dir $name.lyrdb]] \
+                                [file join $dir klayout.log] extract]
+    }
+    if {"lvs" in $checks} {
+        # the kit's setup by path, for tame/netgen/lvs_setup.tcl to source
+        dict set J lvs [list [list TAME_NETGEN_KIT_SETUP [pdk_file netgen sky130A_setup.tcl]] \
+                            [list netgen -batch lvs "[file join $dir ${name}_lvs.spice] $name" "$sch $name" \
+                                 [lvs_setup] [file join $dir lvs.out]] \
+                            [file join $dir netgen.log] extract]
+    }
     set rcs [tame::cellcheck::run_jobs $J [dict get $o -jobs]]
     if {![file exists [file join $dir $name.mag]]} {
         tame::fail "Magic did not draw $name (see [file join $dir draw.log])"
     }
-    set lvs [parse_lvs [file join $dir lvs.out] [file join $dir ${name}_lvs.spice]]
-    set md [tame::cellcheck::parse_magic [file join $dir $name.drc]]
-    lassign [tame::cellcheck::parse_lyrdb [file join $dir $name.lyrdb]] kn krules
+    if {"lvs" in $checks} {
+        set lvs [parse_lvs [file join $dir lvs.out] [file join $dir ${name}_lvs.spice] \
+                     -top $name -log [file join $dir netgen.log]]
+    } else {
+        set lvs [dict create pass 0 result "not run" property 0 pins 0 setup 0 blackbox {} devices {} reasons {}]
+    }
+    set md ""
+    set kn ""
+    set krules {}
+    if {"magic_drc" in $checks} { set md [tame::cellcheck::parse_magic [file join $dir $name.drc]] }
+    if {"klayout" in $checks} { lassign [tame::cellcheck::parse_lyrdb [file join $dir $name.lyrdb]] kn krules }
     set info [dict get $t info]
-    # brief part 6: the guard rings and the well-bias shield, read back from
-    # the drawn layout (tame/layoutcheck.tcl)
-    set lc [tame::layoutcheck::check $planfile [file join $dir $name.mag] [file join $dir layoutcheck]]
-    set pass [expr {[dict get $lvs pass] && $md == 0 && $kn == 0 && [dict get $lc pass]}]
+    set pass [expr {[dict get $lvs pass] && $md ne "" && $md == 0 && $kn ne "" && $kn == 0
+                    && [llength [lsort -unique $checks]] == [llength [all_checks]]}]
     set res [dict create name $name dir $dir plan [file normalize $planfile] schematic $sch \
-                 tiling $info area_um2 [dict get $info area_um2] \
+                 tiling $info area_um2 [dict get $info area_um2] checks $checks \
                  lvs $lvs magic_drc $md klayout $kn kl_rules $krules \
-                 rc [dict map {k v} $rcs {set v}] pass $pass layoutcheck $lc \
+                 rc [dict map {k v} $rcs {set v}] pass $pass \
                  files [dict create mag [file join $dir $name.mag] gds [file join $dir $name.gds] \
                             lvs [file join $dir ${name}_lvs.spice] \
                             pex_c [file join $dir ${name}_pex_c.spice] \
                             pex_rc [file join $dir ${name}_pex_rc.spice]]]
+    if {"layoutcheck" in $checks} {
+        # brief part 6: the guard rings and the well-bias shield, read back
+        # from the drawn layout (tame/layoutcheck.tcl)
+        set lc [tame::layoutcheck::check $planfile [file join $dir $name.mag] [file join $dir layoutcheck]]
+        dict set res layoutcheck $lc
+        if {![dict get $lc pass]} { dict set res pass 0 }
+    }
     tame::write_atomic [file join $dir signoff.txt] [summary $res]
     return $res
+}
+
+# The checks of a sign-off (-checks of tame::signoff::run).
+proc tame::signoff::all_checks {} { return {lvs magic_drc klayout layoutcheck} }
+
+# tame's Netgen setup: the kit's, then every device held at its size.
+proc tame::signoff::lvs_setup {} {
+    set f [tame::path tame netgen lvs_setup.tcl]
+    if {![file readable $f]} { tame::fail "LVS setup not found: $f" }
+    return $f
 }
 
 # Area budget of the whole compensator (brief): 0.05 mm^2.
@@ -308,19 +523,39 @@ proc tame::signoff::summary {res} {
                   [dict get $res area_um2] [expr {[dict get $res area_um2]*1e-6}] \
                   [expr {100.0*[dict get $res area_um2]/[budget_um2]}] \
                   [dict get $res tiling width] [dict get $res tiling height]]
-    append s [format "  LVS         %s  (%s%s%s%s)\n" [expr {[dict get $lvs pass] ? "PASS" : "FAIL"}] \
-                  [dict get $lvs result] \
-                  [expr {[dict get $lvs pins] ? "" : "; pin lists differ"}] \
-                  [expr {[dict get $lvs property] ? "; property errors" : ""}] \
-                  [expr {[llength [dict get $lvs blackbox]] ? "; black boxes: [dict get $lvs blackbox]" : ""}]]
-    append s [format "  Magic DRC   %s  (%s errors, drc(full))\n" \
-                  [expr {[dict get $res magic_drc] == 0 ? "PASS" : "FAIL"}] [dict get $res magic_drc]]
-    append s [format "  KLayout DRC %s  (%s items, sky130A_mr feol beol offgrid floating_met)%s\n" \
-                  [expr {[dict get $res klayout] == 0 ? "PASS" : "FAIL"}] [dict get $res klayout] \
-                  [expr {[dict size [dict get $res kl_rules]] ? " [dict get $res kl_rules]" : ""}]]
-    if {[dict exists $res layoutcheck]} {
+    # LVS: the verdict and, when it fails, why (parse_lvs's reasons name the
+    # devices); a check not run says so
+    set run [expr {[dict exists $res checks] ? [dict get $res checks] : [all_checks]}]
+    if {"lvs" ni $run} {
+        append s "  LVS         NOT RUN\n"
+    } else {
+        set why [expr {[dict exists $lvs reasons] ? [dict get $lvs reasons] : {}}]
+        if {![llength $why] && ![dict get $lvs pass]} {
+            if {![dict get $lvs pins]} { lappend why "pin lists differ" }
+            if {[dict get $lvs property]} { lappend why "property errors" }
+            if {[llength [dict get $lvs blackbox]]} { lappend why "black boxes: [dict get $lvs blackbox]" }
+        }
+        append s [format "  LVS         %s  (%s%s)\n" [expr {[dict get $lvs pass] ? "PASS" : "FAIL"}] \
+                      [dict get $lvs result] [join [lmap w $why {string cat "; " $w}] ""]]
+    }
+    if {"magic_drc" ni $run} {
+        append s "  Magic DRC   NOT RUN\n"
+    } else {
+        append s [format "  Magic DRC   %s  (%s errors, drc(full))\n" \
+                      [expr {[dict get $res magic_drc] == 0 ? "PASS" : "FAIL"}] [dict get $res magic_drc]]
+    }
+    if {"klayout" ni $run} {
+        append s "  KLayout DRC NOT RUN\n"
+    } else {
+        append s [format "  KLayout DRC %s  (%s items, sky130A_mr feol beol offgrid floating_met)%s\n" \
+                      [expr {[dict get $res klayout] == 0 ? "PASS" : "FAIL"}] [dict get $res klayout] \
+                      [expr {[dict size [dict get $res kl_rules]] ? " [dict get $res kl_rules]" : ""}]]
+    }
+    if {"layoutcheck" ni $run} {
+        append s "  Layout chk  NOT RUN\n"
+    } elseif {[dict exists $res layoutcheck]} {
         set lc [dict get $res layoutcheck]
-        append s [format "  Layout chk  %s  (guard rings of %d groups, shielded nets: %s)%s\n" \
+        append s [format "  Layout chk  %s  (guard rings of %d groups and of the block, shielded nets: %s)%s\n" \
                       [expr {[dict get $lc pass] ? "PASS" : "FAIL"}] [dict size [dict get $lc groups]] \
                       [expr {[dict size [dict get $lc shields]] ? [dict keys [dict get $lc shields]] : "none"}] \
                       [join [lmap m [dict get $lc messages] {string cat "\n    " $m}] ""]]
@@ -334,7 +569,24 @@ proc tame::signoff::summary {res} {
         append s "  row [dict get $r id] ([dict get $r kind])[expr {[llength [dict get $r order]] ? " units [dict get $r order]" : ""}]$c\n"
         foreach w [dict get $r warnings] { append s "    WARNING matching: $w\n" }
     }
-    append s "RESULT [expr {[dict get $res pass] ? "PASS" : "FAIL"}]\n"
+    # a run of some checks: FAIL when one of them failed, else PARTIAL
+    set skipped {}
+    set ok 1
+    foreach c [all_checks] {
+        if {$c ni $run} { lappend skipped $c; continue }
+        switch -- $c {
+            lvs         { set good [dict get $lvs pass] }
+            magic_drc   { set good [expr {[dict get $res magic_drc] == 0}] }
+            klayout     { set good [expr {[dict get $res klayout] == 0}] }
+            layoutcheck { set good [expr {[dict exists $res layoutcheck] && [dict get $res layoutcheck pass]}] }
+        }
+        if {!$good} { set ok 0 }
+    }
+    if {[llength $skipped]} {
+        append s "RESULT [expr {$ok ? "PARTIAL" : "FAIL"}] (not run: $skipped)\n"
+    } else {
+        append s "RESULT [expr {[dict get $res pass] ? "PASS" : "FAIL"}]\n"
+    }
     return $s
 }
 

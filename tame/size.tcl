@@ -354,12 +354,11 @@ proc tame::size::loop_figures {ckt out {beta 1.0}} {
 
 # The block's feedback configuration as the bench builds it: beta and the
 # resistive load the feedback network puts on the output. The non-inverting
-# divider is R1 + R2 = tame::bench::rfb_total (200 kOhm, the compensator's
-# res_high_po divider); a follower's feedback is a wire into a gate.
+# divider is R1 + R2 = the spec's rfb; a follower's feedback is a wire into
+# a gate.
 proc tame::size::feedback {spec} {
-    if {[dict get $spec config] eq "noninverting" && [dict exists $spec gain_cl]} {
-        set r [expr {[info exists ::tame::bench::rfb_total] ? $::tame::bench::rfb_total : 200e3}]
-        return [list [expr {1.0 / [dict get $spec gain_cl]}] $r]
+    if {[dict get $spec config] eq "noninverting"} {
+        return [list [expr {1.0 / [dict get $spec gain_cl]}] [dict get $spec rfb]]
     }
     return [list 1.0 0]
 }
@@ -433,10 +432,14 @@ proc tame::size::stamp_res {cktVar a b mid nseg lseg} {
 # The loop of the block's configuration, broken at the output: the test
 # source vt drives the feedback network into inn (a node of the model), the
 # output is loaded by the network's resistance; the loop gain is -v(out).
-# mode open: inp/inn driven differentially (the open-loop gain A).
+# mode open: inp/inn driven differentially (the open-loop gain A); loop: the
+# real configuration; loop1: unity feedback.
 proc tame::size::stamp_feedback {cktVar spec mode} {
     upvar $cktVar ckt
     lassign [feedback $spec] beta rfb
+    # loop1: the loop at unity feedback (R1 = 0, R2 = rfb), where the phase
+    # margin is held
+    if {$mode eq "loop1"} { set beta 1.0 }
     if {$rfb > 0} { dict lappend ckt g [list out 0 [expr {1.0 / $rfb}]] }
     if {$mode eq "open"} {
         dict set ckt inputs {inp 0.5 inn -0.5}
@@ -471,11 +474,15 @@ proc tame::size::model_figures {modeler args} {
     } else {
         set lp [{*}$modeler {*}$args loop]
         set sign -1.0
-        set fl [figures_of [list {ckt w} {
+        set loopfig [list {ckt w} {
             lassign [dict get [solve $ckt $w] out] re im
             return [list [expr {hypot($re, $im)}] [expr {atan2(-$im, -$re)}]]
-        } ::tame::size] $lp]
-        dict set fa pm [dict get $fl pm]
+        } ::tame::size]
+        set fl [figures_of $loopfig $lp]
+        # the phase margin at unity feedback (R1 = 0, the divider's R2 as
+        # the load), the worst of every divider ratio, as the bench holds it
+        set f1 [figures_of $loopfig [{*}$modeler {*}$args loop1]]
+        dict set fa pm [dict get $f1 pm]
         dict set fa loop_ugf [dict get $fl gbw]
         dict set fa loop_gain_db [dict get $fl gain_db]
     }
@@ -512,16 +519,18 @@ proc tame::size::pair_at {d1 corner temp vcm vdrain} {
     return [list $vt $o1]
 }
 
-# The slew figure as the bench measures it: the 10-90 % rate of the
+# The slew figure as the bench measures it: the 20-80 % rate of the
 # output for an input step of 'step' (the spec's) in the block's closed
-# loop. A small step is partly linear: its edge takes 0.35/f3db (the
-# closed loop's -3 dB frequency from the small-signal model), so the rate is
-# at most 0.8 step f3db / 0.35; the large-signal slew sr bounds it too. The
+# loop. A small step is partly linear: a first-order edge takes
+# ln(4)/(2 pi f3db) from 20 to 80 % (f3db the closed loop's -3 dB frequency
+# from the small-signal model), so the rate is at most
+# 0.6 step 2 pi f3db / ln(4); the large-signal slew sr bounds it too. The
 # two limits combine as a 4-norm (1/r^4 = 1/sr^4 + 1/lin^4): where they are
 # equal an edge is partly slewing, partly settling.
 proc tame::size::step_rate {spec sr f3db} {
+    variable pi
     if {![dict exists $spec step]} { return $sr }
-    set lin [expr {0.8 * [dict get $spec step] * $f3db / 0.35}]
+    set lin [expr {0.6 * [dict get $spec step] * 2.0 * $pi * $f3db / log(4.0)}]
     return [expr {1.0 / pow(pow($sr, -4) + pow($lin, -4), 0.25)}]
 }
 

@@ -233,14 +233,13 @@ proc tame::size::fc::closed_form {spec cand} {
     set wf [expr {$gm6 / $cf}]
     set wm [expr {[dict get $o(M9) gm] / $cm}]
     set wo [expr {1.0 / ($rout * [dict get $cand cout])}]
-    lassign [tame::size::feedback $spec] beta rfb
     set f [tame::size::figures_of [list {a0 wo wf wm w} {
         set mag [expr {$a0 / hypot(1.0, $w / $wo) / hypot(1.0, $w / $wf) * hypot(1.0, $w / (2 * $wm)) / hypot(1.0, $w / $wm)}]
         set ph [expr {-atan($w / $wo) - atan($w / $wf) + atan($w / (2 * $wm)) - atan($w / $wm)}]
         return [list $mag $ph]
-    } ::tame::size] [expr {$beta * $a0}] $wo $wf $wm]
+    } ::tame::size] $a0 $wo $wf $wm]
+    # PM at unity feedback, where the bench holds it
     dict set f gain_db [expr {20 * log10($a0)}]
-    if {$beta < 1.0} { dict set f gbw [expr {[dict get $f gbw] / $beta}] }
     dict set f poles [dict create pout [expr {$wo / 2 / $pi}] pfold [expr {$wf / 2 / $pi}] pmirror [expr {$wm / 2 / $pi}]]
     return $f
 }

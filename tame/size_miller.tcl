@@ -316,8 +316,15 @@ proc tame::size::miller::candidate {spec ls tgt ctx nf7 cc rzc {nf5 {}}} {
     # M6 at M3's current density: nf6 / nf3 = I6 / I3 (balanced first stage).
     set nf6 [expr {max(1, int(round($nf3 * $i7 / $i1)))}]
     set itotal [expr {$ib + $nf5 * $iu + $i7}]
-    # Slew: the tail charges Cc, the sink discharges Cc + CL less what the
-    # feedback divider draws at the output (as evaluate counts it).
+    # Slew: the tail charges Cc; the sink discharges Cc + CL. On a falling
+    # edge M6 is off and the feedback divider's current helps the sink
+    # (evaluate predicts it so); the search counts that current against
+    # the sink instead, a bound that keeps the sink able to slew Cc + CL
+    # with the divider's current to spare. It makes the search's slew
+    # 40-60 % under the bench's falling rate for ref_amp; counting the
+    # divider's help here lets the search pick a smaller sink whose design
+    # then misses its gain at sf -20 C, so the bound stays until the
+    # search is reworked (issue 16 resizes every block).
     lassign [tame::size::feedback $spec] beta rfb
     set idn [expr {$i7 - ($rfb > 0 ? [dict get $spec vout_dc] / $rfb : 0.0)}]
     set slew [expr {min($nf5 * $iu / $cc, $idn / ($cc + $cl))}]
@@ -450,10 +457,10 @@ proc tame::size::miller::closed_form {spec ops cc rz} {
         set mag [expr {$a0 * hypot($nr, $ni) / hypot($dr, $di) * hypot(1.0, $w / (2 * $wm)) / hypot(1.0, $w / $wm)}]
         set ph [expr {atan2($ni, $nr) - atan2($di, $dr) + atan($w / (2 * $wm)) - atan($w / $wm)}]
         return [list $mag $ph]
-    } ::tame::size] [expr {$beta * $a0}] $b $c $d $tz $wm]
-    # gain and GBW of A itself; the PM above is the loop's (beta A)
+    } ::tame::size] $a0 $b $c $d $tz $wm]
+    # gain, GBW and PM of A: the PM at unity feedback, where the bench holds
+    # it (the divider, if any, loads the output through r2)
     dict set f gain_db [expr {20 * log10($a0)}]
-    if {$beta < 1.0} { dict set f gbw [expr {[dict get $f gbw] / $beta}] }
     dict set f poles [dict create p1 [expr {1.0 / (2 * $tame::size::pi * $gm6 * $r1 * $r2 * $cc)}] \
         p2 [expr {$gm6 * $cc / (2 * $tame::size::pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}] \
         z [expr {$tz == 0 ? "inf" : 1.0 / (2 * $tame::size::pi * -$tz)}] \
@@ -529,9 +536,9 @@ proc tame::size::miller::evaluate {d corner temp} {
     set cl [tame::size::cload $spec $corner]
     set i5 [dict get $devs M5 id]; set i7 [dict get $devs M7 id]
     # large-signal slew: up, the tail into Cc; down, the sink into Cc + CL
-    # (less what the feedback divider draws at the output)
+    # with the current the feedback divider draws at the output (M6 is off)
     lassign [tame::size::feedback $spec] beta rfb
-    set idn [expr {$i7 - ($rfb > 0 ? $v0 / $rfb : 0.0)}]
+    set idn [expr {$i7 + ($rfb > 0 ? $v0 / $rfb : 0.0)}]
     set sr [expr {min($i5 / [dict get $d cc], $idn / ([dict get $d cc] + $cl))}]
     dict set f slew_large $sr
     dict set f slew [tame::size::step_rate $spec $sr [dict get $f f3db]]

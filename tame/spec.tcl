@@ -22,6 +22,7 @@ namespace eval tame::spec {
         imax         {num   "maximum supply current (A)"}
         ibias        {num   "bias current delivered to the ibias pin (A)"}
         gain_cl      {num   "closed-loop gain in its configuration (V/V)"}
+        rfb          {num   "total R1 + R2 of the feedback divider of a noninverting configuration, a load on out (ohm)"}
         settle_time  {num   "settling time to settle_tol for a step (s)"}
         settle_tol   {num   "settling tolerance, fraction of the step"}
         step         {num   "step size for slew/settling (V)"}
@@ -61,6 +62,15 @@ proc tame::spec::read {file} {
     foreach key $required {
         if {![dict exists $spec $key]} {
             tame::fail "$file: missing key '$key' ([lindex [dict get $keys $key] 1])"
+        }
+    }
+    # a non-inverting block states its divider: the benches load the output
+    # with it and the sizer counts its current
+    if {[dict get $spec config] eq "noninverting"} {
+        foreach key {gain_cl rfb} {
+            if {![dict exists $spec $key]} {
+                tame::fail "$file:[dict get $spec _lines config]: key '$key' is needed by config noninverting ([lindex [dict get $keys $key] 1])"
+            }
         }
     }
     return $spec

@@ -602,8 +602,23 @@ proc tame::tiler::mos_row {plan gn {part 0} {k 1}} {
         for {set i 0} {$i < $ng} {incr i} {
             set x [expr {$x0 + $i*$P + $sd}]
             lappend cg [expr {$x + $l/2.0}]
-            rect poly $x -0.13 [expr {$x + $l}] $gb1   ;# poly.8 end cap 0.13
-            rect $gate $x 0 [expr {$x + $l}] $w
+            # -- planted size faults (tests; tame::tiler::size_fault) --
+            set fk [size_fault [lindex $gates $i 0] $part]
+            if {$fk eq "finger_gone"} {
+                # the finger not drawn: no poly, the diffusion under it cut
+                # (its S and D apart); contacts, dummies and pitch as drawn
+                add erase $diff [g $x] 0 [g [expr {$x + $l}]] [g $w]
+                continue
+            }
+            set lf [expr {$fk eq "finger_l" ? $l + 0.005 : $l}]
+            rect poly $x -0.13 [expr {$x + $lf}] $gb1   ;# poly.8 end cap 0.13
+            rect $gate $x 0 [expr {$x + $lf}] $w
+            if {$fk eq "finger_w"} {
+                # one grid step wider: gate and its S/D edges 5 nm up
+                rect $diff [expr {$x - $sd/2.0}] $w [expr {$x + $l + $sd/2.0}] [expr {$w + 0.005}]
+                rect $gate $x $w [expr {$x + $l}] [expr {$w + 0.005}]
+            }
+            # -- end of planted size faults --
         }
         # gate contacts
         for {set i 0} {$i < $ng} {incr i} {
@@ -730,11 +745,17 @@ proc tame::tiler::mos_row {plan gn {part 0} {k 1}} {
     } else {
         set rr [lib_call ring $rp]
     }
-    if {$fault_now eq [list ringgap $gn] && $part == 0} {
-        # planted fault (tests): a 1 um gap cut through the ring's left side
-        set ym [expr {($yb + $yt)/2.0}]
+    if {[lindex $fault_now 0] eq "ringgap" && [lindex $fault_now 1 0] eq $gn && $part == 0} {
+        # planted fault (tests): {ringgap GROUP} cuts a 1 um gap through the
+        # ring's left side, {ringgap {GROUP W}} a gap of W um (>= one grid step)
+        set gw [lindex $fault_now 1 1]
+        if {$gw eq ""} { set gw 1.0 }
+        if {![string is double -strict $gw] || $gw < 0.005 - 1e-9} {
+            tame::fail "planted fault: ringgap width '$gw' is not a number >= 0.005 um (one grid step)"
+        }
+        set y1 [g [expr {($yb + $yt)/2.0 - $gw/2.0}]]
         set tl [expr {$rtype eq "ntap" ? {nsubdiff nsc} : {psubdiff psc}}]
-        foreach ly $tl { add erase $ly [g [expr {$xl - 0.45}]] [g [expr {$ym - 0.5}]] [g $xl] [g [expr {$ym + 0.5}]] }
+        foreach ly $tl { add erase $ly [g [expr {$xl - 0.45}]] $y1 [g $xl] [g [expr {$y1 + $gw}]] }
     }
     # bulk tap point: the ring's lower-left corner square (no contacts there)
     set bx [expr {$xl - 0.205}]; set by [expr {$yb - 0.205}]
@@ -779,7 +800,9 @@ proc tame::tiler::res_row {plan rn} {
     set seg {}
     for {set i 0} {$i < $tot} {incr i} {
         set real [expr {$i >= $nd && $i < $nd + $n}]
-        lappend seg [lib_call res [dict create w $w l $lb gap $gap pins 0 m1 $real] [expr {$i*$Pw}] 0]
+        # planted size fault (tests): the first real segment 5 nm longer
+        set lx [expr {$real && [size_fault $rn 0 res_long] eq "res_long" ? $lb + 0.005 : $lb}]
+        lappend seg [lib_call res [dict create w $w l $lx gap $gap pins 0 m1 $real] [expr {$i*$Pw}] 0]
     }
     for {set k 0} {$k < $n - 1} {incr k} {
         set which [expr {$k % 2 ? "head_a" : "head_b"}]
@@ -842,6 +865,10 @@ proc tame::tiler::mim_row {plan cn} {
         for {set j 0} {$j < $ny} {incr j} {
             lib_call mim [dict create w $s m $m strap 1.0 pins 0] [expr {$i*$P}] [expr {$j*$P}] $strict
         }
+    }
+    if {[size_fault $cn 0 mim_side] eq "mim_side"} {
+        # planted size fault (tests): the first tile's capm 5 nm longer in x
+        rect mimcap [expr {$m + $s}] $m [expr {$m + $s + 0.005}] [expr {$m + $s}]
     }
     # top plate: straps left to a met4 bar at x -2.0 .. -1.2
     set sy0 [expr {$P/2.0}]
@@ -978,23 +1005,97 @@ proc tame::tiler::shield_nets {plan planfile} {
 # wider than the track each side, encloses via2 by >= 0.14 (via2.5).
 proc tame::tiler::shield_draw {n cx ext taps ry1 xrow} {
     variable T
+    variable fault_now
+    variable fault_at
+    # planted fault {noshield {NET K}}: the K-th track of NET left bare
+    set skip -1
+    if {[lindex $fault_now 0] eq "noshield" && [lindex $fault_now 1 0] eq $n} {
+        set skip [lindex $fault_now 1 1]
+        if {![string is integer -strict $skip] || $skip < 0} {
+            tame::fail "planted fault: noshield track '$skip' of net $n is not an integer >= 0"
+        }
+    }
     lassign $ext lo hi
     if {[pin_class $n] ne "" && $hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
     set xl [expr {$cx - $T(trp)}]
     foreach sx [list $xl [expr {$cx + $T(trp)}]] {
         rect metal1 [expr {$sx - $T(trw)/2}] [expr {$ry1 - 0.41}] [expr {$sx + $T(trw)/2}] $hi
-        rect viali [expr {$sx - 0.085}] [expr {$ry1 - 0.29}] [expr {$sx + 0.085}] [expr {$ry1 - 0.12}]
+        if {[block_ring_tied]} {
+            rect viali [expr {$sx - 0.085}] [expr {$ry1 - 0.29}] [expr {$sx + 0.085}] [expr {$ry1 - 0.12}]
+        }
     }
+    set k 0
+    set box {}
     foreach t $taps {
         lassign $t tn t1 t2 xr kind
         if {$tn ne $n} continue
         set tc [expr {($t1 + $t2)/2.0}]
         if {$kind eq "mim"} { set xr [expr {min($xr, $xrow + 1.2)}] }
+        if {$k == $skip} {
+            set box [list [g [expr {$xl - 0.3}]] [g [expr {$t1 - 0.2}]] [g $xr] [g [expr {$t2 + 0.2}]]]
+            incr k
+            continue
+        }
+        incr k
         via1 $xl $tc
         rect metal2 [expr {$xl - 0.25}] [expr {$tc - 0.25}] [expr {$xl + 0.25}] [expr {$tc + 0.25}]
         rect via2 [expr {$xl - 0.14}] [expr {$tc - 0.14}] [expr {$xl + 0.14}] [expr {$tc + 0.14}]
         rect metal3 [expr {$xl - 0.3}] [expr {$t1 - 0.2}] $xr [expr {$t2 + 0.2}]
     }
+    if {$skip >= 0} {
+        if {$skip >= $k} { tame::fail "planted fault: net $n has $k shielded tracks (0 .. [expr {$k - 1}]), no track $skip" }
+        set fault_at [list noshield [list $n $skip] tracks $k box $box]
+    }
+}
+
+# The block's p+ ring, params rp (lib ring_draw), with the planted faults
+# {blockring MODE} (tests only): none -- not drawn; {gap W} -- a W um cut
+# (>= one grid step) through its left side at mid-height, tap and contacts;
+# untied -- drawn, but no mcon lands on it (block_ring_tied: the vss trunk
+# and the shield flanks stop on its li); small -- drawn around every row but
+# the top one (its top side 0.5 um above the second row from the top).
+# Returns the full ring's lib result: its bbox is the block's either way.
+proc tame::tiler::block_ring {rp placed} {
+    variable geo
+    variable fault_now
+    variable fault_at
+    geo_init
+    set full [$geo eval [list tame::cells::ring_draw $rp]]
+    set mode [expr {[lindex $fault_now 0] eq "blockring" ? [lindex $fault_now 1] : ""}]
+    lassign [dict get $rp box] x1 y1 x2 y2
+    switch -- [lindex $mode 0] {
+        "" - untied { lib_call ring $rp }
+        none { }
+        gap {
+            set w [lindex $mode 1]
+            if {![string is double -strict $w] || $w < 0.005 - 1e-9} {
+                tame::fail "planted fault: blockring gap width '$w' is not a number >= 0.005 um (one grid step)"
+            }
+            lib_call ring $rp
+            set ym [g [expr {($y1 + $y2)/2.0}]]
+            set box [list [g [expr {$x1 - 0.41}]] $ym [g $x1] [g [expr {$ym + $w}]]]
+            foreach ly {psubdiff psc} { add erase $ly [g [expr {$x1 - 0.45}]] $ym [g $x1] [lindex $box 3] }
+        }
+        small {
+            if {[llength $placed] < 2} { tame::fail "planted fault: blockring small needs two rows or more" }
+            dict set rp box [list $x1 $y1 $x2 [g [expr {[lindex [dict get [lindex $placed end-1] bbox] 3] + 0.5}]]]
+            lib_call ring $rp
+            set box [dict get $rp box]
+        }
+        default { tame::fail "planted fault: blockring mode '$mode' is not none, {gap W}, untied or small" }
+    }
+    if {$mode ne ""} {
+        if {[lindex $mode 0] in {none untied}} { set box [dict get $full bbox] }
+        set fault_at [list blockring $mode box $box]
+        if {$mode eq "small"} { lappend fault_at outside [dict get [lindex $placed end] id] }
+    }
+    return $full
+}
+
+# Do mcons land on the block ring (no planted {blockring none|untied})?
+proc tame::tiler::block_ring_tied {} {
+    variable fault_now
+    return [expr {[lindex $fault_now 0] ne "blockring" || [lindex $fault_now 1 0] ni {none untied}}]
 }
 
 # Pin classes of the block's ports (docs/interfaces.md).
@@ -1010,18 +1111,48 @@ proc tame::tiler::pin_class {net} {
 
 proc tame::tiler::pins {} { return {vdd vss inp inn out ibias} }
 
+# Planted size faults (tests, on a copy; LVS must fail, naming the device):
+#   {finger_w DEV}    DEV's first finger one grid step (5 nm) wider
+#   {finger_l DEV}    DEV's first finger one grid step longer
+#   {finger_gone DEV} DEV's first finger not drawn (no poly, the diffusion
+#                     under it cut); its contacts, the dummies and the pitch
+#                     stay as drawn
+#   {res_long RES}    RES's first segment one grid step longer
+#   {mim_side CAP}    the capm of CAP's first tile one grid step longer in x
+# size_fault: the kind that hits this finger (segment, capacitor) of NAME, or
+# ""; the first one only (part 0 of a folded row), once per tiling.
+proc tame::tiler::size_faults {} { return {finger_w finger_l finger_gone res_long mim_side} }
+
+proc tame::tiler::size_fault {name part {kinds {finger_w finger_l finger_gone}}} {
+    variable fault_now
+    variable fault_hit
+    if {![info exists fault_now] || $name eq "" || $part != 0} { return "" }
+    if {[info exists fault_hit] && $fault_hit} { return "" }
+    lassign $fault_now kind arg
+    if {$kind ni $kinds || $arg ne $name} { return "" }
+    set fault_hit 1
+    return $kind
+}
+
 # Tile a plan: returns {name script info}; info holds bbox, area, rows.
 # fault (tests only, on a copy): {} | {open NET} drops the trunk via of the
 # first transistor-row track of NET | {short {N1 N2}} joins two trunks above
-# the rows | {mim_gap {}} draws the MiM tiles 0.6 apart (capm.2a 0.84).
+# the rows | {mim_gap {}} draws the MiM tiles 0.6 apart (capm.2a 0.84) |
+# {noring GROUP} | {ringgap GROUP} or {ringgap {GROUP W}} (a gap of 1 or
+# W um in the group's ring: mos_row) | {noshield {}} (no shield) or
+# {noshield {NET K}} (no met3 cover over the K-th met2 track of NET, from 0:
+# shield_draw) | {blockring MODE} (the block's p+ ring: block_ring).  Where
+# a fault is placed is in info's fault_at.
 proc tame::tiler::tile {planfile {fault {}}} {
     variable T
     variable items
     variable fault_now $fault
+    variable fault_hit 0
     variable plan_file $planfile
-    if {$fault ne "" && [lindex $fault 0] ni {open short mim_gap noring ringgap noshield}} {
-        tame::fail "unknown planted fault '[lindex $fault 0]' (open, short, mim_gap, noring, ringgap, noshield)"
+    if {$fault ne "" && [lindex $fault 0] ni [list open short mim_gap noring ringgap noshield blockring {*}[size_faults]]} {
+        tame::fail "unknown planted fault '[lindex $fault 0]' (open, short, mim_gap, noring, ringgap, noshield, blockring, [join [size_faults] {, }])"
     }
+    variable fault_at {}
     set plan [read_plan $planfile]
     set shield [shield_nets $plan $planfile]
     set name [dict get $plan block]
@@ -1084,6 +1215,9 @@ proc tame::tiler::tile {planfile {fault {}}} {
         }
         dict set r nets [lsort -unique $ns]
         lappend drawn $r
+    }
+    if {[lindex $fault_now 0] in [size_faults] && !$fault_hit} {
+        tame::fail "planted fault: no '[lindex $fault_now 1]' to draw off size ([lindex $fault_now 0])"
     }
     # stack order: the one with the shortest weighted vertical spans of the
     # nets (compensation and output nets count most, supplies least)
@@ -1175,12 +1309,14 @@ proc tame::tiler::tile {planfile {fault {}}} {
     set ry2 [expr {$ytop + $T(margin)}]
     set rx1 [expr {$x0 - $T(margin)}]
     set rx2 [expr {$xmax + $T(margin)}]
-    set rr [lib_call ring [list box [list [g $rx1] [g $ry1] [g $rx2] [g $ry2]] type ptap tw 0.41 pin ""]]
+    set rr [block_ring [list box [list [g $rx1] [g $ry1] [g $rx2] [g $ry2]] type ptap tw 0.41 pin ""] $placed]
     # vss trunk runs down onto the ring's bottom side: mcon there
     lassign [dict get $ext vss] lo hi
     dict set ext vss [list [expr {$ry1 - 0.41}] $hi]
     set cx [dict get $tx vss]
-    rect viali [expr {$cx - 0.085}] [expr {$ry1 - 0.29}] [expr {$cx + 0.085}] [expr {$ry1 - 0.12}]
+    if {[block_ring_tied]} {
+        rect viali [expr {$cx - 0.085}] [expr {$ry1 - 0.29}] [expr {$cx + 0.085}] [expr {$ry1 - 0.12}]
+    }
     # trunks and pins
     foreach n $tn {
         set cx [dict get $tx $n]
@@ -1198,7 +1334,10 @@ proc tame::tiler::tile {planfile {fault {}}} {
             add pin $n metal1 [g $x1] [g [expr {$hi - 1.0}]] [g $x2] [g $hi] {*}$pc
         }
     }
-    if {[lindex $fault_now 0] ne "noshield"} {
+    if {[lindex $fault_now 0] eq "noshield" && [llength [lindex $fault_now 1]] && [lindex $fault_now 1 0] ni $shield} {
+        tame::fail "planted fault: net '[lindex $fault_now 1 0]' is not shielded (shielded: $shield)"
+    }
+    if {[lindex $fault_now 0] ne "noshield" || [llength [lindex $fault_now 1]]} {
         foreach n $shield { shield_draw $n [dict get $tx $n] [dict get $ext $n] $taps $ry1 $xrow }
     }
     set bb [dict get $rr bbox]
@@ -1210,6 +1349,7 @@ proc tame::tiler::tile {planfile {fault {}}} {
                                            centroids [expr {[dict exists $r centroids] ? [dict get $r centroids] : {}}] \
                                            warnings [expr {[dict exists $r warnings] ? [dict get $r warnings] : {}}]}] \
                   nets $tn shield $shield]
+    if {[llength $fault_at]} { dict set info fault_at $fault_at }
     return [dict create name $name info $info plan $plan]
 }
 

@@ -1,5 +1,6 @@
 # The one list of figures not yet met: specs/unmet.tcl. A row for every table
-# row (at a point: corner/temp, corner, mc, or - for the whole row) that FAILs
+# row and every spec-file figure (spec:KEY, tame::check::rows_for) (at a
+# point: corner/temp, corner, mc, or - for the whole row) that FAILs
 # or is NOT RUN in the check, and for every view of the IP that does not exist
 # yet (tame/release.tcl). The designer writes it; it is read here, never
 # sourced. `tame unmet` prints it, CI prints it on every run, `tame release`
@@ -57,8 +58,10 @@ proc tame::unmet::check_row {r table} {
         if {[dict get $r measured] ne "missing"} { tame::fail "$at: measured '[dict get $r measured]': a view's is 'missing'" }
         set want [list present [tame::release::view_brief $v]]
     } else {
-        set tr [table_row $table $id]
-        if {$tr eq ""} { tame::fail "$at: id '$id': not a row of specs/table.tcl nor view:NAME" }
+        set tr [held_row $r $table]
+        if {$tr eq ""} {
+            tame::fail "$at: id '$id': not a row of specs/table.tcl, a figure of specs/[dict get $r block].spec (spec:KEY) nor view:NAME"
+        }
         set b [dict get $tr block]
         if {$b ne [dict get $r block] && !($b eq "amps" && [dict get $r block] in $tame::comp::amps)} {
             tame::fail "$at: block '[dict get $r block]': row $id is held on '$b'"
@@ -83,6 +86,37 @@ proc tame::unmet::check_row {r table} {
 
 proc tame::unmet::table_row {table id} {
     foreach tr $table { if {[dict get $tr id] eq $id} { return $tr } }
+    return ""
+}
+
+# The row a listed figure is held against: a table row, or for spec:KEY the
+# spec file's own row of the block (tame::check::rows_for, as the check
+# builds it: limit from specs/BLOCK.spec); "" when there is none.
+proc tame::unmet::held_row {r table} {
+    set id [dict get $r id]
+    if {![string match spec:* $id]} { return [table_row $table $id] }
+    set sf [tame::path specs [dict get $r block].spec]
+    if {![file exists $sf]} { return "" }
+    foreach x [tame::check::rows_for [dict get $r block] [tame::spec::read $sf] $table] {
+        if {[dict get $x id] eq $id} { return $x }
+    }
+    return ""
+}
+
+# The listed row that holds a block's figure (a bench figure name: swing_hi,
+# pm, ...) at a point (corner/temp), or "" when none does: how the sign-off
+# tells a figure known to fail from a new failure.
+proc tame::unmet::listed {block figure where {file {}}} {
+    set table [tame::check::table]
+    foreach r [read $file] {
+        if {[dict get $r block] ne $block || [dict get $r where] ne $where} continue
+        if {[string match view:* [dict get $r id]]} continue
+        set h [held_row $r $table]
+        if {$h eq ""} continue
+        set f [dict get $h figure]
+        # the slew row holds both edges
+        if {$f eq $figure || ($f eq "slew" && $figure in {slew_up slew_dn})} { return $r }
+    }
     return ""
 }
 
@@ -188,7 +222,7 @@ proc tame::unmet::text {{file {}}} {
     append s [format $fmt row block where measured limit issue brief]
     foreach r $rows {
         lassign [list [dict get $r measured] [dict get $r limit]] m l
-        set tr [table_row $table [dict get $r id]]
+        set tr [expr {[string match view:* [dict get $r id]] ? "" : [held_row $r $table]}]
         if {$tr ne ""} {
             set u [dict get $tr unit]
             if {$m ne "NOT RUN"} { set m [tame::check::fmtv [tame::units::parse $m] $u] }

@@ -2,12 +2,17 @@
 #   NAME.lef      Magic's LEF of the tiled layout, pins with their directions
 #   NAME.sym      an xschem symbol (pins in the .subckt order of
 #                 docs/interfaces.md) that loads with the kit's xschemrc
-#   NAME.va       a Verilog-A macro-model (DC gain, GBW, output limits,
-#                 supply current, bias-pin load) fitted to the transistor
-#                 netlist's simulated figures; OpenVAF compiles it and the
-#                 same bench decks measure it against the netlist
-#   datasheet.md  generated from the check results, with PNG plots: loop
-#                 gain Bode, step response, Monte Carlo histograms
+#   NAME.va       a Verilog-A macro-model (DC gain, two poles and the output
+#                 resistance's pole with the load, rising and falling slew
+#                 limits, output limits, supply current, bias-pin load)
+#                 fitted to the transistor netlist's simulated figures;
+#                 OpenVAF compiles it and the same bench decks measure it
+#                 against the netlist: gain, GBW, PM, slew up and down, each
+#                 held to a tolerance (va_tol, with its reason)
+#   datasheet.md  generated from the check results, with the conditions of
+#                 every figure (tame::bench::conditions), of the Monte Carlo
+#                 and of the model's check, and PNG plots: loop gain Bode and
+#                 step response (netlist and model), Monte Carlo histograms
 # The PNGs are drawn by a small raster plotter here (Tcl's zlib gives the
 # deflate and CRC a PNG needs), so no plotting package is required.
 namespace eval tame::views {
@@ -245,17 +250,34 @@ proc tame::views::range {vals {pad 0.05}} {
 }
 
 # Bode plot of the loop gain: magnitude and phase panels.
-proc tame::views::plot_bode {file title f db ph {ugf {}}} {
+proc tame::views::plot_bode {file title f db ph {ugf {}} {model {}}} {
     canvas 720 560
     text 360 10 $title 1 2 c
     set xr [list [expr {log10([lindex $f 0])}] [expr {log10([lindex $f end])}]]
     set lo [expr {10*floor([tcl::mathfunc::min {*}$db]/10.0)}]
     set hi [expr {10*ceil([tcl::mathfunc::max {*}$db]/10.0)}]
-    panel {100 40 690 250} $xr [list $lo $hi] 1 [list [list $f $db 3]] "" "loop gain (dB)" {{0 4}}
+    set sm [list [list $f $db 3]]; set sp [list [list $f $ph 4]]
+    # model: {f db ph} of the Verilog-A model, drawn over the netlist
+    if {$model ne ""} {
+        lassign $model mf mdb mph
+        lappend sm [list $mf $mdb 6]; lappend sp [list $mf $mph 6]
+    }
+    panel {100 40 690 250} $xr [list $lo $hi] 1 $sm "" "loop gain (dB)" {{0 4}}
     set plo [expr {45*floor([tcl::mathfunc::min {*}$ph]/45.0)}]
     set phi [expr {45*ceil([tcl::mathfunc::max {*}$ph]/45.0)}]
-    panel {100 290 690 500} $xr [list $plo $phi] 1 [list [list $f $ph 4]] "frequency (Hz)" "phase (deg)" {{-180 4}}
+    panel {100 290 690 500} $xr [list $plo $phi] 1 $sp "frequency (Hz)" "phase (deg)" {{-180 4}}
+    if {$model ne ""} { legend 680 48 {{netlist 3} {{Verilog-A model} 6}} }
     return [png_write $file]
+}
+
+# A legend, right-aligned at (x, y): list of {label colour}.
+proc tame::views::legend {x y items} {
+    foreach it $items {
+        lassign $it label c
+        text [expr {$x - 30}] $y $label 1 2 r
+        line [expr {$x - 24}] [expr {$y + 6}] $x [expr {$y + 6}] $c 2
+        incr y 18
+    }
 }
 
 # Step response: the rising and the falling edge, each in a window of
@@ -286,7 +308,7 @@ proc tame::views::window {t v t0 t1} {
     return [list $ts $vs]
 }
 
-proc tame::views::plot_step {file title t v {win {}}} {
+proc tame::views::plot_step {file title t v {win {}} {model {}}} {
     canvas 720 560
     text 360 10 $title 1 2 c
     set e [edges $t $v]
@@ -294,13 +316,17 @@ proc tame::views::plot_step {file title t v {win {}}} {
     if {$win eq ""} { set win [expr {$tend / 8.0}] }
     set boxes {{100 40 690 250} {100 300 690 510}}
     set labels {"rising edge" "falling edge"}
+    # model: {t v} of the Verilog-A model in the same fixture, drawn over
+    lassign $model mt mv
     set i 0
     foreach te $e {
         if {$i > 1} break
         set t0 [expr {max(0.0, $te - 0.1 * $win)}]
         lassign [window $t $v $t0 [expr {$t0 + $win}]] ts vs
         if {[llength $ts] < 2} continue
-        panel [lindex $boxes $i] [range $ts 0] [range $vs] 0 [list [list $ts $vs 3]] \
+        set ser [list [list $ts $vs 3]]
+        if {$model ne ""} { lappend ser [list {*}[window $mt $mv $t0 [expr {$t0 + $win}]] 6] }
+        panel [lindex $boxes $i] [range $ts 0] [range $vs] 0 $ser \
             "time after [fmt_tick $t0]s (ns)" "out (V), [lindex $labels $i]"
         incr i
     }
@@ -308,6 +334,7 @@ proc tame::views::plot_step {file title t v {win {}}} {
         set ts [lmap x $t {expr {$x * 1e9}}]
         panel {100 40 690 500} [range $ts 0] [range $v] 0 [list [list $ts $v 3]] "time (ns)" "out (V)"
     }
+    if {$model ne ""} { legend 680 308 {{netlist 3} {{Verilog-A model} 6}} }
     return [png_write $file]
 }
 
@@ -447,54 +474,182 @@ proc tame::views::symbol_check {symfile name dir} {
 
 # ---------------------------------------------------------------- Verilog-A
 
+namespace eval tame::views {
+    # The figures the model is measured with (the same bench decks as the
+    # netlist, at one point), and the tolerances of the check
+    # (va_tracking, va_verdict): figure -> {kind tolerance reason}, kind rel (of
+    # the netlist's figure; gain as V/V) or abs (degrees).
+    #   gain, GBW  10 %: the small-signal claim of a two-pole macro-model
+    #              (10 % of the gain is 0.8 dB); both are fitted, so a model
+    #              outside it is built wrong, not merely simple.
+    #   pm         3 deg: the phase of a pole at 19 x GBW (atan(1/19)); the
+    #              fit places the second pole and the output pole to give the
+    #              netlist's margin, so what is left is the netlist's higher
+    #              poles and zeros; at the spec's 60 deg a 3 deg error moves a
+    #              two-pole loop's step overshoot by about 3 points (8.8 % to
+    #              11.4 %); halving the second pole costs 5.5 deg or more
+    #              (ref_amp 5.5, well_buf 6.8, the test block of
+    #              tests/layout.test 13), so a model that misplaces it fails.
+    #   slew       10 % (slew_up, slew_dn separately): as gain and GBW, the
+    #              model's claim for its large-signal speed; the limits are
+    #              fitted on the bench's own step to about 1 %, and the 20-80 %
+    #              slope of a step mixes slewing with the linear response, so
+    #              a slew limit halved shows as 31 % (well_buf's rising edge,
+    #              the most linear) to 50 %.
+    variable va_figures {gain_db gbw pm iq slew_up slew_dn}
+    variable va_tol {
+        gain    {rel 0.10 "the small-signal claim of a two-pole macro-model (0.8 dB); fitted, so beyond it the model is built wrong"}
+        gbw     {rel 0.10 "as gain; fitted (the dominant pole)"}
+        pm      {abs 3.0  "3 deg is the phase a pole at 19 x GBW adds at GBW; at 60 deg it moves a two-pole loop's step overshoot by about 3 points (8.8 to 11.4 %); halving the second pole costs 5.5 deg or more (ref_amp 5.5, well_buf 6.8)"}
+        slew_up {rel 0.10 "the large-signal claim, as gain and GBW; fitted on the bench's step to 1 %; a limit halved shows as 31 % or more"}
+        slew_dn {rel 0.10 "as slew_up"}
+    }
+    # Measured on the model too and shown beside the netlist's, but not
+    # held: settling to 1 % depends on how the netlist recovers from
+    # slewing (its inner nodes leave their operating points; well_buf's
+    # falling edge undershoots) and on its slow pole-zero pairs, none of
+    # which the macro-model carries; it settles faster than the netlist.
+    variable va_info {settle_time}
+    # The model's output resistance (ohm); va_params lowers it where its
+    # pole with the load would take more than half the phase budget.
+    variable va_rout 100.0
+    # Slew limits where the netlist has no slew figures (V/s): none.
+    variable va_noslew 1e12
+}
+
+# The output stage of the model: centre vmid and half-range vh of its tanh
+# between vlo and vhi, and its slope (sech^2) at output v.
+proc tame::views::va_stage {p v} {
+    set vmid [expr {([dict get $p vhi] + [dict get $p vlo]) / 2.0}]
+    set vh [expr {([dict get $p vhi] - [dict get $p vlo]) / 2.0}]
+    set u [expr {min(0.95, abs($v - $vmid) / $vh)}]
+    return [expr {1.0 - $u * $u}]
+}
+
 # Model parameters from the netlist's figures (a dict of the bench's
-# figures at one point) and the spec: DC gain a0, poles fp1 and fp2 placed
-# so that the unity-gain frequency is gbw and the phase there is the
-# measured margin (PM = 90 - atan(gbw/fp2) for fp1 << gbw), output limits
-# swing_lo/hi, the block's own supply current (iq less the bias current that
-# the bench's source draws from vdd into the ibias pin), and the bias pin as
-# a resistor that holds about the voltage of the block's bias diode.
+# figures at one point) and the spec:
+#   - output limits vlo/vhi (the swing), a tanh between them; its slope at
+#     the operating output vout_dc (s2 = sech^2 there) and the load's
+#     divider rout/(rout + rfb) are taken out of the DC gain, so that the
+#     model's gain at the bench's operating point is the measured one:
+#     a0 = gain / (s2 x kl);
+#   - the output pole of rout with the bench's load (cload; for
+#     noninverting also the divider rfb, in parallel with rout), fo; when
+#     it would take more than half the phase budget 90 - pm at GBW, rout is
+#     lowered until it takes half;
+#   - the second pole fp2 takes the rest of the budget:
+#     atan(gbw/fp2) + atan(gbw/fo) = 90 - pm (fp1 << gbw);
+#   - the dominant pole fp1 puts the unity gain at gbw:
+#     gain x fp1 / gbw = sqrt(1 + (gbw/fp2)^2) x sqrt(1 + (gbw/fo)^2);
+#   - slew limits srp/srn (V/s) of the first stage's integrator: from the
+#     netlist's slew_up/slew_dn, divided by the output stage's mean slope
+#     over the 20-80 % window of the bench's slew step (va_fit_slew then
+#     fits them on the bench itself);
+#   - the block's own supply current iq (the measured iq less the bias
+#     current that the bench's source draws from vdd into the ibias pin),
+#     and the bias pin as a resistor that holds about the voltage of the
+#     block's bias diode.
 proc tame::views::va_params {figs spec} {
-    set a0 [expr {10.0 ** ([dict get $figs gain_db] / 20.0)}]
+    variable va_rout
+    variable va_noslew
+    set spec [tame::bench::load_spec $spec]
+    set pi [expr {acos(-1)}]
+    set gain [expr {10.0 ** ([dict get $figs gain_db] / 20.0)}]
     set gbw [dict get $figs gbw]
     set pm [dict get $figs pm]
-    if {$pm >= 89.0} {
+    set p [dict create vlo [dict get $figs swing_lo] vhi [dict get $figs swing_hi]]
+    lassign [tame::bench::op_point $spec] vcm vo g
+    set s2 [va_stage $p $vo]
+    # load: cload (the n-well junction of a follower is sized to cload at
+    # vout_dc) and the divider
+    set cl [dict get $spec cload]
+    set rl [tame::bench::rfb $spec]
+    set budget [expr {90.0 - $pm}]
+    set rout $va_rout
+    set deg [expr {180.0 / $pi}]
+    set fo_of [list apply {{rout rl cl} {
+        set rp [expr {$rl > 0 ? $rout * $rl / ($rout + $rl) : $rout}]
+        expr {1.0 / (2.0 * acos(-1) * $rp * $cl)}
+    }}]
+    if {$budget < 1.0} {
+        # a margin of 89 deg or more: both poles far out
+        set fo [expr {1000.0 * $gbw}]
+        set rp [expr {1.0 / (2.0 * $pi * $fo * $cl)}]
+        set rout [expr {min($rout, $rl > 0 ? $rp * $rl / ($rl - $rp) : $rp)}]
+        set fo [{*}$fo_of $rout $rl $cl]
         set fp2 [expr {1000.0 * $gbw}]
     } else {
-        set fp2 [expr {$gbw / tan((90.0 - $pm) * acos(-1) / 180.0)}]
+        set fo [{*}$fo_of $rout $rl $cl]
+        if {atan($gbw / $fo) * $deg > $budget / 2.0} {
+            set fo [expr {$gbw / tan($budget / 2.0 / $deg)}]
+            set rp [expr {1.0 / (2.0 * $pi * $fo * $cl)}]
+            set rout [expr {$rl > 0 ? $rp * $rl / ($rl - $rp) : $rp}]
+            set fo [{*}$fo_of $rout $rl $cl]
+        }
+        # (a margin under 1 deg leaves at most 89 deg to the second pole)
+        set rest [expr {min(89.0, $budget - atan($gbw / $fo) * $deg)}]
+        set fp2 [expr {$gbw / tan($rest / $deg)}]
     }
-    set fp1 [expr {$gbw * sqrt(1.0 + ($gbw / $fp2) ** 2) / $a0}]
+    set kl [expr {$rl > 0 ? $rl / ($rl + $rout) : 1.0}]
+    set fp1 [expr {$gbw * sqrt(1.0 + ($gbw / $fp2) ** 2) * sqrt(1.0 + ($gbw / $fo) ** 2) / $gain}]
+    set a0 [expr {$gain / ($s2 * $kl)}]
+    # slew: the output moves at the integrator's rate times the output
+    # stage's slope; the 20-80 % slope is 0.6 dv over the time the window
+    # takes, so the integrator's rate is the slope times the window's mean
+    # of 1/s2
+    set srp $va_noslew; set srn $va_noslew
+    if {[dict exists $figs slew_up] && [dict exists $figs slew_dn]} {
+        lassign [tame::bench::slew_levels $spec] lo hi
+        set n 24; set sum 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            set v [expr {$lo + (0.2 + 0.6 * ($i + 0.5) / $n) * ($hi - $lo)}]
+            set sum [expr {$sum + 1.0 / [va_stage $p $v]}]
+        }
+        set srp [expr {[dict get $figs slew_up] * $sum / $n}]
+        set srn [expr {[dict get $figs slew_dn] * $sum / $n}]
+    }
     set ib [dict get $spec ibias]
     set iq [expr {max(0.0, [dict get $figs iq] - $ib)}]
-    return [dict create a0 $a0 fp1 $fp1 fp2 $fp2 vlo [dict get $figs swing_lo] \
-                vhi [dict get $figs swing_hi] vsup [dict get $spec supply] iq $iq rout 100.0 rbias [expr {0.6 / $ib}]]
+    return [dict create a0 $a0 fp1 $fp1 fp2 $fp2 srp $srp srn $srn vlo [dict get $p vlo] \
+                vhi [dict get $p vhi] vsup [dict get $spec supply] iq $iq rout $rout rbias [expr {0.6 / $ib}]]
 }
 
 proc tame::views::va_text {name p} {
     set v "// $name.va -- Verilog-A macro-model of the $name amplifier, generated by\n"
     append v "// tame/views.tcl from the transistor netlist's simulated figures (tt, 27 C).\n"
-    append v "// Two poles (fp1 dominant, fp2 giving the measured phase margin), output\n"
-    append v "// limits by tanh between vlo and vhi, supply current iq, bias pin as rbias.\n"
+    append v "// A transconductance into an integrator (dominant pole fp1), its current\n"
+    append v "// limited by tanh to the slew rates srp (rising) and srn (falling); a second\n"
+    append v "// pole fp2; output limits by tanh between vlo and vhi behind rout (whose pole\n"
+    append v "// with the load is part of the fit); supply current iq; bias pin as rbias.\n"
     append v "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
     append v "module ${name}_va(vdd, vss, inp, inn, out, ibias);\n"
     append v "    inout vdd, vss, inp, inn, out, ibias;\n"
     append v "    electrical vdd, vss, inp, inn, out, ibias, x, y;\n"
-    foreach {k c} {a0 "DC gain (V/V)" fp1 "dominant pole (Hz)" fp2 "second pole (Hz)"
+    foreach {k c} {a0 "DC gain of the integrator (V/V), before the output stage's slope" fp1 "dominant pole (Hz)"
+                   fp2 "second pole (Hz)" srp "rising slew rate of the integrator (V/s)"
+                   srn "falling slew rate of the integrator (V/s)"
                    vlo "lowest output above vss (V)" vhi "highest output above vss at vsup (V)"
                    vsup "supply at which vhi was measured (V)"
                    iq "supply current, bias excluded (A)" rout "output resistance (ohm)"
                    rbias "bias pin to vss (ohm)"} {
         append v [format "    parameter real %-5s = %.6g;  // %s\n" $k [dict get $p $k] $c]
     }
-    append v "    real g0, vmid, vh;\n"
+    append v "    real g0, c1, gi, vmid, vh;\n"
     append v "    analog begin\n"
     append v "        g0 = 1e-6;\n"
+    append v "        c1 = g0 / (2 * `M_PI * fp1);\n"
     append v "        // the upper limit follows vdd (finite supply rejection, as a real stage)\n"
     append v "        vmid = (vhi - vsup + V(vdd, vss) + vlo) / 2;\n"
     append v "        vh = (vhi - vsup + V(vdd, vss) - vlo) / 2;\n"
-    append v "        // first pole: transconductance a0*g0 into g0 || c\n"
-    append v "        I(vss, x) <+ a0 * g0 * V(inp, inn);\n"
-    append v "        I(x, vss) <+ g0 * V(x, vss) + g0 / (2 * `M_PI * fp1) * ddt(V(x, vss));\n"
+    append v "        // first stage: transconductance a0*g0 into g0 || c1, its current\n"
+    append v "        // limited to c1*srp charging and c1*srn discharging (slope 1 at 0)\n"
+    append v "        gi = a0 * g0 * V(inp, inn);\n"
+    append v "        if (gi >= 0)\n"
+    append v "            gi = c1 * srp * tanh(gi / (c1 * srp));\n"
+    append v "        else\n"
+    append v "            gi = c1 * srn * tanh(gi / (c1 * srn));\n"
+    append v "        I(vss, x) <+ gi;\n"
+    append v "        I(x, vss) <+ g0 * V(x, vss) + c1 * ddt(V(x, vss));\n"
     append v "        // second pole: unity-gain RC\n"
     append v "        I(vss, y) <+ g0 * V(x, vss);\n"
     append v "        I(y, vss) <+ g0 * V(y, vss) + g0 / (2 * `M_PI * fp2) * ddt(V(y, vss));\n"
@@ -518,7 +673,9 @@ proc tame::views::va_compile {vafile dir} {
 }
 
 # The model as a block folder for the bench writer: NAME.spice wraps the
-# OSDI instance in the block's subcircuit.
+# OSDI instance in the block's subcircuit; the parameters p go on its
+# .model line, so one compiled model serves every parameter set (the fit,
+# the planted faults).  Returns dir/va/NAME.
 proc tame::views::va_block {dir name osdi p} {
     set bd [file join $dir va $name]
     file mkdir $bd
@@ -534,33 +691,121 @@ proc tame::views::va_block {dir name osdi p} {
 }
 
 # Measure the Verilog-A model with the same bench deck as the netlist at
-# one point; returns the figure dict.
-proc tame::views::va_measure {bd spec osdi point figures} {
+# one point; returns the figure dict.  The decks go beside the model's
+# block folder (dir/va/bench/ID/), not into build/bench.
+proc tame::views::va_measure {bd spec osdi point figures {id {}}} {
     lassign $point corner temp
     set name [file tail $bd]
+    if {$id eq ""} { set id va_${corner}_[string map {- m} $temp] }
     set job [dict create blockdir $bd spec $spec corner $corner figures $figures \
                  points [list [tame::bench::temp_point $temp]] \
                  extra ".control\npre_osdi [file normalize $osdi]\n.endc\n" \
-                 id va_${corner}_[string map {- m} $temp]]
+                 root [file join [file dirname $bd] bench] id $id]
     return [lindex [tame::bench::run_jobs [list $job] -label "Verilog-A model of $name" -quiet 1] 0 0]
 }
 
-# Relative error of the model against the netlist: gain as V/V, GBW in Hz.
+# Fit the slew limits srp/srn on the bench's own step: the 20-80 % slope of
+# the step mixes slewing with the linear response (and the output stage's
+# slope), so the first estimate of va_params is measured and corrected by
+# the secant on log(slope) against log(limit), until both edges are within
+# 1 % of the netlist's or after `runs` runs.  Returns {p history}, history a
+# list of {srp srn slew_up slew_dn} per run.
+proc tame::views::va_fit_slew {dir name osdi spec point p net {runs 5}} {
+    set hist {}
+    if {![dict exists $net slew_up] || ![dict exists $net slew_dn]} { return [list $p $hist] }
+    set prev [dict create]
+    set best {}; set besterr Inf
+    for {set k 1} {$k <= $runs} {incr k} {
+        set bd [va_block $dir $name $osdi $p]
+        set m [va_measure $bd $spec $osdi $point {slew_up slew_dn} va_fit$k]
+        lappend hist [list [dict get $p srp] [dict get $p srn] [dict get $m slew_up] [dict get $m slew_dn]]
+        set err [expr {max(abs([dict get $m slew_up] / [dict get $net slew_up] - 1.0),
+                           abs([dict get $m slew_dn] / [dict get $net slew_dn] - 1.0))}]
+        if {$err < $besterr} { set besterr $err; set best $p }
+        if {$err <= 0.01} break
+        foreach {f k2} {slew_up srp slew_dn srn} {
+            set want [dict get $net $f]; set got [dict get $m $f]
+            set x [dict get $p $k2]
+            # d log(slope) / d log(limit): 1 for a pure slew, less when the
+            # linear response shares the window; the secant once known
+            set s 1.0
+            if {[dict exists $prev $k2]} {
+                lassign [dict get $prev $k2] x0 got0
+                if {$x != $x0 && $got != $got0} {
+                    set s [expr {log($got / $got0) / log($x / $x0)}]
+                }
+            }
+            set s [expr {min(1.0, max(0.2, $s))}]
+            dict set prev $k2 [list $x $got]
+            # at most a factor of 4 a run
+            set step [expr {min(log(4.0), max(-log(4.0), log($want / $got) / $s))}]
+            dict set p $k2 [expr {$x * exp($step)}]
+        }
+    }
+    return [list $best $hist]
+}
+
+# Error of the model against the netlist, figure by figure: gain (as V/V),
+# GBW and the slew rates relative to the netlist's; the phase margin in
+# degrees.  Figures missing from either dict are left out.
 proc tame::views::va_tracking {net va} {
-    set g1 [expr {10.0 ** ([dict get $net gain_db] / 20.0)}]
-    set g2 [expr {10.0 ** ([dict get $va gain_db] / 20.0)}]
-    return [dict create gain [expr {abs($g2 - $g1) / $g1}] \
-                gbw [expr {abs([dict get $va gbw] - [dict get $net gbw]) / [dict get $net gbw]}]]
+    variable va_tol
+    set r [dict create]
+    dict for {f kt} $va_tol {
+        set k [expr {$f eq "gain" ? "gain_db" : $f}]
+        if {![dict exists $net $k] || ![dict exists $va $k]} continue
+        set a [dict get $net $k]; set b [dict get $va $k]
+        if {$f eq "gain"} { set a [expr {10.0 ** ($a / 20.0)}]; set b [expr {10.0 ** ($b / 20.0)}] }
+        if {[lindex $kt 0] eq "rel"} {
+            dict set r $f [expr {abs($b - $a) / abs($a)}]
+        } else {
+            dict set r $f [expr {abs($b - $a)}]
+        }
+    }
+    return $r
+}
+
+# The figures out of tolerance (va_tol) in a va_tracking dict; a figure of
+# va_tol that the dict lacks counts as out (not measured is not held).
+# Empty: the model passes.
+proc tame::views::va_verdict {track} {
+    variable va_tol
+    set bad {}
+    dict for {f kt} $va_tol {
+        if {![dict exists $track $f] || !([dict get $track $f] <= [lindex $kt 1])} { lappend bad $f }
+    }
+    return $bad
+}
+
+# One line: the model's errors against their tolerances.
+proc tame::views::va_summary {track} {
+    variable va_tol
+    set parts {}
+    dict for {f kt} $va_tol {
+        lassign $kt kind tol
+        if {![dict exists $track $f]} { lappend parts "$f not measured"; continue }
+        set e [dict get $track $f]
+        if {$kind eq "rel"} {
+            lappend parts [format "%s %.1f %% (limit %g %%)" $f [expr {100 * $e}] [expr {100 * $tol}]]
+        } else {
+            lappend parts [format "%s %.1f deg (limit %g deg)" $f $e $tol]
+        }
+    }
+    return [join $parts ", "]
 }
 
 # ---------------------------------------------------------------- datasheet
 
 proc tame::views::md_num {x} { return [tame::units::format $x 4] }
 
+proc tame::views::md_cell {x} { return [string map {| \\|} $x] }
+
 proc tame::views::datasheet {name d} {
+    variable va_tol
     set res [dict get $d signoff]
     set rs [dict get $d resim]
     set lvs [dict get $res lvs]
+    set cond [expr {[dict exists $d conditions] ? [dict get $d conditions] : {}}]
     set m "# $name — datasheet\n\n"
     append m "Generated by `tame views $name` (tame/views.tcl) from the sign-off and check results; not edited by hand.\n"
     append m "Plan: `[tame::views::rel [dict get $res plan]]`, schematic: `[tame::views::rel [dict get $res schematic]]`, spec: `[tame::views::rel [dict get $d spec_file]]`.\n\n"
@@ -579,12 +824,16 @@ proc tame::views::datasheet {name d} {
         }
     }
     append m "\n## Figures: schematic and extracted netlists\n\n"
-    append m "Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (extresist).\n\n"
+    append m "Every figure is measured by the bench decks of tame/bench.tcl at the corner and temperature of its row, under the conditions of the next table. "
+    append m "`schematic` is the block's netlist; `pex_c` and `pex_rc` are Magic's extractions of the drawn layout (`pex_c`: parasitic capacitances; `pex_rc`: resistances and capacitances, extresist), "
+    append m "re-simulated with the same bench decks as the schematic.\n\n"
     set vs [dict get $rs variants]
     append m "| figure | corner | limit | [join $vs { | }] |\n|---|---|---|[string repeat ---| [llength $vs]]\n"
     set seen {}
+    set figs {}
     foreach row [dict get $rs rows] {
         lassign $row fig key sense lim pt
+        if {$fig ni $figs} { lappend figs $fig }
         if {[list $fig $pt] in $seen} continue
         lappend seen [list $fig $pt]
         set cells {}
@@ -599,10 +848,27 @@ proc tame::views::datasheet {name d} {
         append m "| $fig | [join $pt " "] °C | [expr {$sense eq "min" ? "≥" : "≤"}] [md_num $lim] | [join $cells { | }] |\n"
     }
     append m "\nRe-simulation verdict: **[expr {[dict get $rs pass] ? "PASS" : "FAIL"}]**\n\n"
-    append m "## Loop gain (schematic, tt 27 °C)\n\n!\[loop gain\](${name}_bode.png)\n\n"
-    append m "## Step response (schematic, tt 27 °C)\n\n!\[step\](${name}_step.png)\n\n"
+    append m "### Conditions\n\n"
+    append m "The same at every corner and temperature and for every netlist (tame::bench::conditions, from the spec).\n\n"
+    append m "| figure | conditions |\n|---|---|\n"
+    foreach fig $figs {
+        set c [expr {[dict exists $cond $fig] ? [dict get $cond $fig] : "as defined in tame/bench.tcl"}]
+        append m "| $fig | [md_cell $c] |\n"
+    }
+    set tt [dict get $d va point]
+    set ttx "[join $tt { }] °C"
+    append m "\n## Loop gain (schematic and Verilog-A model, $ttx)\n\n"
+    if {[dict exists $cond pm]} { append m "Conditions: [dict get $cond pm].\n\n" }
+    append m "!\[loop gain\](${name}_bode.png)\n\n"
+    append m "## Step response (schematic and Verilog-A model, $ttx)\n\n"
+    if {[dict exists $cond settle_time]} { append m "Conditions: the step of settle_time: [dict get $cond settle_time].\n\n" }
+    append m "!\[step\](${name}_step.png)\n\n"
     set mc [dict get $d mc]
-    append m "## Monte Carlo (die-to-die + mismatch, [dict get $mc n] dies, seed [dict get $mc seed], tt 27 °C)\n\n"
+    append m "## Monte Carlo (die-to-die + mismatch, [dict get $mc n] dies, seed [dict get $mc seed], $ttx)\n\n"
+    append m "The schematic netlist at [join $tt { }] °C, [dict get $mc n] dies drawn from seed [dict get $mc seed] (the same seed gives the same dies): "
+    append m "die-to-die, the kit's global process parameters drawn once per die from its process statistics (tame/mc.tcl); "
+    append m "mismatch, the corner's `_mm` section redrawn for every die. Each die runs the bench decks above; "
+    append m "the figures [join [dict keys [dict get $mc summary]] {, }] under the conditions of the table above. Sigma is the sample standard deviation (n − 1).\n\n"
     append m "| figure | mean | sigma | min | max |\n|---|---|---|---|---|\n"
     dict for {f s} [dict get $mc summary] {
         append m "| $f | [md_num [dict get $s mean]] | [md_num [dict get $s sigma]] | [md_num [dict get $s min]] | [md_num [dict get $s max]] |\n"
@@ -610,13 +876,48 @@ proc tame::views::datasheet {name d} {
     append m "\n!\[phase margin\](${name}_mc_pm.png)\n\n!\[GBW\](${name}_mc_gbw.png)\n\n"
     set va [dict get $d va]
     append m "## Verilog-A model (`$name.va`)\n\n"
-    append m "| parameter | value |\n|---|---|\n"
-    dict for {k v} [dict get $va params] { append m "| $k | [md_num $v] |\n" }
-    append m "\nMeasured with the same bench at tt 27 °C: netlist gain [format %.2f [dict get $va net gain_db]] dB, GBW [md_num [dict get $va net gbw]] Hz; "
-    append m "model gain [format %.2f [dict get $va model gain_db]] dB, GBW [md_num [dict get $va model gbw]] Hz, PM [format %.1f [dict get $va model pm]]° (netlist [format %.1f [dict get $va net pm]]°). "
-    append m [format "Errors: gain %.1f %%, GBW %.1f %% (limit 10 %%): **%s**.\n" \
-                  [expr {100*[dict get $va track gain]}] [expr {100*[dict get $va track gbw]}] \
-                  [expr {[dict get $va pass] ? "PASS" : "FAIL"}]]
+    append m "A macro-model (a view, not a circuit): a transconductance into an integrator whose current is limited (tanh) to separate rising and falling slew rates, "
+    append m "a second pole, output limits (tanh) behind an output resistance, the supply current and the bias pin's load. "
+    append m "Its parameters are fitted to the schematic's figures at $ttx (every figure of the bench): the DC gain at the bench's operating output, "
+    append m "the poles for GBW and the phase margin (the output resistance's pole with the bench's load counted), and the slew limits on the bench's own slew step "
+    append m "([llength [dict get $va fit]] runs of the model). OpenVAF compiles it; ngspice loads it with `pre_osdi`.\n\n"
+    append m "| parameter | value | meaning |\n|---|---|---|\n"
+    set mean {a0 "DC gain of the integrator before the output stage's slope (V/V)" fp1 "dominant pole (Hz)" fp2 "second pole (Hz)"
+              srp "rising slew rate of the integrator (V/s)" srn "falling slew rate of the integrator (V/s)"
+              vlo "lowest output (V)" vhi "highest output at vsup (V)" vsup "supply of vhi (V)"
+              iq "supply current, bias excluded (A)" rout "output resistance (Ω)" rbias "bias pin to vss (Ω)"}
+    dict for {k v} [dict get $va params] {
+        append m "| $k | [md_num $v] | [expr {[dict exists $mean $k] ? [dict get $mean $k] : ""}] |\n"
+    }
+    append m "\n### Model against netlist\n\n"
+    append m "Both measured with the same bench decks at $ttx, the schematic first, then the model in its place: figures [join [dict get $va figures] {, }] "
+    append m "under the conditions of the table above (load, feedback, step). The check holds each figure to its tolerance; "
+    append m "[join [dict get $va info] {, }] is shown, not held.\n\n"
+    append m "| figure | netlist | model | error | tolerance | why this tolerance | verdict |\n|---|---|---|---|---|---|---|\n"
+    set track [dict get $va track]
+    dict for {f kt} $va_tol {
+        lassign $kt kind tol why
+        set k [expr {$f eq "gain" ? "gain_db" : $f}]
+        set nv [expr {[dict exists $va net $k] ? [dict get $va net $k] : ""}]
+        set mv [expr {[dict exists $va model $k] ? [dict get $va model $k] : ""}]
+        set fmtv [list apply {{k x} {
+            if {$x eq ""} { return "–" }
+            expr {$k eq "gain_db" ? "[format %.2f $x] dB" : ($k eq "pm" ? "[format %.1f $x]°" : [tame::views::md_num $x])}
+        }}]
+        if {[dict exists $track $f]} {
+            set e [dict get $track $f]
+            set es [expr {$kind eq "rel" ? [format "%.1f %%" [expr {100 * $e}]] : [format "%.1f°" $e]}]
+            set ok [expr {$e <= $tol}]
+        } else { set es "not measured"; set ok 0 }
+        set ts [expr {$kind eq "rel" ? "[format %g [expr {100 * $tol}]] %" : "[format %g $tol]°"}]
+        append m "| $k | [{*}$fmtv $k $nv] | [{*}$fmtv $k $mv] | $es | $ts | $why | [expr {$ok ? "PASS" : "**FAIL**"}] |\n"
+    }
+    foreach k [dict get $va info] {
+        if {![dict exists $va net $k] || ![dict exists $va model $k]} continue
+        append m "| $k | [md_num [dict get $va net $k]] | [md_num [dict get $va model $k]] | [format "%.0f %%" [expr {100.0 * ([dict get $va model $k] / [dict get $va net $k] - 1.0)}]] | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |\n"
+    }
+    append m "| iq | [md_num [dict get $va net iq]] | [md_num [dict get $va model iq]] | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |\n"
+    append m "\nVerilog-A check: **[expr {[dict get $va pass] ? "PASS" : "FAIL"}]**[expr {[dict get $va pass] ? "" : " ([join [dict get $va verdict] {, }] out of tolerance)"}].\n"
     return $m
 }
 
@@ -629,8 +930,13 @@ proc tame::views::rel {f} {
 # All views of a block.  options: -out DIR (default blocks/NAME), -dir DIR
 # (layout build folder), -points {..} (CI points), -mc N, -seed S.
 # Returns a dict of what was made and measured; pass = LEF pins present,
-# symbol loads, the model tracks within 10 %.
+# symbol loads, the model holds every figure of va_tol within its tolerance
+# (va.verdict lists those it does not).  The views' own bench decks (the
+# schematic at tt with every figure, the Monte Carlo, the model) go under
+# the layout build folder (DIR/views_bench, DIR/va/bench), not build/bench.
 proc tame::views::make {planfile specfile args} {
+    variable va_figures
+    variable va_info
     set o [dict merge [dict create -out "" -dir "" -points {} -mc 10 -seed 1 -jobs 2 -signoff {} -resim {}] $args]
     # -signoff / -resim: results of tame::signoff::run / resim to reuse
     set res [dict get $o -signoff]
@@ -660,42 +966,57 @@ proc tame::views::make {planfile specfile args} {
     # the schematic at tt with every figure: the model's parameters and the
     # plots (the re-simulation may have run AC only)
     set sbd [file join $dir sim schematic $name]
-    set vid layout_views_[lindex $tt 0]_[string map {- m} [lindex $tt 1]]
+    set vroot [file join $dir views_bench]
+    set vid views_[lindex $tt 0]_[string map {- m} [lindex $tt 1]]
     set net [lindex [tame::bench::run_jobs [list [dict create blockdir $sbd spec $spec corner [lindex $tt 0] \
-        figures [tame::bench::figures_known] points [list [tame::bench::temp_point [lindex $tt 1]]] id $vid]] \
+        figures [tame::bench::figures_known] points [list [tame::bench::temp_point [lindex $tt 1]]] id $vid root $vroot]] \
         -label "schematic of $name" -quiet 1] 0 0]
     set p [va_params $net $spec]
+    # compiled once with the first estimate; the slew fit runs on the
+    # wrapper's .model line, then the file is written with the fitted values
     set vaf [file join $out $name.va]
     tame::write_atomic $vaf [va_text $name $p]
     set osdi [va_compile $vaf $dir]
+    lassign [va_fit_slew $dir $name $osdi $spec $tt $p $net] p fit
+    tame::write_atomic $vaf [va_text $name $p]
+    set osdi [va_compile $vaf $dir]
     set bd [va_block $dir $name $osdi $p]
-    set vm [va_measure $bd $spec $osdi $tt {gain_db gbw pm iq}]
+    set vfig [concat $va_figures $va_info]
+    set vm [va_measure $bd $spec $osdi $tt $vfig]
     set track [va_tracking $net $vm]
-    set vapass [expr {[dict get $track gain] <= 0.10 && [dict get $track gbw] <= 0.10}]
+    set verdict [va_verdict $track]
+    set vapass [expr {![llength $verdict]}]
     # Monte Carlo on the schematic
     set dies [tame::mc::run $sbd $spec [dict get $o -mc] [dict get $o -seed] \
-                  -corner [lindex $tt 0] -temp [lindex $tt 1] -figures {gain_db gbw pm} -quiet 1 -id layout_mc -label "Monte Carlo of $name"]
+                  -corner [lindex $tt 0] -temp [lindex $tt 1] -figures {gain_db gbw pm} -quiet 1 -id views_mc -root $vroot \
+                  -label "Monte Carlo of $name"]
     set summ [dict create]
     foreach f {gain_db gbw pm} { dict set summ $f [tame::mc::summary $dies $f] }
-    # plots
-    set bdir [file join [tame::bench::dir_of $name] $vid]
+    # plots: the schematic, the model drawn over it
+    set bdir [file join $vroot $vid]
+    set mdir [file join $dir va bench va_[lindex $tt 0]_[string map {- m} [lindex $tt 1]]]
     set tag [dict get [tame::bench::temp_point [lindex $tt 1]] tag]
     set ac [tame::ngspice::read_wrdata [file join $bdir ac_$tag.dat]]
-    plot_bode [file join $out ${name}_bode.png] "$name: loop gain, [join $tt { }] C (schematic)" \
-        [dict get $ac frequency] [dict get $ac tl_db] [dict get $ac tl_ph]
+    set mac [tame::ngspice::read_wrdata [file join $mdir ac_$tag.dat]]
+    plot_bode [file join $out ${name}_bode.png] "$name: loop gain, [join $tt { }] C" \
+        [dict get $ac frequency] [dict get $ac tl_db] [dict get $ac tl_ph] {} \
+        [list [dict get $mac frequency] [dict get $mac tl_db] [dict get $mac tl_ph]]
     set tr [tame::ngspice::read_wrdata [file join $bdir tran_$tag.dat]]
-    set tv [lindex [dict keys $tr] 1]
+    set mtr [tame::ngspice::read_wrdata [file join $mdir tran_$tag.dat]]
     set st [expr {[dict exists $net settle_time] ? [dict get $net settle_time] : ""}]
-    plot_step [file join $out ${name}_step.png] "$name: step response, [join $tt { }] C (schematic)" \
-        [dict get $tr time] [dict get $tr $tv] [expr {$st eq "" ? "" : 6.0 * $st}]
+    plot_step [file join $out ${name}_step.png] "$name: step response, [join $tt { }] C" \
+        [dict get $tr time] [dict get $tr v(st_out)] [expr {$st eq "" ? "" : 6.0 * $st}] \
+        [list [dict get $mtr time] [dict get $mtr v(st_out)]]
     plot_hist [file join $out ${name}_mc_pm.png] "$name: phase margin, [llength $dies] dies" \
         [lmap r $dies {dict get $r pm}] "phase margin (deg)" [expr {[dict exists $spec pm] ? [dict get $spec pm] : ""}]
     plot_hist [file join $out ${name}_mc_gbw.png] "$name: GBW, [llength $dies] dies" \
         [lmap r $dies {expr {[dict get $r gbw] / 1e6}}] "GBW (MHz)" \
         [expr {[dict exists $spec gbw] ? [dict get $spec gbw] / 1e6 : ""}]
     set d [dict create signoff $res resim $rs pins $pins spec_file [file normalize $specfile] \
+               conditions [tame::bench::conditions $spec] \
                mc [dict create n [llength $dies] seed [dict get $o -seed] summary $summ] \
-               va [dict create params $p net $net model $vm track $track pass $vapass]]
+               va [dict create params $p net $net model $vm track $track verdict $verdict pass $vapass \
+                       point $tt figures $va_figures info $va_info fit $fit osdi $osdi dir $dir]]
     tame::write_atomic [file join $out datasheet.md] [datasheet $name $d]
     set pinsok [expr {[lsort [dict keys $pins]] eq [lsort [tame::tiler::pins]]}]
     dict set d symbol $symline

@@ -1,6 +1,7 @@
-# An independent bench for the chain TC row, written apart from the tool's
-# chain bench (tame/bench_chain.tcl) and sharing none of its methods: only
-# the kit's model line (tame/pdk.tcl) and the one ngspice runner.
+# An independent bench for the compensator's figures, written apart from the
+# tool's benches (tame/bench_chain.tcl, tame/compensator.tcl) and sharing
+# none of their methods: only the kit's model line (tame/pdk.tcl), the one
+# ngspice runner and the compensator's netlist.
 #   - the compensator's outputs are reached by a physical start-up (VBAT
 #     ramped from 0 V, 300 us of transient, no operating-point search, no
 #     nodeset), where the tool's bench solves the operating point with the
@@ -9,53 +10,112 @@
 #     edge (stages 11 to 81, falling), where the tool's bench times stages 10
 #     to 90 rising with the compensator driving the chain;
 #   - the TC is the same box figure over the same five temperatures.
+# The same start-ups give the other steady figures (indep::measure,
+# indep::figures):
+#   - VDD range: min and max of VDD after start-up over every point (the TC
+#     points at 1.8 V, the line points at 1.62 and 1.98 V);
+#   - current from 1.8 V: the battery's current averaged over the last 10 us
+#     of the start-up, with no chain on VDD (the tool subtracts the chain's
+#     from a loaded supply), max over the TC points;
+#   - line: start-ups at 1.62 and 1.98 V at the tool's line points (1.8 V:
+#     the TC's); from the state each ended in, the chain timed on the
+#     compensator's own VDD, as the line's delay moves with the regulator's
+#     droop during the edge (indep::driven_deck);
+#     %/V = 100 |d(1.98) - d(1.62)| / d(1.8) / 0.36 V;
+#   - forward bias: max of VDD - VNW over every sample of start-ups with the
+#     tool's 1 us and 1 ms ramps at its start-up points (waveforms written
+#     out and read here, where the tool measures inside ngspice), and over
+#     every steady point above;
+#   - start-up time: from those waveforms, the last time VDD is outside 1 %
+#     of its final value, the final value taken from the 300 us start-up of
+#     the same corner and temperature (the tool takes the run's own last
+#     sample), less the ramp; not settled at the run's end (150 us after
+#     the ramp, 1.5 times the table's limit) is Inf.
+# Not here: the sigma/mu ratio (a Monte Carlo ratio, re-done by issue 14)
+# and the area (no drawn layout).
 # Sourced by tests/rows.test.
 
 namespace eval indep {
     variable temps {-20 0 27 55 80}
     variable from 11
     variable to 81
+    # The short form's line points (corner temperature) and battery range,
+    # and its start-up points (corner temperature ramp). tame/compensator.tcl
+    # states its own (line_short, short_startup); tests/rows.test holds the
+    # two equal, so the comparisons are at the same points.
+    variable line_points {{tt -20} {fs -20} {ff 80}}
+    variable line_vbat {1.62 1.98}
+    variable vbat_nom 1.8
+    variable ramp_points {{tt 27 1u} {tt 27 1m} {ss -20 1u} {ff 80 1u}}
+    # Each ramp run goes on this long after the ramp: half as long again as
+    # the start-up row's limit (100 us), so a supply that settles late is
+    # timed, not only found unsettled.
+    variable after 150e-6
+    # The settling band: within 1 % of the final value.
+    variable band 0.01
 }
 
 # A deck NAME.sp in dir: the corner's models, the netlist, then per
-# temperature its control lines, each printing to NAME.res. Returns the deck.
-proc indep::deck {dir name corner title netlist pertemp} {
+# temperature its control lines, each printing to NAME.res (@RES) and
+# writing its node voltages to NAME_t<i>.ic (@IC). Returns the deck.
+# tlist: the temperatures, one per block of control lines (default: temps).
+proc indep::deck {dir name corner title netlist pertemp {tlist {}}} {
     variable temps
+    if {![llength $tlist]} { set tlist $temps }
     set res [file join $dir $name.res]
     set d "* independent TC bench: $title, $corner\n[tame::pdk::lib_line $corner]\n$netlist"
     append d ".control\nshell rm -f $res\n"
-    foreach t $temps lines $pertemp { append d "option temp=$t\n[string map [list @RES $res] $lines]" }
+    set i 0
+    foreach t $tlist lines $pertemp {
+        set ic [file join $dir ${name}_t$i.ic]
+        append d "option temp=$t\n[string map [list @RES $res @IC $ic] $lines]"
+        incr i
+    }
     append d [tame::ngspice::footer].endc\n.end\n
     set deck [file join $dir $name.sp]
     tame::write_atomic $deck $d
     return $deck
 }
 
-# Start-up deck of one corner: VDD and VNW after 300 us, per temperature.
-proc indep::startup_deck {dir corner comp} {
+# Start-up deck of one corner: VDD and VNW after 300 us, the battery's
+# current over its last 10 us and every node's voltage (for the line's
+# timing decks), per temperature (default: temps), at VBAT vbat (default
+# 1.8 V; the deck su_CORNER) or another (su_CORNER_TEMP_VBAT).
+proc indep::startup_deck {dir corner comp {vbat 1.8} {tlist {}}} {
     variable temps
-    set n ".include $comp\nvbat vbat 0 pwl(0 0 10u 1.8)\nxcomp vbat 0 vdd vnw tame_compensator\n"
+    if {![llength $tlist]} { set tlist $temps }
+    set name [expr {$vbat == 1.8 ? "su_$corner" : "su_${corner}_[string map {- m} [join $tlist _]]_$vbat"}]
+    set n ".include $comp\nvbat vbat 0 pwl(0 0 10u $vbat)\nxcomp vbat 0 vdd vnw tame_compensator\n"
     # the digital block's n-well, which the compensator drives in every bench
     append n "cnw vnw 0 20p\n"
-    set per "tran 200n 300u 0 200n uic\nmeas tran vdd_at find v(vdd) at=300u\n"
+    set per "shell rm -f @IC\ntran 200n 300u 0 200n uic\nmeas tran vdd_at find v(vdd) at=300u\n"
     append per "meas tran vnw_at find v(vnw) at=300u\nprint vdd_at vnw_at >> @RES\n"
-    return [deck $dir su_$corner $corner "compensator outputs after a physical start-up" $n \
-        [lrepeat [llength $temps] $per]]
+    # no chain on VDD: all of the battery's current is the compensator's
+    append per "meas tran ibat_avg avg i(vbat) from=290u to=300u\nlet iq_at = -ibat_avg\nprint iq_at >> @RES\n"
+    append per "wrnodev @IC\n"
+    return [deck $dir $name $corner "compensator outputs after a physical start-up, VBAT $vbat V" $n \
+        [lrepeat [llength $tlist] $per] $tlist]
+}
+
+# The 100-stage inv_1 chain s1..s100 from input in, supply sup, n-well vnw.
+proc indep::chain_lines {sup} {
+    set lib [file join [tame::pdk::root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set n ".include $lib\n"
+    set prev in
+    for {set k 1} {$k <= 100} {incr k} {
+        append n "xi$k $prev 0 0 vnw $sup s$k sky130_fd_sc_hd__inv_1\n"
+        set prev s$k
+    }
+    return $n
 }
 
 # Chain deck of one corner on fixed supplies, one (VDD, VNW) per temperature.
 proc indep::chain_deck {dir corner supplies} {
     variable from
     variable to
-    set lib [file join [tame::pdk::root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     # the input swings 0.8 V whatever VDD: the first stages regenerate it long
     # before stage 11
-    set n ".include $lib\nvdd vdd 0 0.9\nvnw vnw 0 0.9\nvin in 0 pulse(0 0.8 1n 20p 20p 1 2)\n"
-    set prev in
-    for {set k 1} {$k <= 100} {incr k} {
-        append n "xi$k $prev 0 0 vnw vdd s$k sky130_fd_sc_hd__inv_1\n"
-        set prev s$k
-    }
+    set n "vdd vdd 0 0.9\nvnw vnw 0 0.9\nvin in 0 pulse(0 0.8 1n 20p 20p 1 2)\n[chain_lines vdd]"
     set per [lmap s $supplies {
         lassign $s vdd vnw
         set l "alter vdd dc=$vdd\nalter vnw dc=$vnw\ntran 10p 150n\nlet half = [expr {$vdd / 2}]\n"
@@ -82,27 +142,244 @@ proc indep::tc_box {temps d} {
     return [expr {100.0 * ($hi - $lo) / ($mean * $span)}]
 }
 
-# TC per corner: dict corner -> {tc delays vdds vnws}.
+# TC per corner: dict corner -> {tc delays supplies iq}.
 proc indep::tc {corners dir comp} {
+    return [dict get [measure $corners $dir $comp -only tc] tc]
+}
+
+# ------------------------------------------------------------ the other figures
+
+# Seconds from a time written as the tool writes its ramps (1u, 1m).
+proc indep::seconds {t} {
+    if {![regexp {^([0-9]+(?:\.[0-9]+)?)([num]?)$} $t -> x s]} { tame::fail "independent bench: time '$t'?" }
+    return [expr {$x * [dict get {n 1e-9 u 1e-6 m 1e-3 {} 1.0} $s]}]
+}
+
+# Timing deck of the line: the chain on the compensator's own VDD (through a
+# 0 V meter), VBAT a fixed vbat, from the state a physical start-up at the
+# same corner, temperature and VBAT ended in (its node voltages, file ic,
+# given to the operating point as a nodeset; the chain's stages at the rails
+# they hold with the input low). The supply's droop as the edge runs is the
+# line's: on fixed supplies the delay moves 20 % more with VBAT (fs -20 C:
+# 1.97 against 1.65 %/V), the regulator's dynamic response left out. Prints
+# the supplies before the edge (to be the start-up's) and the delay, same
+# edge and window as the fixed-supply chain. Largest step 25 ps (10 ps gives
+# the same delays to 0.03 %); the run stops once stage 85 has fallen.
+proc indep::driven_deck {dir corner temp vbat comp ic} {
+    variable from
+    variable to
+    set name drv_${corner}_[string map {- m} $temp]_$vbat
+    if {![file readable $ic]} { tame::fail "independent bench: no start-up state $ic" }
+    set n ".include $comp\nvbat vbat 0 $vbat\nxcomp vbat 0 vdd vnw tame_compensator\ncnw vnw 0 20p\n"
+    append n "vm vdd vddc 0\nvin in 0 pulse(0 0.8 1n 20p 20p 1 2)\n[chain_lines vddc]"
+    set vdd ""
+    foreach line [split [tame::slurp $ic] \n] {
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> node v]} continue
+        # a device's own internal nodes are not the netlist's
+        if {[string first # $node] >= 0} continue
+        append n ".nodeset v($node)=$v\n"
+        if {$node eq "vdd"} { set vdd $v }
+    }
+    if {$vdd eq ""} { tame::fail "independent bench: $ic holds no v(vdd)" }
+    for {set k 1} {$k <= 100} {incr k} { append n ".nodeset v(s$k)=[expr {$k % 2 ? $vdd : 0}]\n" }
+    set per "stop when v(s85) < 0.2\ntran 25p 150n 0 25p\n"
+    append per "meas tran vdd_op find v(vdd) at=0.9n\nmeas tran vnw_op find v(vnw) at=0.9n\nlet half = vdd_op / 2\n"
+    append per "meas tran ta when v(s$from)=\$&half fall=1\nmeas tran tb when v(s$to)=\$&half fall=1\n"
+    append per "let dly = (tb - ta) / [expr {$to - $from}]\nprint vdd_op vnw_op dly >> @RES\n"
+    return [deck $dir $name $corner "chain on the compensator's VDD, VBAT $vbat V" $n [list $per] [list $temp]]
+}
+
+# Start-up deck with one of the tool's ramps, at one temperature: the whole
+# waveform of VDD and VNW goes to NAME.dat (time, vdd, vnw), read here.
+# Largest step: a hundredth of the ramp, at most 100 ns.
+proc indep::ramp_deck {dir corner temp ramp comp} {
+    variable vbat_nom
+    variable after
+    set name ramp_${corner}_[string map {- m} $temp]_$ramp
+    set r [seconds $ramp]
+    set tmax [format %.3g [expr {min(100e-9, $r / 100.0)}]]
+    set tend [format %.6g [expr {$r + $after}]]
+    set dat [file join $dir $name.dat]
+    set n ".include $comp\nvbat vbat 0 pwl(0 0 $r $vbat_nom)\nxcomp vbat 0 vdd vnw tame_compensator\ncnw vnw 0 20p\n"
+    set per "tran $tmax $tend 0 $tmax uic\nset wr_singlescale\nshell rm -f $dat\nwrdata $dat v(vdd) v(vnw)\n"
+    return [deck $dir $name $corner "start-up waveform, VBAT ramp $ramp" $n [list $per] [list $temp]]
+}
+
+# A waveform file as lists: t, vdd, vnw.
+proc indep::waveform {dat} {
+    if {![file readable $dat]} { tame::fail "independent bench: no waveform $dat" }
+    set t {}; set a {}; set b {}
+    foreach line [split [tame::slurp $dat] \n] {
+        if {[llength $line] != 3} continue
+        lassign $line x y z
+        if {![string is double -strict $x]} continue
+        lappend t $x; lappend a $y; lappend b $z
+    }
+    if {[llength $t] < 100} { tame::fail "independent bench: $dat holds [llength $t] samples" }
+    return [list $t $a $b]
+}
+
+# From a waveform: the largest VDD - VNW over every sample, and the time
+# after the ramp from which VDD stays within band of vfin (Inf when it is
+# outside the band at the end of the run; 0 when it is in the band before
+# the ramp ends).
+proc indep::settle {wave ramp vfin} {
+    variable band
+    lassign $wave t a b
+    set fwd -Inf
+    foreach x $a y $b { if {$x - $y > $fwd} { set fwd [expr {$x - $y}] } }
+    set tol [expr {$band * $vfin}]
+    if {abs([lindex $a end] - $vfin) > $tol} { return [list $fwd Inf] }
+    # the last sample outside the band, and the crossing after it
+    for {set i [expr {[llength $t] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $a $i] - $vfin) > $tol} break
+    }
+    if {$i < 0} { return [list $fwd 0.0] }
+    set t0 [lindex $t $i]; set t1 [lindex $t $i+1]
+    set e0 [expr {abs([lindex $a $i] - $vfin) - $tol}]
+    set e1 [expr {abs([lindex $a $i+1] - $vfin) - $tol}]
+    set tc [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1)}]
+    return [list $fwd [expr {max(0.0, $tc - [seconds $ramp])}]]
+}
+
+# Every run of the bench: one batch of start-ups (the TC's five corners at
+# 1.8 V, the line points at 1.62 and 1.98 V, the ramps), then one batch of
+# chains (the TC's on fixed supplies, the line's on the compensator's VDD).
+# -only tc: the TC's runs alone. Returns a dict:
+#   tc    corner -> {tc delays supplies iq}   (per temperature of temps)
+#   line  "corner/temp" -> vbat -> {vdd vnw iq dly vdd_op vnw_op}
+#         (vdd, vnw, iq from the start-up; vdd_op, vnw_op, dly from the
+#         timing deck; 1.8 V from the TC's start-up)
+#   ramp  "corner/temp ramp R" -> {fwd tset vfin vend}
+proc indep::measure {corners dir comp args} {
     variable temps
+    variable line_points
+    variable line_vbat
+    variable vbat_nom
+    variable ramp_points
+    set only [expr {[dict exists $args -only] ? [dict get $args -only] : "all"}]
     file mkdir $dir
-    set su [lmap c $corners { startup_deck $dir $c [file normalize $comp] }]
-    tame::ngspice::run $su -label "independent TC: start-up" -quiet 1
+    set comp [file normalize $comp]
+    set su [lmap c $corners { startup_deck $dir $c $comp }]
+    set lsu {}
+    set rdecks {}
+    if {$only ne "tc"} {
+        foreach p $line_points {
+            lassign $p c t
+            if {$c ni $corners || $t ni $temps} { tame::fail "independent bench: line point $c/$t is not among the TC's" }
+            foreach vb $line_vbat { lappend lsu [list [startup_deck $dir $c $comp $vb [list $t]] $c $t $vb] }
+        }
+        foreach p $ramp_points {
+            lassign $p c t r
+            if {$c ni $corners || $t ni $temps} { tame::fail "independent bench: start-up point $c/$t has no 300 us start-up" }
+            lappend rdecks [list [ramp_deck $dir $c $t $r $comp] $c $t $r]
+        }
+    }
+    # the ramps first: the longest runs
+    tame::ngspice::run [concat [lmap x $rdecks {lindex $x 0}] $su [lmap x $lsu {lindex $x 0}]] \
+        -label "independent bench: start-up" -quiet 1
     set decks {}
     set sup [dict create]
+    set iqs [dict create]
     foreach c $corners {
         set res [file join $dir su_$c.res]
         set s [lmap a [values $res vdd_at] b [values $res vnw_at] { list $a $b }]
         if {[llength $s] != [llength $temps]} { tame::fail "independent TC: $res holds [llength $s] supplies" }
+        set q [values $res iq_at]
+        if {[llength $q] != [llength $temps]} { tame::fail "independent bench: $res holds [llength $q] currents" }
         dict set sup $c $s
+        dict set iqs $c $q
         lappend decks [chain_deck $dir $c $s]
     }
-    tame::ngspice::run $decks -label "independent TC: chains" -quiet 1
-    set out [dict create]
+    # the line: the start-ups' values at 1.62 and 1.98 V, the TC's at 1.8 V,
+    # and a timing deck from each one's state
+    set line [dict create]
+    set ldecks {}
+    foreach x $lsu {
+        lassign $x deck c t vb
+        set res [file rootname $deck].res
+        set v [list [values $res vdd_at] [values $res vnw_at] [values $res iq_at]]
+        if {[llength [concat {*}$v]] != 3} { tame::fail "independent bench: $res holds [llength [concat {*}$v]] of 3 values" }
+        dict set line $c/$t $vb [dict create vdd [lindex $v 0 0] vnw [lindex $v 1 0] iq [lindex $v 2 0]]
+        lappend ldecks [list [driven_deck $dir $c $t $vb $comp [file rootname $deck]_t0.ic] $c $t $vb]
+    }
+    if {$only ne "tc"} {
+        foreach p $line_points {
+            lassign $p c t
+            set ti [lsearch -exact $temps $t]
+            lassign [lindex [dict get $sup $c] $ti] v w
+            dict set line $c/$t $vbat_nom [dict create vdd $v vnw $w iq [lindex [dict get $iqs $c] $ti]]
+            lappend ldecks [list [driven_deck $dir $c $t $vbat_nom $comp [file join $dir su_${c}_t$ti.ic]] $c $t $vbat_nom]
+        }
+    }
+    tame::ngspice::run [concat [lmap x $ldecks {lindex $x 0}] $decks] -label "independent bench: chains" -quiet 1
+    set out [dict create tc {} line {} ramp {}]
     foreach c $corners {
         set d [values [file join $dir chain_$c.res] dly]
         if {[llength $d] != [llength $temps]} { tame::fail "independent TC: chain_$c.res holds [llength $d] delays" }
-        dict set out $c [dict create tc [tc_box $temps $d] delays $d supplies [dict get $sup $c]]
+        dict set out tc $c [dict create tc [tc_box $temps $d] delays $d supplies [dict get $sup $c] iq [dict get $iqs $c]]
+    }
+    foreach x $ldecks {
+        lassign $x deck c t vb
+        set res [file rootname $deck].res
+        foreach k {vdd_op vnw_op dly} {
+            set v [values $res $k]
+            if {[llength $v] != 1} { tame::fail "independent bench: $res holds [llength $v] values of $k" }
+            dict set line $c/$t $vb $k [lindex $v 0]
+        }
+    }
+    dict set out line $line
+    foreach x $rdecks {
+        lassign $x deck c t r
+        set vfin [lindex [dict get $sup $c] [lsearch -exact $temps $t] 0]
+        set wave [waveform [file rootname $deck].dat]
+        lassign [settle $wave $r $vfin] fwd ts
+        dict set out ramp "$c/$t ramp $r" [dict create fwd $fwd tset $ts vfin $vfin vend [lindex $wave 1 end]]
+    }
+    return $out
+}
+
+# The figures, as the table names them, from measure's result:
+#   figure -> {value V at POINT all {POINT value ...}}
+# POINT is corner/temp at 1.8 V, "corner/temp VBAT V" at another battery,
+# "corner/temp ramp R" for a start-up, "steady, at ..." for a steady
+# forward bias. The TC's figures are measure's own (tc corner tc).
+proc indep::figures {m} {
+    variable temps
+    variable vbat_nom
+    variable line_vbat
+    set vdd {}; set iq {}; set fwd {}; set line {}; set ts {}
+    dict for {c x} [dict get $m tc] {
+        foreach t $temps s [dict get $x supplies] q [dict get $x iq] {
+            lassign $s v w
+            lappend vdd $c/$t $v
+            lappend iq $c/$t $q
+            lappend fwd "steady, at $c/$t" [expr {$v - $w}]
+        }
+    }
+    dict for {p byv} [dict get $m line] {
+        foreach vb $line_vbat {
+            set x [dict get $byv $vb]
+            lappend vdd "$p VBAT $vb" [dict get $x vdd]
+            lappend fwd "steady, at $p VBAT $vb" [expr {[dict get $x vdd] - [dict get $x vnw]}]
+        }
+        set lo [dict get $byv [lindex $line_vbat 0] dly]
+        set mid [dict get $byv $vbat_nom dly]
+        set hi [dict get $byv [lindex $line_vbat end] dly]
+        set span [expr {[lindex $line_vbat end] - [lindex $line_vbat 0]}]
+        lappend line $p [expr {100.0 * abs($hi - $lo) / $mid / $span}]
+    }
+    dict for {p x} [dict get $m ramp] {
+        lappend fwd $p [dict get $x fwd]
+        lappend ts $p [dict get $x tset]
+    }
+    set out [dict create]
+    foreach {fig sense all} [list vdd_dig_min min $vdd vdd_dig_max max $vdd iq max $iq \
+            line_pct_per_v max $line nwell_fwd_bias max $fwd startup_time max $ts] {
+        if {![llength $all]} continue
+        set s [lsort -real -stride 2 -index 1 $all]
+        set w [expr {$sense eq "min" ? [lrange $s 0 1] : [lrange $s end-1 end]}]
+        dict set out $fig [dict create value [lindex $w 1] at [lindex $w 0] all $all]
     }
     return $out
 }

@@ -7,8 +7,10 @@
 #     (LVS), two nets shorted (LVS), the MiM spacing cut (DRC); each fault
 #     test also needs the clean layout to pass the same check;
 #   - the extracted netlists (C, R+C) re-simulate close to the schematic;
-#   - LEF pins, xschem symbol, Verilog-A model (OpenVAF, within 10 %),
-#     datasheet with PNG plots;
+#   - LEF pins, xschem symbol, Verilog-A model (OpenVAF; gain, GBW, slew
+#     within 10 %, PM within 3 deg; planted faults on copies of the model
+#     and the tolerance edges), datasheet with the conditions of its
+#     figures and PNG plots;
 #   - bad plans are refused with one line naming file, line and key.
 # Everything is written under build/tests/layout.
 source [file join [file dirname [info script]] common.tcl]
@@ -323,18 +325,77 @@ test layout-views-sym "the xschem symbol loads with the kit's xschemrc and netli
     dict get $VD symbol
 } -result {x1 net_vdd net_vss net_inp net_inn net_out net_ibias miller}
 
-test layout-views-va "the Verilog-A model compiles and tracks gain and GBW within 10 %" -body {
-    set tr [dict get $VD va track]
-    list [file exists [file join $out miller sim]] [expr {[dict get $tr gain] <= 0.10}] [expr {[dict get $tr gbw] <= 0.10}] \
-         [string match "*module miller_va(vdd, vss, inp, inn, out, ibias)*" [slurp [file join $out views miller.va]]]
-} -result {1 1 1 1}
+test layout-views-va "the Verilog-A model compiles and holds gain, GBW, PM and slew (up, down) within their tolerances" -body {
+    set va [dict get $VD va]
+    list [file exists [file join $out miller sim]] [lsort [dict keys [dict get $va track]]] [dict get $va verdict] [dict get $va pass] \
+         [string match "*module miller_va(vdd, vss, inp, inn, out, ibias)*" [slurp [file join $out views miller.va]]] \
+         [regexp -line {parameter real srn\s+=} [slurp [file join $out views miller.va]]]
+} -result {1 {gain gbw pm slew_dn slew_up} {} 1 1 1}
 
 test layout-views-va-detects "the tracking check can fail: a model with half the GBW is 50 % off" -body {
     set net [dict get $VD va net]
     set m [dict get $VD va model]
     dict set m gbw [expr {[dict get $m gbw] / 2}]
-    expr {[dict get [tame::views::va_tracking $net $m] gbw] > 0.10}
-} -result 1
+    set tr [tame::views::va_tracking $net $m]
+    list [expr {[dict get $tr gbw] > 0.10}] [tame::views::va_verdict $tr]
+} -result {1 gbw}
+
+# Planted faults on copies of the fitted model: the same compiled model with
+# one parameter changed on the wrapper's .model line, measured with the same
+# bench at the same point as the real one (which must pass).
+proc va_fault {tag args} {
+    set va [dict get $::VD va]
+    set p [dict get $va params]
+    foreach {k f} $args { dict set p $k [expr {[dict get $p $k] * $f}] }
+    set bd [tame::views::va_block [file join $::out va_fault_$tag] miller [dict get $va osdi] $p]
+    set m [tame::views::va_measure $bd [tame::spec::read $::spec] [dict get $va osdi] [dict get $va point] \
+               $tame::views::va_figures]
+    return [tame::views::va_tracking [dict get $va net] $m]
+}
+
+test layout-views-va-fault-fp2 "planted fault: the model's second pole halved -> its PM misses by more than 3 deg, the check fails (the real model passes)" -body {
+    set tr [va_fault fp2 fp2 0.5]
+    list [dict get $VD va verdict] [expr {[dict get $tr pm] > 3.0}] [expr {"pm" in [tame::views::va_verdict $tr]}] \
+         [expr {[dict get $tr gain] <= 0.10}]
+} -result {{} 1 1 1}
+
+test layout-views-va-fault-slew "planted fault: the model's slew limits halved -> slew_up and slew_dn miss by more than 10 %, the check fails (the real model passes)" -body {
+    set tr [va_fault slew srp 0.5 srn 0.5]
+    set v [tame::views::va_verdict $tr]
+    list [dict get $VD va verdict] [expr {"slew_up" in $v}] [expr {"slew_dn" in $v}] [expr {"pm" in $v || "gbw" in $v || "gain" in $v}]
+} -result {{} 1 1 0}
+
+test layout-views-va-fault-srn "planted fault: only the falling slew limit halved -> slew_dn fails and slew_up still passes (the edges are separate)" -body {
+    set tr [va_fault srn srn 0.5]
+    list [dict get $VD va verdict] [tame::views::va_verdict $tr]
+} -result {{} slew_dn}
+
+# The tolerance edges, on synthetic figures: PM 3 deg absolute, gain, GBW
+# and slew 10 % relative (gain as V/V); just inside passes, just past fails.
+proc va_edge {k v} {
+    set net {gain_db 60.0 gbw 1e7 pm 70.0 slew_up 5e6 slew_dn 4e6 iq 1e-5}
+    set m $net
+    if {$v eq "-"} { dict unset m $k } else { dict set m $k $v }
+    return [tame::views::va_verdict [tame::views::va_tracking $net $m]]
+}
+
+test layout-views-va-edge-pm "va_verdict: PM 2.9 deg off either way passes, 3.1 deg fails" -body {
+    lmap v {72.9 67.1 73.1 66.9} { va_edge pm $v }
+} -result {{} {} pm pm}
+
+test layout-views-va-edge-slew "va_verdict: slew 9 % off passes, 11 % fails, each edge on its own" -body {
+    list [va_edge slew_up 5.45e6] [va_edge slew_up 4.55e6] [va_edge slew_up 5.55e6] [va_edge slew_up 4.45e6] \
+         [va_edge slew_dn 4.36e6] [va_edge slew_dn 3.64e6] [va_edge slew_dn 4.44e6] [va_edge slew_dn 3.56e6]
+} -result {{} {} slew_up slew_up {} {} slew_dn slew_dn}
+
+test layout-views-va-edge-gain "va_verdict: gain 9 % off (as V/V) passes, 11 % fails; GBW the same" -body {
+    list [va_edge gain_db [expr {60 + 20 * log10(1.09)}]] [va_edge gain_db [expr {60 + 20 * log10(0.89)}]] \
+         [va_edge gbw 1.09e7] [va_edge gbw 1.11e7]
+} -result {{} gain {} gbw}
+
+test layout-views-va-edge-missing "va_verdict: a figure the model was not measured on is not held" -body {
+    list [va_edge slew_dn -] [va_edge pm -]
+} -result {slew_dn pm}
 
 test layout-views-png "the datasheet's plots are PNG files it links" -body {
     set md [slurp [file join $out views datasheet.md]]
@@ -354,5 +415,19 @@ test layout-views-datasheet "the datasheet's figures are the re-simulated ones (
     # encoding, Latin-1 where no locale is set (.ci/run's env -i)
     list [string match "*| gbw | tt 27 \u00b0C |*$g*" $md] [string match "*LVS (Netgen, kit setup) | PASS*" $md]
 } -result {1 1}
+
+test layout-views-datasheet-conditions "the datasheet states the conditions of every figure, of the Monte Carlo and of the model's check" -body {
+    set md [slurp [file join $out views datasheet.md]]
+    set c [tame::bench::conditions $spec]
+    set bad {}
+    foreach f {gain_db gbw pm iq} {
+        if {[string first "| $f | [dict get $c $f] |" $md] < 0} { lappend bad $f }
+    }
+    list $bad [string match "*`pex_c` and `pex_rc` are Magic's extractions of the drawn layout*re-simulated with the same bench decks*" $md] \
+         [string match "*Monte Carlo*4 dies drawn from seed 1*die-to-die*mismatch*" $md] \
+         [regexp {\| pm \| [0-9.]+\u00b0 \| [0-9.]+\u00b0 \| [0-9.]+\u00b0 \| 3\u00b0 \|[^\n]*\| PASS \|} $md] \
+         [regexp {\| slew_dn \| \S+ \| \S+ \| [0-9.]+ % \| 10 % \|[^\n]*\| PASS \|} $md] \
+         [string match "*Verilog-A check: \\*\\*PASS\\*\\**" $md]
+} -result {{} 1 1 1 1 1}
 
 cleanupTests

@@ -6,8 +6,10 @@
 # Carlo against the uncompensated chain on the same dies, start-up with 1 us
 # and 1 ms ramps). Each result is held against the list of figures not yet
 # met (specs/unmet.tcl): a FAIL or NOT RUN must be listed, a listed row must
-# still fail, so the list cannot go stale. The TC row's corner figures are
-# held against an independent bench (tests/indep_tc.tcl). Then the two
+# still fail, so the list cannot go stale. The compensator's figures (TC at
+# every corner, VDD range, current, line, forward bias, start-up time) are
+# held against an independent bench (tests/indep_tc.tcl), live and as the
+# README and docs/signoff/compensator.md publish them. Then the two
 # planted faults issue 5 asks CI to catch. The long form is `make signoff`
 # (docs/signoff/*.md).
 source [file join [file dirname [info script]] common.tcl]
@@ -82,7 +84,10 @@ proc table_row {id} {
     foreach r [tame::check::table] { if {[dict get $r id] eq $id} { return $r } }
     error "no row $id"
 }
-set ind [indep::tc [tame::pdk::corners] [file join $fdir indep] [file join [tame::comp::bench_dir] compensator.spice]]
+# One run of the independent bench for every figure below: the TC's runs
+# and the others' (indep::measure); $ind is the TC's part.
+set meas [indep::measure [tame::pdk::corners] [file join $fdir indep] [file join [tame::comp::bench_dir] compensator.spice]]
+set ind [dict get $meas tc]
 set tcrow [lindex [lsearch -inline -index 1 [lmap r [dict get $res comp] {list x [dict get $r id] $r}] chain_tc] 2]
 proc near {a b} { expr {abs($a - $b) <= 0.15 * max(abs($a), abs($b)) + 0.005} }
 
@@ -131,6 +136,286 @@ test rows-tc-independent-supplies {the chain bench's VDD and VNW, from its opera
     }
     list $bad [lsort $seen]
 } -result [list {} [lsort [tame::pdk::corners]]]
+
+# Every other figure of the compensator's rows against the same independent
+# bench (tests/indep_tc.tcl, indep::figures: physical start-ups, the line
+# timed on the compensator's own VDD from their end states, the start-up
+# waveforms read here), at the short form's points: the tool's live figures
+# from the check run above (its value and the point its note names), then
+# the published ones, parsed from the README's compensator paragraphs and
+# the long form's report. Not held here: the sigma/mu ratio (a Monte Carlo
+# ratio of sigmas; issue 14 re-does its bench and will bring its own
+# independent check) and the area (NOT RUN: nothing is drawn).
+# Measured (2026-12-16, tool / independent): VDD min 813.25 / 813.25 mV
+# (ff 80 C), max 1.08617 / 1.08617 V (sf -20 C), current 258.377 / 258.377 uA
+# (ff 80 C), line 1.666 / 1.650 %/V (fs -20 C; tt -20 C 1.413 / 1.482, ff
+# 80 C 0.906 / 0.932), forward bias 142.33 / 142.32 mV (ss -20 C, 1 us
+# ramp), start-up 10.684 / 10.683 us (ff 80 C, 1 us ramp).
+set indf [indep::figures $meas]
+
+# Tolerances, figure -> {relative absolute}. Each catches a factor of 2, the
+# other extreme (min for max) and any other point of today's (test
+# rows-indep-gate), and is far above what the benches disagree by:
+#   VDD      2 mV: the two agree to 1 uV (the same steady state, reached two
+#            ways); the nearest other point is 6 mV off (ff 55 C for the min)
+#   current  0.3 %: they agree to 1e-6 (the battery's current averaged with
+#            no chain, against a point value less the chain's); the nearest
+#            other point is 0.6 % off (fs 80 C)
+#   line     8 %: a difference of delays 0.6 % apart, timed on another edge
+#            and window: they agree to 5 % (tt -20 C); tt -20 C is 10 %
+#            under fs -20 C on this bench
+#   forward bias, start-up time  3 %: the same transients at other steps,
+#            read from the waveforms: they agree to 0.1 %; the next points
+#            are 28 % off
+# A published figure is allowed its rounding besides (half its last digit).
+set itol [dict create vdd_dig_min {0 2e-3} vdd_dig_max {0 2e-3} iq {0.003 0} \
+    line_pct_per_v {0.08 0} nwell_fwd_bias {0.03 0} startup_time {0.03 0}]
+proc iagree {fig a b {ulp 0}} {
+    if {$a == Inf || $b == Inf} { return [expr {$a == $b}] }
+    lassign [dict get $::itol $fig] r ab
+    expr {abs($a - $b) <= $r * max(abs($a), abs($b)) + $ab + $ulp}
+}
+set ifigs [dict keys $itol]
+# min: lower is worse (the VDD floor); the others: higher is worse
+proc isense {fig} { expr {$fig eq "vdd_dig_min" ? "min" : "max"} }
+
+# The tool's compensator row of a figure.
+proc comp_fig {fig} {
+    foreach r [dict get $::res comp] { if {[dict get $r figure] eq $fig} { return $r } }
+    error "no compensator row with figure $fig"
+}
+# The point a note names, as indep::figures names its points: "at ff/80",
+# "at ff/80, chain excluded", "worst VPWR - VPB at ss/-20 ramp 1u", "steady,
+# at ss/-20", "after the ramp, at ff/80 ramp 1u"; "" when none.
+proc note_point {note} {
+    if {![regexp {at (\w+/-?\d+(?: ramp \w+)?)} $note -> p]} { return "" }
+    if {[string match "steady*" $note]} { set p "steady, at $p" }
+    return $p
+}
+# A point without its battery: the line's other batteries are the same point.
+proc ibase {p} { regsub { VBAT \S+$} $p "" }
+# The independent bench's values of a figure at a point (any battery).
+proc ind_at {fig p} {
+    set out {}
+    foreach {k v} [dict get $::indf $fig all] { if {[ibase $k] eq $p} { lappend out $v } }
+    return $out
+}
+
+test rows-indep-points {the independent bench's points are the short form's: TC temperatures, line points and batteries, start-up points and ramps} -body {
+    set su {}
+    foreach s $tame::comp::short_startup { lassign $s c t rs; foreach r $rs { lappend su [list $c $t $r] } }
+    list [expr {$indep::temps eq $tame::comp::tc_temps}] [expr {$indep::line_points eq $tame::comp::line_short}] \
+        [expr {[lsort -real [concat $indep::line_vbat $indep::vbat_nom]] eq [lsort -real $tame::comp::line_vbat]}] \
+        [expr {[lsort $indep::ramp_points] eq [lsort $su]}] [expr {$indep::after > $tame::comp::startup_limit}]
+} -result {1 1 1 1 1}
+
+test rows-indep-gate {each figure's tolerance: just inside passes, just past fails; a factor of 2, the other extreme and every other point fail} -body {
+    lassign [dict get $itol iq] r
+    set out [list [iagree iq 1.0 [expr {0.9999 / (1 - $r)}]] [iagree iq 1.0 [expr {1.0001 / (1 - $r)}]] \
+        [iagree vdd_dig_min 1.0 1.0019] [iagree vdd_dig_min 1.0 1.0021]]
+    set bad {}
+    foreach fig $ifigs {
+        set w [dict get $indf $fig value]
+        set at [ibase [dict get $indf $fig at]]
+        if {[iagree $fig $w [expr {2 * $w}]] || [iagree $fig $w [expr {$w / 2}]]} { lappend bad "$fig: a factor of 2" }
+        set vals [lsort -real [dict values [dict get $indf $fig all]]]
+        set other [expr {[isense $fig] eq "min" ? [lindex $vals end] : [lindex $vals 0]}]
+        if {[iagree $fig $w $other]} { lappend bad "$fig: the other extreme $other" }
+        foreach {k v} [dict get $indf $fig all] {
+            if {[ibase $k] ne $at && [iagree $fig $w $v]} { lappend bad "$fig: $k ($v) passes for $at ($w)" }
+        }
+    }
+    lappend out $bad
+} -result {1 0 1 0 {}}
+
+test rows-indep-line-state {each line timing deck's operating point is the state its start-up ended in, to 20 uV} -body {
+    set bad {}
+    dict for {p byv} [dict get $meas line] {
+        dict for {vb x} $byv {
+            foreach k {vdd vnw} {
+                set d [expr {abs([dict get $x ${k}_op] - [dict get $x $k])}]
+                if {$d > 20e-6} { lappend bad [format "%s %s V %s: %.1f uV" $p $vb $k [expr {$d * 1e6}]] }
+            }
+        }
+    }
+    list [lsort [dict keys [dict get $meas line]]] $bad
+} -result [list [lsort [lmap p $tame::comp::line_short {join $p /}]] {}]
+
+foreach fig $ifigs {
+    test rows-indep-$fig "the tool's $fig is the independent bench's worst, at the point its note names" -body {
+        set r [comp_fig $fig]
+        set a [dict get $r value]
+        set b [dict get $indf $fig value]
+        set p [note_point [dict get $r note]]
+        set here [ind_at $fig $p]
+        set bad {}
+        if {![iagree $fig $a $b]} { lappend bad "tool $a, independent $b at [dict get $indf $fig at]" }
+        if {![llength $here]} {
+            lappend bad "the tool's point '$p' ([dict get $r note]) is none of the independent bench's"
+        } elseif {![llength [lmap v $here {expr {[iagree $fig $a $v] ? 1 : [continue]}}]]} {
+            lappend bad "at $p the independent bench has [join $here /], the tool $a"
+        }
+        set bad
+    } -result {}
+}
+
+# ---- the published figures, parsed from their text (never typed here)
+
+# A printed number in a unit: {value half-of-its-last-digit}, SI.
+proc pub_num {s {scale 1.0}} {
+    set d [expr {[regexp {\.(\d+)$} $s -> f] ? [string length $f] : 0}]
+    list [expr {$s * $scale}] [expr {0.5 * 10.0 ** (-$d) * $scale}]
+}
+# A report's measured column ("258.4 uA", "1.087 V", "0.7783 %/\u00b0C").
+proc pub_measured {s} {
+    if {![regexp {^([0-9]+(?:\.[0-9]+)?) (\S+)$} [string trim $s] -> x u]} { return {} }
+    set k [dict create uA 1e-6 mA 1e-3 A 1.0 mV 1e-3 V 1.0 us 1e-6 ms 1e-3 s 1.0 %/V 1.0 "%/\u00b0C" 1.0]
+    if {![dict exists $k $u]} { error "unknown unit '$u' in '$s'" }
+    pub_num $x [dict get $k $u]
+}
+# "(fs \u221220 \u00b0C" -> fs/-20
+proc pub_point {c t} { return $c/[string map [list \u2212 -] $t] }
+# The README's paragraph that starts with prefix.
+proc readme_para {prefix} {
+    foreach line [split [tame::slurp [file join $::root README.md]] \n] {
+        if {[string first $prefix $line] == 0} { return $line }
+    }
+    error "README.md: no paragraph '$prefix'"
+}
+# The compensator figures of a README paragraph: figure -> {value ulp point}
+# (point "" when the paragraph names none); tc_pct_per_c -> corner -> value.
+proc readme_figures {para} {
+    set mu {[\u00b5\u03bc]}
+    set tmp {(\w+) ([\u2212-]?[0-9]+) \u00b0C}
+    set out [dict create]
+    if {[regexp "VDD (\[0-9.\]+)\u2013(\[0-9.\]+) V" $para -> lo hi]} {
+        dict set out vdd_dig_min [concat [pub_num $lo] {{}}]
+        dict set out vdd_dig_max [concat [pub_num $hi] {{}}]
+    }
+    if {[regexp "(\[0-9.\]+) ${mu}A from 1\\.8 V" $para -> x]} {
+        dict set out iq [concat [pub_num $x 1e-6] {{}}]
+    } elseif {[regexp "(\[0-9.\]+) ${mu}A \\($tmp\\)" $para -> x c t]} {
+        dict set out iq [concat [pub_num $x 1e-6] [list [pub_point $c $t]]]
+    }
+    if {[regexp "line (\[0-9.\]+) %/V \\($tmp\\)" $para -> x c t]} {
+        dict set out line_pct_per_v [concat [pub_num $x] [list [pub_point $c $t]]]
+    }
+    if {[regexp "forward bias \u2264 (\[0-9.\]+) V \\($tmp, (\[0-9\]+) ${mu}s ramp\\)" $para -> x c t r]} {
+        dict set out nwell_fwd_bias [concat [pub_num $x] [list "[pub_point $c $t] ramp ${r}u"]]
+    } elseif {[regexp "forward bias \u2264 (\[0-9.\]+) V" $para -> x]} {
+        dict set out nwell_fwd_bias [concat [pub_num $x] {{}}]
+    }
+    if {[regexp "settled (\[0-9.\]+) ${mu}s after the ramp" $para -> x]} {
+        dict set out startup_time [concat [pub_num $x 1e-6] {{}}]
+    }
+    if {[regexp "TC (\[0-9.\]+) %/\u00b0C at its worst corner \\((\\w+); (\[^)\]*) %/\u00b0C\\)" $para -> w wc rest]} {
+        set tc [dict create $wc $w]
+        foreach {c v} [regsub -all {,} $rest { }] { dict set tc $c $v }
+        dict set out tc_pct_per_c $tc
+    }
+    return $out
+}
+# The long form's report: figure -> {value ulp where}, the TC row's corners
+# (from its note) as tc_pct_per_c -> corner -> value.
+proc report_figures {} {
+    set f [file join $::root docs signoff compensator.md]
+    set out [dict create]
+    foreach line [split [tame::slurp $f] \n] {
+        set cols [lmap c [split $line |] {string trim $c}]
+        if {[llength $cols] < 8 || ![regexp {^[a-z_]+$} [lindex $cols 1]]} continue
+        lassign $cols - id fig - - measured where
+        set v [pub_measured $measured]
+        if {![llength $v]} continue
+        dict set out $fig [concat $v [list $where]]
+        if {$fig eq "tc_pct_per_c"} {
+            set tc [dict create]
+            foreach {c x} [regsub -all {,} [lindex [split $where \;] end] { }] { dict set tc $c $x }
+            dict set out tc_corners $tc
+        }
+    }
+    return $out
+}
+
+# A short-form figure as printed agrees with the independent bench's worst;
+# where it names a point, the bench's value there agrees too.
+test rows-indep-readme-short {the README's short-form figures are the independent bench's, at the points they name} -body {
+    set pub [readme_figures [readme_para "Short form, measured"]]
+    set bad {}
+    foreach fig [concat $ifigs tc_pct_per_c] {
+        if {![dict exists $pub $fig]} { lappend bad "$fig: not found in the paragraph"; continue }
+    }
+    foreach fig $ifigs {
+        if {![dict exists $pub $fig]} continue
+        lassign [dict get $pub $fig] v ulp p
+        set w [dict get $indf $fig value]
+        if {![iagree $fig $v $w $ulp]} { lappend bad "$fig: README $v, independent $w at [dict get $indf $fig at]" }
+        if {$p ne "" && ![llength [lmap x [ind_at $fig $p] {expr {[iagree $fig $v $x $ulp] ? 1 : [continue]}}]]} {
+            lappend bad "$fig: README names $p, where the independent bench has [join [ind_at $fig $p] /]"
+        }
+    }
+    if {[dict exists $pub tc_pct_per_c]} {
+        set tc [dict get $pub tc_pct_per_c]
+        if {[lsort [dict keys $tc]] ne [lsort [tame::pdk::corners]]} { lappend bad "TC: README gives corners [dict keys $tc]" }
+        dict for {c v} $tc {
+            if {![dict exists $ind $c] || ![near $v [dict get $ind $c tc]]} {
+                lappend bad "TC $c: README $v, independent [expr {[dict exists $ind $c] ? [format %.4f [dict get $ind $c tc]] : "-"}]"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# A long-form figure covers more points than these: it must be no better
+# than the independent bench's worst (within the tolerance), and where it
+# names one of the bench's points, agree with the bench there.
+proc long_check {src fig v ulp p} {
+    set w [dict get $::indf $fig value]
+    set bad {}
+    set worse [expr {[isense $fig] eq "min" ? $v <= $w : $v >= $w}]
+    if {!$worse && ![iagree $fig $v $w $ulp]} {
+        lappend bad "$fig: $src $v is better than the independent worst $w at [dict get $::indf $fig at]"
+    }
+    set here [ind_at $fig $p]
+    if {$p ne "" && [llength $here] && ![llength [lmap x $here {expr {[iagree $fig $v $x $ulp] ? 1 : [continue]}}]]} {
+        lappend bad "$fig: $src names $p, where the independent bench has [join $here /]"
+    }
+    return $bad
+}
+
+test rows-indep-signoff {the long form's report: every figure no better than the independent worst, the same where it names one of its points, the TC at every corner} -body {
+    set pub [report_figures]
+    set bad {}
+    foreach fig $ifigs {
+        if {![dict exists $pub $fig]} { lappend bad "$fig: no row in the report"; continue }
+        lassign [dict get $pub $fig] v ulp where
+        lappend bad {*}[long_check report $fig $v $ulp [note_point $where]]
+    }
+    if {![dict exists $pub tc_corners]} {
+        lappend bad "TC: no row in the report"
+    } else {
+        # the TC decks are the same in both forms: every corner, five temperatures
+        set tc [dict get $pub tc_corners]
+        if {[lsort [dict keys $tc]] ne [lsort [tame::pdk::corners]]} { lappend bad "TC: the report gives corners [dict keys $tc]" }
+        dict for {c v} $tc {
+            if {![dict exists $ind $c] || ![near $v [dict get $ind $c tc]]} { lappend bad "TC $c: report $v" }
+        }
+        set worst [tcl::mathfunc::max {*}[lmap {c x} $ind {dict get $x tc}]]
+        set v [lindex [dict get $pub tc_pct_per_c] 0]
+        if {$v < $worst && ![near $v $worst]} { lappend bad "TC: report $v is better than the independent worst $worst" }
+    }
+    set bad
+} -result {}
+
+test rows-indep-readme-long {the README's long-form figures: no better than the independent worst, the same where they name one of its points} -body {
+    set pub [readme_figures [readme_para "Long form (`make signoff`"]]
+    set bad {}
+    foreach fig $ifigs {
+        if {![dict exists $pub $fig]} { lappend bad "$fig: not found in the paragraph"; continue }
+        lassign [dict get $pub $fig] v ulp p
+        lappend bad {*}[long_check README $fig $v $ulp $p]
+    }
+    set bad
+} -result {}
 
 # Planted faults (on copies of the parts): the row each must fail, judged by
 # the table's own limit, while the clean netlist passes that row above.

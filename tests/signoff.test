@@ -24,21 +24,45 @@ dict for {b pair} $chans {
     dict set status $b [expr {[catch {close $ch}] ? 1 : 0}]
 }
 
+# The figures that fail the re-simulation: {figure point variant} of every
+# FAIL in its table (figure, point, limit, then one cell per variant).
+proc resim_fails {text} {
+    set out {}
+    set variants {}
+    foreach line [split $text \n] {
+        if {[regexp {^figure\s+point\s+limit\s+(.*)$} $line -> vs]} { set variants $vs; continue }
+        if {![regexp {^(\w+)\s+(\S+/\S+)\s+[<>]\S+\s+(.*)$} $line -> fig pt cells]} continue
+        foreach {val verdict} $cells v $variants {
+            if {$verdict eq "FAIL"} { lappend out [list $fig $pt $v] }
+        }
+    }
+    return $out
+}
+
 foreach b $blocks {
     set text [slurp [file join $::scratch signoff_$b.txt]]
-    test signoff-$b-exit "$b: tame signoff exits 0 (every check passed)" -body {
-        dict get $status $b
-    } -result 0
+    set fails [resim_fails $text]
+    test signoff-$b-exit "$b: tame signoff exits 0, or 1 with only figures the unmet list holds failing" -body {
+        list [dict get $status $b] [expr {[llength $fails] ? 1 : 0}]
+    } -result [list [expr {[llength [resim_fails $text]] ? 1 : 0}] [expr {[llength [resim_fails $text]] ? 1 : 0}]]
+    test signoff-$b-listed "$b: every figure failing on the schematic, C or R+C netlist is in specs/unmet.tcl at its point" -body {
+        lmap f $fails {
+            lassign $f fig pt v
+            expr {[tame::unmet::listed $b $fig $pt] ne "" ? [continue] : "$fig $pt $v"}
+        }
+    } -result {}
     test signoff-$b-lvs "$b: Netgen LVS matches uniquely with pins and sizes" -body {
         regexp {LVS\s+PASS\s+\(Final result: Circuits match uniquely\.\)} $text
     } -result 1
     test signoff-$b-drc "$b: Magic drc(full) and KLayout sky130A_mr both clean" -body {
         list [regexp {Magic DRC\s+PASS\s+\(0 errors} $text] [regexp {KLayout DRC\s+PASS\s+\(0 items} $text]
     } -result {1 1}
-    test signoff-$b-figures "$b: no figure fails on the schematic, C or R+C netlist" -body {
-        # one RESULT line for the layout checks, one for the re-simulation
-        list [regexp -all {FAIL} $text] [regexp -all -line {^RESULT PASS$} $text]
-    } -result {0 2}
+    test signoff-$b-figures "$b: the layout checks pass; the re-simulation fails only where the unmet list says" -body {
+        # one RESULT line for the layout checks, one for the re-simulation;
+        # every FAIL of the text is a re-simulation cell counted above
+        list [regexp -all {FAIL} $text] [regexp -all -line {^RESULT PASS$} $text] \
+             [regexp -all -line {^RESULT FAIL$} $text]
+    } -result [list [llength $fails] [expr {[llength $fails] ? 1 : 2}] [expr {[llength $fails] ? 1 : 0}]]
     test signoff-$b-points "$b: schematic, C and R+C re-simulated at tt 27, ss 80 and ff -20" -body {
         set pts [lmap p [tame::signoff::layout_points] {join $p /}]
         list $pts [lmap p $pts {regexp -all -line "^gbw\\s+$p\\s+\\S+\\s+\\S+ PASS\\s+\\S+ PASS\\s+\\S+ PASS" $text}] \

@@ -45,7 +45,9 @@ the compensator's 0.05 mm^2 budget." {
 
 cli::command signoff "tame signoff NAME|PLAN ?-spec FILE? ?-schematic FILE? ?-dir DIR? ?-points ci|layout|all? ?-resim 0|1? ?-jobs N?" \
 "Tile and sign off a block: Magic extraction, Netgen LVS against the schematic
-(blocks/NAME/NAME.spice) with the kit's setup, Magic drc(full), KLayout sky130A_mr
+(blocks/NAME/NAME.spice) with the kit's setup tightened by tame/netgen/lvs_setup.tcl
+(every finger, resistor segment and MiM tile held at its own W and L), the
+layout check (tame layoutcheck), Magic drc(full), KLayout sky130A_mr
 with feol, beol, offgrid and floating_met, C and R+C extraction, and the bench
 writer's decks on the schematic and both extracted netlists (-points ci, the
 default: the short form's five points of tame check; -points layout: tt 27,
@@ -100,12 +102,13 @@ cli::command layoutcheck "tame layoutcheck NAME|PLAN ?-mag FILE? ?-dir DIR?" \
 "Check a block's layout for what brief part 6 asks (tame/layoutcheck.tcl):
 every transistor group of the plan inside a closed guard ring of its own
 (p+ tied to vss around nfets, n+ in n-well tied to the supply around pfets),
+the block's outer p+ ring closed around every device and tied to vss,
 and every shielded net (the plan's 'shield' key or shield.tcl beside the
 plan; well_buf: out, the n-well bias) flanked or covered by vss metal along
 its route.  Found from the drawn geometry and its extraction, not from the
 plan's intent.  Without -mag the block is tiled and drawn first (into
 build/layout/NAME, or -dir).  Report: DIR/layoutcheck/layoutcheck.txt.
-Exits 1 when a ring or a shield is missing." {
+Exits 1 when a ring or a shield is missing or open." {
     if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "layoutcheck: needs NAME or a .plan file (try: tame layoutcheck --help)" }
     set plan [tame::signoff::plan_of [lindex $argv 0]]
     set o [cli::options layoutcheck [lrange $argv 1 end] [dict create -mag "" -dir ""]]

@@ -857,3 +857,62 @@ Kit trap met on the way: `sky130_fd_pr__nfet_01v8` W = 0.42 µm, L = 20 µm
 stops ngspice at the ss corner ("Pclm = −0.0043 is not positive",
 nshort_model.41), at −20 and 80 °C; L = 16 µm and W = 1 µm, L = 20 µm load.
 
+
+## 13. The amplifier figures' definitions, held against an independent bench (issue 13)
+
+An independent bench (`tests/indep_amp.tcl`: Middlebrook loop gain, an
+open-loop DC sweep, peak slope) re-measured the datasheets' figures and found
+three places where the tool's bench measured something other than what the
+spec files and datasheets said. No limit moved; the bench now measures what
+the spec asks, and every datasheet states the conditions of each figure
+(`tame::bench::conditions`).
+
+1. **Phase margin at unity feedback.** `specs/ref_amp.spec` asks for the
+   margin "at unity feedback, the worst case of β", but the bench held it in
+   the loop of gain 1.13 (β = 0.885), with a 200 kΩ divider that neither the
+   spec nor the datasheet stated. The divider is now the spec's `rfb` (a
+   key every non-inverting spec must carry), it loads the output in every
+   fixture (the swing and input-range fixtures too), and the loop-gain probe
+   runs at β = 1 (R1 = 0, R2 = rfb). The sizer's prediction follows (its
+   `loop1` mode). ref_amp at tt 27 °C: PM 83.2° at β = 1 with the divider
+   (83.0° at β = 0.885 before). The divider is the reason the issue's
+   unloaded follower saw less: without it the output pole sits lower
+   (77.6°) and the gain is higher (73.5 against 66.0 dB). 200 kΩ is heavier
+   than the reference core's divider (16 segments of 23.3 kΩ, 373 kΩ), so
+   the figures are conservative for the core.
+2. **Output swing: where the open-loop gain is at least half its peak.** The
+   bench called the swing the range where an inverting −1 loop kept its
+   gain within 1 % (loop gain ≥ 100, i.e. A ≥ 46 dB), an absolute threshold
+   20 dB under the amplifiers' peak gain: ref_amp 0.082–1.681 V, well_buf up
+   to 1.639 V. The swing is now the stretch around vout_dc where
+   A ≥ A_peak/2, with A = −dvout/dv(inn) from the same fixture's virtual-ground
+   error (inp at the common mode, so v(inn) moves by vout/A: microvolts a
+   5 mV step, solved at reltol 1e-6; 1e-9 failed to converge on some Monte
+   Carlo dies), the ends interpolated. tt 27 °C: ref_amp 0.183–1.612 V,
+   supply_amp 0.423–1.179 V, well_buf 0.235–1.526 V. **well_buf misses its
+   swing_hi of 1.55 V at every short-form point (1.509–1.542 V) and on all
+   ten dies**: M6 at gm/ID 12 (vdsat 0.12–0.14 V) has lost half its gain
+   at VSD ≈ 0.27 V, about twice its vdsat, where the sizer reserves vdsat +
+   50 mV. supply_amp keeps 1.5 mV of margin on swing_lo at ss 80 °C and one
+   die of ten misses it (457 mV against 450 mV). Both are in
+   `specs/unmet.tcl` (issue 16 resizes and re-tiles every block). The
+   loop still works where the well buffer's gain has halved: it drives the
+   n-well up to ~1.78 V railed (`blocks/compensator/loop.md`); the spec asks
+   for its full gain to 1.55 V, and that is not met.
+3. **Slew is the 20–80 % rate.** The bench always measured the average slope
+   between 20 % and 80 % of the large step; the sizer and the sizing reports
+   called it 10–90 %, and the sizer's linear-edge limit used the 10–90 %
+   rise time. Both now say 20–80 % (a first-order edge takes
+   ln 4/(2π f3db) from 20 to 80 %). The sizer's large-signal falling rate
+   counted the divider's current against the sink; on a falling edge M6 is
+   off and the divider helps. The prediction now adds it (ref_amp 7.2 V/µs
+   predicted against 5.7–6.6 V/µs measured, the step partly linear); the
+   search keeps the old, conservative bound, because the corrected one lets
+   it pick a smaller sink whose design then misses its gain at sf −20 °C
+   (the search is reworked with the resizing of issue 16).
+
+The start-up window: a supply settling after the 100 µs limit was judged
+against a final value taken 50 µs after a 1 µs ramp (`tests/edges.test`
+found it: a supply settling 200 µs after the ramp passed). The start-up
+decks now run 1.2 × the limit (120 µs) past the ramp, or a tenth of the
+ramp if longer.

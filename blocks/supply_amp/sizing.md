@@ -72,15 +72,15 @@ The prediction is a nodal small-signal model of the whole amplifier: every devic
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt 27 | 73.2 | 31meg | 70.6 | 12.03 | 0.66..1.77 | 0.41..1.17 | 55.0 |
 | ss -20 | 74.1 | 33meg | 70.4 | 11.64 | 0.70..1.84 | 0.39..1.19 | 55.0 |
-| ss 80 | 72.4 | 28.2meg | 70.9 | 12.16 | 0.67..1.73 | 0.42..1.14 | 55.0 |
+| ss 80 | 72.4 | 28.2meg | 70.9 | 12.17 | 0.67..1.73 | 0.42..1.14 | 55.0 |
 | ff -20 | 73.7 | 33.8meg | 70.3 | 11.85 | 0.66..1.80 | 0.39..1.19 | 55.0 |
-| ff 80 | 72.1 | 28.9meg | 70.9 | 12.36 | 0.63..1.69 | 0.42..1.14 | 55.0 |
-| sf -20 | 74.0 | 33.8meg | 70.2 | 11.88 | 0.65..1.80 | 0.39..1.20 | 55.0 |
-| sf 80 | 72.4 | 28.9meg | 70.7 | 12.39 | 0.63..1.69 | 0.43..1.15 | 55.0 |
+| ff 80 | 72.1 | 28.9meg | 70.9 | 12.37 | 0.63..1.69 | 0.42..1.14 | 55.0 |
+| sf -20 | 74.0 | 33.8meg | 70.2 | 11.89 | 0.65..1.80 | 0.39..1.20 | 55.0 |
+| sf 80 | 72.4 | 28.9meg | 70.7 | 12.40 | 0.63..1.69 | 0.43..1.15 | 55.0 |
 | fs -20 | 73.8 | 33meg | 70.5 | 11.60 | 0.70..1.84 | 0.39..1.19 | 55.0 |
-| fs 80 | 72.2 | 28.2meg | 71.1 | 12.13 | 0.68..1.73 | 0.42..1.14 | 55.0 |
+| fs 80 | 72.2 | 28.2meg | 71.1 | 12.14 | 0.68..1.73 | 0.42..1.14 | 55.0 |
 
-\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound; the bench's 1 %-gain criterion reaches further). Slew: the bench's figure, the 10-90 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 70.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 0.75..1.25 V, swing 0.45..1.1 V, current <= 100uA.
 
@@ -96,4 +96,4 @@ Spec: gain >= 70.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 
 | gbw | 31meg | 31.4meg | -1.2 % | 10 % | ok |
 | pm | 70.63 | 74.48 | -3.85 | 5 | ok |
 
-The simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration.
+The simulation is the bench's (tame::bench::measure): open-loop gain and GBW through a DC servo, PM from the loop gain at unity feedback; conditions as tame::bench::conditions states them.

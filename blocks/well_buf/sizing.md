@@ -61,17 +61,17 @@ The prediction is a nodal small-signal model of the whole amplifier: every devic
 
 | corner | gain (dB) | GBW (Hz) | PM (deg) | slew (V/us) | ICMR reach (V)* | swing reach (V)* | current (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 27 | 68.7 | 11.3meg | 74.4 | 2.37 | 0.71..1.18 | 0.15..1.58 | 65.0 |
-| ss -20 | 68.9 | 13.2meg | 73.7 | 2.44 | 0.75..1.15 | 0.14..1.59 | 65.0 |
-| ss 80 | 68.9 | 9.27meg | 74.1 | 2.22 | 0.72..1.23 | 0.17..1.57 | 65.0 |
-| ff -20 | 68.3 | 13.8meg | 73.8 | 2.45 | 0.70..1.14 | 0.14..1.60 | 65.0 |
-| ff 80 | 68.3 | 9.59meg | 74.7 | 2.24 | 0.67..1.22 | 0.17..1.57 | 65.0 |
-| sf -20 | 66.2 | 13.1meg | 74.3 | 2.43 | 0.69..1.06 | 0.14..1.60 | 65.0 |
-| sf 80 | 67.5 | 9.36meg | 74.4 | 2.22 | 0.66..1.14 | 0.17..1.57 | 65.0 |
-| fs -20 | 69.6 | 13.6meg | 73.6 | 2.44 | 0.75..1.23 | 0.14..1.60 | 65.0 |
-| fs 80 | 69.1 | 9.46meg | 74.4 | 2.23 | 0.73..1.31 | 0.17..1.57 | 65.0 |
+| tt 27 | 68.7 | 11.3meg | 74.4 | 2.43 | 0.71..1.18 | 0.15..1.58 | 65.0 |
+| ss -20 | 68.9 | 13.2meg | 73.7 | 2.47 | 0.75..1.15 | 0.14..1.59 | 65.0 |
+| ss 80 | 68.9 | 9.27meg | 74.1 | 2.34 | 0.72..1.23 | 0.17..1.57 | 65.0 |
+| ff -20 | 68.3 | 13.8meg | 73.8 | 2.48 | 0.70..1.14 | 0.14..1.60 | 65.0 |
+| ff 80 | 68.3 | 9.59meg | 74.7 | 2.36 | 0.67..1.22 | 0.17..1.57 | 65.0 |
+| sf -20 | 66.2 | 13.1meg | 74.3 | 2.47 | 0.69..1.06 | 0.14..1.60 | 65.0 |
+| sf 80 | 67.5 | 9.36meg | 74.4 | 2.34 | 0.66..1.14 | 0.17..1.57 | 65.0 |
+| fs -20 | 69.6 | 13.6meg | 73.6 | 2.48 | 0.75..1.23 | 0.14..1.60 | 65.0 |
+| fs 80 | 69.1 | 9.46meg | 74.4 | 2.35 | 0.73..1.31 | 0.17..1.57 | 65.0 |
 
-\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound; the bench's 1 %-gain criterion reaches further). Slew: the bench's figure, the 10-90 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 60.0 dB, GBW >= 6megHz, PM >= 60.0 deg, slew >= 2.00 V/us, ICMR 0.8..1.05 V, swing 0.8..1.55 V, current <= 120uA.
 
@@ -87,4 +87,4 @@ Spec: gain >= 60.0 dB, GBW >= 6megHz, PM >= 60.0 deg, slew >= 2.00 V/us, ICMR 0.
 | gbw | 11.3meg | 11.1meg | +1.8 % | 10 % | ok |
 | pm | 74.40 | 74.93 | -0.52 | 5 | ok |
 
-The simulation is the bench's (tame::bench::measure): open-loop gain through a DC servo, GBW and PM from the loop gain in the block's own feedback configuration.
+The simulation is the bench's (tame::bench::measure): open-loop gain and GBW through a DC servo, PM from the loop gain at unity feedback; conditions as tame::bench::conditions states them.

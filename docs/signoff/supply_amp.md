@@ -1,6 +1,6 @@
 # supply_amp: specification sign-off (long form)
 
-Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/supply_amp/supply_amp.spice, spec specs/supply_amp.spec (config open); 15 corner-temperatures, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1). Limits from specs/table.tcl; spec rows from the spec file.
+Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/supply_amp/supply_amp.spice, spec specs/supply_amp.spec (config open); 15 corner-temperatures, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1). Limits from specs/table.tcl; spec rows from the spec file.
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
@@ -9,13 +9,13 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/suppl
 | supply_gbw | gbw | &ge; 20 MHz | GBW >=20 MHz | ss/80 | 28.51 MHz | 8.505 MHz | 29.15 MHz / 31.32 MHz / 924.5 kHz (0 of 100 fail) | **PASS** |
 | supply_gain | gain_db | &ge; 70 dB | >=60 dB DC gain | fs/80 | 72.45 dB | 2.447 dB | 72.13 dB / 73.55 dB / 0.4731 dB (0 of 100 fail) | **PASS** |
 | spec:slew | slew | &ge; 10 MV/s | (spec specs/supply_amp.spec:30) | fs/-20 | 14.76 MV/s | 4.763 MV/s | 13.72 MV/s / 15 MV/s / 566.6 kV/s (0 of 100 fail) | **PASS** |
-| spec:swing_lo | swing_lo | &le; 450 mV | (spec specs/supply_amp.spec:37) | fs/80 | 335.5 mV | 114.5 mV | 371.9 mV / 308.4 mV / 21.26 mV (0 of 100 fail) | **PASS** |
-| spec:swing_hi | swing_hi | &ge; 1.1 V | (spec specs/supply_amp.spec:38) | fs/80 | 1.239 V | 139.3 mV | 1.231 V / 1.287 V / 17.5 mV (0 of 100 fail) | **PASS** |
+| spec:swing_lo | swing_lo | &le; 450 mV | (spec specs/supply_amp.spec:37) | ff/80 | 450.7 mV | -718.6 uV | 488.6 mV / 424.7 mV / 20.59 mV (10 of 100 fail) | **FAIL** |
+| spec:swing_hi | swing_hi | &ge; 1.1 V | (spec specs/supply_amp.spec:38) | fs/80 | 1.131 V | 31.24 mV | 1.122 V / 1.178 V / 17.52 mV (0 of 100 fail) | **PASS** |
 | spec:icmr_lo | icmr_lo | &le; 750 mV | (spec specs/supply_amp.spec:32) | fs/-20 | 465 mV | 285 mV | 610 mV / 523.3 mV / 56.33 mV (0 of 100 fail) | **PASS** |
 | spec:icmr_hi | icmr_hi | &ge; 1.25 V | (spec specs/supply_amp.spec:33) | ff/80 | 1.3 V | 50 mV | 1.305 V / 1.338 V / 15.38 mV (0 of 100 fail) | **PASS** |
 | spec:imax | iq | &le; 100 uA | (spec specs/supply_amp.spec:41) | fs/80 | 52.02 uA | 47.98 uA | 59.55 uA / 51.08 uA / 2.807 uA (0 of 100 fail) | **PASS** |
 | spec:settle_time | settle_time | &le; 200 ns | (spec specs/supply_amp.spec:46) | fs/80 | 41.14 ns | 158.9 ns | 44.57 ns / 39.07 ns / 1.64 ns (0 of 100 fail) | **PASS** |
 
-Result: **PASS**.
+Result: **FAIL**.
 
-Wall time of the whole check run: 2740.4 s; ngspice analysis time summed over its decks: 862.7 s.
+Wall time of the whole check run: 1128.0 s; ngspice analysis time summed over its decks: 393.4 s.

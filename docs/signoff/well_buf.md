@@ -1,6 +1,6 @@
 # well_buf: specification sign-off (long form)
 
-Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/well_buf/well_buf.spice, spec specs/well_buf.spec (config open); 15 corner-temperatures, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1). Limits from specs/table.tcl; spec rows from the spec file.
+Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/well_buf/well_buf.spice, spec specs/well_buf.spec (config open); 15 corner-temperatures, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1). Limits from specs/table.tcl; spec rows from the spec file.
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
@@ -9,12 +9,12 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-16. Block blocks/well_
 | well_settle | settle_time | &le; 200 ns | settles to 1% within 200 ns into 20 pF of n-well | fs/80 | 166.8 ns | 33.24 ns | 172.5 ns / 159.2 ns / 3.38 ns (0 of 100 fail) | **PASS** |
 | spec:gbw | gbw | &ge; 6 MHz | (spec specs/well_buf.spec:25) | ss/80 | 9.287 MHz | 3.287 MHz | 9.611 MHz / 11.15 MHz / 703.2 kHz (0 of 100 fail) | **PASS** |
 | spec:slew | slew | &ge; 2 MV/s | (spec specs/well_buf.spec:21) | fs/-20 | 2.382 MV/s | 382.4 kV/s | 2.142 MV/s / 2.4 MV/s / 79.53 kV/s (0 of 100 fail) | **PASS** |
-| spec:swing_lo | swing_lo | &le; 800 mV | (spec specs/well_buf.spec:62) | sf/80 | 200.5 mV | 599.5 mV | 228.1 mV / 199.8 mV / 11.05 mV (0 of 100 fail) | **PASS** |
-| spec:swing_hi | swing_hi | &ge; 1.55 V | (spec specs/well_buf.spec:63) | sf/80 | 1.619 V | 68.66 mV | 1.631 V / 1.639 V / 2.804 mV (0 of 100 fail) | **PASS** |
+| spec:swing_lo | swing_lo | &le; 800 mV | (spec specs/well_buf.spec:62) | ss/80 | 256.7 mV | 543.3 mV | 239.8 mV / 235 mV / 1.685 mV (0 of 100 fail) | **PASS** |
+| spec:swing_hi | swing_hi | &ge; 1.55 V | (spec specs/well_buf.spec:63) | ss/80 | 1.509 V | -41.32 mV | 1.516 V / 1.526 V / 2.817 mV (100 of 100 fail) | **FAIL** |
 | spec:icmr_lo | icmr_lo | &le; 800 mV | (spec specs/well_buf.spec:60) | fs/-20 | 610 mV | 190 mV | 630 mV / 532.9 mV / 57 mV (0 of 100 fail) | **PASS** |
 | spec:icmr_hi | icmr_hi | &ge; 1.05 V | (spec specs/well_buf.spec:61) | sf/-20 | 1.06 V | 10 mV | 1.155 V / 1.198 V / 21.52 mV (0 of 100 fail) | **PASS** |
 | spec:imax | iq | &le; 120 uA | (spec specs/well_buf.spec:65) | sf/80 | 66.88 uA | 53.12 uA | 70.52 uA / 66.69 uA / 1.793 uA (0 of 100 fail) | **PASS** |
 
-Result: **PASS**.
+Result: **FAIL**.
 
-Wall time of the whole check run: 2740.4 s; ngspice analysis time summed over its decks: 862.7 s.
+Wall time of the whole check run: 1128.0 s; ngspice analysis time summed over its decks: 393.4 s.
