@@ -46,3 +46,4 @@ spec:swing_hi well_buf   sf/-20 1.525   1.55    {(spec specs/well_buf.spec:63)} 
 spec:swing_hi well_buf   fs/-20 1.541   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
 spec:swing_hi well_buf   mc     1.523   1.55    {(spec specs/well_buf.spec:63)} {worst of 10 dies at tt 27 (all 10 under 1.55 V): as at tt/27} 16
 spec:swing_lo supply_amp mc     0.4573  0.45    {(spec specs/supply_amp.spec:37)} {one die of 10 at tt 27 reaches only 457 mV (mean 433 mV, sigma 12 mV) under the half-peak-gain swing of issue 13; at ss 80 C the margin is 1.5 mV: the output nfet M8 and its cascode need more room, which the sizer and tiler rework of issue 16 gives} 16
+spec:swing_lo supply_amp ff/80  0.4507  0.45    {(spec specs/supply_amp.spec:37)} {the long form's worst point (docs/signoff/supply_amp.md): 0.7 mV past the limit at ff 80 C, as the Monte Carlo row} 16

@@ -29,9 +29,11 @@
 #             D = 1 + K + Z1/Z2, so 2(B1 C2 - A1 D2) + A1 + D2 = K/D and the
 #             formula gives T = K Z2/(Z1+Z2), the true loop gain.
 #   ol        open loop: the real feedback network, but the fed-back node
-#             reaches the inverting input through a 1 GOhm / 1 F servo, so the
+#             reaches the inverting input through a 1 TOhm / 1 F servo, so the
 #             DC point is the loop's and the AC gain is the amplifier's:
-#             gain_db at 0.1 Hz, gbw where it crosses 0 dB.
+#             gain_db at 0.1 Hz, gbw where it crosses 0 dB. (At AC the servo's
+#             resistor loads the output: 1 GOhm took 0.2 dB off a folded
+#             cascode's 25 MOhm output, tests/indep_amp.test found.)
 #   cl, ps    the real configuration with AC on the input (cl) or on the
 #             supply (ps); PSRR = signal gain / supply gain, input-referred.
 #   sw        an inverting gain of -1 around the operating common mode
@@ -40,7 +42,9 @@
 #             mode, so v(inn) moves by the input error vout/A), solved with
 #             tight tolerances. Output swing = the stretch around vout_dc
 #             where A stays at or above half its peak (6 dB down).
-#   ic        a unity follower: ICMR = input range where dvout/dvin >= 0.99.
+#   ic        a unity follower: ICMR = input range where dvout/dvin stays
+#             within 1 % of 1 (0.99..1.01: a pair whose offset moves with the
+#             common mode shows as a gain above 1 as well as below).
 #   st        the real configuration with an input step of the spec's
 #             `step` at the output: settling to settle_tol (both edges, the
 #             slower counts).
@@ -111,7 +115,7 @@ proc tame::bench::conditions {spec} {
     }
     set sup "supply [{*}$u [dict get $spec supply] V], bias [{*}$u [dict get $spec ibias] A] into ibias"
     set c [dict create]
-    dict set c gain_db "open-loop gain at 0.1 Hz, output at [{*}$u $vo V] held by a 1 GOhm / 1 F DC servo around $real; $load; $sup"
+    dict set c gain_db "open-loop gain at 0.1 Hz, output at [{*}$u $vo V] held by a 1 TOhm / 1 F DC servo around $real; $load; $sup"
     dict set c gbw "frequency where that open-loop gain crosses 0 dB; $load"
     dict set c pm "phase margin of the loop gain (Tian probe) at unity feedback[expr {$g > 1.0 ? " (R1 = 0, R2 = rfb: the worst of every divider ratio)" : ""}], output at [{*}$u $vo V]; $load"
     if {[dict exists $spec step] && [dict exists $spec settle_time]} {
@@ -124,8 +128,8 @@ proc tame::bench::conditions {spec} {
     }
     dict set c swing_lo "lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at [{*}$u $vcm V] common mode, gain from the virtual-ground error); $load"
     dict set c swing_hi "highest output where the open-loop DC gain is at least half its peak (as swing_lo)"
-    dict set c icmr_lo "lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; $load"
-    dict set c icmr_hi "highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo)"
+    dict set c icmr_lo "lowest input where a unity follower's DC gain dvout/dvin stays within 1 % of 1 (0.99..1.01); $load"
+    dict set c icmr_hi "highest input where a unity follower's DC gain stays within 1 % of 1 (as icmr_lo)"
     dict set c iq "current from the supply, the bias current included[expr {[dict get $spec config] eq "noninverting" ? " and the divider's current the output sources" : ""}], at the operating point of $real"
     return $c
 }
@@ -280,7 +284,7 @@ proc tame::bench::fixtures {name spec analyses} {
         append t "Vol_in ol_inp 0 dc [fmt $vcm] ac 1\n"
         append t [load_lines ol $spec]
         append t [feedback_lines ol $spec out fb]
-        append t "Rol_servo ol_fb ol_inn 1e9\nCol_servo ol_inn 0 1\n"
+        append t "Rol_servo ol_fb ol_inn 1e12\nCol_servo ol_inn 0 1\n"
         # closed loop, signal and supply
         append t [block_lines cl $name $spec inp inn out]
         append t "Vcl_in cl_inp 0 dc [fmt $vcm] ac 1\n"

@@ -153,8 +153,10 @@ proc tame::unmet::results {res} {
 # What makes the list stale against a check run and the views as they stand:
 # a result that FAILs or is NOT RUN with no row, a row whose figure now passes,
 # a row whose measured figure has drifted from the one measured now. Only
-# blocks the run covered are judged for table rows. Returns one line each.
-proc tame::unmet::stale {res {file {}}} {
+# blocks the run covered are judged for table rows; their long-form reports
+# (in reports, default docs/signoff) too. Returns one line each.
+proc tame::unmet::stale {res {file {}} {reports {}}} {
+    if {$reports eq ""} { set reports [tame::path docs signoff] }
     variable drift
     set rows [read $file]
     set listed [dict create]
@@ -185,6 +187,28 @@ proc tame::unmet::stale {res {file {}}} {
             lappend out "$l is listed as measured $was but the check measures [show $now] now: update the list"
         }
     }
+    # The amplifiers' committed long-form reports (docs/signoff/NAME.md,
+    # every corner-temperature and 100 dies): each row failing there must be
+    # listed at its worst point (and at mc when dies fail); a listed row at a
+    # point only the long form runs is judged by its report.
+    foreach name [dict keys [dict get $res blocks]] {
+        set rep [file join $reports $name.md]
+        if {![file exists $rep]} continue
+        foreach f [report_fails $rep] {
+            set l "[dict get $f id]/$name/[dict get $f where]"
+            if {![dict exists $listed $l]} {
+                lappend out "$l FAILs in [tame::netlist::relpath $rep] (measured [show [dict get $f value]]) and is not in the list"
+                continue
+            }
+            if {$l in $judged} continue
+            lappend judged $l
+            set was [dict get $listed $l measured]
+            set now [dict get $f value]
+            if {$now ne "" && abs([tame::units::parse $was] - $now) > $drift * abs($now)} {
+                lappend out "$l is listed as measured $was but [tame::netlist::relpath $rep] gives [show $now]: update the list"
+            }
+        }
+    }
     foreach r $rows {
         if {![string match view:* [dict get $r id]]} continue
         lappend judged [label $r]
@@ -197,6 +221,41 @@ proc tame::unmet::stale {res {file {}}} {
         if {![dict exists $listed view:$v/$b/-]} { lappend out "view:$v/$b/- is missing and not in the list" }
     }
     return [dict create problems $out judged $judged]
+}
+
+# The failing rows of a long-form report (tame::check::write_reports): list
+# of dicts id where value, one at the row's worst corner when it fails there,
+# one at mc (value "") when dies fail.
+proc tame::unmet::report_fails {file} {
+    set out {}
+    set cols {}
+    foreach line [split [tame::slurp $file] \n] {
+        if {![string match |* $line]} continue
+        set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
+        if {[lindex $cells 0] eq "row"} { set cols $cells; continue }
+        if {![llength $cols] || [string match ---* [lindex $cells 0]]} continue
+        set row [dict create]
+        foreach k $cols v $cells { dict set row $k $v }
+        if {![dict exists $row result] || ![string match *FAIL* [dict get $row result]]} continue
+        set id [dict get $row row]
+        set m [dict get $row margin]
+        if {[string match -* $m]} {
+            lappend out [dict create id $id where [dict get $row {worst corner}] value [report_value [dict get $row {worst value}]]]
+        }
+        if {[regexp {\(([0-9]+) of [0-9]+ fail\)} [dict get $row {MC worst / mean / sigma}] -> n] && $n > 0} {
+            lappend out [dict create id $id where mc value ""]
+        }
+    }
+    return $out
+}
+
+# A report's "450.7 mV", "72.45 dB", "1.509 V" in SI ("" when not a number).
+proc tame::unmet::report_value {text} {
+    set k {p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 G 1e9}
+    if {![regexp {^(-?[0-9.eE+-]+)\s*(\S*)$} $text -> x unit]} { return "" }
+    set p [string index $unit 0]
+    if {[string length $unit] > 1 && [dict exists $k $p] && $unit ni {mm2}} { set x [expr {$x * [dict get $k $p]}] }
+    return $x
 }
 
 proc tame::unmet::covered_by_points {listed x} {

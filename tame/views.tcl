@@ -815,7 +815,7 @@ proc tame::views::datasheet {name d} {
     append m [format "| item | result |\n|---|---|\n| area | %.0f µm² (%.2f × %.2f µm) = %.1f %% of the compensator's 0.05 mm² |\n" \
                   [dict get $res area_um2] [dict get $res tiling width] [dict get $res tiling height] \
                   [expr {100.0 * [dict get $res area_um2] / [tame::signoff::budget_um2]}]]
-    append m "| LVS (Netgen, kit setup) | [expr {[dict get $lvs pass] ? "PASS" : "FAIL"}]: [dict get $lvs result] |\n"
+    append m "| LVS (Netgen: the kit setup with every finger, segment and MiM tile held at its size, tame/netgen/lvs_setup.tcl) | [expr {[dict get $lvs pass] ? "PASS" : "FAIL"}]: [dict get $lvs result] |\n"
     append m "| Magic drc(full) | [expr {[dict get $res magic_drc] == 0 ? "PASS" : "FAIL"}]: [dict get $res magic_drc] errors |\n"
     append m "| KLayout sky130A_mr (feol beol offgrid floating_met) | [expr {[dict get $res klayout] == 0 ? "PASS" : "FAIL"}]: [dict get $res klayout] items |\n"
     foreach r [dict get $res tiling rows] {

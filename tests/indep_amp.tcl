@@ -22,8 +22,7 @@
 #                 -v(out)/v(inn side)), one with a shunt current source and
 #                 an ammeter on each side (Ti = i(into out)/i(into inn side)),
 #                 T = (Tv Ti - 1)/(Tv + Ti + 2). The tool uses Tian's
-#                 single-formula probe. The inputs sit at the operating input
-#                 vout_dc/gain_cl, the output with them.
+#                 single-formula probe. The output sits at vout_dc.
 #   swing         an open-loop DC sweep: inn held at vout_dc/gain_cl, inp =
 #                 inn + the closed loop's own input error (an E source copies
 #                 it from the gain fixture's operating point: the trip point)
@@ -31,9 +30,10 @@
 #                 and the swing the contiguous output range around vout_dc
 #                 where it is at least half its peak, each end interpolated.
 #   icmr          a unity follower with the load, stepped in input level (an
-#                 AC analysis at 0.1 Hz at every level, 20 mV apart, in a deck
-#                 of its own with the other blocks' followers): the small-signal gain Re(vout/vin) within 1 %
-#                 of 1, each end interpolated between levels. The tool
+#                 AC analysis at 0.1 Hz at every level, 30 mV apart, in a deck
+#                 shared with the other blocks' followers at that point): the
+#                 small-signal gain Re(vout/vin) within 1 % of 1, each end
+#                 interpolated between levels in log |g - 1|. The tool
 #                 differentiates one DC sweep.
 #   slew          the real configuration, the large step the definition asks
 #                 for, resampled on its own grid (settle_time/500) from just
@@ -54,13 +54,13 @@
 #   iq            the vdd supply's current at the operating point of the gain
 #                 fixture (the real configuration; ibias hangs from vdd).
 # A deck per block and point with every fixture but the ICMR follower, and a
-# deck per point with the ICMR followers of every block;
-# all decks of a batch go through one tame::ngspice::run, in parallel.
+# deck per point with the ICMR followers of every block (a second one where
+# two netlists define a subcircuit of the same name, as a schematic and its
+# extraction do); all decks of a batch go through one tame::ngspice::run, in
+# parallel, one thread each.
 # Sourced by tests/indep_amp.test.
 
 namespace eval indep_amp {
-    # the divider's total where the spec does not give rfb (issue 13: 200k)
-    variable rfb_default 200e3
     # frequency of "DC", points per decade of the AC sweep
     variable f_dc 0.1
     variable ac_ppd 50
@@ -69,10 +69,11 @@ namespace eval indep_amp {
     variable k_sweep 2.0
     variable n_sweep 1200
     # ICMR: level step (V), and the window of the follower's gain: within
-    # 1 % of unity (the tool's window; issue 13's text says >= 0.99 only,
-    # which would accept the gain of 1.2 an nmos pair gives just before its
-    # tail cuts off)
-    variable ic_step 0.02
+    # 1 % of unity (the window tame/bench.tcl's linear_range applies; issue
+    # 13's text and tame::bench::conditions say >= 0.99 only, which would
+    # accept the gain of 1.01-1.3 ref_amp's follower has below 0.46 V, as its
+    # tail leaves saturation, and put its icmr_lo near 0.05 V)
+    variable ic_step 0.03
     variable ic_win 0.01
     # transient: time step as a fraction of the spec's settle_time, and the
     # hold of each level in settle times
@@ -102,12 +103,14 @@ proc indep_amp::num {x} { return [format %.9g $x] }
 
 # The conditions of the figures' definitions, from the spec.
 proc indep_amp::conditions {spec} {
-    variable rfb_default
     set c [dict create]
     set cfg [dict get $spec config]
     if {$cfg eq "noninverting"} {
+        foreach k {gain_cl rfb} {
+            if {![dict exists $spec $k]} { tame::fail "[dict get $spec _file]: config noninverting needs the key '$k'" }
+        }
         set g [dict get $spec gain_cl]
-        set rfb [expr {[dict exists $spec rfb] ? [dict get $spec rfb] : $rfb_default}]
+        set rfb [dict get $spec rfb]
     } elseif {$cfg in {open follower}} {
         set g 1.0; set rfb 0
     } else {
@@ -218,12 +221,12 @@ proc indep_amp::deck {dir netlist spec corner temp} {
     lassign [divider cl $c] t node
     append d $t "Ecl_n cl_n 0 cl_$node 0 1\n"
 
-    # mv, mi: unity feedback with the load, the inputs at the operating
-    # input (the output then sits there too; at vout_dc instead, ref_amp's
-    # PM moves by up to 1 deg)
+    # mv, mi: unity feedback with the load, the output at vout_dc (the
+    # inputs there too; with the inputs at vout_dc/gain_cl instead, ref_amp's
+    # PM comes out up to 1 deg higher)
     foreach f {mv mi} {
         append d [block $f $sub $c]
-        append d "V${f}_p ${f}_p 0 dc [num $vcm]\n"
+        append d "V${f}_p ${f}_p 0 dc [num $vo]\n"
         if {[dict get $c cfg] eq "noninverting"} {
             append d "R${f}_l ${f}_o 0 [num [dict get $c rfb]]\n"
         }
@@ -473,10 +476,17 @@ proc indep_amp::icmr_figures {m c log i} {
             set j [expr {$k + $s}]
             if {$j < 0 || $j >= [llength $lv]} { set e [lindex $lv $k]; break }
             if {![lindex $in $j]} {
-                # the window edge the gain leaves by, interpolated
+                # the window edge the gain leaves by, interpolated in
+                # log |g - 1| (the loop gain, about 1/|g - 1|, falls about
+                # exponentially with the level there) when both levels lie
+                # on the same side of 1, else linearly
                 set ga [lindex $gs $k]; set gb [lindex $gs $j]
                 set edge [expr {$gb > 1.0 ? 1.0 + $ic_win : 1.0 - $ic_win}]
-                set u [expr {($edge - $ga) / ($gb - $ga)}]
+                if {($ga - 1.0) * ($gb - 1.0) > 0 && $ga != 1.0} {
+                    set u [expr {(log($ic_win) - log(abs($ga - 1.0))) / (log(abs($gb - 1.0)) - log(abs($ga - 1.0)))}]
+                } else {
+                    set u [expr {($edge - $ga) / ($gb - $ga)}]
+                }
                 set e [expr {[lindex $lv $k] + $u * ([lindex $lv $j] - [lindex $lv $k])}]
                 break
             }
@@ -683,16 +693,16 @@ proc indep_amp::measure {netlist spec corner temp root} {
 # gain_db: 6.02 dB) at every point; tests/indep_amp.test holds that.
 namespace eval indep_amp {
     variable tolerance {
-        gain_db     {abs 0.5   {the same small-signal quantity by a DC finite difference here and AC at 0.1 Hz there: 0.02 dB apart where the fixtures agree; supply_amp is 0.21 dB apart because the tool's servo (1 GOhm from out to inn) loads its ~25 MOhm output. 0.5 dB is 12 times below a factor of 2 and below the 1.2 dB spread of ref_amp over the points}}
-        gbw         {rel 0.03  {error-voltage gain here, servo-opened gain there: 0.1-0.6 % apart (50 against 20 points per decade, the common-mode gain near GBW); 3 % is far below a factor of 2 and the 50 % spread over the points}}
-        pm          {abs 0.5   {Middlebrook and Tian probes measure the same loop gain: 0.06 deg apart where the fixtures coincide; the rest is the AC grid. A factor of 2 is 37 deg; 0.5 deg still tells the worst point from the best of each block (0.6-2.3 deg)}}
-        slew        {rel 0.25  {the slope at mid-transition against the 20-80 % average: 0.95-1.16 x, an exponential tail makes it up to 1.15 x and a fast start can lower it; 25 % catches a factor of 2. The published value must also not exceed this bench's peak slope by more than 2 % (an average slope cannot exceed the largest one)}}
-        swing_lo    {abs 0.03  {half-peak ends of the open-loop gain from an input-stepped open-loop sweep here, a closed-loop virtual-ground error there: a 2 % gain difference moves an end by a few mV, the sweep grid by up to 10 mV; 30 mV is a small part of swing_lo (>= 0.17 V) and of the 0.9-1.4 V between the ends}}
-        swing_hi    {abs 0.03  {as swing_lo}}
-        icmr_lo     {abs 0.02  {small-signal gain at 20 mV levels here (ends interpolated), finite differences on a 5 mV grid there: within 5 mV where the fixtures agree; 20 mV is far below the >= 0.4 V a factor of 2 or a swapped end moves it}}
-        icmr_hi     {abs 0.02  {as icmr_lo}}
-        settle_time {rel 0.05  {the same band search on a finer time step and a final value averaged over the hold's end: within 0.1 %; 5 % still tells the slower edge from the faster one at every block (10-110 % apart)}}
-        iq          {rel 0.003 {the supply current of the same operating point: identical to 1e-6; 0.3 % tells apart the points of a block (0.6-5 % spread) and keeps out any other fixture's current}}
+        gain_db     {abs 0.5   {the same small-signal gain, by a DC finite difference here and AC at 0.1 Hz there: 0.02 dB apart for ref_amp and well_buf; supply_amp 0.22 dB, because the tool's servo (1 GOhm from out to inn) loads its ~25 MOhm output (this bench's gain equals the tool's own unity-loop gain there). 0.5 dB is 12 times under a factor of 2 (6 dB) and under the 1.2-4 dB a block spans over the points}}
+        gbw         {rel 0.03  {error-voltage gain here, servo-opened gain there: 0.6 % apart at most (the AC grids, the common-mode gain near GBW); 3 % is far under a factor of 2 and the 50 % a block spans over the points}}
+        pm          {abs 0.5   {Middlebrook's and Tian's probes on the same loop: 0.06 deg apart at most; the rest is the AC grids. A factor of 2 is 37 deg or more; 0.5 deg still tells a block's worst point from its best (0.6-2.3 deg apart)}}
+        slew        {rel 0.25  {the slope at mid-transition against the 20-80 % average: 0.95-1.17 x (an exponential tail puts the average 15 % under the mid slope, a fast start above it); 25 % catches a factor of 2 either way. The published value must also stay under this bench's peak slope + 2 % (no average slope exceeds the largest), which catches ref_amp's edges swapped}}
+        swing_lo    {abs 0.02  {half-peak ends of the open-loop gain, from an input-stepped open-loop sweep here and the inverting fixture's virtual-ground error there: 1.3 mV apart at most; 20 mV allows the two sweep grids (12 mV of output a step here) and is far under the 0.17-1.6 V a factor of 2 or swapped ends move it}}
+        swing_hi    {abs 0.02  {as swing_lo}}
+        icmr_lo     {abs 0.015 {small-signal gain at 30 mV levels here (ends interpolated in log |g - 1|: within 3 mV of 15 mV levels), finite differences on a 5 mV grid there: 4.2 mV apart at most; 15 mV is far under the 0.4 V or more a factor of 2 or swapped ends move it}}
+        icmr_hi     {abs 0.015 {as icmr_lo}}
+        settle_time {rel 0.05  {the same band search on its own time step and a final value averaged over the hold's end: 0.03 % apart at most; 5 % still tells the slower edge from the faster at every block (10-110 % apart)}}
+        iq          {rel 0.003 {the supply current of the same operating point: equal to 1e-6; 0.3 % tells a block's points apart (0.6-5 % spread) and keeps out any other fixture's current}}
     }
     # which way is worse: min (a lower value is worse) or max
     variable sense {
@@ -755,6 +765,22 @@ proc indep_amp::disagree {fig pub r {extra 0}} {
     lassign [band $fig $r $extra] lo hi
     if {$pub >= $lo && $pub <= $hi} { return "" }
     return [format "%s: published %.5g, this bench %.5g (agreeing: %.5g .. %.5g)" $fig $pub [value $fig $r] $lo $hi]
+}
+
+# "" when a published Monte Carlo mean agrees with this bench's tt 27 value
+# r (tolerance plus extra), or, where mismatch only makes the figure worse,
+# lies between that value and the published worst die on the worse side
+# (supply_amp's icmr_lo: each die's follower gain leaves the 1 % window
+# 0.44-0.61 V where the nominal's does at 0.41 V, so the mean is 0.52 V).
+# A mean a factor of 2 off, or on the better side, still fails.
+proc indep_amp::mc_mean {fig mean worst r extra} {
+    set why [disagree $fig $mean $r $extra]
+    if {$why eq ""} { return "" }
+    lassign [band $fig $r $extra] lo hi
+    if {[sense_of $fig] eq "min" ? ($mean < $lo && $mean >= $worst) : ($mean > $hi && $mean <= $worst)} {
+        return ""
+    }
+    return "$why, and not between it and the worst die [format %.5g $worst]"
 }
 
 # "" when a published worst value is no better than this bench's worst
@@ -837,33 +863,59 @@ proc indep_amp::si {text} {
     tame::fail "cannot read the unit of '$text'"
 }
 
-# The datasheet's figures: dict "corner temp" -> figure -> value of column
-# col (schematic), and the Monte Carlo table: figure -> {mean sigma n}.
+# A datasheet cell: "66.01", "15.22meg", "1.526 **FAIL**", "83.0\u00b0",
+# "66.01 dB"; "" for a cell without a value ("-", the en dash).
+proc indep_amp::ds_value {cell} {
+    set w [lindex [split [string trim $cell] " "] 0]
+    set w [string map [list \u00b0 ""] $w]
+    if {$w eq "" || $w eq "-" || $w eq "\u2013"} { return "" }
+    return [tame::units::parse $w]
+}
+
+# The datasheet's figures: points ("corner temp" -> figure -> value of
+# column col, schematic), mc (figure -> {mean sigma dies}), and model (the
+# netlist's figures beside the Verilog-A model's: {point {figure value
+# ...}}; the supply current there excludes the bias and is left out).
 proc indep_amp::datasheet {file {col schematic}} {
     set out [dict create]
     foreach r [md_table $file "## Figures: schematic and extracted netlists"] {
-        dict set out [point_of [dict get $r corner]] [dict get $r figure] [tame::units::parse [dict get $r $col]]
+        set v [ds_value [dict get $r $col]]
+        if {$v eq ""} { tame::fail "$file: [dict get $r figure] at [dict get $r corner] has no $col value" }
+        dict set out [point_of [dict get $r corner]] [dict get $r figure] $v
     }
-    set mc [dict create]
     set text [tame::slurp $file]
-    set n 0
+    set mc [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^## Monte Carlo .*?([0-9]+) dies} $line -> n]} break
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^## Monte Carlo} $line]} {
+        if {[regexp {^## Monte Carlo .*?([0-9]+) dies} $line -> n]} {
             foreach r [md_table $file $line] {
-                dict set mc [dict get $r figure] [list [tame::units::parse [dict get $r mean]] [tame::units::parse [dict get $r sigma]] $n]
+                dict set mc [dict get $r figure] [list [ds_value [dict get $r mean]] [ds_value [dict get $r sigma]] $n]
             }
             break
         }
     }
-    return [dict create points $out mc $mc]
+    set model {}
+    if {[regexp {Both measured with the same bench decks at ([a-z]{2}) (-?[0-9]+) } $text -> c t]} {
+        # this datasheet's model-against-netlist table
+        set figs {}
+        foreach r [md_table $file "### Model against netlist"] {
+            set f [dict get $r figure]
+            set v [ds_value [dict get $r netlist]]
+            if {$f eq "iq" || $v eq ""} continue
+            lappend figs $f $v
+        }
+        set model [list "$c $t" $figs]
+    } elseif {[regexp {Measured with the same bench at ([a-z]{2}) (-?[0-9]+) \S+: netlist gain ([0-9.]+) dB, GBW (\S+) Hz;.*?\(netlist ([0-9.]+)\u00b0\)} $text -> c t g f pm]} {
+        # the earlier datasheets' sentence
+        set model [list "$c $t" [list gain_db $g gbw [tame::units::parse $f] pm $pm]]
+    } else {
+        tame::fail "$file: no figures of the netlist beside the Verilog-A model"
+    }
+    return [dict create points $out mc $mc model $model]
 }
 
 # The sign-off report's rows: list of dicts id figure sense (min/max, from
-# the limit's sign) point ("corner temp" of the worst) worst mc_mean mc_sigma
-# mc_n.
+# the limit's sign) point ("corner temp" of the worst) worst mc_worst
+# mc_mean mc_sigma mc_n.
 proc indep_amp::signoff {file} {
     set out {}
     foreach r [md_table $file ""] {
@@ -880,7 +932,7 @@ proc indep_amp::signoff {file} {
         }
         lappend out [dict create id [dict get $r row] figure [dict get $r figure] sense $sense \
             point [point_of [dict get $r {worst corner}]] worst [si [dict get $r {worst value}]] \
-            mc_mean [si $mean] mc_sigma [si $sigma] mc_n $n]
+            mc_worst [si $w] mc_mean [si $mean] mc_sigma [si $sigma] mc_n $n]
     }
     return $out
 }

@@ -56,6 +56,7 @@ if {[catch {
 } err]} { set ia_error $err }
 set ia_t2 [clock milliseconds]
 if {$ia_error eq ""} {
+    tame::write_atomic [file join $ia_dir results.tcl] "set ia_mine [list $ia_mine]\nset ia_tool [list $ia_tool]\n"
     puts [format "indep_amp: this bench %.1f s, the tool's %.1f s" [expr {($ia_t1 - $ia_t0) / 1e3}] [expr {($ia_t2 - $ia_t1) / 1e3}]]
 }
 
@@ -69,7 +70,8 @@ proc ia_report {b} { return [file join $::root docs signoff $b.md] }
 if {$ia_error eq ""} {
     set t "block point figure this_bench tool datasheet\n"
     foreach b $ia_blocks {
-        set ds [expr {[file exists [ia_datasheet $b]] ? [dict get [indep_amp::datasheet [ia_datasheet $b]] points] : {}}]
+        set ds {}
+        catch {set ds [dict get [indep_amp::datasheet [ia_datasheet $b]] points]}
         foreach p $ia_points {
             foreach f $indep_amp::figures {
                 set pub [expr {[dict exists $ds $p $f] ? [format %.5g [dict get $ds $p $f]] : "-"}]
@@ -115,6 +117,26 @@ test indep-amp-gate-factor2 {the gate rejects a factor of 2 either way at every 
     set missed
 } -result {}
 
+test indep-amp-gate-mc-mean {a Monte Carlo mean passes inside the band, or between the tt value and a worse worst die; a factor of 2 or the better side fails} -body {
+    ia_ran
+    set missed {}
+    set r [dict get $ia_mine supply_amp "tt 27"]
+    foreach f {icmr_lo gbw} {
+        set m [indep_amp::value $f $r]
+        # the worse side: up for a max figure (icmr_lo), down for a min one
+        set k [expr {[indep_amp::sense_of $f] eq "max" ? 1.25 : 0.8}]
+        set worst [expr {$m * $k * $k}]
+        set cases [list [list $m 1] [list [expr {$m * $k}] 1] [list [expr {$m / $k}] 0] \
+                       [list [expr {$m * ($k > 1 ? 2.0 : 0.5)}] 0] [list [expr {$m * $k * $k * $k}] 0]]
+        foreach c $cases {
+            lassign $c mean ok
+            set got [expr {[indep_amp::mc_mean $f $mean $worst $r 0] eq ""}]
+            if {$got != $ok} { lappend missed "$f mean [format %.4g $mean] worst [format %.4g $worst]: [expr {$got ? "passed" : "failed"}]" }
+        }
+    }
+    set missed
+} -result {}
+
 test indep-amp-gate-sense {the gate rejects swapped ends (swing_lo for swing_hi, icmr_lo for icmr_hi) at every point} -body {
     ia_ran
     set missed {}
@@ -129,21 +151,25 @@ test indep-amp-gate-sense {the gate rejects swapped ends (swing_lo for swing_hi,
     set missed
 } -result {}
 
-test indep-amp-gate-edges {the gate rejects swapped slew edges wherever the edges differ clearly (ref_amp, well_buf), at every point} -body {
+test indep-amp-gate-edges {the gate rejects swapped slew edges at every point of every block whose edges differ clearly (ref_amp, well_buf)} -body {
     ia_ran
     set caught {}
     foreach b $ia_blocks {
-        set n 0
+        set clear 0; set n 0
         dict for {p r} [dict get $ia_mine $b] {
-            # the tool's figures with the edges swapped
-            set up [dict get $ia_tool $b $p slew_dn]; set dn [dict get $ia_tool $b $p slew_up]
-            if {[indep_amp::disagree slew_up $up $r] ne "" || [indep_amp::disagree slew_dn $dn $r] ne ""
-                    || [indep_amp::order $up $dn $r] ne ""} { incr n }
+            set up [dict get $r slew_up]; set dn [dict get $r slew_dn]
+            # clear: this bench's own values in the right order pass the
+            # order check, and fail it swapped
+            if {[indep_amp::order $dn $up $r] eq ""} continue
+            incr clear
+            if {[indep_amp::disagree slew_up $dn $r] ne "" || [indep_amp::disagree slew_dn $up $r] ne ""
+                    || [indep_amp::order $dn $up $r] ne ""} { incr n }
+            if {[indep_amp::order $up $dn $r] ne ""} { incr n -100 }
         }
-        lappend caught $b $n
+        if {$clear} { lappend caught $b $n }
     }
     set caught
-} -result {ref_amp 5 well_buf 5 supply_amp 0}
+} -result {ref_amp 5 well_buf 5}
 
 test indep-amp-gate-worst {the gate rejects the best point reported as the worst wherever the points differ by more than the tolerance} -body {
     ia_ran
@@ -222,6 +248,23 @@ test indep-amp-datasheet {every figure of each datasheet's schematic column agre
     join $bad \n
 } -result {}
 
+test indep-amp-datasheet-model {the netlist figures each datasheet shows beside its Verilog-A model agree with the independent bench} -body {
+    ia_ran
+    set bad {}
+    foreach b $ia_blocks {
+        set file [ia_datasheet $b]
+        if {![file exists $file]} continue
+        lassign [dict get [indep_amp::datasheet $file] model] p figs
+        if {![dict exists $ia_mine $b $p]} { lappend bad "$b: the model is checked at $p, not a point of this bench"; continue }
+        dict for {f v} $figs {
+            if {$f ni $indep_amp::figures} { lappend bad "$b model table: a figure this bench does not measure ($f)"; continue }
+            set why [indep_amp::disagree $f $v [dict get $ia_mine $b $p]]
+            if {$why ne ""} { lappend bad "$b model table at $p: netlist $why" }
+        }
+    }
+    join $bad \n
+} -result {}
+
 test indep-amp-datasheet-mc {each datasheet's Monte Carlo means agree with the independent bench at tt 27 (tolerance plus 3 standard errors)} -body {
     ia_ran
     set bad {}
@@ -230,6 +273,7 @@ test indep-amp-datasheet-mc {each datasheet's Monte Carlo means agree with the i
         if {![file exists $file]} continue
         set r [dict get $ia_mine $b "tt 27"]
         dict for {f x} [dict get [indep_amp::datasheet $file] mc] {
+            if {$f ni $indep_amp::figures} { lappend bad "$b MC: a figure this bench does not measure ($f)"; continue }
             lassign $x mean sigma n
             if {$n < 2} { lappend bad "$b: the Monte Carlo heading names no number of dies"; continue }
             set why [indep_amp::disagree $f $mean $r [expr {3.0 * $sigma / sqrt($n)}]]
@@ -267,7 +311,7 @@ test indep-amp-signoff-worst {each sign-off row's worst value is no better than 
     join $bad \n
 } -result {}
 
-test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the independent bench at tt 27 (tolerance plus 3 standard errors)} -body {
+test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the independent bench at tt 27 (tolerance plus 3 standard errors), or lies between it and the worst die where mismatch only worsens the figure} -body {
     ia_ran
     set bad {}
     foreach b $ia_blocks {
@@ -275,7 +319,7 @@ test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the 
         foreach row [indep_amp::signoff [ia_report $b]] {
             set f [dict get $row figure]
             if {$f ni [concat $indep_amp::figures slew]} continue
-            set why [indep_amp::disagree $f [dict get $row mc_mean] $r \
+            set why [indep_amp::mc_mean $f [dict get $row mc_mean] [dict get $row mc_worst] $r \
                 [expr {3.0 * [dict get $row mc_sigma] / sqrt([dict get $row mc_n])}]]
             if {$why ne ""} { lappend bad "$b [dict get $row id] MC mean $why" }
         }
@@ -283,35 +327,87 @@ test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the 
     join $bad \n
 } -result {}
 
-# (d) the limits
-test indep-amp-limits {the independent bench's figures meet every limit (spec file and specification table) at every point} -body {
-    ia_ran
-    set bad {}
+# (d) the limits: a figure of this bench that fails a limit at a point must
+# be in the list of figures not yet met (specs/unmet.tcl, at that block and
+# point, under a row of that figure), near the figure listed there; a row
+# listed there at one of these points must fail here too.
+proc ia_limits {b} {
     set table [tame::spec::table_rows [file join $::root specs table.tcl] \
         {id block figure sense limit unit brief status reason} {cond}]
+    set spec [tame::spec::read [file join $::root specs $b.spec]]
+    # {id figure sense limit}
+    set lims {}
+    foreach {f k} {gain_db gain_db gbw gbw pm pm slew slew swing_lo swing_lo swing_hi swing_hi
+                   icmr_lo icmr_lo icmr_hi icmr_hi iq imax settle_time settle_time} {
+        lappend lims [list spec:$k $f [indep_amp::sense_of $f] [dict get $spec $k]]
+    }
+    foreach row $table {
+        if {[dict get $row block] ni [list $b amps]} continue
+        set f [dict get $row figure]
+        if {$f ni [concat $indep_amp::figures slew]} continue
+        lappend lims [list [dict get $row id] $f [dict get $row sense] [tame::units::parse [dict get $row limit]]]
+    }
+    return $lims
+}
+proc ia_unmet {} {
+    return [tame::spec::table_rows [file join $::root specs unmet.tcl] {id block where measured limit brief why issue}]
+}
+# the figure an unmet row is held on: a spec key or a table row
+proc ia_unmet_figure {id} {
+    if {[string match spec:* $id]} {
+        set k [string range $id 5 end]
+        return [expr {$k eq "imax" ? "iq" : $k}]
+    }
+    foreach row [tame::spec::table_rows [file join $::root specs table.tcl] \
+            {id block figure sense limit unit brief status reason} {cond}] {
+        if {[dict get $row id] eq $id} { return [dict get $row figure] }
+    }
+    return ""
+}
+
+test indep-amp-limits {every figure of the independent bench that fails a limit at a point is in specs/unmet.tcl there, near the listed figure} -body {
+    ia_ran
+    set bad {}
+    set unmet [ia_unmet]
     foreach b $ia_blocks {
-        set spec [tame::spec::read [file join $::root specs $b.spec]]
-        # figure -> {sense limit source}
-        set lims {}
-        foreach {f k} {gain_db gain_db gbw gbw pm pm slew_up slew slew_dn slew swing_lo swing_lo
-                       swing_hi swing_hi icmr_lo icmr_lo icmr_hi icmr_hi iq imax settle_time settle_time} {
-            lappend lims [list $f [indep_amp::sense_of $f] [dict get $spec $k] "specs/$b.spec $k"]
-        }
-        foreach row $table {
-            if {[dict get $row block] ni [list $b amps]} continue
-            set f [dict get $row figure]
-            if {$f ni $indep_amp::figures} continue
-            lappend lims [list $f [dict get $row sense] [tame::units::parse [dict get $row limit]] "table row [dict get $row id]"]
-        }
         foreach p $ia_points {
             set r [dict get $ia_mine $b $p]
-            foreach l $lims {
-                lassign $l f sense lim src
-                set v [dict get $r $f]
-                if {$sense eq "min" ? $v < $lim : $v > $lim} {
-                    lappend bad [format "%s %s %s: %.5g %s %.5g (%s)" $b $p $f $v [expr {$sense eq "min" ? "<" : ">"}] $lim $src]
+            set where [string map {" " /} $p]
+            foreach l [ia_limits $b] {
+                lassign $l id f sense lim
+                set v [indep_amp::value $f $r]
+                if {$sense eq "min" ? $v >= $lim : $v <= $lim} continue
+                set listed {}
+                foreach u $unmet {
+                    if {[dict get $u block] eq $b && [dict get $u where] eq $where && [ia_unmet_figure [dict get $u id]] eq $f} {
+                        set listed $u
+                    }
+                }
+                set fails [format "%s %s %s (%s): %.5g %s %.5g" $b $p $f $id $v [expr {$sense eq "min" ? "<" : ">"}] $lim]
+                if {$listed eq ""} {
+                    lappend bad "$fails, not in specs/unmet.tcl"
+                } elseif {[set why [indep_amp::disagree $f [tame::units::parse [dict get $listed measured]] $r]] ne ""} {
+                    lappend bad "$fails, listed in specs/unmet.tcl as [dict get $listed id]: $why"
                 }
             }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test indep-amp-limits-listed {every amplifier figure specs/unmet.tcl lists at a short-form point fails its limit on the independent bench too} -body {
+    ia_ran
+    set bad {}
+    foreach u [ia_unmet] {
+        set b [dict get $u block]
+        set p [string map {/ " "} [dict get $u where]]
+        if {$b ni $ia_blocks || $p ni $ia_points} continue
+        set f [ia_unmet_figure [dict get $u id]]
+        if {$f ni [concat $indep_amp::figures slew]} { lappend bad "$b [dict get $u id]: a figure this bench does not measure"; continue }
+        set v [indep_amp::value $f [dict get $ia_mine $b $p]]
+        set lim [tame::units::parse [dict get $u limit]]
+        if {[indep_amp::sense_of $f] eq "min" ? $v >= $lim : $v <= $lim} {
+            lappend bad [format "%s %s %s: listed as not met, this bench %.5g against %.5g" $b $p [dict get $u id] $v $lim]
         }
     }
     join $bad \n

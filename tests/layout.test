@@ -413,7 +413,7 @@ test layout-views-datasheet "the datasheet's figures are the re-simulated ones (
     set g [tame::views::md_num [dict get $RS figures pex_rc {tt 27} gbw]]
     # \u00b0, not the sign itself: tclsh reads this file in the system
     # encoding, Latin-1 where no locale is set (.ci/run's env -i)
-    list [string match "*| gbw | tt 27 \u00b0C |*$g*" $md] [string match "*LVS (Netgen, kit setup) | PASS*" $md]
+    list [string match "*| gbw | tt 27 \u00b0C |*$g*" $md] [string match "*LVS (Netgen: the kit setup with every finger, segment and MiM tile held at its size, tame/netgen/lvs_setup.tcl) | PASS*" $md]
 } -result {1 1}
 
 test layout-views-datasheet-conditions "the datasheet states the conditions of every figure, of the Monte Carlo and of the model's check" -body {

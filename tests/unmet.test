@@ -18,6 +18,10 @@ set tc_brief "TC \u22640.1 %/\u00b0C from -20 to 80 \u00b0C"
 set lef_brief [tame::release::view_brief lef]
 proc tc_row {where measured} { list chain_tc compensator $where $measured 0.1 $::tc_brief {hot, the well rails} 14 }
 proc view_row {block view} { list view:$view $block - missing present [tame::release::view_brief $view] {not yet} 16 }
+# A spec row of supply_amp (a figure its spec file asks for).
+proc sw_row {where measured} {
+    list spec:swing_lo supply_amp $where $measured 0.45 {(spec specs/supply_amp.spec:37)} {short of room} 16
+}
 # The rows of the views missing today, so that a made-up list is complete.
 proc view_rows {} { lmap m [tame::release::missing_views] { view_row {*}$m } }
 
@@ -50,6 +54,10 @@ foreach {name row want} [list \
     view-found  [list view:lef compensator - found present $lef_brief why 19]   {*:2: measured 'found': a view's is 'missing'} \
     view-limit  [list view:lef compensator - missing here $lef_brief why 19]    {*:2: limit 'here': the one in force is 'present'} \
     fields-7    [list chain_tc compensator ff 0.494 0.1 $tc_brief why]         {*:2: row has 7 fields, expected 8*} \
+    spec-key    [list spec:swing_mid supply_amp mc 0.45 0.45 {(spec specs/supply_amp.spec:37)} why 16] {*:2: id 'spec:swing_mid': not a row of specs/table.tcl, a figure of specs/supply_amp.spec*} \
+    spec-block  [list spec:swing_lo nokit mc 0.45 0.45 {(spec specs/supply_amp.spec:37)} why 16] {*:2: id 'spec:swing_lo': not a row of specs/table.tcl, a figure of specs/nokit.spec*} \
+    spec-limit  [list spec:swing_lo supply_amp mc 0.45 0.5 {(spec specs/supply_amp.spec:37)} why 16] {*:2: limit '0.5': the one in force is '0.45'} \
+    spec-brief  [list spec:swing_lo supply_amp mc 0.45 0.45 {(spec specs/supply_amp.spec:36)} why 16] {*:2: brief '(spec specs/supply_amp.spec:36)': the one in force is*} \
 ] {
     test unmet-gate-$name "a list row with $name is refused with one line naming file and line" -body {
         set f [unmet_file $name [list $row]]
@@ -59,11 +67,12 @@ foreach {name row want} [list \
 }
 
 test unmet-gate-good {the good neighbour of every gate reads and prints} -body {
-    set f [unmet_file good [list [tc_row ff 0.494] [view_row compensator lef]]]
+    set f [unmet_file good [list [tc_row ff 0.494] [view_row compensator lef] [sw_row mc 0.4573]]]
     lassign [tame_cli unmet -file $f] code out
     list $code [regexp -line {^\s+chain_tc\s+compensator\s+ff\s+0.494 %/\u00b0C\s+<= 0.1 %/\u00b0C\s+#14\s} $out] \
-         [regexp {2 rows} $out] [regexp -line {^\s+why: hot, the well rails$} $out]
-} -result {0 1 1 1}
+         [regexp {3 rows} $out] [regexp -line {^\s+why: hot, the well rails$} $out] \
+         [regexp -line {^\s+spec:swing_lo\s+supply_amp\s+mc\s+457.3 mV\s+<= 450 mV\s+#16\s} $out]
+} -result {0 1 1 1 1}
 
 test unmet-gate-twice {a row given twice is refused} -body {
     set f [unmet_file twice [list [tc_row ff 0.494] [tc_row ff 0.494]]]
@@ -104,6 +113,37 @@ test unmet-stale-uncovered {rows of a block the run did not cover are not judged
     set st [tame::unmet::stale $res [unmet_file unc [view_rows]]]
     list [dict get $st problems] [lsearch -all -inline [dict get $st judged] chain_tc*]
 } -result {{} {}}
+
+# The long-form reports: a row failing in docs/signoff/NAME.md must be
+# listed at its worst point (and at mc when dies fail); a row listed at a
+# point only the long form runs is judged by the report.
+proc fake_report {dir value margin nfail} {
+    file mkdir $dir
+    tame::write_atomic [file join $dir supply_amp.md] [join [list "# supply_amp: made up" "" \
+        "| row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |" \
+        "|---|---|---|---|---|---|---|---|---|" \
+        "| amp_gain | gain_db | &ge; 60 dB | x | fs/80 | 72.45 dB | 12.45 dB | 72.13 dB / 73.55 dB / 0.4731 dB (0 of 100 fail) | **PASS** |" \
+        "| spec:swing_lo | swing_lo | &le; 450 mV | x | ff/80 | $value | $margin | 488.6 mV / 424.7 mV / 20.59 mV ($nfail of 100 fail) | **[expr {[string match -* $margin] || $nfail ? "FAIL" : "PASS"}]** |"] \n]\n
+}
+set amp_res [dict create covered {} blocks [dict create supply_amp [dict create rows {}]] comp {}]
+test unmet-stale-report {a long-form report's FAIL must be listed at its worst point and at mc; listed, it is judged and held to 10 %} -body {
+    set rd [file join $udir rep]
+    fake_report $rd "450.7 mV" "-718.6 uV" 10
+    set none [dict get [tame::unmet::stale $amp_res [unmet_file r0 [view_rows]] $rd] problems]
+    set st [tame::unmet::stale $amp_res [unmet_file r1 [list [sw_row ff/80 0.4507] [sw_row mc 0.4573] {*}[view_rows]]] $rd]
+    # 0.4957 is 9.98 % off the report's 0.4507, 0.4958 10.01 %
+    set inside [dict get [tame::unmet::stale $amp_res [unmet_file r2 [list [sw_row ff/80 0.4957] [sw_row mc 0.4573] {*}[view_rows]]] $rd] problems]
+    set drift [dict get [tame::unmet::stale $amp_res [unmet_file r2 [list [sw_row ff/80 0.4958] [sw_row mc 0.4573] {*}[view_rows]]] $rd] problems]
+    list $none [dict get $st problems] [lsearch -all -inline [dict get $st judged] spec:swing_lo*] $inside $drift
+} -result [list {{spec:swing_lo/supply_amp/ff/80 FAILs in build/tests/unmet/rep/supply_amp.md (measured 0.4507) and is not in the list} {spec:swing_lo/supply_amp/mc FAILs in build/tests/unmet/rep/supply_amp.md (measured nothing) and is not in the list}} \
+    {} {spec:swing_lo/supply_amp/ff/80 spec:swing_lo/supply_amp/mc} {} \
+    {{spec:swing_lo/supply_amp/ff/80 is listed as measured 0.4958 but build/tests/unmet/rep/supply_amp.md gives 0.4507: update the list}}]
+
+test unmet-stale-report-pass {a report whose worst point passes and whose dies all pass asks for no row} -body {
+    set rd [file join $udir rep_ok]
+    fake_report $rd "449.9 mV" "100 uV" 0
+    dict get [tame::unmet::stale $amp_res [unmet_file r3 [view_rows]] $rd] problems
+} -result {}
 
 # tame unmet and tame release from the command line.
 test unmet-cli {tame unmet prints the committed list, each row and its why} -body {

@@ -81,7 +81,8 @@ cli::command views "tame views NAME|PLAN ?-spec FILE? ?-out DIR? ?-dir DIR? ?-mc
 "Make the views of a signed-off block in blocks/NAME/ (or -out DIR): NAME.lef
 (Magic, pins with directions), NAME.sym (xschem, checked by netlisting it with
 the kit's xschemrc), NAME.va (Verilog-A, compiled by OpenVAF and measured with
-the same bench as the netlist: gain and GBW within 10 %), datasheet.md with PNG
+the same bench as the netlist: gain, GBW and each slew within 10 %, PM within
+3 deg), datasheet.md with PNG
 plots (loop-gain Bode, step response, Monte Carlo histograms of -mc N dies)." {
     if {![llength $argv] || [string match -* [lindex $argv 0]]} { tame::fail "views: needs NAME or a .plan file (try: tame views --help)" }
     set what [lindex $argv 0]
@@ -92,9 +93,7 @@ plots (loop-gain Bode, step response, Monte Carlo histograms of -mc N dies)." {
     set d [tame::views::make $plan $spec -out [dict get $o -out] -dir [dict get $o -dir] \
                -mc [dict get $o -mc] -seed [dict get $o -seed] -jobs [tame::ngspice::cores]]
     puts "tame views: [dict get $d out]: $name.lef $name.sym $name.va datasheet.md and plots"
-    set tr [dict get $d va track]
-    puts [format "  Verilog-A against the netlist: gain %.1f %%, GBW %.1f %% (limit 10 %%)" \
-              [expr {100*[dict get $tr gain]}] [expr {100*[dict get $tr gbw]}]]
+    puts "  Verilog-A against the netlist: [tame::views::va_summary [dict get $d va track]]"
     if {![dict get $d pass]} { tame::fail "views of $name FAILED (see [dict get $d out]/datasheet.md)" }
 }
 

@@ -13,7 +13,7 @@ make          # the main job: gm/ID tables, fits, sizing of every block, the spe
 make test     # the tests; CI runs this through .ci/run
 ```
 
-Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (guard rings and the well-bias shield, from the drawn layout), `make views`, `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation; reports in `docs/signoff/`), and `make release` (the IP bundle under `build/release/`: GDS, LEF, netlists, symbols, Verilog-A, datasheets, sign-off reports; it refuses, naming the rows, while the list of figures not yet met holds any).
+Other targets: `make tables`, `make fits`, `make size`, `make comp` (the compensator's netlist from its parts), `make check` (the short form of every bench against the specification table, the compensator's rows included), `make layout`, `make layoutcheck` (group and block guard rings and the well-bias shield, from the drawn layout), `make views`, `make signoff` (the long form: every corner and temperature, ≥ 100 dies, LVS, both DRC decks, extraction and re-simulation; reports in `docs/signoff/`), and `make release` (the IP bundle under `build/release/`: GDS, LEF, netlists, symbols, Verilog-A, datasheets, sign-off reports; it refuses, naming the rows, while the list of figures not yet met holds any).
 
 Both commands first run `make deps` (`mk/deps.sh`): it checks every program the targets call (bash, make, tclsh with tcltest, nproc, env, mktemp, awk, ngspice, magic, netgen, klayout, xschem, openvaf) and the kit (`tame info lib`), installs from Debian with apt-get, after `apt-get update`, whatever is missing and packaged there under the same name (tcl, coreutils, mawk, make, ngspice, xschem), and names on one line what is still missing. Magic, KLayout and OpenVAF are not in Debian, and Debian's netgen-lvs gives no `netgen` command, so those four come with the machine. `PDK_ROOT` defaults to `/opt/pdk`; a wrong one (say `nokit`) is one line and exit 1. Every package the brief names is served here, so nothing is substituted.
 
@@ -36,6 +36,22 @@ Every text file is read and written as UTF-8 (`tame::slurp`, `tame::open_text`, 
 | `docs/` | `device-fits.md` (generated), `refs/` (copied), hand analysis |
 | `tests/` | tcltest files (`tests/all.tcl`, CI); `tests/cases/gmid/` holds the gm/ID tables that `make tables` writes |
 | `build/` | everything generated: decks, logs, sweep data, GDS, extraction (ignored by git) |
+
+## The amplifiers: what each figure means, and the gates at their edges
+
+`tame::bench::conditions` states each bench figure's load, feedback, step and definition, and every datasheet prints them. Every fixture loads the output with the spec's `cload` and, for a non-inverting block, its feedback divider `rfb` (R1 + R2; ref_amp 200 kΩ, heavier than the reference core's 373 kΩ). Gain and GBW are open loop through a DC servo. The phase margin is taken at unity feedback (β = 1, the worst of every divider ratio). Slew is the 20–80 % rate of a large step in the real configuration, and settling is the slower edge into a 1 % band. The output swing is where the open-loop DC gain stays at least half its peak, from an inverting fixture's virtual-ground error. The input range is where a follower's gain stays at least 0.99. Under that swing definition (issue 13; the old 1 %-of-closed-loop-gain rule reached 1.64 V), well_buf's swing_hi is 1.51–1.54 V against 1.55 V at every corner, and one supply_amp die in ten misses swing_lo. Both are in the list of figures not yet met.
+
+LVS holds every device at the schematic's size. `tame/netgen/lvs_setup.tcl` sources the kit's Netgen setup by path. It then lets parallel devices merge only when their W and L are equal (fingers counted as M, like the schematic's `m=`), turns off series merging of resistors, and compares W and L to a relative 1e-6. One MOS finger, res_high_po segment or MiM tile a single 5 nm step off, or one finger missing, is then a property error naming the device. The kit's setup alone compares merged totals at 1 % and passes such faults. The layout check finds each group's guard ring, the block's outer p+ ring (closed, around every device, tied to vss) and the vss shield of the well-bias net along its route.
+
+`tests/edges.test` holds every gate at its edge, one case just inside that passes and one just past that fails:
+- every table row and spec figure at limit × (1 ± 1e-3), at each point and on one die of the Monte Carlo, through the check's own judgement;
+- the forward-bias and start-up decisions inside the compensator's benches;
+- the lookup's and sizer's bad-input limits (L 0.1499, VSB 0.8001);
+- MiM, met1, poly and diffusion spacing at the rule and 5 nm under it, on Magic's and KLayout's full decks;
+- LVS with one finger's W or L, a resistor segment or a MiM side one grid step off, and one finger missing;
+- the layout check with a 5 nm ring gap, the outer ring removed, and the shield missing over one track.
+
+`tests/brief.test` holds the table's limits, the corners and temperatures, the loads, the settling tolerance, VBAT, the chain and the Monte Carlo sizes against `docs/refs/brief.md`. Independent benches, written apart from `tame/bench.tcl` and `tame/compensator.tcl` (`tests/indep_amp.tcl`, `tests/indep_tc.tcl`), re-measure the figures the datasheets, the sign-off reports and this README publish.
 
 ## The compensator
 

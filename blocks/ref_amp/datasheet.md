@@ -19,7 +19,7 @@ Plan: `blocks/ref_amp/ref_amp.plan`, schematic: `blocks/ref_amp/ref_amp.spice`, 
 | item | result |
 |---|---|
 | area | 3020 µm² (47.31 × 63.84 µm) = 6.0 % of the compensator's 0.05 mm² |
-| LVS (Netgen, kit setup) | PASS: Final result: Circuits match uniquely. |
+| LVS (Netgen: the kit setup with every finger, segment and MiM tile held at its size, tame/netgen/lvs_setup.tcl) | PASS: Final result: Circuits match uniquely. |
 | Magic drc(full) | PASS: 0 errors |
 | KLayout sky130A_mr (feol beol offgrid floating_met) | PASS: 0 items |
 | row bias1 | units M5/1 M7/1 M7 M8 M7 |
@@ -28,7 +28,7 @@ Plan: `blocks/ref_amp/ref_amp.plan`, schematic: `blocks/ref_amp/ref_amp.spice`, 
 
 ## Figures: schematic and extracted netlists
 
-Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (extresist).
+Every figure is measured by the bench decks of tame/bench.tcl at the corner and temperature of its row, under the conditions of the next table. `schematic` is the block's netlist; `pex_c` and `pex_rc` are Magic's extractions of the drawn layout (`pex_c`: parasitic capacitances; `pex_rc`: resistances and capacitances, extresist), re-simulated with the same bench decks as the schematic.
 
 | figure | corner | limit | schematic | pex_c | pex_rc |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 | gbw | ff -20 °C | ≥ 10meg | 18.98meg | 17.99meg | 17.88meg |
 | gbw | sf -20 °C | ≥ 10meg | 18.58meg | 17.62meg | 17.53meg |
 | gbw | fs -20 °C | ≥ 10meg | 17.94meg | 17.02meg | 16.97meg |
-| pm | tt 27 °C | ≥ 60 | 83.01 | 77.3 | 73.83 |
-| pm | ss 80 °C | ≥ 60 | 82.72 | 77.95 | 75.2 |
-| pm | ff -20 °C | ≥ 60 | 82.11 | 75.11 | 70.67 |
-| pm | sf -20 °C | ≥ 60 | 81.83 | 75.09 | 70.8 |
-| pm | fs -20 °C | ≥ 60 | 82.63 | 75.95 | 71.73 |
+| pm | tt 27 °C | ≥ 60 | 83.15 | 76.46 | 72.55 |
+| pm | ss 80 °C | ≥ 60 | 83.35 | 77.64 | 74.41 |
+| pm | ff -20 °C | ≥ 60 | 81.38 | 73.42 | 68.84 |
+| pm | sf -20 °C | ≥ 60 | 81 | 73.38 | 68.92 |
+| pm | fs -20 °C | ≥ 60 | 82.21 | 74.36 | 69.91 |
 | slew_up | tt 27 °C | ≥ 2meg | 6.586meg | 6.198meg | 6.366meg |
 | slew_up | ss 80 °C | ≥ 2meg | 6.26meg | 5.948meg | 6.1meg |
 | slew_up | ff -20 °C | ≥ 2meg | 6.833meg | 6.399meg | 6.59meg |
@@ -57,26 +57,26 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 | slew_dn | ff -20 °C | ≥ 2meg | 5.941meg | 5.456meg | 5.407meg |
 | slew_dn | sf -20 °C | ≥ 2meg | 5.952meg | 5.473meg | 5.421meg |
 | slew_dn | fs -20 °C | ≥ 2meg | 5.817meg | 5.281meg | 5.237meg |
-| swing_lo | tt 27 °C | ≤ 750m | 81.99m | 81.99m | 81.99m |
-| swing_lo | ss 80 °C | ≤ 750m | 97m | 97m | 97m |
-| swing_lo | ff -20 °C | ≤ 750m | 76.91m | 76.91m | 76.91m |
-| swing_lo | sf -20 °C | ≤ 750m | 76.91m | 76.91m | 76.91m |
-| swing_lo | fs -20 °C | ≤ 750m | 76.89m | 76.89m | 76.89m |
-| swing_hi | tt 27 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | ss 80 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | ff -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | sf -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| swing_hi | fs -20 °C | ≥ 1.15 | 1.681 | 1.681 | 1.681 |
-| icmr_lo | tt 27 °C | ≤ 750m | 460m | 460m | 460m |
-| icmr_lo | ss 80 °C | ≤ 750m | 450m | 450m | 450m |
-| icmr_lo | ff -20 °C | ≤ 750m | 470m | 470m | 470m |
+| swing_lo | tt 27 °C | ≤ 750m | 183.1m | 183.1m | 183.4m |
+| swing_lo | ss 80 °C | ≤ 750m | 199.2m | 199.2m | 199.6m |
+| swing_lo | ff -20 °C | ≤ 750m | 168.4m | 168.3m | 168.6m |
+| swing_lo | sf -20 °C | ≤ 750m | 168.3m | 168.3m | 168.6m |
+| swing_lo | fs -20 °C | ≤ 750m | 169.9m | 169.8m | 170.1m |
+| swing_hi | tt 27 °C | ≥ 1.15 | 1.612 | 1.612 | 1.612 |
+| swing_hi | ss 80 °C | ≥ 1.15 | 1.6 | 1.6 | 1.6 |
+| swing_hi | ff -20 °C | ≥ 1.15 | 1.623 | 1.623 | 1.623 |
+| swing_hi | sf -20 °C | ≥ 1.15 | 1.621 | 1.621 | 1.62 |
+| swing_hi | fs -20 °C | ≥ 1.15 | 1.622 | 1.622 | 1.621 |
+| icmr_lo | tt 27 °C | ≤ 750m | 455m | 455m | 455m |
+| icmr_lo | ss 80 °C | ≤ 750m | 440m | 440m | 440m |
+| icmr_lo | ff -20 °C | ≤ 750m | 465m | 465m | 465m |
 | icmr_lo | sf -20 °C | ≤ 750m | 460m | 460m | 460m |
-| icmr_lo | fs -20 °C | ≤ 750m | 520m | 520m | 520m |
-| icmr_hi | tt 27 °C | ≥ 1 | 1.26 | 1.26 | 1.26 |
-| icmr_hi | ss 80 °C | ≥ 1 | 1.325 | 1.325 | 1.32 |
-| icmr_hi | ff -20 °C | ≥ 1 | 1.21 | 1.21 | 1.21 |
-| icmr_hi | sf -20 °C | ≥ 1 | 1.125 | 1.125 | 1.12 |
-| icmr_hi | fs -20 °C | ≥ 1 | 1.3 | 1.3 | 1.3 |
+| icmr_lo | fs -20 °C | ≤ 750m | 515m | 515m | 515m |
+| icmr_hi | tt 27 °C | ≥ 1 | 1.195 | 1.195 | 1.195 |
+| icmr_hi | ss 80 °C | ≥ 1 | 1.25 | 1.25 | 1.25 |
+| icmr_hi | ff -20 °C | ≥ 1 | 1.155 | 1.155 | 1.155 |
+| icmr_hi | sf -20 °C | ≥ 1 | 1.07 | 1.07 | 1.07 |
+| icmr_hi | fs -20 °C | ≥ 1 | 1.245 | 1.245 | 1.245 |
 | settle_time | tt 27 °C | ≤ 1u | 105.3n | 111.2n | 114.2n |
 | settle_time | ss 80 °C | ≤ 1u | 109.4n | 114.7n | 117.3n |
 | settle_time | ff -20 °C | ≤ 1u | 102.2n | 107.9n | 111n |
@@ -90,21 +90,45 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 
 Re-simulation verdict: **PASS**
 
-## Loop gain (schematic, tt 27 °C)
+### Conditions
+
+The same at every corner and temperature and for every netlist (tame::bench::conditions, from the spec).
+
+| figure | conditions |
+|---|---|
+| gain_db | open-loop gain at 0.1 Hz, output at 950mV held by a 1 GOhm / 1 F DC servo around the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13); load 2pF and the feedback divider R1 + R2 = 200kOhm on out; supply 1.8V, bias 5uA into ibias |
+| gbw | frequency where that open-loop gain crosses 0 dB; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| pm | phase margin of the loop gain (Tian probe) at unity feedback (R1 = 0, R2 = rfb: the worst of every divider ratio), output at 950mV; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| slew_up | rising output: average slope from 20 % to 80 % of a step from 800mV to 1.1V in the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13), input edge 1ns; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| slew_dn | falling output: the same step back from 1.1V to 800mV |
+| swing_lo | lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at 840.7mV common mode, gain from the virtual-ground error); load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| swing_hi | highest output where the open-loop DC gain is at least half its peak (as swing_lo) |
+| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| icmr_hi | highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo) |
+| settle_time | from the input edge to the last exit from a band of 1 % of the step around its final value, for a 300mV step at the output around 950mV in the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13), the slower of both edges; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| iq | current from the supply, the bias current included and the divider's current the output sources, at the operating point of the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13) |
+
+## Loop gain (schematic and Verilog-A model, tt 27 °C)
+
+Conditions: phase margin of the loop gain (Tian probe) at unity feedback (R1 = 0, R2 = rfb: the worst of every divider ratio), output at 950mV; load 2pF and the feedback divider R1 + R2 = 200kOhm on out.
 
 ![loop gain](ref_amp_bode.png)
 
-## Step response (schematic, tt 27 °C)
+## Step response (schematic and Verilog-A model, tt 27 °C)
+
+Conditions: the step of settle_time: from the input edge to the last exit from a band of 1 % of the step around its final value, for a 300mV step at the output around 950mV in the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13), the slower of both edges; load 2pF and the feedback divider R1 + R2 = 200kOhm on out.
 
 ![step](ref_amp_step.png)
 
 ## Monte Carlo (die-to-die + mismatch, 10 dies, seed 1, tt 27 °C)
 
+The schematic netlist at tt 27 °C, 10 dies drawn from seed 1 (the same seed gives the same dies): die-to-die, the kit's global process parameters drawn once per die from its process statistics (tame/mc.tcl); mismatch, the corner's `_mm` section redrawn for every die. Each die runs the bench decks above; the figures gain_db, gbw, pm under the conditions of the table above. Sigma is the sample standard deviation (n − 1).
+
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
 | gain_db | 65.96 | 88.5m | 65.83 | 66.13 |
 | gbw | 14.7meg | 872.1k | 13.57meg | 15.97meg |
-| pm | 83.69 | 1.914 | 78.78 | 85.66 |
+| pm | 83.97 | 2 | 79 | 86.28 |
 
 ![phase margin](ref_amp_mc_pm.png)
 
@@ -112,16 +136,34 @@ Re-simulation verdict: **PASS**
 
 ## Verilog-A model (`ref_amp.va`)
 
-| parameter | value |
-|---|---|
-| a0 | 1.998k |
-| fp1 | 7.678k |
-| fp2 | 124.2meg |
-| vlo | 81.99m |
-| vhi | 1.681 |
-| vsup | 1.8 |
-| iq | 19.98u |
-| rout | 100 |
-| rbias | 120k |
+A macro-model (a view, not a circuit): a transconductance into an integrator whose current is limited (tanh) to separate rising and falling slew rates, a second pole, output limits (tanh) behind an output resistance, the supply current and the bias pin's load. Its parameters are fitted to the schematic's figures at tt 27 °C (every figure of the bench): the DC gain at the bench's operating output, the poles for GBW and the phase margin (the output resistance's pole with the bench's load counted), and the slew limits on the bench's own slew step (3 runs of the model). OpenVAF compiles it; ngspice loads it with `pre_osdi`.
 
-Measured with the same bench at tt 27 °C: netlist gain 66.01 dB, GBW 15.22meg Hz; model gain 65.94 dB, GBW 15.12meg Hz, PM 82.9° (netlist 83.0°). Errors: gain 0.8 %, GBW 0.6 % (limit 10 %): **PASS**.
+| parameter | value | meaning |
+|---|---|---|
+| a0 | 2.009k | DC gain of the integrator before the output stage's slope (V/V) |
+| fp1 | 7.661k | dominant pole (Hz) |
+| fp2 | 151meg | second pole (Hz) |
+| srp | 7.396meg | rising slew rate of the integrator (V/s) |
+| srn | 6.12meg | falling slew rate of the integrator (V/s) |
+| vlo | 183.1m | lowest output (V) |
+| vhi | 1.612 | highest output at vsup (V) |
+| vsup | 1.8 | supply of vhi (V) |
+| iq | 19.98u | supply current, bias excluded (A) |
+| rout | 100 | output resistance (Ω) |
+| rbias | 120k | bias pin to vss (Ω) |
+
+### Model against netlist
+
+Both measured with the same bench decks at tt 27 °C, the schematic first, then the model in its place: figures gain_db, gbw, pm, iq, slew_up, slew_dn under the conditions of the table above (load, feedback, step). The check holds each figure to its tolerance; settle_time is shown, not held.
+
+| figure | netlist | model | error | tolerance | why this tolerance | verdict |
+|---|---|---|---|---|---|---|
+| gain_db | 66.01 dB | 66.01 dB | 0.0 % | 10 % | the small-signal claim of a two-pole macro-model (0.8 dB); fitted, so beyond it the model is built wrong | PASS |
+| gbw | 15.22meg | 15.24meg | 0.1 % | 10 % | as gain; fitted (the dominant pole) | PASS |
+| pm | 83.1° | 83.2° | 0.0° | 3° | 3 deg is the phase a pole at 19 x GBW adds at GBW; at 60 deg it moves a two-pole loop's step overshoot by about 3 points (8.8 to 11.4 %); halving the second pole costs 5.5 deg or more (ref_amp 5.5, well_buf 6.8) | PASS |
+| slew_up | 6.586meg | 6.581meg | 0.1 % | 10 % | the large-signal claim, as gain and GBW; fitted on the bench's step to 1 %; a limit halved shows as 31 % or more | PASS |
+| slew_dn | 5.672meg | 5.675meg | 0.1 % | 10 % | as slew_up | PASS |
+| settle_time | 105.3n | 76.27n | -28 % | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |
+| iq | 24.98u | 24.98u | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |
+
+Verilog-A check: **PASS**.

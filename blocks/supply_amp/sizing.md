@@ -92,7 +92,7 @@ Spec: gain >= 70.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 
 
 | figure | predicted | simulated | difference | limit | verdict |
 | --- | --- | --- | --- | --- | --- |
-| gain_db | 73.23 | 73.58 | -0.35 | 3 | ok |
+| gain_db | 73.23 | 73.79 | -0.56 | 3 | ok |
 | gbw | 31meg | 31.4meg | -1.2 % | 10 % | ok |
 | pm | 70.63 | 74.48 | -3.85 | 5 | ok |
 

@@ -19,7 +19,7 @@ Plan: `blocks/well_buf/well_buf.plan`, schematic: `blocks/well_buf/well_buf.spic
 | item | result |
 |---|---|
 | area | 5119 µm² (81.72 × 62.64 µm) = 10.2 % of the compensator's 0.05 mm² |
-| LVS (Netgen, kit setup) | PASS: Final result: Circuits match uniquely. |
+| LVS (Netgen: the kit setup with every finger, segment and MiM tile held at its size, tame/netgen/lvs_setup.tcl) | PASS: Final result: Circuits match uniquely. |
 | Magic drc(full) | PASS: 0 errors |
 | KLayout sky130A_mr (feol beol offgrid floating_met) | PASS: 0 items |
 | row bias1 | units M5/1 M7/1 M7 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 M7 |
@@ -28,7 +28,7 @@ Plan: `blocks/well_buf/well_buf.plan`, schematic: `blocks/well_buf/well_buf.spic
 
 ## Figures: schematic and extracted netlists
 
-Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (extresist).
+Every figure is measured by the bench decks of tame/bench.tcl at the corner and temperature of its row, under the conditions of the next table. `schematic` is the block's netlist; `pex_c` and `pex_rc` are Magic's extractions of the drawn layout (`pex_c`: parasitic capacitances; `pex_rc`: resistances and capacitances, extresist), re-simulated with the same bench decks as the schematic.
 
 | figure | corner | limit | schematic | pex_c | pex_rc |
 |---|---|---|---|---|---|
@@ -57,16 +57,16 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 | slew_dn | ff -20 °C | ≥ 2meg | 2.394meg | 2.383meg | 2.382meg |
 | slew_dn | sf -20 °C | ≥ 2meg | 2.397meg | 2.386meg | 2.385meg |
 | slew_dn | fs -20 °C | ≥ 2meg | 2.382meg | 2.371meg | 2.37meg |
-| swing_lo | tt 27 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | ss 80 °C | ≤ 800m | 200.4m | 200.4m | 200.4m |
-| swing_lo | ff -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_lo | sf -20 °C | ≤ 800m | 200.4m | 200.4m | 200.4m |
-| swing_lo | fs -20 °C | ≤ 800m | 200.3m | 200.3m | 200.3m |
-| swing_hi | tt 27 °C | ≥ 1.55 | 1.639 | 1.639 | 1.639 |
-| swing_hi | ss 80 °C | ≥ 1.55 | 1.629 | 1.629 | 1.624 |
-| swing_hi | ff -20 °C | ≥ 1.55 | 1.649 | 1.649 | 1.649 |
-| swing_hi | sf -20 °C | ≥ 1.55 | 1.628 | 1.628 | 1.628 |
-| swing_hi | fs -20 °C | ≥ 1.55 | 1.654 | 1.654 | 1.654 |
+| swing_lo | tt 27 °C | ≤ 800m | 234.9m | 234.9m | 235.9m |
+| swing_lo | ss 80 °C | ≤ 800m | 256.7m | 257m | 257.4m |
+| swing_lo | ff -20 °C | ≤ 800m | 215m | 215m | 215.7m |
+| swing_lo | sf -20 °C | ≤ 800m | 208.5m | 208.5m | 209.5m |
+| swing_lo | fs -20 °C | ≤ 800m | 219.4m | 219.4m | 220.4m |
+| swing_hi | tt 27 °C | ≥ 1.55 | 1.526 **FAIL** | 1.526 **FAIL** | 1.525 **FAIL** |
+| swing_hi | ss 80 °C | ≥ 1.55 | 1.509 **FAIL** | 1.509 **FAIL** | 1.507 **FAIL** |
+| swing_hi | ff -20 °C | ≥ 1.55 | 1.542 **FAIL** | 1.542 **FAIL** | 1.54 **FAIL** |
+| swing_hi | sf -20 °C | ≥ 1.55 | 1.525 **FAIL** | 1.525 **FAIL** | 1.524 **FAIL** |
+| swing_hi | fs -20 °C | ≥ 1.55 | 1.541 **FAIL** | 1.541 **FAIL** | 1.54 **FAIL** |
 | icmr_lo | tt 27 °C | ≤ 800m | 545m | 545m | 545m |
 | icmr_lo | ss 80 °C | ≤ 800m | 545m | 545m | 545m |
 | icmr_lo | ff -20 °C | ≤ 800m | 545m | 545m | 545m |
@@ -88,17 +88,41 @@ Bench decks of tame/bench.tcl; `pex_c` is Magic's C extraction, `pex_rc` R+C (ex
 | iq | sf -20 °C | ≤ 120u | 66.7u | 66.7u | 66.7u |
 | iq | fs -20 °C | ≤ 120u | 66.17u | 66.17u | 66.16u |
 
-Re-simulation verdict: **PASS**
+Re-simulation verdict: **FAIL**
 
-## Loop gain (schematic, tt 27 °C)
+### Conditions
+
+The same at every corner and temperature and for every netlist (tame::bench::conditions, from the spec).
+
+| figure | conditions |
+|---|---|
+| gain_db | open-loop gain at 0.1 Hz, output at 1V held by a 1 GOhm / 1 F DC servo around a unity follower (config open is characterised at unity feedback); load 20pF; supply 1.8V, bias 5uA into ibias |
+| gbw | frequency where that open-loop gain crosses 0 dB; load 20pF |
+| pm | phase margin of the loop gain (Tian probe) at unity feedback, output at 1V; load 20pF |
+| slew_up | rising output: average slope from 20 % to 80 % of a step from 800mV to 1.05V in a unity follower (config open is characterised at unity feedback), input edge 200ps; load 20pF |
+| slew_dn | falling output: the same step back from 1.05V to 800mV |
+| swing_lo | lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at 1V common mode, gain from the virtual-ground error); load 20pF |
+| swing_hi | highest output where the open-loop DC gain is at least half its peak (as swing_lo) |
+| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; load 20pF |
+| icmr_hi | highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo) |
+| settle_time | from the input edge to the last exit from a band of 1 % of the step around its final value, for a 100mV step at the output around 1V in a unity follower (config open is characterised at unity feedback), the slower of both edges; load 20pF |
+| iq | current from the supply, the bias current included, at the operating point of a unity follower (config open is characterised at unity feedback) |
+
+## Loop gain (schematic and Verilog-A model, tt 27 °C)
+
+Conditions: phase margin of the loop gain (Tian probe) at unity feedback, output at 1V; load 20pF.
 
 ![loop gain](well_buf_bode.png)
 
-## Step response (schematic, tt 27 °C)
+## Step response (schematic and Verilog-A model, tt 27 °C)
+
+Conditions: the step of settle_time: from the input edge to the last exit from a band of 1 % of the step around its final value, for a 100mV step at the output around 1V in a unity follower (config open is characterised at unity feedback), the slower of both edges; load 20pF.
 
 ![step](well_buf_step.png)
 
 ## Monte Carlo (die-to-die + mismatch, 10 dies, seed 1, tt 27 °C)
+
+The schematic netlist at tt 27 °C, 10 dies drawn from seed 1 (the same seed gives the same dies): die-to-die, the kit's global process parameters drawn once per die from its process statistics (tame/mc.tcl); mismatch, the corner's `_mm` section redrawn for every die. Each die runs the bench decks above; the figures gain_db, gbw, pm under the conditions of the table above. Sigma is the sample standard deviation (n − 1).
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
@@ -112,16 +136,34 @@ Re-simulation verdict: **PASS**
 
 ## Verilog-A model (`well_buf.va`)
 
-| parameter | value |
-|---|---|
-| a0 | 2.664k |
-| fp1 | 4.327k |
-| fp2 | 41.33meg |
-| vlo | 200.3m |
-| vhi | 1.639 |
-| vsup | 1.8 |
-| iq | 61.53u |
-| rout | 100 |
-| rbias | 120k |
+A macro-model (a view, not a circuit): a transconductance into an integrator whose current is limited (tanh) to separate rising and falling slew rates, a second pole, output limits (tanh) behind an output resistance, the supply current and the bias pin's load. Its parameters are fitted to the schematic's figures at tt 27 °C (every figure of the bench): the DC gain at the bench's operating output, the poles for GBW and the phase margin (the output resistance's pole with the bench's load counted), and the slew limits on the bench's own slew step (4 runs of the model). OpenVAF compiles it; ngspice loads it with `pre_osdi`.
 
-Measured with the same bench at tt 27 °C: netlist gain 68.51 dB, GBW 11.13meg Hz; model gain 68.40 dB, GBW 10.92meg Hz, PM 67.4° (netlist 74.9°). Errors: gain 1.3 %, GBW 1.9 % (limit 10 %): **PASS**.
+| parameter | value | meaning |
+|---|---|---|
+| a0 | 2.759k | DC gain of the integrator before the output stage's slope (V/V) |
+| fp1 | 4.251k | dominant pole (Hz) |
+| fp2 | 84.13meg | second pole (Hz) |
+| srp | 13.72meg | rising slew rate of the integrator (V/s) |
+| srn | 2.435meg | falling slew rate of the integrator (V/s) |
+| vlo | 234.9m | lowest output (V) |
+| vhi | 1.526 | highest output at vsup (V) |
+| vsup | 1.8 | supply of vhi (V) |
+| iq | 61.53u | supply current, bias excluded (A) |
+| rout | 94.59 | output resistance (Ω) |
+| rbias | 120k | bias pin to vss (Ω) |
+
+### Model against netlist
+
+Both measured with the same bench decks at tt 27 °C, the schematic first, then the model in its place: figures gain_db, gbw, pm, iq, slew_up, slew_dn under the conditions of the table above (load, feedback, step). The check holds each figure to its tolerance; settle_time is shown, not held.
+
+| figure | netlist | model | error | tolerance | why this tolerance | verdict |
+|---|---|---|---|---|---|---|
+| gain_db | 68.51 dB | 68.51 dB | 0.0 % | 10 % | the small-signal claim of a two-pole macro-model (0.8 dB); fitted, so beyond it the model is built wrong | PASS |
+| gbw | 11.13meg | 11.14meg | 0.0 % | 10 % | as gain; fitted (the dominant pole) | PASS |
+| pm | 74.9° | 74.9° | 0.0° | 3° | 3 deg is the phase a pole at 19 x GBW adds at GBW; at 60 deg it moves a two-pole loop's step overshoot by about 3 points (8.8 to 11.4 %); halving the second pole costs 5.5 deg or more (ref_amp 5.5, well_buf 6.8) | PASS |
+| slew_up | 8.537meg | 8.518meg | 0.2 % | 10 % | the large-signal claim, as gain and GBW; fitted on the bench's step to 1 %; a limit halved shows as 31 % or more | PASS |
+| slew_dn | 2.397meg | 2.397meg | 0.0 % | 10 % | as slew_up | PASS |
+| settle_time | 159n | 69.27n | -56 % | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |
+| iq | 66.53u | 66.53u | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |
+
+Verilog-A check: **PASS**.
