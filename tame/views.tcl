@@ -848,6 +848,18 @@ proc tame::views::datasheet {name d} {
         append m "| $fig | [join $pt " "] °C | [expr {$sense eq "min" ? "≥" : "≤"}] [md_num $lim] | [join $cells { | }] |\n"
     }
     append m "\nRe-simulation verdict: **[expr {[dict get $rs pass] ? "PASS" : "FAIL"}]**\n\n"
+    # the failing figures the list of figures not yet met holds, by row
+    set listed {}
+    foreach r [tame::unmet::read] {
+        if {[dict get $r block] eq $name && ![string match view:* [dict get $r id]]} {
+            dict lappend listed "[dict get $r id] (issue [dict get $r issue])" [dict get $r where]
+        }
+    }
+    if {[dict size $listed]} {
+        append m "Listed in `specs/unmet.tcl` (figures not yet met): "
+        append m [join [lmap {k w} $listed {string cat $k " at " [join $w {, }]}] "; "]
+        append m ".\n\n"
+    }
     append m "### Conditions\n\n"
     append m "The same at every corner and temperature and for every netlist (tame::bench::conditions, from the spec).\n\n"
     append m "| figure | conditions |\n|---|---|\n"

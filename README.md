@@ -65,7 +65,7 @@ The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` 
 
 Short form, measured (10 dies): VDD 0.813–1.086 V, 258 µA from 1.8 V, TC 0.778 %/°C at its worst corner (fs; tt 0.082, ff 0.494, ss 0.054, sf 0.106 %/°C): the row fails at ff, fs and sf (an independent bench, `tests/indep_tc.tcl`, agrees within 10 % at every corner and gives the same verdicts), line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.042 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
 
-Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere; 13.5 min wall on 6 cores): seven rows PASS, the TC row FAILs (the same five corner figures as the short form; at ff and fs hot the well rails and the floor sets VDD, at sf the loop under-corrects) and the area row is NOT RUN; all three are in `specs/unmet.tcl`. VDD 0.813–1.087 V, 258 µA (ff 80 °C), line 1.67 %/V (sf −20 °C), σ/μ ratio 0.251 (0.076 / 0.303; 0.309 before the keeper's clamp, ten dies say 0.14, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
+Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere; 20.6 min wall on 3 cores, the start-up decks running 120 µs past the ramp): seven rows PASS, the TC row FAILs (the same five corner figures as the short form; at ff and fs hot the well rails and the floor sets VDD, at sf the loop under-corrects) and the area row is NOT RUN; all three are in `specs/unmet.tcl`. VDD 0.813–1.087 V, 258 µA (ff 80 °C), line 1.67 %/V (sf −20 °C), σ/μ ratio 0.251 (0.076 / 0.303; 0.309 before the keeper's clamp, ten dies say 0.14, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
 
 The floor keeper is clamped off unless VPB is at its cap (session 5). Before that, on a die as fast as the ff corner it could take the floor away from the well loop: the two loops read VDD through separate native followers whose mismatch (21 mV σ) exceeds the 9–10 mV step between their thresholds. That was the long-form Monte Carlo's one outlier (die 81: 358 ps compensated, where ff gives 766 ps; 704 ps with the clamp), and a 37 mV step planted in the keeper's follower halved the delay at ff 27, tt 80 and fs −20 °C (now ≤ 0.001 %; `tests/loop.test` holds it, with the clamp removed as its fault). Five keepers were tried (`docs/hand-analysis.md` section 12, `blocks/compensator/loop.md`).
 

@@ -39,7 +39,7 @@ Every figure is measured by the bench decks of tame/bench.tcl at the corner and 
 | gain_db | fs -20 °C | ≥ 60 | 66.64 | 66.64 | 66.64 |
 | gbw | tt 27 °C | ≥ 10meg | 15.22meg | 14.45meg | 14.45meg |
 | gbw | ss 80 °C | ≥ 10meg | 12.5meg | 11.85meg | 11.86meg |
-| gbw | ff -20 °C | ≥ 10meg | 18.98meg | 17.99meg | 17.88meg |
+| gbw | ff -20 °C | ≥ 10meg | 18.98meg | 17.99meg | 17.89meg |
 | gbw | sf -20 °C | ≥ 10meg | 18.58meg | 17.62meg | 17.53meg |
 | gbw | fs -20 °C | ≥ 10meg | 17.94meg | 17.02meg | 16.97meg |
 | pm | tt 27 °C | ≥ 60 | 83.15 | 76.46 | 72.55 |
@@ -96,15 +96,15 @@ The same at every corner and temperature and for every netlist (tame::bench::con
 
 | figure | conditions |
 |---|---|
-| gain_db | open-loop gain at 0.1 Hz, output at 950mV held by a 1 GOhm / 1 F DC servo around the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13); load 2pF and the feedback divider R1 + R2 = 200kOhm on out; supply 1.8V, bias 5uA into ibias |
+| gain_db | open-loop gain at 0.1 Hz, output at 950mV held by a 1 TOhm / 1 F DC servo around the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13); load 2pF and the feedback divider R1 + R2 = 200kOhm on out; supply 1.8V, bias 5uA into ibias |
 | gbw | frequency where that open-loop gain crosses 0 dB; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
 | pm | phase margin of the loop gain (Tian probe) at unity feedback (R1 = 0, R2 = rfb: the worst of every divider ratio), output at 950mV; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
 | slew_up | rising output: average slope from 20 % to 80 % of a step from 800mV to 1.1V in the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13), input edge 1ns; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
 | slew_dn | falling output: the same step back from 1.1V to 800mV |
 | swing_lo | lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at 840.7mV common mode, gain from the virtual-ground error); load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
 | swing_hi | highest output where the open-loop DC gain is at least half its peak (as swing_lo) |
-| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
-| icmr_hi | highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo) |
+| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin stays within 1 % of 1 (0.99..1.01); load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
+| icmr_hi | highest input where a unity follower's DC gain stays within 1 % of 1 (as icmr_lo) |
 | settle_time | from the input edge to the last exit from a band of 1 % of the step around its final value, for a 300mV step at the output around 950mV in the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13), the slower of both edges; load 2pF and the feedback divider R1 + R2 = 200kOhm on out |
 | iq | current from the supply, the bias current included and the divider's current the output sources, at the operating point of the real configuration (non-inverting, gain 1.13: R1/R2 = 0.13) |
 
@@ -140,8 +140,8 @@ A macro-model (a view, not a circuit): a transconductance into an integrator who
 
 | parameter | value | meaning |
 |---|---|---|
-| a0 | 2.009k | DC gain of the integrator before the output stage's slope (V/V) |
-| fp1 | 7.661k | dominant pole (Hz) |
+| a0 | 2.01k | DC gain of the integrator before the output stage's slope (V/V) |
+| fp1 | 7.66k | dominant pole (Hz) |
 | fp2 | 151meg | second pole (Hz) |
 | srp | 7.396meg | rising slew rate of the integrator (V/s) |
 | srn | 6.12meg | falling slew rate of the integrator (V/s) |

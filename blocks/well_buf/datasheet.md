@@ -37,8 +37,8 @@ Every figure is measured by the bench decks of tame/bench.tcl at the corner and 
 | gain_db | ff -20 °C | ≥ 60 | 68 | 68 | 67.99 |
 | gain_db | sf -20 °C | ≥ 60 | 65.27 | 65.27 | 65.26 |
 | gain_db | fs -20 °C | ≥ 60 | 69.41 | 69.41 | 69.4 |
-| gbw | tt 27 °C | ≥ 6meg | 11.13meg | 10.83meg | 10.71meg |
-| gbw | ss 80 °C | ≥ 6meg | 9.287meg | 9.025meg | 8.921meg |
+| gbw | tt 27 °C | ≥ 6meg | 11.13meg | 10.84meg | 10.71meg |
+| gbw | ss 80 °C | ≥ 6meg | 9.287meg | 9.049meg | 8.921meg |
 | gbw | ff -20 °C | ≥ 6meg | 13.38meg | 12.99meg | 12.81meg |
 | gbw | sf -20 °C | ≥ 6meg | 12.63meg | 12.3meg | 12.15meg |
 | gbw | fs -20 °C | ≥ 6meg | 12.91meg | 12.52meg | 12.37meg |
@@ -90,21 +90,23 @@ Every figure is measured by the bench decks of tame/bench.tcl at the corner and 
 
 Re-simulation verdict: **FAIL**
 
+Listed in `specs/unmet.tcl` (figures not yet met): spec:swing_hi (issue 16) at tt/27, ss/80, ff/-20, sf/-20, fs/-20, mc.
+
 ### Conditions
 
 The same at every corner and temperature and for every netlist (tame::bench::conditions, from the spec).
 
 | figure | conditions |
 |---|---|
-| gain_db | open-loop gain at 0.1 Hz, output at 1V held by a 1 GOhm / 1 F DC servo around a unity follower (config open is characterised at unity feedback); load 20pF; supply 1.8V, bias 5uA into ibias |
+| gain_db | open-loop gain at 0.1 Hz, output at 1V held by a 1 TOhm / 1 F DC servo around a unity follower (config open is characterised at unity feedback); load 20pF; supply 1.8V, bias 5uA into ibias |
 | gbw | frequency where that open-loop gain crosses 0 dB; load 20pF |
 | pm | phase margin of the loop gain (Tian probe) at unity feedback, output at 1V; load 20pF |
 | slew_up | rising output: average slope from 20 % to 80 % of a step from 800mV to 1.05V in a unity follower (config open is characterised at unity feedback), input edge 200ps; load 20pF |
 | slew_dn | falling output: the same step back from 1.05V to 800mV |
 | swing_lo | lowest output where the open-loop DC gain is at least half its peak (inverting -1 fixture, Rin = Rf = 1 GOhm at 1V common mode, gain from the virtual-ground error); load 20pF |
 | swing_hi | highest output where the open-loop DC gain is at least half its peak (as swing_lo) |
-| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin is at least 0.99; load 20pF |
-| icmr_hi | highest input where a unity follower's DC gain is at least 0.99 (as icmr_lo) |
+| icmr_lo | lowest input where a unity follower's DC gain dvout/dvin stays within 1 % of 1 (0.99..1.01); load 20pF |
+| icmr_hi | highest input where a unity follower's DC gain stays within 1 % of 1 (as icmr_lo) |
 | settle_time | from the input edge to the last exit from a band of 1 % of the step around its final value, for a 100mV step at the output around 1V in a unity follower (config open is characterised at unity feedback), the slower of both edges; load 20pF |
 | iq | current from the supply, the bias current included, at the operating point of a unity follower (config open is characterised at unity feedback) |
 
@@ -126,7 +128,7 @@ The schematic netlist at tt 27 °C, 10 dies drawn from seed 1 (the same seed giv
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| gain_db | 68.46 | 239.2m | 67.98 | 68.81 |
+| gain_db | 68.47 | 239.2m | 67.98 | 68.81 |
 | gbw | 10.69meg | 513.6k | 9.943meg | 11.57meg |
 | pm | 75.07 | 351m | 74.22 | 75.52 |
 
@@ -141,7 +143,7 @@ A macro-model (a view, not a circuit): a transconductance into an integrator who
 | parameter | value | meaning |
 |---|---|---|
 | a0 | 2.759k | DC gain of the integrator before the output stage's slope (V/V) |
-| fp1 | 4.251k | dominant pole (Hz) |
+| fp1 | 4.25k | dominant pole (Hz) |
 | fp2 | 84.13meg | second pole (Hz) |
 | srp | 13.72meg | rising slew rate of the integrator (V/s) |
 | srn | 2.435meg | falling slew rate of the integrator (V/s) |

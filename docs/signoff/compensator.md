@@ -1,6 +1,6 @@
 # compensator: specification sign-off (long form)
 
-Written by `tame check -long` (tame/check.tcl, benches tame/compensator.tcl) on 2026-12-16. Netlist blocks/compensator/compensator.spice; chain delay of the 100-stage sky130_fd_sc_hd__inv_1 chain at every corner over -20..80 C, line at VBAT 1.62/1.8/1.98 V, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1), start-up with 1 us and 1 ms ramps at every corner-temperature. Limits from specs/table.tcl.
+Written by `tame check -long` (tame/check.tcl, benches tame/compensator.tcl) on 2026-12-17. Netlist blocks/compensator/compensator.spice; chain delay of the 100-stage sky130_fd_sc_hd__inv_1 chain at every corner over -20..80 C, line at VBAT 1.62/1.8/1.98 V, Monte Carlo 100 dies (D2D + mismatch, tt 27 C, seed 1), start-up with 1 us and 1 ms ramps at every corner-temperature. Limits from specs/table.tcl.
 
 | row | figure | limit | brief | measured | where | published 0.35 µm (comparison only) | result |
 |---|---|---|---|---|---|---|---|
@@ -16,4 +16,4 @@ Written by `tame check -long` (tame/check.tcl, benches tame/compensator.tcl) on 
 
 Result: **FAIL**.
 
-Wall time of the whole check run: 806.9 s; ngspice analysis time summed over its decks: 1908.4 s.
+Wall time of the whole check run: 1238.3 s; ngspice analysis time summed over its decks: 1507.2 s.

@@ -4,10 +4,10 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/suppl
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
-| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | fs/80 | 72.45 dB | 12.45 dB | 72.13 dB / 73.55 dB / 0.4731 dB (0 of 100 fail) | **PASS** |
+| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | fs/80 | 72.65 dB | 12.65 dB | 72.31 dB / 73.76 dB / 0.4825 dB (0 of 100 fail) | **PASS** |
 | amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | sf/-20 | 73.84 deg | 13.84 deg | 72.99 deg / 74.48 deg / 0.5335 deg (0 of 100 fail) | **PASS** |
-| supply_gbw | gbw | &ge; 20 MHz | GBW >=20 MHz | ss/80 | 28.51 MHz | 8.505 MHz | 29.15 MHz / 31.32 MHz / 924.5 kHz (0 of 100 fail) | **PASS** |
-| supply_gain | gain_db | &ge; 70 dB | >=60 dB DC gain | fs/80 | 72.45 dB | 2.447 dB | 72.13 dB / 73.55 dB / 0.4731 dB (0 of 100 fail) | **PASS** |
+| supply_gbw | gbw | &ge; 20 MHz | GBW >=20 MHz | ss/80 | 28.51 MHz | 8.505 MHz | 29.15 MHz / 31.32 MHz / 924.7 kHz (0 of 100 fail) | **PASS** |
+| supply_gain | gain_db | &ge; 70 dB | >=60 dB DC gain | fs/80 | 72.65 dB | 2.65 dB | 72.31 dB / 73.76 dB / 0.4825 dB (0 of 100 fail) | **PASS** |
 | spec:slew | slew | &ge; 10 MV/s | (spec specs/supply_amp.spec:30) | fs/-20 | 14.76 MV/s | 4.763 MV/s | 13.72 MV/s / 15 MV/s / 566.6 kV/s (0 of 100 fail) | **PASS** |
 | spec:swing_lo | swing_lo | &le; 450 mV | (spec specs/supply_amp.spec:37) | ff/80 | 450.7 mV | -718.6 uV | 488.6 mV / 424.7 mV / 20.59 mV (10 of 100 fail) | **FAIL** |
 | spec:swing_hi | swing_hi | &ge; 1.1 V | (spec specs/supply_amp.spec:38) | fs/80 | 1.131 V | 31.24 mV | 1.122 V / 1.178 V / 17.52 mV (0 of 100 fail) | **PASS** |
@@ -18,4 +18,4 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/suppl
 
 Result: **FAIL**.
 
-Wall time of the whole check run: 1128.0 s; ngspice analysis time summed over its decks: 393.4 s.
+Wall time of the whole check run: 604.4 s; ngspice analysis time summed over its decks: 207.3 s.
