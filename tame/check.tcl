@@ -16,7 +16,7 @@
 #     NOT RUN never counts as PASS: the short form (CI) prints them and counts
 #     them apart; the long form (sign-off) counts them as failures.
 # Compensator figures come from a provider, when one exists:
-#   tame::chain::table_figures long ?-dies N -quiet 0|1? -> dict figure -> {value V note N}
+#   tame::chain::table_figures long ?-dies N -quiet 0|1 -dir DIR? -> dict figure -> {value V note N}
 # (written with the chain-delay and start-up benches, tame/bench_chain.tcl).
 namespace eval tame::check {
     # spec key -> {figure sense}
@@ -305,7 +305,8 @@ proc tame::check::run {args} {
     if {!$want} {
         set comp_note "the compensator is not among -blocks"
     } elseif {[llength [info commands ::tame::chain::table_figures]]} {
-        if {[catch {tame::chain::table_figures $long -dies $ndies -quiet [dict get $o -quiet]} comp opts]} {
+        if {[catch {tame::chain::table_figures $long -dies $ndies -quiet [dict get $o -quiet] \
+                       -dir [bench_root $o compensator]} comp opts]} {
             if {[lindex [dict get $opts -errorcode] 0] ne "TAME"} { return -options $opts $comp }
             set comp_note "FAIL: compensator bench failed: $comp"
             set comp [dict create]

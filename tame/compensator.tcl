@@ -455,9 +455,12 @@ proc tame::comp::startup_figures {su f} {
 # the committed blocks/compensator/compensator.spice to the same text).
 # -dies 0 leaves the sigma row out.
 proc tame::chain::table_figures {long args} {
-    set o [dict merge [dict create -dies {} -quiet 0] $args]
-    set file [tame::comp::write [file join [tame::comp::bench_dir] compensator.spice]]
-    return [tame::comp::figures $long -file $file -dies [dict get $o -dies] -quiet [dict get $o -quiet]]
+    set o [dict merge [dict create -dies {} -quiet 0 -dir {}] $args]
+    # -dir: the check's -benchroot/compensator, so that two checks at once
+    # (CI and a long form, say) never share a deck folder
+    set dir [expr {[dict get $o -dir] eq "" ? [tame::comp::bench_dir] : [dict get $o -dir]}]
+    set file [tame::comp::write [file join $dir compensator.spice]]
+    return [tame::comp::figures $long -file $file -dies [dict get $o -dies] -quiet [dict get $o -quiet] -dir $dir]
 }
 
 # ------------------------------------------------------------- planted faults

@@ -312,7 +312,8 @@ proc indep::measure {corners dir comp args} {
             lappend ldecks [list [driven_deck $dir $c $t $vbat_nom $comp [file join $dir su_${c}_t$ti.ic]] $c $t $vbat_nom]
         }
     }
-    tame::ngspice::run [concat [lmap x $ldecks {lindex $x 0}] $decks] -label "independent bench: chains" -quiet 1
+    # the TC's chains first: the longest runs
+    tame::ngspice::run [concat $decks [lmap x $ldecks {lindex $x 0}]] -label "independent bench: chains" -quiet 1
     set out [dict create tc {} line {} ramp {}]
     foreach c $corners {
         set d [values [file join $dir chain_$c.res] dly]

@@ -76,9 +76,13 @@ test rows-tc-every-corner {the TC row is judged at every corner; its figure is t
 # physical start-up instead of the operating-point search, the chain on the
 # other edge and window, on fixed supplies), on the netlist the check ran.
 # Measured (2026-12-16): tool 0.082 / 0.494 / 0.054 / 0.106 / 0.778, bench
-# 0.090 / 0.509 / 0.056 / 0.111 / 0.799 %/C at tt ff ss sf fs; the edge and
-# window make its delays 3-4 % shorter, most at the hot end. 15 % + 0.005
-# %/C catches a factor of 2 at every corner (tt: 0.082 against 0.164).
+# 0.090 / 0.509 / 0.056 / 0.111 / 0.799 %/C at tt ff ss sf fs. Its delays
+# are 3-5 % shorter, most at the hot end: its supplies are ideal, where the
+# tool's droop with the regulator as the edge runs (fs -20 C, VBAT 1.62 V:
+# the tool's bench on the same fixed supplies gives 801.3 ps, this one
+# 801.2 ps, the tool's on the compensator 821.6 ps); not the edge or the
+# window. 15 % + 0.005 %/C catches a factor of 2 at every corner (tt: 0.082
+# against 0.164).
 source [file join [file dirname [info script]] indep_tc.tcl]
 proc table_row {id} {
     foreach r [tame::check::table] { if {[dict get $r id] eq $id} { return $r } }
@@ -86,7 +90,7 @@ proc table_row {id} {
 }
 # One run of the independent bench for every figure below: the TC's runs
 # and the others' (indep::measure); $ind is the TC's part.
-set meas [indep::measure [tame::pdk::corners] [file join $fdir indep] [file join [tame::comp::bench_dir] compensator.spice]]
+set meas [indep::measure [tame::pdk::corners] [file join $fdir indep] [file join $fdir bench compensator compensator.spice]]
 set ind [dict get $meas tc]
 set tcrow [lindex [lsearch -inline -index 1 [lmap r [dict get $res comp] {list x [dict get $r id] $r}] chain_tc] 2]
 proc near {a b} { expr {abs($a - $b) <= 0.15 * max(abs($a), abs($b)) + 0.005} }
@@ -245,6 +249,7 @@ foreach fig $ifigs {
     test rows-indep-$fig "the tool's $fig is the independent bench's worst, at the point its note names" -body {
         set r [comp_fig $fig]
         set a [dict get $r value]
+        if {![string is double -strict $a]} { return "the tool measured no $fig: [dict get $r result], [dict get $r note]" }
         set b [dict get $indf $fig value]
         set p [note_point [dict get $r note]]
         set here [ind_at $fig $p]

@@ -63,7 +63,7 @@ LVS holds every device at the schematic's size. `tame/netgen/lvs_setup.tcl` sour
 
 The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies, and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it), with the two planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
-Short form, measured (10 dies): VDD 0.813–1.086 V, 258 µA from 1.8 V, TC 0.778 %/°C at its worst corner (fs; tt 0.082, ff 0.494, ss 0.054, sf 0.106 %/°C): the row fails at ff, fs and sf (an independent bench, `tests/indep_tc.tcl`, agrees within 10 % at every corner and gives the same verdicts), line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.14 V during start-up, settled 10.7 µs after the ramp. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.042 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
+Short form, measured (10 dies): VDD 0.813–1.086 V, 258 µA from 1.8 V, TC 0.778 %/°C at its worst corner (fs; tt 0.082, ff 0.494, ss 0.054, sf 0.106 %/°C): the row fails at ff, fs and sf, line 1.67 %/V (fs −20 °C), σ/μ ratio 0.14, forward bias ≤ 0.142 V during start-up, settled 10.7 µs after the ramp. An independent bench (`tests/indep_tc.tcl`: physical start-ups with no operating-point search, the chain timed on its own) re-measures every one of these figures but σ/μ (issue 14) in `tests/rows.test`: TC within 10 % at every corner with the same verdicts, VDD to 1 µV, the current to 1e-6, line within 5 %, forward bias and start-up time within 0.1 %; it holds this paragraph and `docs/signoff/compensator.md` to them. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.042 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
 
 Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies, both ramps everywhere; 20.6 min wall on 3 cores, the start-up decks running 120 µs past the ramp): seven rows PASS, the TC row FAILs (the same five corner figures as the short form; at ff and fs hot the well rails and the floor sets VDD, at sf the loop under-corrects) and the area row is NOT RUN; all three are in `specs/unmet.tcl`. VDD 0.813–1.087 V, 258 µA (ff 80 °C), line 1.67 %/V (sf −20 °C), σ/μ ratio 0.251 (0.076 / 0.303; 0.309 before the keeper's clamp, ten dies say 0.14, too few for a ratio of σ's), forward bias ≤ 0.23 V (fs −20 °C, 1 µs ramp), settled 10.9 µs after the ramp.
 
