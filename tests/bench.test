@@ -21,11 +21,26 @@ test bench-1 {every asked figure comes back as a number} -body {
     set missing
 } -result {}
 
-test bench-2 {the probe's loop gain agrees with open-loop gain / closed-loop gain} -body {
-    # Same feedback network in both fixtures: T(0) = A(0) / gain_cl exactly.
-    set d [expr {[dict get $r gain_db] - 20*log10(1.2) - [dict get $r loop_gain_db]}]
-    expr {abs($d) < 0.5 ? "ok" : "off by $d dB"}
-} -result ok
+test bench-2 {the probe's loop gain at unity feedback is the open-loop gain: equal for the follower, its crossover the GBW for both} -body {
+    # The probe runs at beta = 1 (R1 = 0, the divider's R2 as the load).
+    # The follower's open-loop fixture has the same network and operating
+    # point: T(0) = A(0). The non-inverting block's input sits at vout_dc in
+    # the probe's loop (1.1 V, near amp_example's input-range top) against
+    # vout_dc/gain_cl in the open loop, so T(0) is somewhat lower (2.3 dB
+    # measured); beta = 1/gain_cl, the old probe, would be 1.6 dB lower
+    # again. Either way the crossover of T at beta = 1 is A's unity-gain
+    # frequency.
+    set bad {}
+    set d [expr {[dict get $b gain_db] - [dict get $b loop_gain_db]}]
+    if {abs($d) > 0.1} { lappend bad "follower: T(0) off A(0) by $d dB" }
+    set d [expr {[dict get $r gain_db] - [dict get $r loop_gain_db]}]
+    if {$d < 0 || $d > 3} { lappend bad "non-inverting: T(0) below A(0) by $d dB, not 0..3" }
+    foreach x [list $r $b] n {non-inverting follower} {
+        set e [expr {[dict get $x loop_ugf] / [dict get $x gbw] - 1}]
+        if {abs($e) > 0.05} { lappend bad "$n: loop crossover [dict get $x loop_ugf] against GBW [dict get $x gbw]" }
+    }
+    set bad
+} -result {}
 
 test bench-3 {loop unity-gain frequency ~ GBW / gain_cl for the Miller amplifier} -body {
     set x [expr {[dict get $r loop_ugf] * 1.2 / [dict get $r gbw]}]
