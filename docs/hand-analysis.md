@@ -893,8 +893,9 @@ the spec asks, and every datasheet states the conditions of each figure
    swing_hi of 1.55 V at every short-form point (1.509–1.542 V) and on all
    ten dies**: M6 at gm/ID 12 (vdsat 0.12–0.14 V) has lost half its gain
    at VSD ≈ 0.27 V, about twice its vdsat, where the sizer reserves vdsat +
-   50 mV. supply_amp keeps 1.5 mV of margin on swing_lo at ss 80 °C and one
-   die of ten misses it (457 mV against 450 mV). Both are in
+   50 mV. supply_amp keeps 1.5 mV of margin on swing_lo at ss 80 °C, one
+   die of ten misses it (457 mV against 450 mV) and the long form's worst
+   point is ff 80 °C (450.7 mV; 10 of 100 dies miss). All are in
    `specs/unmet.tcl` (issue 16 resizes and re-tiles every block). The
    loop still works where the well buffer's gain has halved: it drives the
    n-well up to ~1.78 V railed (`blocks/compensator/loop.md`); the spec asks
@@ -910,6 +911,29 @@ the spec asks, and every datasheet states the conditions of each figure
    search keeps the old, conservative bound, because the corrected one lets
    it pick a smaller sink whose design then misses its gain at sf −20 °C
    (the search is reworked with the resizing of issue 16).
+
+4. **The open-loop servo's resistor, 1 TΩ.** At AC the servo's 1 F
+   grounds the inverting input, so its resistor loads the output: 1 GΩ
+   against supply_amp's folded-cascode output (about 25 MΩ) took 0.21 dB
+   off its gain (73.58 against 73.79 dB); 1 TΩ takes nothing measurable.
+   ref_amp and well_buf (Miller outputs, and ref_amp's divider) did not move
+   in the fourth digit.
+5. **Input range: the follower's gain within 1 % of 1**, both ways. A pair
+   whose offset moves with the common mode shows as a gain above 1 as well as
+   below; ref_amp's follower reaches 1.01-1.3 under 0.46 V, so "at least
+   0.99" alone would call 0.05 V its lowest input. With mismatch the window
+   is left earlier: supply_amp's icmr_lo is 0.41 V nominal but 0.52 V on the
+   mean die (0.44-0.61 V), still under its 0.75 V limit; the Monte Carlo
+   rows hold it.
+
+Independent benches agree (`tests/indep_amp.test`, at the five short-form
+points, the datasheets' schematic columns, the long-form reports' worst
+points and Monte Carlo means): gain within 0.22 dB, GBW 0.6 %, PM 0.06°,
+swing 1.3 mV, input range 4.2 mV, settling 0.03 %, current 1e-6, slew
+(mid-transition slope against the tool's 20-80 % average) 0.95-1.17. The
+Verilog-A models now hold PM (3°) and each slew (10 %) as well as gain and
+GBW: well_buf's model had 67.4° against 74.9° (the 100 Ω output resistance
+into 20 pF is an 80 MHz pole the fit ignored) and no slew limit at all.
 
 The start-up window: a supply settling after the 100 µs limit was judged
 against a final value taken 50 µs after a 1 µs ramp (`tests/edges.test`
