@@ -59,10 +59,12 @@ foreach b $blocks {
     } -result {1 1}
     test signoff-$b-figures "$b: the layout checks pass; the re-simulation fails only where the unmet list says" -body {
         # one RESULT line for the layout checks, one for the re-simulation;
-        # every FAIL of the text is a re-simulation cell counted above
-        list [regexp -all {FAIL} $text] [regexp -all -line {^RESULT PASS$} $text] \
+        # every FAIL of the text is a re-simulation cell counted above, its
+        # RESULT line or the command's one-line verdict
+        set other [regexp -all -line {FAIL} [regsub -all -line {^(\w+\s+\S+/\S+\s+[<>]\S+\s+.*|RESULT FAIL|tame signoff: sign-off of \w+ FAILED .*)$} $text {}]]
+        list [regexp -all {\d FAIL} $text] $other [regexp -all -line {^RESULT PASS$} $text] \
              [regexp -all -line {^RESULT FAIL$} $text]
-    } -result [list [llength $fails] [expr {[llength $fails] ? 1 : 2}] [expr {[llength $fails] ? 1 : 0}]]
+    } -result [list [llength $fails] 0 [expr {[llength $fails] ? 1 : 2}] [expr {[llength $fails] ? 1 : 0}]]
     test signoff-$b-points "$b: schematic, C and R+C re-simulated at tt 27, ss 80 and ff -20" -body {
         set pts [lmap p [tame::signoff::layout_points] {join $p /}]
         list $pts [lmap p $pts {regexp -all -line "^gbw\\s+$p\\s+\\S+\\s+\\S+ PASS\\s+\\S+ PASS\\s+\\S+ PASS" $text}] \
