@@ -6,6 +6,12 @@ This is the contract between the sizer, bench writer, tiler and sign-off. Change
 
 A spec file holds one `key value` per line. `#` starts a comment, and the reasoning behind each figure belongs in those comments. Values take SPICE suffixes. The keys and their meanings are defined once, in `tame/spec.tcl`, in `tame::spec::keys`. `tame::spec::read` returns a dict of values in SI units. Errors take the form `file:line: key 'k': message`, on one line.
 
+A `config noninverting` spec carries `gain_cl` and `rfb`, the total R1 + R2 of its feedback divider (added with issue 13: the benches load the output with it in every fixture and the sizer counts its current); the reader refuses one without them.
+
+## Bench figures (`tame::bench::measure`, `tame::bench::conditions`)
+
+Each figure's load, feedback, step and definition is stated once, in `tame::bench::conditions SPEC` (a dict figure -> one line), and every datasheet prints it. In short (issue 13): gain and GBW open loop through a 1 TΩ / 1 F servo around the real configuration; PM of the loop gain at unity feedback (for `noninverting` R1 = 0, R2 = `rfb`); slew the 20-80 % rate of a large step, up = rising output; settling the slower edge into `settle_tol`; swing where the open-loop DC gain is at least half its peak; input range where a follower's gain stays within 1 % of 1; iq from the supply with the bias (and, for `noninverting`, the divider's current).
+
 ## Block folder (`blocks/NAME/`)
 
 | file | written by | what |
@@ -62,4 +68,4 @@ A dict figure -> `{value V note N ?points {WHERE V ...}?}`, one figure per compe
 
 ## Figures not yet met (`specs/unmet.tcl`, read by `tame::unmet::read`)
 
-One Tcl list per line: `id block where measured limit brief why issue`. `id` is a table row or `view:NAME` of `tame::release::views`; `where` is a check point (`corner/temp`, a corner, `mc`) or `-` for the row as a whole; `limit` and `brief` must be the table's (or the view's) in force. `tame::unmet::stale RESULT` holds the list to a check result (`tame::check::run`, whose `covered` key names the blocks it judged) and to the views as they stand.
+One Tcl list per line: `id block where measured limit brief why issue`. `id` is a table row, `spec:KEY` (a figure the block's spec file asks for, as `tame::check::rows_for` names it; its limit and brief are the spec row's) or `view:NAME` of `tame::release::views`; `where` is a check point (`corner/temp`, a corner, `mc`) or `-` for the row as a whole; `limit` and `brief` must be the table's (or the view's) in force. `tame::unmet::stale RESULT ?FILE? ?REPORTS?` holds the list to a check result (`tame::check::run`, whose `covered` key names the blocks it judged), to the committed long-form reports of the blocks it judged (`docs/signoff/NAME.md`: a row failing there must be listed at its worst point, and at `mc` when dies fail) and to the views as they stand. `tame::unmet::listed BLOCK FIGURE WHERE` finds the row that holds a bench figure at a point (the sign-off's re-simulation accepts only those FAILs).
