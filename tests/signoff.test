@@ -76,4 +76,36 @@ foreach b $blocks {
     } -result 1
 }
 
+# The datasheets' extracted columns (pex_c, pex_rc) against the independent
+# bench (tests/indep_amp.tcl) on the netlists this sign-off just extracted,
+# at tt 27 (tests/indep_amp.test holds the schematic column at every point).
+source [file join [file dirname [info script]] indep_amp.tcl]
+set pex_items {}
+set pex_keys {}
+foreach b $blocks {
+    foreach v {pex_c pex_rc} {
+        lappend pex_items [list [file join $::root build layout $b sim $v $b $b.spice] \
+                               [file join $::root specs $b.spec] tt 27]
+        lappend pex_keys [list $b $v]
+    }
+}
+set pex_error ""
+if {[catch {indep_amp::measure_many $pex_items [file join $::scratch signoff_indep]} pex_mine]} {
+    set pex_error $pex_mine
+}
+test signoff-datasheet-pex "each datasheet's pex_c and pex_rc columns at tt 27 agree with the independent bench on the extracted netlists" -body {
+    if {$pex_error ne ""} { error "the independent bench did not run: $pex_error" }
+    set bad {}
+    foreach k $pex_keys r $pex_mine {
+        lassign $k b v
+        set figs [dict get [indep_amp::datasheet [file join $::root blocks $b datasheet.md] $v] points "tt 27"]
+        foreach f $indep_amp::figures {
+            if {![dict exists $figs $f]} { lappend bad "$b $v $f: not in the datasheet"; continue }
+            set why [indep_amp::disagree $f [dict get $figs $f] $r]
+            if {$why ne ""} { lappend bad "$b $v $why" }
+        }
+    }
+    join $bad \n
+} -result {}
+
 cleanupTests
