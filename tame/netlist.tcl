@@ -175,7 +175,7 @@ proc tame::netlist::report {d {sim {}}} {
             [format "%.2f..%.2f" [dict get $f swing_lo] [dict get $f swing_hi]] \
             [format %.1f [expr {[dict get $f current] * 1e6}]]]
     }
-    append t "\n\\* Reach: the input and output range over which every device keeps [expr {int($tame::size::vmargin * 1000)}] mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). "
+    append t "\n\\* Reach: the input and output range over which every device keeps [expr {int($tame::size::vmargin * 1000)}] mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays within 1 % of 1). "
     append t "Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.\n"
     append t "\nSpec: gain >= [dict get $spec gain_db] dB, GBW >= [tame::size::fmt [dict get $spec gbw]]Hz, PM >= [dict get $spec pm] deg, "
     append t "slew >= [format %.2f [expr {[dict get $spec slew] * 1e-6}]] V/us, ICMR [dict get $spec icmr_lo]..[dict get $spec icmr_hi] V, "

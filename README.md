@@ -39,7 +39,7 @@ Every text file is read and written as UTF-8 (`tame::slurp`, `tame::open_text`, 
 
 ## The amplifiers: what each figure means, and the gates at their edges
 
-`tame::bench::conditions` states each bench figure's load, feedback, step and definition, and every datasheet prints them. Every fixture loads the output with the spec's `cload` and, for a non-inverting block, its feedback divider `rfb` (R1 + R2; ref_amp 200 kΩ, heavier than the reference core's 373 kΩ). Gain and GBW are open loop through a DC servo. The phase margin is taken at unity feedback (β = 1, the worst of every divider ratio). Slew is the 20–80 % rate of a large step in the real configuration, and settling is the slower edge into a 1 % band. The output swing is where the open-loop DC gain stays at least half its peak, from an inverting fixture's virtual-ground error. The input range is where a follower's gain stays at least 0.99. Under that swing definition (issue 13; the old 1 %-of-closed-loop-gain rule reached 1.64 V), well_buf's swing_hi is 1.51–1.54 V against 1.55 V at every corner, and one supply_amp die in ten misses swing_lo. Both are in the list of figures not yet met.
+`tame::bench::conditions` states each bench figure's load, feedback, step and definition, and every datasheet prints them. Every fixture loads the output with the spec's `cload` and, for a non-inverting block, its feedback divider `rfb` (R1 + R2; ref_amp 200 kΩ, heavier than the reference core's 373 kΩ). Gain and GBW are open loop through a DC servo. The phase margin is taken at unity feedback (β = 1, the worst of every divider ratio). Slew is the 20–80 % rate of a large step in the real configuration, and settling is the slower edge into a 1 % band. The output swing is where the open-loop DC gain stays at least half its peak, from an inverting fixture's virtual-ground error. The input range is where a follower's gain stays within 1 % of 1. Under that swing definition (issue 13; the old 1 %-of-closed-loop-gain rule reached 1.64 V), well_buf's swing_hi is 1.51–1.54 V against 1.55 V at every corner, and supply_amp misses swing_lo on one die in ten and at ff 80 °C (450.7 mV against 450 mV). All of these are in the list of figures not yet met (issue 16 re-sizes the blocks).
 
 LVS holds every device at the schematic's size. `tame/netgen/lvs_setup.tcl` sources the kit's Netgen setup by path. It then lets parallel devices merge only when their W and L are equal (fingers counted as M, like the schematic's `m=`), turns off series merging of resistors, and compares W and L to a relative 1e-6. One MOS finger, res_high_po segment or MiM tile a single 5 nm step off, or one finger missing, is then a property error naming the device. The kit's setup alone compares merged totals at 1 % and passes such faults. The layout check finds each group's guard ring, the block's outer p+ ring (closed, around every device, tied to vss) and the vss shield of the well-bias net along its route.
 

@@ -73,7 +73,7 @@ The prediction is a nodal small-signal model of the whole amplifier: every devic
 | fs -20 | 66.5 | 20meg | 80.4 | 7.25 | 0.71..1.26 | 0.14..1.64 | 20.0 |
 | fs 80 | 65.2 | 13meg | 83.5 | 7.09 | 0.68..1.35 | 0.17..1.62 | 20.0 |
 
-\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays within 1 % of 1). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 60.0 dB, GBW >= 10megHz, PM >= 60.0 deg, slew >= 2.00 V/us, ICMR 0.75..1.0 V, swing 0.75..1.15 V, current <= 60uA.
 

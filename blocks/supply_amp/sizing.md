@@ -80,7 +80,7 @@ The prediction is a nodal small-signal model of the whole amplifier: every devic
 | fs -20 | 73.8 | 33meg | 70.5 | 11.60 | 0.70..1.84 | 0.39..1.19 | 55.0 |
 | fs 80 | 72.2 | 28.2meg | 71.1 | 12.14 | 0.68..1.73 | 0.42..1.14 | 55.0 |
 
-\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays within 1 % of 1). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 70.0 dB, GBW >= 20megHz, PM >= 60.0 deg, slew >= 10.00 V/us, ICMR 0.75..1.25 V, swing 0.45..1.1 V, current <= 100uA.
 

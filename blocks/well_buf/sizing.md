@@ -71,7 +71,7 @@ The prediction is a nodal small-signal model of the whole amplifier: every devic
 | fs -20 | 69.6 | 13.6meg | 73.6 | 2.48 | 0.75..1.23 | 0.14..1.60 | 65.0 |
 | fs 80 | 69.1 | 9.46meg | 74.4 | 2.35 | 0.73..1.31 | 0.17..1.57 | 65.0 |
 
-\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays above 0.99). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
+\* Reach: the input and output range over which every device keeps 50 mV above its vdsat (a design bound: the bench's swing is where the open-loop gain stays above half its peak, its input range where a follower's gain stays within 1 % of 1). Slew: the bench's figure, the 20-80 % rate of the spec's step, from the large-signal slew and the closed loop's bandwidth.
 
 Spec: gain >= 60.0 dB, GBW >= 6megHz, PM >= 60.0 deg, slew >= 2.00 V/us, ICMR 0.8..1.05 V, swing 0.8..1.55 V, current <= 120uA.
 
