@@ -1,6 +1,8 @@
-# The list of figures not yet met: every table row (specs/table.tcl) that
-# FAILs or is NOT RUN in the check, at the point where it does, and every view
-# of the IP (tame/release.tcl) that does not exist yet. Read by
+# The list of figures not yet met: every table row (specs/table.tcl) and
+# spec-file figure that FAILs or is NOT RUN in the check, at every point
+# where it does (the short form's, and the failing points the committed
+# long-form reports docs/signoff/NAME.md name), and every view of the IP
+# (tame/release.tcl) that does not exist yet. Read by
 # tame::unmet::read (tame/unmet.tcl), never sourced; `tame unmet` prints it,
 # CI prints it on every run, and `tame release` refuses while it holds a row.
 # tests/rows.test runs the check and fails when a FAIL or NOT RUN is missing
@@ -45,5 +47,15 @@ spec:swing_hi well_buf   ff/-20 1.542   1.55    {(spec specs/well_buf.spec:63)} 
 spec:swing_hi well_buf   sf/-20 1.525   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
 spec:swing_hi well_buf   fs/-20 1.541   1.55    {(spec specs/well_buf.spec:63)} {as at tt/27} 16
 spec:swing_hi well_buf   mc     1.523   1.55    {(spec specs/well_buf.spec:63)} {worst of 10 dies at tt 27 (all 10 under 1.55 V): as at tt/27} 16
+spec:swing_hi well_buf   tt/-20 1.539   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   tt/80  1.512   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   ff/27  1.53    1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   ff/80  1.516   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   ss/-20 1.536   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   ss/27  1.523   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   sf/27  1.52    1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   sf/80  1.509   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   fs/27  1.528   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
+spec:swing_hi well_buf   fs/80  1.514   1.55    {(spec specs/well_buf.spec:63)} {the long form (docs/signoff/well_buf.md): as at tt/27} 16
 spec:swing_lo supply_amp mc     0.4573  0.45    {(spec specs/supply_amp.spec:37)} {one die of 10 at tt 27 reaches only 457 mV (mean 433 mV, sigma 12 mV) under the half-peak-gain swing of issue 13; at ss 80 C the margin is 1.5 mV: the output nfet M8 and its cascode need more room, which the sizer and tiler rework of issue 16 gives} 16
 spec:swing_lo supply_amp ff/80  0.4507  0.45    {(spec specs/supply_amp.spec:37)} {the long form's worst point (docs/signoff/supply_amp.md): 0.7 mV past the limit at ff 80 C, as the Monte Carlo row} 16

@@ -577,8 +577,15 @@ proc tame::check::write_reports {dir res} {
         append t "| row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |\n"
         append t "|---|---|---|---|---|---|---|---|---|\n"
         set all PASS
+        set failing {}
         foreach r [dict get $b rows] {
             set u [dict get $r unit]
+            dict for {p x} [dict get $r results] {
+                lassign $x v m ok
+                if {$p ne "mc" && $ok ne "PASS"} {
+                    lappend failing "- `[dict get $r id]` at $p: [expr {$m eq "" ? "error" : [fmtv $v $u]}]"
+                }
+            }
             set lim [dict get $r limit]
             set limtxt [expr {$lim eq "" ? "-" : "[expr {[dict get $r sense] eq "min" ? "&ge;" : "&le;"}] [fmtv $lim $u]"}]
             set wp -; set wv -; set wm Inf
@@ -597,6 +604,11 @@ proc tame::check::write_reports {dir res} {
             if {$res_r ne "PASS"} { set all FAIL }
             append t "| [dict get $r id] | [dict get $r figure] | $limtxt | [dict get $r brief] | $wp | $wv | "
             append t "[expr {$wm in {Inf -Inf} ? "-" : [fmtv $wm $u]}] | $mctxt | **$res_r** |\n"
+        }
+        # every failing point, not only the worst: specs/unmet.tcl lists
+        # each (tame::unmet::report_fails reads these lines)
+        if {[llength $failing]} {
+            append t "\nEvery point that fails:\n\n[join $failing \n]\n"
         }
         append t [report_tail $all $res]
         tame::write_atomic [file join $dir $name.md] $t

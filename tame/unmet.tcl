@@ -224,12 +224,21 @@ proc tame::unmet::stale {res {file {}} {reports {}}} {
 }
 
 # The failing rows of a long-form report (tame::check::write_reports): list
-# of dicts id where value, one at the row's worst corner when it fails there,
-# one at mc (value "") when dies fail.
+# of dicts id where value, one at every failing point ("- `ID` at POINT:
+# VALUE" lines, and the table's worst corner), one at mc (value "") when
+# dies fail.
 proc tame::unmet::report_fails {file} {
     set out {}
+    set seen {}
     set cols {}
     foreach line [split [tame::slurp $file] \n] {
+        if {[regexp {^- `(\S+)` at (\S+): (.*)$} $line -> id where v]} {
+            if {[list $id $where] ni $seen} {
+                lappend seen [list $id $where]
+                lappend out [dict create id $id where $where value [report_value $v]]
+            }
+            continue
+        }
         if {![string match |* $line]} continue
         set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
         if {[lindex $cells 0] eq "row"} { set cols $cells; continue }
@@ -239,8 +248,10 @@ proc tame::unmet::report_fails {file} {
         if {![dict exists $row result] || ![string match *FAIL* [dict get $row result]]} continue
         set id [dict get $row row]
         set m [dict get $row margin]
-        if {[string match -* $m]} {
-            lappend out [dict create id $id where [dict get $row {worst corner}] value [report_value [dict get $row {worst value}]]]
+        set w [dict get $row {worst corner}]
+        if {[string match -* $m] && [list $id $w] ni $seen} {
+            lappend seen [list $id $w]
+            lappend out [dict create id $id where $w value [report_value [dict get $row {worst value}]]]
         }
         if {[regexp {\(([0-9]+) of [0-9]+ fail\)} [dict get $row {MC worst / mean / sigma}] -> n] && $n > 0} {
             lappend out [dict create id $id where mc value ""]

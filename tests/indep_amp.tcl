@@ -426,15 +426,11 @@ proc indep_amp::swing_figures {dir c} {
         tame::fail "[file join $dir ol.dat]: the gain at vout_dc is below half its peak"
     }
     set ends {}
+    set ok [lmap g $gs {expr {$g >= $half}}]
     foreach dir_ {-1 1} {
-        set i $i0
-        while {1} {
-            set j [expr {$i + $dir_}]
-            if {$j < 0 || $j >= $m} {
-                tame::fail "[file join $dir ol.dat]: the sweep ends before the gain falls to half its peak"
-            }
-            if {[lindex $gs $j] < $half} break
-            set i $j
+        lassign [walk $ok $i0 $dir_] i j
+        if {$j eq ""} {
+            tame::fail "[file join $dir ol.dat]: the sweep ends before the gain falls to half its peak"
         }
         # interpolate the output where the gain crosses half the peak
         set ga [lindex $gs $i]; set gb [lindex $gs $j]
@@ -451,6 +447,19 @@ proc indep_amp::swing_figures {dir c} {
     dict set r gain_db [expr {20.0 * log10($gdc)}]
     dict set r gain_peak_db [expr {20.0 * log10($peak)}]
     return $r
+}
+
+# From index i0 of a list of 0/1 flags, step by dir while the next flag is
+# 1: returns {i j}, i the last index inside, j the first outside ("" when
+# the list ends first). The swing and the input range walk out this way.
+proc indep_amp::walk {ok i0 dir} {
+    set i $i0
+    while {1} {
+        set j [expr {$i + $dir}]
+        if {$j < 0 || $j >= [llength $ok]} { return [list $i ""] }
+        if {![lindex $ok $j]} { return [list $i $j] }
+        set i $j
+    }
 }
 
 # ICMR from the gains at the stepped input levels.
@@ -471,28 +480,20 @@ proc indep_amp::icmr_figures {m c log i} {
     }
     set ends {}
     foreach s {-1 1} {
-        set k $k0
-        while {1} {
-            set j [expr {$k + $s}]
-            if {$j < 0 || $j >= [llength $lv]} { set e [lindex $lv $k]; break }
-            if {![lindex $in $j]} {
-                # the window edge the gain leaves by, interpolated in
-                # log |g - 1| (the loop gain, about 1/|g - 1|, falls about
-                # exponentially with the level there) when both levels lie
-                # on the same side of 1, else linearly
-                set ga [lindex $gs $k]; set gb [lindex $gs $j]
-                set edge [expr {$gb > 1.0 ? 1.0 + $ic_win : 1.0 - $ic_win}]
-                if {($ga - 1.0) * ($gb - 1.0) > 0 && $ga != 1.0} {
-                    set u [expr {(log($ic_win) - log(abs($ga - 1.0))) / (log(abs($gb - 1.0)) - log(abs($ga - 1.0)))}]
-                } else {
-                    set u [expr {($edge - $ga) / ($gb - $ga)}]
-                }
-                set e [expr {[lindex $lv $k] + $u * ([lindex $lv $j] - [lindex $lv $k])}]
-                break
-            }
-            set k $j
+        lassign [walk $in $k0 $s] k j
+        if {$j eq ""} { lappend ends [lindex $lv $k]; continue }
+        # the window edge the gain leaves by, interpolated in log |g - 1|
+        # (the loop gain, about 1/|g - 1|, falls about exponentially with
+        # the level there) when both levels lie on the same side of 1, else
+        # linearly
+        set ga [lindex $gs $k]; set gb [lindex $gs $j]
+        set edge [expr {$gb > 1.0 ? 1.0 + $ic_win : 1.0 - $ic_win}]
+        if {($ga - 1.0) * ($gb - 1.0) > 0 && $ga != 1.0} {
+            set u [expr {(log($ic_win) - log(abs($ga - 1.0))) / (log(abs($gb - 1.0)) - log(abs($ga - 1.0)))}]
+        } else {
+            set u [expr {($edge - $ga) / ($gb - $ga)}]
         }
-        lappend ends $e
+        lappend ends [expr {[lindex $lv $k] + $u * ([lindex $lv $j] - [lindex $lv $k])}]
     }
     return [dict create icmr_lo [lindex $ends 0] icmr_hi [lindex $ends 1]]
 }

@@ -117,13 +117,14 @@ test unmet-stale-uncovered {rows of a block the run did not cover are not judged
 # The long-form reports: a row failing in docs/signoff/NAME.md must be
 # listed at its worst point (and at mc when dies fail); a row listed at a
 # point only the long form runs is judged by the report.
-proc fake_report {dir value margin nfail} {
+proc fake_report {dir value margin nfail {more {}}} {
     file mkdir $dir
     tame::write_atomic [file join $dir supply_amp.md] [join [list "# supply_amp: made up" "" \
         "| row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |" \
         "|---|---|---|---|---|---|---|---|---|" \
         "| amp_gain | gain_db | &ge; 60 dB | x | fs/80 | 72.45 dB | 12.45 dB | 72.13 dB / 73.55 dB / 0.4731 dB (0 of 100 fail) | **PASS** |" \
-        "| spec:swing_lo | swing_lo | &le; 450 mV | x | ff/80 | $value | $margin | 488.6 mV / 424.7 mV / 20.59 mV ($nfail of 100 fail) | **[expr {[string match -* $margin] || $nfail ? "FAIL" : "PASS"}]** |"] \n]\n
+        "| spec:swing_lo | swing_lo | &le; 450 mV | x | ff/80 | $value | $margin | 488.6 mV / 424.7 mV / 20.59 mV ($nfail of 100 fail) | **[expr {[string match -* $margin] || $nfail ? "FAIL" : "PASS"}]** |" \
+        "" {*}$more] \n]\n
 }
 set amp_res [dict create covered {} blocks [dict create supply_amp [dict create rows {}]] comp {}]
 test unmet-stale-report {a long-form report's FAIL must be listed at its worst point and at mc; listed, it is judged and held to 10 %} -body {
@@ -138,6 +139,15 @@ test unmet-stale-report {a long-form report's FAIL must be listed at its worst p
 } -result [list {{spec:swing_lo/supply_amp/ff/80 FAILs in build/tests/unmet/rep/supply_amp.md (measured 0.4507) and is not in the list} {spec:swing_lo/supply_amp/mc FAILs in build/tests/unmet/rep/supply_amp.md (measured nothing) and is not in the list}} \
     {} {spec:swing_lo/supply_amp/ff/80 spec:swing_lo/supply_amp/mc} {} \
     {{spec:swing_lo/supply_amp/ff/80 is listed as measured 0.4958 but build/tests/unmet/rep/supply_amp.md gives 0.4507: update the list}}]
+
+test unmet-stale-report-points {every failing point the report names (not only the worst) must be listed, and is judged when listed} -body {
+    set rd [file join $udir rep_pts]
+    fake_report $rd "450.7 mV" "-718.6 uV" 10 [list "Every point that fails:" "" "- `spec:swing_lo` at ff/80: 450.7 mV" "- `spec:swing_lo` at fs/80: 450.2 mV"]
+    set miss [dict get [tame::unmet::stale $amp_res [unmet_file p0 [list [sw_row ff/80 0.4507] [sw_row mc 0.4573] {*}[view_rows]]] $rd] problems]
+    set st [tame::unmet::stale $amp_res [unmet_file p1 [list [sw_row ff/80 0.4507] [sw_row fs/80 0.4502] [sw_row mc 0.4573] {*}[view_rows]]] $rd]
+    list $miss [dict get $st problems] [lsort [lsearch -all -inline [dict get $st judged] spec:swing_lo*]]
+} -result [list {{spec:swing_lo/supply_amp/fs/80 FAILs in build/tests/unmet/rep_pts/supply_amp.md (measured 0.4502) and is not in the list}} \
+    {} {spec:swing_lo/supply_amp/ff/80 spec:swing_lo/supply_amp/fs/80 spec:swing_lo/supply_amp/mc}]
 
 test unmet-stale-report-pass {a report whose worst point passes and whose dies all pass asks for no row} -body {
     set rd [file join $udir rep_ok]

@@ -21,7 +21,7 @@ Every text file is read and written as UTF-8 (`tame::slurp`, `tame::open_text`, 
 
 ## Figures not yet met
 
-`specs/unmet.tcl` is the one list of what does not meet the specification yet: a row for each table row that FAILs or is NOT RUN in the check (at the point where it does) and for each view of the IP that does not exist, with the measured figure, the limit in force, the brief's figure, why, and the issue that mends it. `tame unmet` prints it; CI prints it on every run, just before its last line; `make release` refuses while it holds a row. `tests/rows.test` runs the short form of every row and fails when a FAIL or NOT RUN is missing from the list, when a listed row passes now, or when a listed figure is more than 10 % off the one measured now.
+`specs/unmet.tcl` is the one list of what does not meet the specification yet: a row for each table row or spec-file figure (`spec:KEY`) that FAILs or is NOT RUN in the check, at every point where it does (the short form's, and every failing point the long-form reports in `docs/signoff/` name), and for each view of the IP that does not exist, with the measured figure, the limit in force, the brief's figure, why, and the issue that mends it. `tame unmet` prints it; CI prints it on every run, just before its last line; `make release` refuses while it holds a row. `tests/rows.test` runs the short form of every row and fails when a FAIL or NOT RUN is missing from the list (in the short form or in a committed long-form report), when a listed row passes now, or when a listed figure is more than 10 % off the one measured now.
 
 ## Where things are
 

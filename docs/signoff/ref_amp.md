@@ -4,7 +4,7 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/ref_a
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
-| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | ff/80 | 65.22 dB | 5.223 dB | 65.54 dB / 66 dB / 0.1158 dB (0 of 100 fail) | **PASS** |
+| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | ff/80 | 65.22 dB | 5.224 dB | 65.54 dB / 66 dB / 0.1158 dB (0 of 100 fail) | **PASS** |
 | amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | sf/-20 | 81 deg | 21 deg | 79 deg / 83.15 deg / 1.834 deg (0 of 100 fail) | **PASS** |
 | ref_gbw | gbw | &ge; 10 MHz | GBW >=10 MHz into 2 pF | ss/80 | 12.5 MHz | 2.505 MHz | 12.17 MHz / 15.27 MHz / 1.369 MHz (0 of 100 fail) | **PASS** |
 | spec:slew | slew | &ge; 2 MV/s | (spec specs/ref_amp.spec:17) | ss/80 | 5.41 MV/s | 3.41 MV/s | 4.478 MV/s / 5.604 MV/s / 427.4 kV/s (0 of 100 fail) | **PASS** |
@@ -17,4 +17,4 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/ref_a
 
 Result: **PASS**.
 
-Wall time of the whole check run: 1128.0 s; ngspice analysis time summed over its decks: 393.4 s.
+Wall time of the whole check run: 402.4 s; ngspice analysis time summed over its decks: 446.0 s.

@@ -16,6 +16,10 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/suppl
 | spec:imax | iq | &le; 100 uA | (spec specs/supply_amp.spec:41) | fs/80 | 52.02 uA | 47.98 uA | 59.55 uA / 51.08 uA / 2.807 uA (0 of 100 fail) | **PASS** |
 | spec:settle_time | settle_time | &le; 200 ns | (spec specs/supply_amp.spec:46) | fs/80 | 41.14 ns | 158.9 ns | 44.57 ns / 39.07 ns / 1.64 ns (0 of 100 fail) | **PASS** |
 
+Every point that fails:
+
+- `spec:swing_lo` at ff/80: 450.7 mV
+
 Result: **FAIL**.
 
-Wall time of the whole check run: 604.4 s; ngspice analysis time summed over its decks: 207.3 s.
+Wall time of the whole check run: 402.4 s; ngspice analysis time summed over its decks: 446.0 s.
