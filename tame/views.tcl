@@ -928,7 +928,7 @@ proc tame::views::datasheet {name d} {
         if {![dict exists $va net $k] || ![dict exists $va model $k]} continue
         append m "| $k | [md_num [dict get $va net $k]] | [md_num [dict get $va model $k]] | [format "%.0f %%" [expr {100.0 * ([dict get $va model $k] / [dict get $va net $k] - 1.0)}]] | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |\n"
     }
-    append m "| iq | [md_num [dict get $va net iq]] | [md_num [dict get $va model iq]] | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |\n"
+    append m "| iq | [md_num [dict get $va net iq]] | [md_num [dict get $va model iq]] | – | – | the supply current as the bench measures it, the bias current included (the model's iq parameter excludes it; its bias pin draws it): a parameter, not a behaviour | – |\n"
     append m "\nVerilog-A check: **[expr {[dict get $va pass] ? "PASS" : "FAIL"}]**[expr {[dict get $va pass] ? "" : " ([join [dict get $va verdict] {, }] out of tolerance)"}].\n"
     return $m
 }

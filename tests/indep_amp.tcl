@@ -202,6 +202,18 @@ proc indep_amp::sweep {c} {
 }
 
 # Write the deck of one block at one corner and temperature into dir.
+# A Verilog-A macro-model's wrapper (tame::views::va_block) names the
+# compiled model it needs on its first line ("needs pre_osdi FILE"): the
+# .control block that loads it before the circuit is read, or "".
+proc indep_amp::osdi_lines {netlists} {
+    set out ""
+    foreach n $netlists {
+        set first [lindex [split [tame::slurp $n] \n] 0]
+        if {[regexp {needs pre_osdi (\S+)} $first -> osdi]} { append out ".control\npre_osdi $osdi\n.endc\n" }
+    }
+    return $out
+}
+
 proc indep_amp::deck {dir netlist spec corner temp} {
     variable f_dc
     variable ac_ppd
@@ -212,7 +224,7 @@ proc indep_amp::deck {dir netlist spec corner temp} {
     set g [dict get $c g]
     lassign [divider x $c] - tapnode
     set d "* independent amplifier bench (tests/indep_amp.tcl): $sub, $corner, $temp C\n"
-    append d "[tame::pdk::lib_line $corner]\n.include [file normalize $netlist]\n"
+    append d "[tame::pdk::lib_line $corner]\n[osdi_lines [list $netlist]].include [file normalize $netlist]\n"
     append d ".temp [num $temp]\n"
 
     # cl: the real configuration, inn through an ideal buffer; AC on inp
@@ -263,8 +275,11 @@ proc indep_amp::deck {dir netlist spec corner temp} {
     append d "print ia_iq ia_vo ia_vd\n"
     append d "ac dec $ac_ppd [num $f_dc] 1g\n"
     append d "let ad = v(cl_o) / (v(cl_p) - v(cl_n))\n"
-    append d "let tv = -v(mv_o) / v(mv_n)\nlet ti = i(vmi_a) / i(vmi_b)\n"
-    append d "let tl = (tv * ti - 1) / (tv + ti + 2)\n"
+    # T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = ia/ib, written without the
+    # division by ib: into an ideal input (a Verilog-A model's) ib is 0,
+    # Ti infinite and T = Tv, its limit
+    append d "let tv = -v(mv_o) / v(mv_n)\nlet ia = i(vmi_a)\nlet ib = i(vmi_b)\n"
+    append d "let tl = (tv * ia - ib) / (tv * ib + ia + 2 * ib)\n"
     append d "let ad_re = real(ad)\nlet ad_im = imag(ad)\nlet tl_re = real(tl)\nlet tl_im = imag(tl)\n"
     append d "wrdata [file join $dir ac.dat] ad_re ad_im tl_re tl_im\n"
     append d "dc vol_d [num [expr {-$w}]] [num $w] [num $step]\n"
@@ -298,6 +313,7 @@ proc indep_amp::icmr_deck {deck entries corner temp} {
     variable f_dc
     set d "* independent amplifier bench (tests/indep_amp.tcl): ICMR followers, $corner, $temp C\n"
     append d "[tame::pdk::lib_line $corner]\n"
+    append d [osdi_lines [lmap e $entries {lindex $e 0}]]
     foreach e $entries { append d ".include [file normalize [lindex $e 0]]\n" }
     append d ".temp [num $temp]\n"
     set i 0

@@ -265,6 +265,41 @@ test indep-amp-datasheet-model {the netlist figures each datasheet shows beside 
     join $bad \n
 } -result {}
 
+# The Verilog-A model's column of each datasheet: the committed model
+# (blocks/NAME/NAME.va, compiled by OpenVAF into a wrapper as tame views
+# does) measured by this bench at the datasheet's point. Its held figures
+# and iq; settling is shown, not held, by the datasheet, and compared here
+# all the same.
+test indep-amp-datasheet-model {each datasheet's Verilog-A model column agrees with the independent bench run on the committed model} -body {
+    set bad {}
+    set items {}
+    set names {}
+    foreach b $ia_blocks {
+        set file [ia_datasheet $b]
+        if {![file exists $file]} continue
+        set d [file join $::scratch indep_amp va $b]
+        file mkdir $d
+        set osdi [tame::views::va_compile [file join $::root blocks $b $b.va] $d]
+        set bd [tame::views::va_block $d $b $osdi {}]
+        set pt [lindex [dict get [indep_amp::datasheet $file] model] 0]
+        lappend items [list [file join $bd $b.spice] [file join $::root specs $b.spec] {*}$pt]
+        lappend names $b
+    }
+    set got [indep_amp::measure_many $items [file join $::scratch indep_amp va run]]
+    foreach b $names r $got {
+        set n 0
+        foreach row [indep_amp::md_table [ia_datasheet $b] "### Model against netlist"] {
+            set f [dict get $row figure]
+            if {$f ni $indep_amp::figures} continue
+            incr n
+            set why [indep_amp::disagree $f [indep_amp::ds_value [dict get $row model]] $r]
+            if {$why ne ""} { lappend bad "$b model $why" }
+        }
+        if {$n < 7} { lappend bad "$b: only $n model figures compared" }
+    }
+    list [llength $names] [join $bad \n]
+} -result {2 {}}
+
 test indep-amp-datasheet-mc {each datasheet's Monte Carlo means agree with the independent bench at tt 27 (tolerance plus 3 standard errors)} -body {
     ia_ran
     set bad {}

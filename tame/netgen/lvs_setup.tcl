@@ -1,4 +1,4 @@
-# tame/lvs_setup.tcl -- the Netgen setup of tame's LVS (tame/signoff.tcl):
+# tame/netgen/lvs_setup.tcl -- the Netgen setup of tame's LVS (tame/signoff.tcl):
 # the kit's own setup, sourced by path, then every MOS finger, res_high_po
 # segment and MiM tile held at the schematic's size.
 #

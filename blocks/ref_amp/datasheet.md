@@ -164,6 +164,6 @@ Both measured with the same bench decks at tt 27 °C, the schematic first, then 
 | slew_up | 6.586meg | 6.581meg | 0.1 % | 10 % | the large-signal claim, as gain and GBW; fitted on the bench's step to 1 %; a limit halved shows as 31 % or more | PASS |
 | slew_dn | 5.672meg | 5.675meg | 0.1 % | 10 % | as slew_up | PASS |
 | settle_time | 105.3n | 76.27n | -28 % | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |
-| iq | 24.98u | 24.98u | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |
+| iq | 24.98u | 24.98u | – | – | the supply current as the bench measures it, the bias current included (the model's iq parameter excludes it; its bias pin draws it): a parameter, not a behaviour | – |
 
 Verilog-A check: **PASS**.

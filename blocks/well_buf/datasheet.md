@@ -90,7 +90,7 @@ Every figure is measured by the bench decks of tame/bench.tcl at the corner and 
 
 Re-simulation verdict: **FAIL**
 
-Listed in `specs/unmet.tcl` (figures not yet met): spec:swing_hi (issue 16) at tt/27, ss/80, ff/-20, sf/-20, fs/-20, mc.
+Listed in `specs/unmet.tcl` (figures not yet met): spec:swing_hi (issue 16) at tt/27, ss/80, ff/-20, sf/-20, fs/-20, mc, tt/-20, tt/80, ff/27, ff/80, ss/-20, ss/27, sf/27, sf/80, fs/27, fs/80.
 
 ### Conditions
 
@@ -166,6 +166,6 @@ Both measured with the same bench decks at tt 27 °C, the schematic first, then 
 | slew_up | 8.537meg | 8.518meg | 0.2 % | 10 % | the large-signal claim, as gain and GBW; fitted on the bench's step to 1 %; a limit halved shows as 31 % or more | PASS |
 | slew_dn | 2.397meg | 2.397meg | 0.0 % | 10 % | as slew_up | PASS |
 | settle_time | 159n | 69.27n | -56 % | not held | settling to 1 % depends on how the netlist recovers from slewing (its inner nodes leave their operating points) and on its slow pole-zero pairs, which the macro-model does not carry | – |
-| iq | 66.53u | 66.53u | – | – | a parameter (the supply current, bias excluded), not a behaviour | – |
+| iq | 66.53u | 66.53u | – | – | the supply current as the bench measures it, the bias current included (the model's iq parameter excludes it; its bias pin draws it): a parameter, not a behaviour | – |
 
 Verilog-A check: **PASS**.
