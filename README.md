@@ -128,7 +128,7 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 5, clean clone of bee053d: the keeper's clamp, its two loop tests) | 2 cores (`taskset -c 6,7`, `TAME_JOBS=2`), the compensator's long form on the other 6 for half of it | 398 | 20 min 36 s | 33 min |
 | 2026-12-16 (session 6, clean clone of dd1420e: `env -i`, no locale; every test file, `layout`, `layoutcheck` and `loop` included; every amplifier row in `rows.test`) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 456 | 19 min 50 s | 33 min |
 | 2026-12-16 (session 6, clean clone of 6bf234b: as above, with the independent TC bench and the release gate's inside) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 465 | 21 min 57 s | 36 min |
-| 2026-12-17 (session 7, clean clone of db4711b: every gate at its edge (`edges.test`), the brief held (`brief.test`), the independent amplifier bench (`indep_amp.test`, and the datasheets' extracted columns in `signoff.test`), every compensator figure against its independent bench, start-up decks 120 µs past the ramp) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 679 | 29 min 1 s | not recorded |
+| 2026-12-17 (session 7, clean clone of 95bbce0: every gate at its edge (`edges.test`), the brief held (`brief.test`), the independent amplifier bench (`indep_amp.test`: the datasheets' schematic and Verilog-A columns; their extracted columns in `signoff.test`), every compensator figure against its independent bench, start-up decks 120 µs past the ramp, the unmet list against every failing point of the long form) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 681 | 31 min 10 s | not recorded |
 
 The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`, and one thread per deck. The largest shares on 2 cores are now `tests/rows.test` (every row of the table in its short form, the list of figures not yet met against it, the independent compensator bench, and the two compensator faults), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
