@@ -97,7 +97,13 @@ proc tame::chain::nwell_line {cnw} {
 # start-up (0.9140 V and 0.9934 V at tt -20 C, 1.8 V). With 1 us steps it
 # did not (VREF 0.840 V at 1.98 V), and a ramped transient op drifted.
 # 150 us in 200 ns steps gives the same VDD to 1 uV at 1.62/1.8/1.98 V.
-proc tame::chain::optran_line {} { return "optran 1 1 1 200n 150u 0\n" }
+# The sources ramp from 0 over the first 10 us of it (the last argument): a
+# physical start-up. Without the ramp one Monte Carlo die of 200 (seed 2,
+# die 67, with every draw acting) stopped with "Transient op failed,
+# timestep too small", as did 100 ns and 50 ns steps; with it that die
+# settles (VDD 0.964 V) and the others give the same VDD to 0.1 uV and the
+# same delay to 2e-5 (seed 2, dies 66 and 68).
+proc tame::chain::optran_line {} { return "optran 1 1 1 200n 150u 10u\n" }
 
 # A start guess for the operating point of a compensator driving the chain:
 # with the input low, stage k sits at VPWR (k odd) or 0 (k even). Newton's
@@ -157,6 +163,7 @@ proc tame::chain::lib_line {corner mm} {
 #                  operating point; a compensator that needs its start-up
 #                  transient to reach it is the start-up bench's concern)
 #   -tstop 4u      upper bound after the edge (the run stops once stage 92 switches)
+#   -tstep {}      largest time step (default tstep, 100p)
 # Every result is printed as NAME_t<i>_d<j>_b<k> = value, for the temperature,
 # die and battery indices: dly (s per stage), vdd, vpb, idd (chain supply current
 # before the edge, A), ibat (battery current before the edge, ideal and netlist
@@ -165,10 +172,12 @@ proc tame::chain::deck {file args} {
     variable from
     variable to
     variable stop_at
-    variable tstep
     set o [opts tame::chain::deck {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
-        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default} $args]
+        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
+        -tstep {}} $args]
     dict with o {}
+    if {$tstep eq ""} { set tstep $::tame::chain::tstep }
+    if {[catch {tame::units::parse $tstep} x] || $x <= 0} { tame::fail "tame::chain::deck: -tstep '$tstep' is not a positive time" }
     tame::pdk::check_corner $corner
     set res [res_of $file]
     foreach t $temps {
@@ -190,8 +199,8 @@ proc tame::chain::deck {file args} {
     set tstop_s [expr {$tedge_s + [tame::units::parse $tstop]}]
     set d "* tame chain-delay bench: $mode, corner $corner[expr {$mm ? " (mismatch)" : ""}]"
     if {$title ne ""} { append d ", $title" }
-    append d "\n[lib_line $corner $mm]\n"
-    if {[llength $dies]} { append d [tame::mc::param_lines] }
+    # dies: the derived library, in which every process draw acts (tame/mc.tcl)
+    append d "\n[expr {[llength $dies] ? [tame::mc::lib_line $corner $mm] : [lib_line $corner $mm]}]\n"
     append d ".include [stdcells]\n[subckt]"
     switch -- $mode {
         fixed {

@@ -523,7 +523,8 @@ proc tame::check::report {table state results mc comp comp_note points ndies see
                     [fmtv $v $u] $limtxt "[expr {$m eq "" ? "" : [fmtv $m $u]}]" $ok [dict get $r brief]]]\n
                 append s "      $note\n"
                 if {$ok eq "PASS"} { incr npass } else { incr nfail }
-                lappend comprows [dict merge $r [dict create value $v note $note result $ok limtxt $limtxt points $pres]]
+                set detail [expr {[dict exists $c detail] ? [dict get $c detail] : {}}]
+                lappend comprows [dict merge $r [dict create value $v note $note result $ok limtxt $limtxt points $pres detail $detail]]
             } else {
                 # a figure with no value carries the reason in its note;
                 # the others share the compensator's note, said once below
@@ -645,8 +646,60 @@ proc tame::check::write_comp_report {dir res} {
         append t "| [dict get $r id] | [dict get $r figure] | [dict get $r limtxt] | [dict get $r brief] | "
         append t "[expr {$v eq "" ? "-" : [fmtv $v $u]}] | [dict get $r note] | $p | **[dict get $r result]** |\n"
     }
+    foreach r [dict get $res comp] {
+        if {[dict get $r figure] eq "sigma_ratio" && [dict exists $r detail]} { append t [sigma_section [dict get $r detail]] }
+    }
     append t [report_tail $all $res]
     tame::write_atomic [file join $dir compensator.md] $t
+}
+
+# The sigma row's section of the compensator's report: per seed the two
+# chains' sigma/mu, the ratio and its bootstrap interval, then what the
+# compensator corrects: the slope of ln(delay) on each draw (in % of delay
+# per sigma of the draw), uncompensated against compensated, with the share
+# of the variance the draws explain and the residual (mismatch and the draws
+# not regressed).
+proc tame::check::sigma_section {detail} {
+    set t "\n## The sigma row: seeds, interval, and what the compensator corrects\n\n"
+    append t "Paired bootstrap ($tame::comp::boot_n resamples of the dies, generator seed $tame::comp::boot_seed) for the 90 % interval of the ratio. "
+    append t "Die-to-die draws from the derived library in which every draw acts (tame/mc.tcl, docs/mc-d2d.md), mismatch from the `_mm` section.\n\n"
+    append t "| seed | dies | mean delay uncompensated / compensated | sigma/mu uncompensated | sigma/mu compensated | ratio | 90 % interval |\n"
+    append t "|---|---|---|---|---|---|---|\n"
+    dict for {seed x} $detail {
+        append t [format "| %d | %d | %.1f / %.1f ps | %.3f | %.3f | %.3f | %.3f..%.3f |\n" $seed [dict get $x n] \
+            [expr {[dict get $x mean_fixed] * 1e12}] [expr {[dict get $x mean_comp] * 1e12}] \
+            [dict get $x fixed] [dict get $x comp] [dict get $x ratio] [dict get $x lo] [dict get $x hi]]
+    }
+    set sig [dict create]
+    foreach s [tame::mc::stats] { dict set sig [dict get $s name] [dict get $s abs_sigma] }
+    dict for {seed x} $detail {
+        if {![dict exists $x regression]} continue
+        set g [dict get $x regression]
+        append t "\nRegression of ln(delay) on the draws, seed $seed ([dict get $x n] dies): % of delay per sigma of each draw.\n\n"
+        append t "| draw | sigma | uncompensated | compensated | corrected |\n|---|---|---|---|---|\n"
+        foreach p [dict get $g params] bf [dict get $g fixed slopes] bc [dict get $g comp slopes] {
+            append t [format "| %s | %.3g | %+.2f | %+.2f | %s |\n" $p [dict get $sig $p] \
+                [expr {100 * $bf}] [expr {100 * $bc}] [corrected $bf $bc]]
+        }
+        foreach mode {fixed comp} name {uncompensated compensated} {
+            set m [dict get $g $mode]
+            append t [format "\n%s: the draws explain %.0f %% of the variance of ln(delay); sigma of ln(delay) %.3f, residual %.3f (mismatch and the other draws)." \
+                $name [expr {100 * [dict get $m r2]}] [dict get $m total] [dict get $m resid]]
+        }
+        append t "\n"
+    }
+    return $t
+}
+
+# How a draw's slope on ln(delay) changes under the compensator: "-" when
+# it moves neither chain by 0.2 % per sigma, "yes" when a quarter or less is
+# left, "over" when the sign flips, "partly" when less is left, else "no".
+proc tame::check::corrected {bf bc} {
+    if {abs($bf) < 0.002 && abs($bc) < 0.002} { return - }
+    if {abs($bc) <= 0.25 * abs($bf)} { return yes }
+    if {$bf * $bc < 0} { return "over (sign flipped)" }
+    if {abs($bc) < abs($bf)} { return partly }
+    return no
 }
 
 # ---------------------------------------------------------------- faults

@@ -23,12 +23,20 @@ namespace eval tame::comp {
     variable tc_temps {-20 0 27 55 80}
     # Line row: the battery range of the brief, and where it is held: -20 C
     # is where the delay is most sensitive to VDD (hand analysis, section 7),
-    # at tt and, in the short form, at two extreme points (the rule: typical
+    # at tt and, in the short form, at the extreme points (the rule: typical
     # and at least two extremes; the reference core's line is worst at fs and
-    # ff, blocks/compensator/refcore.md); -20/27/80 C of every corner in the
-    # long form.
+    # ff, blocks/compensator/refcore.md; the long form's worst are sf and ss
+    # -20 C, where the independent bench of tests/indep_tc.tcl holds the
+    # method in CI, issue 14); -20/27/80 C of every corner in the long form.
     variable line_vbat  {1.62 1.8 1.98}
-    variable line_short {{tt -20} {fs -20} {ff 80}}
+    variable line_short {{tt -20} {fs -20} {ff 80} {ss -20} {sf -20}}
+    # The line's decks take a finer step than the TC's: the line is a
+    # difference of delays 0.6 % apart, and the chain bench's 100 ps step,
+    # fine for a delay (0.15 %), moved it by 5 %: ss -20 C 1.65 %/V at
+    # 100 ps, 1.744 at 25 ps, 1.728 on the independent bench's 25 ps
+    # (10 ps gives its delays to 0.03 %). It costs ~45 s of transient per
+    # battery voltage beside the ~40 s of the operating point.
+    variable line_tstep 25p
     # (27 C: fs 27 C was the one point where the n-well cap sat above the
     # well's rail at VBAT 1.62 V, blocks/compensator/loop.spice XVD)
     variable line_temps_long {-20 27 80}
@@ -42,10 +50,38 @@ namespace eval tame::comp {
     # The digital supply must be within 1 % of its final value this long
     # after the ramp ends (docs/hand-analysis.md, section 11).
     variable startup_limit 100e-6
-    # Monte Carlo of the sigma row: dies in CI and in the long form.
+    # Monte Carlo of the sigma row: dies in CI and in the long form, and the
+    # seeds: the long form runs every seed (issue 14: two, each reported
+    # with its interval; the row's figure is the worse), the short form the
+    # first.
     variable dies_short 10
     variable dies_long  100
-    variable seed 1
+    variable seeds {1 2}
+    # The draws the sigma row's regression reads (the long form's report):
+    # ln(delay) of each chain, compensated and not, against these draws in
+    # units of their sigma. They are the ones that move the chain or the
+    # loop: the vth0 of every FET family of the compensator (cells' nfet and
+    # hvt pfet, the amplifiers' lvt nfet pairs, pfet mirrors, lvt pfet
+    # loads, native followers), poly and active CD, the reference divider's
+    # sheet resistance and the MiM capacitance. What they leave is the
+    # mismatch and the other draws (the residual).
+    variable regress_params {
+        sw_vth0_sky130_fd_pr__nfet_01v8_mc
+        sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc
+        sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc
+        sw_vth0_sky130_fd_pr__pfet_01v8_mc
+        sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc
+        sw_vth0_sky130_fd_pr__nfet_01v8_nat_mc
+        sw_polycd
+        sw_activecd
+        sw_sky130_fd_pr__res_high_po_rs
+        sw_cap_mim_ca
+    }
+    # The interval of a ratio of sigmas: a paired bootstrap over the dies
+    # (the same resampled dies for both chains), this many resamples, from
+    # this generator seed, 5 and 95 % points.
+    variable boot_n 2000
+    variable boot_seed 7
 }
 
 proc tame::comp::dir {} { return [tame::path blocks compensator] }
@@ -203,6 +239,7 @@ proc tame::comp::chain_decks {dir comp long} {
     variable line_vbat
     variable line_short
     variable line_temps_long
+    variable line_tstep
     set sets {}
     foreach c [tame::pdk::corners] {
         lappend sets [list $c $tc_temps {1.8}]
@@ -217,8 +254,9 @@ proc tame::comp::chain_decks {dir comp long} {
     foreach s $sets {
         lassign $s c temps vbats
         set deck [file join $dir chain_[incr i]_$c.sp]
+        set step [expr {[llength $vbats] > 1 ? $line_tstep : ""}]
         tame::chain::deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
-            -title "compensated, [join $temps /] C, VBAT [join $vbats /] V"
+            -tstep $step -title "compensated, [join $temps /] C, VBAT [join $vbats /] V"
         lappend out [list $deck $c $temps $vbats]
     }
     return $out
@@ -226,13 +264,13 @@ proc tame::comp::chain_decks {dir comp long} {
 
 # The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
 # seed) with VPWR fixed at 0.9 V and VPB = VPWR (uncompensated) and with the
-# compensator, mismatch on, tt 27 C. Dies are cut into one contiguous run
-# per core; die k always takes mismatch seed 1000 seed + k, so the figure
-# does not depend on how many cores the machine has (it did when dies were
-# dealt round-robin: 0.269 on 4 jobs against 0.307 on 5, same dies).
-# Returns a dict mode -> list of decks.
-proc tame::comp::mc_decks {dir comp n} {
-    variable seed
+# compensator, mismatch on, tt 27 C, on the derived library in which every
+# draw acts (tame/mc.tcl). Dies are cut into one contiguous run per core;
+# die k always takes mismatch seed 1000 seed + k, so the figure does not
+# depend on how many cores the machine has (it did when dies were dealt
+# round-robin: 0.269 on 4 jobs against 0.307 on 5, same dies).
+# Returns a dict mode -> list of {deck first-die}.
+proc tame::comp::mc_decks {dir comp n seed} {
     set dies [tame::mc::dies $n $seed]
     set chunks [expr {min($n, [tame::ngspice::cores])}]
     set out [dict create fixed {} netlist {}]
@@ -241,12 +279,12 @@ proc tame::comp::mc_decks {dir comp n} {
         set last [expr {($c + 1) * $n / $chunks - 1}]
         set common [list -corner tt -mm 1 -temps 27 -dies [lrange $dies $first $last] \
             -seed [expr {$seed * 1000 + $first}]]
-        set deck [file join $dir mc_fixed_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC dies $first..$last"
-        dict lappend out fixed $deck
-        set deck [file join $dir mc_comp_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC dies $first..$last"
-        dict lappend out netlist $deck
+        set deck [file join $dir mc_s${seed}_fixed_c$c.sp]
+        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC seed $seed, dies $first..$last"
+        dict lappend out fixed [list $deck $first]
+        set deck [file join $dir mc_s${seed}_comp_c$c.sp]
+        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
+        dict lappend out netlist [list $deck $first]
     }
     return $out
 }
@@ -310,13 +348,19 @@ proc tame::comp::figures {long args} {
     # tc alone: the tt deck of the TC row only (the planted-fault tests)
     set chain [expr {"chain" in $benches ? [chain_decks $dir $comp $long]
         : "tc" in $benches ? [lrange [chain_decks $dir $comp 0] 0 0] : {}}]
-    set mc [expr {$n > 0 ? [mc_decks $dir $comp $n] : [dict create fixed {} netlist {}]}]
+    # the long form runs every seed, the short form the first
+    variable seeds
+    set mc [dict create]
+    if {$n > 0} {
+        foreach seed [expr {$long ? $seeds : [lrange $seeds 0 0]}] { dict set mc $seed [mc_decks $dir $comp $n $seed] }
+    }
     # startup1: the first start-up deck alone (tt 27 C, 1 us ramp), for a
     # planted fault that shows in steady state (the clamp removed)
     set su [expr {"startup" in $benches ? [startup_set $dir $comp $long]
         : "startup1" in $benches ? [lrange [startup_set $dir $comp 0] 0 0] : {}}]
-    set decks [concat [lmap c $chain {lindex $c 0}] [dict get $mc fixed] [dict get $mc netlist] \
-        [lmap s $su {lindex $s 0}]]
+    set mcdecks {}
+    dict for {seed m} $mc { dict for {mode l} $m { foreach df $l { lappend mcdecks [lindex $df 0] } } }
+    set decks [concat [lmap c $chain {lindex $c 0}] $mcdecks [lmap s $su {lindex $s 0}]]
     variable last_decks $decks
     tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]
     set f [dict create]
@@ -399,21 +443,126 @@ proc tame::comp::tc_figure {tcs} {
         note "worst at $worst; ${tt}[llength $tc_temps] temps; $all"]
 }
 
-# sigma/mu of the delay, compensated over uncompensated, on the same dies.
+# The sigma row: per seed, sigma/mu of the delay compensated over
+# uncompensated on the same dies, its bootstrap interval, and (with enough
+# dies) the regression of ln(delay) on the draws. The row's figure is the
+# worst seed's ratio. mc: dict seed -> (mc_decks' dict).
 proc tame::comp::mc_figures {mc n} {
-    set sm [dict create]
-    dict for {mode decks} $mc {
-        set ds {}
-        foreach deck $decks {
-            set r [tame::chain::results $deck]
-            dict for {key v} [dict get $r dly] { lappend ds $v }
-        }
-        if {[llength $ds] != $n} { tame::fail "compensator MC: $mode gave [llength $ds] delays for $n dies" }
-        dict set sm $mode [tame::chain::sigma_over_mu $ds]
+    set per [dict create]
+    dict for {seed decks} $mc {
+        set d [dict create]
+        dict for {mode list} $decks { dict set d $mode [mc_delays $list $n $mode] }
+        set dies [tame::mc::dies $n $seed]
+        dict set per $seed [mc_seed_figures [dict get $d fixed] [dict get $d netlist] $dies]
     }
-    set ratio [expr {[dict get $sm netlist] / [dict get $sm fixed]}]
-    return [dict create sigma_ratio [dict create value $ratio \
-        note [format "%d dies: %.3f / %.3f" $n [dict get $sm netlist] [dict get $sm fixed]]]]
+    set worst [lindex [lsort -real -index 1 [lmap {seed x} $per {list $seed [dict get $x ratio]}]] end 0]
+    set notes [lmap {seed x} $per {format "seed %d, %d dies: %.3f (%.3f / %.3f; 90 %% %.3f..%.3f)" \
+        $seed $n [dict get $x ratio] [dict get $x comp] [dict get $x fixed] [dict get $x lo] [dict get $x hi]}]
+    return [dict create sigma_ratio [dict create value [dict get $per $worst ratio] \
+        note "[join $notes {; }]; worst seed $worst" detail $per]]
+}
+
+# The delays of one chain mode in die order, from its decks {deck first}.
+proc tame::comp::mc_delays {decks n mode} {
+    set ds [lrepeat $n {}]
+    foreach df $decks {
+        lassign $df deck first
+        dict for {key v} [dict get [tame::chain::results $deck] dly] {
+            lset ds [expr {$first + [lindex $key 1]}] $v
+        }
+    }
+    if {"" in $ds} { tame::fail "compensator MC: $mode gave [llength [lsearch -all -not $ds {}]] delays for $n dies" }
+    return $ds
+}
+
+# One seed's figures: sigma/mu of each chain, their ratio, the paired
+# bootstrap interval of the ratio, and the regression when there are at
+# least three dies per coefficient.
+proc tame::comp::mc_seed_figures {fixed comp dies} {
+    variable boot_n
+    variable boot_seed
+    variable regress_params
+    set sf [tame::chain::sigma_over_mu $fixed]
+    set sc [tame::chain::sigma_over_mu $comp]
+    set n [llength $fixed]
+    expr {srand($boot_seed)}
+    set rs {}
+    for {set b 0} {$b < $boot_n} {incr b} {
+        set idx [lmap _ $fixed {expr {int(rand() * $n)}}]
+        set f [lmap i $idx {lindex $fixed $i}]
+        set c [lmap i $idx {lindex $comp $i}]
+        set sfb [tame::chain::sigma_over_mu $f]
+        if {$sfb > 0} { lappend rs [expr {[tame::chain::sigma_over_mu $c] / $sfb}] }
+    }
+    set rs [lsort -real $rs]
+    set out [dict create n $n ratio [expr {$sc / $sf}] comp $sc fixed $sf \
+        lo [lindex $rs [expr {int(0.05 * [llength $rs])}]] hi [lindex $rs [expr {int(0.95 * [llength $rs]) - 1}]] \
+        mean_fixed [tame::chain::mean $fixed] mean_comp [tame::chain::mean $comp]]
+    if {$n >= 3 * ([llength $regress_params] + 1)} {
+        dict set out regression [regression $dies $fixed $comp]
+    }
+    return $out
+}
+
+# ln(delay) of both chains against the draws in units of their sigma:
+# per parameter the slope (fraction of delay per sigma), and per chain the
+# share of the variance the draws explain (R^2) and the residual sigma.
+proc tame::comp::regression {dies fixed comp} {
+    variable regress_params
+    set sig [dict create]
+    foreach s [tame::mc::stats] { dict set sig [dict get $s name] [dict get $s abs_sigma] }
+    set X [lmap die $dies {concat 1.0 [lmap p $regress_params {expr {[dict get $die $p] / [dict get $sig $p]}}]}]
+    set out [dict create params $regress_params]
+    foreach {mode ds} [list fixed $fixed comp $comp] {
+        set y [lmap d $ds {expr {log($d)}}]
+        set b [ols $X $y]
+        set ss 0.0; set st 0.0
+        set ym [tame::chain::mean $y]
+        foreach row $X yi $y {
+            set f 0.0
+            foreach x $row bi $b { set f [expr {$f + $x * $bi}] }
+            set ss [expr {$ss + ($yi - $f) ** 2}]
+            set st [expr {$st + ($yi - $ym) ** 2}]
+        }
+        set dof [expr {[llength $y] - [llength $b]}]
+        dict set out $mode [dict create slopes [lrange $b 1 end] r2 [expr {1 - $ss / $st}] \
+            resid [expr {sqrt($ss / $dof)}] total [expr {sqrt($st / ([llength $y] - 1))}]]
+    }
+    return $out
+}
+
+# Least squares: the b minimising |X b - y|, by the normal equations
+# (X'X b = X'y) and Gaussian elimination with partial pivoting.
+proc tame::comp::ols {X y} {
+    set k [llength [lindex $X 0]]
+    set A {}
+    for {set i 0} {$i < $k} {incr i} {
+        set row {}
+        for {set j 0} {$j < $k} {incr j} {
+            set s 0.0
+            foreach r $X { set s [expr {$s + [lindex $r $i] * [lindex $r $j]}] }
+            lappend row $s
+        }
+        set s 0.0
+        foreach r $X yi $y { set s [expr {$s + [lindex $r $i] * $yi}] }
+        lappend A [concat $row $s]
+    }
+    for {set c 0} {$c < $k} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $k} {incr r} {
+            if {abs([lindex $A $r $c]) > abs([lindex $A $p $c])} { set p $r }
+        }
+        if {abs([lindex $A $p $c]) < 1e-12} { tame::fail "regression: the draws are degenerate (column $c)" }
+        set t [lindex $A $p]; lset A $p [lindex $A $c]; lset A $c $t
+        for {set r 0} {$r < $k} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $A $r $c] / [lindex $A $c $c]}]
+            set nr {}
+            foreach a [lindex $A $r] e [lindex $A $c] { lappend nr [expr {$a - $f * $e}] }
+            lset A $r $nr
+        }
+    }
+    return [lmap r $A i [lsearch -all $A *] {expr {[lindex $r end] / [lindex $r $i]}}]
 }
 
 # Forward bias at any time of start-up (and in steady state), and the time the

@@ -10,23 +10,36 @@
 #     block, $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
 #     lines 122-174 ("statistics{ process{ vary NAME dist=gauss std=..."),
 #     parsed from the file at run time so that file and line are exact (see
-#     tame::mc::stats, docs/mc-d2d.md). Each is declared at top level after
-#     the .lib line with its nominal value, set per die with `alterparam` and
-#     applied with `reset`.
-# Nominals come from the same kit files: models_global.spice (the *_mc
-# parameters, 0) and the tt parameter files parameters_fet_tt.spice,
-# parameters_res_nom.spice, parameters_cap_nom.spice (`{nominal+corner...}`).
+#     tame::mc::stats, docs/mc-d2d.md).
+#
+# How a draw reaches the models. The kit defines most switches itself inside
+# its .lib sections (sw_polycd and sw_activecd in parameters_fet_CORNER.spice,
+# the sheet resistances in parameters_res_nom.spice, MiM in
+# parameters_cap_nom.spice, the vth0 `_mc` switches in models_global.spice),
+# and a top-level .param or alterparam of those names changes nothing: an
+# nfet_01v8 W=1 L=0.15 carried 32.889 uA at 0.9 V with sw_polycd 0 or 20 nm
+# (issue 14). So the draws go through a model library derived at run time
+# from the kit's files, by path, under build/models/ (never committed;
+# tame::mc::derived_lib): the same sections tt ff ss sf fs and their _mm
+# twins, including the kit's own files, except that each file defining a
+# drawn switch is copied with that definition rewritten as
+#     NAME = {<the kit's corner value> + d2d_NAME}
+# and `.param d2d_NAME = 0` heads every section. A die is a set of shifts
+# d2d_NAME, applied with `alterparam` and `reset`; at any corner it moves the
+# corner's own value. tests/mc.test shows each draw moving what it should.
+# Nominals (for percent sigmas) come from the tt files: models_global.spice,
+# parameters_fet_tt.spice, parameters_res_nom.spice, parameters_cap_nom.spice.
 # Only dist=gauss lines are drawn; the lnorm ones (vias, li, n-well sheet
 # resistance: interconnect, not devices) are left at nominal and listed by
-# tame::mc::skipped. `percent=yes` sigmas are relative to the nominal.
+# tame::mc::skipped.
 #
 # Fixed seed: the same seed gives the same dies (Tcl's srand/rand, a fixed
 # generator) and the same mismatch (ngspice setseed seed+die before reset),
 # so two runs are bit-identical (tests/mc.test).
 #
 # Generic use by any bench (the chain-delay bench too):
-#   set dies [tame::mc::dies 20 1]            ;# list of dicts param -> value
-#   deck text:  .lib ... tt_mm  then  [tame::mc::param_lines]
+#   set dies [tame::mc::dies 20 1]            ;# list of dicts param -> shift
+#   deck text:  [tame::mc::lib_line tt 1]     ;# the derived tt_mm section
 #   .control:   [tame::mc::control_lines $die $seed_of_die]  then the analyses
 namespace eval tame::mc {
     variable stats_cache {}
@@ -88,9 +101,10 @@ proc tame::mc::stats {} {
 
 proc tame::mc::skipped {} { variable skipped_cache; stats; return $skipped_cache }
 
-# n dies from a seed: a list of dicts param -> value. Die k is the same
-# whatever n is (draws are sequential), so a longer run extends a shorter one.
-# scale multiplies every sigma (0 gives nominal dies).
+# n dies from a seed: a list of dicts param -> shift from the corner's value
+# (0 is the corner itself). Die k is the same whatever n is (draws are
+# sequential), so a longer run extends a shorter one. scale multiplies every
+# sigma (0 gives nominal dies).
 proc tame::mc::dies {n seed {scale 1.0}} {
     if {![string is integer -strict $n] || $n < 1} { tame::fail "Monte Carlo: die count '$n' must be a positive integer" }
     if {![string is integer -strict $seed]} { tame::fail "Monte Carlo: seed '$seed' must be an integer" }
@@ -100,8 +114,7 @@ proc tame::mc::dies {n seed {scale 1.0}} {
     for {set k 0} {$k < $n} {incr k} {
         set die [dict create]
         foreach s $st {
-            dict set die [dict get $s name] [expr {[dict get $s nominal]
-                + $scale * [dict get $s abs_sigma] * [gauss]}]
+            dict set die [dict get $s name] [expr {$scale * [dict get $s abs_sigma] * [gauss]}]
         }
         lappend out $die
     }
@@ -114,22 +127,122 @@ proc tame::mc::gauss {} {
     return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
 }
 
-# Top-level .param lines declaring every drawn parameter at its nominal, to
-# follow the .lib line (so that alterparam can reach them).
-proc tame::mc::param_lines {} {
-    set t "* die-to-die process parameters (tame/mc.tcl), nominal values\n"
-    foreach s [stats] {
-        append t ".param [dict get $s name] = [format %.10g [dict get $s nominal]]\n"
-    }
-    return $t
+# ------------------------------------------------------------ derived library
+# The .lib line of a Monte Carlo deck: the derived library's section of the
+# corner, with mismatch (_mm) when mm is 1.
+proc tame::mc::lib_line {corner {mm 1}} {
+    tame::pdk::check_corner $corner
+    return ".lib [derived_lib] [expr {$mm ? "${corner}_mm" : $corner}]"
 }
 
-# .control lines that make a die current: alterparam each parameter, seed the
-# mismatch draw, reset (which re-evaluates the models and redraws mismatch).
-# An empty die gives nominal parameters (mismatch only).
+# The derived model library (see the head of this file): written under
+# build/models/ from the kit's files when its text differs from what is there
+# (so concurrent runs and later ones share it), once per process. Returns
+# its path.
+proc tame::mc::derived_lib {} {
+    variable derived_cache
+    if {[info exists derived_cache]} { return $derived_cache }
+    set dir [tame::path build models]
+    set kitlib [tame::pdk::lib]
+    set kitdir [file dirname $kitlib]
+    set names [lmap s [stats] {dict get $s name}]
+    set lib "* Derived at run time by tame/mc.tcl from $kitlib:\n"
+    append lib "* the kit's sections with every drawn process switch NAME reading\n"
+    append lib "* NAME = {kit value + d2d_NAME}. Generated: never edit, never commit.\n"
+    set written [dict create]
+    foreach corner [tame::pdk::corners] {
+        foreach sec [list $corner ${corner}_mm] {
+            append lib "\n.lib $sec\n"
+            foreach n $names { append lib ".param d2d_$n = 0\n" }
+            foreach line [kit_section $kitlib $sec] {
+                if {[regexp {^\s*\.param\s+MC_PR_SWITCH\s*=\s*(\S+)} $line -> v] && $v != 0} {
+                    tame::fail "$kitlib: section $sec sets MC_PR_SWITCH=$v; the derived library assumes the kit's own process draws are off"
+                }
+                if {![regexp -nocase {^\s*\.include\s+(\S+)} $line -> rel]} { append lib "$line\n"; continue }
+                set src [file join $kitdir $rel]
+                if {![dict exists $written $rel]} {
+                    set d [derive_file $src $names]
+                    if {$d eq ""} {
+                        dict set written $rel $src
+                    } else {
+                        set out [file join $dir [string map {/ _} $rel]]
+                        write_if_changed $out $d
+                        dict set written $rel $out
+                    }
+                }
+                append lib ".include [dict get $written $rel]\n"
+            }
+            append lib ".endl $sec\n"
+        }
+    }
+    set missing [lmap n $names {expr {[info exists ::tame::mc::defined($n)] ? [continue] : $n}}]
+    if {[llength $missing]} {
+        tame::fail "$kitlib: no definition of the drawn switch(es) [join $missing {, }] in the tt sections' files"
+    }
+    set f [file join $dir sky130_d2d.lib.spice]
+    write_if_changed $f $lib
+    set derived_cache $f
+    return $f
+}
+
+# The lines of one .lib section of the kit's library.
+proc tame::mc::kit_section {kitlib sec} {
+    set in 0
+    set out {}
+    foreach line [split [tame::slurp $kitlib] \n] {
+        if {!$in && [regexp -nocase "^\\s*\\.lib\\s+$sec\\s*\$" $line]} { set in 1; continue }
+        if {$in && [regexp -nocase "^\\s*\\.endl\\M" $line]} { return $out }
+        if {$in} { lappend out $line }
+    }
+    tame::fail "$kitlib: no section .lib $sec"
+}
+
+# The text of a kit file with every definition of a drawn switch rewritten to
+# add its d2d_ shift, or "" when it defines none. A definition is
+# `.param NAME = VALUE` or a continuation `+ NAME = VALUE`; VALUE is the
+# kit's braced corner expression (its own Monte Carlo tail, multiplied by
+# MC_PR_SWITCH = 0 in every section used, is dropped) or a plain number.
+proc tame::mc::derive_file {src names} {
+    if {![file readable $src]} { tame::fail "$src: kit model file not found" }
+    set hit 0
+    set out {}
+    foreach line [split [tame::slurp $src] \n] {
+        if {[regexp {^(\s*(?:\.param\s+|\+\s*))(sw_\w+)(\s*=\s*)(.*)$} $line -> pre name eq val]
+                && $name in $names} {
+            if {[regexp {^\{([^\}]*)\}} $val -> base] || [regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\M} $val -> base]} {
+                set line "$pre$name$eq{($base)+d2d_$name}"
+                set ::tame::mc::defined($name) 1
+                incr hit
+            } else {
+                tame::fail "$src: cannot read the definition of $name ('$val')"
+            }
+        }
+        lappend out $line
+    }
+    return [expr {$hit ? [join $out \n] : ""}]
+}
+
+proc tame::mc::write_if_changed {file text} {
+    if {[file readable $file] && [tame::slurp $file] eq $text} return
+    tame::write_atomic $file $text
+}
+
+# .control lines that make a die current: alterparam every drawn shift (a
+# name the die lacks is 0: an alterparam holds until the next one, so a
+# partial die would inherit the previous die's draws), seed the mismatch
+# draw, reset (which re-evaluates the models and redraws mismatch). An empty
+# die gives the corner itself (mismatch only).
 proc tame::mc::control_lines {die {seed {}}} {
     set t ""
-    dict for {k v} $die { append t "alterparam $k = [format %.10g $v]\n" }
+    foreach s [stats] {
+        set k [dict get $s name]
+        set v [expr {[dict exists $die $k] ? [dict get $die $k] : 0}]
+        append t "alterparam d2d_$k = [format %.10g $v]\n"
+    }
+    set names [lmap s [stats] {dict get $s name}]
+    foreach k [dict keys $die] {
+        if {$k ni $names} { tame::fail "Monte Carlo: '$k' is not a drawn process parameter" }
+    }
     if {$seed ne ""} { append t "setseed $seed\n" }
     append t "reset\n"
     return $t
@@ -158,9 +271,8 @@ proc tame::mc::run {blockdir spec n seed args} {
             lappend points [dict create tag d$k lines \
                 "[control_lines $die [expr {$seed * 100003 + $k}]]option temp=$temp"]
         }
-        set section [expr {[dict get $o -mm] ? "${corner}_mm" : $corner}]
         set job [dict create blockdir $blockdir spec $spec corner $corner figures $figures \
-            points $points libsection $section extra [param_lines] \
+            points $points libline [lib_line $corner [dict get $o -mm]] \
             id "[dict get $o -id]_${corner}_T[string map {- m} $temp]_c$c"]
         if {[dict get $o -root] ne ""} { dict set job root [dict get $o -root] }
         lappend jobs $job
@@ -218,7 +330,7 @@ proc tame::mc::device_spread {n seed {temp 27} {vgs 0.9}} {
         lappend decks [file join $dir corner_$c.sp]
     }
     for {set c 0} {$c < $chunks} {incr c} {
-        set t "* tame: device currents of D2D dies (tame/mc.tcl)\n[tame::pdk::lib_line tt]\n[param_lines]$body.control\n"
+        set t "* tame: device currents of D2D dies (tame/mc.tcl)\n[lib_line tt 0]\n$body.control\n"
         for {set k $c} {$k < $n} {incr k $chunks} {
             append t [control_lines [lindex $dies $k]] "option temp=$temp\nop\n" [string map [list TAG d$k] [join $meas {}]]
         }
@@ -261,4 +373,88 @@ proc tame::mc::device_table {r} {
             [expr {(log([dict get $v ss]) - $lm) / $lsd}] [expr {(log([dict get $v ff]) - $lm) / $lsd}]]
     }
     return $t
+}
+
+# ------------------------------------------------------------ what a draw moves
+# The probe of the die-to-die scheme: one deck on the derived library that
+# measures, for every die given, the quantities each draw should move:
+#   in       nfet_01v8 W=1 L=0.15 at VGS = VDS = 0.9 V (poly and active CD)
+#   in_l     the same at L = 0.15 + 2 dl (Leff grows by 2 sw_polycd)
+#   in_w     the same at W = 1 - 2 dw (Weff shrinks by 2 sw_activecd)
+#   vth_F    threshold of one device of each FET family F of the blocks
+#            (probe_fets), at |VGS| = |VDS| = 0.9 V: an nfet's as BSIM gives
+#            it, a pfet's magnitude
+#   r10 r20  two res_high_po_1p41 segments, L = 10 and 20 um (sheet)
+#   cmim     one cap_mim_m3_1 tile, 25 x 25 um (MiM), from its 1 MHz current
+# Returns a list of dicts, one per die, in order. -mm 1 turns mismatch on
+# (then -seed seeds die k with seed + k).
+namespace eval tame::mc {
+    # family -> {model W L polarity}: every FET family the blocks use
+    variable probe_fets {
+        nfet_01v8     {sky130_fd_pr__nfet_01v8     1    0.15 n}
+        nfet_01v8_lvt {sky130_fd_pr__nfet_01v8_lvt 1    0.15 n}
+        nfet_03v3_nvt {sky130_fd_pr__nfet_03v3_nvt 0.42 0.5  n}
+        pfet_01v8     {sky130_fd_pr__pfet_01v8     1    0.15 p}
+        pfet_01v8_lvt {sky130_fd_pr__pfet_01v8_lvt 1    0.35 p}
+        pfet_01v8_hvt {sky130_fd_pr__pfet_01v8_hvt 1    0.15 p}
+    }
+}
+
+proc tame::mc::probe {dies args} {
+    variable probe_fets
+    set o [dict merge {-mm 0 -seed 1 -dl 5e-9 -dw 15e-9 -dir {} -corner tt} $args]
+    set dir [expr {[dict get $o -dir] eq "" ? [tame::path build mc probe] : [dict get $o -dir]}]
+    set deck [file join $dir probe.sp]
+    set res [file rootname $deck].res
+    set l2 [format %.4f [expr {0.15 + 2e6 * [dict get $o -dl]}]]
+    set w2 [format %.4f [expr {1 - 2e6 * [dict get $o -dw]}]]
+    set d "* tame: what each die-to-die draw moves (tame::mc::probe)\n"
+    append d "[lib_line [dict get $o -corner] [dict get $o -mm]]\n"
+    append d "vg g 0 0.9\nvn dn 0 0.9\nvl dl 0 0.9\nvw dw 0 0.9\n"
+    append d "xn dn g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
+    append d "xl dl g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=$l2\n"
+    append d "xw dw g 0 0 sky130_fd_pr__nfet_01v8 W=$w2 L=0.15\n"
+    append d "vgn gn 0 -0.9\n"
+    set save {}
+    dict for {fam r} $probe_fets {
+        lassign $r model w l pol
+        set gate [expr {$pol eq "n" ? "g" : "gn"}]
+        append d "xf_$fam $gate $gate 0 0 $model W=$w L=$l\n"
+        lappend save "@m.xf_$fam.m$model\[vth\]"
+    }
+    append d "vr1 r1 0 1\nxr10 r1 0 0 sky130_fd_pr__res_high_po_1p41 L=10\n"
+    append d "vr2 r2 0 1\nxr20 r2 0 0 sky130_fd_pr__res_high_po_1p41 L=20\n"
+    append d "vc c 0 dc 0 ac 1\nxc c 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25\n"
+    append d ".control\nset noaskquit\necho * tame probe > $res\n"
+    set k 0
+    foreach die $dies {
+        append d [control_lines $die [expr {[dict get $o -mm] ? [dict get $o -seed] + $k : ""}]]
+        append d "save all [join $save { }]\nop\n"
+        append d "let in_$k = -i(vn)\nlet in_l_$k = -i(vl)\nlet in_w_$k = -i(vw)\n"
+        append d "let r10_$k = -1 / i(vr1)\nlet r20_$k = -1 / i(vr2)\n"
+        append d "print in_$k in_l_$k in_w_$k r10_$k r20_$k >> $res\n"
+        foreach fam [dict keys $probe_fets] q $save {
+            # as ngspice gives it: a pfet's magnitude, an nfet's signed (the
+            # native device's is below 0)
+            append d "let vth_${fam}_$k = $q\nprint vth_${fam}_$k >> $res\n"
+        }
+        append d "ac lin 1 1meg 1meg\nlet cmim_$k = abs(i(vc)) / (2 * pi * 1e6)\nprint cmim_$k >> $res\n"
+        append d "destroy all\n"
+        incr k
+    }
+    append d [tame::ngspice::footer].endc\n.end\n
+    tame::write_atomic $deck $d
+    tame::ngspice::run [list $deck] -label "mc probe" -quiet 1
+    set m [tame::ngspice::read_measures $res]
+    set out {}
+    for {set j 0} {$j < $k} {incr j} {
+        set r [dict create]
+        foreach q [concat {in in_l in_w r10 r20 cmim} [lmap f [dict keys $probe_fets] {expr {"vth_$f"}}]] {
+            set key ${q}_$j
+            if {![dict exists $m $key]} { tame::fail "mc probe: no $key in $res" }
+            dict set r $q [dict get $m $key]
+        }
+        lappend out $r
+    }
+    return $out
 }

@@ -300,7 +300,7 @@ proc brief::compare_chain {figs stages cell subckt fixed_text comp_text} {
 # 13: the brief asks "a short fixed-seed Monte Carlo" without a number);
 # long_min: the long form's, as the README states it.
 #   run_short, run_long: dies and seed tame::check::run sets when not told;
-#   comp: tame::comp's dies_short, dies_long, seed; cli: the dies
+#   comp: tame::comp's dies_short, dies_long, seeds; cli: the dies
 #   `tame check` and `tame check -long` hand over, `tame mc`'s default;
 #   makefile, rows: texts of the Makefile and tests/rows.test (CI's run)
 proc brief::compare_mc {figs short_min long_min run_short run_long comp cli makefile rows} {
@@ -311,9 +311,13 @@ proc brief::compare_mc {figs short_min long_min run_short run_long comp cli make
     if {$ds < $short_min} { lappend out "the short form runs $ds dies, fewer than $short_min" }
     if {$dl < $long_min} { lappend out "the long form runs $dl dies, fewer than $long_min" }
     if {![string is integer -strict $ss] || $ss ne $sl} { lappend out "the check's seed is not one fixed number ($ss, $sl)" }
-    lassign $comp cs cl cseed
+    lassign $comp cs cl cseeds
     if {$cs < $short_min || $cl < $long_min} { lappend out "the compensator's own dies are $cs and $cl, fewer than $short_min and $long_min" }
-    if {![string is integer -strict $cseed]} { lappend out "the compensator's seed '$cseed' is not a fixed number" }
+    foreach cseed $cseeds {
+        if {![string is integer -strict $cseed]} { lappend out "the compensator's seed '$cseed' is not a fixed number" }
+    }
+    # issue 14: the long form's sigma row at two seeds at least
+    if {[llength [lsort -unique $cseeds]] < 2} { lappend out "the compensator's long form runs [llength [lsort -unique $cseeds]] seed(s), fewer than two" }
     lassign $cli check_short check_long mc_dies
     if {$check_short ne "" && $check_short < $short_min} { lappend out "tame check hands over $check_short dies" }
     if {$check_long ne "" && $check_long < $long_min} { lappend out "tame check -long hands over $check_long dies" }
@@ -504,9 +508,9 @@ test brief-vbat-faults {the brief's range or battery moved, a bench or the repor
 
 # ---------------------------------------------------------------- the chain
 
-set mc [tame::comp::mc_decks [file join $bdir mc] $stubcomp 2]
-set fixed_text [slurp [lindex [dict get $mc fixed] 0]]
-set comp_text [slurp [lindex [dict get $mc netlist] 0]]
+set mc [tame::comp::mc_decks [file join $bdir mc] $stubcomp 2 1]
+set fixed_text [slurp [lindex [dict get $mc fixed] 0 0]]
+set comp_text [slurp [lindex [dict get $mc netlist] 0 0]]
 
 test brief-chain {the chain: the brief's stages of its cell, the uncompensated chain at its supply, the compensated one on the compensator} -body {
     brief::compare_chain $figs $tame::chain::stages $tame::chain::cell [tame::chain::subckt] $fixed_text $comp_text
@@ -537,7 +541,7 @@ set s [tame::check::run -blocks __brief_none__ -quiet 1]
 set l [tame::check::run -long 1 -blocks __brief_none__ -quiet 1]
 set run_short [list [dict get $s dies] [dict get $s seed]]
 set run_long [list [dict get $l dies] [dict get $l seed]]
-set comp [list $tame::comp::dies_short $tame::comp::dies_long $tame::comp::seed]
+set comp [list $tame::comp::dies_short $tame::comp::dies_long $tame::comp::seeds]
 set cli [list [dict get [cli::check_options {}] -dies] [dict get [cli::check_options {-long}] -dies] \
     [dict get [cli::mc_options [list [tame::path blocks ref_amp]]] -dies]]
 set makefile [slurp [tame::path Makefile]]
@@ -552,7 +556,8 @@ test brief-mc-faults {too few dies anywhere, a Makefile target without the Monte
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min {5 1} $run_long $comp $cli $makefile $rows_text] "short form runs 5"]
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short {40 1} $comp $cli $makefile $rows_text] "long form runs 40"]
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short {100 2} $comp $cli $makefile $rows_text] "seed"]
-    lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long [list 10 50 1] $cli $makefile $rows_text] "compensator's own dies"]
+    lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long [list 10 50 {1 2}] $cli $makefile $rows_text] "compensator's own dies"]
+    lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long [list 10 100 {1 1}] $cli $makefile $rows_text] "fewer than two"]
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long $comp $cli \
         [changed $makefile "\$(TAME) check -long" "\$(TAME) check -long -dies 20"] $rows_text] "signoff runs 20"]
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long $comp $cli \
@@ -566,6 +571,6 @@ test brief-mc-faults {too few dies anywhere, a Makefile target without the Monte
     lappend res [naming [brief::compare_mc $figs $mc_short_min $mc_long_min $run_short $run_long $comp $cli \
         [changed $makefile "\$(TAME) check -long" "\$(TAME) check"] $rows_text] "not the long form"]
     set res
-} -result {1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -566,11 +566,12 @@ proc edge::chain_res {chain knobs} {
 # --- the Monte Carlo decks (sigma ratio): the same dies uncompensated and
 # compensated; the compensated delays are the uncompensated ones scaled
 # about their mean, so sigma/mu compensated over uncompensated is the knob.
-set mc [tame::comp::mc_decks [file join $bdir mc] $fake $ndies]
-proc edge::mc_res {mc ratio {drop 0}} {
+set mc [dict create 1 [tame::comp::mc_decks [file join $bdir mc] $fake $ndies 1]]
+proc edge::mc_res {mcs ratio {drop 0}} {
+    set mc [dict get $mcs 1]
     set k 0
     set per {}
-    foreach fd [dict get $mc fixed] {
+    foreach fd [lmap x [dict get $mc fixed] {lindex $x 0}] {
         set n [regexp -all -line {^\* die } [slurp $fd]]
         set a {}
         for {set j 0} {$j < $n} {incr j} {
@@ -581,7 +582,7 @@ proc edge::mc_res {mc ratio {drop 0}} {
     }
     set all [concat {*}[lmap a $per {dict values $a}]]
     set mean [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}]
-    foreach fd [dict get $mc fixed] nd [dict get $mc netlist] a $per {
+    foreach fd [lmap x [dict get $mc fixed] {lindex $x 0}] nd [lmap x [dict get $mc netlist] {lindex $x 0}] a $per {
         set b {}
         dict for {key x} $a { dict set b $key [expr {$mean + $ratio * ($x - $mean)}] }
         if {$drop} { dict unset b [lindex [dict keys $b] end]; set drop 0 }

@@ -43,7 +43,7 @@ namespace eval indep {
     # and its start-up points (corner temperature ramp). tame/compensator.tcl
     # states its own (line_short, short_startup); tests/rows.test holds the
     # two equal, so the comparisons are at the same points.
-    variable line_points {{tt -20} {fs -20} {ff 80}}
+    variable line_points {{tt -20} {fs -20} {ff 80} {ss -20} {sf -20}}
     variable line_vbat {1.62 1.98}
     variable vbat_nom 1.8
     variable ramp_points {{tt 27 1u} {tt 27 1m} {ss -20 1u} {ff 80 1u}}
@@ -382,5 +382,227 @@ proc indep::figures {m} {
         set w [expr {$sense eq "min" ? [lrange $s 0 1] : [lrange $s end-1 end]}]
         dict set out $fig [dict create value [lindex $w 1] at [lindex $w 0] all $all]
     }
+    return $out
+}
+
+# ------------------------------------------------------------ sigma/mu
+# The sigma row re-measured (issue 14): sigma/mu of the chain's delay with
+# the compensator over sigma/mu of the uncompensated chain at 0.9 V, on the
+# same dies, tt 27 C, die-to-die draws and mismatch. The scheme of draws is
+# shared with the tool, since a ratio of sigmas over ten dies can only be
+# compared die by die: the same dies (tame::mc::dies), the same derived model
+# section (tame::mc::lib_line tt 1), the same control lines per die
+# (tame::mc::control_lines: alterparam, setseed, reset) and the same
+# mismatch seed, 1000 seed + k for die k. The method is this file's, not the
+# tool's (tame::comp::mc_decks, tame::chain::deck):
+#   - the compensator's VDD and VNW come from a physical start-up of each
+#     die (indep::mc_startup_deck: VBAT ramped from 0 V, 300 us, uic, no
+#     operating-point search, no nodeset), where the tool solves the
+#     operating point with a 150 us transient op and a nodeset;
+#   - the chain is timed on those supplies held fixed, falling edge, stages
+#     11 to 81 (indep::mc_chain_deck), where the tool times it rising,
+#     stages 10 to 90, with the compensator driving it;
+#   - the uncompensated chain at 0.9 V on the same die, by default in the
+#     same deck and on the same mismatch draws as the compensated timing
+#     (the same chain, where the tool's two chains draw differently; see
+#     indep::sigma, draws).
+# Mismatch is drawn when ngspice expands the netlist (AGAUSS in the kit's
+# subcircuits, redrawn by reset), one instance after another in the order
+# of the deck. The start-up deck therefore lists the compensator first and
+# the chain after it, the tool's order, so that the compensator's draws are
+# the tool's (per-die VDD within 1 uV of the tool's on nine dies of ten
+# of seed 1, 7.5 uV on the tenth). The chain deck holds the chain alone, as
+# the tool's fixed deck does, so its chain has the tool's uncompensated
+# chain's draws (the same 0.9 V delays to 0.1 % on the same stages); the
+# tool's compensated chain draws after the compensator, and so differs.
+# What the methods leave apart, seed 1, ten dies: the tool's compensated
+# chain, driven by the compensator, is 3.3 % (3.1 to 3.6) slower than the
+# same chain on the compensator's static supplies held fixed, as VDD sags
+# 2.5 to 3 mV during the edge; nearly the same on every die, it leaves the
+# ratio alone.
+
+# A Monte Carlo deck NAME.sp in dir on the derived tt_mm section: the
+# netlist, then per die its control lines (the die's draws, its mismatch
+# seed, reset, 27 C) and the lines of perdie with @K replaced by the die's
+# index and @RES by NAME.res. dies: list of {index die}. Returns the deck.
+proc indep::mc_deck {dir name title netlist seed dies perdie} {
+    set res [file join $dir $name.res]
+    set d "* independent sigma bench: $title\n[tame::mc::lib_line tt 1]\n$netlist"
+    append d ".control\nshell rm -f $res\n"
+    foreach kd $dies {
+        lassign $kd k die
+        append d "* die $k\n[tame::mc::control_lines $die [expr {1000 * $seed + $k}]]option temp=27\n"
+        append d [string map [list @K $k @RES $res] $perdie]
+    }
+    append d [tame::ngspice::footer].endc\n.end\n
+    set deck [file join $dir $name.sp]
+    tame::write_atomic $deck $d
+    return $deck
+}
+
+# Start-up deck of some dies: VDD and VNW after 300 us of a physical
+# start-up (VBAT 0 -> 1.8 V in 10 us, uic), as indep::startup_deck, and
+# VDD at 250 us (how far it still moved). The chain hangs on VDD and VNW,
+# its input low, as in the tool's compensated deck: the instance list is
+# then the tool's (compensator, then the chain's 100 stages) and the
+# compensator's mismatch draws are the same; its standby load is the tool's.
+proc indep::mc_startup_deck {dir name comp seed dies} {
+    set n ".include $comp\nvbat vbat 0 pwl(0 0 10u 1.8)\nxcomp vbat 0 vdd vnw tame_compensator\n"
+    append n "cnw vnw 0 20p\nvin in 0 0\n[chain_lines vdd]"
+    set per "tran 200n 300u 0 200n uic\nmeas tran vdd_at find v(vdd) at=300u\n"
+    append per "meas tran vnw_at find v(vnw) at=300u\nmeas tran vdd_250 find v(vdd) at=250u\n"
+    append per "let vdd_d@K = vdd_at\nlet vnw_d@K = vnw_at\nlet drift_d@K = vdd_at - vdd_250\n"
+    append per "print vdd_d@K vnw_d@K drift_d@K >> @RES\ndestroy all\n"
+    return [mc_deck $dir $name "physical start-ups of Monte Carlo dies" $n $seed $dies $per]
+}
+
+# Chain deck of some dies on fixed supplies: per die, for each of timings,
+# comp (the compensator's VDD and VNW from its start-up, supplies: dict
+# k -> {vdd vnw}) and fixed (0.9 V / 0.9 V), on the same draws. Falling
+# edge, stages from..to, as indep::chain_deck; largest step 25 ps (10 ps
+# gave the same delays to 0.03 % on all ten dies of seed 1 at both
+# supplies, in half the time); the run stops once stage to+4 has fallen (a
+# slow die at 0.9 V takes ~120 ns to reach stage 81: 300 ns is an upper
+# bound, not the run's length). lead: netlist lines listed before the
+# chain (see indep::sigma, draws tool).
+proc indep::mc_chain_deck {dir name seed dies supplies {timings {comp fixed}} {lead {}}} {
+    variable from
+    variable to
+    set n "${lead}vdd vdd 0 0.9\nvnw vnw 0 0.9\nvin in 0 pulse(0 0.8 1n 20p 20p 1 2)\n[chain_lines vdd]"
+    set stop s[expr {$to + 4}]
+    set per ""
+    foreach tag $timings {
+        switch -- $tag {
+            comp { lassign {@VDD @VNW} vdd vnw }
+            fixed { lassign {0.9 0.9} vdd vnw }
+            default { tame::fail "independent sigma: timing '$tag' is not comp or fixed" }
+        }
+        append per "alter vdd dc=$vdd\nalter vnw dc=$vnw\nstop when v($stop) < 0.1\ntran 25p 300n 0 25p\n"
+        append per "let half = $vdd / 2\n"
+        append per "meas tran ta when v(s$from)=\$&half fall=1\nmeas tran tb when v(s$to)=\$&half fall=1\n"
+        append per "let ${tag}_d@K = (tb - ta) / [expr {$to - $from}]\nprint ${tag}_d@K >> @RES\n"
+        append per "delete all\ndestroy all\n"
+    }
+    # each die's own supplies in its block
+    set d [mc_deck $dir $name "100-stage inv_1 chain of Monte Carlo dies on fixed supplies" $n $seed $dies $per]
+    set text ""
+    set k ""
+    foreach line [split [tame::slurp $d] \n] {
+        regexp {^\* die (\d+)$} $line -> k
+        if {[string match *@V* $line]} {
+            if {![dict exists $supplies $k]} { tame::fail "independent sigma: no supplies for die $k" }
+            lassign [dict get $supplies $k] v w
+            set line [string map [list @VDD $v @VNW $w] $line]
+        }
+        append text $line\n
+    }
+    tame::write_atomic $d [string trimright $text \n]\n
+    return $d
+}
+
+# sigma/mu of a list (sample sigma, n - 1).
+proc indep::sigma_over_mu {xs} {
+    set n [llength $xs]
+    if {$n < 2} { tame::fail "independent sigma: $n values, need 2" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [expr {sqrt($ss / ($n - 1)) / $m}]
+}
+
+# The values name_d<k> of a results file, for every die k of dies ({k die}),
+# in order; a die without one is an error.
+proc indep::mc_values {res name dies} {
+    if {![file readable $res]} { tame::fail "independent sigma: no results file $res" }
+    set m [tame::ngspice::read_measures $res]
+    return [lmap kd $dies {
+        set key ${name}_d[lindex $kd 0]
+        if {![dict exists $m $key]} { tame::fail "independent sigma: $res holds no $key" }
+        dict get $m $key
+    }]
+}
+
+# The sigma row on dies (a list of tame::mc::dies dicts; die k takes
+# mismatch seed 1000 seed + k), decks under dir, compensator netlist comp.
+# Dies are cut into one contiguous run per core (models load once per
+# deck); one batch of start-ups, then one batch of chains. Which mismatch
+# draws the chain takes (draws):
+#   paired  (default) both timings of a die in one deck holding the chain
+#           alone: the compensated and the uncompensated chain are the same
+#           chain, as on a real die. The draws are those of the tool's
+#           uncompensated deck.
+#   tool    the chain's draws of each of the tool's decks: the uncompensated
+#           timing on the chain alone, the compensated one in a deck that
+#           lists the compensator first (VBAT grounded, so it is dead and
+#           its operating point trivial) and the chain after it, so that the
+#           chain draws what it draws in the tool's compensated deck. The
+#           tool's two chains of a die are then not the same chain: on seed
+#           1, die 5's chain alone is 7.5 % (0.9 V) and 7.9 % (compensated)
+#           slower than the one behind the compensator, and the ratio over
+#           ten dies moves by 6 % between the two pairings. For a
+#           die-by-die comparison with the tool.
+# Returns a dict:
+#   fixed, comp  the delays per stage (s) at 0.9 V and on the compensator's
+#                supplies, die order
+#   vdd, vnw     the compensator's supplies after the start-up
+#   drift        VDD(300 us) - VDD(250 us) per die
+#   so_fixed, so_comp, ratio   sigma/mu of each, and so_comp / so_fixed
+#   draws        as given
+proc indep::sigma {dies seed dir comp {draws paired}} {
+    set n [llength $dies]
+    if {$n < 2} { tame::fail "independent sigma: $n dies, need 2" }
+    if {$draws ni {paired tool}} { tame::fail "independent sigma: draws '$draws' is not paired or tool" }
+    file mkdir $dir
+    set comp [file normalize $comp]
+    if {![file readable $comp]} { tame::fail "independent sigma: no netlist $comp" }
+    set chunks [expr {min($n, [tame::ngspice::cores])}]
+    set runs {}
+    for {set c 0} {$c < $chunks} {incr c} {
+        set first [expr {$c * $n / $chunks}]
+        set last [expr {($c + 1) * $n / $chunks - 1}]
+        set kd {}
+        for {set k $first} {$k <= $last} {incr k} { lappend kd [list $k [lindex $dies $k]] }
+        lappend runs $kd
+    }
+    set su {}
+    set c 0
+    foreach kd $runs { lappend su [mc_startup_deck $dir mcsu_s${seed}_c[incr c] $comp $seed $kd] }
+    tame::ngspice::run $su -label "independent sigma: start-up" -quiet 1
+    set out [dict create fixed {} comp {} vdd {} vnw {} drift {}]
+    # per chunk: timing -> its deck
+    set ch {}
+    set c 0
+    set dead ".include $comp\nxcomp 0 0 dead_vdd dead_vnw tame_compensator\n"
+    foreach kd $runs deck $su {
+        incr c
+        set res [file rootname $deck].res
+        set v [mc_values $res vdd $kd]
+        set w [mc_values $res vnw $kd]
+        dict lappend out vdd {*}$v
+        dict lappend out vnw {*}$w
+        dict lappend out drift {*}[mc_values $res drift $kd]
+        set s [dict create]
+        foreach x $kd a $v b $w { dict set s [lindex $x 0] [list $a $b] }
+        if {$draws eq "paired"} {
+            set d [mc_chain_deck $dir mcch_s${seed}_c$c $seed $kd $s]
+            lappend ch [dict create comp $d fixed $d]
+        } else {
+            lappend ch [dict create comp [mc_chain_deck $dir mcch_s${seed}_c${c}_comp $seed $kd $s comp $dead] \
+                fixed [mc_chain_deck $dir mcch_s${seed}_c${c}_fixed $seed $kd $s fixed]]
+        }
+    }
+    set decks [lsort -unique [concat {*}[lmap m $ch {dict values $m}]]]
+    tame::ngspice::run $decks -label "independent sigma: chains" -quiet 1
+    foreach tag {fixed comp} {
+        foreach kd $runs m $ch {
+            dict lappend out $tag {*}[mc_values [file rootname [dict get $m $tag]].res $tag $kd]
+        }
+    }
+    set sf [sigma_over_mu [dict get $out fixed]]
+    set sc [sigma_over_mu [dict get $out comp]]
+    dict set out so_fixed $sf
+    dict set out so_comp $sc
+    dict set out ratio [expr {$sc / $sf}]
+    dict set out draws $draws
     return $out
 }
