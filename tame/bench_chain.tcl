@@ -155,7 +155,8 @@ proc tame::chain::lib_line {corner mm} {
 #   -mode fixed|ideal|netlist
 #   -vdd 0.9 -vpb {} (fixed mode; VPB defaults to VDD)
 #   -ideal {}      dict for tame::chain::ideal_lines (ideal mode)
-#   -comp {}       dict {file F subckt S} (netlist mode)
+#   -comp {}       dict {file F subckt S} (netlist mode; in fixed mode an
+#                  unpowered copy ahead of the chain, for the mismatch draws)
 #   -vbat {1.8}    battery voltages looped (ideal/netlist modes)
 #   -dies {}       list of die dicts (D2D); empty = the corner itself
 #   -seed 1        mismatch seed of the first die
@@ -206,6 +207,17 @@ proc tame::chain::deck {file args} {
         fixed {
             if {$vpb eq ""} { set vpb $vdd }
             append d "vpwr vpwr 0 $vdd\nvpb vpb 0 $vpb\n"
+            if {$comp ne ""} {
+                # Mismatch is drawn instance by instance in netlist order, so
+                # the chain alone gets other draws than the chain behind the
+                # compensator of the netlist-mode deck (die 5 of seed 1: 7.5 %
+                # apart at 0.9 V). An unpowered copy of the compensator ahead of
+                # the chain (battery and outputs unconnected but to its own
+                # nodes, every node at 0 V) takes its draws first: the chain
+                # then carries the same mismatch in both decks of a die.
+                append d [comp_include $comp]
+                append d "xcomp 0 0 xcomp_vdd xcomp_vnw [dict get $comp subckt]\n"
+            }
         }
         ideal {
             append d "* ---- ideal compensator model: analysis only, not a block netlist\n"
@@ -213,12 +225,8 @@ proc tame::chain::deck {file args} {
             append d [ideal_lines $ideal]
         }
         netlist {
-            if {![dict exists $comp file] || ![dict exists $comp subckt]} {
-                tame::fail "tame::chain::deck: -comp needs {file F subckt S}"
-            }
-            set cf [file normalize [dict get $comp file]]
-            if {![file readable $cf]} { tame::fail "tame::chain::deck: compensator netlist $cf not found" }
-            append d ".include $cf\n"
+            if {$comp eq ""} { tame::fail "tame::chain::deck: -comp needs {file F subckt S}" }
+            append d [comp_include $comp]
             append d "vbat vbat 0 [lindex $vbat 0]\n"
             append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
             append d [nwell_line $cnw]
@@ -283,6 +291,16 @@ proc tame::chain::deck {file args} {
     append d ".endc\n.end\n"
     tame::write_atomic $file $d
     return $file
+}
+
+# The .include line of a compensator view {file F subckt S}.
+proc tame::chain::comp_include {comp} {
+    if {![dict exists $comp file] || ![dict exists $comp subckt]} {
+        tame::fail "tame::chain::deck: -comp needs {file F subckt S}"
+    }
+    set cf [file normalize [dict get $comp file]]
+    if {![file readable $cf]} { tame::fail "tame::chain::deck: compensator netlist $cf not found" }
+    return ".include $cf\n"
 }
 
 # Results of a finished chain deck (its .res file): dict name -> dict {t i d j b k} -> value,

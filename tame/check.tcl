@@ -646,11 +646,32 @@ proc tame::check::write_comp_report {dir res} {
         append t "| [dict get $r id] | [dict get $r figure] | [dict get $r limtxt] | [dict get $r brief] | "
         append t "[expr {$v eq "" ? "-" : [fmtv $v $u]}] | [dict get $r note] | $p | **[dict get $r result]** |\n"
     }
+    set mc ""
     foreach r [dict get $res comp] {
-        if {[dict get $r figure] eq "sigma_ratio" && [dict exists $r detail]} { append t [sigma_section [dict get $r detail]] }
+        if {[dict get $r figure] eq "sigma_ratio" && [dict exists $r detail] && [dict size [dict get $r detail]]} {
+            append t [sigma_section [dict get $r detail]]
+            set mc [mc_data [dict get $r detail]]
+        }
     }
     append t [report_tail $all $res]
     tame::write_atomic [file join $dir compensator.md] $t
+    if {$mc ne ""} { tame::write_atomic [file join $dir compensator_mc.txt] $mc }
+}
+
+# The sigma row's delays die by die (docs/signoff/compensator_mc.txt), so
+# that the long form's ratio can be recomputed and its first dies held
+# against the short form's and the independent bench's (tests/rows.test):
+# one line per die, "seed die fixed comp" (s per stage).
+proc tame::check::mc_data {detail} {
+    set t "# compensator sigma row, die by die: seed die uncompensated_s compensated_s (written by tame check -long)\n"
+    dict for {seed x} $detail {
+        set k 0
+        foreach f [dict get $x delays_fixed] c [dict get $x delays_comp] {
+            append t [format "%d %d %.7e %.7e\n" $seed $k $f $c]
+            incr k
+        }
+    }
+    return $t
 }
 
 # The sigma row's section of the compensator's report: per seed the two

@@ -265,7 +265,9 @@ proc tame::comp::chain_decks {dir comp long} {
 # The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
 # seed) with VPWR fixed at 0.9 V and VPB = VPWR (uncompensated) and with the
 # compensator, mismatch on, tt 27 C, on the derived library in which every
-# draw acts (tame/mc.tcl). Dies are cut into one contiguous run per core;
+# draw acts (tame/mc.tcl). The uncompensated deck carries an unpowered copy
+# of the compensator ahead of the chain, so that the chain's own mismatch is
+# the same in both decks of a die (tame::chain::deck -mode fixed -comp). Dies are cut into one contiguous run per core;
 # die k always takes mismatch seed 1000 seed + k, so the figure does not
 # depend on how many cores the machine has (it did when dies were dealt
 # round-robin: 0.269 on 4 jobs against 0.307 on 5, same dies).
@@ -280,7 +282,8 @@ proc tame::comp::mc_decks {dir comp n seed} {
         set common [list -corner tt -mm 1 -temps 27 -dies [lrange $dies $first $last] \
             -seed [expr {$seed * 1000 + $first}]]
         set deck [file join $dir mc_s${seed}_fixed_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -title "uncompensated, MC seed $seed, dies $first..$last"
+        tame::chain::deck $deck {*}$common -mode fixed -vdd 0.9 -comp $comp \
+            -title "uncompensated, MC seed $seed, dies $first..$last"
         dict lappend out fixed [list $deck $first]
         set deck [file join $dir mc_s${seed}_comp_c$c.sp]
         tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
@@ -497,7 +500,8 @@ proc tame::comp::mc_seed_figures {fixed comp dies} {
     set rs [lsort -real $rs]
     set out [dict create n $n ratio [expr {$sc / $sf}] comp $sc fixed $sf \
         lo [lindex $rs [expr {int(0.05 * [llength $rs])}]] hi [lindex $rs [expr {int(0.95 * [llength $rs]) - 1}]] \
-        mean_fixed [tame::chain::mean $fixed] mean_comp [tame::chain::mean $comp]]
+        mean_fixed [tame::chain::mean $fixed] mean_comp [tame::chain::mean $comp] \
+        delays_fixed $fixed delays_comp $comp]
     if {$n >= 3 * ([llength $regress_params] + 1)} {
         dict set out regression [regression $dies $fixed $comp]
     }
@@ -618,16 +622,40 @@ proc tame::chain::table_figures {long args} {
 #   r1_drop   one segment of R1 taken out of the reference divider: the
 #             segment's line goes and its two nets become one
 #   no_clamp  the well's forward-bias clamp (XCLAMP) removed from the loop
+#   rep1      one pfet replica instead of the separate units that average
+#             their mismatch (section 6), fed with one unit of current so
+#             that the nominal supply is unchanged: the sigma row's fault
 proc tame::comp::plant {kind dir} {
     file mkdir $dir
     switch -- $kind {
-        r1_drop  { set part refcore; set text [drop_segment [part_file refcore] XRr1_] }
-        no_clamp { set part loop; set text [drop_device [part_file loop] XCLAMP] }
-        default  { tame::fail "compensator: unknown fault '$kind' (r1_drop no_clamp)" }
+        r1_drop  { set parts [dict create refcore [drop_segment [part_file refcore] XRr1_]] }
+        no_clamp { set parts [dict create loop [drop_device [part_file loop] XCLAMP]] }
+        rep1 {
+            set loop [tame::slurp [part_file loop]]
+            set n [regsub -all -line -nocase {^XPREP([2-9]|\d\d+)\s.*\n} $loop "" loop]
+            if {!$n} { tame::fail "compensator fault: no second pfet replica XPREP2.. in [part_file loop]" }
+            set parts [dict create loop $loop refcore [set_units [part_file refcore] {XPM_ip_rep XPC_ip_rep} 1]]
+        }
+        default  { tame::fail "compensator: unknown fault '$kind' (r1_drop no_clamp rep1)" }
     }
-    set out [file join $dir ${part}_$kind.spice]
-    tame::write_atomic $out $text
-    return [dict create $part $out]
+    set out [dict create]
+    dict for {part text} $parts {
+        set f [file join $dir ${part}_$kind.spice]
+        tame::write_atomic $f $text
+        dict set out $part $f
+    }
+    return $out
+}
+
+# The text of file with the devices named in names set to n fingers
+# (mult=N m=N).
+proc tame::comp::set_units {file names n} {
+    set t [tame::slurp $file]
+    foreach name $names {
+        set k [regsub -line -nocase "^($name\\s.*) mult=\\d+ m=\\d+\$" $t "\\1 mult=$n m=$n" t]
+        if {$k != 1} { tame::fail "compensator fault: $k lines for device $name with mult= m= in $file (expected 1)" }
+    }
+    return $t
 }
 
 proc tame::comp::part_file {p} { return [file join [dir] $p.spice] }

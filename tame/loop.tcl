@@ -12,9 +12,6 @@
 # vfl, and 20 pF on the n-well (the digital block's well; the chain's own
 # wells are a few fF). None of these is part of the block netlist.
 namespace eval tame::loop {
-    # Bench stimulus (docs/hand-analysis.md sections 5, 6, 8: Iref = 20.91 uA,
-    # kp = 0.1106, kn = 0.55, 8 pfet and 2 nfet replica units).
-    variable stim {ip_rep 18.5u in_rep 23.0u ib_sup 5u ib_well 5u ib_aux 5u}
     variable vfl  0.833
     variable cnw  20p
     # The hand analysis' "floor, kn = 0.55" row with ideal blocks (section 5).
@@ -24,6 +21,18 @@ namespace eval tame::loop {
 }
 
 proc tame::loop::netlist {} { return [tame::path blocks compensator loop.spice] }
+
+# Bench stimulus: the reference core's outputs at tt 27 C, from their one
+# definition (tame/refcore.tcl: Iref, kp, the pfet replica's units and the
+# nfet floor's kn; docs/hand-analysis.md sections 5, 6, 8 and 14), and the
+# amplifiers' 5 uA biases.
+proc tame::loop::stim {} {
+    set r ::tame::refcore
+    return [dict create \
+        ip_rep [tame::units::format [expr {[set ${r}::n_prep] * [set ${r}::kp] * [set ${r}::iref]}]] \
+        in_rep [tame::units::format [expr {[set ${r}::kn_rep] * [set ${r}::iref]}]] \
+        ib_sup 5u ib_well 5u ib_aux 5u]
+}
 proc tame::loop::dir {} { return [tame::path build loop] }
 
 # The loop netlist as a bench sees it. Variants (bench-only copies under
@@ -106,7 +115,7 @@ proc tame::loop::variant {name} {
 #   -iload {}   DC load on vdd (A)
 #   -include 1  include the blocks (0 when another wrapper in the deck did)
 proc tame::loop::wrapper {file args} {
-    variable stim
+    set stim [stim]
     variable vfl
     variable cnw
     set o [tame::chain::opts tame::loop::wrapper {-variant plain -ramp {} -iload {} -name tame_loop_bench -include 1} $args]
@@ -246,7 +255,7 @@ proc tame::loop::startup_deck {corner temps ramp {variant plain} {tag {}} {chain
 # current from VBAT: the battery current less the bench's injected currents
 # and the chain's own supply current).
 proc tame::loop::chain_rows {deck temps {b 0}} {
-    variable stim
+    set stim [stim]
     set inj 0.0
     foreach {pin i} $stim { set inj [expr {$inj + [tame::units::parse $i]}] }
     set r [tame::chain::results $deck]

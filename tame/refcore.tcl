@@ -10,13 +10,19 @@
 # too and run through tame::ngspice::run.
 namespace eval tame::refcore {
     # Targets from docs/hand-analysis.md: Iref at tt 27 C (section 2), the
-    # pfet replica ratio kp and its 8 units (section 6), the nfet floor
-    # 2 x 0.55 Iref (section 5), amplifier bias 5 uA (docs/interfaces.md),
+    # pfet replica ratio kp and its units (section 6), the nfet floor at
+    # 0.55 Iref (section 5), amplifier bias 5 uA (docs/interfaces.md),
     # the 0.8 V floor tap at 0.833 V (section 9).
+    # 16 pfet replica units, one nfet floor unit (issue 14, section 14):
+    # the replicas' mismatch was the largest share of the compensated
+    # chain's sigma (8 units of W = 1 um: 0.052 of its 0.075 from mismatch
+    # alone), and twice the units cost 18.5 uA that one floor unit instead
+    # of two gives back 11.5 uA of; the floor only acts at the fast, hot
+    # corners.
     variable iref 20.91e-6
     variable kp 0.1106
-    variable n_prep 8
-    variable kn_rep [expr {2 * 0.55}]
+    variable n_prep 16
+    variable kn_rep 0.55
     variable ib 5e-6
     # vfl: hand-analysis section 9 asks about 0.833 V at tt 27 C so that the
     # 0.8 V floor holds at sf. This monitor's VREF at sf 80 C is 0.952 of its
@@ -43,7 +49,12 @@ namespace eval tame::refcore {
     # unit's current, 2.31 uA). L = 2/4 um rather than 1/2 um: half the
     # channel-length modulation, the mirror's share of the line budget
     # (hand-analysis section 7) fell from ~1 %/V to ~0.35 %/V of Iref.
-    variable unit_w 2
+    # unit_w 4 rather than 2 (8 um fingers): at VBAT 1.62 V and -20 C the
+    # mirror devices sat 26 (fs) to 88 (sf) mV above their VDSAT, so the
+    # output cascodes' gain was low exactly where the battery is lowest;
+    # twice the width lowers VSG and VDSAT and the mirror's share fell from
+    # 0.24-0.52 to 0.07-0.10 %/V at -20 C (and halves the mirror's mismatch variance).
+    variable unit_w 4
     # Mn0's current at tt 27 C with the monitor as sized here (tame refcore
     # measures it and picks the master's unit count; this is only the first guess).
     variable i_mn0_guess 15e-6
@@ -181,16 +192,27 @@ proc tame::refcore::spice {d} {
     append t "* VBAT = 1.62 V headroom needs; MB 8/1 um x 96 keeps the step's ratio, and MB's body\n"
     append t "* effect (source at VMON) puts the flat VMON at VTH0: 0.800/0.797/0.798 V at -20/27/80 C)\n"
     append t [fet XPA k3 b vbat vbat pfet_01v8 4 16 8]
-    append t [fet XPAC p vcq k3 vbat pfet_01v8_lvt 8 1 1]
+    append t "* (XPAC 8 fingers of 16/8 um, was one 8/1 um: the VMON path of the line was the\n"
+    append t "* XPA branch's current rising ~0.8 %/V faster than the core's, because XPAC, with\n"
+    append t "* 0.09-0.16 V of VSD left at VBAT 1.62 V, -20 C, carries the whole 1 V/V swing of\n"
+    append t "* VBAT - p onto XPA's soft knee; a long, wide cascode has the gain to hold k3, and\n"
+    append t "* the core's VMON loop (MR) multiplied the error by ~1.5; with XNQC below, the VMON\n"
+    append t "* path at -20 C fell from 0.73-0.91 to 0.23-0.39 %/V of Iref)\n"
+    append t [fet XPAC p vcq k3 vbat pfet_01v8_lvt 16 8 8]
     append t [fet XMA p p md vss nfet_01v8 2 2 8]
     append t [fet XMD md md vss vss nfet_01v8 2 2 8]
     append t [fet XMBC vbat vcn mbd vss nfet_01v8_lvt 8 1 2]
     append t [fet XMB mbd p vmon vss nfet_01v8 8 1 96]
     append t [fet XMS vmon a vss vss nfet_01v8 0.5 20 1]
-    append t "* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.45 V) so that XPA\n"
+    append t "* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.67..0.80 V at -20 C) so that XPA\n"
     append t "* and XPAC both stay saturated under p (1.29 V at tt -20 C) down to VBAT = 1.62 V\n"
+    append t "* (XNQ under an lvt nfet cascode gated by a: uncascoded, its current rose 8 %/V with\n"
+    append t "* vcq's swing and vcq fell 12 mV/V behind VBAT, moving XPA's VSD on its knee. Gated\n"
+    append t "* by a, not VMON: a VMON-gated cascode holds vcq high while VMON is 0, XPAC stays\n"
+    append t "* off, p and VMON stay at 0 and the core never starts; a rises with the core)\n"
     append t [fet XPQ vcq vcq vbat vbat pfet_01v8_lvt 0.5 2 1]
-    append t [fet XNQ vcq a vss vss nfet_01v8 1 4 4]
+    append t [fet XNQ nq a vss vss nfet_01v8 1 4 4]
+    append t [fet XNQC vcq a nq vss nfet_01v8_lvt 4 1 4]
     append t "* start-up: s high while the core is off pulls b down; the running core pulls s low\n"
     append t [fet XS1 b s vss vss nfet_01v8 0.42 1 1]
     append t [fet XS2A s vss s1 vbat pfet_01v8 0.5 20 1]
@@ -597,6 +619,7 @@ proc tame::refcore::ua {x} { return [format %.2f [expr {$x * 1e6}]] }
 proc tame::refcore::report {d f} {
     variable iref
     variable kp
+    variable n_prep
     variable outputs
     variable vfl
     dict with d {}
@@ -612,10 +635,10 @@ proc tame::refcore::report {d f} {
     append r [format "- Formula (alpha/m - 1) kappa T / VTH0 at 300 K: **%.4f**. Netlist: R1 = %d, R2 = %d unit segments (res_high_po_1p41, L = %s um): **%.4f** (%+.1f %%, the segment quantisation with R1 = %d segments).\n" \
         $r_formula $n1 $n2 $tame::refcore::rseg_l $r_real [expr {100 * ($r_real / $r_formula - 1)}] $n1]
     append r [format "- vfl tap: %d over %d segments from VREF (%.4f of VREF).\n" $ntop $nbot [expr {double($nbot) / ($ntop + $nbot)}]]
-    append r [format "- Mirror: Mn0 measured %s uA at tt 27 C -> master %d units, unit %s uA (target kp Iref = %s uA); ip_rep 8 units, in_rep %d units, ib_* 2 fingers W = %.3f um.\n\n" \
-        [ua $i_mn0] $nd [ua $u] [ua [expr {$kp * $iref}]] [dict get [units] in_rep] $wib]
+    append r [format "- Mirror: Mn0 measured %s uA at tt 27 C -> master %d units, unit %s uA (target kp Iref = %s uA); ip_rep %d units, in_rep %d units, ib_* 2 fingers W = %.3f um.\n\n" \
+        [ua $i_mn0] $nd [ua $u] [ua [expr {$kp * $iref}]] [dict get [units] ip_rep] [dict get [units] in_rep] $wib]
     append r "## Iref and the outputs over corners and temperature (VBAT 1.8 V)\n\n"
-    append r "Iref = I(ip_rep) / (8 kp), the current that holds; target [ua $iref] uA at tt 27 C. "
+    append r "Iref = I(ip_rep) / ($n_prep kp), the current that holds; target [ua $iref] uA at tt 27 C. "
     append r "TC is the box TC of Iref over the temperatures listed; line is the worst output's |dI|/I over VBAT 1.62..1.98 V per volt, "
     append r "held against 0.73 %/V of Iref (hand-analysis section 7).\n\n"
     append r "| corner | T (C) | Iref (uA) | ip_rep | in_rep | ib_sup | ib_well | ib_aux (uA) | VMON (V) | VREF (V) | vfl (V) | Mn0 VDS (V) | core current (uA) | battery current (uA) |\n"

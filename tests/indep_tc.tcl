@@ -402,19 +402,16 @@ proc indep::figures {m} {
 #   - the chain is timed on those supplies held fixed, falling edge, stages
 #     11 to 81 (indep::mc_chain_deck), where the tool times it rising,
 #     stages 10 to 90, with the compensator driving it;
-#   - the uncompensated chain at 0.9 V on the same die, by default in the
-#     same deck and on the same mismatch draws as the compensated timing
-#     (the same chain, where the tool's two chains draw differently; see
-#     indep::sigma, draws).
+#   - the uncompensated chain at 0.9 V on the same die, in the same deck and
+#     on the same chain as the compensated timing.
 # Mismatch is drawn when ngspice expands the netlist (AGAUSS in the kit's
 # subcircuits, redrawn by reset), one instance after another in the order
 # of the deck. The start-up deck therefore lists the compensator first and
 # the chain after it, the tool's order, so that the compensator's draws are
 # the tool's (per-die VDD within 1 uV of the tool's on nine dies of ten
-# of seed 1, 7.5 uV on the tenth). The chain deck holds the chain alone, as
-# the tool's fixed deck does, so its chain has the tool's uncompensated
-# chain's draws (the same 0.9 V delays to 0.1 % on the same stages); the
-# tool's compensated chain draws after the compensator, and so differs.
+# of seed 1, 7.5 uV on the tenth). The chain deck lists an unpowered
+# compensator ahead of the chain, as the tool's decks now do, so the chain
+# has the tool's draws in both timings.
 # What the methods leave apart, seed 1, ten dies: the tool's compensated
 # chain, driven by the compensator, is 3.3 % (3.1 to 3.6) slower than the
 # same chain on the compensator's static supplies held fixed, as VDD sags
@@ -444,8 +441,11 @@ proc indep::mc_deck {dir name title netlist seed dies perdie} {
 # start-up (VBAT 0 -> 1.8 V in 10 us, uic), as indep::startup_deck, and
 # VDD at 250 us (how far it still moved). The chain hangs on VDD and VNW,
 # its input low, as in the tool's compensated deck: the instance list is
-# then the tool's (compensator, then the chain's 100 stages) and the
-# compensator's mismatch draws are the same; its standby load is the tool's.
+# then the tool's (compensator, then the chain's 100 stages) and so are the
+# compensator's mismatch draws. The chain itself changes nothing there:
+# without it, dies 5 and 7 of seed 1 gave the same VDD and VNW to 0.1 uV
+# (draws go in instance order, the compensator's first; the chain's standby
+# load is nA), at half the run time.
 proc indep::mc_startup_deck {dir name comp seed dies} {
     set n ".include $comp\nvbat vbat 0 pwl(0 0 10u 1.8)\nxcomp vbat 0 vdd vnw tame_compensator\n"
     append n "cnw vnw 0 20p\nvin in 0 0\n[chain_lines vdd]"
@@ -525,33 +525,22 @@ proc indep::mc_values {res name dies} {
 # The sigma row on dies (a list of tame::mc::dies dicts; die k takes
 # mismatch seed 1000 seed + k), decks under dir, compensator netlist comp.
 # Dies are cut into one contiguous run per core (models load once per
-# deck); one batch of start-ups, then one batch of chains. Which mismatch
-# draws the chain takes (draws):
-#   paired  (default) both timings of a die in one deck holding the chain
-#           alone: the compensated and the uncompensated chain are the same
-#           chain, as on a real die. The draws are those of the tool's
-#           uncompensated deck.
-#   tool    the chain's draws of each of the tool's decks: the uncompensated
-#           timing on the chain alone, the compensated one in a deck that
-#           lists the compensator first (VBAT grounded, so it is dead and
-#           its operating point trivial) and the chain after it, so that the
-#           chain draws what it draws in the tool's compensated deck. The
-#           tool's two chains of a die are then not the same chain: on seed
-#           1, die 5's chain alone is 7.5 % (0.9 V) and 7.9 % (compensated)
-#           slower than the one behind the compensator, and the ratio over
-#           ten dies moves by 6 % between the two pairings. For a
-#           die-by-die comparison with the tool.
+# deck); one batch of start-ups, then one batch of chains. Both timings of
+# a die run in one deck on the same chain, as on a real die. The chain is
+# listed after an unpowered compensator (VBAT grounded: dead, its
+# operating point trivial), so that it draws the mismatch it draws behind
+# the compensator in the tool's decks (tame::chain::deck lists its fixed
+# deck the same way): without that lead the chain alone drew other values
+# (seed 1, die 5: 7.5 % slower at 0.9 V), and ten dies' ratio moved by 6 %.
 # Returns a dict:
 #   fixed, comp  the delays per stage (s) at 0.9 V and on the compensator's
 #                supplies, die order
 #   vdd, vnw     the compensator's supplies after the start-up
 #   drift        VDD(300 us) - VDD(250 us) per die
 #   so_fixed, so_comp, ratio   sigma/mu of each, and so_comp / so_fixed
-#   draws        as given
-proc indep::sigma {dies seed dir comp {draws paired}} {
+proc indep::sigma {dies seed dir comp} {
     set n [llength $dies]
     if {$n < 2} { tame::fail "independent sigma: $n dies, need 2" }
-    if {$draws ni {paired tool}} { tame::fail "independent sigma: draws '$draws' is not paired or tool" }
     file mkdir $dir
     set comp [file normalize $comp]
     if {![file readable $comp]} { tame::fail "independent sigma: no netlist $comp" }
@@ -583,13 +572,8 @@ proc indep::sigma {dies seed dir comp {draws paired}} {
         dict lappend out drift {*}[mc_values $res drift $kd]
         set s [dict create]
         foreach x $kd a $v b $w { dict set s [lindex $x 0] [list $a $b] }
-        if {$draws eq "paired"} {
-            set d [mc_chain_deck $dir mcch_s${seed}_c$c $seed $kd $s]
-            lappend ch [dict create comp $d fixed $d]
-        } else {
-            lappend ch [dict create comp [mc_chain_deck $dir mcch_s${seed}_c${c}_comp $seed $kd $s comp $dead] \
-                fixed [mc_chain_deck $dir mcch_s${seed}_c${c}_fixed $seed $kd $s fixed]]
-        }
+        set d [mc_chain_deck $dir mcch_s${seed}_c$c $seed $kd $s {comp fixed} $dead]
+        lappend ch [dict create comp $d fixed $d]
     }
     set decks [lsort -unique [concat {*}[lmap m $ch {dict values $m}]]]
     tame::ngspice::run $decks -label "independent sigma: chains" -quiet 1
@@ -603,6 +587,5 @@ proc indep::sigma {dies seed dir comp {draws paired}} {
     dict set out so_fixed $sf
     dict set out so_comp $sc
     dict set out ratio [expr {$sc / $sf}]
-    dict set out draws $draws
     return $out
 }

@@ -8,10 +8,14 @@ source [file join [file dirname [info script]] common.tcl]
 # Limits, from docs/hand-analysis.md: Iref TC at tt about 0.02-0.05 %/C
 # (section 4), line <= 0.73 %/V of Iref (section 7), Iref 20.91 uA at tt 27 C
 # (section 2; the mirror's unit quantisation is allowed 5 %). The line share
-# is section 12's re-split (section 7's 0.73 %/V was a planning share; the
-# loop measured 0.14-0.39 %/V of its 0.67, and the chain row holds the sum).
+# was section 12's re-split, 1.5 %/V (section 7's 0.73 %/V was a planning
+# share; the loop measured 0.14-0.39 %/V of its 0.67, and the chain row holds
+# the sum). Issue 14's cascodes (XPAC, XNQC, the mirror's width; hand
+# analysis section 14) brought the core to 0.60-0.76 %/V at every corner,
+# about section 7's share: the test now holds 0.8 %/V, so the gain cannot
+# slip back unseen.
 set tc_max 0.05
-set line_max 1.5
+set line_max 0.8
 set iref_tol 0.05
 
 set design [tame::refcore::build]
@@ -58,7 +62,7 @@ test refcore-tc "Iref's box TC at tt over -20/27/80 C" -body {
     list [expr {$tc <= $tc_max}] [format %.4f $tc]
 } -match glob -result {1 *}
 
-test refcore-line "every output moves <= 1.5 %/V of itself over VBAT 1.62..1.98 V at every short-form point" -body {
+test refcore-line "every output moves <= $line_max %/V of itself over VBAT 1.62..1.98 V at every short-form point" -body {
     set worst 0.0
     dict for {c cf} [dict get $fig corner] { set worst [expr {max($worst, [dict get $cf line])}] }
     list [expr {$worst <= $line_max}] [format %.2f $worst]

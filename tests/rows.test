@@ -264,6 +264,101 @@ foreach fig $ifigs {
     } -result {}
 }
 
+# ---- the sigma row against the independent bench (tests/indep_tc.tcl,
+# indep::sigma): the short form's dies, the same draws and mismatch seeds,
+# each die started physically (300 us, no operating-point search) and its
+# chain timed on the other edge and window on the compensator's supplies
+# held still, the uncompensated one at 0.9 V on the same chain. Measured
+# (seed 1, ten dies, 2026-12-17): ratio tool 0.194, bench 0.195 (0.7 %);
+# per die, the bench's compensated delays are 3.1-3.6 % shorter (the
+# tool's VDD droops 2.5-3 mV as the edge runs; the same on every die, so it
+# leaves the ratio), its uncompensated ones within 2 % (another window of
+# stages). 10 % catches a factor of 2, the ratio's inverse and 1 (the
+# compensator doing nothing).
+set sseed [lindex $tame::comp::seeds 0]
+set sdet [dict get [comp_fig sigma_ratio] detail $sseed]
+set isig [indep::sigma [tame::mc::dies [dict get $sdet n] $sseed] $sseed [file join $fdir indep_sigma] \
+    [file join $fdir bench compensator compensator.spice]]
+proc sagree {a b {ulp 0}} { expr {abs($a - $b) <= 0.10 * max(abs($a), abs($b)) + $ulp} }
+
+test rows-indep-sigma-gate {the sigma ratio's tolerance: just inside passes, just past fails; a factor of 2, the inverse and 1 fail} -body {
+    set r [dict get $isig ratio]
+    list [sagree 1.0 0.9001] [sagree 1.0 0.8999] [sagree $r [expr {2 * $r}]] [sagree $r [expr {$r / 2}]] \
+         [sagree $r [expr {1.0 / $r}]] [sagree $r 1.0]
+} -result {1 0 0 0 0 0}
+
+test rows-indep-sigma {the tool's sigma ratio on the short form's dies is the independent bench's; die by die, the same spread} -body {
+    set bad {}
+    set a [dict get [comp_fig sigma_ratio] value]
+    set b [dict get $isig ratio]
+    if {![sagree $a $b]} { lappend bad [format "ratio: tool %.4f, independent %.4f" $a $b] }
+    # die by die: the compensated delays differ by one droop factor (within
+    # 2 % of their mean ratio), the uncompensated ones by less than 3 %
+    set q [lmap x [dict get $sdet delays_comp] y [dict get $isig comp] {expr {$x / $y}}]
+    set qm [tame::chain::mean $q]
+    foreach x $q k [lsearch -all $q *] {
+        if {abs($x / $qm - 1) > 0.02} { lappend bad [format "die %d: compensated %.4f of the others' %.4f" $k $x $qm] }
+    }
+    foreach x [dict get $sdet delays_fixed] y [dict get $isig fixed] k [lsearch -all $q *] {
+        if {abs($x / $y - 1) > 0.03} { lappend bad [format "die %d: uncompensated %.1f against %.1f ps" $k [expr {$x * 1e12}] [expr {$y * 1e12}]] }
+    }
+    if {$qm < 1.0 || $qm > 1.06} { lappend bad [format "the droop factor %.4f is not the 1.03 measured" $qm] }
+    set bad
+} -result {}
+
+test rows-indep-sigma-settled {the independent start-ups had settled: VDD still within 20 uV over their last 50 us} -body {
+    lmap d [dict get $isig drift] k [lsearch -all [dict get $isig drift] *] {expr {abs($d) > 20e-6 ? "die $k: $d V" : [continue]}}
+} -result {}
+
+# The long form's delays (docs/signoff/compensator_mc.txt, written with its
+# report): every seed of tame::comp::seeds with the long form's dies, the
+# report's ratios and intervals recomputed from them, and its first dies of
+# the first seed the short form's (the same dies, draws, mismatch seeds and
+# netlist: a report left behind by a changed circuit fails here), so the
+# long form is tied die by die to the independent bench above.
+proc long_mc {} {
+    set f [file join $::root docs signoff compensator_mc.txt]
+    set out [dict create]
+    foreach line [split [slurp $f] \n] {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        lassign $line seed k fx cp
+        dict lappend out $seed [list $k $fx $cp]
+    }
+    return $out
+}
+
+test rows-sigma-long-data {the long form's delays: every seed, the long form's dies, in order} -body {
+    set m [long_mc]
+    list [lsort -integer [dict keys $m]] [lsort -unique [lmap {s l} $m {llength $l}]] \
+         [lsort -unique [lmap {s l} $m {expr {[lmap x $l {lindex $x 0}] eq [lsearch -all $l *]}}]]
+} -result [list [lsort -integer $tame::comp::seeds] $tame::comp::dies_long 1]
+
+test rows-sigma-long-recomputed {the report's ratio, sigmas and interval per seed are the long form's delays' own} -body {
+    set rep [slurp [file join $::root docs signoff compensator.md]]
+    set bad {}
+    dict for {seed l} [long_mc] {
+        set dies [tame::mc::dies [llength $l] $seed]
+        set r [tame::comp::mc_seed_figures [lmap x $l {lindex $x 1}] [lmap x $l {lindex $x 2}] $dies]
+        set row [format "| %d | %d | %.1f / %.1f ps | %.3f | %.3f | %.3f | %.3f..%.3f |" $seed [llength $l] \
+            [expr {[dict get $r mean_fixed] * 1e12}] [expr {[dict get $r mean_comp] * 1e12}] \
+            [dict get $r fixed] [dict get $r comp] [dict get $r ratio] [dict get $r lo] [dict get $r hi]]
+        if {[string first $row $rep] < 0} { lappend bad "seed $seed: the report has no row '$row'" }
+    }
+    set bad
+} -result {}
+
+test rows-sigma-long-short {the long form's first dies are the short form's, to 1e-4: one method, one netlist} -body {
+    set l [lrange [dict get [long_mc] $sseed] 0 [expr {[dict get $sdet n] - 1}]]
+    set bad {}
+    foreach x $l f [dict get $sdet delays_fixed] c [dict get $sdet delays_comp] {
+        lassign $x k lf lc
+        if {abs($lf / $f - 1) > 1e-4 || abs($lc / $c - 1) > 1e-4} {
+            lappend bad [format "die %d: long %.2f / %.2f ps, short %.2f / %.2f ps" $k [expr {$lf * 1e12}] [expr {$lc * 1e12}] [expr {$f * 1e12}] [expr {$c * 1e12}]]
+        }
+    }
+    set bad
+} -result {}
+
 # ---- the published figures, parsed from their text (never typed here)
 
 # A printed number in a unit: {value half-of-its-last-digit}, SI.
@@ -439,6 +534,14 @@ test comp-fault-r1 {one R1 segment dropped: the TC row fails} -body {
     set clean [lindex [lsearch -inline -index 1 [lmap r [dict get $res comp] {list x [dict get $r id] $r}] chain_tc] 2]
     list [lindex [tame::check::judge [table_row chain_tc] $v] 0] [lindex [dict get $clean points tt] 1]
 } -result {FAIL PASS}
+
+test comp-fault-rep1 {one pfet replica (fed one unit) instead of eight: the sigma row fails} -body {
+    # a single W = 1 um hvt replica carries 15 % sigma of current mismatch,
+    # which the loop copies onto every cell (docs/hand-analysis.md section 6)
+    set f [fault_figures rep1 mc]
+    list [lindex [tame::check::judge [table_row chain_sigma] [dict get $f sigma_ratio value]] 0] \
+        [regexp -line {^\s+chain_sigma\s.*\sPASS\s} $text]
+} -result {FAIL 1}
 
 test comp-fault-clamp {the well clamp removed: the forward-bias row fails} -body {
     # tt 27 C, 1 us ramp: without the clamp the well amplifier's sink holds

@@ -209,16 +209,27 @@ XMR x vmon vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 mult=1 m=1
 * VBAT = 1.62 V headroom needs; MB 8/1 um x 96 keeps the step's ratio, and MB's body
 * effect (source at VMON) puts the flat VMON at VTH0: 0.800/0.797/0.798 V at -20/27/80 C)
 XPA k3 b vbat vbat sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 mult=8 m=8
-XPAC p vcq k3 vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=1 m=1
+* (XPAC 8 fingers of 16/8 um, was one 8/1 um: the VMON path of the line was the
+* XPA branch's current rising ~0.8 %/V faster than the core's, because XPAC, with
+* 0.09-0.16 V of VSD left at VBAT 1.62 V, -20 C, carries the whole 1 V/V swing of
+* VBAT - p onto XPA's soft knee; a long, wide cascode has the gain to hold k3, and
+* the core's VMON loop (MR) multiplied the error by ~1.5; with XNQC below, the VMON
+* path at -20 C fell from 0.73-0.91 to 0.23-0.39 %/V of Iref)
+XPAC p vcq k3 vbat sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 mult=8 m=8
 XMA p p md vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=8 m=8
 XMD md md vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=8 m=8
 XMBC vbat vcn mbd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 mult=2 m=2
 XMB mbd p vmon vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 mult=96 m=96
 XMS vmon a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
-* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.45 V) so that XPA
+* XPAC's gate: a narrow lvt pfet diode on VBAT (vcq = VBAT - 0.67..0.80 V at -20 C) so that XPA
 * and XPAC both stay saturated under p (1.29 V at tt -20 C) down to VBAT = 1.62 V
+* (XNQ under an lvt nfet cascode gated by a: uncascoded, its current rose 8 %/V with
+* vcq's swing and vcq fell 12 mV/V behind VBAT, moving XPA's VSD on its knee. Gated
+* by a, not VMON: a VMON-gated cascode holds vcq high while VMON is 0, XPAC stays
+* off, p and VMON stay at 0 and the core never starts; a rises with the core)
 XPQ vcq vcq vbat vbat sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 mult=1 m=1
-XNQ vcq a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=4 m=4
+XNQ nq a vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 mult=4 m=4
+XNQC vcq a nq vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 mult=4 m=4
 * start-up: s high while the core is off pulls b down; the running core pulls s low
 XS1 b s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 mult=1 m=1
 XS2A s vss s1 vbat sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 mult=1 m=1
@@ -270,19 +281,19 @@ XRrb_13 rb_12 vss vss sky130_fd_pr__res_high_po_1p41 L=100 m=1
 * Mn0 under an nfet cascode, into the wide-swing cascoded pMOS master (6 units)
 XMN0 n0d vref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 mult=1 m=1
 XMNC g vcn n0d vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=4 m=4
-XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=6 m=6
-XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=6 m=6
+XPM0 m0 g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 mult=6 m=6
+XPC0 g vcp m0 vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 mult=6 m=6
 * outputs: cascoded unit copies (unit current kp Iref)
-XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=8 m=8
-XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=8 m=8
-XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 mult=10 m=10
-XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 mult=10 m=10
-XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
-XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
-XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
-XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
-XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=2 nf=1 mult=2 m=2
-XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1 mult=2 m=2
+XPM_ip_rep m_ip_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 mult=16 m=16
+XPC_ip_rep ip_rep vcp m_ip_rep vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 mult=16 m=16
+XPM_in_rep m_in_rep g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 mult=5 m=5
+XPC_in_rep in_rep vcp m_in_rep vbat sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 mult=5 m=5
+XPM_ib_sup m_ib_sup g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=2 nf=1 mult=2 m=2
+XPC_ib_sup ib_sup vcp m_ib_sup vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=4 nf=1 mult=2 m=2
+XPM_ib_well m_ib_well g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=2 nf=1 mult=2 m=2
+XPC_ib_well ib_well vcp m_ib_well vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=4 nf=1 mult=2 m=2
+XPM_ib_aux m_ib_aux g vbat vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=2 nf=1 mult=2 m=2
+XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=8.632 L=4 nf=1 mult=2 m=2
 .ends tame_refcore
 
 * ---- loop (blocks/compensator/loop.spice)
@@ -300,8 +311,8 @@ XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1
 *   vss      ground
 *   vdd      regulated digital supply VPWR (output)
 *   vnw      n-well bias VPB of the digital block (output)
-*   ip_rep   18.5 uA in: 8 x kp x Iref, feeds the hvt pfet replica; its node is the supply target
-*   in_rep   23.0 uA in: 2 x 0.55 x Iref, feeds the nfet floor replica
+*   ip_rep   37.0 uA in: 16 x kp x Iref, feeds the hvt pfet replica; its node is the supply target
+*   in_rep   11.5 uA in: 0.55 x Iref, feeds the nfet floor replica
 *   vfl      0.833 V floor reference (gate load only)
 *   ib_sup   5 uA in: bias of the supply error amplifier
 *   ib_well  5 uA in: bias of the well amplifier
@@ -328,10 +339,14 @@ XPC_ib_aux ib_aux vcp m_ib_aux vbat sky130_fd_pr__pfet_01v8_lvt W=4.319 L=4 nf=1
 *          the 0.40 V forward-bias limit).
 .subckt tame_loop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux
 
-* ---- pfet replica: 8 separate devices (mismatch averages as in silicon,
+* ---- pfet replica: 16 separate devices (mismatch averages as in silicon,
 * section 6), the standard cell's hvt pfet W=1 L=0.15, diode connected
 * (gate = drain = vss), sources together at ip_rep (= the supply target, VSG =
 * VSD = VDD), bodies on the n-well net so the well loop can weaken it.
+* 16, not 8 (issue 14, hand analysis section 14): with every die-to-die draw
+* acting, the 8 replicas' mismatch was the largest share of the compensated
+* chain's sigma (0.052 of the 0.075 mismatch alone gives, tt 27 C); it falls
+* as one over the root of the units, and each unit costs kp Iref = 2.31 uA.
 XPREP1 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP2 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP3 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
@@ -340,11 +355,22 @@ XPREP5 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP6 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP7 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP8 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP9 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP10 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP11 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP12 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP13 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP14 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP15 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP16 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 
-* ---- nfet floor replica: 2 separate cell nfets W=0.65 L=0.15, diode connected,
-* fed with 2 x 0.55 x Iref: in_rep = the VDD the cells' nfet needs to carry 0.55*Iref.
+* ---- nfet floor replica: one cell nfet W=0.65 L=0.15, diode connected, fed
+* with 0.55 x Iref: in_rep = the VDD the cells' nfet needs to carry 0.55*Iref.
+* One unit, not two (issue 14): the 11.5 uA it gives back pays for most of
+* the pfet replica's second eight units. The floor acts only at the fast,
+* hot corners (and holds VDD >= 0.8 V), where one unit's mismatch (about
+* 8 mV of VGS sigma, against 6 mV for two) is the price.
 XNREP1 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
-XNREP2 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 
 * ---- LDO: error amplifier (sized block, supply on vbat). The pass stage
 * inverts, so VPWR goes to inp and the target (the pfet replica) to inn.

@@ -12,8 +12,8 @@
 *   vss      ground
 *   vdd      regulated digital supply VPWR (output)
 *   vnw      n-well bias VPB of the digital block (output)
-*   ip_rep   18.5 uA in: 8 x kp x Iref, feeds the hvt pfet replica; its node is the supply target
-*   in_rep   23.0 uA in: 2 x 0.55 x Iref, feeds the nfet floor replica
+*   ip_rep   37.0 uA in: 16 x kp x Iref, feeds the hvt pfet replica; its node is the supply target
+*   in_rep   11.5 uA in: 0.55 x Iref, feeds the nfet floor replica
 *   vfl      0.833 V floor reference (gate load only)
 *   ib_sup   5 uA in: bias of the supply error amplifier
 *   ib_well  5 uA in: bias of the well amplifier
@@ -40,10 +40,14 @@
 *          the 0.40 V forward-bias limit).
 .subckt tame_loop vbat vss vdd vnw ip_rep in_rep vfl ib_sup ib_well ib_aux
 
-* ---- pfet replica: 8 separate devices (mismatch averages as in silicon,
+* ---- pfet replica: 16 separate devices (mismatch averages as in silicon,
 * section 6), the standard cell's hvt pfet W=1 L=0.15, diode connected
 * (gate = drain = vss), sources together at ip_rep (= the supply target, VSG =
 * VSD = VDD), bodies on the n-well net so the well loop can weaken it.
+* 16, not 8 (issue 14, hand analysis section 14): with every die-to-die draw
+* acting, the 8 replicas' mismatch was the largest share of the compensated
+* chain's sigma (0.052 of the 0.075 mismatch alone gives, tt 27 C); it falls
+* as one over the root of the units, and each unit costs kp Iref = 2.31 uA.
 XPREP1 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP2 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP3 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
@@ -52,11 +56,22 @@ XPREP5 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP6 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP7 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 XPREP8 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP9 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP10 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP11 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP12 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP13 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP14 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP15 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XPREP16 vss vss ip_rep vnw sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
 
-* ---- nfet floor replica: 2 separate cell nfets W=0.65 L=0.15, diode connected,
-* fed with 2 x 0.55 x Iref: in_rep = the VDD the cells' nfet needs to carry 0.55*Iref.
+* ---- nfet floor replica: one cell nfet W=0.65 L=0.15, diode connected, fed
+* with 0.55 x Iref: in_rep = the VDD the cells' nfet needs to carry 0.55*Iref.
+* One unit, not two (issue 14): the 11.5 uA it gives back pays for most of
+* the pfet replica's second eight units. The floor acts only at the fast,
+* hot corners (and holds VDD >= 0.8 V), where one unit's mismatch (about
+* 8 mV of VGS sigma, against 6 mV for two) is the price.
 XNREP1 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
-XNREP2 in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 
 * ---- LDO: error amplifier (sized block, supply on vbat). The pass stage
 * inverts, so VPWR goes to inp and the target (the pfet replica) to inn.

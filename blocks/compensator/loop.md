@@ -9,8 +9,8 @@ The scheme is docs/hand-analysis.md section 5, "floor, kn = 0.55".
 
 | part | devices | why |
 |---|---|---|
-| pfet replica | XPREP1..8: 8 separate pfet_01v8_hvt W=1 L=0.15, gate = drain = vss, sources at ip_rep (18.5 uA), bodies on vnw | Its VSG at kp·Iref is the supply target. 8 units for matching (section 6). |
-| nfet floor replica | XNREP1..2: nfet_01v8 W=0.65 L=0.15, diode connected, in_rep (23 uA) | The VDD that the cells' nfet needs to carry 0.55·Iref |
+| pfet replica | XPREP1..16: 16 separate pfet_01v8_hvt W=1 L=0.15, gate = drain = vss, sources at ip_rep (37 uA), bodies on vnw | Its VSG at kp·Iref is the supply target. 16 units for matching (section 6; 8 until issue 14, whose Monte Carlo with every die-to-die draw acting found the 8 units' mismatch the largest share of the compensated chain's σ: hand analysis section 14). |
+| nfet floor replica | XNREP1: one nfet_01v8 W=0.65 L=0.15, diode connected, in_rep (11.5 uA) | The VDD that the cells' nfet needs to carry 0.55·Iref. One unit since issue 14 (two before): its 11.5 µA pays for most of the pfet replica's second eight units. |
 | LDO | XEA = `supply_amp` (inp = VPWR, inn = ip_rep, on vbat); XPASS pfet_01v8_hvt 8 × 5/0.15 | Amplifier output range 0.45..1.1 V. A regular pfet of 100 µm put the gate at 1.22 V at no load, so its cascode went into triode (loop DC gain 18 dB). The hvt device puts the gate at 0.66..1.09 V. |
 | LDO compensation | XCC 6 × MiM 25×25 (7.6 pF), in series with XRZ res_high_po_1p41 L=26 (≈6 kΩ), VPWR → pass gate | Miller pole splitting, with an LHP zero near the crossing |
 | decoupling | XCDEC 3 × MiM 30×30 (5.5 pF) | With 10.9 pF the no-load PM was 39–43°; the chain's switching peak is only ~10 µA |
