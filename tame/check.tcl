@@ -633,7 +633,7 @@ proc tame::check::write_comp_report {dir res} {
     set t "# compensator: specification sign-off (long form)\n\n"
     append t "Written by `tame check -long` (tame/check.tcl, benches tame/compensator.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
     append t "Netlist [rel [tame::comp::netlist_file]]; chain delay of the 100-stage sky130_fd_sc_hd__inv_1 chain at every corner over -20..80 C, "
-    append t "line at VBAT 1.62/1.8/1.98 V, Monte Carlo [dict get $res dies] dies (D2D + mismatch, tt 27 C, seed [dict get $res seed]), "
+    append t "line at VBAT 1.62/1.8/1.98 V, Monte Carlo [dict get $res dies] dies at each of seeds [join $tame::comp::seeds { and }] (D2D with every draw acting + mismatch, tt 27 C), "
     append t "start-up with 1 us and 1 ms ramps at every corner-temperature. Limits from specs/table.tcl.\n\n"
     append t "| row | figure | limit | brief | measured | where | published 0.35 µm (comparison only) | result |\n"
     append t "|---|---|---|---|---|---|---|---|\n"
@@ -696,11 +696,15 @@ proc tame::check::sigma_section {detail} {
     dict for {seed x} $detail {
         if {![dict exists $x regression]} continue
         set g [dict get $x regression]
-        append t "\nRegression of ln(delay) on the draws, seed $seed ([dict get $x n] dies): % of delay per sigma of each draw.\n\n"
+        # two standard errors of a slope: the residual over the root of the
+        # dies (the draws are independent and of unit variance)
+        set noise [expr {2.0 * [dict get $g comp resid] / sqrt([dict get $x n])}]
+        append t "\nRegression of ln(delay) on the draws, seed $seed ([dict get $x n] dies): % of delay per sigma of each draw; "
+        append t [format "a slope under %.1f %% (two standard errors) is not told from 0.\n\n" [expr {100 * $noise}]]
         append t "| draw | sigma | uncompensated | compensated | corrected |\n|---|---|---|---|---|\n"
         foreach p [dict get $g params] bf [dict get $g fixed slopes] bc [dict get $g comp slopes] {
             append t [format "| %s | %.3g | %+.2f | %+.2f | %s |\n" $p [dict get $sig $p] \
-                [expr {100 * $bf}] [expr {100 * $bc}] [corrected $bf $bc]]
+                [expr {100 * $bf}] [expr {100 * $bc}] [corrected $bf $bc $noise]]
         }
         foreach mode {fixed comp} name {uncompensated compensated} {
             set m [dict get $g $mode]
@@ -712,12 +716,16 @@ proc tame::check::sigma_section {detail} {
     return $t
 }
 
-# How a draw's slope on ln(delay) changes under the compensator: "-" when
-# it moves neither chain by 0.2 % per sigma, "yes" when a quarter or less is
-# left, "over" when the sign flips, "partly" when less is left, else "no".
-proc tame::check::corrected {bf bc} {
-    if {abs($bf) < 0.002 && abs($bc) < 0.002} { return - }
-    if {abs($bc) <= 0.25 * abs($bf)} { return yes }
+# How a draw's slope on ln(delay) changes under the compensator, slopes
+# under noise (two standard errors) counting as 0: "-" when neither chain
+# moves, "added" when only the compensated one does, "yes" when a quarter
+# or less is left (or nothing told from 0), "over" when the sign flips,
+# "partly" when less is left, else "no".
+proc tame::check::corrected {bf bc noise} {
+    set f [expr {abs($bf) >= $noise}]
+    set c [expr {abs($bc) >= $noise}]
+    if {!$f} { return [expr {$c ? "added" : "-"}] }
+    if {!$c || abs($bc) <= 0.25 * abs($bf)} { return yes }
     if {$bf * $bc < 0} { return "over (sign flipped)" }
     if {abs($bc) < abs($bf)} { return partly }
     return no

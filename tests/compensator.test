@@ -73,9 +73,11 @@ test comp-sigma-regression {the regression gives back the slopes a synthetic cha
         if {abs($bf - $want_f) > 1e-9 || abs($bc - $want_c) > 1e-9} { lappend out "$p: $bf $bc" }
     }
     list $out [expr {[dict get $g fixed r2] > 0.999999}] [expr {[dict get $g comp r2] > 0.999999}] \
-        [tame::check::corrected -0.25 0.0065] [tame::check::corrected 0.078 -0.053] [tame::check::corrected 0.032 0.024] \
-        [tame::check::corrected 0.03 0.04] [tame::check::corrected 0.001 -0.0015]
-} -result {{} 1 1 yes {over (sign flipped)} partly no -}
+        [tame::check::corrected -0.25 0.0065 0.012] [tame::check::corrected 0.078 -0.053 0.012] \
+        [tame::check::corrected 0.032 0.024 0.012] [tame::check::corrected 0.03 0.04 0.012] \
+        [tame::check::corrected 0.004 -0.011 0.012] [tame::check::corrected 0.004 -0.013 0.012] \
+        [tame::check::corrected 0.03 0.011 0.012]
+} -result {{} 1 1 yes {over (sign flipped)} partly no - added yes}
 
 test comp-sigma-residual {the residual the regression reports is the one the synthetic chain carries} -body {
     set dies [tame::mc::dies 100 3]

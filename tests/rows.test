@@ -2,15 +2,16 @@
 # of every block and the compensator (tame::check::run): the amplifiers at
 # the short form's five points and over 10 dies, the compensator's rows
 # (tame/compensator.tcl: chain delay over five temperatures at every corner,
-# line at tt -20, fs -20 and ff 80 C, VDD range, a 10-die fixed-seed Monte
-# Carlo against the uncompensated chain on the same dies, start-up with 1 us
-# and 1 ms ramps). Each result is held against the list of figures not yet
+# line at tt -20, fs -20, ff 80, ss -20 and sf -20 C, VDD range, a 10-die
+# fixed-seed Monte Carlo against the uncompensated chain on the same dies,
+# start-up with 1 us and 1 ms ramps). Each result is held against the list of figures not yet
 # met (specs/unmet.tcl): a FAIL or NOT RUN must be listed, a listed row must
 # still fail, so the list cannot go stale. The compensator's figures (TC at
 # every corner, VDD range, current, line, forward bias, start-up time) are
 # held against an independent bench (tests/indep_tc.tcl), live and as the
-# README and docs/signoff/compensator.md publish them. Then the two
-# planted faults issue 5 asks CI to catch. The long form is `make signoff`
+# README and docs/signoff/compensator.md publish them, and so is the sigma
+# ratio (indep::sigma, on the same dies). Then the planted faults: the two
+# issue 5 asks CI to catch and the sigma row's (issue 14). The long form is `make signoff`
 # (docs/signoff/*.md).
 source [file join [file dirname [info script]] common.tcl]
 
@@ -147,9 +148,8 @@ test rows-tc-independent-supplies {the chain bench's VDD and VNW, from its opera
 # waveforms read here), at the short form's points: the tool's live figures
 # from the check run above (its value and the point its note names), then
 # the published ones, parsed from the README's compensator paragraphs and
-# the long form's report. Not held here: the sigma/mu ratio (a Monte Carlo
-# ratio of sigmas; issue 14 re-does its bench and will bring its own
-# independent check) and the area (NOT RUN: nothing is drawn).
+# the long form's report. The sigma/mu ratio has its own independent bench
+# below (indep::sigma); the area is NOT RUN (nothing is drawn).
 # Measured (2026-12-16, tool / independent): VDD min 813.25 / 813.25 mV
 # (ff 80 C), max 1.08617 / 1.08617 V (sf -20 C), current 258.377 / 258.377 uA
 # (ff 80 C), line 1.666 / 1.650 %/V (fs -20 C; tt -20 C 1.413 / 1.482, ff
@@ -435,6 +435,36 @@ proc report_figures {} {
     }
     return $out
 }
+
+# The README's sigma figures: the short form's against the independent
+# bench above, the long form's against the long form's own delays.
+proc readme_sigma_short {} {
+    set para [readme_para "Short form, measured"]
+    if {![regexp "\u03c3/\u03bc ratio (\[0-9\]+\\.\[0-9\]+)" $para -> x]} { error "README: no short-form \u03c3/\u03bc ratio" }
+    return $x
+}
+proc readme_sigma_long {} {
+    set para [readme_para "Long form (`make signoff`"]
+    if {![regexp "\u03c3/\u03bc ratio (\[0-9\]+\\.\[0-9\]+) and (\[0-9\]+\\.\[0-9\]+) at seeds (\\d+) and (\\d+)" $para -> a b sa sb]} {
+        error "README: no long-form \u03c3/\u03bc ratio 'X and Y at seeds S and T'"
+    }
+    return [dict create $sa $a $sb $b]
+}
+
+test rows-sigma-readme {the README's sigma ratios: the short form's is the independent bench's, the long form's each seed's own} -body {
+    set bad {}
+    set x [readme_sigma_short]
+    lassign [pub_num $x] v ulp
+    if {![sagree $v [dict get $isig ratio] $ulp]} { lappend bad [format "short: README %s, independent %.4f" $x [dict get $isig ratio]] }
+    dict for {seed v} [readme_sigma_long] {
+        if {![dict exists [long_mc] $seed]} { lappend bad "long: seed $seed is not the long form's"; continue }
+        set l [dict get [long_mc] $seed]
+        set r [tame::comp::mc_seed_figures [lmap y $l {lindex $y 1}] [lmap y $l {lindex $y 2}] [tame::mc::dies [llength $l] $seed]]
+        lassign [pub_num $v] w ulp
+        if {abs($w - [dict get $r ratio]) > $ulp} { lappend bad [format "long seed %d: README %s, delays %.4f" $seed $v [dict get $r ratio]] }
+    }
+    set bad
+} -result {}
 
 # A short-form figure as printed agrees with the independent bench's worst;
 # where it names a point, the bench's value there agrees too.

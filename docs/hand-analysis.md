@@ -940,3 +940,201 @@ against a final value taken 50 µs after a 1 µs ramp (`tests/edges.test`
 found it: a supply settling 200 µs after the ramp passed). The start-up
 decks now run 1.2 × the limit (120 µs) past the ramp, or a tenth of the
 ramp if longer.
+
+## 14. Die-to-die draws that act, and the margin to pass (issue 14)
+
+An independent re-measurement (issue 14) found three of the compensator's
+published figures weaker than reported. This section records what was
+measured, what changed in the circuit, and which rows cannot reach a 10 %
+margin within this architecture and the table's ranges. No limit moved.
+
+### The draws, and what they showed
+
+Only the `sw_vth0_*_mc` switches of the project's die-to-die scheme acted:
+the kit defines poly and active CD, the sheet resistances and the MiM
+capacitance inside its `.lib` sections, and a top-level `.param` or
+`alterparam` of those names changes nothing (an nfet_01v8 at 32.889 µA with
+`sw_polycd` 0 or 20 nm). `tame::mc` now draws every parameter through a
+model library derived at run time from the kit's files (`build/models/`,
+never committed; `docs/mc-d2d.md`), in which each drawn switch reads its kit
+value plus a shift `d2d_NAME`. `tests/mc.test` holds what each draw moves:
++5 nm of poly CD gives the nfet exactly the current of the nominal device
+10 nm longer; +15 nm of active CD that of the device 30 nm narrower (to
+0.1 %); +3.5 % of sheet resistance scales a res_high_po body by 1.0350;
++2.7 % of MiM capacitance a tile by 1.0270; each family's vth0 switch moves
+its threshold by 2.2–3.1 times the draw (the kit's own gain). A fixed seed
+gives bit-identical dies. One die of 200 (seed 2, die 67) then stopped the
+chain bench's transient operating point ("timestep too small"); its sources
+now ramp over the first 10 µs of it, a physical start-up, which settles that
+die and gives the others the same VDD to 0.1 µV.
+
+With every draw acting, on the circuit as it stood (8 pfet replicas, two
+floor units, the reference core of section 12), 100 dies at each of two
+seeds gave the ratio 0.290 (0.088 / 0.304; 90 % bootstrap interval
+0.236–0.353) and 0.332 (0.096 / 0.290; 0.270–0.416): the issue's 0.323
+lies between them, and seed 2 left no margin. The regression of ln(delay)
+on the draws (σ units; % of delay per σ):
+
+| draw | uncompensated, seeds 1 / 2 | compensated, seeds 1 / 2 | corrected |
+|---|---|---|---|
+| hvt pfet vth0 | −25.7 / −25.1 | +0.7 / +0.3 | yes |
+| poly CD | +7.8 / +7.2 | −5.3 / −4.6 | over (sign flipped) |
+| nfet_01v8 vth0 | +3.2 / +3.2 | +2.4 / +4.1 | no |
+| active CD | +0.6 / +0.9 | +1.0 / +2.3 | no |
+| MiM, sheet, lvt/native/pfet vth0 | ≤ 0.7 | ≤ 1.6 | (noise at 100 dies) |
+| share of variance the draws explain | 98 % | 33 / 44 % | |
+| residual σ of ln(delay) | 0.042 / 0.040 | 0.073 / 0.074 | |
+
+The compensator holds the hvt pfet exactly, as designed (section 5: the
+pfet leads). What it leaves are the nfet's own draws: its vth0, and poly CD,
+which the loop over-corrects, because a longer gate weakens the hvt pfet
+replica (the loop raises VDD to restore its current) while the cells' nfet,
+stronger at the higher VDD and through its reverse short-channel effect,
+then speeds the chain. Both are the "pfet leads" architecture's: a loop that
+also tracked the nfet (the blend of both replicas, or a replica of a whole
+gate) would trade the TC at tt for them (section 5: the nfet-led scheme's TC
+at tt was 0.132 %/°C). The larger share, though, is the residual: mismatch.
+
+**The mismatch budget.** The kit's FET and resistor models use their `mult`
+parameter only to scale mismatch, so a copy of the netlist with `mult=1e9`
+on one group of devices removes that group's mismatch and nothing else.
+Sixteen dies with mismatch only (no die-to-die draw, tt 27 °C, the same
+draws otherwise):
+
+| mismatch removed from | σ/μ compensated | that group's share |
+|---|---|---|
+| nothing | 0.066 | — |
+| the 8 pfet replicas | 0.043 | 0.050 |
+| the supply error amplifier | 0.065 | 0.015 |
+| the reference core (with ref_amp) | 0.066 | 0.010 |
+| ref_amp alone | 0.066 | 0.007 |
+| well_buf; the nfet floor; the rest of the loop | 0.066 | ≈ 0 |
+
+What remains with the replicas' mismatch removed (0.043) is the chain's own
+mismatch (about 0.039), which no compensator can remove and which the
+uncompensated chain carries too. The replicas' share falls as one over the
+root of their number, and each unit costs kp·Iref = 2.31 µA. Sixteen units
+(on seed 2's first 60 dies, with the old reference core) took the ratio
+from 0.338 to 0.299. They cost 18.5 µA, which would leave the current row
+7.6 % of margin; one nfet floor unit instead of two gives 11.5 µA back (the
+floor acts only at the fast, hot corners, where one unit's mismatch, about
+8 mV of VGS σ against 6 mV, is the price). **Adopted: 16 pfet replica units
+and one floor unit**, +7.3 µA (ff 80 °C: 266.9 µA, 11 % margin).
+
+### The line: the bench's step, then the reference core
+
+The issue's 1.96 %/V at ss −20 °C came from delays printed as multiples of
+1.25 ps (711.25 / 708.75 / 706.25 ps). The chain bench's own 100 ps step
+was not fine enough for a difference of delays 0.6 % apart either: at
+ss −20 °C it gave 1.653 %/V, 25 ps gives 1.744, and the independent bench
+(`tests/indep_tc.tcl`, its own 25 ps) 1.728; sf −20 °C 1.668 against the
+independent 1.644. The line decks now run at 25 ps (`tame::comp::line_tstep`;
+the TC decks stay at 100 ps, where a delay is right to 0.15 %), and the
+short form holds the line at ss and sf −20 °C too, where CI cross-checks it
+against the independent bench.
+
+The line's largest share was the reference core: 1.35–1.70 %/V of Iref
+against section 7's 0.73 %/V. Split at −20 °C, VBAT 1.62 → 1.98 V, into
+its paths (each computed from Mn0's gm/ID and gds/ID; they add to the total
+within 0.01 %/V):
+
+| corner | total | VMON | ref_amp's own (VREF − G·VMON) | Mn0's drain | mirror |
+|---|---|---|---|---|---|
+| fs | 1.70 → 0.76 | 0.91 → 0.39 | 0.16 → 0.16 | 0.11 → 0.10 | 0.52 → 0.10 |
+| ss | 1.43 → 0.66 | 0.81 → 0.28 | 0.22 → 0.21 | 0.09 → 0.09 | 0.32 → 0.08 |
+| sf | 1.37 → 0.65 | 0.77 → 0.23 | 0.27 → 0.27 | 0.09 → 0.08 | 0.24 → 0.07 |
+| tt | 1.35 → 0.60 | 0.73 → 0.25 | 0.20 → 0.20 | 0.08 → 0.08 | 0.35 → 0.08 |
+
+(%/V of Iref, before → after.) The VMON path was the monitor's XPA branch:
+its cascode XPAC had 5–157 mV above VDSAT at 1.62 V and handed VBAT's swing
+onto XPA's soft knee, its gate bias vcq lagged VBAT by 12 mV/V (XNQ
+uncascoded), and the monitor's own loop (MR) multiplied the error by about
+1.5. The mirror path was the output mirrors' 26–88 mV above VDSAT at 1.62 V.
+Changes (`tame/refcore.tcl`): XPAC 8 fingers of 16/8 µm (was one 8/1 µm);
+XNQ under an lvt cascode XNQC gated by the core's node `a` (gated by VMON
+it held vcq high while VMON was 0, and the core never started); mirror
+fingers 8 µm wide (were 4). Iref's TC at tt 0.0121 %/°C (was 0.0125),
+start-up 30 of 30, the core's current unchanged, its area estimate
+0.0192 → 0.0224 mm². What is left is ref_amp's own supply rejection at the
+low battery end (0.16–0.27 %/V), a block this issue does not resize.
+`tests/refcore.test` now holds the core's line at 0.8 %/V (was 1.5).
+The compensator's line at ss −20 °C fell from 1.74 to 0.82 %/V; over all
+15 corner-temperatures the worst is now fs 80 °C, 1.25 %/V, where VPB sits
+at the n-well cap (section 12).
+
+### What the long form gives now
+
+`make signoff` on the adopted circuit (`docs/signoff/compensator.md`;
+100 dies at each of seeds 1 and 2, every draw acting, the chains of a die
+on the same mismatch draws):
+
+| row | figure | limit | margin | where |
+|---|---|---|---|---|
+| comp_current | 266.9 µA | ≤ 300 µA | 11 % | ff 80 °C (258.4 with 8 replicas and two floor units) |
+| comp_vdd_lo | 813.3 mV | ≥ 0.8 V | 1.7 % | ff 80 °C |
+| comp_vdd_hi | 1.087 V | ≤ 1.2 V | 9.4 % | sf −20 °C |
+| chain_sigma | 0.240 / 0.255 | ≤ 1/3 | 28 / 23 % | seeds 1 / 2; 90 % intervals 0.204–0.282, 0.205–0.322 |
+| chain_tc | 0.775 %/°C | ≤ 0.1 | fails | fs; ff 0.493, sf 0.105, tt 0.081, ss 0.052 |
+| chain_line | 1.25 %/V | ≤ 2 | 37 % | fs 80 °C, at the n-well cap (all 15 corner-temperatures) |
+| well_fwd_bias | 234 mV | ≤ 400 mV | 41 % | fs −20 °C, 1 µs ramp |
+| comp_startup | 11.0 µs | ≤ 100 µs | 89 % | tt 80 °C, 1 µs ramp |
+
+The regression now (seeds 1 / 2): hvt pfet vth0 −26.0 / −25.4 → +0.4 / +1.1 %
+per σ (corrected), nfet vth0 +3.0 / +3.8 → +2.2 / +2.7 (partly), poly CD
++7.4 / +6.8 → −4.4 / −3.6 (over-corrected); the residual σ of ln(delay),
+mismatch and the draws not regressed, fell from 0.073 to 0.061 / 0.064 with
+the sixteen replicas and the reference core's wider mirrors. Of the
+compensated 0.073, the draws explain 38 %; the rest is mismatch, of which
+the chain's own (about 0.039, no compensator removes it) is now the
+largest share. The next steps for σ, should the row need more: the nfet's
+own draws (a loop that also reads the nfet), then more replica units,
+2.31 µA each.
+
+The independent benches hold these figures in CI (`tests/rows.test`): the
+line at ss and sf −20 °C (where the issue found 1.96 and the long form had
+1.67), and the σ/μ ratio on the short form's ten dies (`indep::sigma`:
+physical start-ups, the chain timed on the other edge on the compensator's
+supplies held still, the uncompensated chain on the same chain's draws),
+which agrees with the tool's to about 1 %; its compensated delays are
+3.1–3.6 % shorter on every die, as the tool's VDD droops 2.5–3 mV while the
+edge runs. The long form's first ten dies of seed 1 are the short form's to
+1e-4 (`docs/signoff/compensator_mc.txt`), so the long form is tied to that
+bench die by die. A planted fault, one pfet replica (fed one unit) instead of
+sixteen, fails the σ row (0.36 on the ten dies).
+
+One finding on the way: the tool's two chains of a die were not the same
+chain. Mismatch is drawn instance by instance in netlist order, and the
+uncompensated deck held the chain alone, so its chain drew other values
+than the chain behind the compensator (seed 1, die 5: 7.5 % slower at
+0.9 V). The uncompensated deck now lists an unpowered copy of the
+compensator ahead of the chain (`tame::chain::deck -mode fixed -comp`), and
+both decks of a die carry the same chain.
+
+### Rows that cannot reach a 10 % margin here, and what would
+
+- **TC (`chain_tc`), ff, fs and sf.** ff 0.493, fs 0.775 and sf 0.105 %/°C
+  against 0.1 (tt 0.081: 19 % margin; ss 0.052). At ff and fs hot the
+  well would have to reach VPB ≈ 1.96 V (ff 80 °C) and more than 2.3 V
+  (fs from 27 °C; section 2's table), while the well amplifier runs from
+  VBAT and rails at 1.55–1.58 V at VBAT 1.62 V; the n-well cap holds VPB at
+  1.35–1.51 V so that the line holds there (section 12). Even with ideal
+  blocks and VPB up to 1.8 V the scheme left ff at 0.16 %/°C (section 5),
+  because the floor keeps VDD ≥ 0.80 V (the table's range) where the
+  pfet-led loop would take it to 0.70 V. At sf the well is in range and
+  the ideal-block scheme itself gave 0.10 %/°C; R1/R2 of 0.155 instead of
+  0.143 lowers every corner by 10–20 % (section 5) but not sf below 0.09.
+  What would: an n-well pumped above the battery (a charge pump; but
+  beyond about 1.95 V the cells' hvt pfets would see more than their
+  1.8 V oxide's rating between a grounded gate and the well, so fs would
+  still not be reached), a VDD range below 0.8 V at the fast corners (the
+  table's range), or a loop that locks the delay itself (a replica ring
+  oscillator against a reference) instead of the on-currents. These rows
+  stay in `specs/unmet.tcl`.
+- **VDD range (`comp_vdd_lo`, `comp_vdd_hi`).** 813 mV against ≥ 0.8 V
+  (1.7 % margin, ff 80 °C) and 1.087 V against ≤ 1.2 V (9.4 %, sf −20 °C).
+  Both PASS. The low end is the floor (vfl) at the fast, hot corner: a
+  floor at 0.88 V would give that margin and make ff and fs hot faster
+  still, i.e. worsen the TC row there. The high end is what the slowest
+  pfet (sf −20 °C) needs at its target current: lowering it slows sf cold.
+  Within the architecture the VDD range is the replicas' own span over the
+  corners (section 2), and its margins trade one for one against the TC.

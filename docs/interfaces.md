@@ -66,6 +66,12 @@ The finger counts `nf` are even inside a `common_centroid` group. The tiler deri
 
 A dict figure -> `{value V note N ?points {WHERE V ...}?}`, one figure per compensator row of `specs/table.tcl`. `value` is the row's figure, the worst where the row is measured at several points; `points` (added with issue 12: the TC row at every corner) gives each point's figure, and the check judges every point and records each result, so a row can fail at one corner and be listed there in `specs/unmet.tcl`. A `value` of "" means the row is NOT RUN, its `note` saying why (the area row until the compensator is drawn).
 
+The sigma row (issue 14) also carries `detail`: a dict seed -> `{n ratio comp fixed lo hi mean_fixed mean_comp delays_fixed delays_comp ?regression?}` (`tame::comp::mc_seed_figures`): per seed the two chains' σ/μ, their ratio with its paired-bootstrap 90 % interval, the delays die by die, and, with at least three dies per coefficient, `regression` `{params {...} fixed {slopes r2 resid total} comp {...}}` (ln delay against each draw in units of its σ). The check keeps it in its compensator rows; the long form's report prints it and writes the delays to `docs/signoff/compensator_mc.txt`.
+
+## Monte Carlo decks (`tame::mc`)
+
+A Monte Carlo deck takes its models from `tame::mc::lib_line CORNER MM` (the derived library, `build/models/sky130_d2d.lib.spice`, written from the kit's files at run time) and per die `tame::mc::control_lines DIE SEED` (`alterparam d2d_NAME` for every drawn parameter, `setseed`, `reset`). A die is a dict parameter -> shift from the corner's value (`tame::mc::dies N SEED`). The kit's own library serves every other deck.
+
 ## Figures not yet met (`specs/unmet.tcl`, read by `tame::unmet::read`)
 
 One Tcl list per line: `id block where measured limit brief why issue`. `id` is a table row, `spec:KEY` (a figure the block's spec file asks for, as `tame::check::rows_for` names it; its limit and brief are the spec row's) or `view:NAME` of `tame::release::views`; `where` is a check point (`corner/temp`, a corner, `mc`) or `-` for the row as a whole; `limit` and `brief` must be the table's (or the view's) in force. `tame::unmet::stale RESULT ?FILE? ?REPORTS?` holds the list to a check result (`tame::check::run`, whose `covered` key names the blocks it judged), to the committed long-form reports of the blocks it judged (`docs/signoff/NAME.md`: a row failing there must be listed at its worst point, and at `mc` when dies fail) and to the views as they stand. `tame::unmet::listed BLOCK FIGURE WHERE` finds the row that holds a bench figure at a point (the sign-off's re-simulation accepts only those FAILs).

@@ -38,20 +38,20 @@ set dies [tame::mc::dies 100 1]          ;# list of dicts param -> shift from th
 
 ## Does a 3σ die land near a corner?
 
-The check is made at the device level, where the corners are defined. For each characterised model at W = 1 µm, L = 0.15 µm, the on-current is taken at |VGS| = |VDS| = 0.9 V, the brief's logic supply. It is compared over 200 D2D dies at tt, 27 °C, without mismatch, against the five corners. `tame mc -devices -dies 200 -seed 1` (tame::mc::device_spread, device_table) produced this table on 2026-12-16:
+The check is made at the device level, where the corners are defined. For each characterised model at W = 1 µm, L = 0.15 µm, the on-current is taken at |VGS| = |VDS| = 0.9 V, the brief's logic supply. It is compared over 200 D2D dies at tt, 27 °C, without mismatch, against the five corners. `tame mc -devices -dies 200 -seed 1` (tame::mc::device_spread, device_table) produced this table on 2026-12-17, with every draw acting (the vth0-only draws of 2026-12-16 gave σ/mean 0.124, 0.156, 0.082, 0.314: the CD draws add most to the pfet_01v8's spread):
 
 | device | tt | ff | ss | sf | fs | D2D mean | σ/mean | ss, ff in σ | ss, ff in σ of ln I |
 |---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 32.9 uA | 47.3 uA | 22.1 uA | 52.5 uA | 17.9 uA | 33 uA (200 dies) | 0.124 | −2.7, +3.5 | −3.2, +3.0 |
-| pfet_01v8 | 11.6 uA | 19 uA | 6.43 uA | 5.42 uA | 19.5 uA | 11.7 uA (200 dies) | 0.156 | −2.9, +4.0 | −3.7, +3.2 |
-| nfet_01v8_lvt | 74.3 uA | 109 uA | 48.3 uA | 105 uA | 46.1 uA | 74.1 uA (200 dies) | 0.082 | −4.2, +5.7 | −5.1, +4.7 |
-| pfet_01v8_hvt | 2.31 uA | 7.15 uA | 0.704 uA | 0.633 uA | 6.94 uA | 2.35 uA (200 dies) | 0.314 | −2.2, +6.5 | −3.9, +3.9 |
+| nfet_01v8 | 32.9 uA | 47.3 uA | 22.1 uA | 52.5 uA | 17.9 uA | 33 uA (200 dies) | 0.126 | −2.6, +3.4 | −3.2, +2.9 |
+| pfet_01v8 | 11.6 uA | 19 uA | 6.43 uA | 5.42 uA | 19.5 uA | 11.6 uA (200 dies) | 0.180 | −2.5, +3.6 | −3.1, +2.7 |
+| nfet_01v8_lvt | 74.3 uA | 109 uA | 48.3 uA | 105 uA | 46.1 uA | 73.9 uA (200 dies) | 0.083 | −4.2, +5.6 | −5.0, +4.6 |
+| pfet_01v8_hvt | 2.31 uA | 7.15 uA | 0.704 uA | 0.633 uA | 6.94 uA | 2.34 uA (200 dies) | 0.324 | −2.2, +6.4 | −3.6, +3.7 |
 
 Reading:
 
-- **Core devices** (nfet_01v8, pfet_01v8, the devices of the amplifiers): the D2D mean lands on tt within 0.5 %, so the nominals are right. ss and ff sit 3.0 to 3.7 σ out in ln I. A 3σ die lands near a corner, as it should, because the kit's corners are close to 3σ process points. The linear-scale figures are asymmetric (−2.7/+3.5 σ) because the current near threshold is roughly log-normal, so ln I is the fair scale.
-- **hvt pfet** (the standard cells' pfet): at 0.9 V it is deep in weak inversion, with σ/mean 0.31. Its ss and ff are 3.9 σ out in ln I, somewhat beyond 3σ.
-- **lvt nfet**: its corners are 4.7 to 5.1 σ out. The kit's corner shifts for the lvt device are wider than its stated Monte Carlo sigma (vth0 σ 6 mV, the same as the core nfet). So for circuits built on the lvt nfet, the D2D Monte Carlo is milder than the corners, and the corners stay the harder test. Two blocks use the lvt nfet as their input pair (blocks/ref_amp, blocks/supply_amp). For them, the sign-off rests on the 15 corner-temperatures, and the Monte Carlo adds mismatch (offset) more than process spread.
+- **Core devices** (nfet_01v8, pfet_01v8, the devices of the amplifiers): the D2D mean lands on tt within 0.5 %, so the nominals are right. ss and ff sit 2.7 to 3.2 σ out in ln I. A 3σ die lands near a corner, as it should, because the kit's corners are close to 3σ process points. The linear-scale figures are asymmetric (−2.6/+3.4 σ) because the current near threshold is roughly log-normal, so ln I is the fair scale.
+- **hvt pfet** (the standard cells' pfet): at 0.9 V it is deep in weak inversion, with σ/mean 0.32. Its ss and ff are 3.6–3.7 σ out in ln I, somewhat beyond 3σ.
+- **lvt nfet**: its corners are 4.6 to 5.0 σ out. The kit's corner shifts for the lvt device are wider than its stated Monte Carlo sigma (vth0 σ 6 mV, the same as the core nfet). So for circuits built on the lvt nfet, the D2D Monte Carlo is milder than the corners, and the corners stay the harder test. Two blocks use the lvt nfet as their input pair (blocks/ref_amp, blocks/supply_amp). For them, the sign-off rests on the 15 corner-temperatures, and the Monte Carlo adds mismatch (offset) more than process spread.
 - **sf and fs**: these corners are skewed n/p. The D2D draws of the n and p vth0 are independent, so a die near sf or fs is a 2-D 3σ event. The table shows that each device alone reaches the sf/fs values at about the same σ as ss/ff.
 
-The chain delay tells the same story. Per `../shared/notes/sky130-spice-facts.md`, 20 dies at tt 27 °C and 0.9 V gave σ/μ ≈ 0.24 for D2D, while ln(ss/tt) = 1.05 and ln(tt/ff) = 0.89 of the 666 ps tt delay. That puts ss and ff at about 4 σ of ln delay. That figure came from a different parameter subset (vth0, tox, CDs) and is only an order-of-magnitude cross-check.
+The chain delay tells the same story. Over the long form's 200 dies (tt 27 °C, 0.9 V, every draw acting, mismatch on) the uncompensated chain's σ of ln delay is 0.29–0.30, while ln(ss/tt) = 1.05 and ln(tt/ff) = 0.89 of the 666 ps tt delay: ss and ff sit at 3.0–3.6 σ of ln delay (`docs/signoff/compensator.md`).
