@@ -440,7 +440,7 @@ proc tame::bench::save_list {analyses} {
 # Write one deck: the block under its fixtures, at one corner, running the
 # given points. points: list of {tag T lines L} dicts (lines: .control text
 # run before that point's analyses, e.g. option temp=, alterparam, reset).
-proc tame::bench::write_deck {deck blockdir spec corner points figures {libline {}}} {
+proc tame::bench::write_deck {deck blockdir spec corner points figures {libline {}} {extra {}}} {
     lassign [netlist_of $blockdir] name netlist
     set analyses [analyses_for $figures]
     set dir [file normalize [file dirname $deck]]
@@ -448,6 +448,8 @@ proc tame::bench::write_deck {deck blockdir spec corner points figures {libline 
     set d "* tame amplifier bench: $name, corner $corner, written by tame/bench.tcl\n"
     append d "* spec [file normalize [dict get $spec _file]]; run by hand: ngspice -b [file tail $deck]\n"
     append d "$libline\n"
+    # Deck text after the library (the Verilog-A bench: pre_osdi of its model).
+    append d $extra
     append d ".include [file normalize $netlist]\n"
     append d [fixtures $name $spec $analyses]
     append d ".option klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
@@ -671,10 +673,10 @@ proc tame::bench::sample {t v x} {
 # The folder of a block's decks.
 proc tame::bench::dir_of {name} { return [tame::path build bench $name] }
 
-# A job: dict blockdir spec corner points figures ?libline? ?id? ?root?
-# (libline: the deck's .lib line instead of the corner's, e.g. the Monte
-# Carlo's tame::mc::lib_line; root: folder of the block's deck folders,
-# default build/bench/NAME).
+# A job: dict blockdir spec corner points figures ?libline? ?extra? ?id?
+# ?root? (libline: the deck's .lib line instead of the corner's, e.g. the
+# Monte Carlo's tame::mc::lib_line; extra: deck text after it; root: folder
+# of the block's deck folders, default build/bench/NAME).
 # Options: -label, -quiet, -partial 1 (a figure that could not be measured is
 # reported in the point's dict under _errors {figure message} instead of
 # raising an error; the check uses this so that one bad sweep does not hide
@@ -697,7 +699,8 @@ proc tame::bench::run_jobs {jobs args} {
         file mkdir $dir
         set deck [file join $dir $name.sp]
         set lib [expr {[dict exists $job libline] ? [dict get $job libline] : ""}]
-        write_deck $deck [dict get $job blockdir] $spec $corner [dict get $job points] $figures $lib
+        set extra [expr {[dict exists $job extra] ? [dict get $job extra] : ""}]
+        write_deck $deck [dict get $job blockdir] $spec $corner [dict get $job points] $figures $lib $extra
         lappend decks $deck
         lappend prepared [list $deck $spec $figures [dict get $job points] $dir]
     }

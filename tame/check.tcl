@@ -614,7 +614,9 @@ proc tame::check::write_reports {dir res} {
         append t [report_tail $all $res]
         tame::write_atomic [file join $dir $name.md] $t
     }
-    if {[llength [dict get $res comp]]} { write_comp_report $dir $res }
+    # only a run that measured the compensator writes its report (a long
+    # check of the amplifiers alone once overwrote it with NOT RUN rows)
+    if {[dict exists $res covered] && "compensator" in [dict get $res covered]} { write_comp_report $dir $res }
 }
 
 # The end every long-form report shares: the verdict and the run's times.

@@ -267,10 +267,11 @@ proc tame::comp::chain_decks {dir comp long} {
 # compensator, mismatch on, tt 27 C, on the derived library in which every
 # draw acts (tame/mc.tcl). The uncompensated deck carries an unpowered copy
 # of the compensator ahead of the chain, so that the chain's own mismatch is
-# the same in both decks of a die (tame::chain::deck -mode fixed -comp). Dies are cut into one contiguous run per core;
-# die k always takes mismatch seed 1000 seed + k, so the figure does not
-# depend on how many cores the machine has (it did when dies were dealt
-# round-robin: 0.269 on 4 jobs against 0.307 on 5, same dies).
+# the same in both decks of a die (tame::chain::deck -mode fixed -comp).
+# Dies are cut into one contiguous run per core; die k always takes
+# mismatch seed 1000 seed + k, so the figure does not depend on how many
+# cores the machine has (it did when dies were dealt round-robin: 0.269 on
+# 4 jobs against 0.307 on 5, same dies).
 # Returns a dict mode -> list of {deck first-die}.
 proc tame::comp::mc_decks {dir comp n seed} {
     set dies [tame::mc::dies $n $seed]

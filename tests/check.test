@@ -78,14 +78,14 @@ test check-6 {a figure outside its limit fails the check: FAIL row and exit 1} -
          [regexp -- {-> FAIL} $out]
 } -result {1 1 1}
 
-test check-7 {long form writes the block's report; NOT RUN rows fail it} -body {
+test check-7 {long form writes the block's report, and no compensator report when it did not measure the compensator; NOT RUN rows fail it} -body {
     set rep [file join $::scratch signoff]
     file delete -force $rep
     lassign [tame_cli check -long -blockroot $cases -specroot $cases -blocks amp_example \
         -dies 2 -points tt/27 -report $rep] code out
     set md [slurp [file join $rep amp_example.md]]
     list $code [regexp {NOT RUN counts as FAIL} $out] [regexp {\| amp_pm \| pm \| &ge; 60 deg \|} $md] \
-         [regexp {Result: \*\*PASS\*\*} $md]
-} -result {1 1 1 1}
+         [regexp {Result: \*\*PASS\*\*} $md] [file exists [file join $rep compensator.md]]
+} -result {1 1 1 1 0}
 
 cleanupTests

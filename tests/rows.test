@@ -166,8 +166,10 @@ set indf [indep::figures $meas]
 #            no chain, against a point value less the chain's); the nearest
 #            other point is 0.6 % off (fs 80 C)
 #   line     8 %: a difference of delays 0.6 % apart, timed on another edge
-#            and window: they agree to 5 % (tt -20 C); tt -20 C is 10 %
-#            under fs -20 C on this bench
+#            and window: they agree to 3 % at every point since both time
+#            it at 25 ps (ss -20 C: 0.821 against 0.800 %/V); the points
+#            themselves lie within 8 % of each other, so the line is held
+#            point by point (rows-indep-line-points)
 #   forward bias, start-up time  3 %: the same transients at other steps,
 #            read from the waveforms: they agree to 0.1 %; the next points
 #            are 28 % off
@@ -180,6 +182,8 @@ proc iagree {fig a b {ulp 0}} {
     expr {abs($a - $b) <= $r * max(abs($a), abs($b)) + $ab + $ulp}
 }
 set ifigs [dict keys $itol]
+# figures held point by point, as their points are closer than the tolerance
+set pointwise {line_pct_per_v}
 # min: lower is worse (the VDD floor); the others: higher is worse
 proc isense {fig} { expr {$fig eq "vdd_dig_min" ? "min" : "max"} }
 
@@ -225,12 +229,51 @@ test rows-indep-gate {each figure's tolerance: just inside passes, just past fai
         set vals [lsort -real [dict values [dict get $indf $fig all]]]
         set other [expr {[isense $fig] eq "min" ? [lindex $vals end] : [lindex $vals 0]}]
         if {[iagree $fig $w $other]} { lappend bad "$fig: the other extreme $other" }
+        # the line's points lie within its tolerance of each other (ss, sf
+        # and fs -20 C: 0.80, 0.74, 0.77 %/V on this bench), so no
+        # tolerance wide enough for two benches' disagreement tells them
+        # apart: the line is held point by point instead (rows-indep-line-points)
+        if {$fig in $pointwise} continue
         foreach {k v} [dict get $indf $fig all] {
             if {[ibase $k] ne $at && [iagree $fig $w $v]} { lappend bad "$fig: $k ($v) passes for $at ($w)" }
         }
     }
     lappend out $bad
 } -result {1 0 1 0 {}}
+
+# The tool's line at each of its short-form points, from the check run's
+# line decks (the decks with three batteries; corner and temperature from
+# the deck's title line): point -> %/V.
+proc tool_line_points {} {
+    set out [dict create]
+    foreach deck [lsearch -all -inline -regexp $tame::comp::last_decks {chain_\d+_\w+\.sp$}] {
+        set head [lindex [split [slurp $deck] \n] 0]
+        if {![regexp {corner (\w+), compensated, (\S+) C, VBAT (\S+) V} $head -> c temps vbats]} continue
+        set vbats [split $vbats /]
+        if {[llength $vbats] != 3} continue
+        set r [tame::chain::results $deck]
+        set ti 0
+        foreach t [split $temps /] {
+            lassign [lmap bi {0 1 2} {dict get $r dly [list $ti 0 $bi]}] lo mid hi
+            dict set out $c/$t [expr {100.0 * abs($hi - $lo) / $mid / ([lindex $vbats end] - [lindex $vbats 0])}]
+            incr ti
+        }
+    }
+    return $out
+}
+
+test rows-indep-line-points {the line at every short-form point: the tool's and the independent bench's agree within the line's tolerance} -body {
+    set tl [tool_line_points]
+    set bad {}
+    foreach p $tame::comp::line_short {
+        set k [join $p /]
+        if {![dict exists $tl $k]} { lappend bad "$k: the tool's line decks have no such point"; continue }
+        set a [dict get $tl $k]
+        set b [ind_at line_pct_per_v $k]
+        if {[llength $b] != 1 || ![iagree line_pct_per_v $a $b]} { lappend bad [format "%s: tool %.3f, independent %s" $k $a $b] }
+    }
+    set bad
+} -result {}
 
 test rows-indep-line-state {each line timing deck's operating point is the state its start-up ended in, to 20 uV} -body {
     set bad {}

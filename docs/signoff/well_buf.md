@@ -4,16 +4,16 @@ Written by `tame check -long` (tame/check.tcl) on 2026-12-17. Block blocks/well_
 
 | row | figure | limit | brief | worst corner | worst value | margin | MC worst / mean / sigma | result |
 |---|---|---|---|---|---|---|---|---|
-| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | sf/-20 | 65.27 dB | 5.27 dB | 67.82 dB / 68.49 dB / 0.2322 dB (0 of 100 fail) | **PASS** |
-| amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | fs/-20 | 74.45 deg | 14.45 deg | 74.19 deg / 74.92 deg / 0.334 deg (0 of 100 fail) | **PASS** |
-| well_settle | settle_time | &le; 200 ns | settles to 1% within 200 ns into 20 pF of n-well | fs/80 | 166.8 ns | 33.24 ns | 172.5 ns / 159.2 ns / 3.38 ns (0 of 100 fail) | **PASS** |
-| spec:gbw | gbw | &ge; 6 MHz | (spec specs/well_buf.spec:25) | ss/80 | 9.287 MHz | 3.287 MHz | 9.611 MHz / 11.15 MHz / 703.9 kHz (0 of 100 fail) | **PASS** |
-| spec:slew | slew | &ge; 2 MV/s | (spec specs/well_buf.spec:21) | fs/-20 | 2.382 MV/s | 382.4 kV/s | 2.142 MV/s / 2.4 MV/s / 79.53 kV/s (0 of 100 fail) | **PASS** |
-| spec:swing_lo | swing_lo | &le; 800 mV | (spec specs/well_buf.spec:62) | ss/80 | 256.7 mV | 543.3 mV | 239.8 mV / 235 mV / 1.685 mV (0 of 100 fail) | **PASS** |
-| spec:swing_hi | swing_hi | &ge; 1.55 V | (spec specs/well_buf.spec:63) | ss/80 | 1.509 V | -41.32 mV | 1.516 V / 1.526 V / 2.817 mV (100 of 100 fail) | **FAIL** |
-| spec:icmr_lo | icmr_lo | &le; 800 mV | (spec specs/well_buf.spec:60) | fs/-20 | 610 mV | 190 mV | 630 mV / 532.9 mV / 57 mV (0 of 100 fail) | **PASS** |
-| spec:icmr_hi | icmr_hi | &ge; 1.05 V | (spec specs/well_buf.spec:61) | sf/-20 | 1.06 V | 10 mV | 1.155 V / 1.198 V / 21.52 mV (0 of 100 fail) | **PASS** |
-| spec:imax | iq | &le; 120 uA | (spec specs/well_buf.spec:65) | sf/80 | 66.88 uA | 53.12 uA | 70.52 uA / 66.69 uA / 1.793 uA (0 of 100 fail) | **PASS** |
+| amp_gain | gain_db | &ge; 60 dB | >=60 dB DC gain | sf/-20 | 65.27 dB | 5.27 dB | 67.98 dB / 68.5 dB / 0.2156 dB (0 of 100 fail) | **PASS** |
+| amp_pm | pm | &ge; 60 deg | >=60 deg phase margin | fs/-20 | 74.45 deg | 14.45 deg | 72.63 deg / 74.8 deg / 0.7366 deg (0 of 100 fail) | **PASS** |
+| well_settle | settle_time | &le; 200 ns | settles to 1% within 200 ns into 20 pF of n-well | fs/80 | 166.8 ns | 33.24 ns | 170.5 ns / 158.6 ns / 4.004 ns (0 of 100 fail) | **PASS** |
+| spec:gbw | gbw | &ge; 6 MHz | (spec specs/well_buf.spec:25) | ss/80 | 9.287 MHz | 3.287 MHz | 9.881 MHz / 11.12 MHz / 718.2 kHz (0 of 100 fail) | **PASS** |
+| spec:slew | slew | &ge; 2 MV/s | (spec specs/well_buf.spec:21) | fs/-20 | 2.382 MV/s | 382.4 kV/s | 2.191 MV/s / 2.408 MV/s / 86.63 kV/s (0 of 100 fail) | **PASS** |
+| spec:swing_lo | swing_lo | &le; 800 mV | (spec specs/well_buf.spec:62) | ss/80 | 256.7 mV | 543.3 mV | 239 mV / 235.1 mV / 1.741 mV (0 of 100 fail) | **PASS** |
+| spec:swing_hi | swing_hi | &ge; 1.55 V | (spec specs/well_buf.spec:63) | ss/80 | 1.509 V | -41.32 mV | 1.52 V / 1.526 V / 2.726 mV (100 of 100 fail) | **FAIL** |
+| spec:icmr_lo | icmr_lo | &le; 800 mV | (spec specs/well_buf.spec:60) | fs/-20 | 610 mV | 190 mV | 615 mV / 531.9 mV / 56 mV (0 of 100 fail) | **PASS** |
+| spec:icmr_hi | icmr_hi | &ge; 1.05 V | (spec specs/well_buf.spec:61) | sf/-20 | 1.06 V | 10 mV | 1.155 V / 1.198 V / 20.94 mV (0 of 100 fail) | **PASS** |
+| spec:imax | iq | &le; 120 uA | (spec specs/well_buf.spec:65) | sf/80 | 66.88 uA | 53.12 uA | 72.12 uA / 66.51 uA / 2.19 uA (0 of 100 fail) | **PASS** |
 
 Every point that fails:
 
@@ -35,4 +35,4 @@ Every point that fails:
 
 Result: **FAIL**.
 
-Wall time of the whole check run: 402.4 s; ngspice analysis time summed over its decks: 446.0 s.
+Wall time of the whole check run: 3462.5 s; ngspice analysis time summed over its decks: 697.0 s.
