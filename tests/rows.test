@@ -312,12 +312,12 @@ foreach fig $ifigs {
 # each die started physically (300 us, no operating-point search) and its
 # chain timed on the other edge and window on the compensator's supplies
 # held still, the uncompensated one at 0.9 V on the same chain. Measured
-# (seed 1, ten dies, 2026-12-17): ratio tool 0.194, bench 0.195 (0.7 %);
-# per die, the bench's compensated delays are 3.1-3.6 % shorter (the
-# tool's VDD droops 2.5-3 mV as the edge runs; the same on every die, so it
-# leaves the ratio), its uncompensated ones within 2 % (another window of
-# stages). 10 % catches a factor of 2, the ratio's inverse and 1 (the
-# compensator doing nothing).
+# (seed 1, ten dies, 2026-12-17): ratio tool 0.195, bench 0.182 (7 %);
+# per die, the bench's compensated delays are 2.4-5.1 % shorter (the tool's
+# chain is driven by the compensator, whose VDD droops 2.5-3 mV as the edge
+# runs, more on some dies than others: that spread is the 7 %), its
+# uncompensated ones within 2 % (another window of stages). 10 % catches a
+# factor of 2, the ratio's inverse and 1 (the compensator doing nothing).
 set sseed [lindex $tame::comp::seeds 0]
 set sdet [dict get [comp_fig sigma_ratio] detail $sseed]
 set isig [indep::sigma [tame::mc::dies [dict get $sdet n] $sseed] $sseed [file join $fdir indep_sigma] \
@@ -335,8 +335,8 @@ test rows-indep-sigma {the tool's sigma ratio on the short form's dies is the in
     set a [dict get [comp_fig sigma_ratio] value]
     set b [dict get $isig ratio]
     if {![sagree $a $b]} { lappend bad [format "ratio: tool %.4f, independent %.4f" $a $b] }
-    # die by die: the compensated delays differ by one droop factor (within
-    # 2 % of their mean ratio), the uncompensated ones by less than 3 %
+    # die by die: the compensated delays differ by the droop factor (within
+    # 2 % of its mean over the dies), the uncompensated ones by less than 3 %
     set q [lmap x [dict get $sdet delays_comp] y [dict get $isig comp] {expr {$x / $y}}]
     set qm [tame::chain::mean $q]
     foreach x $q k [lsearch -all $q *] {
@@ -345,7 +345,7 @@ test rows-indep-sigma {the tool's sigma ratio on the short form's dies is the in
     foreach x [dict get $sdet delays_fixed] y [dict get $isig fixed] k [lsearch -all $q *] {
         if {abs($x / $y - 1) > 0.03} { lappend bad [format "die %d: uncompensated %.1f against %.1f ps" $k [expr {$x * 1e12}] [expr {$y * 1e12}]] }
     }
-    if {$qm < 1.0 || $qm > 1.06} { lappend bad [format "the droop factor %.4f is not the 1.03 measured" $qm] }
+    if {$qm < 1.0 || $qm > 1.06} { lappend bad [format "the droop factor %.4f is not the 1.03-1.04 measured" $qm] }
     set bad
 } -result {}
 

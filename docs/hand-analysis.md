@@ -1095,9 +1095,10 @@ line at ss and sf −20 °C (where the issue found 1.96 and the long form had
 1.67), and the σ/μ ratio on the short form's ten dies (`indep::sigma`:
 physical start-ups, the chain timed on the other edge on the compensator's
 supplies held still, the uncompensated chain on the same chain's draws),
-which agrees with the tool's to about 1 %; its compensated delays are
-3.1–3.6 % shorter on every die, as the tool's VDD droops 2.5–3 mV while the
-edge runs. The long form's first ten dies of seed 1 are the short form's to
+which agrees with the tool's to 7 % (0.182 against 0.195): its compensated
+delays are 2.4–5.1 % shorter, as the tool's chain is driven by the
+compensator, whose VDD droops 2.5–3 mV while the edge runs, by a little more
+on some dies than on others; the uncompensated delays agree to 2 %. The long form's first ten dies of seed 1 are the short form's to
 1e-4 (`docs/signoff/compensator_mc.txt`), so the long form is tied to that
 bench die by die. A planted fault, one pfet replica (fed one unit) instead of
 sixteen, fails the σ row (0.36 on the ten dies).
