@@ -70,12 +70,24 @@ test env-short "short check under env -i: exit 0, the brief's sentence with 0.35
 
 test env-long "long form under env -i: its reports are UTF-8, the compensator's with 0.35 \u00b5m and %/\u00b0C" -body {
     set rep [file join $out report]
+    file delete -force $rep
     lassign [bare long $::env(PDK_ROOT) {*}$check -long -report $rep] code o e
+    # a long form of amp_example alone does not measure the compensator, so
+    # it leaves the compensator's report alone (tests/check.test check-7);
+    # that report's writer runs under env -i on its own, with the rows a
+    # check gives when nothing measured them (the text is the same)
+    set script [file join $out comp_report.tcl]
+    tame::write_atomic $script [join [list \
+        "lappend auto_path [list [file join $::root tame]]" "package require tame" \
+        "set res \[tame::check::report \[tame::check::table\] {} {} {} {} {not measured here} {{tt 27}} 0 1 1\]" \
+        "dict set res wall 0.0" "dict set res analysis 0.0" \
+        "tame::check::write_comp_report [list $rep] \$res"] \n]\n
+    lassign [bare comp_report $::env(PDK_ROOT) tclsh $script] ccode co ce
     # exit 1 is the long form counting the compensator's NOT RUN rows
     list [expr {$code in {0 1} && [string first "internal error" $e] < 0}] \
-        [utf8_with [file join $rep amp_example.md]] [utf8_with [file join $rep compensator.md] {*}$signs] \
+        [utf8_with [file join $rep amp_example.md]] $ccode [utf8_with [file join $rep compensator.md] {*}$signs] \
         [string match "*reports: $rep/NAME.md*" $o]
-} -result {1 ok ok 1}
+} -result {1 ok 0 ok 1}
 
 # tclsh reads the script it is given, and what that script sources before
 # tame has set the system encoding to UTF-8, in the system encoding: Latin-1
