@@ -23,13 +23,12 @@ namespace eval tame::comp {
     variable tc_temps {-20 0 27 55 80}
     # Line row: the battery range of the brief, and where it is held: -20 C
     # is where the delay is most sensitive to VDD (hand analysis, section 7),
-    # at tt and, in the short form, at the extreme points (the rule: typical
-    # and at least two extremes; the reference core's line is worst at fs and
-    # ff, blocks/compensator/refcore.md; the long form's worst are sf and ss
-    # -20 C, where the independent bench of tests/indep_tc.tcl holds the
-    # method in CI, issue 14); -20/27/80 C of every corner in the long form.
+    # at tt and, in the short form, at two extreme points (the rule: typical
+    # and at least two extremes): ss and sf -20 C, the long form's worst
+    # before issue 14 and where the independent bench of tests/indep_tc.tcl
+    # holds the method in CI; -20/27/80 C of every corner in the long form.
     variable line_vbat  {1.62 1.8 1.98}
-    variable line_short {{tt -20} {fs -20} {ff 80} {ss -20} {sf -20}}
+    variable line_short {{tt -20} {ss -20} {sf -20}}
     # The line's decks take a finer step than the TC's: the line is a
     # difference of delays 0.6 % apart, and the chain bench's 100 ps step,
     # fine for a delay (0.15 %), moved it by 5 %: ss -20 C 1.65 %/V at

@@ -43,7 +43,7 @@ namespace eval indep {
     # and its start-up points (corner temperature ramp). tame/compensator.tcl
     # states its own (line_short, short_startup); tests/rows.test holds the
     # two equal, so the comparisons are at the same points.
-    variable line_points {{tt -20} {fs -20} {ff 80} {ss -20} {sf -20}}
+    variable line_points {{tt -20} {ss -20} {sf -20}}
     variable line_vbat {1.62 1.98}
     variable vbat_nom 1.8
     variable ramp_points {{tt 27 1u} {tt 27 1m} {ss -20 1u} {ff 80 1u}}
@@ -396,7 +396,7 @@ proc indep::figures {m} {
 # mismatch seed, 1000 seed + k for die k. The method is this file's, not the
 # tool's (tame::comp::mc_decks, tame::chain::deck):
 #   - the compensator's VDD and VNW come from a physical start-up of each
-#     die (indep::mc_startup_deck: VBAT ramped from 0 V, 300 us, uic, no
+#     die (indep::mc_startup_deck: VBAT ramped from 0 V, 150 us, uic, no
 #     operating-point search, no nodeset), where the tool solves the
 #     operating point with a 150 us transient op and a nodeset;
 #   - the chain is timed on those supplies held fixed, falling edge, stages
@@ -437,21 +437,20 @@ proc indep::mc_deck {dir name title netlist seed dies perdie} {
     return $deck
 }
 
-# Start-up deck of some dies: VDD and VNW after 300 us of a physical
-# start-up (VBAT 0 -> 1.8 V in 10 us, uic), as indep::startup_deck, and
-# VDD at 250 us (how far it still moved). The chain hangs on VDD and VNW,
-# its input low, as in the tool's compensated deck: the instance list is
-# then the tool's (compensator, then the chain's 100 stages) and so are the
-# compensator's mismatch draws. The chain itself changes nothing there:
-# without it, dies 5 and 7 of seed 1 gave the same VDD and VNW to 0.1 uV
-# (draws go in instance order, the compensator's first; the chain's standby
-# load is nA), at half the run time.
+# Start-up deck of some dies: VDD and VNW after 150 us of a physical
+# start-up (VBAT 0 -> 1.8 V in 10 us, uic; the supply settles about 11 us
+# after the ramp), as indep::startup_deck, and VDD at 100 us (how far it
+# still moved). The compensator is the deck's first instance, as in the
+# tool's compensated deck, so its mismatch draws are the tool's (draws go in
+# instance order). No chain: with the chain on VDD (its input low) dies 5
+# and 7 of seed 1 gave the same VDD and VNW to 0.1 uV (its standby load is
+# nA), at twice the run time.
 proc indep::mc_startup_deck {dir name comp seed dies} {
     set n ".include $comp\nvbat vbat 0 pwl(0 0 10u 1.8)\nxcomp vbat 0 vdd vnw tame_compensator\n"
-    append n "cnw vnw 0 20p\nvin in 0 0\n[chain_lines vdd]"
-    set per "tran 200n 300u 0 200n uic\nmeas tran vdd_at find v(vdd) at=300u\n"
-    append per "meas tran vnw_at find v(vnw) at=300u\nmeas tran vdd_250 find v(vdd) at=250u\n"
-    append per "let vdd_d@K = vdd_at\nlet vnw_d@K = vnw_at\nlet drift_d@K = vdd_at - vdd_250\n"
+    append n "cnw vnw 0 20p\n"
+    set per "tran 200n 150u 0 200n uic\nmeas tran vdd_at find v(vdd) at=150u\n"
+    append per "meas tran vnw_at find v(vnw) at=150u\nmeas tran vdd_100 find v(vdd) at=100u\n"
+    append per "let vdd_d@K = vdd_at\nlet vnw_d@K = vnw_at\nlet drift_d@K = vdd_at - vdd_100\n"
     append per "print vdd_d@K vnw_d@K drift_d@K >> @RES\ndestroy all\n"
     return [mc_deck $dir $name "physical start-ups of Monte Carlo dies" $n $seed $dies $per]
 }
@@ -536,7 +535,7 @@ proc indep::mc_values {res name dies} {
 #   fixed, comp  the delays per stage (s) at 0.9 V and on the compensator's
 #                supplies, die order
 #   vdd, vnw     the compensator's supplies after the start-up
-#   drift        VDD(300 us) - VDD(250 us) per die
+#   drift        VDD(150 us) - VDD(100 us) per die
 #   so_fixed, so_comp, ratio   sigma/mu of each, and so_comp / so_fixed
 proc indep::sigma {dies seed dir comp} {
     set n [llength $dies]

@@ -2,7 +2,7 @@
 # of every block and the compensator (tame::check::run): the amplifiers at
 # the short form's five points and over 10 dies, the compensator's rows
 # (tame/compensator.tcl: chain delay over five temperatures at every corner,
-# line at tt -20, fs -20, ff 80, ss -20 and sf -20 C, VDD range, a 10-die
+# line at tt, ss and sf -20 C, VDD range, a 10-die
 # fixed-seed Monte Carlo against the uncompensated chain on the same dies,
 # start-up with 1 us and 1 ms ramps). Each result is held against the list of figures not yet
 # met (specs/unmet.tcl): a FAIL or NOT RUN must be listed, a listed row must
@@ -229,8 +229,8 @@ test rows-indep-gate {each figure's tolerance: just inside passes, just past fai
         set vals [lsort -real [dict values [dict get $indf $fig all]]]
         set other [expr {[isense $fig] eq "min" ? [lindex $vals end] : [lindex $vals 0]}]
         if {[iagree $fig $w $other]} { lappend bad "$fig: the other extreme $other" }
-        # the line's points lie within its tolerance of each other (ss, sf
-        # and fs -20 C: 0.80, 0.74, 0.77 %/V on this bench), so no
+        # the line's points lie within its tolerance of each other (ss and
+        # sf -20 C: 0.80 and 0.74 %/V on this bench), so no
         # tolerance wide enough for two benches' disagreement tells them
         # apart: the line is held point by point instead (rows-indep-line-points)
         if {$fig in $pointwise} continue
@@ -309,7 +309,7 @@ foreach fig $ifigs {
 
 # ---- the sigma row against the independent bench (tests/indep_tc.tcl,
 # indep::sigma): the short form's dies, the same draws and mismatch seeds,
-# each die started physically (300 us, no operating-point search) and its
+# each die started physically (150 us, no operating-point search) and its
 # chain timed on the other edge and window on the compensator's supplies
 # held still, the uncompensated one at 0.9 V on the same chain. Measured
 # (seed 1, ten dies, 2026-12-17): ratio tool 0.195, bench 0.182 (7 %);
