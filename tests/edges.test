@@ -585,7 +585,9 @@ proc edge::mc_res {mcs ratio {drop 0}} {
     foreach fd [lmap x [dict get $mc fixed] {lindex $x 0}] nd [lmap x [dict get $mc netlist] {lindex $x 0}] a $per {
         set b {}
         dict for {key x} $a { dict set b $key [expr {$mean + $ratio * ($x - $mean)}] }
-        if {$drop} { dict unset b [lindex [dict keys $b] end]; set drop 0 }
+        # one delay fewer in a deck that keeps some (a deck of one die with
+        # none left is refused earlier, by the results reader)
+        if {$drop && [dict size $b] > 1} { dict unset b [lindex [dict keys $b] end]; set drop 0 }
         write_res $fd $a
         write_res $nd $b
     }
