@@ -308,11 +308,15 @@ proc indep_amp::subckts {netlist} {
 # load per entry ({netlist conditions}), all stepped together through their
 # own levels, one AC analysis at f_dc per step. Every step is an operating
 # point found afresh, which the other fixtures would only slow, and the
-# models load once for every block of the point.
-proc indep_amp::icmr_deck {deck entries corner temp} {
+# models load once for every block of the point. With dies (a list of
+# control texts, one per die: tame::mc::control_lines, the same die-to-die
+# draws and mismatch seeds as the tool's Monte Carlo), the followers step
+# through their levels once per die on the Monte Carlo library, and each
+# gain is named with the die's tag (ic_dK_I_L).
+proc indep_amp::icmr_deck {deck entries corner temp {dies {}}} {
     variable f_dc
     set d "* independent amplifier bench (tests/indep_amp.tcl): ICMR followers, $corner, $temp C\n"
-    append d "[tame::pdk::lib_line $corner]\n"
+    append d "[expr {[llength $dies] ? [tame::mc::lib_line $corner 1] : [tame::pdk::lib_line $corner]}]\n"
     append d [osdi_lines [lmap e $entries {lindex $e 0}]]
     foreach e $entries { append d ".include [file normalize [lindex $e 0]]\n" }
     append d ".temp [num $temp]\n"
@@ -332,20 +336,26 @@ proc indep_amp::icmr_deck {deck entries corner temp} {
     set saves {}
     for {set i 0} {$i < [llength $entries]} {incr i} { lappend saves v(fo${i}_o) }
     append d ".control\nsave [join $saves { }]\n"
-    for {set k 0} {$k < $steps} {incr k} {
-        set i 0
-        foreach e $entries {
-            set lv [ic_levels [lindex $e 1]]
-            append d "alter vfo${i}_p dc = [num [lindex $lv [expr {min($k, [llength $lv] - 1)}]]]\n"
-            incr i
+    set n -1
+    set tags [expr {[llength $dies] ? [lmap x $dies {string cat d[incr n]}] : {{}}}]
+    foreach tag $tags die [expr {[llength $dies] ? $dies : {{}}}] {
+        append d $die
+        set pre [expr {$tag eq "" ? "ic" : "ic_$tag"}]
+        for {set k 0} {$k < $steps} {incr k} {
+            set i 0
+            foreach e $entries {
+                set lv [ic_levels [lindex $e 1]]
+                append d "alter vfo${i}_p dc = [num [lindex $lv [expr {min($k, [llength $lv] - 1)}]]]\n"
+                incr i
+            }
+            append d "ac lin 1 [num $f_dc] [num $f_dc]\n"
+            set i 0
+            foreach e $entries {
+                append d "let ${pre}_${i}_$k = real(v(fo${i}_o))\nprint ${pre}_${i}_$k\n"
+                incr i
+            }
+            append d "destroy all\n"
         }
-        append d "ac lin 1 [num $f_dc] [num $f_dc]\n"
-        set i 0
-        foreach e $entries {
-            append d "let ic_${i}_$k = real(v(fo${i}_o))\nprint ic_${i}_$k\n"
-            incr i
-        }
-        append d "destroy all\n"
     }
     append d [tame::ngspice::footer]
     append d ".endc\n.end\n"
@@ -479,13 +489,14 @@ proc indep_amp::walk {ok i0 dir} {
 }
 
 # ICMR from the gains at the stepped input levels.
-proc indep_amp::icmr_figures {m c log i} {
+proc indep_amp::icmr_figures {m c log i {tag {}}} {
     variable ic_win
     set lv [ic_levels $c]
+    set pre [expr {$tag eq "" ? "ic" : "ic_$tag"}]
     set gs {}
     for {set k 0} {$k < [llength $lv]} {incr k} {
-        if {![dict exists $m ic_${i}_$k]} { tame::fail "$log: follower gain ic_${i}_$k missing" }
-        lappend gs [dict get $m ic_${i}_$k]
+        if {![dict exists $m ${pre}_${i}_$k]} { tame::fail "$log: follower gain ${pre}_${i}_$k missing" }
+        lappend gs [dict get $m ${pre}_${i}_$k]
     }
     set vcm [dict get $c vcm]
     set k0 0; set best Inf
@@ -700,6 +711,44 @@ proc indep_amp::measure_many {items root} {
     return $out
 }
 
+# The input range over Monte Carlo dies at tt 27 C: the tool's die-to-die
+# draws (tame::mc::dies n seed: the dies its Monte Carlo and the sign-off
+# reports take), mismatch from seeds of this bench's own (so the dies share
+# their process but not their mismatch with the tool's). One deck per block
+# and half of the dies. Returns a dict block -> list of {icmr_lo icmr_hi}
+# per die, in order.
+proc indep_amp::icmr_mc {blocks n seed root} {
+    set dies [tame::mc::dies $n $seed]
+    set half [expr {($n + 1) / 2}]
+    set decks {}
+    foreach b $blocks {
+        set netlist [tame::path blocks $b $b.spice]
+        set c [conditions [tame::spec::read [tame::path specs $b.spec]]]
+        foreach first [list 0 $half] {
+            set last [expr {min($n, $first + $half) - 1}]
+            if {$last < $first} continue
+            set ctl {}
+            for {set k $first} {$k <= $last} {incr k} {
+                lappend ctl [tame::mc::control_lines [lindex $dies $k] [expr {7919 * $seed + 31 * $k + 5}]]
+            }
+            set deck [file join $root icmr_mc_${b}_$first.sp]
+            lappend decks [list [icmr_deck $deck [list [list $netlist $c]] tt 27 $ctl] $b $c $first $last]
+        }
+    }
+    file mkdir $root
+    tame::ngspice::run [lmap x $decks {lindex $x 0}] -label "independent ICMR Monte Carlo" -quiet 1
+    set out [dict create]
+    foreach x $decks {
+        lassign $x deck b c first last
+        set log [tame::ngspice::log_of $deck]
+        set m [tame::ngspice::read_measures $log]
+        for {set k $first} {$k <= $last} {incr k} {
+            dict lappend out $b [icmr_figures $m $c $log 0 d[expr {$k - $first}]]
+        }
+    }
+    return $out
+}
+
 proc indep_amp::measure {netlist spec corner temp root} {
     return [lindex [measure_many [list [list $netlist $spec $corner $temp]] $root] 0]
 }
@@ -798,6 +847,27 @@ proc indep_amp::mc_mean {fig mean worst r extra} {
         return ""
     }
     return "$why, and not between it and the worst die [format %.5g $worst]"
+}
+
+# "" when a published Monte Carlo mean (of n dies, sample sigma sig) agrees
+# with this bench's own dies' values xs: within the figure's tolerance plus
+# 3 standard errors of the difference of the two means, else why not. For
+# the figures whose window mismatch can leave on either side (ref_amp's
+# follower gain sits at 1.009 over its input range, so a die's mismatch can
+# take it out of the 1 % window 90 mV earlier or later), where no rule on
+# the nominal holds.
+proc indep_amp::mc_mean_dies {fig mean sig n xs} {
+    variable tolerance
+    set k [llength $xs]
+    if {$k < 2} { error "mc_mean_dies: $k dies" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($k)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    set s [expr {sqrt($ss / ($k - 1))}]
+    lassign [dict get $tolerance $fig] kind t
+    set w [expr {($kind eq "abs" ? $t : $t * abs($m)) + 3.0 * sqrt($sig ** 2 / $n + $s ** 2 / $k)}]
+    if {abs($mean - $m) <= $w} { return "" }
+    return [format "%s: published mean %.5g, this bench's %d dies %.5g (sigma %.3g; agreeing within %.3g)" $fig $mean $k $m $s $w]
 }
 
 # "" when a published worst value is no better than this bench's worst

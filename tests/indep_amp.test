@@ -346,7 +346,57 @@ test indep-amp-signoff-worst {each sign-off row's worst value is no better than 
     join $bad \n
 } -result {}
 
-test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the independent bench at tt 27 (tolerance plus 3 standard errors), or lies between it and the worst die where mismatch only worsens the figure} -body {
+# The input range's Monte Carlo: this bench's followers on ten of the
+# sign-off's dies (its seed, its die-to-die draws; mismatch of this bench's
+# own). The sign-off reports' seed, read from their headers.
+proc ia_report_seed {b} {
+    if {![regexp {Monte Carlo \d+ dies \([^)]*seed (\d+)\)} [tame::slurp [ia_report $b]] -> s]} {
+        error "[ia_report $b]: no Monte Carlo seed in the header"
+    }
+    return $s
+}
+set ia_mc_dies 10
+set ia_icmr_mc {}
+if {$ia_error eq ""} {
+    if {[catch {
+        set seeds [lsort -unique [lmap b $ia_blocks {ia_report_seed $b}]]
+        if {[llength $seeds] != 1} { error "the sign-off reports name seeds $seeds" }
+        set ia_icmr_mc [indep_amp::icmr_mc $ia_blocks $ia_mc_dies [lindex $seeds 0] [file join $ia_dir icmr_mc]]
+    } err]} { set ia_error "ICMR Monte Carlo: $err" }
+}
+proc ia_icmr_dies {b f} { lmap d [dict get $::ia_icmr_mc $b] {dict get $d $f} }
+
+test indep-amp-gate-mc-dies {a Monte Carlo mean against this bench's dies: just inside the tolerance plus 3 standard errors passes, just past fails, a factor of 2 fails} -body {
+    ia_ran
+    set missed {}
+    foreach b $ia_blocks {
+        foreach f {icmr_lo icmr_hi} {
+            set xs [ia_icmr_dies $b $f]
+            set m [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+            set sig 0.02
+            # the band's half-width with this sigma over 100 dies
+            set ss 0.0
+            foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+            set s [expr {sqrt($ss / ([llength $xs] - 1))}]
+            set w [expr {[lindex [dict get $indep_amp::tolerance $f] 1] + 3.0 * sqrt($sig ** 2 / 100 + $s ** 2 / [llength $xs])}]
+            foreach {mean ok} [list [expr {$m + 0.99 * $w}] 1 [expr {$m - 0.99 * $w}] 1 \
+                    [expr {$m + 1.01 * $w}] 0 [expr {$m - 1.01 * $w}] 0 [expr {2.0 * $m}] 0 [expr {0.5 * $m}] 0] {
+                set got [expr {[indep_amp::mc_mean_dies $f $mean $sig 100 $xs] eq ""}]
+                if {$got != $ok} { lappend missed "$b $f mean [format %.4g $mean] (dies' [format %.4g $m], band [format %.3g $w]): [expr {$got ? "passed" : "failed"}]" }
+            }
+        }
+    }
+    set missed
+} -result {}
+
+test indep-amp-icmr-mc-spread {this bench's dies spread: ref_amp's icmr_lo over ten dies is not the nominal's alone (the window mismatch leaves on either side)} -body {
+    ia_ran
+    set xs [ia_icmr_dies ref_amp icmr_lo]
+    set r [dict get $ia_mine ref_amp "tt 27"]
+    list [llength $xs] [expr {[tcl::mathfunc::min {*}$xs] < [dict get $r icmr_lo] - 0.03}]
+} -result {10 1}
+
+test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the independent bench: the input range's with this bench's own dies (tolerance plus 3 standard errors of the difference); the others with its tt 27 value (tolerance plus 3 standard errors), or between it and the worst die where mismatch only worsens the figure} -body {
     ia_ran
     set bad {}
     foreach b $ia_blocks {
@@ -354,8 +404,13 @@ test indep-amp-signoff-mc {each sign-off row's Monte Carlo mean agrees with the 
         foreach row [indep_amp::signoff [ia_report $b]] {
             set f [dict get $row figure]
             if {$f ni [concat $indep_amp::figures slew]} continue
-            set why [indep_amp::mc_mean $f [dict get $row mc_mean] [dict get $row mc_worst] $r \
-                [expr {3.0 * [dict get $row mc_sigma] / sqrt([dict get $row mc_n])}]]
+            if {$f in {icmr_lo icmr_hi}} {
+                set why [indep_amp::mc_mean_dies $f [dict get $row mc_mean] [dict get $row mc_sigma] \
+                    [dict get $row mc_n] [ia_icmr_dies $b $f]]
+            } else {
+                set why [indep_amp::mc_mean $f [dict get $row mc_mean] [dict get $row mc_worst] $r \
+                    [expr {3.0 * [dict get $row mc_sigma] / sqrt([dict get $row mc_n])}]]
+            }
             if {$why ne ""} { lappend bad "$b [dict get $row id] MC mean $why" }
         }
     }

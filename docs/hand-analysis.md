@@ -924,7 +924,15 @@ the spec asks, and every datasheet states the conditions of each figure
    0.99" alone would call 0.05 V its lowest input. With mismatch the window
    is left earlier: supply_amp's icmr_lo is 0.41 V nominal but 0.52 V on the
    mean die (0.44-0.61 V), still under its 0.75 V limit; the Monte Carlo
-   rows hold it.
+   rows hold it. Mismatch can also take the window the other way: ref_amp's
+   follower sits at a gain of 1.009 from 0.47 V up (its offset moves about
+   9 mV per volt of common mode), so a die whose mismatch tilts that slope
+   down stays in the window 90 mV lower (0.32-0.37 V on 7 of 30 dies, the
+   rest 0.44-0.47 V): the long form's mean, 0.424 V, lies under the nominal
+   0.455 V. No rule on the nominal holds such a mean; `tests/indep_amp.test`
+   holds the input range's Monte Carlo means against ten dies of the
+   independent bench's own (the report's seed and die-to-die draws, its own
+   mismatch): 0.432 V there.
 
 Independent benches agree (`tests/indep_amp.test`, at the five short-form
 points, the datasheets' schematic columns, the long-form reports' worst
