@@ -144,10 +144,7 @@ proc tame::chain::opts {who defaults argv} {
 proc tame::chain::die_lines {die seed} { return [tame::mc::control_lines $die $seed] }
 
 # Model section: the corner, with mismatch (_mm) when asked.
-proc tame::chain::lib_line {corner mm} {
-    set l [tame::pdk::lib_line $corner]
-    return [expr {$mm ? "${l}_mm" : $l}]
-}
+proc tame::chain::lib_line {corner mm} { return [tame::pdk::lib_line $corner $mm] }
 
 # --------------------------------------------------------------- chain deck
 # Write a chain-delay deck. Options:

@@ -21,7 +21,7 @@
 # (issue 14). So the draws go through a model library derived at run time
 # from the kit's files, by path, under build/models/ (never committed;
 # tame::mc::derived_lib): the same sections tt ff ss sf fs and their _mm
-# twins, including the kit's own files, except that each file defining a
+# twins, a file each, including the kit's own files, except that each file defining a
 # drawn switch is copied with that definition rewritten as
 #     NAME = {<the kit's corner value> + d2d_NAME}
 # and `.param d2d_NAME = 0` heads every section. A die is a set of shifts
@@ -131,30 +131,42 @@ proc tame::mc::gauss {} {
 # The .lib line of a Monte Carlo deck: the derived library's section of the
 # corner, with mismatch (_mm) when mm is 1.
 proc tame::mc::lib_line {corner {mm 1}} {
-    tame::pdk::check_corner $corner
-    return ".lib [derived_lib] [expr {$mm ? "${corner}_mm" : $corner}]"
+    set sec [tame::pdk::check_corner $corner][expr {$mm ? "_mm" : ""}]
+    return ".lib [derived_lib $sec] $sec"
 }
 
-# The derived model library (see the head of this file): written under
-# build/models/ from the kit's files when its text differs from what is there
-# (so concurrent runs and later ones share it), once per process. Returns
-# its path.
-proc tame::mc::derived_lib {} {
+# The derived model library (see the head of this file): a file per
+# section under build/models/ (sky130_d2d_SEC.lib.spice: one section a file,
+# as tame::pdk::section_lib gives the kit's, since ngspice reads every section
+# of a file whichever one is asked for), written from the kit's files when
+# its text differs from what is there (so concurrent runs and later ones
+# share it), once per process. Returns the path of section sec's file.
+proc tame::mc::derived_lib {sec} {
     variable derived_cache
-    if {[info exists derived_cache]} { return $derived_cache }
-    set dir [tame::path build models]
     set kitlib [tame::pdk::lib]
+    if {![info exists derived_cache] || [dict get $derived_cache kit] ne $kitlib} {
+        set derived_cache [dict create kit $kitlib files [derive_sections $kitlib]]
+    }
+    if {![dict exists $derived_cache files $sec]} { tame::fail "Monte Carlo: no derived section '$sec'" }
+    return [dict get $derived_cache files $sec]
+}
+
+# Writes every derived section's file; returns a dict section -> file.
+proc tame::mc::derive_sections {kitlib} {
+    set dir [tame::path build models]
     set kitdir [file dirname $kitlib]
     set names [lmap s [stats] {dict get $s name}]
-    set lib "* Derived at run time by tame/mc.tcl from $kitlib:\n"
-    append lib "* the kit's sections with every drawn process switch NAME reading\n"
-    append lib "* NAME = {kit value + d2d_NAME}. Generated: never edit, never commit.\n"
+    set head "* Derived at run time by tame/mc.tcl from $kitlib:\n"
+    append head "* the kit's section with every drawn process switch NAME reading\n"
+    append head "* NAME = {kit value + d2d_NAME}. Generated: never edit, never commit.\n"
     set written [dict create]
+    set files [dict create]
+    set texts [dict create]
     foreach corner [tame::pdk::corners] {
         foreach sec [list $corner ${corner}_mm] {
-            append lib "\n.lib $sec\n"
+            set lib "$head\n.lib $sec\n"
             foreach n $names { append lib ".param d2d_$n = 0\n" }
-            foreach line [kit_section $kitlib $sec] {
+            foreach line [tame::pdk::section_lines $kitlib $sec] {
                 if {[regexp {^\s*\.param\s+MC_PR_SWITCH\s*=\s*(\S+)} $line -> v] && $v != 0} {
                     tame::fail "$kitlib: section $sec sets MC_PR_SWITCH=$v; the derived library assumes the kit's own process draws are off"
                 }
@@ -166,35 +178,26 @@ proc tame::mc::derived_lib {} {
                         dict set written $rel $src
                     } else {
                         set out [file join $dir [string map {/ _} $rel]]
-                        write_if_changed $out $d
+                        tame::write_if_changed $out $d
                         dict set written $rel $out
                     }
                 }
                 append lib ".include [dict get $written $rel]\n"
             }
             append lib ".endl $sec\n"
+            dict set texts $sec $lib
         }
     }
     set missing [lmap n $names {expr {[info exists ::tame::mc::defined($n)] ? [continue] : $n}}]
     if {[llength $missing]} {
         tame::fail "$kitlib: no definition of the drawn switch(es) [join $missing {, }] in the tt sections' files"
     }
-    set f [file join $dir sky130_d2d.lib.spice]
-    write_if_changed $f $lib
-    set derived_cache $f
-    return $f
-}
-
-# The lines of one .lib section of the kit's library.
-proc tame::mc::kit_section {kitlib sec} {
-    set in 0
-    set out {}
-    foreach line [split [tame::slurp $kitlib] \n] {
-        if {!$in && [regexp -nocase "^\\s*\\.lib\\s+$sec\\s*\$" $line]} { set in 1; continue }
-        if {$in && [regexp -nocase "^\\s*\\.endl\\M" $line]} { return $out }
-        if {$in} { lappend out $line }
+    dict for {sec lib} $texts {
+        set f [file join $dir sky130_d2d_$sec.lib.spice]
+        tame::write_if_changed $f $lib
+        dict set files $sec $f
     }
-    tame::fail "$kitlib: no section .lib $sec"
+    return $files
 }
 
 # The text of a kit file with every definition of a drawn switch rewritten to
@@ -220,11 +223,6 @@ proc tame::mc::derive_file {src names} {
         lappend out $line
     }
     return [expr {$hit ? [join $out \n] : ""}]
-}
-
-proc tame::mc::write_if_changed {file text} {
-    if {[file readable $file] && [tame::slurp $file] eq $text} return
-    tame::write_atomic $file $text
 }
 
 # .control lines that make a die current: alterparam every drawn shift (a

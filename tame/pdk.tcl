@@ -5,6 +5,8 @@ namespace eval tame::pdk {
     variable temps   {-20 27 80}
     # The combined library loads about three times faster than libs.tech/ngspice's.
     variable lib_rel sky130A/libs.tech/combined/sky130.lib.spice
+    # kit library -> section -> its one-section copy (tame::pdk::section_lib)
+    variable section_cache {}
 
     # Devices of the tables. kind n/p sets the sweep polarity; the hvt pfet is
     # the standard cells' pfet, so the well-bias replica must be sized from it.
@@ -69,7 +71,54 @@ proc tame::pdk::check_length {name l} {
     return $l
 }
 
-# The line every deck starts its models with.
-proc tame::pdk::lib_line {corner} {
-    return ".lib [lib] [check_corner $corner]"
+# The line every deck starts its models with: the kit's section CORNER, or
+# with mm CORNER_mm (the same with mismatch on), read from a copy of that one
+# section (tame::pdk::section_lib).
+proc tame::pdk::lib_line {corner {mm 0}} {
+    set sec [check_corner $corner][expr {$mm ? "_mm" : ""}]
+    return ".lib [section_lib $sec] $sec"
+}
+
+# A library file holding the kit's section sec alone, its includes by
+# absolute path to the kit's own files: build/models/sky130_SEC.lib.spice,
+# written at run time when its text differs from what is there (concurrent
+# runs share it), never committed. Why: ngspice reads every section of a
+# library file, with everything each includes, whichever one a deck asks for;
+# the kit's file holds 19 sections, each including the 2 MB of FET models,
+# and a deck took 8.0 s to load its models from it against 0.3 s from the one
+# section, with the same currents to every digit (tests/ngspice.test). A
+# Monte Carlo `reset` re-reads them for every die. Returns its path.
+proc tame::pdk::section_lib {sec} {
+    variable section_cache
+    set kitlib [lib]
+    if {[dict exists $section_cache $kitlib $sec]} { return [dict get $section_cache $kitlib $sec] }
+    set kitdir [file dirname $kitlib]
+    set t "* Derived at run time by tame/pdk.tcl: section $sec of $kitlib, its\n"
+    append t "* includes by absolute path. Generated: never edit, never commit.\n.lib $sec\n"
+    foreach line [section_lines $kitlib $sec] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $line -> pre rel post]} {
+            set line "$pre[file join $kitdir $rel]$post"
+        } elseif {[regexp -nocase {^\s*\.lib\M} $line]} {
+            tame::fail "$kitlib: section $sec holds a .lib line ('$line'), which its copy cannot resolve"
+        }
+        append t "$line\n"
+    }
+    append t ".endl $sec\n"
+    set f [tame::path build models sky130_$sec.lib.spice]
+    tame::write_if_changed $f $t
+    dict set section_cache $kitlib $sec $f
+    return $f
+}
+
+# The lines of one .lib section of a library file (between `.lib sec` and
+# its `.endl`).
+proc tame::pdk::section_lines {libfile sec} {
+    set in 0
+    set out {}
+    foreach line [split [tame::slurp $libfile] \n] {
+        if {!$in && [regexp -nocase "^\\s*\\.lib\\s+$sec\\s*\$" $line]} { set in 1; continue }
+        if {$in && [regexp -nocase "^\\s*\\.endl\\M" $line]} { return $out }
+        if {$in} { lappend out $line }
+    }
+    tame::fail "$libfile: no section .lib $sec"
 }

@@ -72,6 +72,14 @@ proc tame::write_atomic {file text} {
     }
 }
 
+# Write a file only when its text differs from what is there: generated
+# files that concurrent runs share (the model sections under build/models/)
+# keep their time stamp, and none is seen half-written.
+proc tame::write_if_changed {file text} {
+    if {[file readable $file] && [slurp $file] eq $text} return
+    write_atomic $file $text
+}
+
 # Check that every file of an output set can be written, before any is, so
 # that a command writing several files refuses with none written: none is a
 # folder, and each one's folder exists (or is made) and takes a new file.

@@ -19,7 +19,7 @@ test chain-1 {the chain: 100 inv_1 stages, VPWR and VPB as separate pins, VNB on
 test chain-2 {fixed-mode deck: its own VPWR and VPB sources, measures stage 10 to 90, loops temperatures} -body {
     set d [tame::chain::deck [file join $cdir w.sp] -corner ss -temps {-20 80} -vdd 0.9 -vpb 0.7]
     set t [slurp $d]
-    list [regexp {\.lib \S+sky130.lib.spice ss\n} $t] [regexp {vpwr vpwr 0 0.9\n} $t] [regexp {vpb vpb 0 0.7\n} $t] \
+    list [regexp {\.lib \S+/build/models/sky130_ss.lib.spice ss\n} $t] [regexp {vpwr vpwr 0 0.9\n} $t] [regexp {vpb vpb 0 0.7\n} $t] \
          [regexp -all {option temp=} $t] [regexp {when v\(xchain.n10\)=\$&vth rise=1} $t] \
          [regexp {let dly_t1_d0_b0 = \(tb - ta\) / 80} $t] [regexp {tame-deck-complete} $t]
 } -result {1 1 1 2 1 1 1}

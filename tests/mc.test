@@ -36,17 +36,23 @@ test mc-4 {control lines: alterparam of every drawn shift (0 where the die has n
          [catch {tame::mc::control_lines {sw_nokit 1}} m] [string match "*sw_nokit*not a drawn*" $m]
 } -result {1 1 1 1 1 1}
 
-test mc-4b {the derived library: every drawn switch reads its d2d_ shift, the kit's files by path} -body {
-    set lib [tame::mc::derived_lib]
-    set t [slurp $lib]
+test mc-4b {the derived library: a file per section, every drawn switch reads its d2d_ shift, the kit's files by path} -body {
     set kit [file dirname [tame::pdk::lib]]
-    set sections [regexp -all -line {^\.lib \w+$} $t]
-    set pf [file join [file dirname $lib] continuous_parameters_fet_ff.spice]
-    list [string match [file join $::root build models *] $lib] $sections \
-         [regexp -line "^\\.include [string map {. \\.} $kit]/continuous/models_fet\\.spice\$" $t] \
+    set out {}
+    foreach sec {tt tt_mm ff ff_mm ss ss_mm sf sf_mm fs fs_mm} {
+        set lib [tame::mc::derived_lib $sec]
+        set t [slurp $lib]
+        lappend out [list $sec [string match [file join $::root build models *] $lib] \
+            [regexp -all -line {^\.lib \w+$} $t] [regexp -line "^\\.lib $sec\$" $t] \
+            [regexp -line "^\\.include [string map {. \\.} $kit]/continuous/models_fet\\.spice\$" $t] \
+            [regexp -all -line {^\.param d2d_sw_polycd = 0$} $t]]
+    }
+    set pf [file join [file dirname [tame::mc::derived_lib ff]] continuous_parameters_fet_ff.spice]
+    list [lsort -unique [lmap x $out {lrange $x 1 end}]] [llength $out] \
          [regexp -line {^\.param sw_polycd = \{\(0\.0\+corner_factor\*-5\.5e-09\)\+d2d_sw_polycd\}$} [slurp $pf]] \
-         [expr {[regexp -all -line {^\.param d2d_sw_polycd = 0$} $t] == $sections}]
-} -result {1 10 1 1 1}
+         [catch {tame::mc::derived_lib nokit} m] [string match "*no derived section 'nokit'*" $m] \
+         [string match {.lib *sky130_d2d_ss_mm.lib.spice ss_mm} [tame::mc::lib_line ss 1]]
+} -result {{{1 1 1 1 1}} 10 1 1 1 1}
 
 # What each draw moves (issue 14): on the derived library, a draw of poly CD
 # lengthens the channel by twice itself (the nfet's current equals the

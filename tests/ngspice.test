@@ -153,4 +153,52 @@ test ngspice-10 "a singular matrix away from an op search is fatal even if an op
     tame::ngspice::log_problem "Warning: singular matrix:  check nodes a\nx = 1\nNote: Transient op finished successfully\n$tame::ngspice::sentinel\n" 0
 } -result {singular matrix: Warning: singular matrix:  check nodes a}
 
+# The models of every deck come from a copy of the kit's one section
+# (tame::pdk::section_lib): ngspice reads every section of a library file,
+# whichever one is asked for, and the kit's holds 19. The copy is the kit's
+# section line for line, its includes made absolute; a deck on it gives the
+# currents of the kit's own file to every digit.
+test ngspice-14 "each section's copy is the kit's section, includes by absolute path; nothing else is in it" -body {
+    set kit [tame::pdk::lib]
+    set kdir [file dirname $kit]
+    set bad {}
+    foreach c [tame::pdk::corners] {
+        foreach mm {0 1} {
+            set sec $c[expr {$mm ? "_mm" : ""}]
+            set line [tame::pdk::lib_line $c $mm]
+            if {![regexp {^\.lib (\S+) (\S+)$} $line -> f s] || $s ne $sec} { lappend bad "$sec: $line"; continue }
+            set want [lmap l [tame::pdk::section_lines $kit $sec] {
+                expr {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $l -> a r b] ? "$a[file join $kdir $r]$b" : $l}
+            }]
+            if {[tame::pdk::section_lines $f $sec] ne $want} { lappend bad "$sec: not the kit's section" }
+            if {[regexp -all -line {^\s*\.lib\s} [slurp $f]] != 1} { lappend bad "$sec: more than one section" }
+            if {![string match [file join $::root build models *] $f]} { lappend bad "$sec: $f outside build/models" }
+        }
+    }
+    list $bad [catch {tame::pdk::lib_line nokit} m] [string match "*unknown corner 'nokit'*" $m]
+} -result {{} 1 1}
+
+test ngspice-15 "a deck on a section's copy gives the kit's file's currents to every digit (nfet, hvt pfet, res_high_po, MiM at tt and sf)" -body {
+    set body "vg g 0 0.9\nxn dn g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\nvdn dn 0 0.9\n"
+    append body "xp dp g vp vp sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15\nvp vp 0 1.8\nvdp dp 0 0.9\n"
+    append body "xr r 0 0 sky130_fd_pr__res_high_po_1p41 L=20\nvr r 0 1\n"
+    append body "xc cc 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1\nvc cc 0 dc 0 ac 1\n"
+    set ctl "op\nprint i(vdn) i(vdp) i(vr)\nac lin 1 1meg 1meg\nprint imag(i(vc))\n"
+    set decks {}
+    foreach c {tt sf} {
+        foreach {tag line} [list kit ".lib [tame::pdk::lib] $c" sec [tame::pdk::lib_line $c]] {
+            set f [file join $::dir lib_${c}_$tag.sp]
+            tame::write_atomic $f "* $c $tag\n$line\n$body.control\n$ctl[tame::ngspice::footer].endc\n.end\n"
+            lappend decks $f
+        }
+    }
+    set logs [tame::ngspice::run $decks -quiet 1]
+    set vals {}
+    foreach l $logs {
+        lappend vals [lmap x [regexp -all -inline -line {^\S+ = \S+$} [slurp $l]] {lindex $x 2}]
+    }
+    list [llength [lindex $vals 0]] [expr {[lindex $vals 0] eq [lindex $vals 1]}] \
+        [expr {[lindex $vals 2] eq [lindex $vals 3]}] [expr {[lindex $vals 0] ne [lindex $vals 2]}]
+} -result {4 1 1 1}
+
 cleanupTests
