@@ -70,7 +70,7 @@ The sigma row (issue 14) also carries `detail`: a dict seed -> `{n ratio comp fi
 
 ## Monte Carlo decks (`tame::mc`)
 
-A Monte Carlo deck takes its models from `tame::mc::lib_line CORNER MM` (the derived library, `build/models/sky130_d2d.lib.spice`, written from the kit's files at run time) and per die `tame::mc::control_lines DIE SEED` (`alterparam d2d_NAME` for every drawn parameter, `setseed`, `reset`). A die is a dict parameter -> shift from the corner's value (`tame::mc::dies N SEED`). The kit's own library serves every other deck.
+Every other deck takes its models from `tame::pdk::lib_line CORNER ?MM?`: the kit's section CORNER (or CORNER_mm) copied alone into `build/models/sky130_SEC.lib.spice`, its includes by absolute path to the kit's files (ngspice reads every section of a library file, with everything each includes, whichever one a deck asks for: 8.0 s of loading from the kit's file of 19 sections against 0.3 s, the same currents to every digit, `tests/ngspice.test`). A Monte Carlo deck takes its models from `tame::mc::lib_line CORNER MM` (the derived library, a file per section `build/models/sky130_d2d_SEC.lib.spice`, written from the kit's files at run time) and per die `tame::mc::control_lines DIE SEED` (`alterparam d2d_NAME` for every drawn parameter, `setseed`, `reset`). A die is a dict parameter -> shift from the corner's value (`tame::mc::dies N SEED`).
 
 ## Figures not yet met (`specs/unmet.tcl`, read by `tame::unmet::read`)
 
