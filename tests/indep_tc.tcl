@@ -110,17 +110,22 @@ proc indep::chain_lines {sup} {
 }
 
 # Chain deck of one corner on fixed supplies, one (VDD, VNW) per temperature.
+# Largest step 25 ps, and the run stops once stage to+4 has fallen, as in
+# indep::mc_chain_deck (it ran 150 ns at 10 ps, where the edge reaches stage
+# 81 within 4-60 ns: 90 s a deck; 25 ps gives the delays to 0.03 %).
 proc indep::chain_deck {dir corner supplies} {
     variable from
     variable to
     # the input swings 0.8 V whatever VDD: the first stages regenerate it long
     # before stage 11
     set n "vdd vdd 0 0.9\nvnw vnw 0 0.9\nvin in 0 pulse(0 0.8 1n 20p 20p 1 2)\n[chain_lines vdd]"
+    set stop s[expr {$to + 4}]
     set per [lmap s $supplies {
         lassign $s vdd vnw
-        set l "alter vdd dc=$vdd\nalter vnw dc=$vnw\ntran 10p 150n\nlet half = [expr {$vdd / 2}]\n"
+        set l "alter vdd dc=$vdd\nalter vnw dc=$vnw\nstop when v($stop) < 0.1\ntran 25p 300n 0 25p\n"
+        append l "let half = [expr {$vdd / 2}]\n"
         append l "meas tran ta when v(s$from)=\$&half fall=1\nmeas tran tb when v(s$to)=\$&half fall=1\n"
-        append l "let dly = (tb - ta) / [expr {$to - $from}]\nprint dly >> @RES\n"
+        append l "let dly = (tb - ta) / [expr {$to - $from}]\nprint dly >> @RES\ndelete all\ndestroy all\n"
     }]
     return [deck $dir chain_$corner $corner "100-stage inv_1 chain on fixed supplies" $n $per]
 }
