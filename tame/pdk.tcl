@@ -86,8 +86,8 @@ proc tame::pdk::lib_line {corner {mm 0}} {
 # library file, with everything each includes, whichever one a deck asks for;
 # the kit's file holds 19 sections, each including the 2 MB of FET models,
 # and a deck took 8.0 s to load its models from it against 0.3 s from the one
-# section, with the same currents to every digit (tests/ngspice.test). A
-# Monte Carlo `reset` re-reads them for every die. Returns its path.
+# section, with the same currents to every digit (tests/ngspice.test).
+# Returns its path.
 proc tame::pdk::section_lib {sec} {
     variable section_cache
     set kitlib [lib]

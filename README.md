@@ -134,6 +134,6 @@ The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most
 
 ## CI
 
-`.ci/run` runs `make test` on a clean clone with `../shared` beside it, under `env -i` with only PATH, PDK_ROOT, an empty temporary HOME (and TAME_JOBS and CI when set): no locale, as a fresh machine or cron gives. It then prints the list of figures not yet met (`tame unmet`), and its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, a test file that dies, and a test file that was not sourced count as failures (tcltest's default skips every `l*.test`: `layout.test`, `layoutcheck.test` and `loop.test` went unrun that way until issue 12); make failing outside the tests (deps, tables, cells) counts as one failure, said on a line of its own. No test depends on a tool being present: a missing one fails. `bash .ci/run --count LOG RC` counts a saved log of `make test` alone.
+`.ci/run` runs `make test` on a clean clone with `../shared` beside it, under `env -i` with only PATH, PDK_ROOT, an empty temporary HOME (and TAME_JOBS and CI when set): no locale, as a fresh machine or cron gives. It then prints the list of figures not yet met (`tame unmet`), and its last line is `N passed, N failed`, counted from tcltest's results. A skipped test, a test file that dies, and a test file that was not sourced count as failures (tcltest's default skips every `l*.test`: `layout.test`, `layoutcheck.test` and `loop.test` went unrun that way until issue 12); make failing outside the tests (deps, tables, cells) counts as one failure, said on a line of its own. No test depends on a tool being present: a missing one fails. `bash .ci/run --count LOG RC` counts a saved log of `make test` alone. `tests/all.tcl` runs two lanes at once: `rows.test` (about half the suite's ngspice time, mostly in batches that keep every core busy) in the checkout, and every other file in a copy of it (`build/lanes/main`, the gm/ID tables and `../shared` linked), so that they share no build folder and each fills the cores the other leaves idle; each lane's lines come out tagged `[rows]` or `[rest]`, and the summary is tcltest's, summed. `TAME_TEST_LANES=1`, or any tcltest option (`-file X.test`), runs one lane as before.
 
-Every ngspice run goes through one runner (`tame/ngspice.tcl`) that runs each deck in a fresh run folder of its own (`run_DECKNAME/` beside the deck, where the models also drop `bsim4v5.out`) on one thread (ngspice's own `num_threads=1` from that folder's `.spiceinit`: ngspice 45 ignores `OMP_NUM_THREADS`, which is set too), with passive OpenMP waiting; the gm/ID sweeps each have `build/gmid/CORNER_TEMP/`. Its models come from a copy of the kit's one section the deck asks for (`build/models/sky130_SEC.lib.spice`, written at run time by `tame::pdk::section_lib`, includes by absolute path, never committed): ngspice reads every section of a library file with all it includes, and the kit's `combined/sky130.lib.spice` holds 19, so a deck spent 8.0 s loading its models from it against 0.3 s from the copy, and every Monte Carlo die paid it again at its `reset` (`tests/ngspice.test` holds the copy to the kit's section and the currents to every digit). No test holds a limit in seconds: the sizer is held to no ngspice deck and at most 700 table lookups, the pool to its peak of parallel decks.
+Every ngspice run goes through one runner (`tame/ngspice.tcl`) that runs each deck in a fresh run folder of its own (`run_DECKNAME/` beside the deck, where the models also drop `bsim4v5.out`) on one thread (ngspice's own `num_threads=1` from that folder's `.spiceinit`: ngspice 45 ignores `OMP_NUM_THREADS`, which is set too), with passive OpenMP waiting; the gm/ID sweeps each have `build/gmid/CORNER_TEMP/`. Its models come from a copy of the kit's one section the deck asks for (`build/models/sky130_SEC.lib.spice`, written at run time by `tame::pdk::section_lib`, includes by absolute path, never committed): ngspice reads every section of a library file with all it includes, and the kit's `combined/sky130.lib.spice` holds 19, so a deck spent 8.0 s loading its models from it against 0.3 s from the copy (the derived Monte Carlo library, ten sections, 2.9 s; a `reset` does not re-read it) (`tests/ngspice.test` holds the copy to the kit's section and the currents to every digit). No test holds a limit in seconds: the sizer is held to no ngspice deck and at most 700 table lookups, the pool to its peak of parallel decks.

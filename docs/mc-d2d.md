@@ -10,7 +10,7 @@ The kit's `mc` section does not give die-to-die variation in ngspice 45 (`../sha
 
 - **Mismatch** comes from the corner's `_mm` section, e.g. the `tt_mm` section (MC_MM_SWITCH=1). Every `reset` draws it again. Each die sets `setseed` just before its `reset`.
 - **Die-to-die**: the global process parameters are drawn once per die, in Tcl, from the sigmas the kit states. The kit states them in the commented `statistics{ process{ vary ... } }` block of `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice`, lines 122–174. `tame::mc::stats` parses that block at run time and keeps the file and line of every parameter. For example, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` is line 139, std 0.006 V; `sw_polycd` line 126, 1.5 nm; `sw_activecd` line 127, 5 nm; `sw_cap_mim_ca` line 150, 2.7 %; `sw_sky130_fd_pr__res_high_po_rs` line 171, 3.5 %. `percent=yes` sigmas are relative to the nominal, which comes from the tt files (`models_global.spice`, `parameters_fet_tt.spice`, `parameters_res_nom.spice`, `parameters_cap_nom.spice`).
-- **How a draw reaches the models: the derived library.** The kit defines most of these switches itself, inside its `.lib` sections: `sw_polycd` and `sw_activecd` in `parameters_fet_CORNER.spice` (line 19–20), the sheet resistances in `parameters_res_nom.spice`, the MiM area capacitance and edge in `parameters_cap_nom.spice`, the vth0 `_mc` switches in `models_global.spice`. A top-level `.param` of the same name, before or after the `.lib` line, or an `alterparam` of it, changes nothing: an nfet_01v8 W = 1 µm, L = 0.15 µm carried 32.889 µA at 0.9 V with `sw_polycd` 0 or 20 nm (issue 14). Until issue 14 the project's die-to-die variation was therefore vth0 alone. Now `tame::mc::derived_lib` writes `build/models/sky130_d2d_SEC.lib.spice` at run time from the kit's files, by path, never committed: the kit's sections tt ff ss sf fs and their `_mm` twins, a file each (ngspice reads every section of a file, whichever one a deck asks for, and would pay for all ten at every die's `reset`), including the kit's own files, except that each file defining a drawn switch is copied under `build/models/` with that one definition rewritten as `NAME = {(the kit's corner value) + d2d_NAME}`, and `.param d2d_NAME = 0` heads every section. The kit's own Monte Carlo tail on those lines is dropped; it is multiplied by `MC_PR_SWITCH`, which is 0 in every section used (the writer refuses a section that sets it). A die is a set of shifts `d2d_NAME`: at any corner it moves that corner's own value.
+- **How a draw reaches the models: the derived library.** The kit defines most of these switches itself, inside its `.lib` sections: `sw_polycd` and `sw_activecd` in `parameters_fet_CORNER.spice` (line 19–20), the sheet resistances in `parameters_res_nom.spice`, the MiM area capacitance and edge in `parameters_cap_nom.spice`, the vth0 `_mc` switches in `models_global.spice`. A top-level `.param` of the same name, before or after the `.lib` line, or an `alterparam` of it, changes nothing: an nfet_01v8 W = 1 µm, L = 0.15 µm carried 32.889 µA at 0.9 V with `sw_polycd` 0 or 20 nm (issue 14). Until issue 14 the project's die-to-die variation was therefore vth0 alone. Now `tame::mc::derived_lib` writes `build/models/sky130_d2d_SEC.lib.spice` at run time from the kit's files, by path, never committed: the kit's sections tt ff ss sf fs and their `_mm` twins, a file each (ngspice reads every section of a file, whichever one a deck asks for: 2.9 s for the ten sections of one file, 0.3 s for one), including the kit's own files, except that each file defining a drawn switch is copied under `build/models/` with that one definition rewritten as `NAME = {(the kit's corner value) + d2d_NAME}`, and `.param d2d_NAME = 0` heads every section. The kit's own Monte Carlo tail on those lines is dropped; it is multiplied by `MC_PR_SWITCH`, which is 0 in every section used (the writer refuses a section that sets it). A die is a set of shifts `d2d_NAME`: at any corner it moves that corner's own value.
 - **Applying a die**: `tame::mc::lib_line CORNER MM` is the deck's `.lib` line (the derived section, `_mm` when mismatch is on). In `.control`, each die runs `alterparam d2d_NAME = shift` for every drawn parameter (0 for one the die lacks: an `alterparam` holds until the next one), then `setseed`, then `reset`, then `option temp=`, then the analyses (`tame::mc::control_lines die seed`). One deck holds several dies, so the models load once per deck. The dies are spread over one deck per core.
 - **Parameters**: 40 are drawn: oxide thickness (lv/hv), poly and active CD, the vth0 of every FET family, the junction capacitances, LDD, MiM capacitance and its edge, the poly, diffusion, well and metal sheet resistances, and the field-oxide capacitances. 9 are left at nominal: the `dist=lnorm` lines (vias, contacts, local interconnect, n-well sheet-resistance multiplier). None of them is a device parameter of these blocks. `tame::mc::skipped` lists them. Two drawn switches act on nothing in these models: `sw_tox_lv_mc` and `sw_tox_hv_mc` appear only in commented lines of `models_fet.spice`.
 - **What each draw moves** (`tame::mc::probe`, held by `tests/mc.test` mc-9, tt 27 °C, no mismatch):
