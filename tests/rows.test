@@ -10,9 +10,9 @@
 # every corner, VDD range, current, line, forward bias, start-up time) are
 # held against an independent bench (tests/indep_tc.tcl), live and as the
 # README and docs/signoff/compensator.md publish them, and so is the sigma
-# ratio (indep::sigma, on the same dies). The planted faults of the
-# compensator rows are tests/comp_faults.test's. The long form is `make
-# signoff` (docs/signoff/*.md).
+# ratio (indep::sigma, on the same dies). Then the planted faults: the two
+# issue 5 asks CI to catch and the sigma row's (issue 14). The long form is `make signoff`
+# (docs/signoff/*.md).
 source [file join [file dirname [info script]] common.tcl]
 
 set fdir [file join $::scratch rows]
@@ -589,5 +589,39 @@ test rows-indep-readme-long {the README's long-form figures: no better than the 
     }
     set bad
 } -result {}
+
+# Planted faults (on copies of the parts): the row each must fail, judged by
+# the table's own limit, while the clean netlist passes that row above.
+proc fault_figures {kind benches} {
+    set d [file join $::fdir $kind]
+    set over [tame::comp::plant $kind $d]
+    set nl [tame::comp::write [file join $d compensator.spice] $over]
+    return [tame::comp::figures 0 -file $nl -benches $benches -dir [file join $d bench] -quiet 1]
+}
+
+test comp-fault-r1 {one R1 segment dropped: the TC row fails} -body {
+    set f [fault_figures r1_drop tc]
+    # the tt deck alone: the clean netlist passes there (the corners that
+    # fail without a fault are in specs/unmet.tcl)
+    set v [dict get $f tc_pct_per_c points tt]
+    set clean [lindex [lsearch -inline -index 1 [lmap r [dict get $res comp] {list x [dict get $r id] $r}] chain_tc] 2]
+    list [lindex [tame::check::judge [table_row chain_tc] $v] 0] [lindex [dict get $clean points tt] 1]
+} -result {FAIL PASS}
+
+test comp-fault-rep1 {one pfet replica (fed one unit) instead of eight: the sigma row fails} -body {
+    # a single W = 1 um hvt replica carries 15 % sigma of current mismatch,
+    # which the loop copies onto every cell (docs/hand-analysis.md section 6)
+    set f [fault_figures rep1 mc]
+    list [lindex [tame::check::judge [table_row chain_sigma] [dict get $f sigma_ratio value]] 0] \
+        [regexp -line {^\s+chain_sigma\s.*\sPASS\s} $text]
+} -result {FAIL 1}
+
+test comp-fault-clamp {the well clamp removed: the forward-bias row fails} -body {
+    # tt 27 C, 1 us ramp: without the clamp the well amplifier's sink holds
+    # VPB ~0.9 V under VDD in steady state (blocks/compensator/loop.md)
+    set f [fault_figures no_clamp startup1]
+    set v [dict get $f nwell_fwd_bias value]
+    list [lindex [tame::check::judge [table_row well_fwd_bias] $v] 0] [regexp -line {^\s+well_fwd_bias\s.*\sPASS\s} $text]
+} -result {FAIL 1}
 
 cleanupTests

@@ -61,7 +61,7 @@ LVS holds every device at the schematic's size. `tame/netgen/lvs_setup.tcl` sour
 - `loop.spice`, by hand: sixteen hvt pfet replicas leading the LDO (`supply_amp` and an hvt pass device; eight until issue 14 found their mismatch the largest share of the compensated σ), one nfet floor replica, the one-sided well loop that drives the n-well through `well_buf`, the forward-bias clamp `XCLAMP` (cascoded), and where the well rails (ff/fs hot) a floor keeper, clamped off unless VPB is at its cap, and an n-well cap (`loop.md`);
 - `compensator.spice`, written by `tame comp`: the amplifiers, both parts and the top `tame_compensator vbat vss vdd vnw`. It holds no ideal element (`tests/compensator.test`).
 
-The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies (every die-to-die draw acting: vth0 of each FET family, poly and active CD, sheet resistance, MiM, through a model library derived from the kit's files at run time, `docs/mc-d2d.md`; the chain carries the same mismatch in both decks of a die), and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it); `tests/comp_faults.test` holds three planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails; one pfet replica instead of sixteen: the σ row fails), each on the short form's bench of its row, where the clean netlist passes. The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
+The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies (every die-to-die draw acting: vth0 of each FET family, poly and active CD, sheet resistance, MiM, through a model library derived from the kit's files at run time, `docs/mc-d2d.md`; the chain carries the same mismatch in both decks of a die), and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it), with three planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails; one pfet replica instead of sixteen: the σ row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
 Short form, measured (10 dies): VDD 0.813–1.087 V, 266.9 µA from 1.8 V, TC 0.775 %/°C at its worst corner (fs; tt 0.081, ff 0.493, ss 0.052, sf 0.105 %/°C): the row fails at ff, fs and sf, line 0.82 %/V (ss −20 °C), σ/μ ratio 0.195, forward bias ≤ 0.142 V during start-up, settled 10.8 µs after the ramp. An independent bench (`tests/indep_tc.tcl`: physical start-ups with no operating-point search, the chain timed on its own on the other edge) re-measures every one of these figures in `tests/rows.test`: TC within 10 % at every corner with the same verdicts, VDD to 1 µV, the current to 1e-6, line within 5 % (at ss and sf −20 °C too, the long form's worst points before issue 14), forward bias and start-up time within 0.1 %, and the σ/μ ratio on the same ten dies and draws within 7 % (`indep::sigma`: its chain runs on the compensator's supplies held still, while the tool's is driven by the compensator and sees the regulator's droop, 2.4–5.1 % of delay depending on the die); it holds this paragraph and `docs/signoff/compensator.md` to them. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.045 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
 
@@ -130,7 +130,7 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-16 (session 6, clean clone of 6bf234b: as above, with the independent TC bench and the release gate's inside) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 465 | 21 min 57 s | 36 min |
 | 2026-12-17 (session 7, clean clone of 95bbce0: every gate at its edge (`edges.test`), the brief held (`brief.test`), the independent amplifier bench (`indep_amp.test`: the datasheets' schematic and Verilog-A columns; their extracted columns in `signoff.test`), every compensator figure against its independent bench, start-up decks 120 µs past the ramp, the unmet list against every failing point of the long form) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 681 | 31 min 10 s | not recorded |
 
-The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`, and one thread per deck. The largest shares on 2 cores are now `tests/rows.test` (every row of the table in its short form, the list of figures not yet met against it, the independent compensator bench), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
+The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`, and one thread per deck. The largest shares on 2 cores are now `tests/rows.test` (every row of the table in its short form, the list of figures not yet met against it, the independent compensator bench, and the two compensator faults), then `tests/signoff.test` (LVS, DRC, and re-simulation at three points; `make signoff` runs all 15), `loop.test` and `faults.test`.
 
 ## CI
 
