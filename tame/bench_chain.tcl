@@ -112,13 +112,81 @@ proc tame::chain::optran_line {} { return "optran 1 1 1 200n 150u 10u\n" }
 # output (tt -20 C and 0 C, and at 27 C a transient op that landed on an
 # unsettled state, 643 ps instead of 683 ps). A nodeset only chooses where
 # Newton starts; the solution is still the circuit's own.
-proc tame::chain::nodeset {vdd} {
+#
+# With start (a file of node voltages written by the op deck,
+# tame::chain::op_deck: the compensator's own operating point without the
+# chain), Newton starts from it: every node of the compensator where the
+# compensator alone settled, the chain at that VPWR. It converges there in a
+# few iterations (tt -20 C: VDD 0.9933847 V in 3.9 s, where the transient op
+# with the chain attached took 29.5 s for 0.9933848 V; at 27 C from the
+# -20 C start, 0.9046184 against 0.9046185 V); where it does not, ngspice's
+# transient op follows as before.
+proc tame::chain::nodeset {vdd {start {}}} {
     variable stages
-    set t ".nodeset v(vpwr)=$vdd v(vpb)=$vdd"
+    if {$start eq ""} {
+        set t ".nodeset v(vpwr)=$vdd v(vpb)=$vdd"
+    } else {
+        set v [start_values $start]
+        if {![dict exists $v vpwr]} { tame::fail "$start: no voltage of vpwr" }
+        set vdd [dict get $v vpwr]
+        set t ""
+        dict for {n x} $v { append t ".nodeset v($n)=$x\n" }
+        append t ".nodeset"
+    }
     for {set k 1} {$k <= $stages} {incr k} {
         append t " v(xchain.n$k)=[expr {$k % 2 ? $vdd : 0}]"
     }
     return "$t\n"
+}
+
+# The node voltages of an op deck's file (ngspice's wrnodev: .ic v(NODE) =
+# VALUE lines): dict node -> value, without the devices' internal nodes
+# (NAME#...), which are no netlist node a nodeset can name.
+proc tame::chain::start_values {file} {
+    if {![file readable $file]} { tame::fail "no operating point $file (did its op deck run?)" }
+    set v [dict create]
+    foreach line [split [tame::slurp $file] \n] {
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n x]} continue
+        if {[string first # $n] >= 0} continue
+        dict set v $n $x
+    }
+    if {![dict size $v]} { tame::fail "$file: no node voltages" }
+    return $v
+}
+
+# The op deck of a netlist-mode chain deck: the compensator alone (no
+# chain, no meter, no edge) at the deck's first die, temperature and
+# battery voltage, its operating point by the same search (the transient op
+# where Newton fails), every node's voltage written beside it (NAME_op.ic,
+# a relative lower-case name: ngspice lower-cases the paths of its control
+# lines, and the runner hands relative outputs over to the deck's folder).
+# Takes the options of tame::chain::deck; returns {opdeck icfile}. The
+# chain deck then starts from it (-start).
+proc tame::chain::op_deck {file args} {
+    set o [opts tame::chain::op_deck {-corner tt -mm 0 -temps {27} -mode netlist -vdd 0.9 -vpb {}
+        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
+        -tstep {} -start {}} $args]
+    dict with o {}
+    if {$mode ne "netlist"} { tame::fail "tame::chain::op_deck: only a netlist-mode deck has an op deck" }
+    if {$comp eq ""} { tame::fail "tame::chain::op_deck: -comp needs {file F subckt S}" }
+    tame::pdk::check_corner $corner
+    set name [string tolower [file rootname [file tail $file]]]_op
+    set opfile [file join [file dirname $file] $name.sp]
+    set d "* tame chain-delay bench: the compensator's operating point alone, corner $corner"
+    if {$title ne ""} { append d ", $title" }
+    append d "\n[expr {[llength $dies] ? [tame::mc::lib_line $corner $mm] : [lib_line $corner $mm]}]\n"
+    append d [comp_include $comp]
+    append d "vbat vbat 0 [lindex $vbat 0]\n"
+    append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+    append d [nwell_line $cnw]
+    append d ".nodeset v(vpwr)=0.9 v(vpb)=0.9\n"
+    append d ".control\nset noaskquit\n[optran_line]"
+    if {[llength $dies]} { append d "[die_lines [lindex $dies 0] $seed]" }
+    append d "option temp=[lindex $temps 0]\nalter vbat dc=[lindex $vbat 0]\nop\nwrnodev $name.ic\n"
+    append d [tame::ngspice::footer]
+    append d ".endc\n.end\n"
+    tame::write_atomic $opfile $d
+    return [list $opfile [file join [file dirname $file] $name.ic]]
 }
 
 # Option handling shared by the deck writers: -key value against defaults,
@@ -162,6 +230,8 @@ proc tame::chain::lib_line {corner mm} { return [tame::pdk::lib_line $corner $mm
 #                  transient to reach it is the start-up bench's concern)
 #   -tstop 4u      upper bound after the edge (the run stops once stage 92 switches)
 #   -tstep {}      largest time step (default tstep, 100p)
+#   -start {}      netlist mode: the file of the compensator's own operating
+#                  point (tame::chain::op_deck) Newton starts from
 # Every result is printed as NAME_t<i>_d<j>_b<k> = value, for the temperature,
 # die and battery indices: dly (s per stage), vdd, vpb, idd (chain supply current
 # before the edge, A), ibat (battery current before the edge, ideal and netlist
@@ -172,7 +242,7 @@ proc tame::chain::deck {file args} {
     variable stop_at
     set o [opts tame::chain::deck {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
         -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
-        -tstep {}} $args]
+        -tstep {} -start {}} $args]
     dict with o {}
     if {$tstep eq ""} { set tstep $::tame::chain::tstep }
     if {[catch {tame::units::parse $tstep} x] || $x <= 0} { tame::fail "tame::chain::deck: -tstep '$tstep' is not a positive time" }
@@ -227,7 +297,7 @@ proc tame::chain::deck {file args} {
             append d "vbat vbat 0 [lindex $vbat 0]\n"
             append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
             append d [nwell_line $cnw]
-            append d [nodeset 0.9]
+            append d [nodeset 0.9 $start]
         }
         default { tame::fail "tame::chain::deck: -mode '$mode' is not fixed, ideal or netlist" }
     }

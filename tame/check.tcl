@@ -312,7 +312,7 @@ proc tame::check::run {args} {
             set comp [dict create]
             set comp_failed 1
         }
-        foreach d $tame::comp::last_decks {
+        foreach d [concat $tame::comp::last_decks $tame::comp::last_ops] {
             set log [tame::ngspice::log_of $d]
             if {[file exists $log]} { set analysis [expr {$analysis + [lindex [tame::ngspice::log_times $log] 1]}] }
         }

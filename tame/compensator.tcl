@@ -16,6 +16,10 @@ namespace eval tame::comp {
     variable subckt tame_compensator
     # the decks of the last figures run, so the check can sum their ngspice times
     variable last_decks {}
+    # netlist-mode chain deck (normalized path) -> its options (tame::comp::netlist_deck)
+    variable netlist_args {}
+    # the op decks of the last figures run (tame::comp::start_from)
+    variable last_ops {}
     # The sized amplifier blocks inside, and the compensator's own parts.
     variable amps   {ref_amp supply_amp well_buf}
     variable parts  {refcore loop}
@@ -254,11 +258,51 @@ proc tame::comp::chain_decks {dir comp long} {
         lassign $s c temps vbats
         set deck [file join $dir chain_[incr i]_$c.sp]
         set step [expr {[llength $vbats] > 1 ? $line_tstep : ""}]
-        tame::chain::deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
+        netlist_deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
             -tstep $step -title "compensated, [join $temps /] C, VBAT [join $vbats /] V"
         lappend out [list $deck $c $temps $vbats]
     }
     return $out
+}
+
+# A chain deck with the compensator's netlist driving the chain, written as
+# tame::chain::deck writes it; its options are kept (netlist_args) so that
+# tame::comp::start_from can write its op deck and then rewrite it to start
+# from that operating point.
+proc tame::comp::netlist_deck {deck args} {
+    variable netlist_args
+    tame::chain::deck $deck {*}$args
+    dict set netlist_args [file normalize $deck] $args
+    return $deck
+}
+
+# The operating point of every netlist-mode deck among decks, found first
+# without the chain: their op decks (tame::chain::op_deck) run, with the
+# decks of others (a list that needs no op: fixed-supply Monte Carlo,
+# start-ups), in one batch; then each deck is rewritten to start from its
+# op deck's point (-start). The transient op that found the point with the
+# chain attached took 25-30 s of the 30-35 s a temperature cost (the chain's
+# 200 devices, resolving as VDD ramps); the compensator alone takes 2 s,
+# and Newton from its point 4 s with the chain (docs/hand-analysis.md
+# section 14). Returns the decks of the second batch: decks, rewritten.
+proc tame::comp::start_from {decks others label quiet} {
+    variable netlist_args
+    set ops {}
+    set pairs {}
+    foreach d $decks {
+        set k [file normalize $d]
+        if {![dict exists $netlist_args $k]} continue
+        lassign [tame::chain::op_deck $d {*}[dict get $netlist_args $k]] op ic
+        file delete -force $ic
+        lappend ops $op
+        lappend pairs $d $ic
+    }
+    variable last_ops $ops
+    tame::ngspice::run [concat $ops $others] -label "$label: operating points" -quiet $quiet
+    foreach {d ic} $pairs {
+        tame::chain::deck $d {*}[dict get $netlist_args [file normalize $d]] -start $ic
+    }
+    return $decks
 }
 
 # The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
@@ -286,7 +330,7 @@ proc tame::comp::mc_decks {dir comp n seed} {
             -title "uncompensated, MC seed $seed, dies $first..$last"
         dict lappend out fixed [list $deck $first]
         set deck [file join $dir mc_s${seed}_comp_c$c.sp]
-        tame::chain::deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
+        netlist_deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
         dict lappend out netlist [list $deck $first]
     }
     return $out
@@ -365,7 +409,12 @@ proc tame::comp::figures {long args} {
     dict for {seed m} $mc { dict for {mode l} $m { foreach df $l { lappend mcdecks [lindex $df 0] } } }
     set decks [concat [lmap c $chain {lindex $c 0}] $mcdecks [lmap s $su {lindex $s 0}]]
     variable last_decks $decks
-    tame::ngspice::run $decks -label "check: compensator" -quiet [dict get $o -quiet]
+    # the netlist-mode decks start from the compensator's own operating
+    # point; the others run beside the op decks
+    set net [concat [lmap c $chain {lindex $c 0}] [lsearch -all -inline $mcdecks *_comp_c*]]
+    set others [lmap x $decks {expr {$x in $net ? [continue] : $x}}]
+    start_from $net $others "check: compensator" [dict get $o -quiet]
+    tame::ngspice::run $net -label "check: compensator" -quiet [dict get $o -quiet]
     set f [dict create]
     dict set f area [area_figure $comp]
     if {[llength $chain]} { set f [dict merge $f [chain_figures $chain]] }

@@ -63,7 +63,7 @@ LVS holds every device at the schematic's size. `tame/netgen/lvs_setup.tcl` sour
 
 The specification table (`specs/table.tcl`) is fixed by `docs/hand-analysis.md` (section 9); section 12 records what the transistor-level design changed in the plan (no limit moved). `tame check` measures the compensator rows on the chain benches of `tame/compensator.tcl`: the delay of a 100-stage inv_1 chain over temperature and corners, the line over VBAT 1.62–1.98 V, a fixed-seed Monte Carlo against the uncompensated chain on the same dies (every die-to-die draw acting: vth0 of each FET family, poly and active CD, sheet resistance, MiM, through a model library derived from the kit's files at run time, `docs/mc-d2d.md`; the chain carries the same mismatch in both decks of a die), and start-up with 1 µs and 1 ms ramps. `tests/rows.test` holds the short form in CI (every amplifier row too, and the list of figures not yet met against it), with three planted faults (one R1 segment dropped: the TC row fails; the clamp removed: the forward-bias row fails; one pfet replica instead of sixteen: the σ row fails). The long form's report is `docs/signoff/compensator.md`, with the published 0.35 µm figures beside ours (read from the brief, for comparison only).
 
-Short form, measured (10 dies): VDD 0.813–1.087 V, 266.9 µA from 1.8 V, TC 0.775 %/°C at its worst corner (fs; tt 0.081, ff 0.493, ss 0.052, sf 0.105 %/°C): the row fails at ff, fs and sf, line 0.82 %/V (ss −20 °C), σ/μ ratio 0.195, forward bias ≤ 0.142 V during start-up, settled 10.8 µs after the ramp. An independent bench (`tests/indep_tc.tcl`: physical start-ups with no operating-point search, the chain timed on its own on the other edge) re-measures every one of these figures in `tests/rows.test`: TC within 10 % at every corner with the same verdicts, VDD to 1 µV, the current to 1e-6, line within 5 % (at ss and sf −20 °C too, the long form's worst points before issue 14), forward bias and start-up time within 0.1 %, and the σ/μ ratio on the same ten dies and draws within 7 % (`indep::sigma`: its chain runs on the compensator's supplies held still, while the tool's is driven by the compensator and sees the regulator's droop, 2.4–5.1 % of delay depending on the die); it holds this paragraph and `docs/signoff/compensator.md` to them. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.045 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
+Short form, measured (10 dies): VDD 0.813–1.087 V, 266.9 µA from 1.8 V, TC 0.775 %/°C at its worst corner (fs; tt 0.081, ff 0.493, ss 0.052, sf 0.106 %/°C): the row fails at ff, fs and sf, line 0.81 %/V (ss −20 °C), σ/μ ratio 0.195, forward bias ≤ 0.142 V during start-up, settled 10.8 µs after the ramp. An independent bench (`tests/indep_tc.tcl`: physical start-ups with no operating-point search, the chain timed on its own on the other edge) re-measures every one of these figures in `tests/rows.test`: TC within 10 % at every corner with the same verdicts, VDD to 1 µV, the current to 1e-6, line within 5 % (at ss and sf −20 °C too, the long form's worst points before issue 14), forward bias and start-up time within 0.1 %, and the σ/μ ratio on the same ten dies and draws within 7 % (`indep::sigma`: its chain runs on the compensator's supplies held still, while the tool's is driven by the compensator and sees the regulator's droop, 2.4–5.1 % of delay depending on the die); it holds this paragraph and `docs/signoff/compensator.md` to them. The area row is NOT RUN until the compensator is drawn: the estimate from device areas (0.045 mm²) is no measurement, and the drawn amplifiers came out 1.8–2.6 × their own estimates.
 
 Long form (`make signoff`, `docs/signoff/compensator.md`; every corner at −20/27/80 °C, VBAT 1.62/1.8/1.98 V, 100 dies at each of two seeds, both ramps everywhere; 33.9 min wall on 6 cores, the line decks at a 25 ps step): seven rows PASS, the TC row FAILs (the same five corner figures as the short form; at ff and fs hot the well rails and the floor sets VDD, at sf the loop under-corrects: not within this architecture and the table's ranges, `docs/hand-analysis.md` section 14) and the area row is NOT RUN; all three are in `specs/unmet.tcl`. VDD 0.813–1.087 V, 266.9 µA (ff 80 °C), line 1.25 %/V (fs 80 °C), σ/μ ratio 0.240 and 0.255 at seeds 1 and 2 (100 dies each: 0.073 / 0.306 and 0.078 / 0.305, 90 % intervals 0.204–0.282 and 0.205–0.322; with eight replicas and every draw acting it was 0.290 and 0.332), forward bias ≤ 0.234 V (fs −20 °C, 1 µs ramp), settled 11.0 µs after the ramp. The report also gives the regression of ln(delay) on the draws: the compensator removes the hvt pfet's vth0 (−26 % per σ uncompensated, +0.4 compensated), leaves the nfet's (+3.0 → +2.2) and over-corrects poly CD (+7.4 → −4.4); mismatch, mostly the chain's own and the replicas', is 0.061 of the compensated 0.073. `docs/signoff/compensator_mc.txt` holds the delays die by die; `tests/rows.test` recomputes the report's ratios from them and holds their first ten dies to the short form's, which the independent bench re-measures.
 

@@ -1119,6 +1119,31 @@ than the chain behind the compensator (seed 1, die 5: 7.5 % slower at
 compensator ahead of the chain (`tame::chain::deck -mode fixed -comp`), and
 both decks of a die carry the same chain.
 
+### The chain bench's operating point, found without the chain
+
+The chain benches found the compensator's operating point with the chain
+attached, by ngspice's transient op (150 µs, steps of at most 200 ns, the
+battery ramped over 10 µs: `tame::chain::optran_line`), since Newton, gmin
+and source stepping all fail there. That search was most of the CI's time:
+25-30 s of the 30-35 s each temperature, battery voltage or die cost, about
+60 searches in the short form. The compensator alone converges under Newton
+(2 s, VDD 0.9933847 V at tt −20 °C), and Newton from that point converges
+with the chain attached in 3.9 s (0.9933847 V, where the transient op gave
+0.9933848 V; at 27 °C from the −20 °C point, 0.9046184 against
+0.9046185 V). So every netlist-mode deck now has an op deck
+(`tame::chain::op_deck`: the compensator alone at the deck's first
+temperature, battery voltage and die, its node voltages written by
+`wrnodev`), and the deck starts from that point (`-start`, nodesets; the
+transient op stays as the fallback where Newton would fail). The short
+form's compensator benches ran in 105 s on 6 cores. The figures moved by
+rounding only: delays by at most 3.5e-4 (sf −20 °C; the transient op ends
+before VDD has settled to the last 20 µV at some points: tt 0 °C, 20 µV),
+the ten Monte Carlo dies by at most 2.1e-5, the TC at sf from 0.105 to
+0.106 %/°C, the line at ss −20 °C from 0.821 to 0.811 %/V (a difference of
+delays 0.6 % apart: 1e-4 of a delay is 1.7 % of it). The long-form report
+(`docs/signoff/compensator.md`) was run before the change; its Monte Carlo
+dies agree with the short form's to 1e-4 (`tests/rows.test`).
+
 ### Rows that cannot reach a 10 % margin here, and what would
 
 - **TC (`chain_tc`), ff, fs and sf.** ff 0.493, fs 0.775 and sf 0.105 %/°C
