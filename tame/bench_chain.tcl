@@ -26,6 +26,8 @@ namespace eval tame::chain {
     variable stop_at  92
     # Max time step: tran 100p agrees with 10p to 0.02 % (notes), 1n is 13 % off.
     variable tstep    100p
+    # netlist-mode chain deck (normalized path) -> its options (tame::chain::netlist_deck)
+    variable netlist_args {}
     # The cells' own devices: the replicas copy them.
     variable rep_n    {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15}
     variable rep_p    {model sky130_fd_pr__pfet_01v8_hvt w 1 l 0.15}
@@ -358,6 +360,46 @@ proc tame::chain::deck {file args} {
     append d ".endc\n.end\n"
     tame::write_atomic $file $d
     return $file
+}
+
+# A chain deck with the compensator's netlist driving the chain, written as
+# tame::chain::deck writes it; its options are kept (netlist_args) so that
+# tame::chain::start_from can write its op deck and then rewrite it to start
+# from that operating point.
+proc tame::chain::netlist_deck {deck args} {
+    variable netlist_args
+    tame::chain::deck $deck {*}$args
+    dict set netlist_args [file normalize $deck] $args
+    return $deck
+}
+
+# The operating point of every netlist-mode deck among decks, found first
+# without the chain: their op decks (tame::chain::op_deck) run, with the
+# decks of others (a list that needs no op: fixed-supply Monte Carlo,
+# start-ups), in one batch; then each deck is rewritten to start from its
+# op deck's point (-start). The transient op that found the point with the
+# chain attached took 25-30 s of the 30-35 s a temperature cost (the chain's
+# 200 devices, resolving as VDD ramps); the compensator alone takes 2 s,
+# and Newton from its point 4 s with the chain (docs/hand-analysis.md
+# section 14). Returns the op decks (their logs hold their times); decks
+# are rewritten in place.
+proc tame::chain::start_from {decks others label quiet} {
+    variable netlist_args
+    set ops {}
+    set pairs {}
+    foreach d $decks {
+        set k [file normalize $d]
+        if {![dict exists $netlist_args $k]} continue
+        lassign [op_deck $d {*}[dict get $netlist_args $k]] op ic
+        file delete -force $ic
+        lappend ops $op
+        lappend pairs $d $ic
+    }
+    tame::ngspice::run [concat $ops $others] -label "$label: operating points" -quiet $quiet
+    foreach {d ic} $pairs {
+        deck $d {*}[dict get $netlist_args [file normalize $d]] -start $ic
+    }
+    return $ops
 }
 
 # The .include line of a compensator view {file F subckt S}.

@@ -16,9 +16,7 @@ namespace eval tame::comp {
     variable subckt tame_compensator
     # the decks of the last figures run, so the check can sum their ngspice times
     variable last_decks {}
-    # netlist-mode chain deck (normalized path) -> its options (tame::comp::netlist_deck)
-    variable netlist_args {}
-    # the op decks of the last figures run (tame::comp::start_from)
+    # the op decks of the last figures run (tame::chain::start_from)
     variable last_ops {}
     # The sized amplifier blocks inside, and the compensator's own parts.
     variable amps   {ref_amp supply_amp well_buf}
@@ -258,51 +256,11 @@ proc tame::comp::chain_decks {dir comp long} {
         lassign $s c temps vbats
         set deck [file join $dir chain_[incr i]_$c.sp]
         set step [expr {[llength $vbats] > 1 ? $line_tstep : ""}]
-        netlist_deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
+        tame::chain::netlist_deck $deck -mode netlist -comp $comp -corner $c -temps $temps -vbat $vbats \
             -tstep $step -title "compensated, [join $temps /] C, VBAT [join $vbats /] V"
         lappend out [list $deck $c $temps $vbats]
     }
     return $out
-}
-
-# A chain deck with the compensator's netlist driving the chain, written as
-# tame::chain::deck writes it; its options are kept (netlist_args) so that
-# tame::comp::start_from can write its op deck and then rewrite it to start
-# from that operating point.
-proc tame::comp::netlist_deck {deck args} {
-    variable netlist_args
-    tame::chain::deck $deck {*}$args
-    dict set netlist_args [file normalize $deck] $args
-    return $deck
-}
-
-# The operating point of every netlist-mode deck among decks, found first
-# without the chain: their op decks (tame::chain::op_deck) run, with the
-# decks of others (a list that needs no op: fixed-supply Monte Carlo,
-# start-ups), in one batch; then each deck is rewritten to start from its
-# op deck's point (-start). The transient op that found the point with the
-# chain attached took 25-30 s of the 30-35 s a temperature cost (the chain's
-# 200 devices, resolving as VDD ramps); the compensator alone takes 2 s,
-# and Newton from its point 4 s with the chain (docs/hand-analysis.md
-# section 14). Returns the decks of the second batch: decks, rewritten.
-proc tame::comp::start_from {decks others label quiet} {
-    variable netlist_args
-    set ops {}
-    set pairs {}
-    foreach d $decks {
-        set k [file normalize $d]
-        if {![dict exists $netlist_args $k]} continue
-        lassign [tame::chain::op_deck $d {*}[dict get $netlist_args $k]] op ic
-        file delete -force $ic
-        lappend ops $op
-        lappend pairs $d $ic
-    }
-    variable last_ops $ops
-    tame::ngspice::run [concat $ops $others] -label "$label: operating points" -quiet $quiet
-    foreach {d ic} $pairs {
-        tame::chain::deck $d {*}[dict get $netlist_args [file normalize $d]] -start $ic
-    }
-    return $decks
 }
 
 # The Monte Carlo decks of the sigma row: the same dies (tame::mc, fixed
@@ -330,7 +288,7 @@ proc tame::comp::mc_decks {dir comp n seed} {
             -title "uncompensated, MC seed $seed, dies $first..$last"
         dict lappend out fixed [list $deck $first]
         set deck [file join $dir mc_s${seed}_comp_c$c.sp]
-        netlist_deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
+        tame::chain::netlist_deck $deck {*}$common -mode netlist -comp $comp -title "compensated, MC seed $seed, dies $first..$last"
         dict lappend out netlist [list $deck $first]
     }
     return $out
@@ -413,7 +371,7 @@ proc tame::comp::figures {long args} {
     # point; the others run beside the op decks
     set net [concat [lmap c $chain {lindex $c 0}] [lsearch -all -inline $mcdecks *_comp_c*]]
     set others [lmap x $decks {expr {$x in $net ? [continue] : $x}}]
-    start_from $net $others "check: compensator" [dict get $o -quiet]
+    variable last_ops [tame::chain::start_from $net $others "check: compensator" [dict get $o -quiet]]
     tame::ngspice::run $net -label "check: compensator" -quiet [dict get $o -quiet]
     set f [dict create]
     dict set f area [area_figure $comp]

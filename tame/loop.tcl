@@ -231,7 +231,7 @@ proc tame::loop::chain_deck {corner temps {vbat {1.8}} {tag {}} {variant plain}}
     set w [wrapper [file join [dir] wrap_${variant}$tag.spice] -variant $variant]
     set deck [file join [dir] chain${tag}_${corner}.sp]
     # -cnw 0: the wrapper carries the n-well load (C_nw) itself
-    return [tame::chain::deck $deck -corner $corner -temps $temps -mode netlist \
+    return [tame::chain::netlist_deck $deck -corner $corner -temps $temps -mode netlist \
         -comp [list file $w subckt tame_loop_bench] -vbat $vbat -title "tame_loop" -cnw 0]
 }
 

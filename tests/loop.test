@@ -39,7 +39,11 @@ proc run_all {} {
     foreach v {plain keeperstep keeperstep_noclamp} {
         lappend kstep [tame::loop::chain_deck tt {80} {1.8} _k$v $v]
     }
-    tame::ngspice::run [concat $chain $pm $su [list $fault $line $rail $nokeep $wpm] $kstep] -jobs $::jobs -quiet 1
+    # the chain decks start from the loop's own operating point (its op
+    # decks run beside the others), then run
+    set chains [concat $chain [list $line $rail $nokeep] $kstep]
+    tame::chain::start_from $chains [concat $pm $su [list $fault $wpm]] loop 1
+    tame::ngspice::run $chains -jobs $::jobs -quiet 1
     return [list $chain $pm $su $fault $line $rail $nokeep $wpm $kstep]
 }
 lassign [run_all] ::chain ::pm ::su ::fault ::line ::rail ::nokeep ::wpm ::kstep

@@ -1143,6 +1143,8 @@ the ten Monte Carlo dies by at most 2.1e-5, the TC at sf from 0.105 to
 delays 0.6 % apart: 1e-4 of a delay is 1.7 % of it). The long-form report
 (`docs/signoff/compensator.md`) was run before the change; its Monte Carlo
 dies agree with the short form's to 1e-4 (`tests/rows.test`).
+The loop's chain benches (`tame::loop::chain_deck`, `tests/loop.test`) start
+the same way: the loop test's CPU time fell from 230 to 136 s.
 
 ### Rows that cannot reach a 10 % margin here, and what would
 
