@@ -28,6 +28,11 @@ namespace eval tame::chain {
     variable tstep    100p
     # netlist-mode chain deck (normalized path) -> its options (tame::chain::netlist_deck)
     variable netlist_args {}
+    # The options of a chain deck and their defaults (tame::chain::deck; its
+    # op deck, tame::chain::op_deck, takes the same).
+    variable deck_defaults {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
+        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
+        -tstep {} -start {}}
     # The cells' own devices: the replicas copy them.
     variable rep_n    {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15}
     variable rep_p    {model sky130_fd_pr__pfet_01v8_hvt w 1 l 0.15}
@@ -165,9 +170,7 @@ proc tame::chain::start_values {file} {
 # Takes the options of tame::chain::deck; returns {opdeck icfile}. The
 # chain deck then starts from it (-start).
 proc tame::chain::op_deck {file args} {
-    set o [opts tame::chain::op_deck {-corner tt -mm 0 -temps {27} -mode netlist -vdd 0.9 -vpb {}
-        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
-        -tstep {} -start {}} $args]
+    set o [opts tame::chain::op_deck [dict replace $::tame::chain::deck_defaults -mode netlist] $args]
     dict with o {}
     if {$mode ne "netlist"} { tame::fail "tame::chain::op_deck: only a netlist-mode deck has an op deck" }
     if {$comp eq ""} { tame::fail "tame::chain::op_deck: -comp needs {file F subckt S}" }
@@ -176,11 +179,8 @@ proc tame::chain::op_deck {file args} {
     set opfile [file join [file dirname $file] $name.sp]
     set d "* tame chain-delay bench: the compensator's operating point alone, corner $corner"
     if {$title ne ""} { append d ", $title" }
-    append d "\n[expr {[llength $dies] ? [tame::mc::lib_line $corner $mm] : [lib_line $corner $mm]}]\n"
-    append d [comp_include $comp]
-    append d "vbat vbat 0 [lindex $vbat 0]\n"
-    append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
-    append d [nwell_line $cnw]
+    append d "\n[lib_line $corner $mm $dies]\n"
+    append d [comp_lines $comp $vbat $cnw]
     append d ".nodeset v(vpwr)=0.9 v(vpb)=0.9\n"
     append d ".control\nset noaskquit\n[optran_line]"
     if {[llength $dies]} { append d "[die_lines [lindex $dies 0] $seed]" }
@@ -213,8 +213,11 @@ proc tame::chain::opts {who defaults argv} {
 # the amplifier MC draw the same dies from the same seed.
 proc tame::chain::die_lines {die seed} { return [tame::mc::control_lines $die $seed] }
 
-# Model section: the corner, with mismatch (_mm) when asked.
-proc tame::chain::lib_line {corner mm} { return [tame::pdk::lib_line $corner $mm] }
+# Model section: the corner, with mismatch (_mm) when asked; with dies, the
+# derived library in which every process draw acts (tame/mc.tcl).
+proc tame::chain::lib_line {corner mm {dies {}}} {
+    return [expr {[llength $dies] ? [tame::mc::lib_line $corner $mm] : [tame::pdk::lib_line $corner $mm]}]
+}
 
 # --------------------------------------------------------------- chain deck
 # Write a chain-delay deck. Options:
@@ -242,9 +245,7 @@ proc tame::chain::deck {file args} {
     variable from
     variable to
     variable stop_at
-    set o [opts tame::chain::deck {-corner tt -mm 0 -temps {27} -mode fixed -vdd 0.9 -vpb {}
-        -ideal {} -comp {} -vbat {1.8} -dies {} -seed 1 -tedge auto -tstop 4u -title {} -cnw default
-        -tstep {} -start {}} $args]
+    set o [opts tame::chain::deck $::tame::chain::deck_defaults $args]
     dict with o {}
     if {$tstep eq ""} { set tstep $::tame::chain::tstep }
     if {[catch {tame::units::parse $tstep} x] || $x <= 0} { tame::fail "tame::chain::deck: -tstep '$tstep' is not a positive time" }
@@ -270,7 +271,7 @@ proc tame::chain::deck {file args} {
     set d "* tame chain-delay bench: $mode, corner $corner[expr {$mm ? " (mismatch)" : ""}]"
     if {$title ne ""} { append d ", $title" }
     # dies: the derived library, in which every process draw acts (tame/mc.tcl)
-    append d "\n[expr {[llength $dies] ? [tame::mc::lib_line $corner $mm] : [lib_line $corner $mm]}]\n"
+    append d "\n[lib_line $corner $mm $dies]\n"
     append d ".include [stdcells]\n[subckt]"
     switch -- $mode {
         fixed {
@@ -295,10 +296,7 @@ proc tame::chain::deck {file args} {
         }
         netlist {
             if {$comp eq ""} { tame::fail "tame::chain::deck: -comp needs {file F subckt S}" }
-            append d [comp_include $comp]
-            append d "vbat vbat 0 [lindex $vbat 0]\n"
-            append d "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
-            append d [nwell_line $cnw]
+            append d [comp_lines $comp $vbat $cnw]
             append d [nodeset 0.9 $start]
         }
         default { tame::fail "tame::chain::deck: -mode '$mode' is not fixed, ideal or netlist" }
@@ -400,6 +398,16 @@ proc tame::chain::start_from {decks others label quiet} {
         deck $d {*}[dict get $netlist_args [file normalize $d]] -start $ic
     }
     return $ops
+}
+
+# The compensator of a netlist-mode deck: its netlist, the battery at the
+# first of vbat, the instance (outputs vpwr and vpb) and the n-well load.
+proc tame::chain::comp_lines {comp vbat cnw} {
+    set t [comp_include $comp]
+    append t "vbat vbat 0 [lindex $vbat 0]\n"
+    append t "xcomp vbat 0 vpwr vpb [dict get $comp subckt]\n"
+    append t [nwell_line $cnw]
+    return $t
 }
 
 # The .include line of a compensator view {file F subckt S}.

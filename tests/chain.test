@@ -44,6 +44,31 @@ test chain-4 {netlist mode and the start-up bench take any compensator with pins
          [regexp {xchain 0 vpwr vpb 0 tame_chain} $b]
 } -result {1 2 1 3 1}
 
+test chain-4b {the op deck: the compensator alone at the first die, temperature and battery voltage, its node voltages written beside it under a lower-case name} -body {
+    set comp [list file [file join $::root tests cases chain follower.spice] subckt tame_follower]
+    lassign [tame::chain::op_deck [file join $cdir Net_A.sp] -comp $comp -corner ss -temps {-20 80} -vbat {1.62 1.98}] op ic
+    set t [slurp $op]
+    list [file tail $op] [file tail $ic] [regexp {xcomp vbat 0 vpwr vpb tame_follower} $t] [regexp {xchain|vmeas|vpul} $t] \
+         [regexp {optran 1 1 1 } $t] [regexp {option temp=-20\nalter vbat dc=1.62\nop\nwrnodev net_a_op.ic\n} $t] \
+         [regexp -all {option temp=} $t] [regexp {sky130_ss.lib.spice ss\n} $t] \
+         [catch {tame::chain::op_deck [file join $cdir f.sp] -mode fixed} m] [string match "*only a netlist-mode deck*" $m]
+} -result {net_a_op.sp net_a_op.ic 1 0 1 1 1 1 1 1}
+
+test chain-4c {a netlist deck started from an op deck's node voltages: a nodeset per node (devices' internal nodes left out), the chain at that VPWR; a missing or empty file is an error naming it} -body {
+    set comp [list file [file join $::root tests cases chain follower.spice] subckt tame_follower]
+    set ic [file join $cdir start.ic]
+    tame::write_atomic $ic "* Intermediate Transient Solution\n.ic v(vpwr) = 0.95\n.ic v(xcomp.a) = 0.5\n.ic v(xcomp.xm1#body) = 0.1\n.ic v(vbat) = 1.8\n"
+    set t [slurp [tame::chain::deck [file join $cdir s.sp] -mode netlist -comp $comp -start $ic]]
+    set bad [file join $cdir empty.ic]
+    tame::write_atomic $bad "* nothing\n"
+    list [regexp -line {^\.nodeset v\(xcomp\.a\)=0\.5$} $t] [regexp {#} [join [regexp -all -inline -line {^\.nodeset.*$} $t]]] \
+         [regexp {v\(xchain.n1\)=0.95 v\(xchain.n2\)=0 v\(xchain.n3\)=0.95} $t] [regexp {v\(vpwr\)=0.9 } $t] \
+         [catch {tame::chain::deck [file join $cdir s2.sp] -mode netlist -comp $comp -start [file join $cdir none.ic]} m] \
+         [string match "*none.ic*" $m] \
+         [catch {tame::chain::deck [file join $cdir s3.sp] -mode netlist -comp $comp -start $bad} m2] \
+         [string match "*empty.ic: no node voltages*" $m2]
+} -result {1 0 1 0 1 1 1 1}
+
 # ---------------------------------------------------------------- simulations
 # One batch: the uncompensated chain at three corner/temperatures, the ideal
 # compensator (analysis-only deck) in two schemes over five temperatures, and
