@@ -131,6 +131,7 @@ Whole CI (`bash .ci/run`, clean clone):
 | 2026-12-17 (session 7, clean clone of 95bbce0: every gate at its edge (`edges.test`), the brief held (`brief.test`), the independent amplifier bench (`indep_amp.test`: the datasheets' schematic and Verilog-A columns; their extracted columns in `signoff.test`), every compensator figure against its independent bench, start-up decks 120 µs past the ramp, the unmet list against every failing point of the long form) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 681 | 31 min 10 s | not recorded |
 | 2026-12-17 (session 9, clean clone of 723aad0: every deck's models from a copy of the kit's one section (8.0 s of loading to 0.3 s), two test lanes, the chain benches starting from the compensator's own operating point; the project's CI had taken 105 min on 1262787) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 700 | 35 min 12 s | not recorded |
 | 2026-12-17 (session 9, clean clone of 21af23b: as above, the loop's chain benches starting from the loop's own operating point too) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 700 | 25 min 41 s | not recorded |
+| 2026-12-17 (session 9, clean clone of b9a987c: the review's commit, op deck and chain deck from one option list, two more tests) | 2 cores (`taskset -c 0,1`, `TAME_JOBS=2`), the other 6 idle | 702 | 21 min 59 s | not recorded |
 
 The earlier rows, and a 92-minute run on 2 cores earlier in session 4, lost most of their time to ngspice's OpenMP threads spinning on each other's cores (`docs/hand-analysis.md` section 12): each gm/ID sweep took about 125 s instead of 13 s. The runner now sets `OMP_WAIT_POLICY=PASSIVE`, and one thread per deck. The project's CI took 105 min on 2 cores for 1262787 (issue 14's first try), 75 min here: every deck spent 8 s loading its models from the kit's library of 19 sections, and every temperature, battery voltage and die of the chain benches spent 25-30 s finding its operating point with the chain attached. Both are gone (a copy of the one section; the op found on the compensator alone, Newton from there with the chain: `docs/hand-analysis.md` section 14), and the tests run in two lanes. In session 9's run of 723aad0, `tests/rows.test` (every row of the table in its short form, the list of figures not yet met against it, the independent compensator bench, and the three compensator faults) took its lane 35 min, every other file the other lane 34 min (25 min 41 s for the whole run of 21af23b), the largest of them `signoff.test`, `indep_amp.test` and `loop.test`.
 
